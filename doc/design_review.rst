@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by reading and arithmetic, and every finding below changed the plan.
+A second reading of the plan added cases C1 to C5. The last column names the test or run that
+covers each case, and says so plainly where that test is not built yet. Open cases are also rows
+of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 64 delay codes cannot give 140 ps at ff with steps of at most 4 ps at ss, because steps
+       grow by the ss/ff delay ratio. Ideal fine-load capacitors drift against device-loaded
+       coarse stages and break monotonicity.
+     - blocking
+     - 7-bit code (16 coarse stages, 8 fine steps), fine loads from FinFET gates, at least
+       185 ps at ff and at most 3 ps a step at ss.
+     - ``strobe`` bench, rows ``delay_range``, ``delay_step`` and ``delay_monotonic`` at every
+       corner, boundary steps printed.
+   * - R2
+     - An unterminated strobe pad and an untrimmed receiver give 5.6 % duty error at one sigma,
+       so each ADC samples 7 to 22 ps off its centre.
+     - blocking
+     - ``odt`` on the strobe pad, receiver referenced to the strobe's own filtered mean, 4-bit
+       receiver trim and 3-bit ``ck_odd`` skew trained from separate even and odd windows.
+     - ``strobe`` bench prints duty error. The trained skew and trim, and ``prbs`` at every
+       corner, are not built yet (the lane uses hand-set codes).
+   * - R3
+     - A PMOS-input StrongARM resets its outputs low, which forces a NAND SR latch to 11 in every
+       reset, and sampling on the opposite edge leaves about 50 ps at ss.
+     - blocking
+     - NOR SR latch, sampled on the comparator's own edge one period later.
+     - Comparator bench ``benches/strongarm_tb.sp`` (decision time at ss, full trim, 1 mV) and
+       the lane.
+   * - R4
+     - A capacitive trim of about 78 mV needs as much capacitance as the node itself and halves
+       the comparator's speed at full trim.
+     - major
+     - Input pair of parallel unit devices, trim of about 4 sigma, decision time checked at
+       full trim.
+     - Comparator bench. The ``offset`` bench is not built yet.
+   * - R5
+     - ngspice draws random values in netlist order, so the same comparator gets different
+       offsets in the ADC bench and in the lane.
+     - blocking
+     - Each device's ``delvtrand`` comes from a hash of the seed and its hierarchical instance
+       name.
+     - ``tests/test_mismatch.py``. ``eye_agreement`` is not built yet.
+   * - R6
+     - At the match point each millivolt of ZQ comparator offset is 0.57 % of impedance, so an
+       untrimmed comparator breaks 10 % in a quarter to a half of parts.
+     - major
+     - One ZQ comparator for both searches, trimmed first.
+     - Not built yet (``impedance`` bench and ``zq_replica``).
+   * - R7
+     - Gearbox inputs launched together on ``ck_tx[0]`` change inside d0's open window and
+       corrupt 4 symbols in 16.
+     - major
+     - ``ser4to1`` relaunches d0 and d1 on ``ck_tx[2]``, and the lane feeds the serialisers
+       from kit flip-flops on ``ck_tx[0]``.
+     - ``benches/ser4to1_tb.sp`` at ss and ff, and the lane.
+   * - R8
+     - Every search ends in a fixed number of steps, so an open or shorted ``zq`` or a missing
+       strobe still reports done.
+     - major
+     - Spare codes at each end, FAIL on a range end or a window under four codes, PRBS check
+       needing lock and 64 words.
+     - Not built yet (sequencer and logic bench).
+   * - R9
+     - With the register block gated, idle can never be left, and an enable from the word clock
+       cuts runt pulses into the 4 GHz clocks.
+     - major
+     - Registers and wake on the free-running word clock, kit ICG cells on the datapath,
+       clock-buffer enable resynchronised to the strobe.
+     - ``benches/clock_buffers_tb.sp`` toggles the enable at several phases. The logic bench's
+       idle case is not built yet.
+   * - R10
+     - The lane costs 15 to 30 minutes a corner rather than 5.
+     - major
+     - Time a slice first, stop 2 ns after the last symbol, aim faults at short benches.
+     - The lane bench prints its CPU seconds per bit, and the README records it with the CI
+       time.
+   * - R11
+     - A 40 mV eye leaves too little after trim residuals. Partial post-cursor weights do not
+       scale. A skewed neighbour adds 19 mV of far-end crosstalk.
+     - minor
+     - 50 mV eye budget, FIR off or 3/15, neighbour launched on the victim's clock.
+     - The lane launches its neighbour on the victim's clock. ``model_ber`` and the crosstalk
+       sweep are not built yet.

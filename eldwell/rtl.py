@@ -1,0 +1,204 @@
+"""Icarus runs of the lane testbenches in rtl/tb."""
+
+import re
+import shutil
+import subprocess
+import tempfile
+from contextlib import contextmanager
+from pathlib import Path
+from typing import NamedTuple
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = RTL / "tb"
+
+LINE_CHARS = 24
+RX_LINE_CHARS = 14
+SYMBOLS_PER_WORD = 16
+TX_CYCLES_PER_WORD = 4
+RX_LINES_PER_WORD = 8
+RUN_TIMEOUT = 120
+
+
+class RtlError(RuntimeError):
+    pass
+
+
+class Launch(NamedTuple):
+    line: int          # index into TxStream.lines
+    input: int         # serialiser input d0..d3
+
+
+class TxStream(NamedTuple):
+    lines: list        # one 24-character string per ck_tx0 cycle
+    levels: list       # level 0..3 of every data symbol in time order
+    preamble: Launch   # where preamble symbol 0 is launched
+
+
+class RxResult(NamedTuple):
+    errors: int
+    bits: int
+    codes: list        # 3-bit code of every symbol in time order
+
+
+@contextmanager
+def _folder(workdir):
+    if workdir is None:
+        with tempfile.TemporaryDirectory(prefix="eldwell-rtl-") as folder:
+            yield Path(folder)
+    else:
+        folder = Path(workdir)
+        folder.mkdir(parents=True, exist_ok=True)
+        yield folder
+
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise RtlError(f"{name} is not installed")
+    return path
+
+
+def design_files():
+    files = sorted(RTL.glob("*.sv"))
+    if not files:
+        raise RtlError(f"no design files in {RTL}")
+    return files
+
+
+def compile_bench(top, folder):
+    """Compile one testbench with every design file, return the vvp image."""
+    bench = TB / f"{top}.sv"
+    if not bench.is_file():
+        raise RtlError(f"missing testbench {bench}")
+    image = Path(folder) / f"{top}.vvp"
+    command = [_tool("iverilog"), "-g2012", "-o", str(image), "-s", top,
+               *map(str, design_files()), str(bench)]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    if done.returncode != 0 or not image.is_file():
+        raise RtlError(f"iverilog failed for {top}:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def run_bench(image, plusargs, folder):
+    """Run a compiled testbench, return its standard output."""
+    command = [_tool("vvp"), "-n", str(image)]
+    command += [f"+{name}={value}" for name, value in plusargs.items()]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder,
+                          timeout=RUN_TIMEOUT)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or "ERROR" in text or "FATAL" in text:
+        raise RtlError(f"{Path(image).stem} failed (exit {done.returncode}):\n{text}")
+    return done.stdout
+
+
+def figure(output, name):
+    """The single 'name = integer' line of a testbench's output."""
+    found = re.findall(rf"^{re.escape(name)} = (-?\d+)$", output, re.M)
+    if len(found) != 1:
+        raise RtlError(f"expected one '{name} = N' line, found {len(found)}:\n{output}")
+    return int(found[0])
+
+
+def read_lines(path, pattern, expected):
+    if not path.is_file():
+        raise RtlError(f"missing output {path}")
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines, 1):
+        if not re.fullmatch(pattern, line):
+            raise RtlError(f"{path.name} line {number} not understood: {line!r}")
+    if len(lines) != expected:
+        raise RtlError(f"{path.name} has {len(lines)} lines, {expected} expected")
+    return lines
+
+
+def tx_stream(idle_cycles, words=9, fir=True, workdir=None, skew=0):
+    """Serialiser inputs of every ck_tx0 cycle for idle, preamble and data.
+
+    skew moves clk_word against ck_tx0 in ps, within the gearbox's +-200 ps.
+    """
+    if int(idle_cycles) != idle_cycles or idle_cycles < 0:
+        raise ValueError(f"idle_cycles must be a whole number >= 0, not {idle_cycles}")
+    if int(words) != words or words < 1:
+        raise ValueError(f"words must be a whole number >= 1, not {words}")
+
+    with _folder(workdir) as folder:
+        image = compile_bench("lane_tx_tb", folder)
+        output = run_bench(image, {
+            "idle": int(idle_cycles), "words": int(words), "fir": int(bool(fir)),
+            "skew": int(skew), "bits": "tx_bits.txt", "symbols": "tx_symbols.txt",
+        }, folder)
+
+        count = idle_cycles + TX_CYCLES_PER_WORD * words + 2
+        lines = read_lines(folder / "tx_bits.txt", r"[01]{24}", count)
+        levels = [int(x) for x in read_lines(folder / "tx_symbols.txt", r"[0-3]",
+                                             SYMBOLS_PER_WORD * words)]
+
+    if figure(output, "lines") != count:
+        raise RtlError(f"lane_tx_tb reports {figure(output, 'lines')} lines, {count} written")
+    line = figure(output, "preamble_line")
+    found = re.findall(r"^order = (\d) (\d) (\d) (\d)$", output, re.M)
+    if len(found) != 1 or sorted(found[0]) != ["0", "1", "2", "3"]:
+        raise RtlError(f"no launch order in the lane_tx_tb output:\n{output}")
+    order = tuple(int(x) for x in found[0])
+    if figure(output, "preamble_input") != order[0]:
+        raise RtlError("lane_tx_tb preamble input does not match its launch order")
+    if line != idle_cycles:
+        raise RtlError(f"preamble launched on line {line}, {idle_cycles} expected")
+
+    # The main slices must carry the levels that were written
+    for index, level in enumerate(levels):
+        cycle, position = divmod(index, TX_CYCLES_PER_WORD)
+        text = lines[line + cycle]
+        sent = sum(int(text[4 * s + order[position]]) for s in range(3))
+        if sent != level:
+            raise RtlError(f"symbol {index} is level {level} but the main slices "
+                           f"on line {line + cycle} carry {sent}")
+
+    return TxStream(lines, levels, Launch(line, order[0]))
+
+
+def rx_check(lines, workdir=None, words=9, phase=613):
+    """Replay comparator lines through the receive logic and the PRBS7 checker.
+
+    Each line holds the 7 comparator bits of the earlier symbol of a strobe
+    cycle and then those of the later one, character k from threshold T_k.
+    phase is the clk_word offset in ps against the strobe (0 to 1999).
+    A clean lane gives errors = 0 and bits = 32 * (words - 1).
+    """
+    lines = list(lines)
+    for number, line in enumerate(lines, 1):
+        if not isinstance(line, str) or "\n" in line or "\r" in line:
+            raise ValueError(f"line {number} is not a single line of text: {line!r}")
+
+    with _folder(workdir) as folder:
+        (folder / "rx_lines.txt").write_text("".join(f"{line}\n" for line in lines))
+        image = compile_bench("lane_rx_tb", folder)
+        output = run_bench(image, {
+            "lines": "rx_lines.txt", "codes": "rx_codes.txt",
+            "words": int(words), "phase": int(phase),
+        }, folder)
+        codes = [int(x) for x in read_lines(folder / "rx_codes.txt", r"[0-7]",
+                                            SYMBOLS_PER_WORD * words)]
+
+    return RxResult(figure(output, "errors"), figure(output, "bits"), codes)
+
+
+def prbs_loop(mode=0, words=12, flip=None, zeros=False, workdir=None):
+    """prbs_gen straight into prbs_check, with an optional flipped stream bit.
+
+    Returns the generated bits (first in time first) and the checker's
+    errors, bits, locked and the index of the word that locked it.
+    """
+    if mode not in (0, 1, 2):
+        raise ValueError(f"mode must be 0, 1 or 2, not {mode}")
+    with _folder(workdir) as folder:
+        image = compile_bench("prbs_tb", folder)
+        output = run_bench(image, {
+            "mode": mode, "words": int(words), "flip": -1 if flip is None else int(flip),
+            "zeros": int(bool(zeros)), "bits": "prbs_bits.txt",
+        }, folder)
+        rows = read_lines(folder / "prbs_bits.txt", r"[01]{32}", words)
+    stream = [int(c) for row in rows for c in row]
+    return stream, {name: figure(output, name)
+                    for name in ("errors", "bits", "locked", "lock_word")}

@@ -1,0 +1,263 @@
+import numpy as np
+import pytest
+import skrf
+
+from eldwell import channel, sim, spice
+
+PULSE = dict(width=channel.UI, rise=20e-12, start=100e-12, amplitude=1.0)
+
+# agreement of transient and inverse FFT
+PEAK_RATIO = 0.02
+PEAK_TIME = 3e-12
+WORST_SHARE = 0.02
+
+
+def network(freq, s21=1.0, entries=None):
+    freq = np.asarray(freq, dtype=float)
+    s = np.zeros((len(freq), 4, 4), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = s21
+    for (i, j), value in (entries or {}).items():
+        s[:, i, j] = value
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+
+
+def agreement(time, reference, other):
+    t_ref, v_ref = channel.pulse_peak(time, reference)
+    t_other, v_other = channel.pulse_peak(time, other)
+    _, worst = channel.worst_difference(time, reference, other)
+    return v_other / v_ref - 1, t_other - t_ref, worst / v_ref
+
+
+def agrees(figures):
+    ratio, shift, worst = figures
+    return abs(ratio) < PEAK_RATIO and abs(shift) < PEAK_TIME and abs(worst) < WORST_SHARE
+
+
+# ladder against its own S21
+
+@pytest.fixture(scope="module")
+def pulses(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("channel")
+    sweep = channel.s_parameters(folder / "sweep")
+    t_fft, v_fft = channel.pulse_from_s21(sweep, **PULSE)
+    time, volts = channel.transient_pulse(folder / "pulse", stop=3e-9, step=1e-12, **PULSE)
+    return time, np.interp(time, t_fft, v_fft), volts, sweep
+
+
+def test_transient_pulse_agrees_with_inverse_fft(pulses):
+    time, from_fft, from_transient, _ = pulses
+    ratio, shift, worst = agreement(time, from_fft, from_transient)
+    assert abs(ratio) < PEAK_RATIO
+    assert abs(shift) < PEAK_TIME
+    assert abs(worst) < WORST_SHARE
+
+
+def test_agreement_sees_double_amplitude(pulses):
+    time, from_fft, from_transient, _ = pulses
+    assert not agrees(agreement(time, 2 * from_fft, from_transient))
+    assert not agrees(agreement(time, from_fft, 2 * from_transient))
+
+
+def test_agreement_sees_one_ui_of_delay(pulses):
+    time, from_fft, from_transient, _ = pulses
+    late = np.interp(time - channel.UI, time, from_fft, left=0.0)
+    assert not agrees(agreement(time, late, from_transient))
+    assert not agrees(agreement(time, from_fft, np.interp(time - channel.UI, time, from_transient,
+                                                          left=0.0)))
+
+
+def test_bench_matches_sweep(pulses, tmp_path):
+    sweep = pulses[3]
+    deck = (spice.ROOT / "benches" / "channel.sp").read_text()
+    figures = spice.figures(spice.run(sim.compose(deck, "tt", ["channel"]), tmp_path, "bench"))
+    lossless = channel.s_parameters(tmp_path / "lossless", stop=4e9, points=81,
+                                    lossless_dielectric=True)
+    share = 100 * channel.loss_db(lossless, 4e9) / channel.loss_db(sweep, 4e9)
+    assert figures["loss_4ghz_db"] == pytest.approx(channel.loss_db(sweep, 4e9), abs=0.01)
+    assert figures["fext_4ghz_db"] == pytest.approx(channel.fext_db(sweep, 4e9), abs=0.01)
+    assert figures["conductor_share_pct"] == pytest.approx(share, abs=0.1)
+
+
+# pad
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_pad_capacitance_follows_cfactor(corner, tmp_path):
+    deck = "\n".join([
+        "Pad capacitance",
+        "Vpad p 0 dc 0 ac 1",
+        "Xpad p 0 pad",
+        ".control",
+        "ac lin 1 1e9 1e9",
+        "let pad_ff = real(-1e15*imag(i(vpad))/(2*pi*frequency))",
+        "print pad_ff",
+        ".endc",
+        ".end",
+    ])
+    figures = spice.figures(spice.run(sim.compose(deck, corner, ["pad"]), tmp_path))
+    assert figures["pad_ff"] == pytest.approx(200 * spice.CORNERS[corner]["cfactor"], rel=1e-3)
+
+
+# pulse spectrum and inverse FFT
+
+def test_pulse_spectrum_area_and_nulls():
+    spectrum = channel.pulse_spectrum([0.0, 1 / channel.UI, 1 / 20e-12], **PULSE)
+    assert spectrum[0] == pytest.approx(channel.UI)
+    assert abs(spectrum[1]) < 1e-20
+    assert abs(spectrum[2]) < 1e-20
+
+
+def trapezoid(time, amplitude, delay=0.0):
+    start = PULSE["start"] + delay
+    rise, width = PULSE["rise"], PULSE["width"]
+    corners = [start, start + rise, start + width, start + width + rise]
+    return np.interp(time, corners, [0, amplitude, amplitude, 0])
+
+
+def test_inverse_fft_of_a_through_gives_half_the_emf():
+    freq = np.arange(0, 1001) * 50e6
+    time, volts = channel.pulse_from_s21(network(freq), **PULSE)
+    _, worst = channel.worst_difference(time, trapezoid(time, 0.5), volts)
+    assert abs(worst) < 0.03
+
+
+def test_inverse_fft_keeps_delay_and_gain():
+    freq = np.arange(0, 1001) * 50e6
+    delayed = 0.5 * np.exp(-2j * np.pi * freq * 300e-12)
+    time, volts = channel.pulse_from_s21(network(freq, delayed), **PULSE)
+    _, worst = channel.worst_difference(time, trapezoid(time, 0.25, 300e-12), volts)
+    assert abs(worst) < 0.015
+
+
+def test_inverse_fft_refuses_a_bad_sweep():
+    with pytest.raises(channel.ChannelError):
+        channel.pulse_from_s21(network(np.arange(1, 1001) * 50e6))
+    with pytest.raises(channel.ChannelError):
+        channel.pulse_from_s21(network(np.array([0, 1e9, 3e9, 4e9])))
+    with pytest.raises(channel.ChannelError):
+        channel.pulse_from_s21(network(np.arange(0, 1001) * 50e6), step=50e-12)
+    with pytest.raises(channel.ChannelError):
+        channel.pulse_from_s21(network(np.arange(0, 3) * 50e6, s21=np.array([1, np.nan, 1])))
+
+
+# transfer figures
+
+def test_loss_is_positive_and_interpolated_in_db():
+    sweep = network([3e9, 5e9], s21=np.array([10 ** (-6 / 20), 10 ** (-8 / 20)]))
+    assert channel.loss_db(sweep, 4e9) == pytest.approx(7.0)
+    assert channel.loss_db(sweep, 3e9) == pytest.approx(6.0)
+    assert channel.loss_db(network([1e9, 5e9], s21=0.5), 4e9) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_crosstalk_reads_the_right_entry():
+    freq = [1e9, 5e9]
+    far, back, near = 10 ** (-30 / 20), 10 ** (-20 / 20), 10 ** (-40 / 20)
+    sweep = network(freq, entries={(1, 2): far, (2, 1): back, (0, 2): near})
+    assert channel.fext_db(sweep, 4e9) == pytest.approx(-30)
+    assert channel.next_db(sweep, 4e9) == pytest.approx(-40)
+    swapped = network(freq, entries={(1, 2): back, (2, 1): far, (0, 2): near})
+    assert channel.fext_db(swapped, 4e9) == pytest.approx(-20)
+
+
+def test_crosstalk_next_to_dc():
+    # Coupling is exactly zero at DC, which only the points beside it may use.
+    sweep = network([0, 1e9, 5e9], entries={(1, 2): np.array([0, 0.1, 0.1])})
+    assert channel.fext_db(sweep, 1e9) == pytest.approx(-20)
+    with pytest.raises(channel.ChannelError):
+        channel.fext_db(sweep, 0.5e9)
+
+
+def test_transfer_refuses_bad_input():
+    sweep = network([1e9, 5e9], s21=0.5)
+    with pytest.raises(channel.ChannelError):
+        channel.loss_db(sweep, 6e9)
+    with pytest.raises(channel.ChannelError):
+        channel.transfer_db(sweep, 4e9, "a_out", "c_in")
+    with pytest.raises(channel.ChannelError):
+        channel.loss_db(network([1e9, 5e9], s21=np.array([0.5, np.nan])), 4e9)
+    with pytest.raises(channel.ChannelError):
+        channel.fext_db(sweep, 4e9)
+    two_port = skrf.Network(frequency=skrf.Frequency.from_f([1e9, 5e9], unit="hz"),
+                            s=np.full((2, 2, 2), 0.5), z0=50)
+    with pytest.raises(channel.ChannelError):
+        channel.loss_db(two_port, 4e9)
+
+
+# pulse figures
+
+def bump(time, at, height, width=30e-12):
+    return height * np.exp(-0.5 * ((time - at) / width) ** 2)
+
+
+def test_pulse_peak_known_answer():
+    time = np.arange(0, 2e-9, 1e-12)
+    assert channel.pulse_peak(time, bump(time, 0.6e-9, 0.3)) == pytest.approx((0.6e-9, 0.3))
+
+
+def test_pulse_peak_picks_the_higher_bump_in_either_order():
+    time = np.arange(0, 2e-9, 1e-12)
+    first = bump(time, 0.5e-9, 0.3) + bump(time, 1.2e-9, 0.2)
+    second = bump(time, 0.5e-9, 0.2) + bump(time, 1.2e-9, 0.3)
+    assert channel.pulse_peak(time, first) == pytest.approx((0.5e-9, 0.3))
+    assert channel.pulse_peak(time, second) == pytest.approx((1.2e-9, 0.3))
+    dip = bump(time, 0.5e-9, -0.4) + bump(time, 1.2e-9, 0.1)
+    assert channel.pulse_peak(time, dip) == pytest.approx((1.2e-9, 0.1))
+
+
+def test_pulse_peak_refuses_bad_input():
+    time = np.arange(0, 2e-9, 1e-12)
+    volts = bump(time, 0.6e-9, 0.3)
+    broken = volts.copy()
+    broken[10] = np.nan
+    for args in [(time, volts[:-1]), (time, broken), (time[::-1], volts), (time[:2], volts[:2]),
+                 (time, time), ([], [])]:
+        with pytest.raises(channel.ChannelError):
+            channel.pulse_peak(*args)
+
+
+def test_worst_difference_in_either_order():
+    time = np.arange(0, 1e-9, 1e-12)
+    reference = bump(time, 0.5e-9, 0.3)
+    early = reference + bump(time, 0.2e-9, 0.03, 5e-12) - bump(time, 0.7e-9, 0.05, 5e-12)
+    late = reference + bump(time, 0.7e-9, 0.03, 5e-12) - bump(time, 0.2e-9, 0.05, 5e-12)
+    assert channel.worst_difference(time, reference, early) == pytest.approx((0.7e-9, -0.05))
+    assert channel.worst_difference(time, reference, late) == pytest.approx((0.2e-9, -0.05))
+    assert channel.worst_difference(time, early, reference) == pytest.approx((0.7e-9, 0.05))
+
+
+def test_worst_difference_refuses_bad_input():
+    time = np.arange(0, 1e-9, 1e-12)
+    reference = bump(time, 0.5e-9, 0.3)
+    with pytest.raises(channel.ChannelError):
+        channel.worst_difference(time, reference, reference[:-1])
+    with pytest.raises(channel.ChannelError):
+        channel.worst_difference(time, reference, np.full_like(reference, np.inf))
+
+
+# ngspice output files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" frequency s_2_1 s_2_1\n 0 1 0\n 1e9 0.5 -0.5\n")
+    columns = channel.read_columns(path, ["frequency", "s_2_1"])
+    assert columns["s_2_1"][1] == pytest.approx(0.5 - 0.5j)
+    assert columns["frequency"][1] == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency s_2_1 s_2_1\n 0 1 0\n",
+    " frequency s_2_1 s_2_1\n 0 1 0\n 1e9 0.5\n",
+    " frequency s_2_1 s_2_1\n 0 1 0\n 1e9 nan 0\n",
+    " frequency s_2_1 s_2_1\n 0 1 0\n 1e9 x 0\n",
+    " frequency s_1_1 s_1_1\n 0 1 0\n 1e9 0.5 0\n",
+])
+def test_read_columns_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(channel.ChannelError):
+        channel.read_columns(path, ["frequency", "s_2_1"])
+
+
+def test_read_columns_needs_the_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        channel.read_columns(tmp_path / "missing.txt", ["frequency"])

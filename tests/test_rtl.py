@@ -1,0 +1,236 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from eldwell import rtl
+
+GRAY = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+LAUNCH_ORDER = (2, 3, 0, 1)
+IDLE = 6
+
+
+def reference_prbs(length, taps):
+    """Bits of x^n + x^m + 1 from an all-ones seed, the seed sent first."""
+    n, m = taps
+    bits = [1] * n
+    while len(bits) < length:
+        bits.append(bits[-n] ^ bits[-m])
+    return bits[:length]
+
+
+def reference_levels(count):
+    bits = reference_prbs(2 * count, (7, 6))
+    return [GRAY[bits[2 * k], bits[2 * k + 1]] for k in range(count)]
+
+
+def thermometer(level):
+    return [int(level >= 1), int(level >= 2), int(level >= 3)]
+
+
+def comparators(code):
+    return "".join("1" if k < code else "0" for k in range(7))
+
+
+def rx_lines(levels, codes=None):
+    codes = codes or [2 * level + 1 for level in levels]
+    return [comparators(codes[2 * j]) + comparators(codes[2 * j + 1])
+            for j in range(len(codes) // 2)]
+
+
+def slices(stream, index):
+    """Main and post slice bits of data symbol index, decoded with LAUNCH_ORDER."""
+    cycle, position = divmod(index, 4)
+    line = stream.lines[stream.preamble.line + cycle]
+    bit = [int(line[4 * s + LAUNCH_ORDER[position]]) for s in range(6)]
+    return bit[:3], bit[3:]
+
+
+@pytest.fixture(scope="module")
+def fir_stream(tmp_path_factory):
+    return rtl.tx_stream(IDLE, fir=True, workdir=tmp_path_factory.mktemp("tx_fir"))
+
+
+@pytest.fixture(scope="module")
+def plain_stream(tmp_path_factory):
+    return rtl.tx_stream(3, words=3, fir=False, workdir=tmp_path_factory.mktemp("tx_plain"))
+
+
+# PRBS generator and checker
+
+def test_prbs7_sequence(tmp_path):
+    stream, result = rtl.prbs_loop(mode=0, words=12, workdir=tmp_path)
+    assert "".join(map(str, stream[:20])) == "11111110000001000001"
+    assert stream == reference_prbs(len(stream), (7, 6))
+    assert all(stream[n] == stream[n + 127] for n in range(len(stream) - 127))
+    windows = {tuple((stream + stream)[n:n + 7]) for n in range(127)}
+    assert len(windows) == 127 and (0,) * 7 not in windows
+
+
+@pytest.mark.parametrize("mode, taps", [(1, (15, 14)), (2, (31, 28))])
+def test_long_prbs_sequences(tmp_path, mode, taps):
+    stream, result = rtl.prbs_loop(mode=mode, words=6, workdir=tmp_path)
+    assert stream == reference_prbs(len(stream), taps)
+    assert result["errors"] == 0 and result["lock_word"] == 1
+    assert result["bits"] == 32 * 4
+
+
+def test_checker_locks_on_first_prbs7_word(tmp_path):
+    _, result = rtl.prbs_loop(mode=0, words=12, workdir=tmp_path)
+    assert result == {"errors": 0, "bits": 32 * 11, "locked": 1, "lock_word": 0}
+
+
+def test_checker_counts_a_flipped_bit_three_times(tmp_path):
+    _, result = rtl.prbs_loop(mode=0, words=12, flip=100, workdir=tmp_path)
+    assert result["errors"] == 3 and result["bits"] == 32 * 11
+
+
+def test_checker_never_locks_on_zeros(tmp_path):
+    _, result = rtl.prbs_loop(mode=0, words=12, zeros=True, workdir=tmp_path)
+    assert result == {"errors": 0, "bits": 0, "locked": 0, "lock_word": -1}
+
+
+# Transmit mapping and gearbox
+
+def test_gray_levels_follow_prbs7(fir_stream):
+    assert fir_stream.levels == reference_levels(16 * 9)
+    assert fir_stream.levels[:4] == [2, 2, 2, 3]
+    assert set(fir_stream.levels) == {0, 1, 2, 3}
+
+
+def test_preamble_launch(fir_stream):
+    assert fir_stream.preamble == (IDLE, 2)
+    assert len(fir_stream.lines) == IDLE + 4 * 9 + 2
+
+
+def test_main_slices_in_launch_order(fir_stream):
+    for index, level in enumerate(fir_stream.levels):
+        main, _ = slices(fir_stream, index)
+        assert main == thermometer(level), f"symbol {index}"
+
+
+def test_thermometer_of_every_level(fir_stream):
+    seen = {}
+    for index, level in enumerate(fir_stream.levels):
+        seen.setdefault(level, slices(fir_stream, index)[0])
+    assert seen == {0: [0, 0, 0], 1: [1, 0, 0], 2: [1, 1, 0], 3: [1, 1, 1]}
+
+
+def test_fir_posts_are_previous_inverted(fir_stream):
+    previous = 0
+    for index, level in enumerate(fir_stream.levels):
+        _, post = slices(fir_stream, index)
+        assert post == [1 - bit for bit in thermometer(previous)], f"symbol {index}"
+        previous = level
+
+
+def test_posts_copy_main_without_fir(plain_stream):
+    assert plain_stream.levels == reference_levels(16 * 3)
+    for index in range(len(plain_stream.levels)):
+        main, post = slices(plain_stream, index)
+        assert post == main
+
+
+def test_idle_before_and_after(fir_stream, plain_stream):
+    assert set(fir_stream.lines[:IDLE]) == {"0" * 12 + "1" * 12}
+    assert set(plain_stream.lines[:3]) == {"0" * 24}
+    last = [1 - bit for bit in thermometer(fir_stream.levels[-1])]
+    tail = fir_stream.lines[-2]
+    assert [int(tail[4 * s + 2]) for s in range(6)] == [0, 0, 0] + last
+    assert fir_stream.lines[-1] == "0" * 12 + "1" * 12
+
+
+def test_word_clock_skew_does_not_move_launch(fir_stream, tmp_path):
+    for skew in (-150, 150):
+        assert rtl.tx_stream(IDLE, skew=skew, workdir=tmp_path / str(skew)) == fir_stream
+
+
+def test_bad_tx_settings_raise():
+    with pytest.raises(ValueError):
+        rtl.tx_stream(-1)
+    with pytest.raises(ValueError):
+        rtl.tx_stream(4, words=0)
+    with pytest.raises(rtl.RtlError):
+        rtl.tx_stream(4, skew=300)
+
+
+# Receive path
+
+@pytest.mark.parametrize("phase", [613, 1870])
+def test_ideal_loopback(fir_stream, tmp_path, phase):
+    errors, bits, codes = rtl.rx_check(rx_lines(fir_stream.levels), workdir=tmp_path,
+                                       phase=phase)
+    assert (errors, bits) == (0, 256)
+    assert codes == [2 * level + 1 for level in fir_stream.levels]
+
+
+def test_flipped_comparator_is_an_error(fir_stream, tmp_path):
+    codes = [2 * level + 1 for level in fir_stream.levels]
+    index = next(k for k in range(16 * 4 + 5, len(codes)) if fir_stream.levels[k] < 3)
+    codes[index] += 1
+    errors, bits, received = rtl.rx_check(rx_lines(fir_stream.levels, codes),
+                                          workdir=tmp_path)
+    assert (errors, bits) == (3, 256)
+    assert received == codes
+
+
+@pytest.mark.parametrize("level, comparator", [(2, 2), (0, 3)])
+def test_single_bubble_is_corrected(fir_stream, tmp_path, level, comparator):
+    index = next(k for k in range(16 * 3, len(fir_stream.levels))
+                 if fir_stream.levels[k] == level)
+    lines = rx_lines(fir_stream.levels)
+    row, column = index // 2, 7 * (index % 2) + comparator
+    flipped = "1" if lines[row][column] == "0" else "0"
+    lines[row] = lines[row][:column] + flipped + lines[row][column + 1:]
+    errors, bits, codes = rtl.rx_check(lines, workdir=tmp_path)
+    assert (errors, bits) == (0, 256)
+    assert codes[index] == 2 * level + 1
+
+
+@pytest.mark.parametrize("damage", ["character", "long", "blank", "short", "extra"])
+def test_damaged_rx_file_raises(fir_stream, tmp_path, damage):
+    lines = rx_lines(fir_stream.levels)
+    if damage == "character":
+        lines[10] = lines[10][:3] + "2" + lines[10][4:]
+    elif damage == "long":
+        lines[10] += "0"
+    elif damage == "blank":
+        lines[10] = ""
+    elif damage == "short":
+        lines.pop()
+    else:
+        lines.append(lines[-1])
+    with pytest.raises(rtl.RtlError, match="ERROR"):
+        rtl.rx_check(lines, workdir=tmp_path)
+
+
+# Design files
+
+DESIGN = sorted(path.stem for path in rtl.RTL.glob("*.sv"))
+
+
+def test_design_files_present():
+    assert {"prbs_gen", "pam_map", "tx_gearbox", "rx_gearbox", "therm_decode",
+            "prbs_check", "reset_sync"} <= set(DESIGN)
+
+
+@pytest.mark.parametrize("module", DESIGN)
+def test_design_file_is_synthesisable(module, tmp_path):
+    text = (rtl.RTL / f"{module}.sv").read_text()
+    assert re.search(rf"^module {module}\b", text, re.M)
+    code = re.sub(r"//.*", "", text)
+    assert not re.search(r"\binitial\b|#\s*\d|\$display", code)
+
+    used = [name for name in DESIGN
+            if name != module and re.search(rf"^\s*{name}\s+\w+\s*\(", code, re.M)]
+    files = " ".join(str(rtl.RTL / f"{name}.sv") for name in used + [module])
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not installed"
+    done = subprocess.run(
+        [yosys, "-q", "-l", str(tmp_path / "yosys.log"), "-p",
+         f"read_slang {files}; synth -top {module}; check -assert; stat"],
+        capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    log = (tmp_path / "yosys.log").read_text()
+    assert re.search(r"\$_DFF|\$_SDFF|\$_DFFE", log) or module == "therm_decode"
