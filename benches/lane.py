@@ -198,7 +198,7 @@ def decisions(waves, clock, flops, vdd):
     return sample_at, np.array(bits_by_flop, dtype=int).T
 
 
-def run_lane(corner, header_text, cells_text, folder, codes, behavioural, seed=None):
+def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.CORNERS[corner]["vdd"]
@@ -218,12 +218,14 @@ def run_lane(corner, header_text, cells_text, folder, codes, behavioural, seed=N
     nb_levels = list(rng.integers(0, 4, n_neighbour))
 
     text, saved = deck(cells_text, header_text, codes, tx_lines, (nb_times, nb_levels), t_stop, behavioural)
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start_wall = time.time()
-    spice.run(text, folder, "lane")
-    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
-    wall = time.time() - start_wall
+    cpu = wall = float("nan")
+    if not reuse:
+        start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start_wall = time.time()
+        spice.run(text, folder, "lane")
+        end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
+        wall = time.time() - start_wall
 
     waves = read_waves(folder / "lane.dat", saved)
     t = waves["time"]
@@ -321,6 +323,7 @@ def main(argv=None):
     ap.add_argument("--out", default=None)
     ap.add_argument("--behavioural", default="", help="blocks to replace by stand-ins (development only)")
     ap.add_argument("--delay", type=int, default=None, help="override the strobe delay code")
+    ap.add_argument("--reuse", action="store_true", help="measure the waveforms of the last run again")
     args = ap.parse_args(argv)
 
     if os.environ.get("SIGNOFF_HEADER"):
@@ -342,7 +345,7 @@ def main(argv=None):
     if args.delay is not None:
         codes = dict(codes, delay=args.delay)
     try:
-        figures = run_lane(corner, header_text, cells_text, folder, codes, behavioural)
+        figures = run_lane(corner, header_text, cells_text, folder, codes, behavioural, args.reuse)
     except (spice.SimulationError, measure.MeasureError, rtl.RtlError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         return 1

@@ -67,8 +67,8 @@ abo [z0 z1 z2 z3 z4 z5 z6] [q0 q1 q2 q3 q4 q5 q6] bridge_out
 .ends adc
 
 .subckt strobe_rx in iref trim0 trim1 trim2 trim3 out vdd vss
-rmean in mean 20k
-cmean mean vss 1p
+rmean in mean 2k
+cmean mean vss 0.5p
 bout out vss v = v(vdd)*0.5*(1+tanh(60*(v(in)-v(mean))))
 .ends strobe_rx
 
