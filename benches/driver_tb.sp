@@ -11,111 +11,113 @@ Vpd2 pd2 0 0
 Vpd3 pd3 0 0
 Vpd4 pd4 0 0
 
-* six serialisers into the driver, each block on its own supply
-Vdriver vdddriver 0 {vdd}
-Vserialiser vddserialiser 0 {vdd}
-Vclock vddclock 0 {vdd}
-Vphase0 phase0 0 pulse({vdd} 0 100p 20p 20p 230p 500p)
-Vphase90 phase90 0 pulse({vdd} 0 225p 20p 20p 230p 500p)
-Vphase180 phase180 0 pulse(0 {vdd} 100p 20p 20p 230p 500p)
-Vphase270 phase270 0 pulse(0 {vdd} 225p 20p 20p 230p 500p)
-Xck0 0 vddclock phase0 ck0 INVx5_ASAP7_75t_R
-Xck90 0 vddclock phase90 ck90 INVx5_ASAP7_75t_R
-Xck180 0 vddclock phase180 ck180 INVx5_ASAP7_75t_R
-Xck270 0 vddclock phase270 ck270 INVx5_ASAP7_75t_R
+* 2 GHz phases with 20 ps edges behind 200 ohm, starting in window 2 so the
+* serialisers' relaunch latches are open at the operating point
+Vphase0 phase0 0 pulse(0 {vdd} 190p 20p 20p 230p 500p)
+Vphase90 phase90 0 pulse({vdd} 0 65p 20p 20p 230p 500p)
+Vphase180 phase180 0 pulse({vdd} 0 190p 20p 20p 230p 500p)
+Vphase270 phase270 0 pulse(0 {vdd} 65p 20p 20p 230p 500p)
+Rphase0 phase0 ck0 200
+Rphase90 phase90 ck90 200
+Rphase180 phase180 ck180 200
+Rphase270 phase270 ck270 200
 
-* Static tests run at the operating point, where the phases sit in window 3,
-* so each driver input follows the dc value of its serialiser's d3 source.
-*
-* PRBS7 PAM4 symbols 001301101231011312110223301201031321132213021032, thermometer on
-* m1..m3 and the inverted previous thermometer on p1..p3 (FIR on). Words
-* change 40 ps after each ck0 edge, as from the gearbox flip-flops, behind
-* 1 kohm.
-Vword_m1_0 word_m1_0 0 pwl(0p {vdd} 3650p {vdd} 3670p 0 4150p 0 4170p {vdd}
-+ 5150p {vdd} 5170p 0 5650p 0 5670p {vdd})
+* serialiser inputs
+* The static tests run at the operating point, where the phases sit in
+* window 2, so each driver input follows the dc value of its serialiser's d2
+* source. In the transient, PRBS7 PAM4 symbols 001301101231011312110223301201031321132213021032
+* go out as a thermometer on m1..m3 and the inverted previous thermometer on
+* p1..p3 (FIR on). Words change 50 ps after each ck0 edge, as from the gearbox
+* flip-flops, behind 1 kohm.
+Vword_m1_0 word_m1_0 0 pwl(0p {vdd} 3740p {vdd} 3760p 0 4240p 0 4260p {vdd}
++ 5240p {vdd} 5260p 0 5740p 0 5760p {vdd})
 Rword_m1_0 word_m1_0 m1_d0 1k
-Vword_m1_1 word_m1_1 0 pwl(0p {vdd} 650p {vdd} 670p 0 1150p 0 1170p {vdd})
+Vword_m1_1 word_m1_1 0 pwl(0p {vdd} 740p {vdd} 760p 0 1240p 0 1260p {vdd})
 Rword_m1_1 word_m1_1 m1_d1 1k
-Vword_m1_2 word_m1_2 0 pwl(0p 0 1150p 0 1170p {vdd} 1650p {vdd} 1670p 0
-+ 2150p 0 2170p {vdd} 2650p {vdd} 2670p 0 3150p 0 3170p {vdd} 3650p {vdd}
-+ 3670p 0 4150p 0 4170p {vdd})
+Vword_m1_2 word_m1_2 0 dc 0 pwl(0p 0 1240p 0 1260p {vdd} 1740p {vdd} 1760p 0
++ 2240p 0 2260p {vdd} 2740p {vdd} 2760p 0 3240p 0 3260p {vdd} 3740p {vdd}
++ 3760p 0 4240p 0 4260p {vdd})
 Rword_m1_2 word_m1_2 m1_d2 1k
-Vword_m1_3 word_m1_3 0 dc 0 pwl(0p 0 650p 0 670p {vdd} 3150p {vdd} 3170p 0 3650p 0
-+ 3670p {vdd} 5650p {vdd} 5670p 0)
+Vword_m1_3 word_m1_3 0 pwl(0p 0 740p 0 760p {vdd} 3240p {vdd} 3260p 0 3740p 0
++ 3760p {vdd} 5740p {vdd} 5760p 0)
 Rword_m1_3 word_m1_3 m1_d3 1k
-Vword_m2_0 word_m2_0 0 pwl(0p 0 1150p 0 1170p {vdd} 1650p {vdd} 1670p 0
-+ 2650p 0 2670p {vdd} 3150p {vdd} 3170p 0 4150p 0 4170p {vdd} 5150p {vdd}
-+ 5170p 0 5650p 0 5670p {vdd})
+Vword_m2_0 word_m2_0 0 pwl(0p 0 1240p 0 1260p {vdd} 1740p {vdd} 1760p 0
++ 2740p 0 2760p {vdd} 3240p {vdd} 3260p 0 4240p 0 4260p {vdd} 5240p {vdd}
++ 5260p 0 5740p 0 5760p {vdd})
 Rword_m2_0 word_m2_0 m2_d0 1k
-Vword_m2_1 word_m2_1 0 pwl(0p {vdd} 650p {vdd} 670p 0 1650p 0 1670p {vdd}
-+ 2150p {vdd} 2170p 0 2650p 0 2670p {vdd} 4150p {vdd} 4170p 0 4650p 0
-+ 4670p {vdd})
+Vword_m2_1 word_m2_1 0 pwl(0p {vdd} 740p {vdd} 760p 0 1740p 0 1760p {vdd}
++ 2240p {vdd} 2260p 0 2740p 0 2760p {vdd} 4240p {vdd} 4260p 0 4740p 0
++ 4760p {vdd})
 Rword_m2_1 word_m2_1 m2_d1 1k
-Vword_m2_2 word_m2_2 0 pwl(0p 0 3150p 0 3170p {vdd} 3650p {vdd} 3670p 0)
+Vword_m2_2 word_m2_2 0 dc 0 pwl(0p 0 3240p 0 3260p {vdd} 3740p {vdd} 3760p 0)
 Rword_m2_2 word_m2_2 m2_d2 1k
-Vword_m2_3 word_m2_3 0 dc 0 pwl(0p 0 1150p 0 1170p {vdd} 1650p {vdd} 1670p 0
-+ 2150p 0 2170p {vdd} 3150p {vdd} 3170p 0 4150p 0 4170p {vdd} 5650p {vdd}
-+ 5670p 0)
+Vword_m2_3 word_m2_3 0 pwl(0p 0 1240p 0 1260p {vdd} 1740p {vdd} 1760p 0
++ 2240p 0 2260p {vdd} 3240p {vdd} 3260p 0 4240p 0 4260p {vdd} 5740p {vdd}
++ 5760p 0)
 Rword_m2_3 word_m2_3 m2_d3 1k
-Vword_m3_0 word_m3_0 0 pwl(0p 0 1150p 0 1170p {vdd} 1650p {vdd} 1670p 0
-+ 5650p 0 5670p {vdd})
+Vword_m3_0 word_m3_0 0 pwl(0p 0 1240p 0 1260p {vdd} 1740p {vdd} 1760p 0
++ 5740p 0 5760p {vdd})
 Rword_m3_0 word_m3_0 m3_d0 1k
-Vword_m3_1 word_m3_1 0 pwl(0p {vdd} 650p {vdd} 670p 0 1650p 0 1670p {vdd}
-+ 2150p {vdd} 2170p 0 2650p 0 2670p {vdd} 3150p {vdd} 3170p 0 3650p 0
-+ 3670p {vdd} 4150p {vdd} 4170p 0)
+Vword_m3_1 word_m3_1 0 pwl(0p {vdd} 740p {vdd} 760p 0 1740p 0 1760p {vdd}
++ 2240p {vdd} 2260p 0 2740p 0 2760p {vdd} 3240p {vdd} 3260p 0 3740p 0
++ 3760p {vdd} 4240p {vdd} 4260p 0)
 Rword_m3_1 word_m3_1 m3_d1 1k
-Vword_m3_2 word_m3_2 0 pwl(0p 0 3150p 0 3170p {vdd} 3650p {vdd} 3670p 0)
+Vword_m3_2 word_m3_2 0 dc 0 pwl(0p 0 3240p 0 3260p {vdd} 3740p {vdd} 3760p 0)
 Rword_m3_2 word_m3_2 m3_d2 1k
-Vword_m3_3 word_m3_3 0 dc 0 pwl(0p 0 4150p 0 4170p {vdd} 5650p {vdd} 5670p 0)
+Vword_m3_3 word_m3_3 0 pwl(0p 0 4240p 0 4260p {vdd} 5740p {vdd} 5760p 0)
 Rword_m3_3 word_m3_3 m3_d3 1k
-Vword_p1_0 word_p1_0 0 pwl(0p {vdd} 650p {vdd} 670p 0 3150p 0 3170p {vdd}
-+ 3650p {vdd} 3670p 0 5650p 0 5670p {vdd})
+Vword_p1_0 word_p1_0 0 pwl(0p {vdd} 740p {vdd} 760p 0 3240p 0 3260p {vdd}
++ 3740p {vdd} 3760p 0 5740p 0 5760p {vdd})
 Rword_p1_0 word_p1_0 p1_d0 1k
-Vword_p1_1 word_p1_1 0 pwl(0p 0 3650p 0 3670p {vdd} 4150p {vdd} 4170p 0
-+ 5150p 0 5170p {vdd} 5650p {vdd} 5670p 0)
+Vword_p1_1 word_p1_1 0 pwl(0p 0 3740p 0 3760p {vdd} 4240p {vdd} 4260p 0
++ 5240p 0 5260p {vdd} 5740p {vdd} 5760p 0)
 Rword_p1_1 word_p1_1 p1_d1 1k
-Vword_p1_2 word_p1_2 0 pwl(0p {vdd} 650p {vdd} 670p 0 1150p 0 1170p {vdd}
-+ 1650p {vdd} 1670p 0)
+Vword_p1_2 word_p1_2 0 dc 0 pwl(0p {vdd} 740p {vdd} 760p 0 1240p 0 1260p {vdd}
++ 1740p {vdd} 1760p 0)
 Rword_p1_2 word_p1_2 p1_d2 1k
-Vword_p1_3 word_p1_3 0 dc 0 pwl(0p {vdd} 1150p {vdd} 1170p 0 1650p 0 1670p {vdd}
-+ 2150p {vdd} 2170p 0 2650p 0 2670p {vdd} 3150p {vdd} 3170p 0 3650p 0
-+ 3670p {vdd} 4150p {vdd} 4170p 0)
+Vword_p1_3 word_p1_3 0 pwl(0p {vdd} 1240p {vdd} 1260p 0 1740p 0 1760p {vdd}
++ 2240p {vdd} 2260p 0 2740p 0 2760p {vdd} 3240p {vdd} 3260p 0 3740p 0
++ 3760p {vdd} 4240p {vdd} 4260p 0)
 Rword_p1_3 word_p1_3 p1_d3 1k
-Vword_p2_0 word_p2_0 0 pwl(0p {vdd} 1150p {vdd} 1170p 0 1650p 0 1670p {vdd}
-+ 2150p {vdd} 2170p 0 3150p 0 3170p {vdd} 4150p {vdd} 4170p 0 5650p 0
-+ 5670p {vdd})
+Vword_p2_0 word_p2_0 0 pwl(0p {vdd} 1240p {vdd} 1260p 0 1740p 0 1760p {vdd}
++ 2240p {vdd} 2260p 0 3240p 0 3260p {vdd} 4240p {vdd} 4260p 0 5740p 0
++ 5760p {vdd})
 Rword_p2_0 word_p2_0 p2_d0 1k
-Vword_p2_1 word_p2_1 0 pwl(0p {vdd} 1150p {vdd} 1170p 0 1650p 0 1670p {vdd}
-+ 2650p {vdd} 2670p 0 3150p 0 3170p {vdd} 4150p {vdd} 4170p 0 5150p 0
-+ 5170p {vdd} 5650p {vdd} 5670p 0)
+Vword_p2_1 word_p2_1 0 pwl(0p {vdd} 1240p {vdd} 1260p 0 1740p 0 1760p {vdd}
++ 2740p {vdd} 2760p 0 3240p 0 3260p {vdd} 4240p {vdd} 4260p 0 5240p 0
++ 5260p {vdd} 5740p {vdd} 5760p 0)
 Rword_p2_1 word_p2_1 p2_d1 1k
-Vword_p2_2 word_p2_2 0 pwl(0p {vdd} 650p {vdd} 670p 0 1150p 0 1170p {vdd}
-+ 2150p {vdd} 2170p 0 2650p 0 2670p {vdd} 3150p {vdd} 3170p 0 4650p 0
-+ 4670p {vdd} 5150p {vdd} 5170p 0)
+Vword_p2_2 word_p2_2 0 dc 0 pwl(0p {vdd} 740p {vdd} 760p 0 1240p 0 1260p {vdd}
++ 2240p {vdd} 2260p 0 2740p 0 2760p {vdd} 3240p {vdd} 3260p 0 4740p 0
++ 4760p {vdd} 5240p {vdd} 5260p 0)
 Rword_p2_2 word_p2_2 p2_d2 1k
-Vword_p2_3 word_p2_3 0 dc 0 pwl(0p {vdd} 3150p {vdd} 3170p 0 3650p 0 3670p {vdd})
+Vword_p2_3 word_p2_3 0 pwl(0p {vdd} 3240p {vdd} 3260p 0 3740p 0 3760p {vdd})
 Rword_p2_3 word_p2_3 p2_d3 1k
-Vword_p3_0 word_p3_0 0 pwl(0p {vdd} 4150p {vdd} 4170p 0 5650p 0 5670p {vdd})
+Vword_p3_0 word_p3_0 0 pwl(0p {vdd} 4240p {vdd} 4260p 0 5740p 0 5760p {vdd})
 Rword_p3_0 word_p3_0 p3_d0 1k
-Vword_p3_1 word_p3_1 0 pwl(0p {vdd} 1150p {vdd} 1170p 0 1650p 0 1670p {vdd}
-+ 5650p {vdd} 5670p 0)
+Vword_p3_1 word_p3_1 0 pwl(0p {vdd} 1240p {vdd} 1260p 0 1740p 0 1760p {vdd}
++ 5740p {vdd} 5760p 0)
 Rword_p3_1 word_p3_1 p3_d1 1k
-Vword_p3_2 word_p3_2 0 pwl(0p {vdd} 650p {vdd} 670p 0 1150p 0 1170p {vdd}
-+ 2150p {vdd} 2170p 0 2650p 0 2670p {vdd} 3150p {vdd} 3170p 0 3650p 0
-+ 3670p {vdd} 4150p {vdd} 4170p 0 4650p 0 4670p {vdd})
+Vword_p3_2 word_p3_2 0 dc 0 pwl(0p {vdd} 740p {vdd} 760p 0 1240p 0 1260p {vdd}
++ 2240p {vdd} 2260p 0 2740p 0 2760p {vdd} 3240p {vdd} 3260p 0 3740p 0
++ 3760p {vdd} 4240p {vdd} 4260p 0 4740p 0 4760p {vdd})
 Rword_p3_2 word_p3_2 p3_d2 1k
-Vword_p3_3 word_p3_3 0 dc 0 pwl(0p {vdd} 3150p {vdd} 3170p 0 3650p 0 3670p {vdd})
+Vword_p3_3 word_p3_3 0 pwl(0p {vdd} 3240p {vdd} 3260p 0 3740p 0 3760p {vdd})
 Rword_p3_3 word_p3_3 p3_d3 1k
-Xserm1 m1_d0 m1_d1 m1_d2 m1_d3 ck0 ck90 ck180 ck270 txm1 vddserialiser 0 ser4to1
-Xserm2 m2_d0 m2_d1 m2_d2 m2_d3 ck0 ck90 ck180 ck270 txm2 vddserialiser 0 ser4to1
-Xserm3 m3_d0 m3_d1 m3_d2 m3_d3 ck0 ck90 ck180 ck270 txm3 vddserialiser 0 ser4to1
-Xserp1 p1_d0 p1_d1 p1_d2 p1_d3 ck0 ck90 ck180 ck270 txp1 vddserialiser 0 ser4to1
-Xserp2 p2_d0 p2_d1 p2_d2 p2_d3 ck0 ck90 ck180 ck270 txp2 vddserialiser 0 ser4to1
-Xserp3 p3_d0 p3_d1 p3_d2 p3_d3 ck0 ck90 ck180 ck270 txp3 vddserialiser 0 ser4to1
-Xdriver txm1 txm2 txm3 txp1 txp2 txp3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
-+ pad vdddriver 0 sst_driver
+Xserm1 m1_d0 m1_d1 m1_d2 m1_d3 ck0 ck90 ck180 ck270 m1 vddserialiser 0 ser4to1
+Xserm2 m2_d0 m2_d1 m2_d2 m2_d3 ck0 ck90 ck180 ck270 m2 vddserialiser 0 ser4to1
+Xserm3 m3_d0 m3_d1 m3_d2 m3_d3 ck0 ck90 ck180 ck270 m3 vddserialiser 0 ser4to1
+Xserp1 p1_d0 p1_d1 p1_d2 p1_d3 ck0 ck90 ck180 ck270 p1 vddserialiser 0 ser4to1
+Xserp2 p2_d0 p2_d1 p2_d2 p2_d3 ck0 ck90 ck180 ck270 p2 vddserialiser 0 ser4to1
+Xserp3 p3_d0 p3_d1 p3_d2 p3_d3 ck0 ck90 ck180 ck270 p3 vddserialiser 0 ser4to1
+Vserialiser vddserialiser 0 {vdd}
+
+* driver on its own supply, into the pad and 50 ohm to a reference that the
+* control block moves
+Xdriver m1 m2 m3 p1 p2 p3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdddriver 0
++ sst_driver
+Vdriver vdddriver 0 {vdd}
 Cpad pad 0 200f
-* 50 ohm termination to a reference that the control block moves
 Rload pad sense 50
 Vsense sense 0 0
 
@@ -123,88 +125,116 @@ Vsense sense 0 0
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let halfsupply = supply/2
+set half = "$&halfsupply"
 
-* pull-up code: every slice up into 50 ohm to ground, pad nearest VDD/2
-foreach source vword_m1_3 vword_m2_3 vword_m3_3 vword_p1_3 vword_p2_3 vword_p3_3
+* pull-up code, binary search as the calibration does: every slice up into
+* 50 ohm to ground, the last code that leaves the pad below VDD/2, then
+* whichever of it and the next code lands nearer
+foreach source vword_m1_2 vword_m2_2 vword_m3_2 vword_p1_2 vword_p2_2 vword_p3_2
   alter $source dc = $supply
 end
 alter vsense dc = 0
-set best = -1
-set besterror = 1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let bit0 = ($code - 2*floor($code/2))*$supply
-  let bit1 = (floor($code/2) - 2*floor($code/4))*$supply
-  let bit2 = (floor($code/4) - 2*floor($code/8))*$supply
-  let bit3 = (floor($code/8) - 2*floor($code/16))*$supply
-  let bit4 = floor($code/16)*$supply
-  alter vpu0 dc = $&bit0
-  alter vpu1 dc = $&bit1
-  alter vpu2 dc = $&bit2
-  alter vpu3 dc = $&bit3
-  alter vpu4 dc = $&bit4
+set code = 0
+foreach weight 16 8 4 2 1
+  let trial = $code + $weight
+  foreach bit 0 1 2 3 4
+    let level = (floor(trial/2^$bit) - 2*floor(trial/2^($bit + 1)))*$supply
+    alter vpu$bit dc = $&level
+  end
   op
-  let error = abs(v(pad) - $supply/2)
-  if error < $besterror
-    set besterror = "$&error"
-    set best = $code
+  if v(pad) < $half
+    let trial = $code + $weight
+    set code = "$&trial"
   end
 end
-set pucode = $best
+set pucode = $code
+if $code < 31
+  foreach bit 0 1 2 3 4
+    let level = (floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))*$supply
+    alter vpu$bit dc = $&level
+  end
+  op
+  let below = abs(v(pad) - $half)
+  set below = "$&below"
+  let next = $code + 1
+  foreach bit 0 1 2 3 4
+    let level = (floor(next/2^$bit) - 2*floor(next/2^($bit + 1)))*$supply
+    alter vpu$bit dc = $&level
+  end
+  op
+  if abs(v(pad) - $half) < $below
+    let next = $code + 1
+    set pucode = "$&next"
+  end
+end
 
-* pull-down code: every slice down, 50 ohm to VDD
-foreach source vword_m1_3 vword_m2_3 vword_m3_3 vword_p1_3 vword_p2_3 vword_p3_3
+* pull-down code the same way: every slice down, 50 ohm to VDD
+foreach source vword_m1_2 vword_m2_2 vword_m3_2 vword_p1_2 vword_p2_2 vword_p3_2
   alter $source dc = 0
 end
 alter vsense dc = $supply
-set best = -1
-set besterror = 1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let bit0 = ($code - 2*floor($code/2))*$supply
-  let bit1 = (floor($code/2) - 2*floor($code/4))*$supply
-  let bit2 = (floor($code/4) - 2*floor($code/8))*$supply
-  let bit3 = (floor($code/8) - 2*floor($code/16))*$supply
-  let bit4 = floor($code/16)*$supply
-  alter vpd0 dc = $&bit0
-  alter vpd1 dc = $&bit1
-  alter vpd2 dc = $&bit2
-  alter vpd3 dc = $&bit3
-  alter vpd4 dc = $&bit4
+set code = 0
+foreach weight 16 8 4 2 1
+  let trial = $code + $weight
+  foreach bit 0 1 2 3 4
+    let level = (floor(trial/2^$bit) - 2*floor(trial/2^($bit + 1)))*$supply
+    alter vpd$bit dc = $&level
+  end
   op
-  let error = abs(v(pad) - $supply/2)
-  if error < $besterror
-    set besterror = "$&error"
-    set best = $code
+  if v(pad) > $half
+    let trial = $code + $weight
+    set code = "$&trial"
   end
 end
-set pdcode = $best
-
-* both codes in place
-foreach pair 0 1 2 3 4
-  let bit = (floor($pucode/2^$pair) - 2*floor($pucode/2^($pair + 1)))*$supply
-  alter vpu$pair dc = $&bit
-  let bit = (floor($pdcode/2^$pair) - 2*floor($pdcode/2^($pair + 1)))*$supply
-  alter vpd$pair dc = $&bit
+set pdcode = $code
+if $code < 31
+  foreach bit 0 1 2 3 4
+    let level = (floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))*$supply
+    alter vpd$bit dc = $&level
+  end
+  op
+  let below = abs(v(pad) - $half)
+  set below = "$&below"
+  let next = $code + 1
+  foreach bit 0 1 2 3 4
+    let level = (floor(next/2^$bit) - 2*floor(next/2^($bit + 1)))*$supply
+    alter vpd$bit dc = $&level
+  end
+  op
+  if abs(v(pad) - $half) < $below
+    let next = $code + 1
+    set pdcode = "$&next"
+  end
 end
 
-* every driver state: 4 x (main segments up) + (post slices up) slices up,
-* pad moved 10 mV either side of its level through the 50 ohm load
+* both codes in place
+foreach bit 0 1 2 3 4
+  let level = (floor($pucode/2^$bit) - 2*floor($pucode/2^($bit + 1)))*$supply
+  alter vpu$bit dc = $&level
+  let level = (floor($pdcode/2^$bit) - 2*floor($pdcode/2^($bit + 1)))*$supply
+  alter vpd$bit dc = $&level
+end
+
+* every driver state, 4 x (main segments up) + (post slices up) slices up,
+* with the pad moved 10 mV either side of its level through the 50 ohm load
 set lowest = 1e9
 set highest = 0
 foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let mains = floor($state/4)
   let posts = $state - 4*mains
   let on = floor((mains + 3)/4)*$supply
-  alter vword_m1_3 dc = $&on
+  alter vword_m1_2 dc = $&on
   let on = floor((mains + 2)/4)*$supply
-  alter vword_m2_3 dc = $&on
+  alter vword_m2_2 dc = $&on
   let on = floor((mains + 1)/4)*$supply
-  alter vword_m3_3 dc = $&on
+  alter vword_m3_2 dc = $&on
   let on = floor((posts + 3)/4)*$supply
-  alter vword_p1_3 dc = $&on
+  alter vword_p1_2 dc = $&on
   let on = floor((posts + 2)/4)*$supply
-  alter vword_p2_3 dc = $&on
+  alter vword_p2_2 dc = $&on
   let on = floor((posts + 1)/4)*$supply
-  alter vword_p3_3 dc = $&on
+  alter vword_p3_2 dc = $&on
   alter vsense dc = -20m
   op
   let padlow = v(pad)
@@ -216,12 +246,10 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let currenthigh = (v(pad) - v(sense))/50
   let ohm = -(v(pad) - $padlow)/(currenthigh - $currentlow)
   set ohm = "$&ohm"
-  alter vsense dc = 0
-  op
-  let driver_level_mv_$state = 1000*v(pad)
-  let driver_ohm_$state = $ohm
+  let driver_level_mv_$state = 500*(v(pad) + $padlow)
+  let driver_ohm_$state = ohm
   print driver_level_mv_$state driver_ohm_$state
-  let level = 1000*v(pad)
+  let level = 500*(v(pad) + $padlow)
   set level$state = "$&level"
   if $ohm < $lowest
     set lowest = $ohm
@@ -260,17 +288,62 @@ print driver_fir_off_mv_0 driver_fir_off_mv_1 driver_fir_off_mv_2 driver_fir_off
 print driver_fir_on_mv_0 driver_fir_on_mv_1 driver_fir_on_mv_2 driver_fir_on_mv_3
 print driver_rlm
 
-* transmit power over ten ck0 cycles of PRBS symbols, into 50 ohm
+* transmit power over ten ck0 cycles (40 symbols) into 50 ohm, the clock
+* pins counted from the current into each phase net
 alter vsense dc = 0
 tran 1p 6.3n
-meas tran driveravg avg i(vdriver) from=1.12n to=6.12n
-meas tran serialiseravg avg i(vserialiser) from=1.12n to=6.12n
-meas tran clockavg avg i(vclock) from=1.12n to=6.12n
+meas tran driveravg avg i(vdriver) from=1.2n to=6.2n
+meas tran serialiseravg avg i(vserialiser) from=1.2n to=6.2n
+let clockpins = v(ck0)*(v(phase0) - v(ck0)) + v(ck90)*(v(phase90) - v(ck90))
+let clockpins = (clockpins + v(ck180)*(v(phase180) - v(ck180)) + v(ck270)*(v(phase270) - v(ck270)))/200
+meas tran clockavg avg clockpins from=1.2n to=6.2n
+let termination = v(pad)*v(pad)/50
+meas tran terminationavg avg termination from=1.2n to=6.2n
 let tx_driver_mw = -1000*driveravg*$supply
 let tx_serialiser_mw = -1000*serialiseravg*$supply
-let tx_phase_drivers_mw = -1000*clockavg*$supply
-let tx_total_mw = tx_driver_mw + tx_serialiser_mw
+let tx_clock_pins_mw = 1000*clockavg
+let tx_termination_mw = 1000*terminationavg
+let tx_total_mw = tx_driver_mw + tx_serialiser_mw + tx_clock_pins_mw
 let tx_energy_pj_per_bit = tx_total_mw/16
-print tx_driver_mw tx_serialiser_mw tx_phase_drivers_mw tx_total_mw tx_energy_pj_per_bit
+print tx_driver_mw tx_termination_mw tx_serialiser_mw tx_clock_pins_mw
+print tx_total_mw tx_energy_pj_per_bit
+
+* every symbol of words 1 to 10 at the pad, 100 ps into its window, against
+* the static level of its state (4 x symbol + 3 - previous symbol)
+compose symbols values 0 0 1 3 0 1 1 0 1 2 3 1 0 1 1 3 1 2 1 1 0 2 2 3 3 0 1 2 0 1 0 3 1 3 2 1 1 3 2 2 1 3 0 2 1 0 3 2
+let statelevel = vector(16)
+let statelevel[0] = $level0
+let statelevel[1] = $level1
+let statelevel[2] = $level2
+let statelevel[3] = $level3
+let statelevel[4] = $level4
+let statelevel[5] = $level5
+let statelevel[6] = $level6
+let statelevel[7] = $level7
+let statelevel[8] = $level8
+let statelevel[9] = $level9
+let statelevel[10] = $level10
+let statelevel[11] = $level11
+let statelevel[12] = $level12
+let statelevel[13] = $level13
+let statelevel[14] = $level14
+let statelevel[15] = $level15
+let tx_level_error_mv = 0
+let symbol = 4
+while symbol < 44
+  let word = floor(symbol/4)
+  let slot = symbol - 4*word
+  let window = slot + 2 - 4*floor((slot + 2)/4)
+  let cycle = word + floor((slot + 2)/4)
+  let tsample = 200p + cycle*500p + window*125p + 100p
+  meas tran padnow find v(pad) at=$&tsample
+  let state = 4*symbols[symbol] + 3 - symbols[symbol - 1]
+  let error = abs(1000*padnow - statelevel[state])
+  if error > tx_level_error_mv
+    let tx_level_error_mv = error
+  end
+  let symbol = symbol + 1
+end
+print tx_level_error_mv
 .endc
 .end

@@ -26,7 +26,8 @@ FLOP = "DFFHQNx1_ASAP7_75t_R"
 UI = 125e-12
 CK_PERIOD = 500e-12
 STROBE_PERIOD = 250e-12
-T0 = 200e-12
+T0 = 400e-12
+RAMP = 200e-12
 EDGE = 20e-12
 PREAMBLE = 16
 WORDS = 9
@@ -101,8 +102,10 @@ def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behaviou
         parts.append(drop_subckts(BEHAVIOURAL.read_text(), set(CELLS + PARENTS) - set(behavioural)))
         parts.append(f".param bdelay={20 + 1.5 * codes['delay']:.1f}p")
 
+    # Supplies ramp up from zero, because the operating point of the whole lane
+    # does not converge (the transient starts with uic instead)
     b = ["* supplies"]
-    b += [f"{src} {net} 0 {{vdd}}" for src, net in
+    b += [f"{src} {net} 0 pwl(0 0 {RAMP * 1e12:.0f}p {{vdd}})" for src, net in
           [("vser", "vdd_ser"), ("vdrv", "vdd_drv"), ("vrx", "vdd_rx"), ("vstb", "vdd_stb"),
            ("vbench", "vdd_bench")]]
 
@@ -158,9 +161,8 @@ def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behaviou
     saved = (["v(dq_rx)", "v(dq_tx)", "v(ck_even)", "v(ck_odd)", "v(dqs_rx)"]
              + [f"v(cqe{k})" for k in range(7)] + [f"v(cqo{k})" for k in range(7)]
              + [f"i({s})" for s in SUPPLIES.values()])
-    # A gigaohm from every node lets the operating point of the latches converge
-    b.append(".option rshunt=1e9 klu")
-    b.append(f".tran 1p {t_stop * 1e12:.0f}p")
+    b.append(".option klu")
+    b.append(f".tran 1p {t_stop * 1e12:.0f}p uic")
     b.append(".control")
     b.append("set wr_singlescale")
     b.append("set wr_vecnames")

@@ -17,7 +17,6 @@ Xodt pad en pd0 pd1 pd2 pd3 pd4 vdd 0 odt
 Vforce forced 0 0
 Xforced forced en pd0 pd1 pd2 pd3 pd4 vdd 0 odt
 
-.option noopiter
 .control
 op
 let supply = v(vdd)
@@ -46,10 +45,32 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
 end
 set pdcode = $best
+
+* resolution: termination at VDD/2 one code either side
+let code = $pdcode - 1
+foreach bit 0 1 2 3 4
+  let level = (floor(code/2^$bit) - 2*floor(code/2^($bit + 1)))*$supply
+  alter vpd$bit dc = $&level
+end
+op
+let ohm = 50*v(pad)/($supply - v(pad))
+set ohmbelow = "$&ohm"
+let code = $pdcode + 1
+foreach bit 0 1 2 3 4
+  let level = (floor(code/2^$bit) - 2*floor(code/2^($bit + 1)))*$supply
+  alter vpd$bit dc = $&level
+end
+op
+let ohm = 50*v(pad)/($supply - v(pad))
+set ohmabove = "$&ohm"
+
 foreach bit 0 1 2 3 4
   let level = (floor($pdcode/2^$bit) - 2*floor($pdcode/2^($bit + 1)))*$supply
   alter vpd$bit dc = $&level
 end
+op
+let step = 50*($ohmbelow - $ohmabove)/(50*v(pad)/($supply - v(pad)))
+set step = "$&step"
 
 * small-signal impedance (5 mV either side) and V/I from 0 to 350 mV
 set lowest = 1e9
@@ -114,7 +135,8 @@ let odt_max_ohm = $highest
 let odt_static_min_ohm = $staticlowest
 let odt_static_max_ohm = $statichighest
 let odt_return_loss_db = $worstloss
+let odt_code_step_pct = $step
 print odt_pd_code odt_min_ohm odt_max_ohm odt_static_min_ohm odt_static_max_ohm
-print odt_return_loss_db odt_off_ua
+print odt_code_step_pct odt_return_loss_db odt_off_ua
 .endc
 .end

@@ -1,11 +1,14 @@
 ser4to1_tb: 4:1 serialiser fed by kit flip-flops on ck0, into the driver predriver
 Vsupply vdd 0 {vdd}
 
-* 2 GHz phases, 20 ps edges, each through a kit inverter
-Vphase0 phase0 0 pulse({vdd} 0 100p 20p 20p 230p 500p)
-Vphase90 phase90 0 pulse({vdd} 0 225p 20p 20p 230p 500p)
-Vphase180 phase180 0 pulse(0 {vdd} 100p 20p 20p 230p 500p)
-Vphase270 phase270 0 pulse(0 {vdd} 225p 20p 20p 230p 500p)
+* 2 GHz phases, 20 ps edges, each through a kit inverter. They start in
+* window 2 (ck90 and ck180 high) so the relaunch latches are open at the
+* operating point. With the latches shut their outputs float and the
+* operating point does not converge.
+Vphase0 phase0 0 pulse({vdd} 0 190p 20p 20p 230p 500p)
+Vphase90 phase90 0 pulse(0 {vdd} 65p 20p 20p 230p 500p)
+Vphase180 phase180 0 pulse(0 {vdd} 190p 20p 20p 230p 500p)
+Vphase270 phase270 0 pulse({vdd} 0 65p 20p 20p 230p 500p)
 Xck0 0 vdd phase0 ck0 INVx3_ASAP7_75t_R
 Xck90 0 vdd phase90 ck90 INVx3_ASAP7_75t_R
 Xck180 0 vdd phase180 ck180 INVx3_ASAP7_75t_R
@@ -15,24 +18,23 @@ Xck270 0 vdd phase270 ck270 INVx3_ASAP7_75t_R
 * Each D carries the inverse of word k from half a cycle before the ck0 edge
 * that launches it. Words 0 to 3 toggle every input, words 4 to 12 are PRBS7
 * and word 13 toggles every input again, so every node moves in the last cycle.
-* D starts high, QN is held low for the operating point and gmin is raised
-* to 1e-10 S (below), because without all three the kit flip-flop's operating
-* point ends in NaN at one corner or another.
-Vdata0 data0 0 pwl(0p {vdd} 20p {vdd} 40p 0 340p 0 360p {vdd} 840p {vdd}
-+ 860p 0 1340p 0 1360p {vdd} 2340p {vdd} 2360p 0 2840p 0 2860p {vdd}
-+ 3840p {vdd} 3860p 0 4340p 0 4360p {vdd} 5340p {vdd} 5360p 0 6340p 0
-+ 6360p {vdd})
-Vdata1 data1 0 pwl(0p {vdd} 340p {vdd} 360p 0 840p 0 860p {vdd} 1340p {vdd}
-+ 1360p 0 1840p 0 1860p {vdd} 2840p {vdd} 2860p 0 3340p 0 3360p {vdd}
-+ 3840p {vdd} 3860p 0 5340p 0 5360p {vdd} 5840p {vdd} 5860p 0 6340p 0
-+ 6360p {vdd})
-Vdata2 data2 0 pwl(0p {vdd} 20p {vdd} 40p 0 340p 0 360p {vdd} 840p {vdd}
-+ 860p 0 1340p 0 1360p {vdd} 4340p {vdd} 4360p 0 4840p 0 4860p {vdd}
-+ 6340p {vdd} 6360p 0)
-Vdata3 data3 0 pwl(0p {vdd} 340p {vdd} 360p 0 840p 0 860p {vdd} 1340p {vdd}
-+ 1360p 0 1840p 0 1860p {vdd} 2340p {vdd} 2360p 0 2840p 0 2860p {vdd}
-+ 3340p {vdd} 3360p 0 4340p 0 4360p {vdd} 5340p {vdd} 5360p 0 6340p 0
-+ 6360p {vdd})
+* D starts high and QN is held low for the operating point, because the kit
+* flip-flop's operating point ends in NaN at ff without them.
+Vdata0 data0 0 pwl(0p {vdd} 20p {vdd} 40p 0 440p 0 460p {vdd} 940p {vdd}
++ 960p 0 1440p 0 1460p {vdd} 2440p {vdd} 2460p 0 2940p 0 2960p {vdd}
++ 3940p {vdd} 3960p 0 4440p 0 4460p {vdd} 5440p {vdd} 5460p 0 6440p 0
++ 6460p {vdd})
+Vdata1 data1 0 pwl(0p {vdd} 440p {vdd} 460p 0 940p 0 960p {vdd} 1440p {vdd}
++ 1460p 0 1940p 0 1960p {vdd} 2940p {vdd} 2960p 0 3440p 0 3460p {vdd}
++ 3940p {vdd} 3960p 0 5440p 0 5460p {vdd} 5940p {vdd} 5960p 0 6440p 0
++ 6460p {vdd})
+Vdata2 data2 0 pwl(0p {vdd} 20p {vdd} 40p 0 440p 0 460p {vdd} 940p {vdd}
++ 960p 0 1440p 0 1460p {vdd} 4440p {vdd} 4460p 0 4940p 0 4960p {vdd}
++ 6440p {vdd} 6460p 0)
+Vdata3 data3 0 pwl(0p {vdd} 440p {vdd} 460p 0 940p 0 960p {vdd} 1440p {vdd}
++ 1460p 0 1940p 0 1960p {vdd} 2440p {vdd} 2460p 0 2940p 0 2960p {vdd}
++ 3440p {vdd} 3460p 0 4440p 0 4460p {vdd} 5440p {vdd} 5460p 0 6440p 0
++ 6460p {vdd})
 Xgear0 0 vdd ck0 data0 d0 DFFHQNx1_ASAP7_75t_R
 Xgear1 0 vdd ck0 data1 d1 DFFHQNx1_ASAP7_75t_R
 Xgear2 0 vdd ck0 data2 d2 DFFHQNx1_ASAP7_75t_R
@@ -46,9 +48,8 @@ Xdriver q 0 0 0 0 0 code code code code 0 code code code code 0 pad vdd 0 sst_dr
 Cpad pad 0 200f
 Rterm pad 0 50
 
-.option gmin=1e-10
 .ic v(d0)=0 v(d1)=0 v(d2)=0 v(d3)=0
-.tran 1p 7.5n
+.tran 1p 7.6n
 .control
 run
 let half = 0.5*v(vdd)[0]
@@ -65,6 +66,7 @@ meas tran ck90fall when v(ck90)=$&half fall=1 td=$&tcycle
 meas tran ck270rise when v(ck270)=$&half rise=1 td=$&tcycle
 let tlate = tcycle + 100p
 meas tran ck180fall when v(ck180)=$&half fall=1 td=$&tlate
+
 * window of each branch input, in the order held0 held1 inverse2 inverse3,
 * then the latch's open time for d0 and d1
 let opens = vector(6)
@@ -138,12 +140,13 @@ let ser_margin_ps = vecmin(margins)
 print ser_margin_held0_ps ser_margin_held1_ps ser_margin_inverse2_ps ser_margin_inverse3_ps
 print ser_margin_latch_ps ser_margin_ps
 
-* q sampled three times in every window, words 0 to 13
+* q sampled 60, 90 and 120 ps into every window, words 0 to 13, and the
+* closest any sample comes to VDD/2
 compose expected values 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 1 0 0 0
 compose window values 2 3 0 1
 let symbol = 0
 let ser_errors = 0
-let ser_level_mv = 1000
+let ser_level_margin_mv = 1000
 while symbol < 56
   let word = floor(symbol/4)
   let which = window[symbol - 4*word]
@@ -163,14 +166,14 @@ while symbol < 56
     if high <> expected[symbol]
       let wrong = 1
     end
-    if abs(level - half)*1000 < ser_level_mv
-      let ser_level_mv = abs(level - half)*1000
+    if abs(level - half)*1000 < ser_level_margin_mv
+      let ser_level_margin_mv = abs(level - half)*1000
     end
   end
   let ser_errors = ser_errors + wrong
   let symbol = symbol + 1
 end
 let ser_symbols = symbol
-print ser_symbols ser_errors ser_level_mv
+print ser_symbols ser_errors ser_level_margin_mv
 .endc
 .end

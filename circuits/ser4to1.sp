@@ -14,14 +14,20 @@
 *   window 0, 500 to 625 ps    d0 of word k
 *   window 1, 625 to 750 ps    d1 of word k
 *
+* Window 1 shuts on the same edge that opens the latches (ck0 falling, ck180
+* rising), so d1 changes one latch delay after its window has shut. That
+* delay is the tightest timing margin of the block.
+*
 * The relaunch latches are dynamic. Their clock devices sit next to the output
 * and the device nearest the output is off for all of windows 0 and 1, so the
 * held node never shares charge while it is read. They hold for 375 ps at
-* 2 GHz and drift if the phases stop.
+* 2 GHz and drift if the phases stop. With the latches shut the held nodes
+* float at DC, so a bench must start the phases in window 2 (ck90 and ck180
+* high) or its operating point will not converge.
 
 .subckt ser4to1 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss
 * relaunch latch for d0, open while ck180 and ck90 are high
-* two fins each, the held node drives only one branch
+* two fins: 250 ps to settle, and a slower latch only widens the d1 margin
 Npheld0a held0a d0 vdd vdd pmos_lvt l=20n nfin=2
 Npheld0b held0b ck270 held0a vdd pmos_lvt l=20n nfin=2
 Npheld0c held0 ck0 held0b vdd pmos_lvt l=20n nfin=2

@@ -1,13 +1,16 @@
 * sst_driver: segmented SST PAM4 driver, 15 slices of 750 ohm
 *
-* A slice is a data switch behind six resistor legs, each leg a resistor (at
-* the pad) in series with its own code FinFET. The legs are weighted 16
-* (always on), 1, 2, 4, 8 and 16, so the code scales resistor and FinFET
-* together and takes up the 20 % resistor spread as well as the FinFET's.
-* With a single fixed resistor behind a coded FinFET, the FinFET would have
-* to take up the resistor spread too. Its share of the slice then reaches 44 %
-* at ff, which on the kit's I-V curves puts the mid-swing states near 59 ohm,
-* and ss to ff needs a factor of 4.8 in FinFET strength.
+* A slice is six legs in parallel, weighted 20 (always on), 1, 2, 4, 8 and
+* 16. Each leg is a code FinFET at the rail, a data switch and a resistor at
+* the pad, so the code scales resistor and FinFETs together and takes up the
+* 20 % resistor spread as well as the FinFETs'. A single fixed resistor behind
+* one coded FinFET cannot do both: the FinFET must then take up the resistor
+* spread too, its share of the slice reaches 44 % at ff, which on the kit's
+* I-V curves puts the mid-swing states near 59 ohm, and ss to ff needs a
+* factor of 4.8 in FinFET strength. A switch shared by all legs of a slice was
+* tried first. The shared node of a slice that turns off then discharges into
+* the pad through the legs, which left up to 15 mV of tail at the eye centre
+* at tt.
 *
 * The four slices of a main segment are one slice with four times the fins
 * and a quarter of the resistance. An m=4 subcircuit instance does not scale
@@ -19,91 +22,114 @@
 * first stage small, it is the serialiser's load
 Np1 stage1 in vdd vdd pmos_lvt l=20n nfin=3
 Nn1 stage1 in vss vss nmos_lvt l=20n nfin=2
-* fanout of about 4 per stage
-Np2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=10
-Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=8
-* 672 switch fins (about 34 fF), edges near 15 ps
-Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=48
-Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=36
+* fanout of about 4.5 a stage
+Np2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=12
+Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=10
+* 816 switch fins (about 41 fF)
+Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=58
+Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=44
 .ends
 
-* predriver for a post slice, a quarter of the main one for equal delay
+* predriver for a post slice, a quarter of the main one at the last stage
 .subckt sst_predriver1 in gate vdd vss
 Np1 stage1 in vdd vdd pmos_lvt l=20n nfin=1
 Nn1 stage1 in vss vss nmos_lvt l=20n nfin=1
 Np2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=3
-Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=2
-Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=12
-Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=9
+Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=3
+Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=15
+Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=11
 .ends
 
 * four slices merged (main segment)
 .subckt sst_slice4 gate pad pub0 pub1 pub2 pub3 pub4 pd0 pd1 pd2 pd3 pd4 vdd vss
-* pull-up switch, about 70 ohm a slice (9 %), small so the legs keep the range
-Npswitch up gate vdd vdd pmos_slvt l=20n nfin=384
-* legs: FinFET 15 % of each leg so it stays linear, binary weights from 8 fins
-Npbase up vss upbase vdd pmos_slvt l=20n nfin=128
-Np0 up pub0 up0 vdd pmos_slvt l=20n nfin=8
-Np1 up pub1 up1 vdd pmos_slvt l=20n nfin=16
-Np2 up pub2 up2 vdd pmos_slvt l=20n nfin=32
-Np3 up pub3 up3 vdd pmos_slvt l=20n nfin=64
-Np4 up pub4 up4 vdd pmos_slvt l=20n nfin=128
-* sized for the 50 ohm code at tt near mid-range (15 or 16)
-Rupbase upbase pad {275*rfactor}
-Rup0 up0 pad {4400*rfactor}
-Rup1 up1 pad {2200*rfactor}
-Rup2 up2 pad {1100*rfactor}
-Rup3 up3 pad {550*rfactor}
-Rup4 up4 pad {275*rfactor}
+* pull-up code FETs at the rail, base leg always on
+* two fins a unit for code and switch: together 28 % of the leg, which
+* keeps the leg linear and puts the tt code at 15 of 0 to 31
+Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=160
+Npcode0 upcode0 pub0 vdd vdd pmos_slvt l=20n nfin=8
+Npcode1 upcode1 pub1 vdd vdd pmos_slvt l=20n nfin=16
+Npcode2 upcode2 pub2 vdd vdd pmos_slvt l=20n nfin=32
+Npcode3 upcode3 pub3 vdd vdd pmos_slvt l=20n nfin=64
+Npcode4 upcode4 pub4 vdd vdd pmos_slvt l=20n nfin=128
+* data switches, one a leg, so a slice that turns off strands its charge
+* at the rail instead of dumping it into the pad
+Npswitchbase upbase gate upcodebase vdd pmos_slvt l=20n nfin=160
+Npswitch0 up0 gate upcode0 vdd pmos_slvt l=20n nfin=8
+Npswitch1 up1 gate upcode1 vdd pmos_slvt l=20n nfin=16
+Npswitch2 up2 gate upcode2 vdd pmos_slvt l=20n nfin=32
+Npswitch3 up3 gate upcode3 vdd pmos_slvt l=20n nfin=64
+Npswitch4 up4 gate upcode4 vdd pmos_slvt l=20n nfin=128
+* resistors, 72 % of each leg
+Rupbase upbase pad {240*rfactor}
+Rup0 up0 pad {4800*rfactor}
+Rup1 up1 pad {2400*rfactor}
+Rup2 up2 pad {1200*rfactor}
+Rup3 up3 pad {600*rfactor}
+Rup4 up4 pad {300*rfactor}
 
-* pull-down switch, about 70 ohm a slice
-Nnswitch down gate vss vss nmos_slvt l=20n nfin=288
-* legs: same fins as the pull-up, the NMOS is stronger so the FinFET is 11 %
-Nnbase down vdd downbase vss nmos_slvt l=20n nfin=128
-Nn0 down pd0 down0 vss nmos_slvt l=20n nfin=8
-Nn1 down pd1 down1 vss nmos_slvt l=20n nfin=16
-Nn2 down pd2 down2 vss nmos_slvt l=20n nfin=32
-Nn3 down pd3 down3 vss nmos_slvt l=20n nfin=64
-Nn4 down pd4 down4 vss nmos_slvt l=20n nfin=128
-Rdownbase downbase pad {300*rfactor}
-Rdown0 down0 pad {4800*rfactor}
-Rdown1 down1 pad {2400*rfactor}
-Rdown2 down2 pad {1200*rfactor}
-Rdown3 down3 pad {600*rfactor}
-Rdown4 down4 pad {300*rfactor}
+* pull-down, same fins as the pull-up on a larger resistor because the NMOS
+* is stronger
+Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=160
+Nncode0 downcode0 pd0 vss vss nmos_slvt l=20n nfin=8
+Nncode1 downcode1 pd1 vss vss nmos_slvt l=20n nfin=16
+Nncode2 downcode2 pd2 vss vss nmos_slvt l=20n nfin=32
+Nncode3 downcode3 pd3 vss vss nmos_slvt l=20n nfin=64
+Nncode4 downcode4 pd4 vss vss nmos_slvt l=20n nfin=128
+Nnswitchbase downbase gate downcodebase vss nmos_slvt l=20n nfin=160
+Nnswitch0 down0 gate downcode0 vss nmos_slvt l=20n nfin=8
+Nnswitch1 down1 gate downcode1 vss nmos_slvt l=20n nfin=16
+Nnswitch2 down2 gate downcode2 vss nmos_slvt l=20n nfin=32
+Nnswitch3 down3 gate downcode3 vss nmos_slvt l=20n nfin=64
+Nnswitch4 down4 gate downcode4 vss nmos_slvt l=20n nfin=128
+Rdownbase downbase pad {260*rfactor}
+Rdown0 down0 pad {5200*rfactor}
+Rdown1 down1 pad {2600*rfactor}
+Rdown2 down2 pad {1300*rfactor}
+Rdown3 down3 pad {650*rfactor}
+Rdown4 down4 pad {325*rfactor}
 .ends
-
 * single slice (post cursor), a quarter of the above
 .subckt sst_slice1 gate pad pub0 pub1 pub2 pub3 pub4 pd0 pd1 pd2 pd3 pd4 vdd vss
-Npswitch up gate vdd vdd pmos_slvt l=20n nfin=96
-Npbase up vss upbase vdd pmos_slvt l=20n nfin=32
-Np0 up pub0 up0 vdd pmos_slvt l=20n nfin=2
-Np1 up pub1 up1 vdd pmos_slvt l=20n nfin=4
-Np2 up pub2 up2 vdd pmos_slvt l=20n nfin=8
-Np3 up pub3 up3 vdd pmos_slvt l=20n nfin=16
-Np4 up pub4 up4 vdd pmos_slvt l=20n nfin=32
-Rupbase upbase pad {1100*rfactor}
-Rup0 up0 pad {17600*rfactor}
-Rup1 up1 pad {8800*rfactor}
-Rup2 up2 pad {4400*rfactor}
-Rup3 up3 pad {2200*rfactor}
-Rup4 up4 pad {1100*rfactor}
+* pull-up
+Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=40
+Npcode0 upcode0 pub0 vdd vdd pmos_slvt l=20n nfin=2
+Npcode1 upcode1 pub1 vdd vdd pmos_slvt l=20n nfin=4
+Npcode2 upcode2 pub2 vdd vdd pmos_slvt l=20n nfin=8
+Npcode3 upcode3 pub3 vdd vdd pmos_slvt l=20n nfin=16
+Npcode4 upcode4 pub4 vdd vdd pmos_slvt l=20n nfin=32
+Npswitchbase upbase gate upcodebase vdd pmos_slvt l=20n nfin=40
+Npswitch0 up0 gate upcode0 vdd pmos_slvt l=20n nfin=2
+Npswitch1 up1 gate upcode1 vdd pmos_slvt l=20n nfin=4
+Npswitch2 up2 gate upcode2 vdd pmos_slvt l=20n nfin=8
+Npswitch3 up3 gate upcode3 vdd pmos_slvt l=20n nfin=16
+Npswitch4 up4 gate upcode4 vdd pmos_slvt l=20n nfin=32
+Rupbase upbase pad {960*rfactor}
+Rup0 up0 pad {19200*rfactor}
+Rup1 up1 pad {9600*rfactor}
+Rup2 up2 pad {4800*rfactor}
+Rup3 up3 pad {2400*rfactor}
+Rup4 up4 pad {1200*rfactor}
 
-Nnswitch down gate vss vss nmos_slvt l=20n nfin=72
-Nnbase down vdd downbase vss nmos_slvt l=20n nfin=32
-Nn0 down pd0 down0 vss nmos_slvt l=20n nfin=2
-Nn1 down pd1 down1 vss nmos_slvt l=20n nfin=4
-Nn2 down pd2 down2 vss nmos_slvt l=20n nfin=8
-Nn3 down pd3 down3 vss nmos_slvt l=20n nfin=16
-Nn4 down pd4 down4 vss nmos_slvt l=20n nfin=32
-Rdownbase downbase pad {1200*rfactor}
-Rdown0 down0 pad {19200*rfactor}
-Rdown1 down1 pad {9600*rfactor}
-Rdown2 down2 pad {4800*rfactor}
-Rdown3 down3 pad {2400*rfactor}
-Rdown4 down4 pad {1200*rfactor}
+* pull-down
+Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=40
+Nncode0 downcode0 pd0 vss vss nmos_slvt l=20n nfin=2
+Nncode1 downcode1 pd1 vss vss nmos_slvt l=20n nfin=4
+Nncode2 downcode2 pd2 vss vss nmos_slvt l=20n nfin=8
+Nncode3 downcode3 pd3 vss vss nmos_slvt l=20n nfin=16
+Nncode4 downcode4 pd4 vss vss nmos_slvt l=20n nfin=32
+Nnswitchbase downbase gate downcodebase vss nmos_slvt l=20n nfin=40
+Nnswitch0 down0 gate downcode0 vss nmos_slvt l=20n nfin=2
+Nnswitch1 down1 gate downcode1 vss nmos_slvt l=20n nfin=4
+Nnswitch2 down2 gate downcode2 vss nmos_slvt l=20n nfin=8
+Nnswitch3 down3 gate downcode3 vss nmos_slvt l=20n nfin=16
+Nnswitch4 down4 gate downcode4 vss nmos_slvt l=20n nfin=32
+Rdownbase downbase pad {1040*rfactor}
+Rdown0 down0 pad {20800*rfactor}
+Rdown1 down1 pad {10400*rfactor}
+Rdown2 down2 pad {5200*rfactor}
+Rdown3 down3 pad {2600*rfactor}
+Rdown4 down4 pad {1300*rfactor}
 .ends
-
 .subckt sst_driver m1 m2 m3 p1 p2 p3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss
 * pull-up code inverted for the PMOS legs, static, minimum size
 Npcode0 pub0 pu0 vdd vdd pmos_rvt l=20n nfin=2

@@ -10,67 +10,83 @@ Nsignp signb trim5 vdd vdd pmos_rvt l=20n nfin=1
 Nsignn signb trim5 vss vss nmos_rvt l=20n nfin=1
 
 * input select
-Npass gate calb in vss nmos_slvt l=20n nfin=2
-Nshort gate cal ref vss nmos_slvt l=20n nfin=1
+* Both gates see one series switch and one off switch, so kickback is the same on both sides.
+Npass gatein calb in vss nmos_slvt l=20n nfin=2
+Nshort gatein cal ref vss nmos_slvt l=20n nfin=2
+Nrefpass gateref vdd ref vss nmos_slvt l=20n nfin=2
+Nrefoff gateref vss ref vss nmos_slvt l=20n nfin=2
 
 * tail and input pair
-Ntail tail clkb vdd vdd pmos_slvt l=20n nfin=8
-Nin1 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin2 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin3 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin4 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin5 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin6 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin7 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin8 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin9 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin10 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin11 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nin12 int_in gate tail vdd pmos_slvt l=20n nfin=1
-Nref1 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref2 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref3 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref4 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref5 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref6 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref7 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref8 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref9 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref10 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref11 int_ref ref tail vdd pmos_slvt l=20n nfin=1
-Nref12 int_ref ref tail vdd pmos_slvt l=20n nfin=1
+* Six unit devices a side average their threshold draws. One fin each keeps
+* the pair in strong inversion, which widens the trim range in millivolts.
+Ntail tail clkb vdd vdd pmos_slvt l=20n nfin=16
+Nin1 int_in gatein tail vdd pmos_slvt l=20n nfin=1
+Nin2 int_in gatein tail vdd pmos_slvt l=20n nfin=1
+Nin3 int_in gatein tail vdd pmos_slvt l=20n nfin=1
+Nin4 int_in gatein tail vdd pmos_slvt l=20n nfin=1
+Nin5 int_in gatein tail vdd pmos_slvt l=20n nfin=1
+Nin6 int_in gatein tail vdd pmos_slvt l=20n nfin=1
+Nref1 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
+Nref2 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
+Nref3 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
+Nref4 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
+Nref5 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
+Nref6 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
+
+* integration nodes
+* The fixed load sets the trim step against the switch and wire capacitance of the trim bits.
+Cintin int_in vss {1.5f*cfactor}
+Cintref int_ref vss {1.5f*cfactor}
 
 * regenerative latch
-Nlatchpi clear set int_in vdd pmos_slvt l=20n nfin=2
-Nlatchpr set clear int_ref vdd pmos_slvt l=20n nfin=2
+* The PMOS half is split in three units because its offset is referred to the input almost undivided.
+Nlatchpi1 clear set int_in vdd pmos_slvt l=20n nfin=1
+Nlatchpi2 clear set int_in vdd pmos_slvt l=20n nfin=1
+Nlatchpi3 clear set int_in vdd pmos_slvt l=20n nfin=1
+Nlatchpr1 set clear int_ref vdd pmos_slvt l=20n nfin=1
+Nlatchpr2 set clear int_ref vdd pmos_slvt l=20n nfin=1
+Nlatchpr3 set clear int_ref vdd pmos_slvt l=20n nfin=1
 Nlatchni clear set vss vss nmos_slvt l=20n nfin=2
 Nlatchnr set clear vss vss nmos_slvt l=20n nfin=2
 
 * reset
-Nresetii int_in clkb vss vss nmos_lvt l=20n nfin=1
-Nresetir int_ref clkb vss vss nmos_lvt l=20n nfin=1
-Nresetoi clear clkb vss vss nmos_lvt l=20n nfin=1
-Nresetor set clkb vss vss nmos_lvt l=20n nfin=1
+* Integration nodes need four fins to empty the trim bank within half a period at ss.
+Nresetii int_in clkb vss vss nmos_lvt l=20n nfin=4
+Nresetir int_ref clkb vss vss nmos_lvt l=20n nfin=4
+Nresetoi clear clkb vss vss nmos_lvt l=20n nfin=2
+Nresetor set clkb vss vss nmos_lvt l=20n nfin=2
 
-* trim bank and its dummy
-Nsignr int_ref trim5 bank vss nmos_slvt l=20n nfin=4
-Nsigni int_in signb bank vss nmos_slvt l=20n nfin=4
-Ndummyr int_ref signb spare vss nmos_slvt l=20n nfin=4
-Ndummyi int_in trim5 spare vss nmos_slvt l=20n nfin=4
-Ncap0 trim0 bank trim0 vdd pmos_slvt l=20n nfin=1
-Ncap1 trim1 bank trim1 vdd pmos_slvt l=20n nfin=2
-Ncap2 trim2 bank trim2 vdd pmos_slvt l=20n nfin=4
-Ncap3 trim3 bank trim3 vdd pmos_slvt l=20n nfin=8
-Ncap4 trim4 bank trim4 vdd pmos_slvt l=20n nfin=16
-Ncapoff vss spare vss vdd pmos_slvt l=20n nfin=31
+* trim sign
+* trim5 high hangs the bank on int_ref, which raises the threshold. The spare node
+* carries the same switch and off-bank capacitance to the other side, so codes +0 and -0 match.
+Nsignr int_ref trim5 bank vss nmos_slvt l=20n nfin=6
+Nsigni int_in signb bank vss nmos_slvt l=20n nfin=6
+Nspareref int_ref signb spare vss nmos_slvt l=20n nfin=6
+Nsparein int_in trim5 spare vss nmos_slvt l=20n nfin=6
+Nspareoff spare vss vss vss nmos_slvt l=20n nfin=9
+
+* trim magnitude
+* Bit 0 is a series capacitor, so its step is smaller than the wire load of its own node.
+* Bit 1 is its switch and node alone. Bits 2 to 4 are sized from simulation for binary steps.
+Cbit0 bank bit0 {0.24f*cfactor}
+Nbit0 bit0 trim0 vss vss nmos_slvt l=20n nfin=1
+Nbit1 bank trim1 bit1 vss nmos_slvt l=20n nfin=1
+Nbit2 bank trim2 bit2 vss nmos_slvt l=20n nfin=1
+Cbit2 bit2 vss {0.28f*cfactor}
+Nbit3 bank trim3 bit3 vss nmos_slvt l=20n nfin=2
+Cbit3 bit3 vss {0.75f*cfactor}
+Nbit4 bank trim4 bit4 vss nmos_slvt l=20n nfin=3
+Cbit4 bit4 vss {2.1f*cfactor}
 
 * NOR SR latch
-Nsrpq1 qmid qb vdd vdd pmos_rvt l=20n nfin=2
-Nsrpq2 q clear qmid vdd pmos_rvt l=20n nfin=2
+* The comparator outputs drive the PMOS next to vdd. Its source and drain then sit at
+* vdd in either latch state, so the load on set and clear does not depend on q.
+Nsrpq1 qmid clear vdd vdd pmos_rvt l=20n nfin=2
+Nsrpq2 q qb qmid vdd pmos_rvt l=20n nfin=2
 Nsrnq1 q qb vss vss nmos_rvt l=20n nfin=1
 Nsrnq2 q clear vss vss nmos_rvt l=20n nfin=1
-Nsrpb1 qbmid q vdd vdd pmos_rvt l=20n nfin=2
-Nsrpb2 qb set qbmid vdd pmos_rvt l=20n nfin=2
+Nsrpb1 qbmid set vdd vdd pmos_rvt l=20n nfin=2
+Nsrpb2 qb q qbmid vdd pmos_rvt l=20n nfin=2
 Nsrnb1 qb q vss vss nmos_rvt l=20n nfin=1
 Nsrnb2 qb set vss vss nmos_rvt l=20n nfin=1
 .ends strongarm

@@ -1,0 +1,143 @@
+* adc: PAM4-like input into an ADC pair on a shared ladder, thermometer codes after the capture flip-flops
+
+* supplies (both ADCs on their own for power)
+Vsup vdd 0 {vdd}
+Vadc vadc 0 {vdd}
+
+* 4 GHz clocks, the odd one half a period later, 20 ps edges through kit buffers
+Vclkeven clkineven 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
+Vclkodd clkinodd 0 pulse(0 {vdd} 225p 20p 20p 105p 250p)
+Xbufeven 0 vdd clkineven clkeven BUFx4_ASAP7_75t_R
+Xbufodd 0 vdd clkinodd clkodd BUFx4_ASAP7_75t_R
+
+* ladder at base 4, span 5
+Vbase0 base0 0 dc 0
+Vbase1 base1 0 dc 0
+Vbase2 base2 0 dc {vdd}
+Vbase3 base3 0 dc 0
+Vspan0 span0 0 dc {vdd}
+Vspan1 span1 0 dc 0
+Vspan2 span2 0 dc {vdd}
+Vspan3 span3 0 dc 0
+Xladder t0 t1 t2 t3 t4 t5 t6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
+
+* PAM4-like input at 8 GBd, 25 ps transitions
+* Levels 68, 136, 204 and 272 mV (70 to 280 mV less 3 % of channel loss), each
+* sent 12 mV high and 12 mV low so that the level comparators see both signs.
+* The pad's Thevenin resistance and capacitance sit in front of the ADC inputs.
+Vsrc src 0 dc 0.068 ac 1 pwl(
++ 0p 56m 100p 56m 200p 56m 225p 260m 325p 260m 350p 284m 450p 284m 475p 124m
++ 575p 124m 600p 192m 700p 192m 725p 216m 825p 216m 850p 80m 950p 80m 975p 148m
++ 1075p 148m 1100p 284m 1200p 284m 1225p 148m 1325p 148m 1350p 260m 1450p 260m 1475p 124m
++ 1575p 124m 1600p 56m 1700p 56m 1725p 192m 1825p 192m 1850p 80m 1950p 80m 1975p 216m
++ 2075p 216m 2100p 148m 2200p 148m 2225p 192m 2325p 192m 2350p 216m 2450p 216m 2475p 124m
++ 2575p 124m 2600p 56m 2700p 56m 2725p 284m 2825p 284m 2850p 80m 2950p 80m 2975p 260m
++ 3075p 260m 3100p 260m 3200p 260m 3225p 192m 3325p 192m 3350p 284m 3450p 284m 3475p 148m
++ 3575p 148m 3600p 216m 3700p 216m 3725p 80m 3825p 80m 3850p 124m 3950p 124m 3975p 56m
++ 4075p 56m 4100p 56m 4200p 56m 4225p 260m 4325p 260m 4350p 216m 4450p 216m 4475p 192m
++ 4575p 192m 4600p 80m 4700p 80m 4725p 284m 4825p 284m 4850p 124m 4950p 124m 4975p 148m
++ )
+Rsrc src in 25
+Cpad in 0 200f
+Vinmeter in ineven dc 0
+
+* even and odd ADCs, trims at code 0
+Xeven ineven t0 t1 t2 t3 t4 t5 t6 clkeven 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ qe0 qe1 qe2 qe3 qe4 qe5 qe6 vadc 0 adc
+Xodd in t0 t1 t2 t3 t4 t5 t6 clkodd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ qo0 qo1 qo2 qo3 qo4 qo5 qo6 vadc 0 adc
+
+* capture flip-flops on the next rising edge of each ADC's own clock
+Xcapturee0 0 vdd clkeven qe0 qneven0 DFFHQNx1_ASAP7_75t_R
+Xcapturee1 0 vdd clkeven qe1 qneven1 DFFHQNx1_ASAP7_75t_R
+Xcapturee2 0 vdd clkeven qe2 qneven2 DFFHQNx1_ASAP7_75t_R
+Xcapturee3 0 vdd clkeven qe3 qneven3 DFFHQNx1_ASAP7_75t_R
+Xcapturee4 0 vdd clkeven qe4 qneven4 DFFHQNx1_ASAP7_75t_R
+Xcapturee5 0 vdd clkeven qe5 qneven5 DFFHQNx1_ASAP7_75t_R
+Xcapturee6 0 vdd clkeven qe6 qneven6 DFFHQNx1_ASAP7_75t_R
+Xcaptureo0 0 vdd clkodd qo0 qnodd0 DFFHQNx1_ASAP7_75t_R
+Xcaptureo1 0 vdd clkodd qo1 qnodd1 DFFHQNx1_ASAP7_75t_R
+Xcaptureo2 0 vdd clkodd qo2 qnodd2 DFFHQNx1_ASAP7_75t_R
+Xcaptureo3 0 vdd clkodd qo3 qnodd3 DFFHQNx1_ASAP7_75t_R
+Xcaptureo4 0 vdd clkodd qo4 qnodd4 DFFHQNx1_ASAP7_75t_R
+Xcaptureo5 0 vdd clkodd qo5 qnodd5 DFFHQNx1_ASAP7_75t_R
+Xcaptureo6 0 vdd clkodd qo6 qnodd6 DFFHQNx1_ASAP7_75t_R
+
+* wire load on the nets between blocks
+Cnet0 clkeven 0 {cwire*cfactor}
+Cnet1 clkodd 0 {cwire*cfactor}
+Cnet2 in 0 {cwire*cfactor}
+Cnet3 ineven 0 {cwire*cfactor}
+Cnet4 qe0 0 {cwire*cfactor}
+Cnet5 qe1 0 {cwire*cfactor}
+Cnet6 qe2 0 {cwire*cfactor}
+Cnet7 qe3 0 {cwire*cfactor}
+Cnet8 qe4 0 {cwire*cfactor}
+Cnet9 qe5 0 {cwire*cfactor}
+Cnet10 qe6 0 {cwire*cfactor}
+Cnet11 qo0 0 {cwire*cfactor}
+Cnet12 qo1 0 {cwire*cfactor}
+Cnet13 qo2 0 {cwire*cfactor}
+Cnet14 qo3 0 {cwire*cfactor}
+Cnet15 qo4 0 {cwire*cfactor}
+Cnet16 qo5 0 {cwire*cfactor}
+Cnet17 qo6 0 {cwire*cfactor}
+
+.option noopiter
+
+.control
+let supply = @vsup[dc]
+let half = supply / 2
+
+* input capacitance of one ADC at 1 GHz, clock low (reset) and clock high (decided)
+op
+ac lin 1 1g 1g
+let adc_cin_reset_ff = imag(i(vinmeter) / v(in)) / (2 * pi * 1e9) * 1e15
+alter @vclkeven[pulse] = [ $&supply 0 100p 20p 20p 105p 250p ]
+op
+ac lin 1 1g 1g
+let adc_cin_decided_ff = imag(i(vinmeter) / v(in)) / (2 * pi * 1e9) * 1e15
+alter @vclkeven[pulse] = [ 0 $&supply 100p 20p 20p 105p 250p ]
+print adc_cin_reset_ff adc_cin_decided_ff
+
+* 40 symbols, 20 a side
+tran 1p 5.2n
+meas tran adccurrent avg i(vadc) from=130p to=5130p
+let adc_pair_power_uw = -adccurrent * supply * 1e6
+
+* each code, as captured one period later, against the input and taps at the decision
+foreach side even odd
+  let checked = 0
+  let errors = 0
+  foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+    let next = $edge + 1
+    meas tran sampletime when v(clk$side)=$&half rise=$edge
+    meas tran capturetime when v(clk$side)=$&half rise=$&next
+    let decision = sampletime + 15p
+    let reading = capturetime + 100p
+    meas tran inlevel find v(in) at=$&decision
+    foreach bit 0 1 2 3 4 5 6
+      meas tran taplevel find v(t$bit) at=$&decision
+      meas tran captured find v(qn{$side}$bit) at=$&reading
+      let expected = inlevel > taplevel
+      let code = captured < half
+      if expected ne code
+        let errors = errors + 1
+        echo "code mismatch: $side ADC, edge $edge, comparator $bit"
+      end
+      let checked = checked + 1
+    end
+  end
+  let adc_{$side}_bits_checked = checked
+  let adc_{$side}_bit_errors = errors
+end
+print adc_even_bits_checked adc_even_bit_errors adc_odd_bits_checked adc_odd_bit_errors
+print adc_pair_power_uw
+.endc
+.end

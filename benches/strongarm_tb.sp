@@ -1,0 +1,280 @@
+* strongarm: trim step and range, decision time, power, clock load and kickback on a ladder tap
+
+* supplies (the comparator under test has its own for power)
+Vsup vdd 0 {vdd}
+Vdut vdut 0 {vdd}
+
+* clock at 4 GHz, 20 ps edges through a kit buffer, with an ammeter into the clock pin
+Vclkin clkin 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
+Xclkbuf 0 vdd clkin clk BUFx4_ASAP7_75t_R
+Vclkmeter clk clkdut dc 0
+Xclkodd 0 vdd clkin clkodd INVx2_ASAP7_75t_R
+
+* ladder codes (base 4, span 5 gives T0 near 65 mV and T6 near 270 mV at tt)
+Vbase0 base0 0 dc 0
+Vbase1 base1 0 dc 0
+Vbase2 base2 0 dc {vdd}
+Vbase3 base3 0 dc 0
+Vspan0 span0 0 dc {vdd}
+Vspan1 span1 0 dc 0
+Vspan2 span2 0 dc {vdd}
+Vspan3 span3 0 dc 0
+
+* loaded ladder, and an unloaded copy that gives the tap's own DC value
+Xladder t0 t1 t2 t3 t4 t5 t6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
+Xquiet u0 u1 u2 u3 u4 u5 u6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
+
+* input: DC level plus a pattern, through the pad's Thevenin resistance and capacitance
+Vin inlevel 0 dc 0.17
+Vdata inpattern inlevel pwl(0 -0.1 230p -0.1 250p 0)
+Rin inpattern in 25
+Cpad in 0 200f
+
+* trim and calibration inputs
+Vcal cal 0 dc 0
+Vtrim0 trim0 0 dc 0
+Vtrim1 trim1 0 dc 0
+Vtrim2 trim2 0 dc 0
+Vtrim3 trim3 0 dc 0
+Vtrim4 trim4 0 dc 0
+Vtrim5 trim5 0 dc 0
+
+* comparator under test on T3, its flip-flop, and the odd-phase comparator that shares the tap
+Xdut in t3 clkdut cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdut 0 strongarm
+Xcapture 0 vdd clk q qn DFFHQNx1_ASAP7_75t_R
+Xodd in t3 clkodd 0 0 0 0 0 0 0 qodd qbodd vdd 0 strongarm
+
+.option noopiter
+
+.control
+let supply = @vsup[dc]
+let half = supply / 2
+let resolution = 0
+
+* threshold search
+* Items 1 to 9 hold the ladder at base 4, span 5. Items 10 to 13 move T3 to the
+* low end (base 0, span 15) and the high end (base 15, span 0) of its range.
+foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let magnitude = 0
+  let sign = 1
+  let place = 0
+  if $item = 2
+    let magnitude = 1
+  end
+  if $item = 3
+    let magnitude = 1
+    let sign = 0
+  end
+  if $item = 4
+    let magnitude = 2
+  end
+  if $item = 5
+    let magnitude = 4
+  end
+  if $item = 6
+    let magnitude = 8
+  end
+  if $item = 7
+    let magnitude = 16
+  end
+  if $item = 8
+    let magnitude = 31
+  end
+  if $item = 9
+    let magnitude = 31
+    let sign = 0
+  end
+  if $item = 10
+    let magnitude = 31
+    let place = 1
+  end
+  if $item = 11
+    let magnitude = 31
+    let sign = 0
+    let place = 1
+  end
+  if $item = 12
+    let magnitude = 31
+    let place = 2
+  end
+  if $item = 13
+    let magnitude = 31
+    let sign = 0
+    let place = 2
+  end
+
+  foreach bit 0 1 2 3 4
+    let level = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
+    alter vtrim$bit dc = $&level
+  end
+  let level = sign * supply
+  alter vtrim5 dc = $&level
+
+  let base = 4
+  let span = 5
+  if place = 1
+    let base = 0
+    let span = 15
+  end
+  if place = 2
+    let base = 15
+    let span = 0
+  end
+  foreach bit 0 1 2 3
+    let level = (floor(base / 2^$bit) - 2 * floor(base / 2^($bit + 1))) * supply
+    alter vbase$bit dc = $&level
+    let level = (floor(span / 2^$bit) - 2 * floor(span / 2^($bit + 1))) * supply
+    alter vspan$bit dc = $&level
+  end
+
+  op
+  let tap = v(u3)
+  let low = tap - 0.1
+  let high = tap + 0.1
+  let step = 0
+  while step < 10
+    let middle = (low + high) / 2
+    alter vin dc = $&middle
+    tran 1p 620p
+    meas tran qlate find v(q) at=600p
+    if qlate > half
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let resolution = (high - low) * 1000
+  let threshold_{$item} = ((low + high) / 2 - tap) * 1000
+  let tap_{$item} = tap * 1000
+end
+
+* trim results
+let strongarm_offset_mv = threshold_1
+let strongarm_trim_step_mv = (threshold_2 - threshold_3) / 2
+let strongarm_trim_bit1_mv = threshold_4 - threshold_1
+let strongarm_trim_bit2_mv = threshold_5 - threshold_1
+let strongarm_trim_bit3_mv = threshold_6 - threshold_1
+let strongarm_trim_bit4_mv = threshold_7 - threshold_1
+let strongarm_trim_plus31_mv = threshold_8 - threshold_1
+let strongarm_trim_minus31_mv = threshold_9 - threshold_1
+let strongarm_trim_average_step_mv = (threshold_8 - threshold_9) / 62
+let strongarm_tap_low_mv = tap_10
+let strongarm_trim_low_plus31_mv = threshold_10
+let strongarm_trim_low_minus31_mv = threshold_11
+let strongarm_tap_high_mv = tap_12
+let strongarm_trim_high_plus31_mv = threshold_12
+let strongarm_trim_high_minus31_mv = threshold_13
+let strongarm_threshold_resolution_mv = resolution
+print strongarm_offset_mv strongarm_trim_step_mv
+print strongarm_trim_bit1_mv strongarm_trim_bit2_mv strongarm_trim_bit3_mv strongarm_trim_bit4_mv
+print strongarm_trim_plus31_mv strongarm_trim_minus31_mv strongarm_trim_average_step_mv
+print strongarm_tap_low_mv strongarm_trim_low_plus31_mv strongarm_trim_low_minus31_mv
+print strongarm_tap_high_mv strongarm_trim_high_plus31_mv strongarm_trim_high_minus31_mv
+print strongarm_threshold_resolution_mv
+
+* decision time with 1 mV either side of the trimmed threshold
+* Items 1, 8 and 9 are codes 0, +31 and -31. The pattern settles q low, then
+* alternates +1 mV and -1 mV. Data moves 100 ps after each edge, after integration.
+foreach bit 0 1 2 3
+  let level = (floor(4 / 2^$bit) - 2 * floor(4 / 2^($bit + 1))) * supply
+  alter vbase$bit dc = $&level
+  let level = (floor(5 / 2^$bit) - 2 * floor(5 / 2^($bit + 1))) * supply
+  alter vspan$bit dc = $&level
+end
+alter @vdata[pwl] = [ 0 -0.05 230p -0.05 250p 0.001 480p 0.001 500p -0.001 730p -0.001 750p 0.001 980p 0.001 1000p -0.001 ]
+let strongarm_decision_ps = 0
+let strongarm_decision_full_trim_ps = 0
+foreach item 1 8 9
+  let magnitude = 0
+  let sign = 1
+  if $item = 8
+    let magnitude = 31
+  end
+  if $item = 9
+    let magnitude = 31
+    let sign = 0
+  end
+  foreach bit 0 1 2 3 4
+    let level = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
+    alter vtrim$bit dc = $&level
+  end
+  let level = sign * supply
+  alter vtrim5 dc = $&level
+  let level = (tap_1 + threshold_{$item}) / 1000
+  alter vin dc = $&level
+
+  tran 1p 1.36n
+  let worst = 0
+  foreach edge 2 3 4 5
+    let clockedge = -1
+    let qedge = -1
+    meas tran clockedge when v(clk)=$&half rise=$edge
+    if $edge = 2
+      meas tran qedge when v(q)=$&half rise=1 td=300p
+    end
+    if $edge = 3
+      meas tran qedge when v(q)=$&half fall=1 td=550p
+    end
+    if $edge = 4
+      meas tran qedge when v(q)=$&half rise=1 td=800p
+    end
+    if $edge = 5
+      meas tran qedge when v(q)=$&half fall=1 td=1050p
+    end
+    if qedge < 0
+      echo "Error: no decision for trim item $item at clock edge $edge"
+    end
+    if (qedge - clockedge) * 1e12 > worst
+      let worst = (qedge - clockedge) * 1e12
+    end
+  end
+  if worst > strongarm_decision_ps
+    let strongarm_decision_ps = worst
+  end
+  if $item > 1
+    if worst > strongarm_decision_full_trim_ps
+      let strongarm_decision_full_trim_ps = worst
+    end
+  end
+end
+print strongarm_decision_ps strongarm_decision_full_trim_ps
+
+* power, clock load, fastest decision and kickback with +-50 mV data toggling every cycle
+foreach bit 0 1 2 3 4 5
+  alter vtrim$bit dc = 0
+end
+let level = tap_1 / 1000
+alter vin dc = $&level
+alter @vdata[pwl] = [ 0 -0.05 230p -0.05 250p 0.05 480p 0.05 500p -0.05 730p -0.05 750p 0.05 980p 0.05 1000p -0.05 1230p -0.05 1250p 0.05 ]
+tran 1p 1.36n
+meas tran dutcurrent avg i(vdut) from=355p to=1355p
+let strongarm_power_uw = -dutcurrent * supply * 1e6
+meas tran clockcharge integ i(vclkmeter) from=355p to=455p
+let strongarm_clk_capacitance_ff = clockcharge / supply * 1e15
+let fastest = 1
+foreach edge 2 3 4 5
+  let clockedge = -1
+  let qedge = -1
+  meas tran clockedge when v(clk)=$&half rise=$edge
+  meas tran qedge when v(q)=$&half cross=1 td=$&clockedge
+  if qedge < 0
+    echo "Error: no decision at clock edge $edge with 50 mV data"
+  end
+  if qedge - clockedge < fastest
+    let fastest = qedge - clockedge
+  end
+end
+let strongarm_fastest_decision_ps = fastest * 1e12
+meas tran tapmax max v(t3) from=605p to=1355p
+meas tran tapmin min v(t3) from=605p to=1355p
+meas tran tapmean avg v(t3) from=605p to=1355p
+meas tran quiettap avg v(u3) from=605p to=1355p
+let strongarm_kickback_pp_mv = (tapmax - tapmin) * 1000
+let strongarm_kickback_shift_mv = (tapmean - quiettap) * 1000
+meas tran inmax max v(in) from=605p to=1355p
+meas tran inmin min v(in) from=605p to=1355p
+print strongarm_power_uw strongarm_clk_capacitance_ff strongarm_fastest_decision_ps
+print strongarm_kickback_pp_mv strongarm_kickback_shift_mv
+.endc
+.end

@@ -1,0 +1,187 @@
+"""Edge times, delay per code and the figures of the strobe sweep."""
+
+import math
+
+import numpy as np
+
+CODES = 128
+FINE = 8
+
+
+class SweepError(ValueError):
+    pass
+
+
+def _samples(time, wave):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape:
+        raise SweepError("time and wave must be 1-D and of equal length")
+    if len(time) < 2:
+        raise SweepError("a wave needs at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise SweepError("a wave holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise SweepError("time must increase")
+    return time, wave
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which the wave crosses level, linearly interpolated."""
+    time, wave = _samples(time, wave)
+    if not math.isfinite(level):
+        raise SweepError("level must be finite")
+    above = wave - level
+    if rising:
+        at = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    else:
+        at = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
+    share = above[at] / (above[at] - above[at + 1])
+    return time[at] + share * (time[at + 1] - time[at])
+
+
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise SweepError("edge times must be finite and increasing")
+    return edges
+
+
+def phase(reference, edge):
+    """Time from the latest reference edge at or before edge."""
+    reference = _edges(reference)
+    before = reference[reference <= edge]
+    if len(before) == 0:
+        raise SweepError(f"no reference edge before {edge:.4g} s")
+    return edge - before[-1]
+
+
+def last_edge(edges, start, end):
+    edges = _edges(edges)
+    inside = edges[(edges >= start) & (edges < end)]
+    if len(inside) == 0:
+        raise SweepError(f"no edge between {start:.4g} s and {end:.4g} s")
+    return inside[-1]
+
+
+def insertion_delay(stages, edge):
+    """Delay through a chain of stages, each shorter than the strobe period.
+
+    stages holds the edge times at the chain's input, at each intermediate
+    node and at the output. Starting from one output edge, each stage's share
+    is the time back to the latest edge at its input, so a stage longer than
+    a period would be read one period short.
+    """
+    if len(stages) < 2:
+        raise SweepError("a chain needs an input and an output")
+    total = 0.0
+    for upstream in reversed(stages[:-1]):
+        share = phase(upstream, edge)
+        total += share
+        edge -= share
+    return total
+
+
+def _wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def code_delays(reference, clock, changes, end, period, first):
+    """Delay of every code, each from the last clock edge before the next change.
+
+    changes[k] is when code k was applied and end closes the last code. The
+    delays are the clock's phase against the reference, unwrapped from first
+    (the measured delay of the first code, good to a quarter period), so
+    consecutive codes must differ by less than half a period.
+    """
+    changes = _edges(list(changes) + [end])
+    if period <= 0 or not math.isfinite(period):
+        raise SweepError("period must be positive")
+    phases = [phase(reference, last_edge(clock, a, b)) for a, b in zip(changes[:-1], changes[1:])]
+    delays = [phases[0] + period * round((first - phases[0]) / period)]
+    if abs(delays[0] - first) > period / 4:
+        raise SweepError(f"first code reads {phases[0]:.4g} s against {first:.4g} s")
+    for previous, now in zip(phases[:-1], phases[1:]):
+        delays.append(delays[-1] + _wrap(now - previous, period))
+    return np.array(delays)
+
+
+def periods(code):
+    """Strobe periods that a code is held in the sweep.
+
+    A new coarse field has to travel through the select inverters and the
+    whole tap tree, so it gets one more period than a fine step.
+    """
+    return 2 if code % FINE == 0 else 1
+
+
+def clean_edges(clock, changes, end, period, settle):
+    """Check that no code was read from an edge that may have seen the previous code.
+
+    settle is the longest time from a fine code change to the clock, and a
+    coarse change must leave one more period. The first code stands from the
+    start, so only the later ones are checked.
+    """
+    changes = _edges(list(changes) + [end])
+    for k in range(1, len(changes) - 1):
+        edge = last_edge(clock, changes[k], changes[k + 1])
+        needed = settle + (periods(k) - 1) * period
+        if edge - changes[k] < needed:
+            raise SweepError(f"code {k}: clock edge {(edge - changes[k]) * 1e12:.0f} ps after "
+                             f"its change, {needed * 1e12:.0f} ps needed")
+
+
+def schedule(first_edge, samples, period, settle, codes=CODES):
+    """Window starts of a sweep through every code.
+
+    first_edge is a clock edge of the first code after the chain has settled,
+    and samples maps a few codes to their delay, interpolated for the rest.
+    Each later code is applied in the middle of the gap between the clock edge
+    of the code before and the last moment that lets the next edge settle,
+    which leaves (period - settle) / 2 for errors of the estimate.
+    """
+    known = sorted(samples.items())
+    if len(known) < 2 or known[0][0] != 0 or known[-1][0] != codes - 1:
+        raise SweepError("delay samples must include the first and the last code")
+    if not 0 < settle < period:
+        raise SweepError("the settling time must be shorter than the strobe period")
+    estimate = np.interp(np.arange(codes), [k for k, _ in known], [d for _, d in known])
+    gap = (period - settle) / 2
+    times, edge = [first_edge - period / 2], first_edge
+    for k in range(1, codes):
+        times.append(edge + gap)
+        edge += periods(k) * period + estimate[k] - estimate[k - 1]
+    return np.array(times)
+
+
+def duty(rising, falling, start, end):
+    """High share of the whole cycles between start and end, from rise to rise."""
+    rising, falling = _edges(rising), _edges(falling)
+    rises = rising[(rising >= start) & (rising < end)]
+    if len(rises) < 2:
+        raise SweepError("duty needs two rising edges in its window")
+    shares = []
+    for a, b in zip(rises[:-1], rises[1:]):
+        falls = falling[(falling > a) & (falling < b)]
+        if len(falls) != 1:
+            raise SweepError(f"cycle at {a:.4g} s has {len(falls)} falling edges")
+        shares.append((falls[0] - a) / (b - a))
+    return float(np.mean(shares))
+
+
+def figures(delays):
+    """Range and steps of a full sweep, delays in seconds, figures in ps."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
+        raise SweepError(f"a sweep has {CODES} finite delays")
+    steps = np.diff(delays) * 1e12
+    boundary = (np.arange(CODES - 1) % FINE) == FINE - 1
+    return {
+        "range_ps": (delays[-1] - delays[0]) * 1e12,
+        "max_step_ps": steps.max(),
+        "min_step_ps": steps.min(),
+        "fine_max_step_ps": steps[~boundary].max(),
+        "fine_min_step_ps": steps[~boundary].min(),
+        "boundary_max_step_ps": steps[boundary].max(),
+        "boundary_min_step_ps": steps[boundary].min(),
+    }

@@ -1,0 +1,235 @@
+import numpy as np
+import pytest
+
+from eldwell import strobe
+from eldwell.strobe import SweepError
+
+PERIOD = 250e-12
+PS = 1e-12
+
+
+def square(time, edges_up, high):
+    """0/1 wave that is high for `high` after each rising edge."""
+    wave = np.zeros_like(time)
+    for up in edges_up:
+        wave[(time >= up) & (time < up + high)] = 1.0
+    return wave
+
+
+# crossings
+
+def test_crossings_of_a_sine():
+    t = np.linspace(0, 0.95e-9, 19001)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    rising = strobe.crossings(t, v, 0.0)
+    falling = strobe.crossings(t, v, 0.0, rising=False)
+    assert np.allclose(rising, [250e-12, 500e-12, 750e-12], atol=0.01 * PS)
+    assert np.allclose(falling, [125e-12, 375e-12, 625e-12, 875e-12], atol=0.01 * PS)
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 10.0, 20.0]) * PS
+    v = np.array([0.0, 0.2, 1.0])
+    assert strobe.crossings(t, v, 0.6)[0] == pytest.approx(15 * PS)
+
+
+@pytest.mark.parametrize("time, wave", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+    ([[0.0, 1.0]], [[0.0, 1.0]]),
+])
+def test_crossings_reject_garbled_waves(time, wave):
+    with pytest.raises(SweepError):
+        strobe.crossings(time, wave, 0.5)
+
+
+# phases and insertion delay
+
+def test_phase_is_taken_from_the_latest_reference_edge():
+    reference = np.array([0, 250, 500]) * PS
+    assert strobe.phase(reference, 620 * PS) == pytest.approx(120 * PS)
+    assert strobe.phase(reference, 500 * PS) == pytest.approx(0.0)
+
+
+def test_phase_without_an_earlier_reference_edge_raises():
+    with pytest.raises(SweepError):
+        strobe.phase(np.array([100, 350]) * PS, 50 * PS)
+
+
+def test_insertion_delay_adds_stages_beyond_one_period():
+    pad = np.arange(10) * PERIOD
+    receiver = pad + 80 * PS
+    clock = receiver + 190 * PS
+    total = strobe.insertion_delay([pad, receiver, clock], clock[5])
+    assert total == pytest.approx(270 * PS)
+
+
+def test_insertion_delay_needs_two_stages():
+    with pytest.raises(SweepError):
+        strobe.insertion_delay([np.arange(3) * PERIOD], 0.0)
+
+
+# delay per code
+
+def sweep_edges(delays, windows_start, settle=150 * PS):
+    """Reference edges every period and one clock edge per code window."""
+    reference = np.arange(400) * PERIOD
+    clock, changes = [], []
+    t = windows_start
+    for code, delay in enumerate(delays):
+        changes.append(t)
+        n = int(np.ceil((t + settle - delay) / PERIOD))
+        clock.append(n * PERIOD + delay)
+        t = clock[-1] + (PERIOD - settle) / 2
+    return reference, np.array(clock), changes, t
+
+
+def test_code_delays_unwrap_beyond_one_period():
+    truth = (100 + 2.5 * np.arange(128)) * PS
+    reference, clock, changes, end = sweep_edges(truth, 1e-9)
+    delays = strobe.code_delays(reference, clock, changes, end, PERIOD, 101 * PS)
+    assert np.allclose(delays, truth, atol=1e-3 * PS)
+    assert delays[-1] > PERIOD
+
+
+def test_code_delays_follow_a_falling_delay():
+    truth = (400 - 2.0 * np.arange(20)) * PS
+    reference, clock, changes, end = sweep_edges(truth, 1e-9)
+    delays = strobe.code_delays(reference, clock, changes, end, PERIOD, 400 * PS)
+    assert np.allclose(delays, truth, atol=1e-3 * PS)
+
+
+def test_code_delays_reject_a_first_delay_that_disagrees():
+    truth = (100 + 2.5 * np.arange(8)) * PS
+    reference, clock, changes, end = sweep_edges(truth, 1e-9)
+    with pytest.raises(SweepError):
+        strobe.code_delays(reference, clock, changes, end, PERIOD, 200 * PS)
+
+
+def test_code_delays_raise_on_a_window_without_an_edge():
+    truth = (100 + 2.5 * np.arange(8)) * PS
+    reference, clock, changes, end = sweep_edges(truth, 1e-9)
+    with pytest.raises(SweepError):
+        strobe.code_delays(reference, np.delete(clock, 3), changes, end, PERIOD, 100 * PS)
+
+
+# schedule and clean edges
+
+def test_schedule_puts_each_change_midway_in_the_gap():
+    settle = 150 * PS
+    samples = {0: 100 * PS, 127: 100 * PS + 127 * 2 * PS}
+    times = strobe.schedule(2e-9, samples, PERIOD, settle)
+    assert len(times) == strobe.CODES
+    assert times[0] == pytest.approx(2e-9 - PERIOD / 2)
+    gap = (PERIOD - settle) / 2
+    assert times[1] == pytest.approx(2e-9 + gap)
+    # code 1 is held one period, code 8 two, and each step adds 2 ps
+    assert times[2] - times[1] == pytest.approx(PERIOD + 2 * PS)
+    assert times[9] - times[8] == pytest.approx(2 * PERIOD + 2 * PS)
+
+
+@pytest.mark.parametrize("samples, settle", [
+    ({0: 0.0}, 150 * PS),
+    ({0: 0.0, 64: 1e-10}, 150 * PS),
+    ({0: 0.0, 127: 3e-10}, 250 * PS),
+    ({0: 0.0, 127: 3e-10}, 0.0),
+])
+def test_schedule_rejects_bad_inputs(samples, settle):
+    with pytest.raises(SweepError):
+        strobe.schedule(1e-9, samples, PERIOD, settle)
+
+
+def periodic_clock(changes, end, delays):
+    """Clock edges every period, each window delayed by its own code."""
+    bounds = list(changes) + [end]
+    edges = []
+    for (a, b), delay in zip(zip(bounds[:-1], bounds[1:]), delays):
+        n = np.arange(np.ceil((a - delay) / PERIOD), np.ceil((b - delay) / PERIOD))
+        edges.extend(n * PERIOD + delay)
+    return np.array(edges)
+
+
+def test_clean_edges_accept_a_scheduled_sweep_and_catch_a_late_change():
+    settle = 150 * PS
+    truth = (100 + 2.5 * np.arange(128)) * PS
+    first = 8 * PERIOD + truth[0]
+    changes = strobe.schedule(first, {0: truth[0], 127: truth[-1]}, PERIOD, settle)
+    end = changes[-1] + PERIOD
+    strobe.clean_edges(periodic_clock(changes, end, truth), changes, end, PERIOD, settle)
+    late = changes.copy()
+    late[5] += 60 * PS
+    with pytest.raises(SweepError):
+        strobe.clean_edges(periodic_clock(late, end, truth), late, end, PERIOD, settle)
+
+
+def test_periods_give_coarse_changes_one_more():
+    assert [strobe.periods(k) for k in (1, 7, 8, 9, 16, 127)] == [1, 1, 2, 1, 2, 1]
+
+
+# duty cycle
+
+def test_duty_of_a_40_percent_clock_and_its_complement():
+    t = np.linspace(0, 2e-9, 40001)
+    ups = np.arange(8) * PERIOD + 10 * PS
+    v = square(t, ups, 0.4 * PERIOD)
+    rising = strobe.crossings(t, v, 0.5)
+    falling = strobe.crossings(t, v, 0.5, rising=False)
+    assert strobe.duty(rising, falling, 0.0, 2e-9) == pytest.approx(0.4, abs=1e-3)
+    assert strobe.duty(falling, rising, 0.0, 2e-9) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_duty_rejects_a_runt_and_a_short_window():
+    rising = np.array([0, 250, 500]) * PS
+    falling = np.array([100, 120, 350]) * PS
+    with pytest.raises(SweepError):
+        strobe.duty(rising, falling, 0.0, 600 * PS)
+    with pytest.raises(SweepError):
+        strobe.duty(rising, np.array([100, 350]) * PS, 0.0, 200 * PS)
+
+
+# figures
+
+def ramp(steps):
+    return np.concatenate([[150.0], 150.0 + np.cumsum(steps)]) * PS
+
+
+def test_figures_of_a_known_sweep():
+    steps = np.full(127, 1.5)
+    steps[7::8] = 2.5
+    result = strobe.figures(ramp(steps))
+    assert result["range_ps"] == pytest.approx(112 * 1.5 + 15 * 2.5)
+    assert result["max_step_ps"] == pytest.approx(2.5)
+    assert result["min_step_ps"] == pytest.approx(1.5)
+    assert result["boundary_max_step_ps"] == pytest.approx(2.5)
+    assert result["fine_max_step_ps"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("at", [3, 120])
+def test_figures_find_the_worst_step_anywhere(at):
+    steps = np.full(127, 1.5)
+    steps[at] = 3.75
+    steps[127 - at] = 0.25
+    result = strobe.figures(ramp(steps))
+    assert result["max_step_ps"] == pytest.approx(3.75)
+    assert result["min_step_ps"] == pytest.approx(0.25)
+
+
+def test_figures_give_a_negative_step_when_not_monotonic():
+    steps = np.full(127, 1.5)
+    steps[63] = -0.8
+    result = strobe.figures(ramp(steps))
+    assert result["min_step_ps"] == pytest.approx(-0.8)
+    assert result["boundary_min_step_ps"] == pytest.approx(-0.8)
+    assert result["fine_min_step_ps"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("delays", [
+    np.arange(127) * PS,
+    np.arange(129) * PS,
+    np.where(np.arange(128) == 40, np.nan, np.arange(128) * PS),
+])
+def test_figures_reject_a_short_long_or_broken_sweep(delays):
+    with pytest.raises(SweepError):
+        strobe.figures(delays)

@@ -8,5 +8,8 @@ The first known-answer test of the inverse-FFT pulse response checked the peak v
 ## Crosstalk in dB refused every value
 `transfer_db` first refused every crosstalk figure because it checked the whole sweep for zeros, and coupling is exactly zero at DC. It now checks only the grid points used for the interpolation.
 
-## Lane operating point with the capture flip-flops
-The first lane deck with 24 kit flip-flops on `ck_tx[0]` failed its operating point (gmin and source stepping both failed, nodes at NaN), although one flip-flop alone converged. A gigaohm from every node to ground (`.option rshunt=1e9`) lets the bistable latches settle, and it draws under 1 nA a node, so the lane deck now sets it.
+## Lane operating point
+The first lane deck failed its operating point. Gmin and source stepping both failed, with nodes at NaN in the 24 kit flip-flops on `ck_tx[0]`, although one flip-flop alone converged. A gigaohm from every node (`rshunt`) cured the flip-flops, but the whole transistor lane then failed again, with singular-matrix warnings in the delay line's mux tree. The lane now starts its transient with `uic` and ramps every supply from zero over 200 ps, so the latches power up as on silicon and no operating point is needed.
+
+## Kit flip-flops dominated the lane's CPU time
+With the kit's extracted netlists, the 38 bench flip-flops cost 85 % of a 1.2 ns slice of the lane. One flip-flop took 7.8 s for 2 ns with its wire resistors, against 1.7 s with the resistors shorted and its extracted capacitance kept, and the clock-to-output delay moved by 0.3 ps. The bench now takes the kit cells as capacitance only (`eldwell.spice.kit_cells`).
