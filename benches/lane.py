@@ -258,8 +258,15 @@ def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=
         rx_lines.append("".join(str(b) for b in by_symbol[j][2]) + "".join(str(b) for b in by_symbol[j + 1][2]))
     errors, bits_checked, _codes = rtl.rx_check(rx_lines, workdir=folder / "rtl_rx", words=WORDS)
 
+    # Every sent bit that the checker did not compare counts as an error, so a
+    # checker that never locks cannot read as an error-free lane
+    expected = 2 * (n_symbols - PREAMBLE)
+    if bits_checked > expected:
+        raise measure.MeasureError(f"checker compared {bits_checked} bits of {expected} sent")
+    figures = {"errors": errors + expected - bits_checked, "bits": bits_checked,
+               "errors_counted": errors, "bits_sent": expected}
+
     # Eyes at both sampling instants, checked symbols only
-    figures = {"errors": errors, "bits": bits_checked}
     checked = range(PREAMBLE, n_symbols)
     eyes = {}
     phases = {}

@@ -95,3 +95,44 @@ of ``signoff/pending``.
      - 50 mV eye budget, FIR off or 3/15, neighbour launched on the victim's clock.
      - The lane launches its neighbour on the victim's clock. ``model_ber`` and the crosstalk
        sweep are not built yet.
+   * - C1
+     - The strobe carries no word mark, so ``rx_gearbox`` may group 16 symbols from any of the
+       eight strobe cycles of a word. The PRBS checker locks at any offset, so every row passes
+       while ``word_rx`` holds parts of two sent words.
+     - major
+     - An alignment state in training and wake that sends a marker word and picks one of 16
+       symbol offsets, with ``word_rx`` compared against ``word_tx`` from every offset.
+     - Not built yet (pending ``case-word-alignment``). ``rx_gearbox`` starts a word on the
+       first strobe cycle after its reset, and the lane bench lines symbols up by correlation.
+   * - C2
+     - Stepping the delay code on a running strobe (63 to 64 changes all coarse bits) can pass a
+       runt or extra clock pulse into logic timed for 250 ps and slip the FIFO pointers.
+     - major
+     - Close the ``clock_buffers`` enable around every delay or skew change, then reset the
+       gearbox counter and both FIFO pointers before counting errors.
+     - Not built yet (pending ``case-delay-code-change``). The enable's whole-pulse gating is in
+       ``benches/clock_buffers_tb.sp``, and ``delay_line.sp`` states the rule.
+   * - C3
+     - With a trim of about four sigma of offset, a data comparator far from zero offset has
+       too little trim left to find both edges of its eye in the vertical sweep.
+     - major
+     - Size the comparator so that four sigma plus half the widest eye plus the centring shift
+       fits the trim range, and test adaptation with comparators at four sigma.
+     - Comparator bench prints the trim range. The offset bench and the adaptation case at
+       four sigma are not built yet (pending with ``offset_after_trim`` and ``logic_bench``).
+   * - C4
+     - The routed ``rx_gearbox`` sees the comparator edge after a clock tree. If the tree takes
+       longer than the comparator's clock-to-SR delay at ff, one code mixes two symbols, while
+       the lane's capture flip-flops, placed on the comparator clock, pass.
+     - major
+     - Constrain the SR inputs with minimum and maximum delays from the comparator benches at
+       each corner, and put the routed tree delay in front of the lane's capture flip-flops.
+     - Not built yet (pending ``case-gearbox-tree-delay``), because the flow is not built yet.
+   * - C5
+     - PRBS7 holds at most 127 of the 256 four-symbol sequences and never four 00 symbols in a
+       row, so the error-rate estimate can miss the worst skin-effect tails.
+     - major
+     - Estimate the error rate over at least 100,000 symbols of PRBS31 with an independent
+       neighbour, and centre the thresholds on PRBS15 or PRBS31 too.
+     - Not built yet (pending ``case-ber-pattern``), with the link model. ``prbs_gen`` already
+       offers PRBS15 and PRBS31.

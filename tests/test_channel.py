@@ -261,3 +261,12 @@ def test_read_columns_refuses_garbled_files(tmp_path, text):
 def test_read_columns_needs_the_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         channel.read_columns(tmp_path / "missing.txt", ["frequency"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_bench_loss_within_specification(corner, tmp_path):
+    # Stands in for the sign-off row channel_loss, which the sign-off tool refuses
+    # for a deck without a supply
+    deck = (spice.ROOT / "benches" / "channel.sp").read_text()
+    figures = spice.figures(spice.run(sim.compose(deck, corner, ["channel"]), tmp_path, "bench"))
+    assert 7.0 <= figures["loss_4ghz_db"] <= 7.5

@@ -15,6 +15,20 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 RESULTS_TABLE
 
+## How the lane works
+
+The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to six quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for the post-cursor slices. `ser4to1` relaunches its inputs d0 and d1 on `ck_tx[2]`, so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments, and the three post slices carry the inverted thermometer of the previous symbol, a post-cursor weight of 3/15. Each slice is a resistor in series with a FinFET whose strength the 5-bit pull-up and pull-down codes set.
+
+The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.26 dB of loss at 4 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
+
+A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has a NOR SR latch, a 6-bit capacitive trim and a calibration switch, and its output is captured one period later on its own clock edge. The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
+
+## The lane bench
+
+`benches/lane.py` is the sign-off bench `lane`. The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that PWL sources with 20 ps edges feed into 24 kit flip-flops on `ck_tx[0]`. The deck then holds the whole transistor lane, both channel instances, the neighbour driven with its own PAM4 pattern through 50 Ω on the victim's clock, and 14 kit flip-flops that capture the SR outputs. After the transient the bench lines the symbol windows up with the ADC input waveform by correlation, reads each comparator's decision from its capture flip-flop, and feeds them to the RX RTL (`rtl/tb/lane_rx_tb.sv`), whose PRBS7 checker counts the errors. It sends 16 symbols of preamble and eight words (128 symbols, 256 bits) that are checked, one symbol more than a PRBS7 period because the receiver works on whole words. It also prints the eye height at the ADC input at both sampling instants, the supply power of each group of blocks over the checked symbols, and its own CPU time.
+
+The lane runs without mismatch for now. The per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) is written and tested, and waits for the offset bench and the trims that the logic will train. The kit flip-flops of the bench are taken from the kit's extracted netlists with their wire resistors shorted and their capacitance kept, which costs a fifth of the CPU time. The codes in `benches/lane_codes.json` were set by hand at tt and are used at ss and ff too, until training on the model sets them per corner.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine. The first runs the transistor lane at the typical corner with the committed codes, and the second runs the unit tests and the whole sign-off.
