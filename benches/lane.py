@@ -89,7 +89,25 @@ def code_nodes(codes):
     return out
 
 
-def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behavioural):
+def ladder_taps(header_text, cells_text, codes, folder):
+    """Settled tap voltages of the ladder alone, at the corner and codes of the lane."""
+    n = code_nodes(codes)
+    lines = ["* ladder taps", header_text, f".param cwire={spice.CWIRE:.4g}",
+             spice.prepare(drop_subckts(cells_text, set(CELLS) - {"ref_ladder"})),
+             "vbench vdd_bench 0 {vdd}",
+             "xladder " + " ".join(f"t{k}" for k in range(7)) + " " + " ".join(n["base"] + n["span"])
+             + " vdd_bench 0 ref_ladder",
+             ".control", "op"]
+    lines += [f"echo tap{k} = $&v(t{k})" for k in range(7)]
+    lines += [".endc", ".end"]
+    figures = spice.figures(spice.run("\n".join(lines) + "\n", folder, "ladder"))
+    taps = [figures.get(f"tap{k}") for k in range(7)]
+    if None in taps or not all(0 < a < b for a, b in zip(taps, taps[1:])):
+        raise measure.MeasureError(f"ladder taps not settled in order: {taps}")
+    return taps
+
+
+def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behavioural, taps=None):
     n = code_nodes(codes)
     hi = "vdd_bench"
     parts = ["* eldwell-pam lane", corner_header, f".param cwire={spice.CWIRE:.4g}",
@@ -161,6 +179,10 @@ def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behaviou
     saved = (["v(dq_rx)", "v(dq_tx)", "v(ck_even)", "v(ck_odd)", "v(dqs_rx)"]
              + [f"v(cqe{k})" for k in range(7)] + [f"v(cqo{k})" for k in range(7)]
              + [f"i({s})" for s in SUPPLIES.values()])
+    if taps:
+        # The taps start settled: from zero their decoupling would take tens of
+        # nanoseconds through the ladder, which silicon spends long before training
+        b.append(".ic " + " ".join(f"v(xlane.t{k})={v:.5f}" for k, v in enumerate(taps)))
     b.append(".option klu")
     b.append(f".tran 1p {t_stop * 1e12:.0f}p uic")
     b.append(".control")
@@ -219,7 +241,10 @@ def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=
     nb_times = [0.0] + [nb_start + j * UI for j in range(1, n_neighbour)]
     nb_levels = list(rng.integers(0, 4, n_neighbour))
 
-    text, saved = deck(cells_text, header_text, codes, tx_lines, (nb_times, nb_levels), t_stop, behavioural)
+    taps = None if "ref_ladder" in behavioural else ladder_taps(header_text, cells_text, codes,
+                                                                folder / "ladder")
+    text, saved = deck(cells_text, header_text, codes, tx_lines, (nb_times, nb_levels), t_stop,
+                       behavioural, taps)
     cpu = wall = float("nan")
     if not reuse:
         start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -302,6 +327,8 @@ def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=
     figures["cpu_s_per_bit"] = cpu / max(1, 2 * n_symbols)
     figures["symbols_simulated"] = n_symbols
     figures["delay_code"] = codes["delay"]
+    for k, v in enumerate(taps or []):
+        figures[f"tap{k}_mv"] = v * 1e3
     figures["align_lag_ps"] = lag * 1e12
     figures["align_score"] = score
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))

@@ -13,7 +13,25 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-RESULTS_TABLE
+The lane carries data through every block in transistors, but it has not yet decoded it. In the first whole sign-off run, the comparators decided about 65 mV below their intended thresholds (a level-0 symbol at 81 mV at the ADC input set three of the seven comparators), so the PRBS checker never locked, although the eye at the ADC input was open by 37 mV at tt. A block run then showed that the ladder taps, started from 0 V, were still far from their settled values when the data arrived (see `doc/failures.md`). The bench now starts them settled, and no whole lane run has confirmed that yet. Every figure below comes from the sign-off run of commit 067a22a (`signoff run signoff/eldwell-pam.toml`, no mismatch in the lane, seed 1 in the strobe bench), and the status column says whether the specification's row is met.
+
+| row | limit | result | source | status |
+|---|---|---|---|---|
+| `prbs_typical`, PRBS7 at tt | 0 errors | checker never locked, 0 of 256 bits compared | schematic, `lane` at tt | not met |
+| `prbs`, every corner | 0 errors | 0 of 256 bits compared at tt and ss, 128 at ff | schematic, `lane` | not met |
+| `prbs_bits` | at least 254 | 0, 0 and 128 bits (tt, ss, ff) | schematic, `lane` | not met |
+| `energy` at tt | at most 0.9 pJ/bit | 0.300 pJ/bit (4.81 mW) | schematic, `lane` at tt | met |
+| `channel_loss` | 7.0 to 7.5 dB | 7.26 dB at every corner | channel model, `channel` deck and `tests/test_channel.py` | met in the test, refused by the tool (pending) |
+| `delay_range` | at least 140 ps | 192 ps at ff, 239 ps at tt, 320 ps at ss | schematic, `strobe`, seed 1 | met |
+| `delay_step` | at most 4 ps | 2.86 ps at ss | schematic, `strobe`, seed 1 | met |
+| `delay_monotonic` | at least 0 ps | 0.17 ps at ss | schematic, `strobe`, seed 1 | met |
+| eye at the ADC input, tt | none yet | 37.7 mV even, 37.4 mV odd, sampled at 0.57 and 0.55 UI | schematic, `lane` at tt | printed |
+
+The lane's supply power at tt over the 128 checked symbols is 3.55 mW in the driver and its predrivers (including the termination's share), 0.04 mW in the serialisers, 0.41 mW in the ladder and comparators, and 0.80 mW in the strobe path and clock buffers. The other rows of the specification are not built yet and stand in `signoff/pending`.
+
+### Cost
+
+A 2.4 ns slice of the lane at tt (transmitter, channels and strobe path in transistors, the ADCs still as stand-ins) took 212 CPU seconds, about 5.5 s for each of its 38 bits. The whole transistor lane at tt then took 2,561 CPU seconds for 144 symbols, 8.9 s a simulated bit, and about 2,600 s at ss and ff. The three corners run side by side, so the whole sign-off (`make test`) took about 52 minutes on 8 cores, of which the lane is nearly all. In a 1.2 ns slice of the partial lane, the 38 kit flip-flops that feed the serialisers and capture the comparators took 65 of its 114 CPU seconds.
 
 ## How the lane works
 

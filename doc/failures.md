@@ -43,3 +43,6 @@ An `m=4` instance of a driver slice drew 60 µA where 205 µA was expected, beca
 
 ## Termination return loss
 The first `odt` used the driver's leg order, and coded-off legs hung an on switch behind their resistor. Return loss was 14.6 dB at tt and 13.7 dB at ff. The code FinFET now sits next to the resistor and the enable switch at the rail, which gives 16.6 and 16.2 dB with an ideal 200 fF pad (`benches/odt_tb.sp`).
+
+## Lane thresholds about 65 mV low
+The first whole sign-off run carried an open eye of 37 mV to the ADC input at tt, but a level-0 symbol at 81 mV set three of the seven comparators, and the PRBS checker never locked. A block run of the ladder with both ADCs kicking it at 4 GHz showed the cause. Started from 0 V by `uic`, the taps were still at 9 to 111 mV after 3 ns, because each tap's 200 fF of decoupling charges through tens of kilohms. Started at their settled values, the same taps stayed within 2.5 mV of them under kickback, and a 150 mV input set exactly three comparators. The lane bench now runs a DC operating point of the ladder alone at the corner and codes of the lane and starts the taps there with `.ic`, as silicon would have them long before training. No whole lane run has confirmed the fix yet.
