@@ -68,7 +68,7 @@ make test
 | `rtl/` | SystemVerilog of the logic, testbenches in `rtl/tb/` |
 | `benches/` | block benches (plain ngspice decks) and the command benches `lane.py` and `strobe.py` |
 | `eldwell/` | Python: ngspice runner, mismatch draw, channel and lane measurements, RTL wrappers |
-| `model/` | the link model (not built yet) |
+| `model/` | the link model (not built yet, so the folder is absent) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests (`tests/cases/` for inputs we write, `tests/fixtures/` for inputs from elsewhere) |
 | `doc/` | design review, failure notes and plots |
