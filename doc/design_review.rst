@@ -118,8 +118,8 @@ of ``signoff/pending``.
      - major
      - Size the comparator so that four sigma plus half the widest eye plus the centring shift
        fits the trim range, and test adaptation with comparators at four sigma.
-     - Comparator bench prints the trim range. The offset bench and the adaptation case at
-       four sigma are not built yet (pending with ``offset_after_trim`` and ``logic_bench``).
+     - Not built yet (pending ``case-trim-range``). The offset bench and the adaptation case
+       with data comparators at four sigma come with the logic's training.
    * - C4
      - The routed ``rx_gearbox`` sees the comparator edge after a clock tree. If the tree takes
        longer than the comparator's clock-to-SR delay at ff, one code mixes two symbols, while
