@@ -1,5 +1,4 @@
 * adc: PAM4-like input into an ADC pair on a shared ladder, thermometer codes after the capture flip-flops
-
 * supplies (both ADCs on their own for power)
 Vsup vdd 0 {vdd}
 Vadc vadc 0 {vdd}
@@ -25,7 +24,7 @@ Xladder t0 t1 t2 t3 t4 t5 t6 base0 base1 base2 base3 span0 span1 span2 span3 vdd
 * Levels 68, 136, 204 and 272 mV (70 to 280 mV less 3 % of channel loss), each
 * sent 12 mV high and 12 mV low so that the level comparators see both signs.
 * The pad's Thevenin resistance and capacitance sit in front of the ADC inputs.
-Vsrc src 0 dc 0.068 ac 1 pwl(
+Vsrc src 0 pwl(
 + 0p 56m 100p 56m 200p 56m 225p 260m 325p 260m 350p 284m 450p 284m 475p 124m
 + 575p 124m 600p 192m 700p 192m 725p 216m 825p 216m 850p 80m 950p 80m 975p 148m
 + 1075p 148m 1100p 284m 1200p 284m 1225p 148m 1325p 148m 1350p 260m 1450p 260m 1475p 124m
@@ -89,27 +88,46 @@ Cnet15 qo4 0 {cwire*cfactor}
 Cnet16 qo5 0 {cwire*cfactor}
 Cnet17 qo6 0 {cwire*cfactor}
 
-.option noopiter
+* Newton from an all-zero start often meets a singular matrix or NaN with the kit's
+* BSIM-CMG models, so the operating point starts with gmin stepping and every node
+* carries a 1 Gohm shunt (under 1 nA at vdd).
+.option noopiter rshunt=1e9
 
 .control
 let supply = @vsup[dc]
 let half = supply / 2
 
-* input capacitance of one ADC at 1 GHz, clock low (reset) and clock high (decided)
-op
-ac lin 1 1g 1g
-let adc_cin_reset_ff = imag(i(vinmeter) / v(in)) / (2 * pi * 1e9) * 1e15
-alter @vclkeven[pulse] = [ $&supply 0 100p 20p 20p 105p 250p ]
-op
-ac lin 1 1g 1g
-let adc_cin_decided_ff = imag(i(vinmeter) / v(in)) / (2 * pi * 1e9) * 1e15
-alter @vclkeven[pulse] = [ 0 $&supply 100p 20p 20p 105p 250p ]
-print adc_cin_reset_ff adc_cin_decided_ff
+* Vectors made before the first analysis live in the constants plot and keep their
+* values across analyses. A vector first made after an analysis is lost with its plot.
+let checked = 0
+let errors = 0
+let next = 0
+let sampletime = 0
+let capturetime = 0
+let decision = 0
+let reading = 0
+let inlevel = 0
+let taplevel = 0
+let captured = 0
+let expected = 0
+let code = 0
 
 * 40 symbols, 20 a side
 tran 1p 5.2n
 meas tran adccurrent avg i(vadc) from=130p to=5130p
 let adc_pair_power_uw = -adccurrent * supply * 1e6
+
+* input capacitance of the even ADC from the charge it draws across a symbol edge
+* The edge at 200 ps falls while its clock is high (decided), the one at 825 ps while it is low (reset).
+meas tran decidedcharge integ i(vinmeter) from=190p to=250p
+meas tran decidedstart find v(in) at=190p
+meas tran decidedend find v(in) at=250p
+let adc_cin_decided_ff = decidedcharge / (decidedend - decidedstart) * 1e15
+meas tran resetcharge integ i(vinmeter) from=815p to=875p
+meas tran resetstart find v(in) at=815p
+meas tran resetend find v(in) at=875p
+let adc_cin_reset_ff = resetcharge / (resetend - resetstart) * 1e15
+print adc_cin_decided_ff adc_cin_reset_ff
 
 * each code, as captured one period later, against the input and taps at the decision
 foreach side even odd
@@ -125,8 +143,8 @@ foreach side even odd
     foreach bit 0 1 2 3 4 5 6
       meas tran taplevel find v(t$bit) at=$&decision
       meas tran captured find v(qn{$side}$bit) at=$&reading
-      let expected = inlevel > taplevel
-      let code = captured < half
+      let expected = inlevel gt taplevel
+      let code = captured lt half
       if expected ne code
         let errors = errors + 1
         echo "code mismatch: $side ADC, edge $edge, comparator $bit"

@@ -1,5 +1,4 @@
 * strongarm: trim step and range, decision time, power, clock load and kickback on a ladder tap
-
 * supplies (the comparator under test has its own for power)
 Vsup vdd 0 {vdd}
 Vdut vdut 0 {vdd}
@@ -8,7 +7,11 @@ Vdut vdut 0 {vdd}
 Vclkin clkin 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
 Xclkbuf 0 vdd clkin clk BUFx4_ASAP7_75t_R
 Vclkmeter clk clkdut dc 0
-Xclkodd 0 vdd clkin clkodd INVx2_ASAP7_75t_R
+
+* odd-phase clock, half a period later, for the second comparator on the tap
+* Both clocks start low, so every comparator sits in reset at the operating point.
+Vclkoddin clkoddin 0 pulse(0 {vdd} 225p 20p 20p 105p 250p)
+Xclkodd 0 vdd clkoddin clkodd BUFx4_ASAP7_75t_R
 
 * ladder codes (base 4, span 5 gives T0 near 65 mV and T6 near 270 mV at tt)
 Vbase0 base0 0 dc 0
@@ -20,9 +23,8 @@ Vspan1 span1 0 dc 0
 Vspan2 span2 0 dc {vdd}
 Vspan3 span3 0 dc 0
 
-* loaded ladder, and an unloaded copy that gives the tap's own DC value
+* ladder (at the operating point every comparator is in reset, so T3 there is its DC value)
 Xladder t0 t1 t2 t3 t4 t5 t6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
-Xquiet u0 u1 u2 u3 u4 u5 u6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
 
 * input: DC level plus a pattern, through the pad's Thevenin resistance and capacitance
 Vin inlevel 0 dc 0.17
@@ -44,26 +46,75 @@ Xdut in t3 clkdut cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdut 0 strongarm
 Xcapture 0 vdd clk q qn DFFHQNx1_ASAP7_75t_R
 Xodd in t3 clkodd 0 0 0 0 0 0 0 qodd qbodd vdd 0 strongarm
 
-.option noopiter
+* wire load on the nets between blocks
+Cnetclk clk 0 {cwire*cfactor}
+Cnetclkodd clkodd 0 {cwire*cfactor}
+Cnetq q 0 {cwire*cfactor}
+Cnetqodd qodd 0 {cwire*cfactor}
+Cnettap t3 0 {cwire*cfactor}
+
+* Newton from an all-zero start often meets a singular matrix or NaN with the kit's
+* BSIM-CMG models, so the operating point starts with gmin stepping and every node
+* carries a 1 Gohm shunt (under 1 nA at vdd).
+.option noopiter rshunt=1e9
 
 .control
 let supply = @vsup[dc]
 let half = supply / 2
+
+* Vectors made before the first analysis live in the constants plot and keep their
+* values across analyses. A vector first made after an analysis is lost with its plot.
 let resolution = 0
+let magnitude = 0
+let polarity = 0
+let place = 0
+let value = 0
+let basecode = 0
+let spancode = 0
+let tapdc = 0
+let lower = 0
+let upper = 0
+let trial = 0
+let round = 0
+let qlate = 0
+let baseline = 0
+let sigma_square = 0
+let shift = 0
+let units = 0
+let worst = 0
+let fastest = 0
+let clockedge = 0
+let qedge = 0
+let strongarm_decision_ps = 0
+let strongarm_decision_full_trim_ps = 0
+foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let threshold_{$item} = 0
+  let tap_{$item} = 0
+end
+let units_nin1 = 6
+let units_nref1 = 6
+let units_nlatchpi1 = 3
+let units_nlatchpr1 = 3
+let units_nlatchni = 1
+let units_nlatchnr = 1
+let units_nresetii = 1
+let units_nresetir = 1
+let units_npass = 1
+let units_nrefpass = 1
 
 * threshold search
 * Items 1 to 9 hold the ladder at base 4, span 5. Items 10 to 13 move T3 to the
 * low end (base 0, span 15) and the high end (base 15, span 0) of its range.
 foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
   let magnitude = 0
-  let sign = 1
+  let polarity = 1
   let place = 0
   if $item = 2
     let magnitude = 1
   end
   if $item = 3
     let magnitude = 1
-    let sign = 0
+    let polarity = 0
   end
   if $item = 4
     let magnitude = 2
@@ -82,7 +133,7 @@ foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
   end
   if $item = 9
     let magnitude = 31
-    let sign = 0
+    let polarity = 0
   end
   if $item = 10
     let magnitude = 31
@@ -90,7 +141,7 @@ foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
   end
   if $item = 11
     let magnitude = 31
-    let sign = 0
+    let polarity = 0
     let place = 1
   end
   if $item = 12
@@ -99,54 +150,54 @@ foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
   end
   if $item = 13
     let magnitude = 31
-    let sign = 0
+    let polarity = 0
     let place = 2
   end
 
   foreach bit 0 1 2 3 4
-    let level = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
-    alter vtrim$bit dc = $&level
+    let value = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
+    alter vtrim$bit dc = $&value
   end
-  let level = sign * supply
-  alter vtrim5 dc = $&level
+  let value = polarity * supply
+  alter vtrim5 dc = $&value
 
-  let base = 4
-  let span = 5
+  let basecode = 4
+  let spancode = 5
   if place = 1
-    let base = 0
-    let span = 15
+    let basecode = 0
+    let spancode = 15
   end
   if place = 2
-    let base = 15
-    let span = 0
+    let basecode = 15
+    let spancode = 0
   end
   foreach bit 0 1 2 3
-    let level = (floor(base / 2^$bit) - 2 * floor(base / 2^($bit + 1))) * supply
-    alter vbase$bit dc = $&level
-    let level = (floor(span / 2^$bit) - 2 * floor(span / 2^($bit + 1))) * supply
-    alter vspan$bit dc = $&level
+    let value = (floor(basecode / 2^$bit) - 2 * floor(basecode / 2^($bit + 1))) * supply
+    alter vbase$bit dc = $&value
+    let value = (floor(spancode / 2^$bit) - 2 * floor(spancode / 2^($bit + 1))) * supply
+    alter vspan$bit dc = $&value
   end
 
   op
-  let tap = v(u3)
-  let low = tap - 0.1
-  let high = tap + 0.1
-  let step = 0
-  while step < 10
-    let middle = (low + high) / 2
-    alter vin dc = $&middle
+  let tapdc = v(t3)
+  let lower = tapdc - 0.1
+  let upper = tapdc + 0.1
+  let round = 0
+  while round lt 10
+    let trial = (lower + upper) / 2
+    alter vin dc = $&trial
     tran 1p 620p
     meas tran qlate find v(q) at=600p
-    if qlate > half
-      let high = middle
+    if qlate gt half
+      let upper = trial
     else
-      let low = middle
+      let lower = trial
     end
-    let step = step + 1
+    let round = round + 1
   end
-  let resolution = (high - low) * 1000
-  let threshold_{$item} = ((low + high) / 2 - tap) * 1000
-  let tap_{$item} = tap * 1000
+  let resolution = (upper - lower) * 1000
+  let threshold_{$item} = ((lower + upper) / 2 - tapdc) * 1000
+  let tap_{$item} = tapdc * 1000
 end
 
 * trim results
@@ -173,36 +224,85 @@ print strongarm_tap_low_mv strongarm_trim_low_plus31_mv strongarm_trim_low_minus
 print strongarm_tap_high_mv strongarm_trim_high_plus31_mv strongarm_trim_high_minus31_mv
 print strongarm_threshold_resolution_mv
 
+* offset estimate from single-device sensitivities
+* Each device in turn gets a 10 mV threshold shift (delvtrand) and the threshold is
+* found again at code 0. The estimate is the root sum of squares over the devices below
+* (each device left out adds under 0.1 mV),
+* counting the six input units and three latch PMOS units on each side.
+foreach bit 0 1 2 3 4 5
+  alter vtrim$bit dc = 0
+end
+foreach bit 0 1 2 3
+  let value = (floor(4 / 2^$bit) - 2 * floor(4 / 2^($bit + 1))) * supply
+  alter vbase$bit dc = $&value
+  let value = (floor(5 / 2^$bit) - 2 * floor(5 / 2^($bit + 1))) * supply
+  alter vspan$bit dc = $&value
+end
+let value = tap_1 / 1000
+let lower = value + threshold_1 / 1000 - 0.02
+let upper = value + threshold_1 / 1000 + 0.02
+let round = 0
+while round lt 10
+  let trial = (lower + upper) / 2
+  alter vin dc = $&trial
+  tran 1p 620p
+  meas tran qlate find v(q) at=600p
+  if qlate gt half
+    let upper = trial
+  else
+    let lower = trial
+  end
+  let round = round + 1
+end
+let baseline = ((lower + upper) / 2 - value) * 1000
+foreach device nin1 nref1 nlatchpi1 nlatchpr1 nlatchni nlatchnr nresetii nresetir npass nrefpass
+  alter n.xdut.$device delvtrand = 0.01
+  let lower = value + baseline / 1000 - 0.02
+  let upper = value + baseline / 1000 + 0.02
+  let round = 0
+  while round lt 9
+    let trial = (lower + upper) / 2
+    alter vin dc = $&trial
+    tran 1p 620p
+    meas tran qlate find v(q) at=600p
+    if qlate gt half
+      let upper = trial
+    else
+      let lower = trial
+    end
+    let round = round + 1
+  end
+  alter n.xdut.$device delvtrand = 0
+  let shift = ((lower + upper) / 2 - value) * 1000 - baseline
+  let units = units_{$device}
+  echo "sensitivity $device $&shift mV"
+  let sigma_square = sigma_square + units * shift^2
+end
+let strongarm_offset_sigma_mv = sqrt(sigma_square)
+print strongarm_offset_sigma_mv
+
 * decision time with 1 mV either side of the trimmed threshold
 * Items 1, 8 and 9 are codes 0, +31 and -31. The pattern settles q low, then
 * alternates +1 mV and -1 mV. Data moves 100 ps after each edge, after integration.
-foreach bit 0 1 2 3
-  let level = (floor(4 / 2^$bit) - 2 * floor(4 / 2^($bit + 1))) * supply
-  alter vbase$bit dc = $&level
-  let level = (floor(5 / 2^$bit) - 2 * floor(5 / 2^($bit + 1))) * supply
-  alter vspan$bit dc = $&level
-end
 alter @vdata[pwl] = [ 0 -0.05 230p -0.05 250p 0.001 480p 0.001 500p -0.001 730p -0.001 750p 0.001 980p 0.001 1000p -0.001 ]
-let strongarm_decision_ps = 0
-let strongarm_decision_full_trim_ps = 0
 foreach item 1 8 9
   let magnitude = 0
-  let sign = 1
+  let polarity = 1
   if $item = 8
     let magnitude = 31
   end
   if $item = 9
     let magnitude = 31
-    let sign = 0
+    let polarity = 0
   end
   foreach bit 0 1 2 3 4
-    let level = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
-    alter vtrim$bit dc = $&level
+    let value = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
+    alter vtrim$bit dc = $&value
   end
-  let level = sign * supply
-  alter vtrim5 dc = $&level
-  let level = (tap_1 + threshold_{$item}) / 1000
-  alter vin dc = $&level
+  let value = polarity * supply
+  alter vtrim5 dc = $&value
+  let value = (tap_1 + threshold_{$item}) / 1000
+  alter vin dc = $&value
 
   tran 1p 1.36n
   let worst = 0
@@ -222,18 +322,18 @@ foreach item 1 8 9
     if $edge = 5
       meas tran qedge when v(q)=$&half fall=1 td=1050p
     end
-    if qedge < 0
+    if qedge lt 0
       echo "Error: no decision for trim item $item at clock edge $edge"
     end
-    if (qedge - clockedge) * 1e12 > worst
+    if (qedge - clockedge) * 1e12 gt worst
       let worst = (qedge - clockedge) * 1e12
     end
   end
-  if worst > strongarm_decision_ps
+  if worst gt strongarm_decision_ps
     let strongarm_decision_ps = worst
   end
-  if $item > 1
-    if worst > strongarm_decision_full_trim_ps
+  if $item gt 1
+    if worst gt strongarm_decision_full_trim_ps
       let strongarm_decision_full_trim_ps = worst
     end
   end
@@ -244,8 +344,8 @@ print strongarm_decision_ps strongarm_decision_full_trim_ps
 foreach bit 0 1 2 3 4 5
   alter vtrim$bit dc = 0
 end
-let level = tap_1 / 1000
-alter vin dc = $&level
+let value = tap_1 / 1000
+alter vin dc = $&value
 alter @vdata[pwl] = [ 0 -0.05 230p -0.05 250p 0.05 480p 0.05 500p -0.05 730p -0.05 750p 0.05 980p 0.05 1000p -0.05 1230p -0.05 1250p 0.05 ]
 tran 1p 1.36n
 meas tran dutcurrent avg i(vdut) from=355p to=1355p
@@ -258,10 +358,10 @@ foreach edge 2 3 4 5
   let qedge = -1
   meas tran clockedge when v(clk)=$&half rise=$edge
   meas tran qedge when v(q)=$&half cross=1 td=$&clockedge
-  if qedge < 0
+  if qedge lt 0
     echo "Error: no decision at clock edge $edge with 50 mV data"
   end
-  if qedge - clockedge < fastest
+  if qedge - clockedge lt fastest
     let fastest = qedge - clockedge
   end
 end
@@ -269,9 +369,8 @@ let strongarm_fastest_decision_ps = fastest * 1e12
 meas tran tapmax max v(t3) from=605p to=1355p
 meas tran tapmin min v(t3) from=605p to=1355p
 meas tran tapmean avg v(t3) from=605p to=1355p
-meas tran quiettap avg v(u3) from=605p to=1355p
 let strongarm_kickback_pp_mv = (tapmax - tapmin) * 1000
-let strongarm_kickback_shift_mv = (tapmean - quiettap) * 1000
+let strongarm_kickback_shift_mv = tapmean * 1000 - tap_1
 meas tran inmax max v(in) from=605p to=1355p
 meas tran inmin min v(in) from=605p to=1355p
 print strongarm_power_uw strongarm_clk_capacitance_ff strongarm_fastest_decision_ps

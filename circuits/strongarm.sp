@@ -1,25 +1,29 @@
 * PMOS-input StrongARM comparator with NOR SR latch and 6-bit capacitive trim
 .subckt strongarm in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 
-* local inverters
+* clock inverter, 3 and 2 fins: turns the tail on in about 10 ps and keeps the clk pin near 0.3 fF
 Nclkp clkb clk vdd vdd pmos_lvt l=20n nfin=3
 Nclkn clkb clk vss vss nmos_lvt l=20n nfin=2
+
+* cal and sign inverters, one fin: static controls
 Ncalp calb cal vdd vdd pmos_rvt l=20n nfin=1
 Ncaln calb cal vss vss nmos_rvt l=20n nfin=1
 Nsignp signb trim5 vdd vdd pmos_rvt l=20n nfin=1
 Nsignn signb trim5 vss vss nmos_rvt l=20n nfin=1
 
-* input select
+* input select, 2 fins: a few kohm against about 0.5 fF of gate, a pole near 1 ps
 * Both gates see one series switch and one off switch, so kickback is the same on both sides.
 Npass gatein calb in vss nmos_slvt l=20n nfin=2
 Nshort gatein cal ref vss nmos_slvt l=20n nfin=2
 Nrefpass gateref vdd ref vss nmos_slvt l=20n nfin=2
 Nrefoff gateref vss ref vss nmos_slvt l=20n nfin=2
 
-* tail and input pair
-* Six unit devices a side average their threshold draws. One fin each keeps
-* the pair in strong inversion, which widens the trim range in millivolts.
+* tail, 16 fins: holds the tail near vdd, so the pair gets the full gate drive
 Ntail tail clkb vdd vdd pmos_slvt l=20n nfin=16
+
+* input pair, six 1-fin units a side
+* The units average their threshold draws. One fin each keeps the pair in strong
+* inversion, which widens the trim range in millivolts.
 Nin1 int_in gatein tail vdd pmos_slvt l=20n nfin=1
 Nin2 int_in gatein tail vdd pmos_slvt l=20n nfin=1
 Nin3 int_in gatein tail vdd pmos_slvt l=20n nfin=1
@@ -33,39 +37,42 @@ Nref4 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
 Nref5 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
 Nref6 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
 
-* integration nodes
-* The fixed load sets the trim step against the switch and wire capacitance of the trim bits.
+* integration node load, 1.5 fF: sets the trim step near 2 mV against the switch
+* and wire capacitance of the trim bits
 Cintin int_in vss {1.5f*cfactor}
 Cintref int_ref vss {1.5f*cfactor}
 
-* regenerative latch
-* The PMOS half is split in three units because its offset is referred to the input almost undivided.
+* latch PMOS, three 1-fin units a side: its offset reaches the input almost undivided, so it is averaged too
 Nlatchpi1 clear set int_in vdd pmos_slvt l=20n nfin=1
 Nlatchpi2 clear set int_in vdd pmos_slvt l=20n nfin=1
 Nlatchpi3 clear set int_in vdd pmos_slvt l=20n nfin=1
 Nlatchpr1 set clear int_ref vdd pmos_slvt l=20n nfin=1
 Nlatchpr2 set clear int_ref vdd pmos_slvt l=20n nfin=1
 Nlatchpr3 set clear int_ref vdd pmos_slvt l=20n nfin=1
+
+* latch NMOS, 2 fins: regenerates against the SR latch inputs and the output reset
 Nlatchni clear set vss vss nmos_slvt l=20n nfin=2
 Nlatchnr set clear vss vss nmos_slvt l=20n nfin=2
 
-* reset
-* Integration nodes need four fins to empty the trim bank within half a period at ss.
+* reset, 4 fins on the integration nodes to empty the trim bank within half a period
+* at ss, 2 fins on the outputs
 Nresetii int_in clkb vss vss nmos_lvt l=20n nfin=4
 Nresetir int_ref clkb vss vss nmos_lvt l=20n nfin=4
 Nresetoi clear clkb vss vss nmos_lvt l=20n nfin=2
 Nresetor set clkb vss vss nmos_lvt l=20n nfin=2
 
-* trim sign
+* trim sign, 6 fins: keeps the bank's RC near 2 ps, so the largest codes stay monotonic
 * trim5 high hangs the bank on int_ref, which raises the threshold. The spare node
-* carries the same switch and off-bank capacitance to the other side, so codes +0 and -0 match.
+* carries the same switches to the other side, so codes +0 and -0 match.
 Nsignr int_ref trim5 bank vss nmos_slvt l=20n nfin=6
 Nsigni int_in signb bank vss nmos_slvt l=20n nfin=6
 Nspareref int_ref signb spare vss nmos_slvt l=20n nfin=6
 Nsparein int_in trim5 spare vss nmos_slvt l=20n nfin=6
+
+* spare load, 9 fins: the drain capacitance of the bit switches that hang on the bank
 Nspareoff spare vss vss vss nmos_slvt l=20n nfin=9
 
-* trim magnitude
+* trim magnitude, switch fins growing with the bit so every branch charges in a few ps
 * Bit 0 is a series capacitor, so its step is smaller than the wire load of its own node.
 * Bit 1 is its switch and node alone. Bits 2 to 4 are sized from simulation for binary steps.
 Cbit0 bank bit0 {0.24f*cfactor}
@@ -78,7 +85,7 @@ Cbit3 bit3 vss {0.75f*cfactor}
 Nbit4 bank trim4 bit4 vss nmos_slvt l=20n nfin=3
 Cbit4 bit4 vss {2.1f*cfactor}
 
-* NOR SR latch
+* NOR SR latch, 2-fin PMOS and 1-fin NMOS: drives one flip-flop input well inside the period
 * The comparator outputs drive the PMOS next to vdd. Its source and drain then sit at
 * vdd in either latch state, so the load on set and clear does not depend on q.
 Nsrpq1 qmid clear vdd vdd pmos_rvt l=20n nfin=2

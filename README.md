@@ -35,7 +35,7 @@ A 2.4 ns slice of the lane at tt (transmitter, channels and strobe path in trans
 
 ## How the lane works
 
-The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to six quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for the post-cursor slices. `ser4to1` relaunches its inputs d0 and d1 on `ck_tx[2]`, so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments, and the three post slices carry the inverted thermometer of the previous symbol, a post-cursor weight of 3/15. Each slice is a resistor in series with a FinFET whose strength the 5-bit pull-up and pull-down codes set.
+The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to six quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for the post-cursor slices. `ser4to1` relaunches its inputs d0 and d1 on `ck_tx[2]`, so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments, and the three post slices carry the inverted thermometer of the previous symbol, a post-cursor weight of 3/15. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together and take up the resistor's spread as well.
 
 The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.26 dB of loss at 4 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
 
