@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff/eldwell-pam.toml
 
-.PHONY: setup lane test unit signoff plots clean
+.PHONY: setup netlists bench lane test unit signoff plots clean
 
 setup: $(VENV)/.ready
 
@@ -14,15 +14,29 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# Prepared netlists (junction areas, wire load on every local net) that signoff simulates
+NETLIST_SOURCES := $(wildcard circuits/*.sp) eldwell/netlist.py eldwell/spice.py
+netlists: build/netlist/single/.ready build/netlist/double/.ready
+
+build/netlist/%/.ready: $(NETLIST_SOURCES) | setup
+	$(PY) -m eldwell.netlist --wires $* --out build/netlist/$*
+	touch $@
+
 # Main job: the transistor lane at the typical corner with the committed codes
-lane: setup
-	$(PY) benches/lane.py --corner tt
+lane: setup netlists
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(SIGNOFF) lane --corner tt
+
+# One bench at one corner while designing: make bench B=strongarm CORNER=ss
+B ?= channel
+CORNER ?= tt
+bench: setup netlists
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(SIGNOFF) $(B) --corner $(CORNER)
 
 unit: setup
 	$(PY) -m pytest -q tests
 
 # Sign-off runs every bench at every corner; the venv's python3 serves the command benches
-signoff: setup
+signoff: setup netlists
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(SIGNOFF)
 	@echo "== signoff/pending"
 	@cat signoff/pending
