@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from eldwell import mismatch, spice, strobe  # noqa: E402
+from eldwell import mismatch, spice, strobe, waves  # noqa: E402
 
 CELLS = ["strobe_rx", "delay_line", "clock_buffers"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -100,12 +100,7 @@ def deck(header, cells, codes, flops, stop, saved, seed):
 
 
 def read_waves(path):
-    with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names):
-        raise strobe.SweepError(f"{path}: {len(names)} names for {data.shape[1]} columns")
-    return {name: data[:, k] for k, name in enumerate(names)}
+    return waves.read_wrdata(path)
 
 
 def edges(waves, node, level, rising=True):

@@ -2,42 +2,11 @@
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
+from .waves import WaveError, checked, crossings, sample  # noqa: F401
 
 
-def _check(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
-    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
-        raise MeasureError("waveform holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not strictly increasing")
-    return t, v
-
-
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level, by linear interpolation."""
-    t, v = _check(t, v)
-    above = v > level
-    if rising:
-        idx = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def sample(t, v, times):
-    """Values of v at the given times; every time must lie inside the waveform."""
-    t, v = _check(t, v)
-    times = np.asarray(times, dtype=float)
-    if times.size and (times.min() < t[0] or times.max() > t[-1]):
-        raise MeasureError("sampling time outside the waveform")
-    return np.interp(times, t, v)
+MeasureError = WaveError
+_check = checked
 
 
 def level_waveform(times, levels, t_first, ui):

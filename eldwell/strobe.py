@@ -4,40 +4,14 @@ import math
 
 import numpy as np
 
+from .waves import WaveError, checked, crossings  # noqa: F401
+
 CODES = 128
 FINE = 8
 
 
-class SweepError(ValueError):
-    pass
-
-
-def _samples(time, wave):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape:
-        raise SweepError("time and wave must be 1-D and of equal length")
-    if len(time) < 2:
-        raise SweepError("a wave needs at least two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise SweepError("a wave holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise SweepError("time must increase")
-    return time, wave
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which the wave crosses level, linearly interpolated."""
-    time, wave = _samples(time, wave)
-    if not math.isfinite(level):
-        raise SweepError("level must be finite")
-    above = wave - level
-    if rising:
-        at = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
-    else:
-        at = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
-    share = above[at] / (above[at] - above[at + 1])
-    return time[at] + share * (time[at + 1] - time[at])
+SweepError = WaveError
+_samples = checked
 
 
 def _edges(edges):
