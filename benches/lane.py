@@ -14,14 +14,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from eldwell import lane as measure  # noqa: E402
-from eldwell import rtl, spice  # noqa: E402
+from eldwell import rtl, spice, waves  # noqa: E402
 
 ROOT = spice.ROOT
 CELLS = ["ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strongarm",
          "strobe_rx", "delay_line", "clock_buffers"]
 PARENTS = ["adc", "lane"]
-BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.sp"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
+CAPTURE = ROOT / "rtl" / "rx_capture.json"
+CODES = ROOT / "benches" / "lane_codes.json"
 
 UI = 125e-12
 CK_PERIOD = 500e-12
@@ -32,42 +33,32 @@ EDGE = 20e-12
 PREAMBLE = 16
 WORDS = 9
 IDLE_CYCLES = 6
-TAIL = 2e-9
+TAIL = 0.8e-9
+MAX_STEP = 2e-12
 
 # Serialiser output window of each input, after the ck0 edge that launched it
 WINDOW = {2: 250e-12, 3: 375e-12, 0: 500e-12, 1: 625e-12}
 
 SUPPLIES = {"serialiser": "vser", "driver": "vdrv", "receiver": "vrx", "strobe": "vstb"}
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
 
 
-def drop_subckts(text, names):
-    out, skip = [], False
-    for line in spice.join_continuations(text):
-        fields = line.split()
-        low = line.strip().lower()
-        if low.startswith(".subckt") and fields[1].lower() in names:
-            skip = True
-            continue
-        if skip:
-            if low.startswith(".ends"):
-                skip = False
-            continue
-        out.append(line)
-    return "\n".join(out) + "\n"
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
 
 
-def pwl(times, values, edge=EDGE):
-    """PWL text for a stepped waveform: value k holds from times[k] on."""
+def pwl(points):
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+
+
+def stepped(times, values, edge=EDGE):
+    """PWL points of a stepped waveform whose value k is centred on times[k]."""
     points = [(0.0, values[0])]
     for t, previous, value in zip(times[1:], values[:-1], values[1:]):
         if value != previous:
             points.append((t - edge / 2, previous))
             points.append((t + edge / 2, value))
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
+    return points
 
 
 def code_nodes(codes):
@@ -89,11 +80,49 @@ def code_nodes(codes):
     return out
 
 
-def ladder_taps(header_text, cells_text, codes, folder):
+def clock_source(name, delay, period):
+    high = period / 2 - EDGE
+    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {EDGE * 1e12:.0f}p "
+            f"{EDGE * 1e12:.0f}p {high * 1e12:.0f}p {period * 1e12:.0f}p)")
+
+
+def flop_timing(header, cells, folder):
+    """Clock-to-output delay of the gearbox flip-flop and its D pin capacitance.
+
+    The flip-flop is clocked as ck0 is in the lane and drives a serialiser
+    input. A second flip-flop takes a D step through 100 ohm while its clock
+    is low, and the charge drawn over the step gives its pin capacitance.
+    """
+    lines = ["* gearbox flip-flop timing", header, cells, spice.kit_cells([FLOP]),
+             "vsup vdd 0 {vdd}",
+             clock_source("ck", 100e-12, CK_PERIOD), "rck ck_src ck 25",
+             f"vd d 0 pulse(0 {{vdd}} 300p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+             f"{(CK_PERIOD - EDGE) * 1e12:.0f}p {2 * CK_PERIOD * 1e12:.0f}p)",
+             f"xlaunch 0 vdd ck d qn {FLOP}",
+             "xser 0 0 qn 0 ck ck ck ck q vdd 0 ser4to1",
+             f"vpin pin_src 0 pwl(0 0 1950p 0 {1950 + EDGE * 1e12:.0f}p {{vdd}})",
+             "rpin pin_src pin 100",
+             "vmeter pin pin_dut 0",
+             f"xload 0 vdd ck pin_dut pin_q {FLOP}",
+             ".control", "tran 0.5p 2200p", "let half = @vsup[dc] / 2",
+             "meas tran fall trig v(ck) val=$&half rise=2 targ v(qn) val=$&half td=500p fall=1",
+             "meas tran rise trig v(ck) val=$&half rise=3 targ v(qn) val=$&half td=1000p rise=1",
+             "meas tran charge integ i(vmeter) from=1900p to=2080p",
+             "let cpin = charge / @vsup[dc]",
+             "echo tcq_fall = $&fall", "echo tcq_rise = $&rise", "echo cpin = $&cpin",
+             ".endc", ".end"]
+    figures = spice.figures(spice.run("\n".join(lines) + "\n", folder, "flop"))
+    out = {k: figures.get(k) for k in ("tcq_fall", "tcq_rise", "cpin")}
+    if None in out.values() or not (5e-12 < out["tcq_rise"] < 100e-12 and 5e-12 < out["tcq_fall"] < 100e-12
+                                    and 0.05e-15 < out["cpin"] < 5e-15):
+        raise measure.MeasureError(f"flip-flop timing out of range: {out}")
+    return out
+
+
+def ladder_taps(header, cells, codes, folder):
     """Settled tap voltages of the ladder alone, at the corner and codes of the lane."""
     n = code_nodes(codes)
-    lines = ["* ladder taps", header_text, f".param cwire={spice.CWIRE:.4g}",
-             spice.prepare(drop_subckts(cells_text, set(CELLS) - {"ref_ladder"})),
+    lines = ["* ladder taps", header, cells,
              "vbench vdd_bench 0 {vdd}",
              "xladder " + " ".join(f"t{k}" for k in range(7)) + " " + " ".join(n["base"] + n["span"])
              + " vdd_bench 0 ref_ladder",
@@ -107,18 +136,11 @@ def ladder_taps(header_text, cells_text, codes, folder):
     return taps
 
 
-def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behavioural, taps=None):
+def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps):
     n = code_nodes(codes)
     hi = "vdd_bench"
-    parts = ["* eldwell-pam lane", corner_header, f".param cwire={spice.CWIRE:.4g}",
-             spice.kit_cells([FLOP])]
-    blocks = cells_text + "\n".join(spice.circuit(p) for p in PARENTS if p not in behavioural)
-    if behavioural:
-        blocks = drop_subckts(blocks, behavioural)
-    parts.append(spice.prepare(blocks))
-    if behavioural:
-        parts.append(drop_subckts(BEHAVIOURAL.read_text(), set(CELLS + PARENTS) - set(behavioural)))
-        parts.append(f".param bdelay={20 + 1.5 * codes['delay']:.1f}p")
+    vdd = codes["vdd"]
+    parts = ["* eldwell-pam lane", header, cells]
 
     # Supplies ramp up from zero, because the operating point of the whole lane
     # does not converge (the transient starts with uic instead)
@@ -128,24 +150,27 @@ def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behaviou
            ("vbench", "vdd_bench")]]
 
     b.append("* transmit clocks behind 25 ohm")
-    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = T0 + k * CK_PERIOD / 4 - EDGE / 2
-        b.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {EDGE * 1e12:.0f}p "
-                 f"{EDGE * 1e12:.0f}p {(CK_PERIOD / 2 - EDGE) * 1e12:.0f}p {CK_PERIOD * 1e12:.0f}p)")
+    for k, name in enumerate(PHASES):
+        b.append(clock_source(name, T0 + k * CK_PERIOD / 4 - EDGE / 2, CK_PERIOD))
         b.append(f"r{name} {name}_src {name} 25")
 
-    b.append("* gearbox flip-flops on ck0, fed inverted because they have QN only")
-    times = [T0 + (i - 0.5) * CK_PERIOD for i in range(len(tx_lines))]
-    times[0] = 0.0
+    # The gearbox flip-flops stand as sources behind 100 ohm, each edge at the
+    # flip-flop's own clock-to-output delay after the ck0 edge that launched it
+    b.append("* gearbox outputs")
+    edges = [T0 + i * CK_PERIOD for i in range(len(tx_lines))]
     for s in range(6):
         for i in range(4):
-            values = [0.0 if line[4 * s + i] == "1" else 1.0 for line in tx_lines]
-            b.append(f"vtx{s}_{i} txw{s}_{i} 0 pwl({pwl(times, [v * codes['vdd'] for v in values])})")
-            b.append(f"rtx{s}_{i} txw{s}_{i} txd{s}_{i} 100")
-            b.append(f"xtx{s}_{i} 0 vdd_bench ck0 txd{s}_{i} s{s}d{i} {FLOP}")
+            values = [int(line[4 * s + i]) for line in tx_lines]
+            points = [(0.0, values[0] * vdd)]
+            for t, previous, value in zip(edges[1:], values[:-1], values[1:]):
+                if value != previous:
+                    at = t + (flop["tcq_rise"] if value else flop["tcq_fall"])
+                    points += [(at - EDGE / 2, previous * vdd), (at + EDGE / 2, value * vdd)]
+            b.append(f"vtx{s}_{i} txw{s}_{i} 0 pwl({pwl(points)})")
+            b.append(f"rtx{s}_{i} txw{s}_{i} s{s}d{i} 100")
 
     b.append("* lane")
-    ports = (["ck0", "ck90", "ck180", "ck270"] + [f"s{s}d{i}" for s in range(6) for i in range(4)]
+    ports = (PHASES + [f"s{s}d{i}" for s in range(6) for i in range(4)]
              + ["dq_tx", "dq_rx", "dqs_rx", "iref"] + n["pu"] + n["pd"] + [hi]
              + n["base"] + n["span"] + ["0"] + n["even"] + n["odd"] + n["code"] + n["skew"]
              + n["strim"] + [hi] + [f"qe{k}" for k in range(7)] + [f"qo{k}" for k in range(7)]
@@ -155,14 +180,12 @@ def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behaviou
     b.append("* data channel with the neighbour launched on the victim's clock")
     b.append("xch_dq dq_tx dq_rx nb_in nb_out 0 channel")
     nb_times, nb_levels = neighbour
-    b.append(f"vnb nb_src 0 pwl({pwl(nb_times, [codes['vdd'] * l / 3 for l in nb_levels])})")
+    b.append(f"vnb nb_src 0 pwl({pwl(stepped(nb_times, [vdd * l / 3 for l in nb_levels]))})")
     b.append("rnb nb_src nb_in 50")
     b.append("rnb_end nb_out 0 50")
 
     b.append("* forwarded strobe through its own channel copy")
-    start = T0 - EDGE / 2
-    b.append(f"vdqs dqs_src 0 pulse(0 {{vdd}} {start * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-             f"{(STROBE_PERIOD / 2 - EDGE) * 1e12:.0f}p {STROBE_PERIOD * 1e12:.0f}p)")
+    b.append(clock_source("dqs", T0 - EDGE / 2, STROBE_PERIOD))
     b.append("rdqs dqs_src dqs_tx 50")
     b.append("xpad_dqs_tx dqs_tx 0 pad")
     b.append("xch_dqs dqs_tx dqs_rx sb_in sb_out 0 channel")
@@ -171,20 +194,21 @@ def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behaviou
     b.append(f"iref iref 0 {codes['iref_sink_ua']}u" if codes["iref_sink_ua"] > 0
              else f"iref vdd_bench iref {-codes['iref_sink_ua']}u")
 
-    b.append("* capture flip-flops on each comparator's own clock")
+    b.append("* capture flip-flop D pins on every SR output")
     for k in range(7):
-        b.append(f"xce{k} 0 vdd_bench ck_even qe{k} cqe{k} {FLOP}")
-        b.append(f"xco{k} 0 vdd_bench ck_odd qo{k} cqo{k} {FLOP}")
+        b.append(f"cqe{k} qe{k} 0 {flop['cpin']:.4g}")
+        b.append(f"cqo{k} qo{k} 0 {flop['cpin']:.4g}")
 
     saved = (["v(dq_rx)", "v(dq_tx)", "v(ck_even)", "v(ck_odd)", "v(dqs_rx)"]
-             + [f"v(cqe{k})" for k in range(7)] + [f"v(cqo{k})" for k in range(7)]
-             + [f"i({s})" for s in SUPPLIES.values()])
-    if taps:
-        # The taps start settled: from zero their decoupling would take tens of
-        # nanoseconds through the ladder, which silicon spends long before training
-        b.append(".ic " + " ".join(f"v(xlane.t{k})={v:.5f}" for k, v in enumerate(taps)))
+             + [f"v(qe{k})" for k in range(7)] + [f"v(qo{k})" for k in range(7)]
+             + [f"v(xlane.t{k})" for k in range(7)]
+             + [f"i({s})" for s in SUPPLIES.values()]
+             + [f"v({p}_src)" for p in PHASES] + [f"i(v{p})" for p in PHASES])
+    # The taps start settled: from zero their decoupling would take tens of
+    # nanoseconds through the ladder, which silicon spends long before training
+    b.append(".ic " + " ".join(f"v(xlane.t{k})={v:.5f}" for k, v in enumerate(taps)))
     b.append(".option klu")
-    b.append(f".tran 1p {t_stop * 1e12:.0f}p uic")
+    b.append(f".tran 1p {t_stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic")
     b.append(".control")
     b.append("set wr_singlescale")
     b.append("set wr_vecnames")
@@ -197,32 +221,52 @@ def deck(cells_text, corner_header, codes, tx_lines, neighbour, t_stop, behaviou
     return "\n".join(parts) + "\n", saved
 
 
-def read_waves(path, saved):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(saved) + 1:
-        raise measure.MeasureError(f"{path}: expected {len(saved) + 1} columns")
-    waves = {name: data[:, k + 1] for k, name in enumerate(saved)}
-    waves["time"] = data[:, 0]
-    if len(names) != len(saved) + 1:
-        raise measure.MeasureError(f"{path}: header does not name every column")
-    return waves
+def decisions(t, wave, clock, flops, vdd, capture):
+    """Comparator decisions at each rising edge of clock, read as rx_gearbox captures them.
 
-
-def decisions(waves, clock, flops, vdd):
-    """Comparator decisions at each rising edge of clock, read one period later from the capture flops."""
-    t = waves["time"]
-    edges = measure.crossings(t, waves[clock], vdd / 2, rising=True)
+    The decision of an edge is captured on the next edge of the same clock
+    after the clock tree, so each SR output is read at both ends of the
+    capture window: tree_min less setup and tree_max plus hold.
+    """
+    edges = waves.crossings(t, wave[clock], vdd / 2, rising=True)
     edges = edges[edges > T0]
-    reads = edges[1:] + 0.75 * STROBE_PERIOD
-    keep = reads < t[-1]
-    sample_at, reads = edges[:-1][keep], reads[keep]
-    bits_by_flop = [measure.sample(t, waves[f], reads) < vdd / 2 for f in flops]
-    return sample_at, np.array(bits_by_flop, dtype=int).T
+    early = edges[1:] + (capture["tree_min_ps"] - capture["flop_setup_ps"]) * 1e-12
+    late = edges[1:] + (capture["tree_max_ps"] + capture["flop_hold_ps"]) * 1e-12
+    keep = late < t[-1]
+    reads = []
+    for at in (early[keep], late[keep]):
+        reads.append(np.array([waves.sample(t, wave[f], at) > vdd / 2 for f in flops], dtype=int).T)
+    return edges[:-1][keep], reads[0], reads[1]
 
 
-def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=False):
+def load_capture(path=CAPTURE):
+    if not Path(path).is_file():
+        raise measure.MeasureError(f"no capture budget {path}")
+    capture = json.loads(Path(path).read_text())
+    for key in ("tree_min_ps", "tree_max_ps", "flop_setup_ps", "flop_hold_ps"):
+        if not isinstance(capture.get(key), (int, float)):
+            raise measure.MeasureError(f"capture budget {path} has no number {key}")
+    if capture["tree_min_ps"] > capture["tree_max_ps"]:
+        raise measure.MeasureError(f"capture budget {path}: tree_min_ps above tree_max_ps")
+    return capture
+
+
+def netlists(signoff_netlist=None):
+    """Leaf cells and parents as prepared by make, from signoff's netlist or the default build."""
+    if signoff_netlist:
+        text = Path(signoff_netlist).read_text()
+        folder = spice.included_folder(text)
+    else:
+        folder = ROOT / "build" / "netlist" / "single"
+        text = "".join(f'.include "{folder / c}.sp"\n' for c in CELLS)
+    parents = "".join(f'.include "{folder / p}.sp"\n' for p in PARENTS)
+    for name in CELLS + PARENTS:
+        if not (folder / f"{name}.sp").is_file():
+            raise spice.SimulationError(f"no prepared netlist {folder / name}.sp (make netlists)")
+    return spice.resolve_includes(text), spice.resolve_includes(text + parents)
+
+
+def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, reuse=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.CORNERS[corner]["vdd"]
@@ -241,10 +285,9 @@ def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=
     nb_times = [0.0] + [nb_start + j * UI for j in range(1, n_neighbour)]
     nb_levels = list(rng.integers(0, 4, n_neighbour))
 
-    taps = None if "ref_ladder" in behavioural else ladder_taps(header_text, cells_text, codes,
-                                                                folder / "ladder")
-    text, saved = deck(cells_text, header_text, codes, tx_lines, (nb_times, nb_levels), t_stop,
-                       behavioural, taps)
+    flop = flop_timing(header, cells, folder / "flop")
+    taps = ladder_taps(header, cells, codes, folder / "ladder")
+    text, saved = deck(header, full, codes, tx_lines, (nb_times, nb_levels), t_stop, flop, taps)
     cpu = wall = float("nan")
     if not reuse:
         start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -254,80 +297,109 @@ def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=
         cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
         wall = time.time() - start_wall
 
-    waves = read_waves(folder / "lane.dat", saved)
-    t = waves["time"]
+    wave = waves.read_wrdata(folder / "lane.dat", saved)
+    t = wave["time"]
     if t[-1] < t_stop - 2e-12:
         raise measure.MeasureError(f"simulation stopped at {t[-1]:.3e} s, before {t_stop:.3e} s")
 
     # Symbol windows at the ADC input
-    lag, score = measure.align(t, waves["v(dq_rx)"], symbols, t_first, UI, search=(0, 1.5e-9))
+    lag, score = measure.align(t, wave["v(dq_rx)"], symbols, t_first, UI, search=(0, 1.5e-9))
     t_rx = t_first + lag
 
-    even_t, even_bits = decisions(waves, "v(ck_even)", [f"v(cqe{k})" for k in range(7)], vdd)
-    odd_t, odd_bits = decisions(waves, "v(ck_odd)", [f"v(cqo{k})" for k in range(7)], vdd)
-    instants = sorted([(ts, "even", row) for ts, row in zip(even_t, even_bits)]
-                      + [(ts, "odd", row) for ts, row in zip(odd_t, odd_bits)], key=lambda x: x[0])
+    aperture = aperture_ps * 1e-12
+    sides = {}
+    for side, prefix in (("even", "qe"), ("odd", "qo")):
+        clock = "v(ck_even)" if side == "even" else "v(ck_odd)"
+        edges, early, late = decisions(t, wave, clock, [f"v({prefix}{k})" for k in range(7)], vdd, capture)
+        sides[side] = (edges, early, late)
+
+    instants = []
+    for side, (edges, early, late) in sides.items():
+        for k, at in enumerate(edges):
+            instants.append((at, side, early[k], late[k]))
+    instants.sort(key=lambda x: x[0])
     by_symbol = {}
-    for ts, side, row in instants:
-        j = int(measure.symbol_of(ts, t_rx, UI))
+    for at, side, early, late in instants:
+        j = int(measure.symbol_of(at + aperture, t_rx, UI))
         if 0 <= j < n_symbols:
             if j in by_symbol:
                 raise measure.MeasureError(f"symbol {j} sampled twice")
-            by_symbol[j] = (ts, side, row)
+            by_symbol[j] = (at, side, early, late)
     missing = [j for j in range(n_symbols) if j not in by_symbol]
     if missing:
         raise measure.MeasureError(f"symbols never sampled: {missing[:8]}")
 
+    checked = range(PREAMBLE, n_symbols)
+    figures = {}
+
+    # Bits against those sent, at both ends of the capture window
+    expected = 2 * (n_symbols - PREAMBLE)
+    errors = []
+    for read in (2, 3):
+        received = [measure.thermometer_level(by_symbol[j][read]) for j in checked]
+        count, offset = measure.bit_errors([symbols[j] for j in checked], received)
+        errors.append(count)
+        figures[f"errors_{'early' if read == 2 else 'late'}"] = count
+        figures[f"offset_{'early' if read == 2 else 'late'}"] = offset
+    figures["errors"] = max(errors)
+    figures["bits"] = expected
+    figures["capture_mismatches"] = int(sum(np.sum(by_symbol[j][2] != by_symbol[j][3]) for j in checked))
+
+    # The RTL's own checker on the early read, printed beside the count
     rx_lines = []
     for j in range(0, n_symbols - 1, 2):
         rx_lines.append("".join(str(b) for b in by_symbol[j][2]) + "".join(str(b) for b in by_symbol[j + 1][2]))
-    errors, bits_checked, _codes = rtl.rx_check(rx_lines, workdir=folder / "rtl_rx", words=WORDS)
+    checker_errors, checker_bits, _ = rtl.rx_check(rx_lines, workdir=folder / "rtl_rx", words=WORDS)
+    figures["checker_errors"] = checker_errors
+    figures["checker_bits"] = checker_bits
 
-    # Every sent bit that the checker did not compare counts as an error, so a
-    # checker that never locks cannot read as an error-free lane
-    expected = 2 * (n_symbols - PREAMBLE)
-    if bits_checked > expected:
-        raise measure.MeasureError(f"checker compared {bits_checked} bits of {expected} sent")
-    figures = {"errors": errors + expected - bits_checked, "bits": bits_checked,
-               "errors_counted": errors, "bits_sent": expected}
-
-    # Eyes at both sampling instants, checked symbols only
-    checked = range(PREAMBLE, n_symbols)
-    eyes = {}
-    phases = {}
-    for side in ("even", "odd"):
+    # Each comparator's decisions against the input at its aperture
+    for side, (edges, early, late) in sides.items():
         js = [j for j in checked if by_symbol[j][1] == side]
-        times = np.array([by_symbol[j][0] for j in js])
-        values = measure.sample(t, waves["v(dq_rx)"], times)
-        eyes[side] = min(measure.eye_heights(values, [symbols[j] for j in js]))
-        phases[side] = float(np.mean((times - t_rx) / UI - np.array(js)))
+        at = np.array([by_symbol[j][0] for j in js]) + aperture
+        inputs = waves.sample(t, wave["v(dq_rx)"], at)
+        taps_now = np.array([waves.sample(t, wave[f"v(xlane.t{k})"], at) for k in range(7)]).T
+        counts = measure.disagreements(np.array([by_symbol[j][2] for j in js]), inputs, taps_now)
+        for k, c in enumerate(counts):
+            figures[f"disagree_{side}{k}"] = int(c)
+
+        # Eye at the aperture, and the shift of the best eye from it
+        levels = [symbols[j] for j in js]
+        figures[f"eye_{side}_mv"] = min(measure.eye_heights(inputs, levels)) * 1e3
+        figures[f"phase_{side}_ui"] = float(np.mean((at - t_rx) / UI - np.array(js)))
         scan = []
         for shift in np.arange(-60e-12, 61e-12, 2e-12):
-            v = measure.sample(t, waves["v(dq_rx)"], times + shift)
-            scan.append((min(measure.eye_heights(v, [symbols[j] for j in js])), shift))
+            v = waves.sample(t, wave["v(dq_rx)"], at + shift)
+            scan.append((min(measure.eye_heights(v, levels)), shift))
         best_eye, best_shift = max(scan)
-        figures[f"eye_{side}_mv"] = eyes[side] * 1e3
-        figures[f"phase_{side}_ui"] = phases[side]
         figures[f"best_shift_{side}_ps"] = best_shift * 1e12
         figures[f"best_eye_{side}_mv"] = best_eye * 1e3
-    figures["eye_mv"] = min(eyes.values()) * 1e3
+    figures["eye_mv"] = min(figures["eye_even_mv"], figures["eye_odd_mv"])
+    figures["disagreements"] = sum(v for k, v in figures.items() if k.startswith("disagree_"))
 
-    # Supply power over the checked symbols
+    # Supply power over the checked symbols, transmit phases included
     window = (t_first + PREAMBLE * UI, t_first + n_symbols * UI)
     total = 0.0
     for group, source in SUPPLIES.items():
-        power = measure.average_power(t, waves[f"i({source})"], vdd, window)
+        power = measure.average_power(t, wave[f"i({source})"], vdd, window)
         figures[f"power_{group}_mw"] = power * 1e3
         total += power
+    phases = sum(measure.source_power(t, wave[f"v({p}_src)"], wave[f"i(v{p})"], window) for p in PHASES)
+    figures["power_phases_mw"] = phases * 1e3
+    total += phases
     figures["power_mw"] = total * 1e3
     figures["energy_pj_per_bit"] = total / 16e9 * 1e12
 
     figures["cpu_s"] = cpu
     figures["wall_s"] = wall
-    figures["cpu_s_per_bit"] = cpu / max(1, 2 * n_symbols)
+    figures["cpu_s_per_bit"] = cpu / (2 * t_stop / UI)
     figures["symbols_simulated"] = n_symbols
     figures["delay_code"] = codes["delay"]
-    for k, v in enumerate(taps or []):
+    figures["aperture_ps"] = aperture_ps
+    figures["tcq_rise_ps"] = flop["tcq_rise"] * 1e12
+    figures["tcq_fall_ps"] = flop["tcq_fall"] * 1e12
+    figures["flop_pin_ff"] = flop["cpin"] * 1e15
+    for k, v in enumerate(taps):
         figures[f"tap{k}_mv"] = v * 1e3
     figures["align_lag_ps"] = lag * 1e12
     figures["align_score"] = score
@@ -335,19 +407,8 @@ def run_lane(corner, header_text, cells_text, folder, codes, behavioural, reuse=
     return figures
 
 
-def expand(names):
-    """Blocks named for stand-ins; the ADC's stand-in replaces its comparators too."""
-    out = [b for b in names.split(",") if b]
-    if "adc" in out:
-        out.append("strongarm")
-    unknown = set(out) - set(CELLS + PARENTS)
-    if unknown or "lane" in out:
-        raise SystemExit(f"no stand-in for {sorted(unknown) or ['lane']}")
-    return out
-
-
-def load_codes(corner):
-    table = json.loads((ROOT / "benches" / "lane_codes.json").read_text())
+def load_codes(corner, path=CODES):
+    table = json.loads(Path(path).read_text())
     if corner not in table:
         raise KeyError(f"no lane codes for corner {corner}")
     return table[corner]
@@ -355,34 +416,36 @@ def load_codes(corner):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default=None)
+    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--out", default=None)
-    ap.add_argument("--behavioural", default="", help="blocks to replace by stand-ins (development only)")
     ap.add_argument("--delay", type=int, default=None, help="override the strobe delay code")
+    ap.add_argument("--aperture", type=float, default=None, help="comparator aperture in ps")
+    ap.add_argument("--capture", default=str(CAPTURE), help="capture budget file")
     ap.add_argument("--reuse", action="store_true", help="measure the waveforms of the last run again")
     args = ap.parse_args(argv)
 
     if os.environ.get("SIGNOFF_HEADER"):
         corner = os.environ["SIGNOFF_CORNER"]
-        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         folder = Path(os.environ["SIGNOFF_DIR"])
+        signoff_netlist = os.environ["SIGNOFF_NETLIST"]
     else:
-        corner = args.corner or "tt"
-        header_text = spice.header(corner)
-        cells_text = "\n".join(spice.circuit(c) for c in CELLS if c not in expand(args.behavioural))
+        corner = args.corner
+        header = spice.header(corner)
         folder = Path(args.out or ROOT / "build" / "lane" / corner)
-    behavioural = expand(args.behavioural)
-    if behavioural and os.environ.get("SIGNOFF_HEADER"):
-        print("behavioural blocks are never signed off", file=sys.stderr)
-        return 2
+        signoff_netlist = None
 
     codes = load_codes(corner)
     if args.delay is not None:
         codes = dict(codes, delay=args.delay)
     try:
-        figures = run_lane(corner, header_text, cells_text, folder, codes, behavioural, args.reuse)
-    except (spice.SimulationError, measure.MeasureError, rtl.RtlError) as err:
+        cells, full = netlists(signoff_netlist)
+        capture = load_capture(args.capture)
+        if args.aperture is None:
+            raise measure.MeasureError("no comparator aperture")
+        aperture = args.aperture
+        figures = run_lane(corner, header, folder, codes, cells, full, aperture, capture, args.reuse)
+    except (spice.SimulationError, measure.MeasureError, rtl.RtlError, KeyError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -78,3 +78,84 @@ def average_power(t, current, volts, window):
     grid = np.linspace(start, stop, max(2, int((stop - start) / 0.25e-12)))
     i = np.interp(grid, t, current)
     return float(-volts * np.trapezoid(i, grid) / (stop - start))
+
+
+def gray_bits(levels):
+    """The two bits of each PAM4 level, first bit first, as pam_map sends them."""
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or levels.size == 0 or np.any((levels < 0) | (levels > 3)):
+        raise MeasureError("levels must be a non-empty list of 0 to 3")
+    first = levels >> 1
+    second = first ^ (levels & 1)
+    return np.stack([first, second], axis=1).reshape(-1)
+
+
+def bit_errors(sent, received, slip=8):
+    """Bit errors of the received levels against the sent ones, after alignment.
+
+    received[k] is taken as sent[k + offset] for the one offset within
+    +-slip that gives the fewest errors, as word alignment would lock once.
+    A sent symbol with no received symbol at that offset counts as two
+    errors, so a short or shifted capture never reads as clean.
+    Returns (errors, offset).
+    """
+    sent_bits = gray_bits(sent).reshape(-1, 2)
+    received = np.asarray(received)
+    if received.ndim != 1 or received.size == 0:
+        raise MeasureError("no received levels")
+    received_bits = gray_bits(received).reshape(-1, 2)
+    best = None
+    for offset in range(-slip, slip + 1):
+        errors = 0
+        for k in range(len(sent_bits)):
+            j = k - offset
+            if 0 <= j < len(received_bits):
+                errors += int(np.sum(sent_bits[k] != received_bits[j]))
+            else:
+                errors += 2
+        if best is None or errors < best[0]:
+            best = (errors, offset)
+    return best
+
+
+def thermometer_level(bits):
+    """PAM4 level of one comparator word as therm_decode reads it.
+
+    Each bit is the majority of itself and its neighbours (below T0 counts
+    as above, above T6 as below), the code is the count of ones and the
+    level its upper two bits.
+    """
+    bits = [int(b) for b in bits]
+    if len(bits) != 7 or any(b not in (0, 1) for b in bits):
+        raise MeasureError(f"a comparator word has 7 bits of 0 or 1, not {bits}")
+    padded = [1] + bits + [0]
+    code = sum(1 for j in range(7) if padded[j] + padded[j + 1] + padded[j + 2] >= 2)
+    return code >> 1
+
+
+def disagreements(decisions, inputs, taps):
+    """Decisions that differ from the input against the comparator's own tap.
+
+    decisions: (instants, comparators) of 0 or 1 (1 when the input is above
+    the tap); inputs: (instants,) volts at each instant; taps: (instants,
+    comparators) volts. Returns the count for each comparator.
+    """
+    decisions = np.asarray(decisions)
+    inputs = np.asarray(inputs, dtype=float)
+    taps = np.asarray(taps, dtype=float)
+    if decisions.ndim != 2 or taps.shape != decisions.shape or inputs.shape != decisions.shape[:1]:
+        raise MeasureError("decisions, inputs and taps do not line up")
+    expected = (inputs[:, None] > taps).astype(int)
+    return np.sum(expected != decisions, axis=0)
+
+
+def source_power(t, volts, current, window):
+    """Mean power delivered by a source whose voltage varies (a clock phase)."""
+    t, volts = _check(t, volts)
+    _, current = _check(t, current)
+    start, stop = window
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("power window outside the waveform")
+    grid = np.linspace(start, stop, max(2, int((stop - start) / 0.25e-12)))
+    p = np.interp(grid, t, volts) * np.interp(grid, t, current)
+    return float(-np.trapezoid(p, grid) / (stop - start))

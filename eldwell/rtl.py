@@ -1,5 +1,6 @@
 """Icarus runs of the lane testbenches in rtl/tb."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -47,7 +48,7 @@ def _folder(workdir):
         with tempfile.TemporaryDirectory(prefix="eldwell-rtl-") as folder:
             yield Path(folder)
     else:
-        folder = Path(workdir)
+        folder = Path(workdir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         yield folder
 
@@ -202,3 +203,90 @@ def prbs_loop(mode=0, words=12, flip=None, zeros=False, workdir=None):
     stream = [int(c) for row in rows for c in row]
     return stream, {name: figure(output, name)
                     for name in ("errors", "bits", "locked", "lock_word")}
+
+
+# pam_core: reset test, FFE arithmetic and cocotb runs
+
+LOGIC_TESTS = ROOT / "tests" / "logic"
+FFE_OUTER_BOUND = 2
+FFE_MAIN_LEAST = 15
+COCOTB_TIMEOUT = 3600
+
+
+def reset_unknowns(workdir=None, no_reset=False):
+    """Outputs of pam_core found unknown after reset, from the Icarus reset test."""
+    with _folder(workdir) as folder:
+        image = compile_bench("pam_core_reset_tb", folder)
+        output = run_bench(image, {"no_reset": int(bool(no_reset))}, folder)
+    return figure(output, "unknown_outputs")
+
+
+def ffe_decide(codes, taps, earlier=0, later=0):
+    """Decided levels of one word as pam_ffe makes them.
+
+    codes are the 16 ADC codes (0..7) in time order, taps (c-1, c0, c1) as
+    written to the ffe register, earlier the code before the word and later
+    the code after it. Returns the levels (0..3) and the LMS sums (pre, post).
+    """
+    if len(codes) != 16 or any(not 0 <= int(code) <= 7 for code in codes):
+        raise ValueError("codes must be 16 values from 0 to 7")
+    pre, main, post = (int(tap) for tap in taps)
+    pre = max(-FFE_OUTER_BOUND, min(FFE_OUTER_BOUND, pre))
+    post = max(-FFE_OUTER_BOUND, min(FFE_OUTER_BOUND, post))
+    main = max(FFE_MAIN_LEAST, min(31, main))
+    padded = [int(earlier)] + [int(code) for code in codes] + [int(later)]
+    levels, pre_sum, post_sum = [], 0, 0
+    for k in range(1, 17):
+        x = [2 * padded[k + shift] - 7 for shift in (-1, 0, 1)]
+        y = main * x[1] + pre * x[2] + post * x[0]
+        level = padded[k] >> 1
+        decision = level
+        if padded[k] & 1 and level < 3 and y > main * (4 * level - 4):
+            decision = level + 1
+        if not padded[k] & 1 and level > 0 and y < main * (4 * level - 8):
+            decision = level - 1
+        levels.append(decision)
+        error = y - main * (4 * decision - 6)
+        sign = (error > 0) - (error < 0)
+        post_sum += sign if padded[k - 1] >= 4 else -sign
+        pre_sum += sign if padded[k + 1] >= 4 else -sign
+    return levels, (pre_sum, post_sum)
+
+
+def cocotb_run(top, module, build_dir, testcase=None, extra_env=None):
+    """Run one cocotb test module on a top of rtl/ in Icarus.
+
+    Returns a dict of test name to True (passed) or False (failed). A build
+    that fails or a run that reports no tests raises RtlError.
+    """
+    import xml.etree.ElementTree as ElementTree
+
+    from cocotb_tools.runner import get_runner
+
+    _tool("iverilog")
+    build_dir = Path(build_dir)
+    runner = get_runner("icarus")
+    runner.build(sources=design_files(), hdl_toplevel=top, build_dir=build_dir,
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
+    results = build_dir / f"{module}.xml"
+    # Under pytest the runner would exit on a failed test, so it is run as if alone
+    current = os.environ.pop("PYTEST_CURRENT_TEST", None)
+    try:
+        runner.test(hdl_toplevel=top, test_module=module, test_dir=LOGIC_TESTS,
+                    build_dir=build_dir, testcase=testcase, extra_env=extra_env or {},
+                    results_xml=str(results), log_file=build_dir / f"{module}.log")
+    except SystemExit as stop:
+        raise RtlError(f"simulation of {module} failed (exit {stop.code}), "
+                       f"see {build_dir / (module + '.log')}") from None
+    finally:
+        if current is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = current
+    if not results.is_file():
+        raise RtlError(f"cocotb module {module} wrote no results")
+    outcome = {}
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = not failed
+    if not outcome:
+        raise RtlError(f"cocotb module {module} ran no tests")
+    return outcome

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,11 +11,23 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 KIT_CELLS = PDK / "netlist" / "asap7sc7p5t_28_R.sp"
 
-CORNERS = {
-    "tt": dict(process="TT", vdd=0.70, temp=25, rfactor=1.0, cfactor=1.0),
-    "ss": dict(process="SS", vdd=0.665, temp=100, rfactor=1.2, cfactor=1.2),
-    "ff": dict(process="FF", vdd=0.735, temp=0, rfactor=0.8, cfactor=0.8),
-}
+LIMITS = ROOT / "signoff" / "eldwell-pam.limits.toml"
+
+
+def load_corners(path=LIMITS):
+    """Corners of the locked limits, keyed by name."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = {}
+    for corner in table.get("corner", []):
+        params = corner.get("params", {})
+        corners[corner["name"]] = dict(process=corner["process"].upper(), vdd=corner["vdd"],
+                                       temp=corner["temp"], rfactor=params["rfactor"],
+                                       cfactor=params["cfactor"])
+    if not corners:
+        raise SimulationError(f"{path}: no corners")
+    return corners
+
 
 # Estimated wire load on every local net, before any layout
 CWIRE = 0.15e-15
@@ -31,6 +44,9 @@ END_MARK = "eldwell_run_complete"
 
 class SimulationError(RuntimeError):
     pass
+
+
+CORNERS = load_corners()
 
 
 def header(corner):
@@ -211,6 +227,29 @@ def _capacitance_only(cells, name):
             raise SimulationError(f"{name}: unexpected element {fields[0]}")
     body.append(f".ends {name}")
     return "\n".join(body)
+
+
+def resolve_includes(text):
+    """Netlist text with every .include line replaced by the file it names."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        if m:
+            path = Path(m.group(1))
+            if not path.is_file():
+                raise SimulationError(f"included netlist {path} is missing")
+            out.append(path.read_text())
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def included_folder(text):
+    """The one folder that the .include lines of a netlist name."""
+    folders = {Path(m).parent for m in re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', text, re.I | re.M)}
+    if len(folders) != 1:
+        raise SimulationError(f"netlist includes from {len(folders)} folders, one expected")
+    return folders.pop()
 
 
 def circuit(name):

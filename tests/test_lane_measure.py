@@ -88,3 +88,82 @@ def test_average_power_sign_and_value():
     assert m.average_power(t, half, 0.7, (0.0, 1e-9)) == pytest.approx(0.7e-3, rel=1e-2)
     with pytest.raises(m.MeasureError):
         m.average_power(t, current, 0.7, (0.5e-9, 2e-9))
+
+
+def prbs_levels(n=128, seed=3):
+    return list(np.random.default_rng(seed).integers(0, 4, n))
+
+
+def test_gray_bits_known_map():
+    assert m.gray_bits([0, 1, 2, 3]).tolist() == [0, 0, 0, 1, 1, 1, 1, 0]
+    with pytest.raises(m.MeasureError):
+        m.gray_bits([4])
+    with pytest.raises(m.MeasureError):
+        m.gray_bits([])
+
+
+def test_bit_errors_clean_and_shifted_capture():
+    sent = prbs_levels()
+    assert m.bit_errors(sent, sent) == (0, 0)
+    # A capture that starts two symbols late is aligned, not miscounted
+    errors, offset = m.bit_errors(sent, sent[2:] + [0, 0])
+    assert offset == 2 and errors == 4
+
+
+def test_bit_errors_slipped_symbol():
+    sent = prbs_levels()
+    received = sent[:60] + sent[61:] + [sent[-1]]
+    errors, _ = m.bit_errors(sent, received)
+    assert errors > 0
+
+
+def test_bit_errors_level_one_step_low():
+    sent = prbs_levels()
+    received = list(sent)
+    k = next(i for i, level in enumerate(sent) if level == 2)
+    received[k] = 1
+    assert m.bit_errors(sent, received) == (1, 0)
+    received[k] = 3 if sent[k] == 2 else received[k]
+    assert m.bit_errors(sent, received)[0] == 1
+
+
+def test_thermometer_level_and_stuck_comparator():
+    assert m.thermometer_level([0] * 7) == 0
+    assert m.thermometer_level([1, 1, 1, 0, 0, 0, 0]) == 1
+    assert m.thermometer_level([1, 1, 1, 1, 1, 0, 0]) == 2
+    assert m.thermometer_level([1] * 7) == 3
+    # A single bubble is removed
+    assert m.thermometer_level([1, 1, 0, 1, 1, 0, 0]) == 2
+    # Comparator on T3 stuck high turns every level 1 into 2
+    sent = prbs_levels()
+    words = {0: [0] * 7, 1: [1, 1, 1, 0, 0, 0, 0], 2: [1, 1, 1, 1, 1, 0, 0], 3: [1] * 7}
+    stuck = []
+    for level in sent:
+        w = list(words[level])
+        w[3] = 1
+        stuck.append(m.thermometer_level(w))
+    assert m.bit_errors(sent, stuck)[0] > 0
+    with pytest.raises(m.MeasureError):
+        m.thermometer_level([1, 0, 2, 0, 0, 0, 0])
+    with pytest.raises(m.MeasureError):
+        m.thermometer_level([1, 0, 0])
+
+
+def test_disagreements_per_comparator_both_orders():
+    taps = np.array([[0.1, 0.2]] * 4)
+    inputs = np.array([0.05, 0.15, 0.25, 0.15])
+    decisions = np.array([[0, 0], [1, 0], [1, 1], [1, 1]])
+    assert m.disagreements(decisions, inputs, taps).tolist() == [0, 1]
+    assert m.disagreements(decisions[:, ::-1], inputs, taps[:, ::-1]).tolist() == [1, 0]
+    with pytest.raises(m.MeasureError):
+        m.disagreements(decisions, inputs[:3], taps)
+
+
+def test_source_power_of_a_clock_into_a_resistor():
+    t = np.linspace(0, 1e-9, 4001)
+    volts = 0.7 * (np.mod(t, 250e-12) < 125e-12)
+    current = -volts / 100.0
+    power = m.source_power(t, volts, current, (0, 1e-9))
+    assert power == pytest.approx(0.7 ** 2 / 100 / 2, rel=0.01)
+    with pytest.raises(m.MeasureError):
+        m.source_power(t, volts, current, (0, 2e-9))
