@@ -282,8 +282,10 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
     rng = np.random.default_rng(7)
     n_neighbour = int((t_stop - t_first) / UI) + PREAMBLE + 40
     nb_start = t_first - (PREAMBLE + 24) * UI
-    nb_times = [0.0] + [nb_start + j * UI for j in range(1, n_neighbour)]
     nb_levels = list(rng.integers(0, 4, n_neighbour))
+    nb_times = [0.0] + [nb_start + j * UI for j in range(1, n_neighbour)]
+    kept = [j for j, at in enumerate(nb_times) if j == 0 or at > EDGE]
+    nb_times, nb_levels = [nb_times[j] for j in kept], [nb_levels[j] for j in kept]
 
     flop = flop_timing(header, cells, folder / "flop")
     taps = ladder_taps(header, cells, codes, folder / "ladder")
@@ -303,7 +305,7 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
         raise measure.MeasureError(f"simulation stopped at {t[-1]:.3e} s, before {t_stop:.3e} s")
 
     # Symbol windows at the ADC input
-    lag, score = measure.align(t, wave["v(dq_rx)"], symbols, t_first, UI, search=(0, 1.5e-9))
+    lag, score = measure.align(t, wave["v(dq_rx)"], symbols, t_first, UI, search=(0, 0.7e-9))
     t_rx = t_first + lag
 
     aperture = aperture_ps * 1e-12

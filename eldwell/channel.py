@@ -14,8 +14,11 @@ UI = 125e-12
 # The channel is not spread over corners, so one header serves every run.
 CORNER = "tt"
 
-# Dielectric resistor models of circuits/channel.sp
-DIELECTRIC_MODELS = ("channel_board_dielectric", "channel_package_dielectric")
+# Dielectric resistor models of circuits/channel.sp, and the r that makes the dielectric
+# lossless while keeping the capacitance at 4 GHz: branches with corners below 4 GHz are
+# opened and those above are shorted.
+DIELECTRIC_MODELS = ("channel_dielectric_below", "channel_dielectric_above")
+LOSSLESS_R = {"channel_dielectric_below": "10k", "channel_dielectric_above": "1m"}
 
 
 class ChannelError(ValueError):
@@ -61,8 +64,8 @@ def sweep_deck(stop, points, lossless_dielectric=False):
     sources = [f"Vport{i} {p} 0 dc 0 ac 1 portnum {i} z0 {Z0:g}"
                for i, p in enumerate(PORTS, 1)]
     vectors = [f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
-    # A dielectric resistor near zero leaves its capacitor in place, without loss.
-    alter = [f"altermod {m} r=1m" for m in DIELECTRIC_MODELS] if lossless_dielectric else []
+    alter = ([f"altermod {m} r={LOSSLESS_R[m]}" for m in DIELECTRIC_MODELS]
+             if lossless_dielectric else [])
     return "\n".join([
         "Channel S-parameters",
         *sources,
@@ -222,3 +225,62 @@ def worst_difference(time, reference, other):
     difference = other - reference
     k = int(np.argmax(np.abs(difference)))
     return float(time[k]), float(difference[k])
+
+
+# dielectric loss tangent
+
+# Sections of circuits/channel.sp that make up one period of the dielectric branches
+PACKAGE_PERIOD = ("channel_package_1", "channel_package_2", "channel_package_3")
+BOARD_PERIOD = ("channel_board_1", "channel_board_2", "channel_board_3")
+
+
+def shunt_deck(start, stop, per_decade):
+    # Every port of a section sits on one source, so the series path carries no current
+    # and the source sees only the shunt admittance. Both board lines move together,
+    # which leaves Cmutual without voltage.
+    lines = ["Channel shunt admittance", "Vpackage package 0 dc 0 ac 1", "Vboard board 0 dc 0 ac 1"]
+    for k, name in enumerate(PACKAGE_PERIOD, 1):
+        lines.append(f"Xpackage{k} package p{k}_1 p{k}_2 p{k}_3 package p{k}_d1 p{k}_d2 0 {name}")
+    for k, name in enumerate(BOARD_PERIOD, 1):
+        a = f"a{k}_1 a{k}_2 a{k}_3 board a{k}_d1 a{k}_d2"
+        b = f"b{k}_1 b{k}_2 b{k}_3 board b{k}_d1 b{k}_d2"
+        lines.append(f"Xboard{k} board {a} board {b} 0 {name}")
+    return "\n".join([
+        *lines,
+        ".control",
+        f"ac dec {per_decade} {start:g} {stop:g}",
+        "let package = -i(vpackage)",
+        "let board = -i(vboard)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata shunt.txt package board",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def shunt_admittance(folder, start=50e6, stop=20e9, per_decade=20):
+    """Admittance of one period of package and board shunts at 1 V, as (frequency, dict)."""
+    folder = _run(shunt_deck(start, stop, per_decade), folder, "shunt")
+    columns = read_columns(folder / "shunt.txt", ["frequency", "package", "board"])
+    return columns["frequency"].real, {"package": columns["package"], "board": columns["board"]}
+
+
+def loss_tangent(admittance):
+    """G / (omega C) of a shunt admittance, which must be capacitive."""
+    y = np.atleast_1d(np.asarray(admittance, dtype=complex))
+    if y.size == 0 or not np.all(np.isfinite(y)):
+        raise ChannelError("admittance missing or non-finite")
+    if np.any(y.imag <= 0) or np.any(y.real < 0):
+        raise ChannelError("admittance is not a lossy capacitance")
+    return y.real / y.imag
+
+
+def spread_pct(values):
+    """Highest over lowest, less one, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise ChannelError("need two or more values")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ChannelError("values must be finite and positive")
+    return float(100 * (values.max() / values.min() - 1))

@@ -66,16 +66,100 @@ def test_agreement_sees_one_ui_of_delay(pulses):
                                                           left=0.0)))
 
 
-def test_bench_matches_sweep(pulses, tmp_path):
-    sweep = pulses[3]
+@pytest.fixture(scope="module")
+def lossless(tmp_path_factory):
+    return channel.s_parameters(tmp_path_factory.mktemp("lossless"), stop=4e9, points=81,
+                                lossless_dielectric=True)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
     deck = (spice.ROOT / "benches" / "channel.sp").read_text()
-    figures = spice.figures(spice.run(sim.compose(deck, "tt", ["channel"]), tmp_path, "bench"))
-    lossless = channel.s_parameters(tmp_path / "lossless", stop=4e9, points=81,
-                                    lossless_dielectric=True)
+    folder = tmp_path_factory.mktemp("bench")
+    return spice.figures(spice.run(sim.compose(deck, "tt", ["channel"]), folder, "bench"))
+
+
+def test_bench_matches_sweep(pulses, lossless, bench):
+    sweep = pulses[3]
     share = 100 * channel.loss_db(lossless, 4e9) / channel.loss_db(sweep, 4e9)
-    assert figures["loss_4ghz_db"] == pytest.approx(channel.loss_db(sweep, 4e9), abs=0.01)
-    assert figures["fext_4ghz_db"] == pytest.approx(channel.fext_db(sweep, 4e9), abs=0.01)
-    assert figures["conductor_share_pct"] == pytest.approx(share, abs=0.1)
+    assert bench["loss_4ghz_db"] == pytest.approx(channel.loss_db(sweep, 4e9), abs=0.01)
+    assert bench["fext_4ghz_db"] == pytest.approx(channel.fext_db(sweep, 4e9), abs=0.01)
+    assert bench["conductor_share_pct"] == pytest.approx(share, abs=0.1)
+
+
+def phase_delay(network, frequency):
+    k = int(np.searchsorted(network.f, frequency))
+    assert network.f[0] == 0 and network.f[k] == pytest.approx(frequency)
+    phase = np.unwrap(np.angle(network.s[:k + 1, 1, 0]))
+    return -phase[-1] / (2 * np.pi * frequency)
+
+
+def test_lossless_dielectric_keeps_the_delay_at_4ghz(pulses, lossless):
+    # Shorting every branch would leave the low-frequency capacitance, 13 % more delay.
+    assert phase_delay(lossless, 4e9) == pytest.approx(phase_delay(pulses[3], 4e9), rel=0.005)
+
+
+# dielectric loss tangent
+
+@pytest.fixture(scope="module")
+def shunt(tmp_path_factory):
+    return channel.shunt_admittance(tmp_path_factory.mktemp("shunt"), 0.1e9, 16e9, 20)
+
+
+@pytest.mark.parametrize("kind", ["package", "board"])
+def test_loss_tangent_is_flat_from_100mhz_to_16ghz(shunt, kind):
+    freq, admittance = shunt
+    assert freq[0] == pytest.approx(0.1e9) and freq[-1] == pytest.approx(16e9)
+    assert channel.spread_pct(channel.loss_tangent(admittance[kind])) < 10
+
+
+@pytest.mark.parametrize("kind", ["package", "board"])
+def test_bench_loss_tangent_matches_sweep(shunt, bench, kind):
+    freq, admittance = shunt
+    tangent = channel.loss_tangent(admittance[kind])
+    for label, at in [("100mhz", 0.1e9), ("1ghz", 1e9), ("4ghz", 4e9), ("16ghz", 16e9)]:
+        expected = np.interp(np.log(at), np.log(freq), tangent)
+        assert bench[f"{kind}_tan_delta_{label}"] == pytest.approx(expected, rel=2e-3)
+    assert bench[f"{kind}_tan_delta_spread_pct"] == pytest.approx(channel.spread_pct(tangent),
+                                                                   abs=0.2)
+
+
+def test_loss_tangent_of_one_rc_branch():
+    # A series RC alone has G/(omega C) = omega R C.
+    omega = 2 * np.pi * np.array([1e9, 4e9])
+    r, c = 1e3, 10e-15
+    admittance = 1j * omega * c / (1 + 1j * omega * r * c)
+    assert channel.loss_tangent(admittance) == pytest.approx(omega * r * c)
+    assert channel.loss_tangent(admittance[1]) == pytest.approx([0.2513], abs=1e-4)
+
+
+def test_one_pole_dielectric_is_far_from_flat():
+    omega = 2 * np.pi * np.array([1e9, 4e9, 16e9])
+    branch = 1j * omega * 4.85e-15 / (1 + 1j * omega * 5.46e3 * 4.85e-15)
+    admittance = 1j * omega * 32.8e-15 + branch
+    tangent = channel.loss_tangent(admittance)
+    assert tangent == pytest.approx([0.0209, 0.0619, 0.0478], abs=2e-4)
+    assert channel.spread_pct(tangent) > 100
+
+
+def test_spread_in_either_order():
+    assert channel.spread_pct([1.0, 1.1, 1.05]) == pytest.approx(10)
+    assert channel.spread_pct([1.1, 1.05, 1.0]) == pytest.approx(10)
+    assert channel.spread_pct([2.0, 1.0]) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("values", [[1.0], [], [1.0, 0.0], [1.0, -1.0], [1.0, np.nan],
+                                    [[1.0, 1.1]]])
+def test_spread_refuses_bad_input(values):
+    with pytest.raises(channel.ChannelError):
+        channel.spread_pct(values)
+
+
+@pytest.mark.parametrize("admittance", [[], [1e-5 - 1e-3j], [-1e-5 + 1e-3j], [np.nan + 1e-3j],
+                                        [1e-5 + 0j]])
+def test_loss_tangent_refuses_bad_input(admittance):
+    with pytest.raises(channel.ChannelError):
+        channel.loss_tangent(admittance)
 
 
 # pad

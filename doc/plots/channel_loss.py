@@ -1,4 +1,4 @@
-"""Makes doc/channel_loss.png: the channel model's loss and crosstalk from DC to 16 GHz."""
+"""Makes doc/channel_loss.png: the channel model's loss, crosstalk and dielectric loss tangent."""
 
 import sys
 import tempfile
@@ -24,6 +24,7 @@ def main():
         full = channel.s_parameters(Path(folder) / "full", STOP, POINTS)
         lossless = channel.s_parameters(Path(folder) / "lossless", STOP, POINTS,
                                         lossless_dielectric=True)
+        shunt_freq, shunt = channel.shunt_admittance(Path(folder) / "shunt", 10e6, 100e9, 20)
 
     # skip DC, where the crosstalk is exactly zero
     freq = full.f[1:]
@@ -33,7 +34,7 @@ def main():
     fext = [channel.fext_db(full, f) for f in freq]
     near = [channel.next_db(full, f) for f in freq]
 
-    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    fig, (ax, tan_ax) = plt.subplots(1, 2, figsize=(10.4, 4.0))
     ax.plot(ghz, -np.array(loss), label="insertion loss")
     ax.plot(ghz, -np.array(conductors), "--", label="conductors only (dielectric lossless)")
     ax.plot(ghz, fext, label="far-end crosstalk")
@@ -45,9 +46,22 @@ def main():
     ax.set_ylim(-50, 0)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("|S| (dB)")
-    ax.set_title("Channel model, 50 ohm ports, no pads (doc/plots/channel_loss.py)", fontsize=10)
+    ax.set_title("50 ohm ports, no pads", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="lower left")
+
+    # loss tangent of one period of three sections
+    for kind in ("package", "board"):
+        tan_ax.semilogx(shunt_freq / 1e9, channel.loss_tangent(shunt[kind]), label=kind)
+    tan_ax.axvspan(0.1, 16, color="0.9", label="0.1 to 16 GHz")
+    tan_ax.set_ylim(0, 0.08)
+    tan_ax.set_xlabel("frequency (GHz)")
+    tan_ax.set_ylabel("G / (omega C) of the shunt admittance")
+    tan_ax.set_title("dielectric loss tangent", fontsize=10)
+    tan_ax.grid(alpha=0.3, which="both")
+    tan_ax.legend(fontsize=8, loc="lower center")
+
+    fig.suptitle("Channel model (doc/plots/channel_loss.py)", fontsize=10)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "channel_loss.png", dpi=90)
 
