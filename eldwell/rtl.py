@@ -60,21 +60,29 @@ def _tool(name):
     return path
 
 
-def design_files():
-    files = sorted(RTL.glob("*.sv"))
+# Modules that the lane's own testbenches need
+LANE_MODULES = ["prbs_gen", "prbs_check", "pam_map", "tx_gearbox", "rx_gearbox", "therm_decode",
+                "reset_sync"]
+
+
+def design_files(modules=None):
+    files = sorted(RTL.glob("*.sv")) if modules is None else [RTL / f"{m}.sv" for m in modules]
+    missing = [f for f in files if not f.is_file()]
+    if missing:
+        raise RtlError(f"missing design files {missing}")
     if not files:
         raise RtlError(f"no design files in {RTL}")
     return files
 
 
-def compile_bench(top, folder):
-    """Compile one testbench with every design file, return the vvp image."""
+def compile_bench(top, folder, modules=None):
+    """Compile one testbench with the design files (every one by default), return the vvp image."""
     bench = TB / f"{top}.sv"
     if not bench.is_file():
         raise RtlError(f"missing testbench {bench}")
     image = Path(folder) / f"{top}.vvp"
     command = [_tool("iverilog"), "-g2012", "-o", str(image), "-s", top,
-               *map(str, design_files()), str(bench)]
+               *map(str, design_files(modules)), str(bench)]
     done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT)
     if done.returncode != 0 or not image.is_file():
         raise RtlError(f"iverilog failed for {top}:\n{done.stdout}{done.stderr}")
@@ -124,7 +132,7 @@ def tx_stream(idle_cycles, words=9, fir=True, workdir=None, skew=0):
         raise ValueError(f"words must be a whole number >= 1, not {words}")
 
     with _folder(workdir) as folder:
-        image = compile_bench("lane_tx_tb", folder)
+        image = compile_bench("lane_tx_tb", folder, LANE_MODULES)
         output = run_bench(image, {
             "idle": int(idle_cycles), "words": int(words), "fir": int(bool(fir)),
             "skew": int(skew), "bits": "tx_bits.txt", "symbols": "tx_symbols.txt",
@@ -174,7 +182,7 @@ def rx_check(lines, workdir=None, words=9, phase=613):
 
     with _folder(workdir) as folder:
         (folder / "rx_lines.txt").write_text("".join(f"{line}\n" for line in lines))
-        image = compile_bench("lane_rx_tb", folder)
+        image = compile_bench("lane_rx_tb", folder, LANE_MODULES)
         output = run_bench(image, {
             "lines": "rx_lines.txt", "codes": "rx_codes.txt",
             "words": int(words), "phase": int(phase),
@@ -194,7 +202,7 @@ def prbs_loop(mode=0, words=12, flip=None, zeros=False, workdir=None):
     if mode not in (0, 1, 2):
         raise ValueError(f"mode must be 0, 1 or 2, not {mode}")
     with _folder(workdir) as folder:
-        image = compile_bench("prbs_tb", folder)
+        image = compile_bench("prbs_tb", folder, LANE_MODULES)
         output = run_bench(image, {
             "mode": mode, "words": int(words), "flip": -1 if flip is None else int(flip),
             "zeros": int(bool(zeros)), "bits": "prbs_bits.txt",
