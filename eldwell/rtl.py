@@ -216,6 +216,8 @@ def prbs_loop(mode=0, words=12, flip=None, zeros=False, workdir=None):
 # pam_core: reset test, FFE arithmetic and cocotb runs
 
 LOGIC_TESTS = ROOT / "tests" / "logic"
+CORE_MODULES = ["pam_core", "pam_regs", "pam_train", "pam_ffe", "pam_lms", "word_align",
+                "train_monitor", "prbs_gen", "prbs_check", "pam_map", "therm_decode", "reset_sync"]
 FFE_OUTER_BOUND = 2
 FFE_MAIN_LEAST = 15
 COCOTB_TIMEOUT = 3600
@@ -224,7 +226,7 @@ COCOTB_TIMEOUT = 3600
 def reset_unknowns(workdir=None, no_reset=False):
     """Outputs of pam_core found unknown after reset, from the Icarus reset test."""
     with _folder(workdir) as folder:
-        image = compile_bench("pam_core_reset_tb", folder)
+        image = compile_bench("pam_core_reset_tb", folder, CORE_MODULES)
         output = run_bench(image, {"no_reset": int(bool(no_reset))}, folder)
     return figure(output, "unknown_outputs")
 
@@ -262,7 +264,7 @@ def ffe_decide(codes, taps, earlier=0, later=0):
 
 
 def cocotb_run(top, module, build_dir, testcase=None, extra_env=None):
-    """Run one cocotb test module on a top of rtl/ in Icarus.
+    """Run one cocotb test module in Icarus on pam_core or one of its modules.
 
     Returns a dict of test name to True (passed) or False (failed). A build
     that fails or a run that reports no tests raises RtlError.
@@ -274,7 +276,7 @@ def cocotb_run(top, module, build_dir, testcase=None, extra_env=None):
     _tool("iverilog")
     build_dir = Path(build_dir)
     runner = get_runner("icarus")
-    runner.build(sources=design_files(), hdl_toplevel=top, build_dir=build_dir,
+    runner.build(sources=design_files(CORE_MODULES), hdl_toplevel=top, build_dir=build_dir,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
     results = build_dir / f"{module}.xml"
     # Under pytest the runner would exit on a failed test, so it is run as if alone

@@ -1,0 +1,112 @@
+"""Stand-in for the analog lane in the logic's unit tests.
+
+It is a test fixture, not the link model: levels, thresholds, sampling
+windows and the ZQ comparator are simple rules with known answers, so that
+each search of the sequencer has one right result.
+"""
+
+import random
+
+LEVELS_MV = (60.0, 140.0, 220.0, 300.0)
+TRIM_STEP_MV = 2.0
+SYMBOLS = 16
+
+
+def signed_trim(code):
+    """Signed value of a 6-bit trim; bit 5 set raises the threshold and counts positive."""
+    magnitude = code & 31
+    return magnitude if code & 32 else -magnitude
+
+
+class StandInLane:
+    """Answers word() and zq_up() as model.lane.AnalogLane does.
+
+    offsets are the comparator offsets in trim steps. A positive offset or
+    trim raises the threshold, so the right trim is minus the offset. The even ADC samples cleanly
+    for delay codes within even_window, the odd ADC for delay codes plus
+    (skew - 4) * skew_codes within odd_window. The strobe trim adds
+    (strobe_trim - 8) times trim_even_codes and trim_odd_codes to the two.
+    symbol_shift delays the stream by that many symbols, as rx_gearbox would
+    at another start.
+    """
+
+    def __init__(self, seed=1, offsets=None, zq_offset=-5.4, pu_match=13.4, pd_match=18.6,
+                 zq=None, strobe=True, even_window=(40, 71), odd_window=(52, 83),
+                 skew_codes=3.0, trim_even_codes=0.0, trim_odd_codes=0.0, symbol_shift=5,
+                 noise_mv=8.0, flips=()):
+        self.random = random.Random(seed)
+        self.offsets = list(offsets) if offsets is not None else [
+            self.random.uniform(-8.0, 8.0) for _ in range(14)]
+        if len(self.offsets) != 14:
+            raise ValueError("offsets needs 14 values")
+        self.zq_offset = zq_offset
+        self.pu_match = pu_match
+        self.pd_match = pd_match
+        self.zq = zq
+        self.strobe = strobe
+        self.even_window = even_window
+        self.odd_window = odd_window
+        self.skew_codes = skew_codes
+        self.trim_codes = (trim_even_codes, trim_odd_codes)
+        self.noise_mv = noise_mv
+        self.flips = set(flips)      # words (counted from the first) whose symbol 3 is wrong
+        self.stream = [0] * symbol_shift
+        self.held = [0] * 7
+        self.words = 0
+
+    # Ladder taps: T0 near 60 mV and 40 mV a tap at base 10 to 11, span 12
+    @staticmethod
+    def taps(base, span):
+        spacing = 64.0 - 2.0 * span
+        first = 20.0 + 5.0 * base - span
+        return [first + j * spacing for j in range(7)]
+
+    def sampled(self, odd, controls):
+        code = controls["delay"] + (controls["strobe_trim"] - 8) * self.trim_codes[odd]
+        if odd:
+            code += (controls["skew"] - 4) * self.skew_codes
+            low, high = self.odd_window
+        else:
+            low, high = self.even_window
+        return low <= code <= high
+
+    def word(self, slices, controls):
+        levels = [((slices["m1"] >> k) & 1) + ((slices["m2"] >> k) & 1) + ((slices["m3"] >> k) & 1)
+                  for k in range(SYMBOLS)]
+        self.stream.extend(levels)
+        received, self.stream = self.stream[:SYMBOLS], self.stream[SYMBOLS:]
+
+        taps = self.taps(controls["base"], controls["span"])
+        trims = controls["trim"]
+        clocked = self.strobe and controls["ck_en"]
+        result = 0
+        for k, level in enumerate(received):
+            odd = k % 2
+            if clocked:
+                voltage = LEVELS_MV[level] + self.random.uniform(-self.noise_mv, self.noise_mv)
+                if not self.sampled(odd, controls):
+                    voltage += self.random.choice((-100.0, 100.0))
+                if self.words in self.flips and k == 3:
+                    voltage += 80.0 if level < 3 else -80.0
+                bits = []
+                for j in range(7):
+                    c = 7 * odd + j
+                    threshold = taps[j] + (self.offsets[c] + trims[c]) * TRIM_STEP_MV
+                    bits.append(int((taps[j] if controls["cal"] else voltage) > threshold))
+                self.held = bits
+            for j, bit in enumerate(self.held):
+                result |= bit << (7 * k + j)
+        self.words += 1
+        return result
+
+    def zq_up(self, controls):
+        comparator = self.zq_offset + signed_trim(controls["zq_trim"])
+        if controls["zq_sel"] == 0:
+            return int(comparator < 0)
+        if self.zq == "open":
+            return 1
+        if self.zq == "short":
+            return 0
+        if controls["zq_sel"] == 1:
+            return int(controls["zq_pu"] - self.pu_match - 0.05 * comparator > 0)
+        return int(self.pd_match - controls["zq_pd"] - 0.05 * comparator > 0)

@@ -1,0 +1,65 @@
+"""pam_core and the blocks below it: Icarus reset test and cocotb tests around the stand-in lane."""
+
+import pytest
+
+from eldwell import rtl
+
+COCOTB_MODULES = {
+    "ffe_tests": ("pam_ffe", 3),
+    "align_tests": ("word_align", 2),
+    "monitor_tests": ("train_monitor", 6),
+    "training_tests": ("pam_core", 10),
+}
+
+
+def test_reset_leaves_no_output_unknown(tmp_path):
+    assert rtl.reset_unknowns(tmp_path) == 0
+
+
+def test_reset_test_counts_every_output_without_reset(tmp_path):
+    assert rtl.reset_unknowns(tmp_path, no_reset=True) == 24
+
+
+@pytest.mark.parametrize("module", sorted(COCOTB_MODULES))
+def test_cocotb_module(module, tmp_path):
+    top, count = COCOTB_MODULES[module]
+    outcome = rtl.cocotb_run(top, module, tmp_path / "sim")
+    assert len(outcome) == count
+    assert [name for name, passed in outcome.items() if not passed] == []
+
+
+def test_missing_cocotb_module_fails(tmp_path):
+    with pytest.raises(rtl.RtlError):
+        rtl.cocotb_run("pam_ffe", "no_such_tests", tmp_path / "sim")
+
+
+# Reference FFE arithmetic that the cocotb tests and the model share
+
+def test_ffe_reference_passes_codes_with_zero_taps():
+    codes = [0, 1, 2, 3, 4, 5, 6, 7] * 2
+    levels, _ = rtl.ffe_decide(codes, (0, 16, 0))
+    assert levels == [code >> 1 for code in codes]
+
+
+@pytest.mark.parametrize("taps, level", [((2, 16, 2), 2), ((2, 16, 0), 1), ((-2, 16, -2), 1)])
+def test_ffe_reference_moves_only_at_the_bound(taps, level):
+    # Code 3 between codes 7: the output is 16 * -1 + 7 * (c-1 + c1)
+    levels, _ = rtl.ffe_decide([7, 3, 7] + [0] * 13, taps)
+    assert levels[1] == level
+
+
+def test_ffe_reference_lms_signs():
+    # Code 5 (level 2, above its level) has a positive error, so the post sum
+    # counts +1 after a high symbol and -1 after a low one
+    codes = [5] + [0] * 15
+    _, (pre_high, post_high) = rtl.ffe_decide(codes, (0, 16, 0), earlier=7)
+    _, (pre_low, post_low) = rtl.ffe_decide(codes, (0, 16, 0), earlier=0)
+    assert post_high - post_low == 2
+    assert pre_high == pre_low
+
+
+def test_ffe_reference_refuses_bad_codes():
+    with pytest.raises(ValueError):
+        rtl.ffe_decide([8] + [0] * 15, (0, 16, 0))
+    with pytest.raises(ValueError):
+        rtl.ffe_decide([0] * 15, (0, 16, 0))
