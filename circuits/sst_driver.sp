@@ -18,26 +18,36 @@
 * carries one wire load instead of four, small beside its junctions.
 
 * predriver for a main segment, inverting
+* fanout about 4 a stage into the 816 switch fins (about 41 fF)
+* With equal gate edges a slice turns up at the pad 1.4 ps later than it
+* turns down at ss, so the last stage pulls down harder and the gate falls
+* about 1.3 ps ahead of its rise. Up and down then agree within 0.8 ps at
+* the pad at ss and ff.
 .subckt sst_predriver4 in gate vdd vss
-* first stage small, it is the serialiser's load
-Np1 stage1 in vdd vdd pmos_lvt l=20n nfin=3
-Nn1 stage1 in vss vss nmos_lvt l=20n nfin=2
-* fanout of about 4.5 a stage
-Np2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=12
-Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=10
-* 816 switch fins (about 41 fF)
-Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=58
-Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=44
+Np1 stage1 in vdd vdd pmos_lvt l=20n nfin=4
+Nn1 stage1 in vss vss nmos_lvt l=20n nfin=4
+Np2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=16
+Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=16
+Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=68
+Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=66
 .ends
 
-* predriver for a post slice, a quarter of the main one at the last stage
+* predriver for a post slice
+* A skew between main and post slices moves every transition that turns
+* slices up and down at once, so the post predriver must switch with the
+* main one. It keeps the main first stage, so every serialiser sees the same
+* load, and is a quarter of the main after it. A dummy inverter gives its
+* first stage the main one's load (10 rather than 12 fins, because the wire
+* loads do not scale); main and post gates then agree within 0.5 ps at ss.
 .subckt sst_predriver1 in gate vdd vss
-Np1 stage1 in vdd vdd pmos_lvt l=20n nfin=1
-Nn1 stage1 in vss vss nmos_lvt l=20n nfin=1
-Np2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=3
-Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=3
-Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=15
-Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=11
+Np1 stage1 in vdd vdd pmos_lvt l=20n nfin=4
+Nn1 stage1 in vss vss nmos_lvt l=20n nfin=4
+Npdummy dummy stage1 vdd vdd pmos_lvt l=20n nfin=10
+Nndummy dummy stage1 vss vss nmos_lvt l=20n nfin=10
+Np2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=4
+Nn2 stage2 stage1 vss vss nmos_lvt l=20n nfin=4
+Np3 gate stage2 vdd vdd pmos_lvt l=20n nfin=17
+Nn3 gate stage2 vss vss nmos_lvt l=20n nfin=17
 .ends
 
 * four slices merged (main segment)

@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Transmit bench: PRBS7 PAM4 with the FIR on through six serialisers and the driver into the pad."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from eldwell import mismatch, spice, tx, waves  # noqa: E402
+from eldwell.lane import average_power, source_power  # noqa: E402
+
+ROOT = spice.ROOT
+CELLS = ["ser4to1", "sst_driver", "pad"]
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+SLICES = ["m1", "m2", "m3", "p1", "p2", "p3"]
+PHASES = tx.PHASES
+UI, CK_PERIOD, T0, EDGE = tx.UI, tx.CK_PERIOD, tx.T0, tx.EDGE
+
+IDLE_CYCLES = 2
+SYMBOLS = 128
+TAIL = 400e-12
+TERMINATION = 50.0
+DC_STEP = 150e-12
+STEP = 2e-12
+
+# mismatch seed of every run, None for nominal devices
+SEED = None
+
+
+def run(text, folder, name):
+    if SEED is not None:
+        text, _ = mismatch.apply(text, SEED, title=True)
+    return spice.run(text, folder, name)
+
+
+def code_lines(pu, pd, vdd):
+    out = []
+    for name, code in (("pu", pu), ("pd", pd)):
+        for bit in range(5):
+            out.append(f"v{name}{bit} {name}{bit} 0 {vdd if (code >> bit) & 1 else 0}")
+    return out
+
+
+def stepped(values, step, vdd):
+    """PWL text of a logic input that takes values[k] from k * step on, with 10 ps edges."""
+    changes = [(k * step, v) for k, v in enumerate(values)]
+    points = [(0.0, values[0])]
+    for (t, v), (_, previous) in zip(changes[1:], changes[:-1]):
+        if v != previous:
+            points += [(t - 5e-12, previous), (t + 5e-12, v)]
+    return " ".join(f"{t * 1e12:.3f}p {v * vdd:.4g}" for t, v in points)
+
+
+def driver_dc(header, cells, folder, vdd):
+    """Pull-up and pull-down code nearest 50 ohm, then the static pad level and supply current of every state.
+
+    The codes and states are stepped in a transient rather than solved as
+    operating points one by one, because every cold operating point of the
+    driver needs gmin stepping and takes about a CPU second.
+    """
+    fixed = ["xdriver " + " ".join(SLICES) + " pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdrv 0 sst_driver",
+             "xpad pad 0 pad", f"rload pad sense {TERMINATION:g}", "vdrv vdrv 0 {vdd}"]
+
+    def stepped_run(name, inputs, codes, sense, count):
+        lines = [f"* driver {name}", header, cells] + fixed
+        lines += [f"v{s} {s} 0 pwl({stepped(inputs[s], DC_STEP, vdd)})" for s in SLICES]
+        for pin in ("pu", "pd"):
+            for bit in range(5):
+                values = [(c >> bit) & 1 for c in codes[pin]]
+                lines.append(f"v{pin}{bit} {pin}{bit} 0 pwl({stepped(values, DC_STEP, vdd)})")
+        lines.append(f"vsense sense 0 pwl({stepped(sense, DC_STEP, vdd)})")
+        stop = count * DC_STEP
+        lines += [f".tran 1p {stop * 1e12:.0f}p 0 5p", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "run", f"wrdata {name}.dat v(pad) i(vdrv)", ".endc", ".end"]
+        run("\n".join(lines) + "\n", folder, name)
+        w = waves.read_wrdata(folder / f"{name}.dat", ["v(pad)", "i(vdrv)"])
+        ends = (np.arange(count) + 1) * DC_STEP - 10e-12
+        return waves.sample(w["time"], w["v(pad)"], ends), waves.sample(w["time"], w["i(vdrv)"], ends)
+
+    # every slice up into 50 ohm to ground, then every slice down into 50 ohm to VDD
+    codes = list(range(32))
+    inputs = {s: [1] * 32 + [0] * 32 for s in SLICES}
+    pad, _ = stepped_run("codes", inputs, {"pu": codes + [31] * 32, "pd": [31] * 32 + codes}, [0] * 32 + [1] * 32, 64)
+    up_ohm = TERMINATION * (vdd / pad[:32] - 1)
+    down_ohm = TERMINATION * pad[32:] / (vdd - pad[32:])
+    pu = int(np.argmin(np.abs(up_ohm - TERMINATION)))
+    pd = int(np.argmin(np.abs(down_ohm - TERMINATION)))
+
+    # state n has n slices up: n // 4 main segments and n % 4 post slices
+    inputs = {s: [int(n // 4 >= k) for n in range(16)] for s, k in zip(SLICES[:3], (1, 2, 3))}
+    inputs.update({s: [int(n % 4 >= k) for n in range(16)] for s, k in zip(SLICES[3:], (1, 2, 3))})
+    levels, currents = stepped_run("states", inputs, {"pu": [pu] * 16, "pd": [pd] * 16}, [0] * 16, 16)
+    return pu, pd, up_ohm[pu], down_ohm[pd], levels, -currents * vdd
+
+
+def clock_to_output(header, cells, folder, vdd):
+    """Rising and falling clock-to-QN delay of the kit flip-flop on ck0, loaded by a serialiser."""
+    # supply ramps from zero, because the kit flip-flop has no operating point at ff
+    lines = ["* gearbox flip-flop", header, spice.kit_cells([FLOP]), cells,
+             f"vser vser 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})"]
+    lines += tx.phase_sources()
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0]
+    for i in range(4):
+        values = [pattern[(j + i) % len(pattern)] for j in range(len(pattern))]
+        changes = [(0.0, 1)] + [(T0 + (j - 0.5) * CK_PERIOD, 1 - b) for j, b in enumerate(values)]
+        lines.append(f"vdata{i} data{i}_src 0 pwl({tx.pwl(changes, vdd)})")
+        lines.append(f"rdata{i} data{i}_src data{i} 100")
+        lines.append(f"xflop{i} 0 vser ck0 data{i} d{i} {FLOP}")
+    lines.append("xser d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vser 0 ser4to1")
+    lines.append("xload q gate vser 0 sst_predriver4")
+    stop = T0 + len(pattern) * CK_PERIOD
+    lines += [".ic " + " ".join(f"v(d{i})=0" for i in range(4)), f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata flop.dat v(ck0) v(d0) v(d1) v(d2) v(d3)", ".endc", ".end"]
+    run("\n".join(lines) + "\n", folder, "flop")
+    w = waves.read_wrdata(folder / "flop.dat", ["v(ck0)"] + [f"v(d{i})" for i in range(4)])
+    clock = waves.crossings(w["time"], w["v(ck0)"], vdd / 2, rising=True)
+    delays = {True: [], False: []}
+    for i in range(4):
+        for rising in (True, False):
+            for t in waves.crossings(w["time"], w[f"v(d{i})"], vdd / 2, rising=rising):
+                before = clock[clock < t]
+                if before.size and t - before.max() < CK_PERIOD / 2:
+                    edge = before.max()
+                    delays[rising].append(t - edge)
+    if len(delays[True]) < 4 or len(delays[False]) < 4:
+        raise waves.WaveError("flip-flop outputs did not follow the clock")
+    return float(np.mean(delays[True])), float(np.mean(delays[False]))
+
+
+def transient(header, cells, folder, vdd, lines_in, symbols, pu, pd, rise, fall):
+    # supplies ramp from zero, because the operating point of serialisers and driver together fails at ff
+    lines = ["* transmit prbs7", header, cells]
+    lines += [f"{name} {name} 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})" for name in ("vser", "vdrv")]
+    lines += tx.phase_sources()
+    lines += code_lines(pu, pd, vdd)
+    for s in range(6):
+        for i in range(4):
+            bits = [int(line[4 * s + i]) for line in lines_in]
+            changes = [(0.0, bits[0])]
+            for j, (previous, bit) in enumerate(zip(bits[:-1], bits[1:]), 1):
+                if bit != previous:
+                    changes.append((T0 + j * CK_PERIOD + (rise if bit else fall), bit))
+            lines.append(f"vs{s}d{i} s{s}d{i}_src 0 pwl({tx.pwl(changes, vdd)})")
+            lines.append(f"rs{s}d{i} s{s}d{i}_src s{s}d{i} 100")
+        lines.append(f"xser_{SLICES[s]} s{s}d0 s{s}d1 s{s}d2 s{s}d3 " + " ".join(PHASES)
+                     + f" {SLICES[s]} vser 0 ser4to1")
+    lines += ["xdriver " + " ".join(SLICES) + " pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdrv 0 sst_driver",
+              "xpad pad 0 pad", f"rload pad 0 {TERMINATION:g}"]
+    first = T0 + IDLE_CYCLES * CK_PERIOD + tx.WINDOW[tx.WINDOW_ORDER[0]]
+    stop = first + len(symbols) * UI + TAIL
+    saved = ["v(pad)", "i(vser)", "i(vdrv)"] + [f"v({s})" for s in SLICES]
+    saved += [f"v({p}_src)" for p in PHASES] + [f"i(v{p})" for p in PHASES]
+    lines += [f".tran 1p {stop * 1e12:.0f}p 0 {STEP * 1e12:.0f}p uic", ".control", "set wr_singlescale",
+              "set wr_vecnames", "save " + " ".join(saved), "run", "wrdata prbs.dat " + " ".join(saved), ".endc", ".end"]
+    run("\n".join(lines) + "\n", folder, "prbs")
+    w = waves.read_wrdata(folder / "prbs.dat", saved)
+    if w["time"][-1] < stop - 2e-12:
+        raise waves.WaveError(f"transient stopped at {w['time'][-1]:.4g} s, before {stop:.4g} s")
+    return w, first
+
+
+def measure(w, first, lines_in, symbols, levels, static_power, vdd):
+    t, pad = w["time"], w["v(pad)"]
+    edges = first + UI * np.arange(len(symbols))
+    states = tx.slices_up(symbols)
+    full_scale = levels[15]
+    ideal = tx.ideal_levels(symbols, full_scale)
+
+    # PAM4 transitions, from the third symbol on so that both states are known
+    moves = [k for k in range(2, len(symbols)) if symbols[k] != symbols[k - 1]]
+    starts = [levels[states[k - 1]] for k in moves]
+    ends = [levels[states[k]] for k in moves]
+    delay, spread, offsets = tx.crossing_spread(t, pad, edges[moves], starts, ends, UI)
+
+    # levels at clock to pad plus half a UI
+    keep = list(range(2, len(symbols)))
+    errors = tx.level_errors(t, pad, edges[keep], [ideal[k] for k in keep], delay, UI)
+    settling = tx.level_errors(t, pad, edges[keep], [levels[states[k]] for k in keep], delay, UI)
+
+    # serialiser outputs against their own windows
+    serial_spread = 0.0
+    serial_delays = []
+    for s, name in enumerate(SLICES):
+        bits = [int(line[4 * s + i]) for line in lines_in[IDLE_CYCLES:] for i in tx.WINDOW_ORDER]
+        flips = [k for k in range(2, len(bits)) if bits[k] != bits[k - 1]]
+        if len(flips) < 4:
+            continue
+        d, sp, _ = tx.crossing_spread(t, w[f"v({name})"], edges[flips],
+                                      [vdd * bits[k - 1] for k in flips], [vdd * bits[k] for k in flips], UI)
+        serial_spread = max(serial_spread, sp)
+        serial_delays.append(d)
+
+    window = (edges[2], edges[-1] + UI)
+    figures = {
+        "crossing_spread_ps": spread * 1e12,
+        "clock_to_pad_ps": delay * 1e12,
+        "crossing_earliest_ps": (offsets.min() - delay) * 1e12,
+        "crossing_latest_ps": (offsets.max() - delay) * 1e12,
+        "transitions": len(moves),
+        "level_error_mv": float(np.max(np.abs(errors))) * 1e3,
+        "settling_error_mv": float(np.max(np.abs(settling))) * 1e3,
+        "full_scale_mv": full_scale * 1e3,
+        "serialiser_spread_ps": serial_spread * 1e12,
+        "serialiser_delay_min_ps": min(serial_delays) * 1e12,
+        "serialiser_delay_max_ps": max(serial_delays) * 1e12,
+    }
+    serialiser = average_power(t, w["i(vser)"], vdd, window)
+    driver = average_power(t, w["i(vdrv)"], vdd, window)
+    # a phase pin is a capacitive load, so its power is what the source delivers
+    phases = sum(source_power(t, w[f"v({p}_src)"], w[f"i(v{p})"], window) for p in PHASES)
+    termination = float(np.mean(np.interp(np.linspace(*window, 20000), t, pad * pad / TERMINATION)))
+    static = float(np.mean([static_power[states[k]] for k in keep]))
+    figures.update({
+        "power_serialiser_mw": serialiser * 1e3,
+        "power_driver_mw": driver * 1e3,
+        "power_predriver_estimate_mw": (driver - static) * 1e3,
+        "power_phases_mw": phases * 1e3,
+        "power_termination_mw": termination * 1e3,
+        "power_mw": (serialiser + driver + phases) * 1e3,
+    })
+    return figures
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
+    ap.add_argument("--out", default=None, help="run folder (default build/transmit/driver/CORNER)")
+    ap.add_argument("--symbols", type=int, default=SYMBOLS, help="PRBS7 symbols, a multiple of 4")
+    ap.add_argument("--seed", type=int, default=None, help="mismatch seed (default: nominal devices)")
+    args = ap.parse_args(argv)
+    global SEED
+    SEED = args.seed
+
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = spice.resolve_includes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        header = spice.header(args.corner)
+        cells = f".param cwire={spice.CWIRE:.4g}\n" + spice.prepare("\n".join(spice.circuit(c) for c in CELLS))
+        folder = Path(args.out or ROOT / "build" / "transmit" / "driver" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    try:
+        symbols = tx.gray_symbols(tx.prbs7(2 * args.symbols))
+        lines_in = tx.serialiser_lines(symbols, fir=True, idle=IDLE_CYCLES)
+        pu, pd, up_ohm, down_ohm, levels, static_power = driver_dc(header, cells, folder / "dc", vdd)
+        rise, fall = clock_to_output(header, cells, folder / "flop", vdd)
+        w, first = transient(header, cells, folder / "prbs", vdd, lines_in, symbols, pu, pd, rise, fall)
+        figures = measure(w, first, lines_in, symbols, levels, static_power, vdd)
+    except (spice.SimulationError, mismatch.NetlistError, waves.WaveError, ValueError, KeyError, OSError) as err:
+        print(f"driver bench failed: {err}", file=sys.stderr)
+        return 1
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.update({
+        "pu_code": pu, "pd_code": pd, "pull_up_ohm": up_ohm, "pull_down_ohm": down_ohm,
+        "flop_rise_ps": rise * 1e12, "flop_fall_ps": fall * 1e12, "symbols": len(symbols),
+        "cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

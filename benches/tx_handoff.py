@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Gearbox handoff bench: kit flip-flops on ck0 launch every serialiser input together, every input toggling."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from eldwell import spice, tx, waves  # noqa: E402
+
+ROOT = spice.ROOT
+CELLS = ["ser4to1", "sst_driver", "pad"]
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+WORDS = 12
+IDLE_CYCLES = 2
+IDLE_STOP = 4e-9
+
+# Two serialisers with every input toggling every cycle: one toggles q on
+# most symbols, the other in pairs. The word before the first edge is zero.
+PATTERNS = {"a": (1, 0, 1, 0), "b": (1, 1, 0, 0)}
+
+
+def handoff_deck(header, cells, vdd, stop):
+    # supplies ramp from zero, because the kit flip-flop has no operating point at ff
+    lines = ["* gearbox handoff", header, spice.kit_cells([FLOP]), cells]
+    lines += [f"{name} {name} 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})" for name in ("vser", "vdrv", "vbench")]
+    lines += tx.phase_sources()
+
+    # flip-flops have QN only, so each D carries the inverse of its word from half a cycle before the edge
+    flops = []
+    for name, pattern in PATTERNS.items():
+        word_list = tx.toggling_words(pattern, WORDS)
+        for i in range(4):
+            changes = [(0.0, 1)] + [(tx.T0 + (w - 1.5) * tx.CK_PERIOD, 1 - word[i])
+                                    for w, word in enumerate(word_list[1:], 1)]
+            lines.append(f"vdata_{name}{i} data_{name}{i}_src 0 pwl({tx.pwl(changes, vdd)})")
+            lines.append(f"rdata_{name}{i} data_{name}{i}_src data_{name}{i} 100")
+            lines.append(f"xflop_{name}{i} 0 vbench ck0 data_{name}{i} d_{name}{i} {FLOP}")
+            flops.append(f"d_{name}{i}")
+        lines.append(f"xser_{name} d_{name}0 d_{name}1 d_{name}2 d_{name}3 " + " ".join(tx.PHASES)
+                     + f" q_{name} vser 0 ser4to1")
+
+    # both serialisers into main inputs of the driver, the rest low, codes at mid range
+    lines += ["xdriver q_a q_b 0 0 0 0 vbench vbench vbench vbench 0 vbench vbench vbench vbench 0 pad vdrv 0 "
+              "sst_driver", "xpad pad 0 pad", "rload pad 0 50"]
+    saved = ["v(q_a)", "v(q_b)", "v(ck0)", "v(ck180)"] + [f"v({f})" for f in flops]
+    lines += [".ic " + " ".join(f"v({f})=0" for f in flops), f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved), "run",
+              "wrdata handoff.dat " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved, flops
+
+
+def idle_deck(header, cells):
+    """Phases stopped low after two cycles, one serialiser with all inputs low and one with all high."""
+    lines = ["* serialiser idle", header, cells, "vser vser 0 {vdd}"]
+    lines += tx.phase_sources(cycles=IDLE_CYCLES)
+    lines += ["xser_low 0 0 0 0 " + " ".join(tx.PHASES) + " q_low vser 0 ser4to1",
+              "xser_high vser vser vser vser " + " ".join(tx.PHASES) + " q_high vser 0 ser4to1",
+              "xload_low q_low gate_low vser 0 sst_predriver4",
+              "xload_high q_high gate_high vser 0 sst_predriver4",
+              f".tran 1p {IDLE_STOP * 1e12:.0f}p 0 5p", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata idle.dat v(q_low) v(q_high) v(ck0) v(ck90) v(ck180) v(ck270)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(w, vdd, flops):
+    t = w["time"]
+    figures = {"handoff_errors": 0, "symbols_checked": 0}
+    delays, spreads, margins = [], [], []
+    for name, pattern in PATTERNS.items():
+        bits, opens = tx.expected_symbols(tx.toggling_words(pattern, WORDS))
+        # the last word's d0 and d1 need one more cycle than the run holds
+        keep = opens + tx.UI < t[-1] - 50e-12
+        bits, opens = list(np.array(bits)[keep]), opens[keep]
+        moves = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+        starts, ends = [vdd * bits[k - 1] for k in moves], [vdd * bits[k] for k in moves]
+        delay = tx.median_delay(t, w[f"v(q_{name})"], opens[moves], starts, ends)
+        errors, margin = tx.symbol_errors(t, w[f"v(q_{name})"], opens, bits, delay, vdd / 2)
+        # the spread only means something on a clean run
+        spread = tx.crossing_spread(t, w[f"v(q_{name})"], opens[moves], starts, ends)[1] if errors == 0 else np.nan
+        figures["handoff_errors"] += errors
+        figures["symbols_checked"] += len(bits)
+        delays.append(delay)
+        spreads.append(spread)
+        margins.append(margin)
+
+    # gearbox clock to output, which is the relaunch latches' hold margin
+    clock = waves.crossings(t, w["v(ck0)"], vdd / 2, rising=True)
+    outputs = []
+    for f in flops:
+        for rising in (True, False):
+            for change in waves.crossings(t, w[f"v({f})"], vdd / 2, rising=rising):
+                before = clock[clock < change]
+                if before.size:
+                    outputs.append(change - before.max())
+    if not outputs:
+        raise waves.WaveError("no flip-flop output followed the clock")
+    figures.update({
+        "q_delay_min_ps": min(delays) * 1e12,
+        "q_delay_max_ps": max(delays) * 1e12,
+        "q_level_margin_mv": min(margins) * 1e3,
+        "flop_clock_to_output_min_ps": min(outputs) * 1e12,
+        "flop_clock_to_output_max_ps": max(outputs) * 1e12,
+    })
+    if all(np.isfinite(spreads)):
+        figures["q_spread_ps"] = float(np.max(spreads)) * 1e12
+    return figures
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
+    ap.add_argument("--out", default=None, help="run folder (default build/transmit/handoff/CORNER)")
+    args = ap.parse_args(argv)
+
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = spice.resolve_includes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        header = spice.header(args.corner)
+        cells = f".param cwire={spice.CWIRE:.4g}\n" + spice.prepare("\n".join(spice.circuit(c) for c in CELLS))
+        folder = Path(args.out or ROOT / "build" / "transmit" / "handoff" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    try:
+        stop = tx.T0 + (WORDS + 0.5) * tx.CK_PERIOD
+        deck, saved, flops = handoff_deck(header, cells, vdd, stop)
+        spice.run(deck, folder / "handoff", "handoff")
+        w = waves.read_wrdata(folder / "handoff" / "handoff.dat", saved)
+        if w["time"][-1] < stop - 2e-12:
+            raise waves.WaveError(f"transient stopped at {w['time'][-1]:.4g} s, before {stop:.4g} s")
+        figures = measure(w, vdd, flops)
+        spice.run(idle_deck(header, cells), folder / "idle", "idle")
+        phases = [f"v({p})" for p in tx.PHASES]
+        idle = waves.read_wrdata(folder / "idle" / "idle.dat", ["v(q_low)", "v(q_high)"] + phases)
+        level = tx.idle_level(idle["time"], [idle["v(q_low)"], idle["v(q_high)"]], [idle[p] for p in phases], vdd)
+        figures["idle_q_mv"] = level * 1e3
+    except (spice.SimulationError, waves.WaveError, ValueError, KeyError, OSError) as err:
+        print(f"handoff bench failed: {err}", file=sys.stderr)
+        return 1
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

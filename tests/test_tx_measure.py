@@ -1,0 +1,211 @@
+import numpy as np
+import pytest
+
+from eldwell import tx
+from eldwell.waves import WaveError
+
+UI = 125e-12
+STEP = 0.1e-12
+
+
+def pad_wave(levels, first, delay, shifts=None, rise=8e-12):
+    """Smooth stepped waveform: level k from first + k UI + delay (+ shifts[k]), tanh edges."""
+    t = np.arange(0, first + (len(levels) + 2) * UI, STEP)
+    v = np.full(t.shape, float(levels[0]))
+    for k in range(1, len(levels)):
+        centre = first + k * UI + delay + (shifts or {}).get(k, 0.0)
+        v += (levels[k] - levels[k - 1]) * 0.5 * (1 + np.tanh((t - centre) / rise))
+    return t, v
+
+
+def test_prbs7_period_and_balance():
+    bits = tx.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert bits[:8] == [0, 0, 0, 0, 0, 0, 1, 0]
+    with pytest.raises(ValueError):
+        tx.prbs7(4, state=0)
+
+
+def test_gray_symbols():
+    assert tx.gray_symbols([0, 0, 0, 1, 1, 1, 1, 0]) == [0, 1, 2, 3]
+    with pytest.raises(ValueError):
+        tx.gray_symbols([0, 1, 1])
+    with pytest.raises(ValueError):
+        tx.gray_symbols([0, 2])
+
+
+def test_slices_and_ideal_levels():
+    assert tx.slices_up([0, 3, 0, 1]) == [None, 15, 0, 4 + 3 - 0]
+    assert tx.slices_up([0, 3], fir=False) == [0, 15]
+    levels = tx.ideal_levels([0, 3, 0], 0.3)
+    assert levels[1] == pytest.approx(0.3) and levels[2] == pytest.approx(0.0)
+    with pytest.raises(WaveError):
+        tx.slices_up([0, 4])
+    with pytest.raises(WaveError):
+        tx.ideal_levels([0, 1], float("nan"))
+
+
+def test_serialiser_lines_order_and_fir():
+    lines = tx.serialiser_lines([1, 2, 3, 0], fir=True, idle=1)
+    assert lines[0] == "0" * 12 + "1" * 12
+    line = lines[1]
+
+    def bit(slice_, symbol):
+        return int(line[4 * slice_ + tx.WINDOW_ORDER[symbol]])
+
+    # main thermometer of each symbol
+    assert [bit(0, k) for k in range(4)] == [1, 1, 1, 0]
+    assert [bit(1, k) for k in range(4)] == [0, 1, 1, 0]
+    assert [bit(2, k) for k in range(4)] == [0, 0, 1, 0]
+    # post slices: inverted thermometer of the symbol before (0, then 1, 2, 3)
+    assert [bit(3, k) for k in range(4)] == [1, 0, 0, 0]
+    assert [bit(4, k) for k in range(4)] == [1, 1, 0, 0]
+    assert [bit(5, k) for k in range(4)] == [1, 1, 1, 0]
+    with pytest.raises(ValueError):
+        tx.serialiser_lines([1, 2, 3])
+
+
+def transitions_of(levels, first, k_from=1):
+    moves = [k for k in range(k_from, len(levels)) if levels[k] != levels[k - 1]]
+    edges = first + UI * np.array(moves)
+    return moves, edges, [levels[k - 1] for k in moves], [levels[k] for k in moves]
+
+
+def test_crossing_spread_known_shift():
+    levels = [0.0, 0.1, 0.3, 0.2, 0.0, 0.3, 0.1, 0.2, 0.3, 0.0]
+    first, delay = 200e-12, 60e-12
+    t, v = pad_wave(levels, first, delay, {3: 4e-12})
+    moves, edges, starts, ends = transitions_of(levels, first)
+    found_delay, spread, offsets = tx.crossing_spread(t, v, edges, starts, ends, UI)
+    assert found_delay == pytest.approx(delay, abs=0.2e-12)
+    assert spread == pytest.approx(4e-12, abs=0.2e-12)
+    assert len(offsets) == len(moves)
+
+
+def test_crossing_spread_either_order_of_early_and_late():
+    levels = [0.0, 0.3, 0.0, 0.3, 0.0, 0.3, 0.0]
+    first = 200e-12
+    late_first = pad_wave(levels, first, 50e-12, {1: 6e-12, 5: -2e-12})
+    late_last = pad_wave(levels, first, 50e-12, {1: -2e-12, 5: 6e-12})
+    _, edges, starts, ends = transitions_of(levels, first)
+    a = tx.crossing_spread(*late_first, edges, starts, ends, UI)[1]
+    b = tx.crossing_spread(*late_last, edges, starts, ends, UI)[1]
+    assert a == pytest.approx(8e-12, abs=0.2e-12)
+    assert b == pytest.approx(8e-12, abs=0.2e-12)
+
+
+def test_crossing_measured_at_each_transitions_own_midpoint():
+    # a small step high up crosses its own midpoint, not the middle of the swing
+    levels = [0.0, 0.3, 0.2, 0.3, 0.0]
+    first = 200e-12
+    t, v = pad_wave(levels, first, 40e-12)
+    _, edges, starts, ends = transitions_of(levels, first)
+    _, spread, _ = tx.crossing_spread(t, v, edges, starts, ends, UI)
+    assert spread < 0.2e-12
+
+
+def test_recrossing_widens_the_spread():
+    levels = [0.0, 0.3, 0.0, 0.3]
+    first = 200e-12
+    t, v = pad_wave(levels, first, 40e-12)
+    # a dip back through the midpoint 15 ps after the second rising edge
+    centre = first + 3 * UI + 40e-12 + 15e-12
+    v = v - 0.25 * np.exp(-(((t - centre) / 3e-12) ** 2))
+    _, edges, starts, ends = transitions_of(levels, first)
+    _, spread, _ = tx.crossing_spread(t, v, edges, starts, ends, UI)
+    assert spread > 12e-12
+
+
+def test_crossing_fails_without_a_crossing_or_inputs():
+    levels = [0.0, 0.3, 0.0]
+    first = 200e-12
+    t, v = pad_wave(levels, first, 40e-12)
+    _, edges, starts, ends = transitions_of(levels, first)
+    # the levels given swapped: no crossing in the stated direction
+    with pytest.raises(WaveError):
+        tx.crossing_spread(t, v, edges, ends, starts, UI)
+    with pytest.raises(WaveError):
+        tx.crossing_spread(t, v, [], [], [], UI)
+    with pytest.raises(WaveError):
+        tx.crossing_spread(t, v, edges + 10e-9, starts, ends, UI)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(WaveError):
+        tx.crossing_spread(t, bad, edges, starts, ends, UI)
+
+
+def test_level_errors_sign_and_sample_time():
+    levels = [0.0, 0.1, 0.2, 0.3]
+    first, delay = 200e-12, 50e-12
+    t, v = pad_wave(levels, first, delay)
+    edges = first + UI * np.arange(1, 4)
+    ideal = np.array([0.1, 0.2, 0.3]) - np.array([0.0, 0.005, -0.002])
+    errors = tx.level_errors(t, v, edges, ideal, delay, UI)
+    assert errors == pytest.approx([0.0, 0.005, -0.002], abs=1e-5)
+    # sampled at the edge itself, the error is half a step
+    early = tx.level_errors(t, v, edges, [0.1, 0.2, 0.3], delay - 0.5 * UI, UI)
+    assert early == pytest.approx([-0.05, -0.05, -0.05], abs=1e-3)
+    with pytest.raises(WaveError):
+        tx.level_errors(t, v, edges, [0.1, 0.2], delay, UI)
+
+
+def test_symbol_errors_counts_a_flipped_symbol():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    first, delay = 200e-12, 30e-12
+    t, v = pad_wave([0.7 * b for b in bits], first, delay)
+    edges = first + UI * np.arange(len(bits))
+    assert tx.symbol_errors(t, v, edges, bits, delay, 0.35)[0] == 0
+    wrong = list(bits)
+    wrong[5] = 1 - wrong[5]
+    errors, margin = tx.symbol_errors(t, v, edges, wrong, delay, 0.35)
+    assert errors == 1
+    assert 0.3 < margin < 0.36
+    with pytest.raises(WaveError):
+        tx.symbol_errors(t, v, edges, [2] * len(bits), delay, 0.35)
+    with pytest.raises(WaveError):
+        tx.symbol_errors(t, v, edges[:-1], bits, delay, 0.35)
+
+
+def test_toggling_words_change_every_input():
+    words = tx.toggling_words((1, 0, 1, 0), 3)
+    assert words == [(0, 0, 0, 0), (1, 0, 1, 0), (0, 1, 0, 1), (1, 0, 1, 0)]
+    with pytest.raises(ValueError):
+        tx.toggling_words((1, 0, 1), 3)
+
+
+def test_expected_symbols_window_order_and_times():
+    bits, opens = tx.expected_symbols([(0, 0, 0, 0), (1, 1, 0, 0), (0, 0, 1, 1)])
+    # d2 d3 d0 d1 of each word
+    assert bits == [0, 0, 1, 1, 1, 1, 0, 0]
+    assert opens[0] == pytest.approx(tx.T0 + 250e-12)
+    assert np.diff(opens) == pytest.approx([tx.UI] * 7)
+
+
+def test_idle_level_after_the_phases_stop():
+    t = np.linspace(0, 4e-9, 4001)
+    phase = np.where(t < 1e-9, 0.7 * (np.sin(2 * np.pi * 2e9 * t) > 0), 0.0)
+    low = np.where(t < 0.8e-9, 0.7, 0.02)
+    high = np.where(t < 0.8e-9, 0.0, 0.05)
+    assert tx.idle_level(t, [low, high], [phase], 0.7) == pytest.approx(0.05)
+    assert tx.idle_level(t, [high, low], [phase], 0.7) == pytest.approx(0.05)
+    # a level that sags to -60 mV counts by its size
+    assert tx.idle_level(t, [low, -2 * high], [phase], 0.7) == pytest.approx(0.1)
+    with pytest.raises(WaveError):
+        tx.idle_level(t, [low], [np.full(t.shape, 0.7)], 0.7)
+    with pytest.raises(WaveError):
+        tx.idle_level(t, [low], [np.zeros(t.shape)], 0.7)
+
+
+def test_median_delay_skips_a_missing_crossing():
+    bits = [0, 1, 0, 1, 0, 1, 0]
+    first = 200e-12
+    t, v = pad_wave([0.7 * b for b in bits], first, 30e-12, {2: 6e-12, 4: 1e-12})
+    moves, edges, starts, ends = transitions_of([0.7 * b for b in bits], first)
+    assert tx.median_delay(t, v, edges, starts, ends) == pytest.approx(30e-12, abs=0.2e-12)
+    # one transition that never happens is skipped, not fatal
+    flat = v.copy()
+    flat[t > first + 5.5 * UI] = 0.0
+    assert tx.median_delay(t, flat, edges, starts, ends) == pytest.approx(30e-12, abs=0.6e-12)
+    with pytest.raises(WaveError):
+        tx.median_delay(t, np.zeros_like(v), edges, starts, ends)
