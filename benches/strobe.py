@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """strobe bench: every delay code through strobe_rx, delay_line and clock_buffers.
 
-Run by signoff once per corner, or alone as `python benches/strobe.py --corner tt`.
+Run by signoff once per corner, or alone after `make netlists` as
+`python benches/strobe.py --corner tt`.
 """
 
 import argparse
@@ -171,18 +172,19 @@ def main(argv=None):
 
     if os.environ.get("SIGNOFF_HEADER"):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         header = spice.header(args.corner)
-        cells = "\n".join(spice.circuit(c) for c in CELLS)
+        netlist = "\n".join(f".include {ROOT}/build/netlist/single/{c}.sp" for c in CELLS)
         folder = Path(args.out or ROOT / "build" / "strobe" / args.corner)
-    cells = spice.prepare(cells)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.spiceinit())
     began = time.time()
 
     try:
+        # the prepared netlists already carry junctions and wire loads
+        cells = spice.resolve_includes(netlist)
         loaded = loaded_run(header, cells, folder, seed)
         settle = loaded["tail"] + 25e-12
         first = loaded["first_edge"]

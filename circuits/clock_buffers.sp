@@ -60,6 +60,10 @@ Nnskewload1 skewout1 skewload1 vss vss nmos_lvt l=20n nfin=4
 Npskewload1 skewout1 skewload1 vdd vdd pmos_lvt l=20n nfin=4
 Nnskewload2 skewout2 skewload2 vss vss nmos_lvt l=20n nfin=10
 Npskewload2 skewout2 skewload2 vdd vdd pmos_lvt l=20n nfin=10
+* deselected skew loads held at vdd by their own select bit, so no gate floats
+Npskewpull0 skewload0 skew0 vdd vdd pmos_lvt l=20n nfin=1
+Npskewpull1 skewload1 skew1 vdd vdd pmos_lvt l=20n nfin=1
+Npskewpull2 skewload2 skew2 vdd vdd pmos_lvt l=20n nfin=1
 
 * fixed load on the even phase, so both phases match between skew codes 3 and 4
 Nnevenload evenout even vss vss nmos_lvt l=20n nfin=22

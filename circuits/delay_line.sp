@@ -150,10 +150,11 @@ Npbuffer buffered picked vdd vdd pmos_lvt l=20n nfin=6
 * fine stage: two 9-fin inverters with switched gate loads on both outputs,
 * which rise and fall on opposite edges and so keep the duty cycle. code0
 * loads the first node only. The pass gates are wide enough that their
-* resistance does not hide the load at ss. The weights (4, 5 + 5 and 12 + 12
-* fins) were set in simulation for even steps at ss. They are not binary
-* because every switched net also carries its own wire load and the two nodes
-* have different drive.
+* resistance does not hide the load at ss. The weights (4, 5 + 4 and 9 + 9
+* fins) were set in simulation so that the seven fine steps stay below the
+* shortest coarse step at ss. They are not binary because every switched net
+* also carries its own wire load and pull-down, and the two nodes have
+* different drive.
 Nnfine1 fine_a buffered vss vss nmos_lvt l=20n nfin=9
 Npfine1 fine_a buffered vdd vdd pmos_lvt l=20n nfin=9
 Nnfine2 fine_b fine_a vss vss nmos_lvt l=20n nfin=9
@@ -168,16 +169,24 @@ Nnload1a load1a_out load1a vss vss nmos_lvt l=20n nfin=5
 Npload1a load1a_out load1a vdd vdd pmos_lvt l=20n nfin=5
 Nnweight1b fine_b code1 load1b vss nmos_lvt l=20n nfin=4
 Npweight1b fine_b code_b1 load1b vdd pmos_lvt l=20n nfin=4
-Nnload1b load1b_out load1b vss vss nmos_lvt l=20n nfin=5
-Npload1b load1b_out load1b vdd vdd pmos_lvt l=20n nfin=5
+Nnload1b load1b_out load1b vss vss nmos_lvt l=20n nfin=4
+Npload1b load1b_out load1b vdd vdd pmos_lvt l=20n nfin=4
 Nnweight2a fine_a code2 load2a vss nmos_lvt l=20n nfin=8
 Npweight2a fine_a code_b2 load2a vdd pmos_lvt l=20n nfin=8
-Nnload2a load2a_out load2a vss vss nmos_lvt l=20n nfin=12
-Npload2a load2a_out load2a vdd vdd pmos_lvt l=20n nfin=12
+Nnload2a load2a_out load2a vss vss nmos_lvt l=20n nfin=9
+Npload2a load2a_out load2a vdd vdd pmos_lvt l=20n nfin=9
 Nnweight2b fine_b code2 load2b vss nmos_lvt l=20n nfin=8
 Npweight2b fine_b code_b2 load2b vdd pmos_lvt l=20n nfin=8
-Nnload2b load2b_out load2b vss vss nmos_lvt l=20n nfin=12
-Npload2b load2b_out load2b vdd vdd pmos_lvt l=20n nfin=12
+Nnload2b load2b_out load2b vss vss nmos_lvt l=20n nfin=9
+Npload2b load2b_out load2b vdd vdd pmos_lvt l=20n nfin=9
+
+* deselected loads held at vss, so no load gate floats. One fin keeps the
+* junction that the pull-down adds to a selected load small.
+Nnpull0 load0 code_b0 vss vss nmos_lvt l=20n nfin=1
+Nnpull1a load1a code_b1 vss vss nmos_lvt l=20n nfin=1
+Nnpull1b load1b code_b1 vss vss nmos_lvt l=20n nfin=1
+Nnpull2a load2a code_b2 vss vss nmos_lvt l=20n nfin=1
+Nnpull2b load2b code_b2 vss vss nmos_lvt l=20n nfin=1
 
 * output, drives the 6-fin input inverter of the clock buffers
 Nnoutput out fine_b vss vss nmos_lvt l=20n nfin=6

@@ -159,3 +159,73 @@ def figures(delays):
         "boundary_max_step_ps": steps[boundary].max(),
         "boundary_min_step_ps": steps[boundary].min(),
     }
+
+
+def spacing(first, second, start, end):
+    """Mean share of each whole cycle of first from its rise to the next rise of second.
+
+    With first the even clock's rising edges and second the odd clock's, 0.5
+    puts the odd sampling edge exactly half a period after the even one.
+    """
+    first, second = _edges(first), _edges(second)
+    rises = first[(first >= start) & (first < end)]
+    if len(rises) < 2:
+        raise SweepError("spacing needs two rising edges in its window")
+    shares = []
+    for a, b in zip(rises[:-1], rises[1:]):
+        between = second[(second > a) & (second <= b)]
+        if len(between) != 1:
+            raise SweepError(f"cycle at {a:.4g} s holds {len(between)} edges of the second clock")
+        shares.append((between[0] - a) / (b - a))
+    return float(np.mean(shares))
+
+
+def closest_to_half(shares):
+    """Index of the share nearest 0.5, the lower index on a tie."""
+    shares = np.asarray(shares, dtype=float)
+    if shares.ndim != 1 or shares.size == 0 or not np.all(np.isfinite(shares)):
+        raise SweepError("shares must be a non-empty list of finite values")
+    return int(np.argmin(np.abs(shares - 0.5)))
+
+
+def bracket(measure, start, last, slope, limit=16):
+    """Code whose share is nearest 0.5, for a share that rises with the code.
+
+    measure(code) gives the share at a code from 0 to last. The search starts
+    at start, jumps by the share's distance from 0.5 over slope (share per
+    code, then the secant of the last two codes), and stops once two
+    neighbouring codes bracket 0.5 or an end code falls short of it. Returns
+    the chosen code and every share measured.
+    """
+    if not 0 <= start <= last or not slope > 0:
+        raise SweepError("start must lie in the code range and slope be positive")
+    shares, code = {}, start
+    for _ in range(limit):
+        shares[code] = float(measure(code))
+        if not np.isfinite(shares[code]):
+            raise SweepError(f"code {code} gave no share")
+        ordered = [shares[k] for k in sorted(shares)]
+        if np.any(np.diff(ordered) <= 0):
+            raise SweepError("the share does not rise with the code")
+        below = [k for k, s in shares.items() if s <= 0.5]
+        above = [k for k, s in shares.items() if s > 0.5]
+        if below and above and min(above) - max(below) == 1:
+            low, high = max(below), min(above)
+            return (low if 0.5 - shares[low] <= shares[high] - 0.5 else high), shares
+        if not above and max(below) == last:
+            return last, shares
+        if not below and min(above) == 0:
+            return 0, shares
+        known = sorted(shares)
+        if len(known) > 1:
+            near = sorted(known, key=lambda k: abs(k - code))[:2]
+            rise = (shares[near[0]] - shares[near[1]]) / (near[0] - near[1])
+            step = slope if rise <= 0 else rise
+        else:
+            step = slope
+        jump = int(round((0.5 - shares[code]) / step))
+        jump = max(jump, 1) if shares[code] <= 0.5 else min(jump, -1)
+        low = max(below) + 1 if below else 0
+        high = min(above) - 1 if above else last
+        code = int(min(max(code + jump, low), high))
+    raise SweepError(f"no bracket after {limit} codes")

@@ -233,3 +233,93 @@ def test_figures_give_a_negative_step_when_not_monotonic():
 def test_figures_reject_a_short_long_or_broken_sweep(delays):
     with pytest.raises(SweepError):
         strobe.figures(delays)
+
+
+# odd edge spacing
+
+def test_spacing_of_an_odd_clock_at_45_percent_and_the_reverse():
+    even = np.arange(8) * PERIOD + 10 * PS
+    odd = even + 0.45 * PERIOD
+    assert strobe.spacing(even, odd, 0.0, 2e-9) == pytest.approx(0.45, abs=1e-9)
+    assert strobe.spacing(odd, even, 0.0, 2e-9) == pytest.approx(0.55, abs=1e-9)
+
+
+def test_spacing_rejects_a_missing_or_doubled_odd_edge():
+    even = np.arange(4) * PERIOD
+    odd = even + 0.5 * PERIOD
+    with pytest.raises(SweepError):
+        strobe.spacing(even, np.delete(odd, 1), 0.0, 1e-9)
+    with pytest.raises(SweepError):
+        strobe.spacing(even, np.sort(np.append(odd, 0.3 * PERIOD)), 0.0, 1e-9)
+    with pytest.raises(SweepError):
+        strobe.spacing(even, odd, 0.0, 0.5 * PERIOD)
+
+
+# choosing a code
+
+@pytest.mark.parametrize("shares, best", [
+    ([0.44, 0.48, 0.53, 0.57], 1),
+    ([0.57, 0.53, 0.48, 0.44], 2),
+    ([0.40, 0.495, 0.51, 0.60], 1),
+    ([0.40, 0.49, 0.505, 0.60], 2),
+    ([0.30, 0.35], 1),
+])
+def test_closest_to_half_in_both_orders(shares, best):
+    assert strobe.closest_to_half(shares) == best
+
+
+@pytest.mark.parametrize("shares", [[], [0.5, np.nan], [[0.5, 0.4]]])
+def test_closest_to_half_rejects_garbled_shares(shares):
+    with pytest.raises(SweepError):
+        strobe.closest_to_half(shares)
+
+
+def linear(offset, slope=0.02):
+    return lambda code: offset + slope * code
+
+
+@pytest.mark.parametrize("offset, best", [
+    (0.50 - 0.02 * 10.3, 10),
+    (0.50 - 0.02 * 10.7, 11),
+    (0.50 - 0.02 * 2.2, 2),
+    (0.50 - 0.02 * 13.9, 14),
+    (0.50 + 0.01, 0),
+    (0.50 - 0.02 * 20, 15),
+])
+def test_bracket_finds_the_code_nearest_half(offset, best):
+    measure = linear(offset)
+    code, shares = strobe.bracket(measure, 8, 15, 0.02)
+    assert code == best
+    exhaustive = strobe.closest_to_half([measure(k) for k in range(16)])
+    assert code == exhaustive
+    assert len(shares) <= 5
+
+
+def test_bracket_with_a_wrong_slope_still_converges():
+    measure = linear(0.50 - 0.005 * 12.2, 0.005)
+    code, shares = strobe.bracket(measure, 8, 15, 0.05)
+    assert code == 12
+    assert set(shares) >= {12, 13}
+
+
+def test_bracket_counts_measurements_and_fails_on_a_falling_share():
+    calls = []
+
+    def falling(code):
+        calls.append(code)
+        return 0.7 - 0.03 * code
+
+    with pytest.raises(SweepError):
+        strobe.bracket(falling, 8, 15, 0.02)
+    assert len(calls) <= 16
+
+
+@pytest.mark.parametrize("start, slope", [(-1, 0.02), (16, 0.02), (8, 0.0)])
+def test_bracket_rejects_bad_arguments(start, slope):
+    with pytest.raises(SweepError):
+        strobe.bracket(linear(0.3), start, 15, slope)
+
+
+def test_bracket_rejects_a_share_that_is_not_a_number():
+    with pytest.raises(SweepError):
+        strobe.bracket(lambda code: float("nan"), 8, 15, 0.02)
