@@ -21,20 +21,21 @@ Vspan3 span3 0 dc 0
 Xladder t0 t1 t2 t3 t4 t5 t6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
 
 * PAM4-like input at 8 GBd, 25 ps transitions
-* Levels 68, 136, 204 and 272 mV (70 to 280 mV less 3 % of channel loss), each
-* sent 12 mV high and 12 mV low so that the level comparators see both signs.
-* The pad's Thevenin resistance and capacitance sit in front of the ADC inputs.
+* Levels 68, 136, 204 and 272 mV at 0.7 V (70 to 280 mV less 3 % of channel loss), each
+* sent 12 mV high and 12 mV low so that the level comparators see both signs. Like the
+* driver's levels and the ladder, they scale with vdd. The pad's Thevenin resistance
+* and capacitance sit in front of the ADC inputs.
 Vsrc src 0 pwl(
-+ 0p 56m 100p 56m 200p 56m 225p 260m 325p 260m 350p 284m 450p 284m 475p 124m
-+ 575p 124m 600p 192m 700p 192m 725p 216m 825p 216m 850p 80m 950p 80m 975p 148m
-+ 1075p 148m 1100p 284m 1200p 284m 1225p 148m 1325p 148m 1350p 260m 1450p 260m 1475p 124m
-+ 1575p 124m 1600p 56m 1700p 56m 1725p 192m 1825p 192m 1850p 80m 1950p 80m 1975p 216m
-+ 2075p 216m 2100p 148m 2200p 148m 2225p 192m 2325p 192m 2350p 216m 2450p 216m 2475p 124m
-+ 2575p 124m 2600p 56m 2700p 56m 2725p 284m 2825p 284m 2850p 80m 2950p 80m 2975p 260m
-+ 3075p 260m 3100p 260m 3200p 260m 3225p 192m 3325p 192m 3350p 284m 3450p 284m 3475p 148m
-+ 3575p 148m 3600p 216m 3700p 216m 3725p 80m 3825p 80m 3850p 124m 3950p 124m 3975p 56m
-+ 4075p 56m 4100p 56m 4200p 56m 4225p 260m 4325p 260m 4350p 216m 4450p 216m 4475p 192m
-+ 4575p 192m 4600p 80m 4700p 80m 4725p 284m 4825p 284m 4850p 124m 4950p 124m 4975p 148m
++ 0p {0.08*vdd} 100p {0.08*vdd} 200p {0.08*vdd} 225p {0.37143*vdd} 325p {0.37143*vdd} 350p {0.40571*vdd} 450p {0.40571*vdd} 475p {0.17714*vdd}
++ 575p {0.17714*vdd} 600p {0.27429*vdd} 700p {0.27429*vdd} 725p {0.30857*vdd} 825p {0.30857*vdd} 850p {0.11429*vdd} 950p {0.11429*vdd} 975p {0.21143*vdd}
++ 1075p {0.21143*vdd} 1100p {0.40571*vdd} 1200p {0.40571*vdd} 1225p {0.21143*vdd} 1325p {0.21143*vdd} 1350p {0.37143*vdd} 1450p {0.37143*vdd} 1475p {0.17714*vdd}
++ 1575p {0.17714*vdd} 1600p {0.08*vdd} 1700p {0.08*vdd} 1725p {0.27429*vdd} 1825p {0.27429*vdd} 1850p {0.11429*vdd} 1950p {0.11429*vdd} 1975p {0.30857*vdd}
++ 2075p {0.30857*vdd} 2100p {0.21143*vdd} 2200p {0.21143*vdd} 2225p {0.27429*vdd} 2325p {0.27429*vdd} 2350p {0.30857*vdd} 2450p {0.30857*vdd} 2475p {0.17714*vdd}
++ 2575p {0.17714*vdd} 2600p {0.08*vdd} 2700p {0.08*vdd} 2725p {0.40571*vdd} 2825p {0.40571*vdd} 2850p {0.11429*vdd} 2950p {0.11429*vdd} 2975p {0.37143*vdd}
++ 3075p {0.37143*vdd} 3100p {0.37143*vdd} 3200p {0.37143*vdd} 3225p {0.27429*vdd} 3325p {0.27429*vdd} 3350p {0.40571*vdd} 3450p {0.40571*vdd} 3475p {0.21143*vdd}
++ 3575p {0.21143*vdd} 3600p {0.30857*vdd} 3700p {0.30857*vdd} 3725p {0.11429*vdd} 3825p {0.11429*vdd} 3850p {0.17714*vdd} 3950p {0.17714*vdd} 3975p {0.08*vdd}
++ 4075p {0.08*vdd} 4100p {0.08*vdd} 4200p {0.08*vdd} 4225p {0.37143*vdd} 4325p {0.37143*vdd} 4350p {0.30857*vdd} 4450p {0.30857*vdd} 4475p {0.27429*vdd}
++ 4575p {0.27429*vdd} 4600p {0.11429*vdd} 4700p {0.11429*vdd} 4725p {0.40571*vdd} 4825p {0.40571*vdd} 4850p {0.17714*vdd} 4950p {0.17714*vdd} 4975p {0.21143*vdd}
 + )
 Rsrc src in 25
 Cpad in 0 200f
@@ -88,10 +89,10 @@ Cnet15 qo4 0 {cwire*cfactor}
 Cnet16 qo5 0 {cwire*cfactor}
 Cnet17 qo6 0 {cwire*cfactor}
 
-* Newton from an all-zero start often meets a singular matrix or NaN with the kit's
-* BSIM-CMG models, so the operating point starts with gmin stepping and every node
-* carries a 1 Gohm shunt (under 1 nA at vdd).
-.option noopiter rshunt=1e9
+* The transient starts from uic, because operating points of the ADC pair now and then
+* stop on a singular matrix. The ladder taps start from initial conditions estimated
+* from the resistor values (within a few millivolts), and the check reads the taps
+* at every decision.
 
 .control
 let supply = @vsup[dc]
@@ -111,9 +112,28 @@ let taplevel = 0
 let captured = 0
 let expected = 0
 let code = 0
+let setbit = 0
+let segment = 0
+let rbase = 700
+let rtop = 10250
+let value = 0
+
+* tap estimates at base 4, span 5 (a shorted segment keeps about 0.13 of its value)
+foreach bit 0 1 2 3
+  let setbit = floor(4 / 2^$bit) - 2 * floor(4 / 2^($bit + 1))
+  let segment = 380 * 2^$bit
+  let rbase = rbase + segment * (setbit + 0.13 * (1 - setbit))
+  let setbit = floor(5 / 2^$bit) - 2 * floor(5 / 2^($bit + 1))
+  let segment = 1300 * 2^$bit
+  let rtop = rtop + segment * (setbit + 0.13 * (1 - setbit))
+end
+foreach tap 0 1 2 3 4 5 6
+  let value = supply * (rbase + 1500 * $tap) / (rbase + 9000 + rtop)
+  alter c.xladder.cdec$tap ic = $&value
+end
 
 * 40 symbols, 20 a side
-tran 1p 5.2n
+tran 1p 5.2n uic
 meas tran adccurrent avg i(vadc) from=130p to=5130p
 let adc_pair_power_uw = -adccurrent * supply * 1e6
 

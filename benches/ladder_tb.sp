@@ -1,4 +1,4 @@
-* ref_ladder: tap voltages over every base and span code, and supply power
+* ref_ladder: tap voltages over every base and span code, power, and settling after a code step
 Vsup vdd 0 {vdd}
 Vbase0 base0 0 dc 0
 Vbase1 base1 0 dc 0

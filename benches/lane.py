@@ -14,7 +14,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from eldwell import lane as measure  # noqa: E402
-from eldwell import rtl, spice, waves  # noqa: E402
+from eldwell import comparator, rtl, spice, waves  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import strongarm  # noqa: E402
 
 ROOT = spice.ROOT
 CELLS = ["ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strongarm",
@@ -239,18 +242,6 @@ def decisions(t, wave, clock, flops, vdd, capture):
     return edges[:-1][keep], reads[0], reads[1]
 
 
-def load_capture(path=CAPTURE):
-    if not Path(path).is_file():
-        raise measure.MeasureError(f"no capture budget {path}")
-    capture = json.loads(Path(path).read_text())
-    for key in ("tree_min_ps", "tree_max_ps", "flop_setup_ps", "flop_hold_ps"):
-        if not isinstance(capture.get(key), (int, float)):
-            raise measure.MeasureError(f"capture budget {path} has no number {key}")
-    if capture["tree_min_ps"] > capture["tree_max_ps"]:
-        raise measure.MeasureError(f"capture budget {path}: tree_min_ps above tree_max_ps")
-    return capture
-
-
 def netlists(signoff_netlist=None):
     """Leaf cells and parents as prepared by make, from signoff's netlist or the default build."""
     if signoff_netlist:
@@ -442,12 +433,14 @@ def main(argv=None):
         codes = dict(codes, delay=args.delay)
     try:
         cells, full = netlists(signoff_netlist)
-        capture = load_capture(args.capture)
+        capture = comparator.capture_budget(args.capture, corner)
         if args.aperture is None:
-            raise measure.MeasureError("no comparator aperture")
-        aperture = args.aperture
+            aperture = strongarm.aperture_delay(header, cells, folder / "aperture") * 1e12
+        else:
+            aperture = args.aperture
         figures = run_lane(corner, header, folder, codes, cells, full, aperture, capture, args.reuse)
-    except (spice.SimulationError, measure.MeasureError, rtl.RtlError, KeyError) as err:
+    except (spice.SimulationError, measure.MeasureError, comparator.MeasureError, rtl.RtlError,
+            strongarm.BenchError, KeyError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -9,7 +9,6 @@ Xclkbuf 0 vdd clkin clk BUFx4_ASAP7_75t_R
 Vclkmeter clk clkdut dc 0
 
 * odd-phase clock, half a period later, for the second comparator on the tap
-* Both clocks start low, so every comparator sits in reset at the operating point.
 Vclkoddin clkoddin 0 pulse(0 {vdd} 225p 20p 20p 105p 250p)
 Xclkodd 0 vdd clkoddin clkodd BUFx4_ASAP7_75t_R
 
@@ -23,8 +22,9 @@ Vspan1 span1 0 dc 0
 Vspan2 span2 0 dc {vdd}
 Vspan3 span3 0 dc 0
 
-* ladder (at the operating point every comparator is in reset, so T3 there is its DC value)
+* loaded ladder, and an unloaded copy that gives the tap's own DC value
 Xladder t0 t1 t2 t3 t4 t5 t6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
+Xquiet u0 u1 u2 u3 u4 u5 u6 base0 base1 base2 base3 span0 span1 span2 span3 vdd 0 ref_ladder
 
 * input: DC level plus a pattern, through the pad's Thevenin resistance and capacitance
 Vin inlevel 0 dc 0.17
@@ -53,10 +53,9 @@ Cnetq q 0 {cwire*cfactor}
 Cnetqodd qodd 0 {cwire*cfactor}
 Cnettap t3 0 {cwire*cfactor}
 
-* Newton from an all-zero start often meets a singular matrix or NaN with the kit's
-* BSIM-CMG models, so the operating point starts with gmin stepping and every node
-* carries a 1 Gohm shunt (under 1 nA at vdd).
-.option noopiter rshunt=1e9
+* Every transient starts from uic, because operating points of this deck now and then
+* stop on a singular matrix. The ladder taps start from capacitor initial conditions
+* that a 15 ns settling run has found.
 
 .control
 let supply = @vsup[dc]
@@ -67,10 +66,13 @@ let half = supply / 2
 let resolution = 0
 let magnitude = 0
 let polarity = 0
-let place = 0
 let value = 0
 let basecode = 0
 let spancode = 0
+let setbit = 0
+let segment = 0
+let rbase = 0
+let rtop = 0
 let tapdc = 0
 let lower = 0
 let upper = 0
@@ -91,8 +93,8 @@ foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
   let threshold_{$item} = 0
   let tap_{$item} = 0
 end
-let units_nin1 = 6
-let units_nref1 = 6
+let units_nin1 = 9
+let units_nref1 = 9
 let units_nlatchpi1 = 3
 let units_nlatchpr1 = 3
 let units_nlatchni = 1
@@ -103,104 +105,141 @@ let units_npass = 1
 let units_nrefpass = 1
 
 * threshold search
-* Items 1 to 9 hold the ladder at base 4, span 5. Items 10 to 13 move T3 to the
-* low end (base 0, span 15) and the high end (base 15, span 0) of its range.
-foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
-  let magnitude = 0
-  let polarity = 1
-  let place = 0
-  if $item = 2
-    let magnitude = 1
-  end
-  if $item = 3
-    let magnitude = 1
-    let polarity = 0
-  end
-  if $item = 4
-    let magnitude = 2
-  end
-  if $item = 5
-    let magnitude = 4
-  end
-  if $item = 6
-    let magnitude = 8
-  end
-  if $item = 7
-    let magnitude = 16
-  end
-  if $item = 8
-    let magnitude = 31
-  end
-  if $item = 9
-    let magnitude = 31
-    let polarity = 0
-  end
-  if $item = 10
-    let magnitude = 31
-    let place = 1
-  end
-  if $item = 11
-    let magnitude = 31
-    let polarity = 0
-    let place = 1
-  end
-  if $item = 12
-    let magnitude = 31
-    let place = 2
-  end
-  if $item = 13
-    let magnitude = 31
-    let polarity = 0
-    let place = 2
-  end
-
-  foreach bit 0 1 2 3 4
-    let value = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
-    alter vtrim$bit dc = $&value
-  end
-  let value = polarity * supply
-  alter vtrim5 dc = $&value
-
+* Items 1 to 9 hold the ladder at base 4, span 5 (place 0). Items 10 and 11 move T3 to
+* the low end of its range (place 1, base 0, span 15), items 12 and 13 to the high end
+* (place 2, base 15, span 0). Place 0 runs last, so the ladder stays there afterwards.
+foreach place 1 2 0
   let basecode = 4
   let spancode = 5
-  if place = 1
+  if $place = 1
     let basecode = 0
     let spancode = 15
   end
-  if place = 2
+  if $place = 2
     let basecode = 15
     let spancode = 0
   end
+
+  * ladder codes, and tap estimates from the resistor values as a start
+  * A shorted segment keeps about 0.13 of its value in its switch.
+  let rbase = 700
+  let rtop = 10250
   foreach bit 0 1 2 3
-    let value = (floor(basecode / 2^$bit) - 2 * floor(basecode / 2^($bit + 1))) * supply
+    let setbit = floor(basecode / 2^$bit) - 2 * floor(basecode / 2^($bit + 1))
+    let value = setbit * supply
     alter vbase$bit dc = $&value
-    let value = (floor(spancode / 2^$bit) - 2 * floor(spancode / 2^($bit + 1))) * supply
+    let segment = 380 * 2^$bit
+    let rbase = rbase + segment * (setbit + 0.13 * (1 - setbit))
+    let setbit = floor(spancode / 2^$bit) - 2 * floor(spancode / 2^($bit + 1))
+    let value = setbit * supply
     alter vspan$bit dc = $&value
+    let segment = 1300 * 2^$bit
+    let rtop = rtop + segment * (setbit + 0.13 * (1 - setbit))
+  end
+  foreach tap 0 1 2 3 4 5 6
+    let value = supply * (rbase + 1500 * $tap) / (rbase + 9000 + rtop)
+    alter c.xladder.cdec$tap ic = $&value
+    alter c.xquiet.cdec$tap ic = $&value
   end
 
-  op
-  let tapdc = v(t3)
-  let lower = tapdc - 0.1
-  let upper = tapdc + 0.1
-  let round = 0
-  while round lt 10
-    let trial = (lower + upper) / 2
-    alter vin dc = $&trial
-    tran 1p 620p
-    meas tran qlate find v(q) at=600p
-    if qlate gt half
-      let upper = trial
-    else
-      let lower = trial
-    end
-    let round = round + 1
+  * settling run, comparators clocked, trims at 0
+  foreach bit 0 1 2 3 4 5
+    alter vtrim$bit dc = 0
   end
-  let resolution = (upper - lower) * 1000
-  let threshold_{$item} = ((lower + upper) / 2 - tapdc) * 1000
-  let tap_{$item} = tapdc * 1000
+  tran 1p 15n uic
+  foreach tap 0 1 2 3 4 5 6
+    meas tran settled find v(t$tap) at=15n
+    alter c.xladder.cdec$tap ic = $&settled
+    meas tran settled find v(u$tap) at=15n
+    alter c.xquiet.cdec$tap ic = $&settled
+  end
+  meas tran settled find v(u3) at=15n
+  let tapdc = settled
+
+  foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
+    let magnitude = -1
+    let polarity = 1
+    if $place = 0
+      if $item = 1
+        let magnitude = 0
+      end
+      if $item = 2
+        let magnitude = 1
+      end
+      if $item = 3
+        let magnitude = 1
+        let polarity = 0
+      end
+      if $item = 4
+        let magnitude = 2
+      end
+      if $item = 5
+        let magnitude = 4
+      end
+      if $item = 6
+        let magnitude = 8
+      end
+      if $item = 7
+        let magnitude = 16
+      end
+      if $item = 8
+        let magnitude = 31
+      end
+      if $item = 9
+        let magnitude = 31
+        let polarity = 0
+      end
+    end
+    if $place = 1
+      if $item = 10
+        let magnitude = 31
+      end
+      if $item = 11
+        let magnitude = 31
+        let polarity = 0
+      end
+    end
+    if $place = 2
+      if $item = 12
+        let magnitude = 31
+      end
+      if $item = 13
+        let magnitude = 31
+        let polarity = 0
+      end
+    end
+
+    if magnitude gt -1
+      foreach bit 0 1 2 3 4
+        let value = (floor(magnitude / 2^$bit) - 2 * floor(magnitude / 2^($bit + 1))) * supply
+        alter vtrim$bit dc = $&value
+      end
+      let value = polarity * supply
+      alter vtrim5 dc = $&value
+
+      let lower = tapdc - 0.1
+      let upper = tapdc + 0.1
+      let round = 0
+      while round lt 10
+        let trial = (lower + upper) / 2
+        alter vin dc = $&trial
+        tran 1p 620p uic
+        meas tran qlate find v(q) at=600p
+        if qlate gt half
+          let upper = trial
+        else
+          let lower = trial
+        end
+        let round = round + 1
+      end
+      let resolution = (upper - lower) * 1000
+      let threshold_{$item} = ((lower + upper) / 2 - tapdc) * 1000
+      let tap_{$item} = tapdc * 1000
+    end
+  end
 end
 
-* trim results
+* trim results, thresholds relative to the unloaded tap
 let strongarm_offset_mv = threshold_1
 let strongarm_trim_step_mv = (threshold_2 - threshold_3) / 2
 let strongarm_trim_bit1_mv = threshold_4 - threshold_1
@@ -210,6 +249,7 @@ let strongarm_trim_bit4_mv = threshold_7 - threshold_1
 let strongarm_trim_plus31_mv = threshold_8 - threshold_1
 let strongarm_trim_minus31_mv = threshold_9 - threshold_1
 let strongarm_trim_average_step_mv = (threshold_8 - threshold_9) / 62
+let strongarm_tap_mv = tap_1
 let strongarm_tap_low_mv = tap_10
 let strongarm_trim_low_plus31_mv = threshold_10
 let strongarm_trim_low_minus31_mv = threshold_11
@@ -220,32 +260,24 @@ let strongarm_threshold_resolution_mv = resolution
 print strongarm_offset_mv strongarm_trim_step_mv
 print strongarm_trim_bit1_mv strongarm_trim_bit2_mv strongarm_trim_bit3_mv strongarm_trim_bit4_mv
 print strongarm_trim_plus31_mv strongarm_trim_minus31_mv strongarm_trim_average_step_mv
-print strongarm_tap_low_mv strongarm_trim_low_plus31_mv strongarm_trim_low_minus31_mv
+print strongarm_tap_mv strongarm_tap_low_mv strongarm_trim_low_plus31_mv strongarm_trim_low_minus31_mv
 print strongarm_tap_high_mv strongarm_trim_high_plus31_mv strongarm_trim_high_minus31_mv
 print strongarm_threshold_resolution_mv
 
 * offset estimate from single-device sensitivities
 * Each device in turn gets a 10 mV threshold shift (delvtrand) and the threshold is
-* found again at code 0. The estimate is the root sum of squares over the devices below
-* (each device left out adds under 0.1 mV),
-* counting the six input units and three latch PMOS units on each side.
+* found again at code 0. The estimate is the root sum of squares over the devices below,
+* counting the nine input units and three latch PMOS units on each side.
 foreach bit 0 1 2 3 4 5
   alter vtrim$bit dc = 0
 end
-foreach bit 0 1 2 3
-  let value = (floor(4 / 2^$bit) - 2 * floor(4 / 2^($bit + 1))) * supply
-  alter vbase$bit dc = $&value
-  let value = (floor(5 / 2^$bit) - 2 * floor(5 / 2^($bit + 1))) * supply
-  alter vspan$bit dc = $&value
-end
-let value = tap_1 / 1000
-let lower = value + threshold_1 / 1000 - 0.02
-let upper = value + threshold_1 / 1000 + 0.02
+let lower = tapdc + threshold_1 / 1000 - 0.02
+let upper = tapdc + threshold_1 / 1000 + 0.02
 let round = 0
 while round lt 10
   let trial = (lower + upper) / 2
   alter vin dc = $&trial
-  tran 1p 620p
+  tran 1p 620p uic
   meas tran qlate find v(q) at=600p
   if qlate gt half
     let upper = trial
@@ -254,16 +286,16 @@ while round lt 10
   end
   let round = round + 1
 end
-let baseline = ((lower + upper) / 2 - value) * 1000
+let baseline = ((lower + upper) / 2 - tapdc) * 1000
 foreach device nin1 nref1 nlatchpi1 nlatchpr1 nlatchni nlatchnr nresetii nresetir npass nrefpass
   alter n.xdut.$device delvtrand = 0.01
-  let lower = value + baseline / 1000 - 0.02
-  let upper = value + baseline / 1000 + 0.02
+  let lower = tapdc + baseline / 1000 - 0.02
+  let upper = tapdc + baseline / 1000 + 0.02
   let round = 0
   while round lt 9
     let trial = (lower + upper) / 2
     alter vin dc = $&trial
-    tran 1p 620p
+    tran 1p 620p uic
     meas tran qlate find v(q) at=600p
     if qlate gt half
       let upper = trial
@@ -273,7 +305,7 @@ foreach device nin1 nref1 nlatchpi1 nlatchpr1 nlatchni nlatchnr nresetii nreseti
     let round = round + 1
   end
   alter n.xdut.$device delvtrand = 0
-  let shift = ((lower + upper) / 2 - value) * 1000 - baseline
+  let shift = ((lower + upper) / 2 - tapdc) * 1000 - baseline
   let units = units_{$device}
   echo "sensitivity $device $&shift mV"
   let sigma_square = sigma_square + units * shift^2
@@ -284,6 +316,8 @@ print strongarm_offset_sigma_mv
 * decision time with 1 mV either side of the trimmed threshold
 * Items 1, 8 and 9 are codes 0, +31 and -31. The pattern settles q low, then
 * alternates +1 mV and -1 mV. Data moves 100 ps after each edge, after integration.
+* Clock edge k is near 250k - 120 ps. The clock buffer also rises as it powers up at
+* t = 0, so edges are found after a start time rather than by count.
 alter @vdata[pwl] = [ 0 -0.05 230p -0.05 250p 0.001 480p 0.001 500p -0.001 730p -0.001 750p 0.001 980p 0.001 1000p -0.001 ]
 foreach item 1 8 9
   let magnitude = 0
@@ -301,15 +335,16 @@ foreach item 1 8 9
   end
   let value = polarity * supply
   alter vtrim5 dc = $&value
-  let value = (tap_1 + threshold_{$item}) / 1000
+  let value = tapdc + threshold_{$item} / 1000
   alter vin dc = $&value
 
-  tran 1p 1.36n
+  tran 1p 1.36n uic
   let worst = 0
   foreach edge 2 3 4 5
     let clockedge = -1
     let qedge = -1
-    meas tran clockedge when v(clk)=$&half rise=$edge
+    let value = (250 * $edge - 170) * 1e-12
+    meas tran clockedge when v(clk)=$&half rise=1 td=$&value
     if $edge = 2
       meas tran qedge when v(q)=$&half rise=1 td=300p
     end
@@ -344,10 +379,9 @@ print strongarm_decision_ps strongarm_decision_full_trim_ps
 foreach bit 0 1 2 3 4 5
   alter vtrim$bit dc = 0
 end
-let value = tap_1 / 1000
-alter vin dc = $&value
+alter vin dc = $&tapdc
 alter @vdata[pwl] = [ 0 -0.05 230p -0.05 250p 0.05 480p 0.05 500p -0.05 730p -0.05 750p 0.05 980p 0.05 1000p -0.05 1230p -0.05 1250p 0.05 ]
-tran 1p 1.36n
+tran 1p 1.36n uic
 meas tran dutcurrent avg i(vdut) from=355p to=1355p
 let strongarm_power_uw = -dutcurrent * supply * 1e6
 meas tran clockcharge integ i(vclkmeter) from=355p to=455p
@@ -356,7 +390,8 @@ let fastest = 1
 foreach edge 2 3 4 5
   let clockedge = -1
   let qedge = -1
-  meas tran clockedge when v(clk)=$&half rise=$edge
+  let value = (250 * $edge - 170) * 1e-12
+  meas tran clockedge when v(clk)=$&half rise=1 td=$&value
   meas tran qedge when v(q)=$&half cross=1 td=$&clockedge
   if qedge lt 0
     echo "Error: no decision at clock edge $edge with 50 mV data"
@@ -369,10 +404,9 @@ let strongarm_fastest_decision_ps = fastest * 1e12
 meas tran tapmax max v(t3) from=605p to=1355p
 meas tran tapmin min v(t3) from=605p to=1355p
 meas tran tapmean avg v(t3) from=605p to=1355p
+meas tran quiettap avg v(u3) from=605p to=1355p
 let strongarm_kickback_pp_mv = (tapmax - tapmin) * 1000
-let strongarm_kickback_shift_mv = tapmean * 1000 - tap_1
-meas tran inmax max v(in) from=605p to=1355p
-meas tran inmin min v(in) from=605p to=1355p
+let strongarm_kickback_shift_mv = (tapmean - quiettap) * 1000
 print strongarm_power_uw strongarm_clk_capacitance_ff strongarm_fastest_decision_ps
 print strongarm_kickback_pp_mv strongarm_kickback_shift_mv
 .endc
