@@ -96,22 +96,25 @@ def flop_timing(header, cells, folder):
     input. A second flip-flop takes a D step through 100 ohm while its clock
     is low, and the charge drawn over the step gives its pin capacitance.
     """
+    # The deck starts from uic with the supply ramping up, because the operating
+    # point of the flip-flop with a serialiser behind it fails at ff
     lines = ["* gearbox flip-flop timing", header, cells, spice.kit_cells([FLOP]),
-             "vsup vdd 0 {vdd}",
-             clock_source("ck", 100e-12, CK_PERIOD), "rck ck_src ck 25",
-             f"vd d 0 pulse(0 {{vdd}} 300p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+             f"vsup vdd 0 pwl(0 0 {RAMP * 1e12:.0f}p {{vdd}})",
+             clock_source("ck", 400e-12, CK_PERIOD), "rck ck_src ck 25",
+             f"vd d 0 pulse(0 {{vdd}} 600p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
              f"{(CK_PERIOD - EDGE) * 1e12:.0f}p {2 * CK_PERIOD * 1e12:.0f}p)",
              f"xlaunch 0 vdd ck d qn {FLOP}",
              "xser 0 0 qn 0 ck ck ck ck q vdd 0 ser4to1",
-             f"vpin pin_src 0 pwl(0 0 1950p 0 {1950 + EDGE * 1e12:.0f}p {{vdd}})",
+             f"vpin pin_src 0 pwl(0 0 2250p 0 {2250 + EDGE * 1e12:.0f}p {{vdd}})",
              "rpin pin_src pin 100",
              "vmeter pin pin_dut 0",
              f"xload 0 vdd ck pin_dut pin_q {FLOP}",
-             ".control", "tran 0.5p 2200p", "let half = @vsup[dc] / 2",
-             "meas tran fall trig v(ck) val=$&half rise=2 targ v(qn) val=$&half td=500p fall=1",
-             "meas tran rise trig v(ck) val=$&half rise=3 targ v(qn) val=$&half td=1000p rise=1",
-             "meas tran charge integ i(vmeter) from=1900p to=2080p",
-             "let cpin = charge / @vsup[dc]",
+             ".control", f"tran 0.5p 2500p 0 {MAX_STEP * 1e12:.0f}p uic",
+             "meas tran supply find v(vdd) at=300p", "let half = supply / 2",
+             "meas tran fall trig v(ck) val=$&half rise=2 targ v(qn) val=$&half td=800p fall=1",
+             "meas tran rise trig v(ck) val=$&half rise=3 targ v(qn) val=$&half td=1300p rise=1",
+             "meas tran charge integ i(vmeter) from=2200p to=2380p",
+             "let cpin = charge / supply",
              "echo tcq_fall = $&fall", "echo tcq_rise = $&rise", "echo cpin = $&cpin",
              ".endc", ".end"]
     figures = spice.figures(spice.run("\n".join(lines) + "\n", folder, "flop"))

@@ -1,0 +1,217 @@
+"""The analog lane as pam_core sees it, one word of 16 symbols a call.
+
+A word's slices set the driver state of each symbol (slices up), the model
+gives the ADC input at each comparator's instant and the comparators answer.
+Receive word i is sampled in strobe cycles that need no transmitted symbol
+beyond word i, so it trails the transmit word by LAG words of cycles.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import channel, link, sampler, strobe, tx
+from . import corner as setup
+
+SYMBOLS = 16
+CYCLES = SYMBOLS // 2
+QUIET_WORDS = 3
+QUIET_STATE = 3
+HISTORY = QUIET_WORDS * SYMBOLS
+REFERENCE_OHMS = 250.0
+REPLICA = 5
+CONTROLS = ("zq_pu", "zq_pd", "trim", "cal", "delay", "skew", "strobe_trim", "ck_en",
+            "base", "span", "fir", "zq_trim", "zq_sel")
+
+
+class LaneError(ValueError):
+    pass
+
+
+def driver_at_codes(tx_params, pu, pd):
+    """Levels and impedance of every state at other impedance codes.
+
+    The measured states are moved by the difference that a model of 15 equal
+    slices gives between the codes, each slice the whole driver's measured
+    pull-up or pull-down impedance times 15.
+    """
+    pu_ohms, pd_ohms = tx_params["pull_up"], tx_params["pull_down"]
+    vdd, load = tx_params["vdd"], tx_params["load"]
+
+    def slices(up_code, down_code):
+        n = np.arange(tx.STATES, dtype=float)
+        up, down = n / pu_ohms[up_code], (15 - n) / pd_ohms[down_code]
+        ohms = 15 / (up + down)
+        return vdd * up / (up + down) * load / (load + ohms), ohms
+
+    if (pu, pd) == (tx_params["pu"], tx_params["pd"]):
+        return tx_params
+    new_levels, new_ohms = slices(int(pu), int(pd))
+    old_levels, old_ohms = slices(tx_params["pu"], tx_params["pd"])
+    out = dict(tx_params)
+    out["levels"] = (np.asarray(tx_params["levels"]) + new_levels - old_levels).tolist()
+    out["ohms"] = (np.asarray(tx_params["ohms"]) * new_ohms / old_ohms).tolist()
+    out["pu"], out["pd"] = int(pu), int(pd)
+    return out
+
+
+def slice_states(slices):
+    """Driver state (slices up) of each of the 16 symbols of a word."""
+    missing = [k for k in ("m1", "m2", "m3", "p1", "p2", "p3") if k not in slices]
+    if missing:
+        raise LaneError(f"slices {missing} missing")
+    states = []
+    for k in range(SYMBOLS):
+        main = sum((int(slices[f"m{s}"]) >> k) & 1 for s in (1, 2, 3))
+        post = sum((int(slices[f"p{s}"]) >> k) & 1 for s in (1, 2, 3))
+        states.append(4 * main + post)
+    return states
+
+
+def signed_trims(value):
+    """14 signed trims from a list, or from the 84-bit field of pam_core's trim port."""
+    if isinstance(value, (list, tuple)):
+        if len(value) != 14:
+            raise LaneError("trim needs 14 values")
+        return [int(v) for v in value]
+    return [sampler.trim_from_field((int(value) >> (6 * c)) & 63) for c in range(14)]
+
+
+def pack(symbols):
+    """rx_symbols of a word: symbol k in [7k+6:7k], bit j from T_j."""
+    word = 0
+    for k, bits in enumerate(symbols):
+        for j, bit in enumerate(bits):
+            word |= int(bit) << (7 * k + j)
+    return word
+
+
+class AnalogLane:
+    def __init__(self, params, seed=1, noise_mv=0.0, jitter_ps=0.0, zq=None, strobe=True,
+                 extra_loss_db=0.0, zq_offset_mv=None):
+        if isinstance(params, (str, Path)):
+            params = setup.load(params)
+        if zq not in (None, "open", "short"):
+            raise LaneError(f"zq fault {zq!r} is not open, short or None")
+        self.params = params
+        self.rng = np.random.default_rng(seed)
+        self.noise = noise_mv * 1e-3
+        self.jitter = jitter_ps * 1e-12
+        self.zq = zq
+        self.strobe_present = bool(strobe)
+        self.response = link.Response(params["channel"], extra_loss_db)
+        self.vdd = params["tx"]["vdd"]
+        offsets = params["sampler"]["offsets"]
+        # The ZQ comparator is not designed yet; it stands in with the drawn
+        # offset of the first ADC comparator and the ADC comparators' trim.
+        self.zq_offset = offsets["even"][0] if zq_offset_mv is None else zq_offset_mv * 1e-3
+        self.states = [QUIET_STATE] * HISTORY
+        self.fir = [True] * HISTORY
+        self.neighbour = [0.0] * HISTORY
+        self.last = {side: [0] * sampler.COMPARATORS for side in sampler.SIDES}
+        self.words = 0
+        self.lag = self.framing_lag()
+        self._levels = {}
+
+    def framing_lag(self):
+        """Words that a receive word trails its transmit word, from the latest instant."""
+        s = self.params["strobe"]
+        odd = max(strobe.odd_offset(s, skew, trim) for skew in range(strobe.SKEWS)
+                  for trim in range(strobe.TRIMS))
+        latest = (s["channel_delay"] + max(s["delays"]) + max(s["trim_even_shift"]) + odd
+                  + max(max(a) for a in self.params["sampler"]["apertures"].values()))
+        return max(0, math.ceil((latest - 125e-12) / (CYCLES * strobe.PERIOD)))
+
+    def levels(self, pu, pd):
+        key = (int(pu), int(pd))
+        if key not in self._levels:
+            driver = driver_at_codes(self.params["tx"], *key)
+            self._levels[key] = np.asarray(channel.received_levels(driver, self.params["channel"], pd))
+        return self._levels[key]
+
+    def _controls(self, controls):
+        missing = [k for k in CONTROLS if k not in controls]
+        if missing:
+            raise LaneError(f"controls {missing} missing")
+        return controls
+
+    def word(self, slices, controls):
+        controls = self._controls(controls)
+        states = slice_states(slices)
+        self.states += states
+        self.fir += [bool(controls["fir"])] * SYMBOLS
+        self.neighbour += list(self.vdd * self.rng.integers(0, 4, SYMBOLS) / 3)
+        index = self.words
+        self.words += 1
+
+        first = CYCLES * (index + QUIET_WORDS - self.lag)
+        clocked = self.strobe_present and bool(controls["ck_en"]) and first >= CYCLES
+        if not clocked:
+            return pack([self.last[sampler.SIDES[k % 2]] for k in range(SYMBOLS)])
+
+        trims = signed_trims(controls["trim"])
+        threshold = link.thresholds(self.params, controls["base"], controls["span"], trims)
+        if controls["cal"]:
+            symbols = []
+            for k in range(SYMBOLS):
+                side = sampler.SIDES[k % 2]
+                noise = self.rng.normal(0.0, self.noise, sampler.COMPARATORS) if self.noise else 0.0
+                taps = sampler.taps(self.params["sampler"], controls["base"], controls["span"])
+                bits = ((taps - threshold[side] + noise) > 0).astype(int).tolist()
+                symbols.append(bits)
+            self.last = {"even": symbols[-2], "odd": symbols[-1]}
+            return pack(symbols)
+
+        # transmitted symbols that the instants of this word can reach
+        start = len(self.states) - SYMBOLS * (self.lag + 4) - link.MEMORY - 8
+        start = max(0, start - start % SYMBOLS)
+        levels = self.levels(controls["zq_pu"], controls["zq_pd"])
+        transmission = link.Transmission(self.params, self.states[start:], self.fir[start:],
+                                         self.neighbour[start:], levels=levels)
+        cycles = np.arange(first, first + CYCLES)
+        at = link.instants(self.params, cycles, controls["delay"], controls["skew"],
+                           controls["strobe_trim"])
+        symbols = [None] * SYMBOLS
+        for s, side in enumerate(sampler.SIDES):
+            times = at[side] - start * tx.UI
+            if self.jitter:
+                times = times + self.rng.normal(0.0, self.jitter, times.shape)
+            values = link.adc_input(transmission, self.response, times)
+            if self.noise:
+                values = values + self.rng.normal(0.0, self.noise, values.shape)
+            bits = (values > threshold[side][None, :]).astype(int)
+            for c in range(CYCLES):
+                symbols[2 * c + s] = bits[c].tolist()
+        self.last = {"even": symbols[-2], "odd": symbols[-1]}
+        return pack(symbols)
+
+    def zq_up(self, controls):
+        """ZQ comparator decision, from the driver's measured impedance per code.
+
+        The replica is three slices (five times the whole driver's impedance)
+        against the 250 ohm reference for the pull-up search, and the pull-down
+        replica against the pull-up replica for the pull-down search.
+        """
+        for key in ("zq_pu", "zq_pd", "zq_trim", "zq_sel"):
+            if key not in controls:
+                raise LaneError(f"control {key} missing")
+        shift = sampler.trim_shift(self.params["sampler"], sampler.trim_from_field(controls["zq_trim"]))
+        half = self.vdd / 2
+        up = REPLICA * self.params["tx"]["pull_up"][int(controls["zq_pu"])]
+        down = REPLICA * self.params["tx"]["pull_down"][int(controls["zq_pd"])]
+        selection = int(controls["zq_sel"])
+        if selection == 0:
+            pin = half
+        elif selection == 1:
+            pin = self.vdd * REFERENCE_OHMS / (REFERENCE_OHMS + up)
+        elif selection == 2:
+            pin = self.vdd * down / (up + down)
+        else:
+            raise LaneError(f"zq_sel {selection} is not 0, 1 or 2")
+        if selection and self.zq == "open":
+            pin = self.vdd if selection == 1 else pin
+        if selection and self.zq == "short":
+            pin = 0.0
+        noise = self.rng.normal(0.0, self.noise) if self.noise else 0.0
+        return int(pin - half - self.zq_offset - shift + noise > 0)

@@ -1,0 +1,379 @@
+"""Sampler: ladder taps, comparator thresholds with their own mismatch, trim and aperture.
+
+Comparator j of either ADC decides 1 when its input, at its aperture after
+its clock edge, lies above tap j + offset + trim shift.
+"""
+
+import numpy as np
+
+from eldwell import mismatch, spice, waves
+
+from . import corner as setup
+
+COMPARATORS = 7
+SIDES = ("even", "odd")
+PERIOD = 250e-12
+FIRST = 100e-12
+CYCLES = 7
+ROUNDS = 3
+# cycles before the trials, which start from an initial condition rather than a decision
+WARMUP = 1
+INPUT_OHMS = 25.0
+PAD = 200e-15
+FLOP_D = 0.6e-15
+BUFFER = "BUFx4_ASAP7_75t_R"
+TRIM_MAX = 31
+STEP_AMPLITUDE = 0.010
+APERTURE_RANGE = (-40e-12, 120e-12)
+OFFSET_RANGE = 0.064
+
+# The second pass finds the aperture of the comparators on T1 and T5 of each
+# side and the threshold shift of a trim code on each of the others.
+APERTURE_COMPARATORS = (1, 5)
+# Codes of magnitude 1 are left out: their shift is about the 1 mV by which
+# the taps' kickback moves a threshold from one pass to the next.
+TRIM_CODES = {"even": {0: 2, 2: -4, 3: 16, 4: -31, 6: 8}, "odd": {0: -2, 2: 4, 3: -16, 4: 31, 6: -8}}
+TRIM_SPAN_MIN = 0.010
+
+
+class SamplerError(setup.CharacterisationError):
+    pass
+
+
+# ladder
+
+def ladder_characterise(run):
+    log = setup.run(setup.fill(setup.template("char_ladder"), header=run.header,
+                               netlist=run.netlist), run.folder / "ladder", "char_ladder")
+    return ladder_table(log)
+
+
+def ladder_table(log):
+    taps = np.full((16, 16, COMPARATORS), np.nan)
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 10 and fields[0] == "taps":
+            try:
+                base, span = int(fields[1]), int(fields[2])
+                taps[base, span] = [float(x) for x in fields[3:]]
+            except ValueError:
+                raise SamplerError(f"ladder line not understood: {line}") from None
+    if np.isnan(taps).any():
+        raise SamplerError("ladder run did not give every base and span code")
+    if np.any(np.diff(taps, axis=2) <= 0):
+        raise SamplerError("ladder taps do not rise from T0 to T6 at every code")
+    return taps.tolist()
+
+
+def taps(params, base, span):
+    return np.asarray(params["ladder"])[int(base), int(span)]
+
+
+def ladder_codes(params, levels):
+    """Base and span that put T0, T2, T4 and T6 nearest the four mean levels."""
+    table = np.asarray(params["ladder"])
+    levels = np.asarray(levels, dtype=float)
+    error = ((table[:, :, [0, 2, 4, 6]] - levels) ** 2).sum(axis=2)
+    base, span = np.unravel_index(int(np.argmin(error)), error.shape)
+    return int(base), int(span)
+
+
+# trim
+
+def trim_shift(params, code):
+    """Threshold shift of a signed trim code; positive codes set bit 5 and raise it."""
+    code = int(code)
+    if abs(code) > TRIM_MAX:
+        raise SamplerError(f"trim {code} is outside +-{TRIM_MAX}")
+    curve = params["trim_curve"]
+    side = "plus" if code >= 0 else "minus"
+    return float(np.interp(abs(code), curve["magnitude"], curve[side]))
+
+
+def trim_field(code):
+    """The 6-bit sign-magnitude field of a signed trim."""
+    code = int(code)
+    return (abs(code) & 31) | (32 if code > 0 else 0)
+
+
+def trim_from_field(field):
+    field = int(field)
+    if not 0 <= field < 64:
+        raise SamplerError(f"trim field {field} is not 6 bits")
+    return (field & 31) * (1 if field & 32 else -1)
+
+
+def trim_curve(points):
+    """Piecewise-linear shift over the magnitude for each sign, from (code, shift) pairs.
+
+    A point that falls back against a smaller code is raised (or lowered) to
+    it, because a threshold is read only to the kickback's millivolt; a trim
+    whose full codes do not move the threshold both ways is refused.
+    """
+    plus = {0: 0.0}
+    minus = {0: 0.0}
+    for code, shift in points:
+        (plus if code > 0 else minus)[abs(int(code))] = float(shift)
+    if len(plus) < 3 or len(minus) < 3:
+        raise SamplerError("trim curve needs two codes or more of each sign")
+    grid = sorted(set(plus) | set(minus))
+    up = np.interp(grid, sorted(plus), [plus[k] for k in sorted(plus)])
+    down = np.interp(grid, sorted(minus), [minus[k] for k in sorted(minus)])
+    if up[-1] < TRIM_SPAN_MIN or down[-1] > -TRIM_SPAN_MIN:
+        raise SamplerError(f"trim moves the threshold by only {up[-1] * 1e3:.1f} and "
+                           f"{down[-1] * 1e3:.1f} mV at its full codes")
+    return {"magnitude": grid,
+            "plus": np.maximum.accumulate(up).tolist(),
+            "minus": np.minimum.accumulate(down).tolist()}
+
+
+def best_trim(params, offset, wanted=0.0):
+    """The code whose shift brings offset nearest to wanted."""
+    codes = range(-TRIM_MAX, TRIM_MAX + 1)
+    return min(codes, key=lambda c: (abs(offset + trim_shift(params, c) - wanted), abs(c)))
+
+
+# comparator runs
+
+def _paths(side, k):
+    return f"xadc_{side}.x{k}"
+
+
+def cells_for_mismatch(run):
+    return setup.inline_includes(run.netlist_text, run.netlist.parent)
+
+
+def comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop):
+    """One run: trims[side][k] signed codes, inputs[side][k] PWL points (time, volts)."""
+    def trim_nodes(side):
+        nodes = []
+        for k in range(COMPARATORS):
+            field = trim_field(trims[side][k])
+            nodes += ["vddrx" if (field >> b) & 1 else "0" for b in range(6)]
+        return "\n".join("+ " + " ".join(nodes[i:i + 12]) for i in range(0, len(nodes), 12))
+
+    sources, loads, saved = [], [], []
+    for side in SIDES:
+        letter = side[0]
+        for k in range(COMPARATORS):
+            points = " ".join(f"{t * 1e12:.2f}p {v:.6f}" for t, v in inputs[side][k])
+            sources.append(f"Vin{letter}{k} src{letter}{k} 0 pwl({points})")
+            sources.append(f"Rin{letter}{k} src{letter}{k} in{letter}{k} {INPUT_OHMS:g}")
+            sources.append(f"Cin{letter}{k} in{letter}{k} 0 {{{PAD:.4g}*cfactor}}")
+            loads.append(f"Cq{letter}{k} q{letter}{k} 0 {FLOP_D + spice.CWIRE:.4g}")
+            saved += [f"v(q{letter}{k})", f"v(in{letter}{k})"]
+    ladder_lines = []
+    for name, code in (("base", ladder[0]), ("span", ladder[1])):
+        for b, bit in enumerate(setup.bits(code, 4)):
+            ladder_lines.append(f"V{name}{b} {name}{b} 0 {{{bit}*vdd}}")
+    text = setup.fill(
+        setup.template("char_comparator"), header=run.header, cells=cells,
+        ladder="\n".join(ladder_lines), first=f"{FIRST * 1e12 - 10:.1f}p",
+        first_odd=f"{(FIRST + PERIOD / 2) * 1e12 - 10:.1f}p", inputs="\n".join(sources),
+        trim_even=trim_nodes("even"), trim_odd=trim_nodes("odd"), loads="\n".join(loads),
+        initial=" ".join(f"v(t{k})={v:.6f}" for k, v in enumerate(tap_volts)),
+        stop=f"{stop * 1e12:.0f}p", saved=" ".join(saved))
+    flat, table = mismatch.apply(text, seed, title=True, external=(BUFFER,))
+    paths = {p.rsplit(".", 1)[0] for p, _ in table}
+    for side in SIDES:
+        for k in range(COMPARATORS):
+            if _paths(side, k) not in paths:
+                raise SamplerError(f"no mismatch drawn under {_paths(side, k)}")
+    kit = spice.kit_cells([BUFFER])
+    at = flat.lower().rfind("\n.end")
+    return flat[:at] + "\n" + kit + flat[at:]
+
+
+def edge(side, j):
+    """Source edge of trial j of a side's clock, after the warm-up cycles."""
+    return FIRST + (j + WARMUP) * PERIOD + (PERIOD / 2 if side == "odd" else 0.0)
+
+
+def level_inputs(side, values):
+    """Input held at values[j] around trial j, changed 110 ps before each edge."""
+    values = [values[len(values) // 2]] * WARMUP + list(values)
+    points = [(0.0, values[0])]
+    for j in range(1, len(values)):
+        at = edge(side, j - WARMUP) - 110e-12
+        points += [(at - 5e-12, values[j - 1]), (at + 5e-12, values[j])]
+    return points
+
+
+def step_inputs(side, threshold, steps, amplitude=STEP_AMPLITUDE):
+    """Input stepping from below to above threshold at edge + steps[j] in trial j."""
+    low, high = threshold - amplitude, threshold + amplitude
+    points = [(0.0, low)]
+    for j, s in enumerate(steps):
+        at = edge(side, j) + s
+        back = edge(side, j) + 150e-12
+        points += [(at - 1e-12, low), (at + 1e-12, high), (back - 1e-12, high), (back + 1e-12, low)]
+    return points
+
+
+def decisions(data, side, vdd):
+    """Decision of every comparator of a side after each of the cycles."""
+    t = data["time"]
+    letter = side[0]
+    clock = waves.crossings(t, data[f"v(ck_{side})"], vdd / 2, rising=True)
+    if clock.size < CYCLES:
+        raise SamplerError(f"ck_{side} has {clock.size} rising edges")
+    edges = [clock[np.argmin(np.abs(clock - edge(side, j) - 15e-12))] for j in range(CYCLES)]
+    if any(abs(e - edge(side, j) - 15e-12) > 60e-12 for j, e in enumerate(edges)):
+        raise SamplerError(f"ck_{side} edges are missing")
+    read = [e + PERIOD - 10e-12 for e in edges]
+    out = np.zeros((COMPARATORS, CYCLES), dtype=int)
+    for k in range(COMPARATORS):
+        out[k] = waves.sample(t, data[f"v(q{letter}{k})"], read) > vdd / 2
+    return out, np.array(edges)
+
+
+def narrow(low, high, answers, rising=True):
+    """Interval after one run of CYCLES trial points splitting (low, high) into
+    CYCLES + 1 parts; answers rise with the trial (rising) or fall with it.
+
+    A single answer against the others is taken as the comparator's memory of
+    its last decision near its threshold; the step that disagrees least wins.
+    """
+    points = trial_points(low, high)
+    answers = np.asarray(answers, dtype=int)
+    if not rising:
+        answers = 1 - answers
+    misses = [int(np.count_nonzero(answers != np.array([0] * k + [1] * (CYCLES - k))))
+              for k in range(CYCLES + 1)]
+    below = int(np.argmin(misses))
+    if misses[below] > 1:
+        raise SamplerError(f"decisions are not monotonic over the trial points: {answers.tolist()}")
+    edges = np.concatenate([[low], points, [high]])
+    return edges[below], edges[below + 1]
+
+
+def trial_points(low, high):
+    return low + (high - low) * np.arange(1, CYCLES + 1) / (CYCLES + 1)
+
+
+def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name):
+    """Thresholds or apertures of every comparator, three runs of seven trials each.
+
+    jobs[side][k] is ("level", trim, low, high) for a threshold search or
+    ("aperture", threshold, low, high) for an aperture search.
+    """
+    intervals = {side: [list(job[2:]) for job in jobs[side]] for side in SIDES}
+    stop = edge("odd", CYCLES) + 100e-12
+    final = None
+    trials_used = {}
+    unresolved = []
+    for round_ in range(ROUNDS):
+        trims, inputs = {}, {}
+        for side in SIDES:
+            trims[side], inputs[side] = [], []
+            for k, job in enumerate(jobs[side]):
+                low, high = intervals[side][k]
+                trials = trial_points(low, high)
+                trials_used[(side, k)] = trials
+                if job[0] == "level":
+                    trims[side].append(job[1])
+                    inputs[side].append(level_inputs(side, trials))
+                else:
+                    trims[side].append(0)
+                    inputs[side].append(step_inputs(side, job[1], trials))
+        text = comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop)
+        folder = run.folder / "comparator" / f"{name}_{round_}"
+        setup.run(text, folder, "char_comparator")
+        data = waves.read_wrdata(folder / "comparator.txt")
+        final = (data, {}, dict(trials_used))
+        for side in SIDES:
+            answers, edges = decisions(data, side, vdd)
+            final[1][side] = edges
+            for k, job in enumerate(jobs[side]):
+                low, high = intervals[side][k]
+                try:
+                    intervals[side][k] = list(narrow(low, high, answers[k], job[0] == "level"))
+                except SamplerError as err:
+                    # Below about a millivolt the kickback of the other comparators on the
+                    # shared taps moves the threshold from cycle to cycle, so a later run
+                    # that cannot order its answers keeps the interval it had.
+                    if round_ == 0:
+                        raise SamplerError(f"{name} run {round_}, {side} comparator {k}: {err}") from None
+                    unresolved.append(f"{name} {side} {k}")
+    for side in SIDES:
+        for k, job in enumerate(jobs[side]):
+            if intervals[side][k][0] <= job[2] or intervals[side][k][1] >= job[3]:
+                raise SamplerError(f"{name}, {side} comparator {k}: the value lies outside "
+                                   f"{job[2]:.4g} to {job[3]:.4g}")
+    return intervals, final, unresolved
+
+
+def characterise(run, ladder_table_, base, span, seed, vdd):
+    params = {"ladder": ladder_table_}
+    tap_volts = taps(params, base, span)
+    cells = cells_for_mismatch(run)
+    level = {side: [("level", 0, tap_volts[k] - OFFSET_RANGE, tap_volts[k] + OFFSET_RANGE)
+                    for k in range(COMPARATORS)] for side in SIDES}
+    found, _, coarse = search(run, cells, seed, tap_volts, (base, span), vdd, level, "offset")
+    thresholds = {side: [float(np.mean(i)) for i in found[side]] for side in SIDES}
+    offsets = {side: [thresholds[side][k] - tap_volts[k] for k in range(COMPARATORS)]
+               for side in SIDES}
+
+    jobs = {}
+    for side in SIDES:
+        jobs[side] = []
+        for k in range(COMPARATORS):
+            if k in APERTURE_COMPARATORS:
+                jobs[side].append(("aperture", thresholds[side][k], *APERTURE_RANGE))
+                continue
+            code = TRIM_CODES[side][k]
+            centre = thresholds[side][k]
+            low = centre + min(0.0, 3.5e-3 * code) - 0.015
+            high = centre + max(0.0, 3.5e-3 * code) + 0.015
+            jobs[side].append(("level", code, low, high))
+    intervals, (data, edges, trials), more = search(run, cells, seed, tap_volts, (base, span),
+                                                    vdd, jobs, "aperture")
+
+    apertures, points = {}, []
+    for side in SIDES:
+        measured = {}
+        for k in range(COMPARATORS):
+            middle = float(np.mean(intervals[side][k]))
+            if k in APERTURE_COMPARATORS:
+                measured[k] = aperture_time(data, side, k, thresholds[side][k], middle,
+                                            trials[(side, k)], edges[side])
+            else:
+                points.append((TRIM_CODES[side][k], middle - thresholds[side][k]))
+        # the others follow the two measured ones along the taps
+        low, high = APERTURE_COMPARATORS
+        slope = (measured[high] - measured[low]) / (tap_volts[high] - tap_volts[low])
+        apertures[side] = [measured.get(k, measured[low] + slope * (tap_volts[k] - tap_volts[low]))
+                           for k in range(COMPARATORS)]
+    return {
+        "ladder": ladder_table_,
+        "base": base, "span": span, "seed": seed,
+        "taps": tap_volts.tolist(),
+        "offsets": offsets,
+        "trim_curve": trim_curve(points),
+        "trim_points": points,
+        "apertures": apertures,
+        "aperture_measured": list(APERTURE_COMPARATORS),
+        "unresolved": coarse + more,
+    }
+
+
+def aperture_time(data, side, k, threshold, tie, trials, edges):
+    """Time from the clock pin's mid crossing to the input pin's threshold crossing
+    for a source step at the tie.
+
+    The pin lags the source step through the pad's RC; that lag is read from
+    the last run, whose steps all lie near the tie.
+    """
+    t = data["time"]
+    letter = side[0]
+    lags = []
+    for j in range(CYCLES):
+        at = edge(side, j) + trials[j]
+        window = (t > at - 20e-12) & (t < at + 60e-12)
+        cross = waves.crossings(t[window], data[f"v(in{letter}{k})"][window], threshold, True)
+        if cross.size:
+            lags.append(cross[0] - at)
+    if len(lags) < CYCLES // 2:
+        raise SamplerError(f"{side} comparator {k}: input steps do not cross its threshold")
+    clock = float(np.mean([edges[j] - edge(side, j) for j in range(CYCLES)]))
+    return tie + float(np.median(lags)) - clock

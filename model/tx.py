@@ -1,0 +1,291 @@
+"""Transmitter: levels, source impedance and edge timing of every driver state.
+
+Symbol n of the stream leaves in serialiser window ORDER[n % 4], and its
+nominal boundary is BOUNDARY + n * UI after a ck0 edge of the source. The pad
+crosses the middle of two states' levels tau(a, b) later, which holds the
+data-dependent jitter of the serialisers and predrivers.
+"""
+
+import numpy as np
+
+from eldwell import waves
+
+from . import corner as setup
+
+UI = 125e-12
+CYCLE = 500e-12
+T0 = 200e-12
+BOUNDARY = 250e-12
+ORDER = (2, 3, 0, 1)
+LAUNCH = 40e-12
+EDGE = 20e-12
+LOAD = 50.0
+STATES = 16
+PREAMBLE = 8
+TAIL = 4
+
+# edge shape window around the mid-level crossing
+SHAPE_BEFORE = 40e-12
+SHAPE_AFTER = 90e-12
+SHAPE_MIN_STEP = 0.25
+
+
+class TxError(setup.CharacterisationError):
+    pass
+
+
+def thermometer(level):
+    return [int(level > j) for j in range(3)]
+
+
+def state(level, previous, fir):
+    """Driver state: slices up, four per main segment plus the post slices up."""
+    if not (0 <= level <= 3 and 0 <= previous <= 3):
+        raise TxError(f"levels must be 0 to 3, not {level}, {previous}")
+    return 4 * level + (3 - previous if fir else level)
+
+
+def states_of(levels, fir, previous=0):
+    out, last = [], previous
+    for level in levels:
+        out.append(state(level, last, fir))
+        last = level
+    return out
+
+
+def de_bruijn(alphabet, order):
+    """Cyclic sequence holding every word of the given order once."""
+    a = [0] * alphabet * order
+    sequence = []
+
+    def grow(t, p):
+        if t > order:
+            if order % p == 0:
+                sequence.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            grow(t + 1, p)
+            for j in range(a[t - p] + 1, alphabet):
+                a[t] = j
+                grow(t + 1, t)
+
+    grow(1, 1)
+    return sequence
+
+
+def pattern():
+    """Symbols and FIR flags that make every transition between driver states once.
+
+    A de Bruijn sequence of words of three symbols with the FIR on (a pair of
+    states spans three symbols), then of two with it off. Each transition is
+    taken in one serialiser window, which keeps the run short.
+    """
+    levels, fir = [1] * PREAMBLE, [True] * PREAMBLE
+    for order, flag in ((3, True), (2, False)):
+        cycle = de_bruijn(4, order)
+        body = cycle + cycle[:order - 1] + [1] * TAIL
+        levels += body
+        fir += [flag] * len(body)
+    return levels, fir
+
+
+def slices(levels, fir):
+    """Bits of m1..m3 and p1..p3 for every symbol."""
+    out, previous = [], 0
+    for level, on in zip(levels, fir):
+        main = thermometer(level)
+        post = [1 - b for b in thermometer(previous)] if on else main
+        out.append(main + post)
+        previous = level
+    return out
+
+
+def boundary(n):
+    return T0 + BOUNDARY + n * UI
+
+
+def data_sources(levels, fir):
+    bits = slices(levels, fir)
+    names = ["m1", "m2", "m3", "p1", "p2", "p3"]
+    cycles = (len(levels) + 3) // 4
+    lines = []
+    for s, name in enumerate(names):
+        for i in range(4):
+            position = ORDER.index(i)
+            values = []
+            for k in range(cycles):
+                n = 4 * k + position
+                values.append(bits[n][s] if n < len(bits) else bits[-1][s])
+            points = [(0.0, values[0])]
+            for k in range(1, cycles):
+                if values[k] != values[k - 1]:
+                    t = T0 + k * CYCLE + LAUNCH
+                    points += [(t - EDGE / 2, values[k - 1]), (t + EDGE / 2, values[k])]
+            text = " ".join(f"{t * 1e12:.1f}p {{{v}*vdd}}" for t, v in points)
+            lines.append(f"Vdata_{name}_{i} data_{name}_{i} 0 pwl({text})")
+            lines.append(f"Rdata_{name}_{i} data_{name}_{i} {name}_d{i} 100")
+    return "\n".join(lines)
+
+
+def driver_deck(run, pu=None, pd=None):
+    """The driver alone at DC; without codes it calibrates them itself to 50 ohm."""
+    search = pu is None or pd is None
+    return setup.fill(setup.template("char_driver"), header=run.header, netlist=run.netlist,
+                      search=int(search), pu=0 if search else int(pu), pd=0 if search else int(pd))
+
+
+def deck(run, pu, pd):
+    """Serialisers and driver playing the pattern at the given codes."""
+    levels, fir = pattern()
+    stop = boundary(len(levels)) + 100e-12
+    return setup.fill(setup.template("char_tx"), header=run.header, netlist=run.netlist,
+                      data=data_sources(levels, fir), stop=f"{stop * 1e12:.0f}p",
+                      pu=int(pu), pd=int(pd)), levels, fir
+
+
+def strengths(log):
+    """Pull-up and pull-down impedance of the whole driver for every code."""
+    table = {"pull_up": {}, "pull_down": {}}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] in table:
+            try:
+                table[fields[0]][int(fields[1])] = float(fields[2])
+            except ValueError:
+                raise TxError(f"strength line not understood: {line}") from None
+    out = {}
+    for name, values in table.items():
+        if sorted(values) != list(range(32)):
+            raise TxError(f"{name} impedance missing for some codes")
+        ohms = np.array([values[k] for k in range(32)])
+        if not np.all(np.isfinite(ohms)) or np.any(ohms <= 0) or np.any(np.diff(ohms) >= 0):
+            raise TxError(f"{name} impedance does not fall with the code: {ohms.round(1)}")
+        out[name] = ohms.tolist()
+    return out
+
+
+def driver(run, pu=None, pd=None):
+    """Codes, strength of every code, and level and impedance of every state, at DC."""
+    names = ([f"state_mv_{s}" for s in range(STATES)] + [f"state_ohm_{s}" for s in range(STATES)]
+             + ["pucode", "pdcode", "vdd_volts"])
+    log = setup.run(driver_deck(run, pu, pd), run.folder / "driver", "char_driver")
+    found = setup.figures(log, names)
+    out = strengths(log)
+    out.update(pu=int(found["pucode"]), pd=int(found["pdcode"]), vdd=found["vdd_volts"],
+               levels=[found[f"state_mv_{s}"] * 1e-3 for s in range(STATES)],
+               ohms=[found[f"state_ohm_{s}"] for s in range(STATES)])
+    return out
+
+
+def transitions(run, dc):
+    """The pattern run at the codes of dc, measured against its static levels."""
+    text, levels, fir = deck(run, dc["pu"], dc["pd"])
+    folder = run.folder / "tx"
+    setup.run(text, folder, "char_tx")
+    data = waves.read_wrdata(folder / "tx.txt", ["v(pad)"])
+    params = measure(data["time"], data["v(pad)"], levels, fir, dc["levels"], dc["ohms"],
+                     dc["pu"], dc["pd"])
+    params.update({k: dc[k] for k in ("pull_up", "pull_down", "vdd")})
+    return params
+
+
+def characterise(run, pu=None, pd=None):
+    return transitions(run, driver(run, pu, pd))
+
+
+def measure(t, v, levels, fir, state_volts, state_ohms, pu=None, pd=None):
+    """Crossing delays and edge shapes of a pattern run.
+
+    state_volts are the driver's levels into LOAD and state_ohms its source
+    impedance, state by state.
+    """
+    t, v = waves.checked(t, v)
+    state_volts = np.asarray(state_volts, dtype=float)
+    state_ohms = np.asarray(state_ohms, dtype=float)
+    if state_volts.shape != (STATES,) or state_ohms.shape != (STATES,):
+        raise TxError("need a level and an impedance for each of the 16 states")
+    if not np.all(np.isfinite(state_ohms)) or np.any(state_ohms <= 0):
+        raise TxError(f"driver impedance not positive: {state_ohms}")
+    if np.any(np.diff(state_volts[[0, 5, 10, 15]]) <= 0):
+        raise TxError("driver levels with the FIR off do not rise with the symbol")
+
+    delays, windows, rises, falls = {}, {}, [], []
+    grid = np.arange(-SHAPE_BEFORE, SHAPE_AFTER + 0.5e-12, 1e-12)
+    states = [state(levels[n], levels[n - 1] if n else levels[0], fir[n])
+              for n in range(len(levels))]
+    for n in range(2, len(levels)):
+        a, b = states[n - 1], states[n]
+        if a == b or fir[n] != fir[n - 1]:
+            continue
+        middle = (state_volts[a] + state_volts[b]) / 2
+        rising = state_volts[b] > state_volts[a]
+        inside = (t >= boundary(n) - 30e-12) & (t <= boundary(n) + 160e-12)
+        if np.count_nonzero(inside) < 2:
+            raise TxError(f"symbol {n} lies outside the waveform")
+        found = waves.crossings(t[inside], v[inside], middle, rising)
+        if found.size == 0:
+            raise TxError(f"symbol {n}: pad never crosses {middle * 1e3:.1f} mV "
+                          f"from state {a} to {b}")
+        cross = found[0]
+        key = f"{int(fir[n])},{a},{b}"
+        delays.setdefault(key, []).append(cross - boundary(n))
+        windows.setdefault(f"{int(fir[n])},{ORDER[n % 4]},{'rise' if rising else 'fall'}",
+                           []).append(cross - boundary(n))
+        step = state_volts[b] - state_volts[a]
+        if abs(step) >= SHAPE_MIN_STEP * (state_volts[15] - state_volts[0]) \
+                and grid[0] + cross >= t[0] and grid[-1] + cross <= t[-1]:
+            shape = (np.interp(cross + grid, t, v) - state_volts[a]) / step
+            (rises if rising else falls).append(shape)
+    if not rises or not falls:
+        raise TxError("pattern gave no large rising or falling edge")
+
+    table = {key: float(np.mean(values)) for key, values in delays.items()}
+    mean = {}
+    for key, value in table.items():
+        on, a, b = (int(x) for x in key.split(","))
+        direction = "rise" if state_volts[b] > state_volts[a] else "fall"
+        mean.setdefault(f"{on},{direction}", []).append(value)
+    return {
+        "pu": pu, "pd": pd,
+        "levels": state_volts.tolist(),
+        "ohms": state_ohms.tolist(),
+        "load": LOAD,
+        "delays": table,
+        "mean_delays": {k: float(np.mean(x)) for k, x in mean.items()},
+        "window_delays": {k: float(np.mean(x)) for k, x in windows.items()},
+        "edge_time": grid.tolist(),
+        "edge_rise": _normalised(np.mean(rises, axis=0)).tolist(),
+        "edge_fall": _normalised(np.mean(falls, axis=0)).tolist(),
+        "transitions": len(table),
+    }
+
+
+def _normalised(shape):
+    shape = (shape - shape[0]) / (shape[-1] - shape[0])
+    return np.clip(shape, -0.5, 1.5)
+
+
+def emf(params):
+    """Open-circuit level of every state: the level into LOAD scaled by the divider."""
+    levels = np.asarray(params["levels"])
+    ohms = np.asarray(params["ohms"])
+    return levels * (ohms + params["load"]) / params["load"]
+
+
+def delay(params, fir, a, b):
+    """Crossing delay of one transition, or the mean of its direction."""
+    key = f"{int(fir)},{a},{b}"
+    if key in params["delays"]:
+        return params["delays"][key]
+    levels = params["levels"]
+    direction = "rise" if levels[b] > levels[a] else "fall"
+    fallback = params["mean_delays"].get(f"{int(fir)},{direction}")
+    if fallback is None:
+        fallback = params["mean_delays"][f"{int(not fir)},{direction}"]
+    return fallback
+
+
+def source_ohms(params, states=None):
+    """Mean source impedance over the states used."""
+    ohms = np.asarray(params["ohms"])
+    return float(np.mean(ohms if states is None else ohms[list(states)]))

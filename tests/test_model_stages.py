@@ -1,0 +1,396 @@
+import numpy as np
+import pytest
+
+from model import channel, corner, link, sampler, strobe, tx
+
+STEP = 20e-3
+
+
+def logistic(t, tau=4e-12):
+    return 0.5 * (1 + np.tanh(t / (2 * tau)))
+
+
+def synthetic_tx(delay_of):
+    levels, fir = tx.pattern()
+    states = [tx.state(levels[n], levels[n - 1] if n else levels[0], fir[n]) for n in range(len(levels))]
+    volts = STEP * np.arange(tx.STATES)
+    t = np.arange(0, tx.boundary(len(levels)) + 50e-12, 0.25e-12)
+    v = np.full_like(t, volts[states[0]])
+    for n in range(1, len(levels)):
+        a, b = states[n - 1], states[n]
+        if a != b and fir[n] == fir[n - 1]:
+            v += (volts[b] - volts[a]) * logistic(t - tx.boundary(n) - delay_of(a, b))
+        elif a != b:
+            v += (volts[b] - volts[a]) * logistic(t - tx.boundary(n) - 50e-12)
+    return t, v, levels, fir, volts
+
+
+def test_tx_pattern_makes_every_transition():
+    levels, fir = tx.pattern()
+    states = [tx.state(levels[n], levels[n - 1] if n else levels[0], fir[n]) for n in range(len(levels))]
+    pairs = {(fir[n], states[n - 1], states[n]) for n in range(2, len(levels))
+             if states[n] != states[n - 1] and fir[n] == fir[n - 1]}
+    assert sum(1 for p in pairs if p[0]) == 60
+    assert sum(1 for p in pairs if not p[0]) == 12
+
+
+def test_tx_crossing_delays_known_and_signed():
+    def delay_of(a, b):
+        return 50e-12 + (3e-12 if b > a else -3e-12) + 0.5e-12 * (a % 3)
+
+    t, v, levels, fir, volts = synthetic_tx(delay_of)
+    result = tx.measure(t, v, levels, fir, volts, np.full(16, 50.0))
+    assert result["transitions"] == 72
+    for key, value in result["delays"].items():
+        _, a, b = (int(x) for x in key.split(","))
+        assert value == pytest.approx(delay_of(a, b), abs=0.1e-12)
+    assert result["mean_delays"]["1,rise"] > result["mean_delays"]["1,fall"] + 5e-12
+    shape = np.asarray(result["edge_rise"])
+    time = np.asarray(result["edge_time"])
+    assert np.interp(0.0, time, shape) == pytest.approx(0.5, abs=0.01)
+    assert tx.delay(result, True, 3, 7) == pytest.approx(delay_of(3, 7), abs=0.1e-12)
+
+
+def test_tx_garbled_inputs_fail():
+    t, v, levels, fir, volts = synthetic_tx(lambda a, b: 50e-12)
+    with pytest.raises(tx.TxError):
+        tx.measure(t, v, levels, fir, volts[::-1], np.full(16, 50.0))
+    with pytest.raises(tx.TxError):
+        tx.measure(t, v, levels, fir, volts, np.full(16, -1.0))
+    with pytest.raises(ValueError):
+        tx.measure(t, np.where(t > 1e-9, np.nan, v), levels, fir, volts, np.full(16, 50.0))
+    with pytest.raises(tx.TxError):
+        tx.measure(t, np.full_like(v, volts[3]), levels, fir, volts, np.full(16, 50.0))
+
+
+def test_emf_undoes_the_load_divider():
+    params = {"levels": [0.1] * 16, "ohms": [25.0] * 16, "load": 50.0}
+    assert tx.emf(params) == pytest.approx([0.15] * 16)
+
+
+def rc_run(gain=0.5, delay=300e-12, tau=40e-12):
+    t = np.arange(0, channel.START + 2 * channel.SEGMENT, 1e-12)
+    starts = [channel.START + k * channel.SEGMENT for k in range(2)]
+
+    def step(at):
+        x = np.clip(t - at - delay, 0, None)
+        return 1 - np.exp(-x / tau)
+
+    v = gain * step(starts[0]) + 0.01 * (step(starts[1]) - step(starts[1] + 200e-12))
+    return t, v
+
+
+EDGES = {"edge_time": np.arange(-40e-12, 91e-12, 1e-12).tolist(),
+         "edge_rise": np.clip(np.arange(-40, 91) / 20 + 0.5, 0, 1).tolist(),
+         "edge_fall": np.clip(np.arange(-40, 91) / 60 + 0.5, 0, 1).tolist()}
+
+
+def test_channel_responses_normalised_and_shaped_by_the_edge():
+    t, v = rc_run()
+    dc = {"channel_rx": 0.5, "channel_tx": 0.52, "channel_current": 0.01}
+    odt = channel.odt_table([(channel.ODT_VOLTS / 50.0 + 1e-6 * channel.ODT_VOLTS).tolist()] * 32)
+    result = channel.responses(t, v, dc, 50.0, 50.0, 16, odt, EDGES)
+    time = np.asarray(result["time"])
+    step, rise, fall = (np.asarray(result[k]) for k in ("step", "rise", "fall"))
+    assert rise[-1] == pytest.approx(1.0, abs=1e-3)
+    assert fall[-1] == pytest.approx(1.0, abs=1e-3)
+    assert result["delay"] == pytest.approx(300e-12 + 40e-12 * np.log(2), abs=1.5e-12)
+    # a symmetric edge keeps the mid crossing, a slower one lowers the early slope
+    half = time[np.argmax(rise >= 0.5)]
+    assert half == pytest.approx(result["delay"], abs=3e-12)
+    assert np.interp(330e-12, time, fall) < np.interp(330e-12, time, rise)
+    assert max(result["neighbour"]) == pytest.approx(0.01, rel=0.01)
+    assert result["series_ohms"] == pytest.approx(2.0)
+
+
+def test_channel_unsettled_or_garbled_fails():
+    t, v = rc_run(tau=3e-9)
+    dc = {"channel_rx": 0.5, "channel_tx": 0.52, "channel_current": 0.01}
+    with pytest.raises(channel.ChannelError):
+        channel.responses(t, v, dc, 50.0, 50.0, 16, {}, EDGES)
+    t, v = rc_run()
+    with pytest.raises(channel.ChannelError):
+        channel.responses(t, v, dict(dc, channel_rx=1.5), 50.0, 50.0, 16, {}, EDGES)
+    with pytest.raises(channel.ChannelError):
+        channel.responses(t[:5000], v[:5000], dc, 50.0, 50.0, 16, {}, EDGES)
+    with pytest.raises(channel.ChannelError):
+        channel.odt_table([[0.0] * len(channel.ODT_VOLTS)] * 32)
+
+
+def test_received_levels_divider_known_answer():
+    odt = channel.odt_table([(channel.ODT_VOLTS / 50.0 + 1e-9 * channel.ODT_VOLTS).tolist()] * 32)
+    tx_params = {"levels": [0.1 * s / 15 * 2 for s in range(16)], "ohms": [50.0] * 16, "load": 50.0}
+    result = channel.received_levels(tx_params, {"pd": 0, "odt": odt, "series_ohms": 0.0})
+    # open-circuit level twice the level into 50 ohm, halved again by 50 against 50
+    assert result == pytest.approx(tx_params["levels"], abs=1e-6)
+    higher = channel.received_levels(tx_params, {"pd": 0, "odt": odt, "series_ohms": 50.0})
+    assert higher[15] == pytest.approx(tx_params["levels"][15] * 2 / 3, rel=1e-4)
+
+
+def ladder_log(table):
+    return "\n".join(f"taps {b} {s} " + " ".join(f"{v:.6f}" for v in table[b][s])
+                     for b in range(16) for s in range(16))
+
+
+def fake_ladder():
+    return [[[0.02 + 0.002 * b + (0.03 + 0.001 * s) * k for k in range(7)] for s in range(16)]
+            for b in range(16)]
+
+
+def test_ladder_table_and_codes():
+    table = fake_ladder()
+    parsed = sampler.ladder_table(ladder_log(table))
+    assert np.allclose(parsed, table, atol=1e-6)
+    params = {"ladder": parsed}
+    levels = [0.02 + 0.002 * 5 + (0.03 + 0.001 * 11) * k for k in (0, 2, 4, 6)]
+    assert sampler.ladder_codes(params, levels) == (5, 11)
+    levels = [0.02 + 0.002 * 11 + (0.03 + 0.001 * 5) * k for k in (0, 2, 4, 6)]
+    assert sampler.ladder_codes(params, levels) == (11, 5)
+    with pytest.raises(sampler.SamplerError):
+        sampler.ladder_table(ladder_log(table).replace("taps 3 4", "taps 3 x"))
+    with pytest.raises(sampler.SamplerError):
+        sampler.ladder_table("\n".join(ladder_log(table).splitlines()[:-1]))
+
+
+def test_search_narrowing_both_directions():
+    low, high = 0.0, 8.0
+    assert sampler.narrow(low, high, [0, 0, 1, 1, 1, 1, 1]) == (2.0, 3.0)
+    assert sampler.narrow(low, high, [1, 1, 1, 1, 1, 1, 1]) == (0.0, 1.0)
+    assert sampler.narrow(low, high, [0] * 7) == (7.0, 8.0)
+    assert sampler.narrow(low, high, [1, 1, 1, 1, 1, 0, 0], rising=False) == (5.0, 6.0)
+    # one answer against the rest is the comparator's memory, two are a fault
+    assert sampler.narrow(low, high, [1, 0, 0, 0, 1, 1, 1]) == (4.0, 5.0)
+    with pytest.raises(sampler.SamplerError):
+        sampler.narrow(low, high, [0, 1, 0, 1, 0, 1, 1])
+
+
+def test_trim_curve_and_codes():
+    points = [(1, 3e-3), (-1, -3e-3), (4, 9e-3), (-4, -9e-3), (31, 60e-3), (-31, -62e-3)]
+    params = {"trim_curve": sampler.trim_curve(points)}
+    assert sampler.trim_shift(params, 0) == 0.0
+    assert sampler.trim_shift(params, 2) == pytest.approx(5e-3)
+    assert sampler.trim_shift(params, -31) == pytest.approx(-62e-3)
+    assert sampler.best_trim(params, -9e-3) == 4
+    assert sampler.best_trim(params, 9e-3) == -4
+    assert sampler.trim_field(-5) == 5 and sampler.trim_field(5) == 37
+    assert sampler.trim_from_field(37) == 5 and sampler.trim_from_field(5) == -5
+    # a small code read against its neighbour is held to it
+    curve = sampler.trim_curve([(2, -1e-3), (4, 8e-3), (31, 60e-3), (-2, -3e-3), (-4, -2e-3), (-31, -62e-3)])
+    assert curve["plus"][1] == 0.0 and curve["minus"][2] == pytest.approx(-3e-3)
+    with pytest.raises(sampler.SamplerError):
+        sampler.trim_curve([(2, 3e-3), (31, 5e-3), (-2, -3e-3), (-31, -40e-3)])
+    with pytest.raises(sampler.SamplerError):
+        sampler.trim_curve([(2, 3e-3), (31, 40e-3), (-2, 3e-3), (-31, 40e-3)])
+    with pytest.raises(sampler.SamplerError):
+        sampler.trim_shift(params, 32)
+
+
+def test_eye_heights_known_and_worst_in_both_orders():
+    levels = np.array([0, 1, 2, 3] * 50)
+    values = 0.1 * levels + np.where(np.arange(200) % 8 < 4, 5e-3, -5e-3)
+    assert link.eye_heights(values, levels) == pytest.approx([0.09] * 3)
+    squeezed = values.copy()
+    squeezed[levels == 3] -= 0.03
+    assert link.eye_heights(squeezed, levels) == pytest.approx([0.09, 0.09, 0.06])
+    squeezed = values.copy()
+    squeezed[levels == 0] += 0.03
+    assert link.eye_heights(squeezed, levels) == pytest.approx([0.06, 0.09, 0.09])
+    with pytest.raises(link.LinkError):
+        link.eye_heights(values[levels < 3], levels[levels < 3])
+
+
+def test_pad_waveform_of_a_delayed_step():
+    time = np.arange(-100e-12, 7.9e-9, 1e-12)
+    params = {"time": time, "strobe": (time >= 330e-12).astype(float), "gain": 0.5}
+    grid, wave, mean, delay = strobe.pad_waveform(params, 0.7)
+    assert mean == pytest.approx(0.175, abs=2e-3)
+    assert wave.max() == pytest.approx(0.35) and wave.min() == pytest.approx(0.0)
+    assert delay == pytest.approx(330e-12, abs=1.5e-12)
+
+
+def test_corner_header_and_limits():
+    text = ".include x.pm\n.temp 100\n.param vdd=0.665\n.param rfactor=1.2\n.param cfactor=1.2\n"
+    c = corner.corner_from_header("ss", text)
+    assert (c.vdd, c.temp, c.cfactor) == (0.665, 100.0, 1.2)
+    with pytest.raises(corner.CharacterisationError):
+        corner.corner_from_header("ss", text.replace(".param cfactor=1.2\n", ""))
+    assert corner.locked_corner("ff")["vdd"] == pytest.approx(0.735)
+    with pytest.raises(corner.CharacterisationError):
+        corner.locked_corner("nokit")
+    with pytest.raises(corner.CharacterisationError):
+        corner.fill("a @b@ @c@", b=1)
+
+
+def test_saved_corner_must_be_whole(tmp_path):
+    path = tmp_path / "p.json"
+    corner.save({"corner": {}, "tx": {}, "channel": {}, "sampler": {}, "strobe": {}}, path)
+    assert set(corner.load(path)) == {"corner", "tx", "channel", "sampler", "strobe"}
+    path.write_text('{"corner": {}, "tx": {}}')
+    with pytest.raises(corner.CharacterisationError):
+        corner.load(path)
+    path.write_text("{not json")
+    with pytest.raises(corner.CharacterisationError):
+        corner.load(path)
+    with pytest.raises(corner.CharacterisationError):
+        corner.load(tmp_path / "missing.json")
+
+
+def square(t, rises, width, vdd=0.7, edge=4e-12):
+    v = np.zeros_like(t)
+    for r in rises:
+        v += np.clip((t - r) / edge + 0.5, 0, 1) - np.clip((t - r - width) / edge + 0.5, 0, 1)
+    return vdd * v
+
+
+def synthetic_strobe(coarse_step=14e-12):
+    steps = strobe.schedule()
+    start = np.concatenate([[0.0], np.cumsum([s[3] for s in steps]) * strobe.PERIOD])
+    start[1:] += strobe.PERIOD / 4
+    t = np.arange(0, start[-1], 0.5e-12)
+    pad_rises = np.arange(10e-12, start[-1], strobe.PERIOD)
+
+    def delay(code, trim):
+        return 80e-12 + coarse_step * (code // 8) + 1.5e-12 * (code % 8) + 2e-12 * (trim - 8)
+
+    even, odd, late = [], [], []
+    for r in pad_rises:
+        k = max(0, np.searchsorted(start, r, side="right") - 1)
+        code, skew, trim, _ = steps[min(k, len(steps) - 1)]
+        even.append(r + delay(code, trim))
+        odd.append(even[-1] + 125e-12 + 1e-12 * (skew - 4) + 0.5e-12 * (trim - 8))
+        late.append(r + 20e-12 + delay(code, trim) - 50e-12)
+    data = {"time": t,
+            "v(dqs_rx)": 0.175 + 0.08 * np.sin(2 * np.pi * 4e9 * (t - 10e-12)),
+            "v(strobe)": square(t, pad_rises + 20e-12, 125e-12),
+            "v(strobe_late)": square(t, np.array(late), 125e-12),
+            "v(ck_even)": square(t, np.array(even), 125e-12),
+            "v(ck_odd)": square(t, np.array(odd), 120e-12)}
+    return data, steps, start, delay
+
+
+def test_strobe_delays_unwrap_past_a_period_and_read_skew_and_trim():
+    data, steps, start, delay = synthetic_strobe()
+    result = strobe.measure(data, steps, start, 0.7, 400e-12)
+    delays = np.asarray(result["delays"])
+    expected = np.array([delay(c, 8) for c in range(128)])
+    assert delays.max() > strobe.PERIOD
+    assert np.allclose(delays, expected, atol=0.3e-12)
+    assert result["insertion"] == pytest.approx(80e-12, abs=0.3e-12)
+    assert np.allclose(result["odd_offset"], [125e-12 + 1e-12 * (s - 4) for s in range(8)], atol=0.3e-12)
+    assert result["trim_codes"] == [4, 8, 12]
+    assert np.allclose(result["trim_even_shift"], [-8e-12, 0.0, 8e-12], atol=0.3e-12)
+    assert result["duty_even"] == pytest.approx(0.5, abs=0.01)
+    assert result["duty_odd"] == pytest.approx(0.48, abs=0.01)
+    assert strobe.even_time(result, 2, 10) == pytest.approx(2 * 250e-12 + 400e-12 + delay(10, 8), abs=0.3e-12)
+    assert strobe.odd_offset(result, 7, 12) == pytest.approx(128e-12 + 2e-12, abs=0.3e-12)
+    # beyond the measured trims the end segment carries on
+    assert strobe.even_time(result, 0, 0, trim=0) == pytest.approx(400e-12 + 80e-12 - 16e-12, abs=0.3e-12)
+    with pytest.raises(strobe.StrobeError):
+        strobe.even_time(result, 0, 128)
+    with pytest.raises(strobe.StrobeError):
+        strobe.odd_offset(result, 8)
+
+
+def test_strobe_missing_clock_fails():
+    data, steps, start, _ = synthetic_strobe()
+    data["v(ck_odd)"] = np.zeros_like(data["time"])
+    with pytest.raises(strobe.StrobeError):
+        strobe.measure(data, steps, start, 0.7, 400e-12)
+
+
+def test_comparator_deck_draws_the_lane_adc_devices(tmp_path):
+    from eldwell import mismatch
+    run = corner.from_environment("tt", tmp_path)
+    cells = sampler.cells_for_mismatch(run)
+    taps = [0.07 + 0.03 * k for k in range(7)]
+    trims = {side: [0] * 7 for side in sampler.SIDES}
+    inputs = {side: [[(0.0, 0.1)]] * 7 for side in sampler.SIDES}
+    deck = sampler.comparator_deck(run, cells, 3, taps, (8, 8), trims, inputs, 1e-9)
+    drawn = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("n.xadc_"):
+            value = [f for f in fields if f.startswith("delvtrand=")]
+            drawn[fields[0][2:].lower()] = float(value[0].split("=")[1])
+
+    # the same ADC as the lane holds it, one level down
+    ports = " ".join(["in"] + [f"t{k}" for k in range(7)] + ["clk", "cal"]
+                     + [f"tr{c}_{b}" for c in range(7) for b in range(6)]
+                     + [f"q{k}" for k in range(7)] + ["vdd", "vss"])
+    lane = ("* lane\n" + cells + (corner.PREPARED / "adc.sp").read_text() + f".subckt wrapper {ports}\n"
+            + f"xadc_even {ports} adc\nxadc_odd {ports} adc\n.ends\n" + f"xlane {ports} wrapper\n")
+    _, table = mismatch.apply(lane, 3, root="xlane", title=True)
+    expected = dict(table)
+    assert set(drawn) == set(expected)
+    assert len(drawn) > 14 * 40
+    for path, value in drawn.items():
+        assert value == pytest.approx(expected[path], abs=1e-15)
+
+
+def test_strobe_harmonics_rebuild_the_pad_and_undo_its_rc():
+    grid = np.arange(250) * 1e-12
+    wave = 0.17 + 0.09 * np.sin(2 * np.pi * grid / 250e-12 + 0.3) + 0.008 * np.sin(6 * np.pi * grid / 250e-12)
+    mean, parts = strobe.harmonics(grid, wave, 0.0)
+    rebuilt = mean + sum(a * np.sin(2 * np.pi * k * grid / 250e-12 + np.radians(p))
+                         for k, (a, p) in enumerate(parts, 1))
+    assert np.abs(rebuilt - wave).max() < 1e-6
+    _, loaded = strobe.harmonics(grid, wave, 1.0)
+    rc = 2 * np.pi * 4e9 * 25 * 200e-15
+    assert loaded[0][0] == pytest.approx(0.09 * np.hypot(1, rc), rel=1e-6)
+    assert loaded[0][1] - parts[0][1] == pytest.approx(np.degrees(np.arctan(rc)), abs=1e-6)
+    assert "sin(0.17000 0.09000 4e+09 0 0 17.189)" in strobe.sources(mean, parts)
+
+
+def test_driver_strengths_parsed_and_checked():
+    log = "\n".join([f"pull_up {c} {80 - c:.3f}" for c in range(32)]
+                    + [f"pull_down {c} {82 - c:.3f}" for c in range(32)])
+    table = tx.strengths(log)
+    assert table["pull_up"][16] == pytest.approx(64.0) and table["pull_down"][0] == pytest.approx(82.0)
+    with pytest.raises(tx.TxError):
+        tx.strengths(log.replace("pull_up 7 73.000", ""))
+    with pytest.raises(tx.TxError):
+        tx.strengths(log.replace("pull_up 7 73.000", "pull_up 7 10.000"))
+
+
+def comparator_waves(threshold, apertures, vdd=0.7):
+    """Clocks of both sides and q of comparator 0 deciding on a staircase input."""
+    t = np.arange(0, sampler.edge("odd", sampler.CYCLES) + 100e-12, 0.5e-12)
+    data = {"time": t}
+    answers = {}
+    for side in sampler.SIDES:
+        letter = side[0]
+        rises = np.array([sampler.edge(side, j) + 15e-12 for j in range(-sampler.WARMUP, sampler.CYCLES)])
+        data[f"v(ck_{side})"] = square(t, rises, 120e-12, vdd)
+        trials = sampler.trial_points(-8e-3, 8e-3)
+        bits = (trials > threshold).astype(int)
+        q = np.zeros_like(t)
+        for j, bit in enumerate(bits):
+            q[t > rises[j + sampler.WARMUP] + apertures] = vdd * bit
+        answers[side] = bits
+        for k in range(sampler.COMPARATORS):
+            data[f"v(q{letter}{k})"] = q
+    return data, answers
+
+
+def test_comparator_decisions_read_after_each_edge():
+    data, answers = comparator_waves(1.5e-3, 60e-12)
+    for side in sampler.SIDES:
+        decided, edges = sampler.decisions(data, side, 0.7)
+        assert decided[3].tolist() == answers[side].tolist()
+        assert edges[0] == pytest.approx(sampler.edge(side, 0) + 15e-12, abs=1e-12)
+    data["v(ck_odd)"] = np.zeros_like(data["time"])
+    with pytest.raises(sampler.SamplerError):
+        sampler.decisions(data, "odd", 0.7)
+
+
+def test_aperture_from_the_tie_and_the_input_lag():
+    t = np.arange(0, 2.5e-9, 0.25e-12)
+    side, threshold = "even", 0.1
+    trials = sampler.trial_points(10e-12, 30e-12)
+    # the pin follows the source 3 ps late
+    points = sampler.step_inputs(side, threshold, trials)
+    source = np.interp(t - 3e-12, [p[0] for p in points], [p[1] for p in points])
+    data = {"time": t, "v(ine0)": source}
+    edges = np.array([sampler.edge(side, j) + 15e-12 for j in range(sampler.CYCLES)])
+    aperture = sampler.aperture_time(data, side, 0, threshold, 20e-12, trials, edges)
+    assert aperture == pytest.approx(20e-12 + 3e-12 - 15e-12, abs=0.3e-12)
