@@ -31,22 +31,23 @@ of ``signoff/pending``.
      - blocking
      - ``odt`` on the strobe pad, receiver referenced to the strobe's own filtered mean, 4-bit
        receiver trim and 3-bit ``ck_odd`` skew trained from separate even and odd windows.
-     - ``strobe`` bench prints duty error. The trained skew and trim, and ``prbs`` at every
-       corner, are not built yet (the lane uses hand-set codes).
+     - ``duty`` bench, row ``strobe_duty`` (worst over seeds 1 to 8 after trim and skew, every
+       corner). The sequencer's skew and trim search is in ``pam_train``. ``prbs`` at ss and ff
+       with trained codes is pending.
    * - R3
      - A PMOS-input StrongARM resets its outputs low, which forces a NAND SR latch to 11 in every
        reset, and sampling on the opposite edge leaves about 50 ps at ss.
      - blocking
      - NOR SR latch, sampled on the comparator's own edge one period later.
-     - Comparator bench ``benches/strongarm_tb.sp`` (decision time at ss, full trim, 1 mV) and
-       the lane.
+     - ``strongarm`` bench, row ``comparator_settle`` (every corner), and the lane.
    * - R4
      - A capacitive trim of about 78 mV needs as much capacitance as the node itself and halves
        the comparator's speed at full trim.
      - major
      - Input pair of parallel unit devices, trim of about 4 sigma, decision time checked at
        full trim.
-     - Comparator bench. The ``offset`` bench is not built yet.
+     - ``strongarm`` bench, rows ``comparator_trim_range``, ``comparator_trim_step`` and
+       ``comparator_settle`` (settling at trim +31 and -31). The ``offset`` bench is not built yet.
    * - R5
      - ngspice draws random values in netlist order, so the same comparator gets different
        offsets in the ADC bench and in the lane.
@@ -59,21 +60,25 @@ of ``signoff/pending``.
        untrimmed comparator breaks 10 % in a quarter to a half of parts.
      - major
      - One ZQ comparator for both searches, trimmed first.
-     - Not built yet (``impedance`` bench and ``zq_replica``).
+     - ``impedance`` bench with seed 1 at every corner (trim, pull-up and pull-down searched by
+       the logic's ZQ states on the characterised replica), rows ``driver_impedance_*``,
+       ``termination_*`` and ``return_loss``.
    * - R7
      - Gearbox inputs launched together on ``ck_tx[0]`` change inside d0's open window and
        corrupt 4 symbols in 16.
      - major
      - ``ser4to1`` relaunches d0 and d1 on ``ck_tx[2]``, and the lane feeds the serialisers
        from kit flip-flops on ``ck_tx[0]``.
-     - ``benches/ser4to1_tb.sp`` at ss and ff, and the lane.
+     - ``ser4to1`` bench (kit flip-flops on ck0, every input toggling), row ``ser4to1_handoff`` at
+       every corner, and the lane.
    * - R8
      - Every search ends in a fixed number of steps, so an open or shorted ``zq`` or a missing
        strobe still reports done.
      - major
      - Spare codes at each end, FAIL on a range end or a window under four codes, PRBS check
        needing lock and 64 words.
-     - Not built yet (sequencer and logic bench).
+     - FAIL cases of the cocotb tests on a test stand-in of the lane (open and shorted ZQ, no
+       strobe, short window). The ``logic`` bench around the link model is not running yet.
    * - R9
      - With the register block gated, idle can never be left, and an enable from the word clock
        cuts runt pulses into the 4 GHz clocks.
@@ -102,16 +107,18 @@ of ``signoff/pending``.
      - major
      - An alignment state in training and wake that sends a marker word and picks one of 16
        symbol offsets, with ``word_rx`` compared against ``word_tx`` from every offset.
-     - Not built yet (pending ``case-word-alignment``). ``rx_gearbox`` starts a word on the
-       first strobe cycle after its reset, and the lane bench lines symbols up by correlation.
+     - ``word_align`` in ``pam_core`` and its cocotb test over all 16 offsets on the test
+       stand-in. The transistor lane counts its errors against the bits sent after one alignment
+       offset, so a slipped symbol counts. Pending until the ``logic`` bench runs on the model.
    * - C2
      - Stepping the delay code on a running strobe (63 to 64 changes all coarse bits) can pass a
        runt or extra clock pulse into logic timed for 250 ps and slip the FIFO pointers.
      - major
      - Close the ``clock_buffers`` enable around every delay or skew change, then reset the
        gearbox counter and both FIFO pointers before counting errors.
-     - Not built yet (pending ``case-delay-code-change``). The enable's whole-pulse gating is in
-       ``benches/clock_buffers_tb.sp``, and ``delay_line.sp`` states the rule.
+     - The sequencer closes ``ck_en`` around every delay and skew change and resets the
+       gearbox after it (cocotb tests on the test stand-in). The enable's whole-pulse gating is
+       in ``benches/clock_buffers_tb.sp``. Pending until the ``logic`` bench runs on the model.
    * - C3
      - With a trim of about four sigma of offset, a data comparator far from zero offset has
        too little trim left to find both edges of its eye in the vertical sweep.
@@ -127,7 +134,11 @@ of ``signoff/pending``.
      - major
      - Constrain the SR inputs with minimum and maximum delays from the comparator benches at
        each corner, and put the routed tree delay in front of the lane's capture flip-flops.
-     - Not built yet (pending ``case-gearbox-tree-delay``), because the flow is not built yet.
+     - ``rtl/rx_capture.json`` holds the window (capture flip-flops on the comparator clock net,
+       0 to 5 ps of wire, Liberty setup and hold of each corner). The lane reads every SR output
+       at both ends of it, and the ``strongarm`` bench's rows ``comparator_capture_hold`` and
+       ``comparator_capture_setup`` hold the comparator to it. The flow's routed tree delay is not
+       built yet (pending ``case-gearbox-tree-delay``).
    * - C5
      - PRBS7 holds at most 127 of the 256 four-symbol sequences and never four 00 symbols in a
        row, so the error-rate estimate can miss the worst skin-effect tails.
@@ -136,3 +147,47 @@ of ``signoff/pending``.
        neighbour, and centre the thresholds on PRBS15 or PRBS31 too.
      - Not built yet (pending ``case-ber-pattern``), with the link model. ``prbs_gen`` already
        offers PRBS15 and PRBS31.
+   * - L1
+     - The comparators decide about 20 ps after their clock edge, so the hand-set code that put
+       the edge at the eye centre put the decisions at 0.73 UI, where the tt eye is 7.5 mV.
+     - blocking
+     - Measure the comparator's aperture delay, measure every eye and every decision check at
+       the aperture, and move the delay code.
+     - The lane measures the aperture at its corner with the ``strongarm`` bench's method and
+       prints each comparator's disagreements with the input at its aperture. ``prbs_typical``.
+       Unit tests of the aperture and the disagreement count.
+   * - L2
+     - At ss the decision took 140 ps at full trim against a clock-high time of about 120 ps,
+       and the latch keeps the last bit when the decision is late.
+     - blocking
+     - One-stage SR drive with a keeper, nine input units a side, smaller integration
+       capacitance, stronger clock inverter.
+     - ``strongarm`` bench, row ``comparator_settle`` at every corner (T0 and T6, trim +31 and
+       -31, 2 mV overdrive). The bench takes about 6 CPU minutes a corner.
+   * - L3
+     - Single-device pair and mirror in ``strobe_rx`` gave 12.2 % duty sigma at ss against a
+       trim that spans 41 to 63 %.
+     - blocking
+     - Pair and mirror from 16 unit devices a side, finer trim.
+     - ``duty`` bench, row ``strobe_duty`` (seeds 1 to 8, every corner).
+   * - L4
+     - Serialiser outputs crossed 8.8 to 31.4 ps into their slot at ss, and the pad's crossings
+       spread 31 ps.
+     - major
+     - Decoded windows with transmission-gate branches, matched main and post predrivers.
+     - ``driver`` bench, row ``tx_crossing_spread`` (at most 10 ps, every corner). The link model
+       takes its edges from a transient of serialiser and driver (not running yet).
+   * - L5
+     - Block figures were printed but never judged, and the driver bench sampled at a fixed time.
+     - major
+     - Block figures that guard a finding are rows of the project's configuration, simulated on
+       the netlists that ``make netlists`` prepares. ``make bench B=NAME CORNER=ss`` runs one.
+     - Rows in ``signoff/blocks/``: comparator settle, trim range and step, capture setup and
+       hold, driver crossing spread and level error (sampled at the measured delay plus half a
+       UI), serialiser handoff and idle level, strobe duty, channel loss tangent.
+   * - L6
+     - The lane took 6.9 CPU s a simulated bit, half of it in 38 kit flip-flops.
+     - major
+     - Flip-flops replaced by timed sources and pin loads, 2 ps maximum step, shorter tail.
+     - The lane prints ``cpu_s_per_bit``. The serialiser handoff stays covered by the ``ser4to1``
+       bench with kit flip-flops.

@@ -45,4 +45,89 @@ An `m=4` instance of a driver slice drew 60 µA where 205 µA was expected, beca
 The first `odt` used the driver's leg order, and coded-off legs hung an on switch behind their resistor. Return loss was 14.6 dB at tt and 13.7 dB at ff. The code FinFET now sits next to the resistor and the enable switch at the rail, which gives 16.6 and 16.2 dB with an ideal 200 fF pad (`benches/odt_tb.sp`).
 
 ## Lane thresholds about 65 mV low
-The first whole sign-off run carried an open eye of 37 mV to the ADC input at tt, but a level-0 symbol at 81 mV set three of the seven comparators, and the PRBS checker never locked. A block run of the ladder with both ADCs kicking it at 4 GHz showed the cause. Started from 0 V by `uic`, the taps were still at 9 to 111 mV after 3 ns, because each tap's 200 fF of decoupling charges through tens of kilohms. Started at their settled values, the same taps stayed within 2.5 mV of them under kickback, and a 150 mV input set exactly three comparators. The lane bench now runs a DC operating point of the ladder alone at the corner and codes of the lane and starts the taps there with `.ic`, as silicon would have them long before training. No whole lane run has confirmed the fix yet.
+The first whole sign-off run carried an open eye of 37 mV to the ADC input at tt, but a level-0 symbol at 81 mV set three of the seven comparators, and the PRBS checker never locked. A block run of the ladder with both ADCs kicking it at 4 GHz showed the cause. Started from 0 V by `uic`, the taps were still at 9 to 111 mV after 3 ns, because each tap's 200 fF of decoupling charges through tens of kilohms. Started at their settled values, the same taps stayed within 2.5 mV of them under kickback, and a 150 mV input set exactly three comparators. The lane bench now runs a DC operating point of the ladder alone at the corner and codes of the lane and starts the taps there with `.ic`, as silicon would have them long before training. The next whole lane run at tt (delay code 29) decoded all 256 bits without an error.
+
+## Lane sampled 20 ps after the eye centre
+With the hand-set delay code 40 the strobe's clock edge sat at the eye centre, but a StrongARM decides about 20 ps after its edge, so the decisions fell at 0.73 UI, where the tt eye was 7.5 and 18.4 mV instead of 37.7 mV. The lane measured its eye at the clock edge, which hid this. The lane now measures the comparator's aperture delay at its own corner (the `strongarm` bench's method) and reads every eye and every decision check at the clock edge plus that delay. Delay code 29 put the apertures at 0.55 and 0.53 UI and decoded every bit at tt.
+
+## Kit flip-flops and a 1 ps step dominated the lane's cost
+The 38 kit flip-flops around the lane held 912 of its 2,341 FinFETs, and with no maximum step ngspice stepped at 1 ps, so the lane took 6.9 CPU s a simulated bit at tt. The gearbox flip-flops are now PWL sources behind 100 ohm, each edge at the flip-flop's clock-to-output delay measured at the lane's corner, and the capture flip-flops are their D pin capacitance (0.56 fF at tt) with the SR outputs read at both ends of the capture window. With a 2 ps maximum step the lane took 3.5 CPU s a simulated bit at tt on a fully loaded machine, with more FinFETs in the serialisers, comparators and strobe receiver than before.
+
+## Loss tangent tilted with evenly spaced branches
+Six or seven dielectric branches of equal capacitance with evenly spaced corners left the loss tangent 10.2 to 10.7 % from flat over 0.1 to 16 GHz. With this much loss the capacitance falls about 9 % a decade, so the loss tangent rises unless the loss falls with it. Corners set closer together at low frequency (0.55 to 0.83 decade apart) give 3.4 %.
+
+## Six dielectric branches a section doubled the ladder's CPU time
+A 2 ns transient of the channel went from 4.4 to 9.6 CPU s with all six branches in every section, mostly in loading capacitors. Two branches a section over a period of three sections, with each section's ground capacitor set so that every section has 36.2 fF at 4 GHz, cost about 1.2 times the old ladder and agree with the full set within 0.015 dB to 16 GHz.
+
+## The lossless channel read the DC capacitance
+Shorting every dielectric resistor to make the dielectric lossless left each section with its DC capacitance (46.5 fF instead of 36.2 fF), 13 % more delay and a conductor share of 84 %. The channel bench now opens the branches whose corners lie below 4 GHz and shorts those above, which keeps the capacitance at 4 GHz.
+## Training took 32,500 words
+The first sequencer swept each data comparator's trim over all 63 codes, one comparator at a time, and a whole training took 32,559 words (104 s of Icarus time around the test stand-in of the lane, which runs `pam_core` at about 400 words a second). The three data comparators of one ADC now scan side by side, from their offset trims up and down to their first error, each judged against the other ADC's prediction, and the second delay sweep covers only the first odd window and 24 codes on each side. Training now takes 17,293 words (51 s).
+
+## Ladder adaptation ran to a range end on an ideal test corner
+On the ideal corner of `tests/test_model_lane.py` the ladder state failed with span at code 0. In that corner a higher span raised the upper taps, while in `ref_ladder` a set span bit adds top resistance and lowers them. The sequencer follows the circuit, so it stepped the wrong way on that corner. With the test corner's span direction reversed, training ended in done after 14,820 words.
+
+## Word alignment could not separate even and odd errors
+A self-synchronising checker counts one wrong bit three times, 6 and 7 bits later, and those copies land on symbols of the other ADC. `train_monitor` now predicts each word from the previous word's bits of one ADC only, using fixed GF(2) masks for PRBS7. An even error then stays an even error, and an all-zero or repeated word counts as all wrong, so latches that hold their bits without a strobe can never look clean.
+## Serialiser branches shared charge with q
+The first decoded serialiser kept clocked-inverter branches. The idle half of each branch floated, and when its window opened it shared its charge with q, so the same transition came 14.5 or 18.2 ps after the window opened at tt, depending on the node's history. Joining both halves into one node driven by the data inverter (an inverter and a transmission gate) brought the serialiser's own spread to 0.26 ps at ss.
+
+## NOR-decoded windows opened every branch in idle
+With the NMOS sides decoded as a NOR of the opposite phases, stopped phases opened all four NMOS sides, and the branches would fight over q in idle. The NMOS side now comes from an inverter after the window NAND and the PMOS side from an always-on pass gate of about the same delay, so every gate is off in idle.
+
+## Idle stack slowed rising edges
+A four-high stack on the window signals also conducted in the 1 to 3 ps gap between windows and loaded the four windows unequally, so rising q came 0.5 to 1.7 ps late depending on the window (decoder run at tt). A NOR of the four phases now drives one pull-down. Two phases are always high while they run, so it never turns on in operation.
+
+## Post slices switched 10 ps ahead of the main segments
+The post predriver (2-fin first stage, its own fanouts) crossed mid-supply 9 to 10 ps before the main one at tt, which moved every transition with main and post slices going opposite ways. The post predriver now shares the main first stage, is a quarter of the main after it and carries a 10-fin dummy inverter. The two agree within 0.5 ps at ss.
+
+## Pad turned up later than down
+With equal gate edges the slices turn the pad up 1.4 ps later than down at ss, and with the serialiser's own rise-fall difference this reached a 5.8 ps up-down skew and an 11.6 ps crossing spread at ss. The main last stage is now 68 P and 66 N fins (post 17 and 17), so its gate falls 1.3 ps early, and up and down agree within 0.8 ps at ss and ff.
+
+## Flip-flop and transmit operating points at ff
+The handoff deck failed at ff (timestep too small at ck0) even with QN set by `.ic`, and after the keepers were added the six serialisers and the driver together also failed at ff. Both decks now start with `uic` and ramp their supplies from zero over 200 ps, as the lane does.
+
+## Driver code search cost a CPU second an operating point
+Every cold operating point of the driver needed gmin stepping, so 64 codes and 16 states took about 90 CPU s. They are now stepped in two short transients, about 16 s.
+## Strobe receiver mismatch beyond its trim
+Single 8-fin pair and mirror devices gave 12.2 % duty sigma at ss, against a trim that spanned only 41 to 63 %. The pair and mirror are now 16 one-fin units a side, and the trim's lowest bit is 420 kohm. Untrimmed duty over seeds 1 to 8 now lies within 9.1 % of 50 %, and after trim and skew the worst error is 0.54 % at ss (`duty` bench).
+
+## Unit pair centred low
+With the unit pair, code 8 gave 46.0, 47.2 and 44.2 % duty (tt, ss, ff, no mismatch), which used up half of the upper trim range. A centring resistor of 15.8 kohm holds code 8 about 8 mV below the pad's mean, which brings it to 49.8 % at tt and 47.8 % at ff.
+
+## Trim sweep too slow for a mismatch bench
+Sixteen trim codes in one transient, with the delay line in, took 162 CPU s a seed, because the mean's 0.4 to 0.6 ns RC needs about 2 ns after each trim step. Each code is now its own short run started from the mean's settled value, with a search that stops at two neighbouring codes around 50 %. With a 2 ps maximum step and the delay line left out, eight seeds take 164 to 220 CPU s a corner.
+
+## Pull-downs on the fine loads broke monotonicity at ss
+The 1-fin pull-downs that tie deselected fine loads to vss grew the seven fine steps to 19.0 ps at ss. The shortest coarse step there is 18.49 ps, so code 31 to 32 stepped by -0.53 ps. Fine loads of 4 fins (code1b) and 9 + 9 fins (code2) instead of 5 and 12 + 12 give a span of 17.77 ps, a minimum step of 0.64 ps and a maximum step of 3.28 ps at ss.
+## ZQ trip moved between trim and search
+With the input select only on the comparator's input side, the trip voltage at the trained trim sat 5 mV below half supply at tt (about 3 % of impedance). The trim is found with both inputs on the reference, so the kickback saw a different path during trim than during the search. A copy of the input select on the reference side (one switch on, one off) brought the trip to within -1.2 to -2.0 mV of half supply, about one trim step, at every corner.
+
+## ZQ reference remembered the last decision
+A half-supply reference of 10 kohm and 10 kohm with 1 pF (5 ns) kept the comparator's decision-dependent kickback from one word clock to the next, leaving about 0.25 mV of hysteresis at the pin. With 4 kohm, 4 kohm and 0.5 pF it decays to a seventh within a word clock.
+
+## ZQ comparator runs stalled at clock edges
+Transients of the replica stopped with "timestep too small" at comparator edges. A kit flip-flop on `up` (replaced by its 0.56 fF D pin), the trapezoidal rule (replaced by Gear), the driver's leg order (reversed in the replica, so no node sits between an on switch and an off code FinFET) and an NMOS in the input-select transmission gates (now PMOS only) each caused at least one failing run. Gear still stalls now and then at a 10 ps maximum step, so the bench repeats such a run at 5 ps and then 2 ps and prints the finest step it used.
+
+## ADC operating point with the clock high
+With either ADC's clock held high, the return-loss deck found no operating point, with gmin and source stepping both failing and transient node values as `.nodeset` not converging either. The bench holds both ADCs in reset. Measured by transient charge at tt, one ADC in evaluation adds 3.3 fF, about 0.1 dB of return loss at ss.
+## NOR SR latch slow at ss
+At T6 at ss, q took about 80 ps from set to settled, because qb had to fall before q could rise through two stacked rvt PMOS. Set and clear now drive q and qb through one stage with a weak keeper, which takes about 30 ps.
+
+## Integration slow at the top tap at ss
+The integration nodes took 62 ps to reach vdd/2, because the pair had under 0.4 V of gate drive against 1.5 fF plus the trim switch load. Nine units a side, 0.5 fF, 4-fin sign switches, a smaller trim bank and a 4/4-fin clock inverter brought T6 at trim +31 and -31 to 10.9 ps of margin before the clock falls.
+
+## Trim bits no longer binary after the node capacitor shrank
+Bit 1 was a bare switch node and gave 5.5 mV against 1.3 mV for bit 0, so the step from code 1 to 2 was 4.2 mV. Bit 1 is now a series capacitor and bits 2 to 4 were resized, which gives steps of 1.2 to 3.3 mV.
+
+## Codes +0 and -0 differed by corner
+A 10-fin junction spare matched the trim bank at ss but left -0 4.2 mV above +0 at ff, because the bank's capacitors follow cfactor and junctions do not. The spare is now a copy of the bank with every bit off.
+
+## Comparator bench thresholds moved between runs
+Two comparators shared each ladder, and the partner changed as finished comparators were dropped, which moved thresholds by 0.5 mV. Each comparator now has its own ladder, and the search accepts a 0.3 mV band.
+
+## Capture hold behind a buffer tree
+With the capture flip-flops behind one kit buffer (10 to 25 ps of tree), the comparator's fastest output change at ff (21.4 ps after its clock edge) came before the end of the tree delay plus the flip-flop's hold (21.2 ps from the slow Liberty), a margin of -24.8 ps at ff and -6.4 ps at ss. The capture flip-flops now hang on the comparators' own clock net with no buffer between (0 to 5 ps of wire), and the hold is taken from the Liberty of each corner (13.6 ps at ff), which leaves 2.8 ps at ff.
+
+## A planted replica slip crashed the impedance bench
+A test patch that gave the pull-up replica the leg resistors of two slices instead of three moved the logic's pull-up code from 14 to 27 at tt. The driver deck at that code then needed gmin stepping, ngspice printed "singular matrix" warnings on its way to an operating point, and the bench failed as a crash rather than on the impedance rows. A crash is no catch, so that patch is not one of the planted faults. The bench still treats every such warning as a failed run, and its driver deck needs a start that converges at the code ends before such a slip can be caught on its rows.
