@@ -1,51 +1,94 @@
 # eldwell-pam
 
-eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface of a mobile application processor, on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from 0 to 100 °C. It sends multilevel baseband symbols on one single-ended line and receives them with a small flash ADC, so equalisation lives in logic. Circuits are hand-written SPICE, the logic is SystemVerilog, and the scripts are Python.
+eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface of a mobile application processor, on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from 0 to 100 °C. It sends multilevel baseband symbols on one single-ended line and receives them with a small flash ADC, so equalisation lives in logic. Circuits are hand-written SPICE, the logic is SystemVerilog, and the link model and scripts are Python.
 
 ```
- word_tx ─► prbs/pam_map ─► tx_gearbox ─► 6 x ser4to1 ─► sst_driver ─► pad ═ channel ═ pad ─┬─► odt
- clk_word 500 MHz            (ck_tx0, 24 bits)  ck_tx[3:0]   15 slices, FIR 3/15   neighbour DQ ├─► adc_even (7 x strongarm)
-                                                                                  from bench   └─► adc_odd  (7 x strongarm)
- word_rx ◄─ prbs_check ◄─ therm_decode ◄─ rx_gearbox ◄── 14 SR outputs ◄──────────────────────────── ▲ 7 taps ◄─ ref_ladder
-                                          (4 GHz strobe)                                            │ ck_even, ck_odd
-                                   dqs pad ═ channel copy ═ pad ─► odt, strobe_rx ─► delay_line ─► clock_buffers
+ word_tx ─► pam_core ─► tx_gearbox ─► 6 x ser4to1 ─► sst_driver ─► pad ═ channel ═ pad ─┬─► odt
+ clk_word   (PRBS, map,  (ck_tx0)      ck_tx[3:0]    15 slices, FIR 3/15   neighbour DQ ├─► adc_even (7 x strongarm)
+ 500 MHz    FFE, LMS,                                  ▲ zq codes          from bench   └─► adc_odd  (7 x strongarm)
+            sequencer)                     zq_replica ─┘                                     ▲ 7 taps ◄─ ref_ladder
+ word_rx ◄─ pam_core ◄─ rx_gearbox ◄── 14 SR outputs ◄─────────────────────────────────────── │ ck_even, ck_odd
+                        (4 GHz strobe)     dqs pad ═ channel copy ═ pad ─► odt, strobe_rx ─► delay_line ─► clock_buffers
 ```
 
 ## Results
 
-The lane carries data through every block in transistors, but it has not yet decoded it. In the first whole sign-off run, the comparators decided about 65 mV below their intended thresholds (a level-0 symbol at 81 mV at the ADC input set three of the seven comparators), so the PRBS checker never locked, although the eye at the ADC input was open by 37 mV at tt. A block run then showed that the ladder taps, started from 0 V, were still far from their settled values when the data arrived (see `doc/failures.md`). The bench now starts them settled, and no whole lane run has confirmed that yet. Every figure below comes from the sign-off run of commit 067a22a (`signoff run signoff/eldwell-pam.toml`, no mismatch in the lane, seed 1 in the strobe bench), and the status column says whether the specification's row is met.
+The transistor lane carries PRBS7 PAM4 through pads and channel without an error at the typical corner. At the slow and fast corners it still runs with the typical corner's hand-set codes, because the logic's training on the link model does not yet hand its codes to the lane, and at ss those codes sample at the symbol edge. Every block row is met at every corner, and so are the impedance rows on the codes that the logic's ZQ search found. The link model estimates an error rate of about 4e-10 at ss, short of the specification's 1e-12, because its worst eye at the apertures is 15 to 18 mV against a 50 mV budget (see below).
 
-| row | limit | result | source | status |
-|---|---|---|---|---|
-| `prbs_typical`, PRBS7 at tt | 0 errors | checker never locked, 0 of 256 bits compared | schematic, `lane` at tt | not met |
-| `prbs`, every corner | 0 errors | 0 of 256 bits compared at tt and ss, 128 at ff | schematic, `lane` | not met |
-| `prbs_bits` | at least 254 | 0, 0 and 128 bits (tt, ss, ff) | schematic, `lane` | not met |
-| `energy` at tt | at most 0.9 pJ/bit | 0.300 pJ/bit (4.81 mW) | schematic, `lane` at tt | met |
-| `channel_loss` | 7.0 to 7.5 dB | 7.26 dB at every corner | channel model, `channel` deck and `tests/test_channel.py` | met in the test, refused by the tool (pending) |
-| `delay_range` | at least 140 ps | 192 ps at ff, 239 ps at tt, 320 ps at ss | schematic, `strobe`, seed 1 | met |
-| `delay_step` | at most 4 ps | 2.86 ps at ss | schematic, `strobe`, seed 1 | met |
-| `delay_monotonic` | at least 0 ps | 0.17 ps at ss | schematic, `strobe`, seed 1 | met |
-| eye at the ADC input, tt | none yet | 37.7 mV even, 37.4 mV odd, sampled at 0.57 and 0.55 UI | schematic, `lane` at tt | printed |
+Unless a row names another run, the figures come from these runs on the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists): `signoff sim signoff/eldwell-pam.toml BENCH --corner C` for the block benches, and `python benches/lane.py --corner C --delay N` for the transistor lane (development runs of the committed circuits). The last whole `signoff run` is recorded under "Sign-off run" below.
 
-The lane's supply power at tt over the 128 checked symbols is 3.55 mW in the driver and its predrivers (including the termination's share), 0.04 mW in the serialisers, 0.41 mW in the ladder and comparators, and 0.80 mW in the strobe path and clock buffers. The other rows of the specification are not built yet and stand in `signoff/pending`.
+### Rows of the specification
+
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| `prbs_typical` | 0 errors | 0 of 256 bits (delay codes 27 and 31, bracketing the committed 29) | | | schematic, `lane` | met |
+| `prbs` | 0 errors, logic's codes | 0 | 71 of 256 with the tt codes | see sign-off run | schematic, `lane` | not met (pending) |
+| `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, `lane` | met |
+| `energy` | at most 0.9 pJ/bit | 0.298 pJ/bit (4.77 mW) | | | schematic, `lane` | met |
+| `eye_agreement` | within 20 % | not built | | | model against schematic | pending |
+| `driver_impedance_low` / `_high` | 45 to 55 Ω | 50.4 to 52.4 Ω | 51.1 to 53.8 Ω | 51.0 to 52.0 Ω | schematic, `impedance`, seed 1 | met |
+| `termination_low` / `_high` | 45 to 55 Ω | 50.4 to 51.2 Ω | 51.2 to 52.3 Ω | 51.0 to 51.6 Ω | schematic, `impedance`, seed 1 | met |
+| `return_loss` | at least 12 dB | 16.2 dB | 15.1 dB | 17.0 dB | schematic, `impedance`, seed 1 | met |
+| `return_loss_stretch` | at least 15 dB | 16.2 dB | 15.1 dB | 17.0 dB | schematic, `impedance`, seed 1 | met (stretch) |
+| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | not built | | | pending |
+| `delay_range` | at least 140 ps | 237.3 ps | 318.8 ps | 192.0 ps | schematic, `strobe`, seed 1 | met |
+| `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1 | met |
+| `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1 | met |
+| `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel` | met |
+| `model_ber` | log10 at most -12 at ss | | -9.36 | | model, `link` (estimate over 131,000 symbols of PRBS31, 2 mV and 1.5 ps rms) | not met (pending) |
+| `logic_unknown` | 0 outputs | 0 | | | Icarus, `logic` | met in the bench, pending until the bench's training part runs |
+| `logic_bench` | 0 failed tests | training around the model not running in the bench yet | | | | pending |
+| `flow_*`, `wake_stretch` | | not built | | | | pending |
+
+The model's error-rate estimate at tt is about 1e-9 and at ff about 5e-8, with worst eyes of 17.5 and 15.1 mV at the apertures. The transistor lane's own eye at tt, over its 128 checked PRBS7 symbols, is 37 to 38 mV at the apertures. The two are not yet compared on one pattern (`eye_agreement`), and the gap is the first thing to explain.
+
+### Block rows
+
+These rows belong to the project's configuration (`signoff/blocks/`) and guard findings of the design review.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±31, 2 mV) | at least 0 ps | 38.7 ps | 10.9 ps | 58.7 ps | `strongarm` |
+| `comparator_trim_range` | at least 36.5 mV | 40.3 mV | 42.4 mV | 37.4 mV | `strongarm` |
+| `comparator_trim_step` | at most 4 mV | 2.53 mV | 2.51 mV | 3.30 mV | `strongarm` |
+| `comparator_capture_hold` | at least 0 ps | 7.8 ps | 13.6 ps | 2.8 ps | `strongarm` (ff run; tt and ss from the bench's fastest decision and the budget) |
+| `comparator_capture_setup` | at least 0 ps | 159.9 ps | 129.2 ps | 182.5 ps | `strongarm` |
+| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.63 ps | 2.11 ps | 3.85 ps | `driver` |
+| `tx_level_error` | at most 5 mV | 2.93 mV | 2.82 mV | 3.70 mV | `driver` |
+| `ser4to1_handoff` (kit flip-flops on ck0) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
+| `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.73 mV | 0.10 mV | `ser4to1` |
+| `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.33 % | 0.54 % | 0.26 % | `duty` |
+| `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
+
+The comparator's aperture delay is 13.4 ps at tt, 17.8 ps at ss and 10.2 ps at ff (`strongarm`), and the lane measures it again at its own corner before it reads any eye.
+
+### Sign-off run
+
+Not yet recorded for this state of the design.
 
 ### Cost
 
-A 2.4 ns slice of the lane at tt (transmitter, channels and strobe path in transistors, the ADCs still as stand-ins) took 212 CPU seconds, about 5.5 s for each of its 38 bits. The whole transistor lane at tt then took 2,561 CPU seconds for 144 symbols, 8.9 s a simulated bit, and about 2,600 s at ss and ff. The three corners run side by side, so the whole sign-off (`make test`) took about 52 minutes on 8 cores, of which the lane is nearly all. In a 1.2 ns slice of the partial lane, the 38 kit flip-flops that feed the serialisers and capture the comparators took 65 of its 114 CPU seconds.
+The transistor lane holds every block of the data path and the strobe path in transistors, both channel copies and the neighbour. With the gearbox and capture flip-flops replaced by timed sources and their pin capacitance, and a 2 ps maximum step, it took 1,285 CPU s at tt for 180 symbol times (the preamble, eight checked words, the lead-in and the tail), 3.6 CPU s a simulated bit, measured on a machine whose 8 cores were all busy. The first lane took 6.9 CPU s a bit. The link model's characterisation takes about 13 CPU minutes a corner (transmitter transient 245 s, comparators 240 s, strobe 156 s at tt) and the model itself about 100 s.
 
 ## How the lane works
 
-The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to six quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for the post-cursor slices. `ser4to1` relaunches its inputs d0 and d1 on `ck_tx[2]`, so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments, and the three post slices carry the inverted thermometer of the previous symbol, a post-cursor weight of 3/15. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together and take up the resistor's spread as well.
+The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to six quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for the post-cursor slices. Each serialiser decodes its four windows from pairs of phases and opens one transmission gate a window onto its output. It relaunches d0 and d1 in window 3 (`ck_tx[2]` and `ck_tx[3]` high), so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments, and the three post slices carry the inverted thermometer of the previous symbol, a post-cursor weight of 3/15. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together.
 
-The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.26 dB of loss at 4 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
+`zq_replica` holds three driver slices of pull-up against the 250 Ω reference resistor, three of pull-down against a calibrated pull-up copy, and one trimmed comparator against half the supply. The logic trims that comparator first and then searches both codes, so a code that gives 250 Ω in the replica gives 50 Ω in the driver.
 
-A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has a NOR SR latch, a 6-bit capacitive trim and a calibration switch, and its output is captured one period later on its own clock edge. The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
+The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.27 dB of loss at 4 GHz, about two thirds in the conductors. Its dielectric is six RC branches spread over the sections, which keeps the loss tangent flat within 3.4 % from 0.1 to 16 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
+
+A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, a 6-bit capacitive trim and a calibration switch. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
+
+`pam_core` holds the registers, the PRBS generator and checker, the bounded 3-tap FFE on the codes, sign-sign LMS on its outer taps, word alignment and the training sequencer. Training runs the ZQ comparator's trim, both ZQ searches, every comparator's offset, the strobe-delay sweep with the clock enable closed around every code change, word alignment, the ladder, the centring of each data threshold in its eye and the LMS, and ends in done or in FAIL with the failing state in `status`.
 
 ## The lane bench
 
-`benches/lane.py` is the sign-off bench `lane`. The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that PWL sources with 20 ps edges feed into 24 kit flip-flops on `ck_tx[0]`. The deck then holds the whole transistor lane, both channel instances, the neighbour driven with its own PAM4 pattern through 50 Ω on the victim's clock, and 14 kit flip-flops that capture the SR outputs. After the transient the bench lines the symbol windows up with the ADC input waveform by correlation, reads each comparator's decision from its capture flip-flop, and feeds them to the RX RTL (`rtl/tb/lane_rx_tb.sv`), whose PRBS7 checker counts the errors. It sends 16 symbols of preamble and eight words (128 symbols, 256 bits) that are checked, one symbol more than a PRBS7 period because the receiver works on whole words. It also prints the eye height at the ADC input at both sampling instants, the supply power of each group of blocks over the checked symbols, and its own CPU time.
+`benches/lane.py` is the sign-off bench `lane`. The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner with a flip-flop driving a serialiser. The deck then holds the whole transistor lane, both channel instances and the neighbour driven with its own PAM4 pattern through 50 Ω on the victim's clock. Each SR output carries the capture flip-flop's D pin capacitance, and the bench reads it at both ends of the capture window, the earliest and the latest instant at which a flip-flop on the comparator's clock net may sample it. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
 
-The lane runs without mismatch for now. The per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) is written and tested, and waits for the offset bench and the trims that the logic will train. The kit flip-flops of the bench are taken from the kit's extracted netlists with their wire resistors shorted and their capacitance kept, which costs a fifth of the CPU time. The codes in `benches/lane_codes.json` were set by hand at tt and are used at ss and ff too, until training on the model sets them per corner.
+After the transient the bench lines the symbol windows up with the ADC input waveform by correlation and decodes every comparator word as `therm_decode` does. It counts errors against the bits sent, after one alignment offset, and counts every sent bit that was not received as an error. It also prints the RX RTL checker's own count, each comparator's decisions that disagree with the ADC input at its aperture against its tap, the eye at the apertures, the supply power of each group of blocks and of the four transmit phases over the checked symbols, and its CPU seconds a simulated bit.
+
+The lane runs without mismatch for now. The per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) is used by the `duty`, `impedance` and `link` benches. The codes in `benches/lane_codes.json` were set by hand at tt (delay code 29) and are used at ss and ff too, until training on the model sets them per corner.
 
 ## Getting started
 
@@ -56,19 +99,19 @@ make lane
 make test
 ```
 
-`make test` is what `.ci/run` calls. It needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys and `signoff`, the project's sign-off command. The ASAP7 kit must sit under `$PDK_ROOT/asap7`. Python packages come from PyPI into `.venv`.
+`make test` is what `.ci/run` calls. It needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys and `signoff`, the project's sign-off command. The ASAP7 kit must sit under `$PDK_ROOT/asap7`. Python packages come from PyPI into `.venv`. `make bench B=strongarm CORNER=ss` runs one bench at one corner.
 
-`signoff run signoff/eldwell-pam.toml` runs every bench at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row, cell and fault that is not met or not built yet, with its reason.
+`signoff run signoff/eldwell-pam.toml` runs every bench at every corner on the netlists that `make netlists` prepares, and judges each figure against the specification and the project's block rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row, cell and fault that is not met or not built yet, with its reason.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the parents `adc` and `lane` |
-| `rtl/` | SystemVerilog of the logic, testbenches in `rtl/tb/` |
-| `benches/` | block benches (plain ngspice decks) and the command benches `lane.py` and `strobe.py` |
-| `eldwell/` | Python: ngspice runner, mismatch draw, channel and lane measurements, RTL wrappers |
-| `model/` | the link model (not built yet, so the folder is absent) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests (`tests/cases/` for inputs we write, `tests/fixtures/` for inputs from elsewhere) |
+| `rtl/` | SystemVerilog of the logic, testbenches in `rtl/tb/`, the capture window in `rx_capture.json` |
+| `benches/` | block benches (plain ngspice decks and command benches), the lane, the link bench and the model's characterisation decks (`char_*.sp`) |
+| `eldwell/` | Python: ngspice runner, prepared netlists, mismatch draw, waveform, channel, lane, comparator, transmitter and impedance measurements, RTL wrappers |
+| `model/` | the link model, one file a stage |
+| `signoff/` | sign-off configuration, block rows in `signoff/blocks/`, the locked limits and the pending list |
+| `tests/` | unit tests (`tests/cases/` for inputs we write, `tests/fixtures/` for inputs from elsewhere, `tests/faults/` for planted bugs) |
 | `doc/` | design review, failure notes and plots |
