@@ -22,7 +22,7 @@ Unless a row names another run, the figures come from these runs on the schemati
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | `prbs_typical` | 0 errors | 0 of 256 bits (delay codes 27 and 31, bracketing the committed 29) | | | schematic, `lane` | met |
-| `prbs` | 0 errors, logic's codes | 0 | 71 of 256 with the tt codes | see sign-off run | schematic, `lane` | not met (pending) |
+| `prbs` | 0 errors, logic's codes | 0 | 71 of 256 with the tt codes | 24 of 256 with the tt codes | schematic, `lane` | not met (pending) |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, `lane` | met |
 | `energy` | at most 0.9 pJ/bit | 0.298 pJ/bit (4.77 mW) | | | schematic, `lane` | met |
 | `eye_agreement` | within 20 % | not built | | | model against schematic | pending |
@@ -36,9 +36,11 @@ Unless a row names another run, the figures come from these runs on the schemati
 | `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1 | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel` | met |
 | `model_ber` | log10 at most -12 at ss | | -9.36 | | model, `link` (estimate over 131,000 symbols of PRBS31, 2 mV and 1.5 ps rms) | not met (pending) |
-| `logic_unknown` | 0 outputs | 0 | | | Icarus, `logic` | met in the bench, pending until the bench's training part runs |
-| `logic_bench` | 0 failed tests | training around the model not running in the bench yet | | | | pending |
+| `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic` | met |
+| `logic_bench` | 0 failed tests | 1 of 6 (data comparators at four sigma of offset end in FAIL while centring) | | | cocotb and Icarus around the model of tt, `logic` | not met (pending) |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
+
+Training around the model of the typical corner ends in done after 37,059 word clocks, and an open or shorted `zq`, a missing strobe and a channel too lossy to train end in FAIL in states 2, 2, 4 and 5 (`python benches/logic.py`). With every data comparator at four sigma of offset, the centring state ends in FAIL, because the trim left after a 40 mV offset cannot reach both edges of the eye (case C3).
 
 The model's error-rate estimate at tt is about 1e-9 and at ff about 5e-8, with worst eyes of 17.5 and 15.1 mV at the apertures. The transistor lane's own eye at tt, over its 128 checked PRBS7 symbols, is 37 to 38 mV at the apertures. The two are not yet compared on one pattern (`eye_agreement`), and the gap is the first thing to explain.
 
