@@ -32,7 +32,7 @@ CORNER ?= tt
 bench: setup netlists
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(SIGNOFF) $(B) --corner $(CORNER)
 
-unit: setup
+unit: setup netlists
 	$(PY) -m pytest -q tests
 
 # Sign-off runs every bench at every corner; the venv's python3 serves the command benches
