@@ -257,6 +257,7 @@ def netlists(signoff_netlist=None):
     for name in CELLS + PARENTS:
         if not (folder / f"{name}.sp").is_file():
             raise spice.SimulationError(f"no prepared netlist {folder / name}.sp (make netlists)")
+    text = text.rstrip("\n") + "\n"
     return spice.resolve_includes(text), spice.resolve_includes(text + parents)
 
 
