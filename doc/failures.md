@@ -131,3 +131,6 @@ With the capture flip-flops behind one kit buffer (10 to 25 ps of tree), the com
 
 ## A planted replica slip crashed the impedance bench
 A test patch that gave the pull-up replica the leg resistors of two slices instead of three moved the logic's pull-up code from 14 to 27 at tt. The driver deck at that code then needed gmin stepping, ngspice printed "singular matrix" warnings on its way to an operating point, and the bench failed as a crash rather than on the impedance rows. A crash is no catch, so that patch is not one of the planted faults. The bench still treats every such warning as a failed run, and its driver deck needs a start that converges at the code ends before such a slip can be caught on its rows.
+
+## A planted serialiser slip crashed at ff
+A test patch that gave the d1 relaunch latch the clocks of the wrong window put 16 wrong symbols of 94 on the serialiser output at ss, but at ff the handoff deck failed its first time point (timestep too small), so the fault stage saw a crash rather than a missed row. A second patch, feeding the window 1 branch from d1 itself, passed the handoff row at every corner, because the bench toggles every input on every cycle and an inverted toggling bit looks like the next cycle's bit. Neither is planted. The handoff bench needs a pattern that does not toggle every input every cycle before it can tell a swapped or inverted input from a clean one.
