@@ -15,13 +15,13 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 The transistor lane carries PRBS7 PAM4 through pads and channel without an error at the typical corner. At the slow and fast corners it still runs with the typical corner's hand-set codes, because the logic's training on the link model does not yet hand its codes to the lane, and at ss those codes sample at the symbol edge. Every block row is met at every corner, and so are the impedance rows on the codes that the logic's ZQ search found. The link model estimates an error rate of about 4e-10 at ss, short of the specification's 1e-12, because its worst eye at the apertures is 15 to 18 mV against a 50 mV budget (see below).
 
-Unless a row names another run, the figures come from these runs on the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists): `signoff sim signoff/eldwell-pam.toml BENCH --corner C` for the block benches, and `python benches/lane.py --corner C --delay N` for the transistor lane (development runs of the committed circuits). The last whole `signoff run` is recorded under "Sign-off run" below.
+The lane rows come from the sign-off run below. Unless a row names another run, the other figures come from these runs on the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists): `signoff sim signoff/eldwell-pam.toml BENCH --corner C` for the block benches, and `python benches/lane.py --corner C --delay N` for the transistor lane (development runs of the committed circuits). The last whole `signoff run` is recorded under "Sign-off run" below.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| `prbs_typical` | 0 errors | 0 of 256 bits (delay codes 27 and 31, bracketing the committed 29) | | | schematic, `lane` | met |
+| `prbs_typical` | 0 errors | 0 of 256 bits (delay code 29) | | | schematic, `lane` | met |
 | `prbs` | 0 errors, logic's codes | 0 | 71 of 256 with the tt codes | 24 of 256 with the tt codes | schematic, `lane` | not met (pending) |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, `lane` | met |
 | `energy` | at most 0.9 pJ/bit | 0.298 pJ/bit (4.77 mW) | | | schematic, `lane` | met |
@@ -42,7 +42,7 @@ Unless a row names another run, the figures come from these runs on the schemati
 
 Training around the model of the typical corner ends in done after 37,059 word clocks, and an open or shorted `zq`, a missing strobe and a channel too lossy to train end in FAIL in states 2, 2, 4 and 5 (`python benches/logic.py`). With every data comparator at four sigma of offset, the centring state ends in FAIL, because the trim left after a 40 mV offset cannot reach both edges of the eye (case C3).
 
-The model's error-rate estimate at tt is about 1e-9 and at ff about 5e-8, with worst eyes of 17.5 and 15.1 mV at the apertures. The transistor lane's own eye at tt, over its 128 checked PRBS7 symbols, is 37 to 38 mV at the apertures. The two are not yet compared on one pattern (`eye_agreement`), and the gap is the first thing to explain.
+The model's error-rate estimate at tt is about 1e-9 and at ff about 5e-8, with worst eyes of 17.5 and 15.1 mV at the apertures. The transistor lane's own eye at tt, over its 128 checked PRBS7 symbols, is 37.6 to 39.2 mV at the apertures. The two are not yet compared on one pattern (`eye_agreement`), and the gap is the first thing to explain.
 
 ### Block rows
 
@@ -62,15 +62,25 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.33 % | 0.54 % | 0.26 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
+One planted fault is caught. A package dielectric branch whose resistor is typed ten times too large (`tests/faults/channel_branch_resistor.patch`) spreads that trace's loss tangent by 158 % and fails `channel_tan_delta_package` at every corner, while the channel's loss at 4 GHz still reads 7.06 dB and passes. The faults that must move a model row and the logic bench wait for those rows to be met.
+
 The comparator's aperture delay is 13.4 ps at tt, 17.8 ps at ss and 10.2 ps at ff (`strongarm`), and the lane measures it again at its own corner before it reads any eye.
 
 ### Sign-off run
 
-Not yet recorded for this state of the design.
+`.ci/run` on a clean clone of commit cd9eaa6 (unit tests, then `signoff run signoff/eldwell-pam.toml`) ended in SIGNOFF OPEN: 27 of 37 rows met, every failing row on the pending list, the planted fault caught, and the lock unchanged. It took 1,932 s on 8 cores, faults included. The lane rows from that run (schematic, `lane`, no mismatch, the tt codes at every corner):
+
+| corner | bit errors of 256 | RTL checker's errors | eye at the apertures, even / odd | aperture phase, even / odd | aperture delay | CPU s a simulated bit | energy |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 39.2 / 37.6 mV | 0.55 / 0.52 UI | 13.4 ps | 3.56 | 0.298 pJ/bit (4.77 mW) |
+| ss | 71 | 0 | closed | 0.03 / 0.04 UI | 17.8 ps | 3.41 | 0.232 pJ/bit |
+| ff | 24 | 0 | 8.6 mV / closed | 0.28 / 0.17 UI | 10.2 ps | 3.72 | 0.392 pJ/bit |
+
+At ss the tt delay code samples at the symbol boundary, so the comparators read the neighbouring symbol most of the time. The RTL's self-synchronising checker then locks onto the shifted stream and counts nothing, which is why the lane's own count against the bits sent is the row. In the same run the logic bench trained to done on the model of tt in 37,059 word clocks, and the link bench estimated log10 -9.36 at ss with a worst eye of 18.1 mV.
 
 ### Cost
 
-The transistor lane holds every block of the data path and the strobe path in transistors, both channel copies and the neighbour. With the gearbox and capture flip-flops replaced by timed sources and their pin capacitance, and a 2 ps maximum step, it took 1,285 CPU s at tt for 180 symbol times (the preamble, eight checked words, the lead-in and the tail), 3.6 CPU s a simulated bit, measured on a machine whose 8 cores were all busy. The first lane took 6.9 CPU s a bit. The link model's characterisation takes about 13 CPU minutes a corner (transmitter transient 245 s, comparators 240 s, strobe 156 s at tt) and the model itself about 100 s.
+The transistor lane holds every block of the data path and the strobe path in transistors, both channel copies and the neighbour. With the gearbox and capture flip-flops replaced by timed sources and their pin capacitance, and a 2 ps maximum step, it took 1,277 CPU s at tt for 180 symbol times (the preamble, eight checked words, the lead-in and the tail), 3.56 CPU s a simulated bit, in the sign-off run with all 8 cores busy. That misses the aim of 3 CPU s a bit. The lane now holds more FinFETs in the serialisers, comparators and strobe receiver than the first one did. The first lane took 6.9 CPU s a bit. The link model's characterisation takes about 13 CPU minutes a corner (transmitter transient 245 s, comparators 240 s, strobe 156 s at tt) and the model itself about 100 s.
 
 ## How the lane works
 
