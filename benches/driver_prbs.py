@@ -237,16 +237,8 @@ def main(argv=None):
     global SEED
     SEED = args.seed
 
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = spice.resolve_includes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        header = spice.header(args.corner)
-        cells = f".param cwire={spice.CWIRE:.4g}\n" + spice.prepare("\n".join(spice.circuit(c) for c in CELLS))
-        folder = Path(args.out or ROOT / "build" / "transmit" / "driver" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
+    corner, header, cells, folder, vdd = spice.bench_inputs(
+        CELLS, args.corner, args.out or ROOT / "build" / "transmit" / "driver" / args.corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     try:

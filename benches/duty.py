@@ -190,22 +190,11 @@ def main(argv=None):
     args = ap.parse_args(argv)
     seeds = [int(s) for s in args.seeds.split(",")] if args.seeds else list(SEEDS)
 
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = spice.header(args.corner)
-        netlist = "\n".join(f".include {ROOT}/build/netlist/single/{c}.sp" for c in CELLS)
-        folder = Path(args.out or ROOT / "build" / "duty" / args.corner)
-        vdd = spice.CORNERS[args.corner]["vdd"]
-    folder.mkdir(parents=True, exist_ok=True)
+    corner, header, cells, folder, vdd = spice.bench_inputs(
+        CELLS, args.corner, args.out or ROOT / "build" / "duty" / args.corner)
     began = time.time()
 
     try:
-        # the prepared netlists already carry junctions and wire loads
-        cells = spice.resolve_includes(netlist)
         flops = flop_load(header, cells, folder / "flops", vdd)
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             results = list(pool.map(

@@ -118,16 +118,8 @@ def main(argv=None):
     ap.add_argument("--out", default=None, help="run folder (default build/transmit/handoff/CORNER)")
     args = ap.parse_args(argv)
 
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = spice.resolve_includes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        header = spice.header(args.corner)
-        cells = f".param cwire={spice.CWIRE:.4g}\n" + spice.prepare("\n".join(spice.circuit(c) for c in CELLS))
-        folder = Path(args.out or ROOT / "build" / "transmit" / "handoff" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
+    corner, header, cells, folder, vdd = spice.bench_inputs(
+        CELLS, args.corner, args.out or ROOT / "build" / "transmit" / "handoff" / args.corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     try:

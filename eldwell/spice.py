@@ -252,6 +252,27 @@ def included_folder(text):
     return folders.pop()
 
 
+def bench_inputs(cells, corner, folder):
+    """Corner, header, prepared cell text, run folder and supply of a command bench.
+
+    Under signoff they come from its environment. Run alone, the bench takes
+    the corner it was given, the netlists that make netlists prepared and
+    its own folder.
+    """
+    if os.environ.get("SIGNOFF_HEADER"):
+        corner = os.environ["SIGNOFF_CORNER"]
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        header = globals()["header"](corner)
+        prepared = ROOT / "build" / "netlist" / "single"
+        text = "".join(f'.include "{prepared / c}.sp"\n' for c in cells)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return corner, header, resolve_includes(text), folder, CORNERS[corner]["vdd"]
+
+
 def circuit(name):
     return (ROOT / "circuits" / f"{name}.sp").read_text()
 

@@ -6,6 +6,8 @@ too. Symbol n leaves at tx.BOUNDARY + n * UI plus its transition's delay.
 
 import numpy as np
 
+from eldwell import lane as measure
+
 from . import channel, sampler, strobe, tx
 
 UI = tx.UI
@@ -153,15 +155,8 @@ def thresholds(params, base, span, trims):
 
 
 def eye_heights(values, levels):
-    """Vertical opening of the three PAM4 eyes: lowest of the upper level minus highest of the lower."""
-    values = np.asarray(values, dtype=float)
-    levels = np.asarray(levels)
-    if values.shape != levels.shape or values.size == 0:
-        raise LinkError("values and levels must be equal and non-empty")
-    eyes = []
-    for low in range(3):
-        below, above = values[levels == low], values[levels == low + 1]
-        if below.size == 0 or above.size == 0:
-            raise LinkError(f"no samples of level {low} or {low + 1}")
-        eyes.append(float(above.min() - below.max()))
-    return eyes
+    """The three PAM4 eye heights, measured exactly as the transistor lane measures them."""
+    try:
+        return measure.eye_heights(values, levels)
+    except measure.MeasureError as err:
+        raise LinkError(str(err)) from None
