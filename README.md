@@ -42,7 +42,7 @@ The lane rows come from the sign-off run below. Unless a row names another run, 
 
 Training around the model of the typical corner ends in done after 37,059 word clocks, and an open or shorted `zq`, a missing strobe and a channel too lossy to train end in FAIL in states 2, 2, 4 and 5 (`python benches/logic.py`). With every data comparator at four sigma of offset, the centring state ends in FAIL, because the trim left after a 40 mV offset cannot reach both edges of the eye (case C3).
 
-The model's error-rate estimate at tt is about 1e-9 and at ff about 5e-8, with worst eyes of 17.5 and 15.1 mV at the apertures. The transistor lane's own eye at tt, over its 128 checked PRBS7 symbols, is 37.6 to 39.2 mV at the apertures. The two are not yet compared on one pattern (`eye_agreement`), and the gap is the first thing to explain.
+The model's error-rate estimate at tt is about 1e-9 and at ff about 5e-8, with worst eyes of 17.5 and 15.1 mV at the apertures (model, `python benches/link.py --corner tt` and `--corner ff`, characterised from the schematic, 131,000 symbols of PRBS31, 2 mV and 1.5 ps rms). The transistor lane's own eye at tt, over its 128 checked PRBS7 symbols, is 37.6 to 39.2 mV at the apertures. The two are not yet compared on one pattern (`eye_agreement`), and the gap is the first thing to explain.
 
 ### Block rows
 
@@ -62,7 +62,7 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.33 % | 0.54 % | 0.26 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
-One planted fault is caught. A package dielectric branch whose resistor is typed ten times too large (`tests/faults/channel_branch_resistor.patch`) spreads that trace's loss tangent by 158 % and fails `channel_tan_delta_package` at every corner, while the channel's loss at 4 GHz still reads 7.06 dB and passes. The faults that must move a model row and the logic bench wait for those rows to be met.
+One planted fault is caught. A package dielectric branch whose resistor is typed ten times too large (`tests/faults/channel_branch_resistor.patch`) spreads that trace's loss tangent by 158 % and fails `channel_tan_delta_package` at every corner, while the channel's loss at 4 GHz still reads 7.06 dB and passes (channel model, `signoff sim ... channel` on a patched copy, and the fault stage of the sign-off run). The faults that must move a model row and the logic bench wait for those rows to be met.
 
 The comparator's aperture delay is 13.4 ps at tt, 17.8 ps at ss and 10.2 ps at ff (`strongarm`), and the lane measures it again at its own corner before it reads any eye.
 
@@ -80,7 +80,7 @@ At ss the tt delay code samples at the symbol boundary, so the comparators read 
 
 ### Cost
 
-The transistor lane holds every block of the data path and the strobe path in transistors, both channel copies and the neighbour. With the gearbox and capture flip-flops replaced by timed sources and their pin capacitance, and a 2 ps maximum step, it took 1,277 CPU s at tt for 180 symbol times (the preamble, eight checked words, the lead-in and the tail), 3.56 CPU s a simulated bit, in the sign-off run with all 8 cores busy. That misses the aim of 3 CPU s a bit. The lane now holds more FinFETs in the serialisers, comparators and strobe receiver than the first one did. The first lane took 6.9 CPU s a bit. The link model's characterisation takes about 13 CPU minutes a corner (transmitter transient 245 s, comparators 240 s, strobe 156 s at tt) and the model itself about 100 s.
+The transistor lane holds every block of the data path and the strobe path in transistors, both channel copies and the neighbour. With the gearbox and capture flip-flops replaced by timed sources and their pin capacitance, and a 2 ps maximum step, it took 1,277 CPU s at tt for 180 symbol times (the idle start, the preamble, eight checked words and the tail), 3.56 CPU s a simulated bit, in the sign-off run with all 8 cores busy. That misses the aim of 3 CPU s a bit. The lane now holds more FinFETs in the serialisers, comparators and strobe receiver than the first one did. The first lane took 6.9 CPU s a bit. The link model's characterisation takes about 13 CPU minutes a corner (transmitter transient 245 s, comparators 240 s, strobe 156 s at tt, from `python benches/link.py --corner tt`) and the model itself about 100 s.
 
 ## How the lane works
 

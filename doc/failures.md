@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures come from the run named in the entry.
+Each entry gives what failed, its cause and the fix. Figures come from the run named in the entry. Where an entry names no run, its figures come from the block's own bench (the one named in `signoff/blocks/` or the entry) on the schematic, with the prepared netlists, at the corner the entry names. None comes from an extracted layout, because nothing is drawn.
 
 ## Channel pulse test on an ideal through
 The first known-answer test of the inverse-FFT pulse response checked the peak value and time of a flat-topped pulse. Cutting the spectrum at 50 GHz leaves 1 % ripple on the top, so the peak could land anywhere along it. We now compare the whole waveform with the exact trapezoid, within 6 % of amplitude, which the rounded corners set.
