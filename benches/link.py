@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""link bench: characterise every block at the corner, build the link model, estimate the error rate.
+"""link bench: characterise every block at the corner, train pam_core on the model, estimate the error rate.
 
 Run by signoff once per corner, or alone as `python benches/link.py --corner ss`.
 """
@@ -19,34 +19,43 @@ sys.path.insert(0, str(ROOT))
 
 from model import ber, centre, channel, link, sampler, strobe, tx  # noqa: E402
 from model import corner as setup  # noqa: E402
+from eldwell import rtl, training  # noqa: E402
 
 SEED = 1
 SYMBOLS = 131072
 NOISE = 2e-3
 JITTER = 1.5e-12
 PARAMS = "link_params.json"
+# base and span after reset (BASE_START and SPAN_START of rtl/pam_train.sv)
+LADDER_START = (9, 9)
 
 
 def characterise(run, log=print):
-    """Every block at the corner, with at most two ngspice runs at a time."""
+    """Every block at the corner, with at most two ngspice runs at a time.
+
+    The comparators are characterised on the ladder codes that training starts
+    from, beside the transmitter, channel and strobe chain. Their offsets are
+    taken against their own tap, so the model uses them at any base and span.
+    """
     vdd = run.corner.vdd
     ladder = sampler.ladder_characterise(run)
     odt = channel.odt_characterise(run)
     dc = tx.driver(run)
     log(f"driver calibrated to codes {dc['pu']} and {dc['pd']}")
 
-    tx_params = tx.transitions(run, dc)
-    channel_params = channel.characterise(run, tx_params, odt, tx_params["pd"])
-    log(f"transmitter: {tx_params['transitions']} transitions")
+    def chain():
+        tx_params = tx.transitions(run, dc)
+        channel_params = channel.characterise(run, tx_params, odt, tx_params["pd"])
+        strobe_params = strobe.characterise(run, channel_params, vdd, run.corner.cfactor)
+        return tx_params, channel_params, strobe_params
 
-    # the comparators sit on the ladder codes of the mean levels at the widest eye
-    means = centre.mean_levels({"tx": tx_params, "channel": channel_params})
-    base, span = sampler.ladder_codes({"ladder": ladder}, means)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        pending = pool.submit(strobe.characterise, run, channel_params, vdd, run.corner.cfactor)
-        sampler_params = sampler.characterise(run, ladder, base, span, SEED, vdd)
-        strobe_params = pending.result()
-    log(f"comparators on base {base} and span {span}")
+        pending = pool.submit(chain)
+        sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1],
+                                              SEED, vdd)
+        tx_params, channel_params, strobe_params = pending.result()
+    log(f"transmitter: {tx_params['transitions']} transitions")
+    log(f"comparators on base {LADDER_START[0]} and span {LADDER_START[1]}")
     return {
         "corner": vars(run.corner),
         "seed": SEED,
@@ -56,6 +65,14 @@ def characterise(run, log=print):
         "sampler": sampler_params,
         "strobe": strobe_params,
     }
+
+
+def train(params_path, folder, log=print):
+    """pam_core's training around the corner; the result and the model settings of its codes."""
+    result = training.train(params_path, folder)
+    log(f"training at the corner: {result['text']} after {result['words']} words")
+    settings = training.model_settings(result) if result["done"] else None
+    return result, settings
 
 
 def main(argv=None):
@@ -71,25 +88,33 @@ def main(argv=None):
         run = setup.from_environment(args.corner, args.out)
         run.folder.mkdir(parents=True, exist_ok=True)
         if args.params:
-            params = setup.load(args.params)
+            params_path = Path(args.params)
+            params = setup.load(params_path)
             print(f"characterised corner read from {args.params}, no block simulated")
         else:
             params = characterise(run)
-            setup.save(params, run.folder / PARAMS)
+            params_path = setup.save(params, run.folder / PARAMS)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         simulation_cpu = cpu.ru_utime + cpu.ru_stime
 
+        result, settings = train(params_path, run.folder / "training")
+        print(f"training_done = {int(settings is not None)}")
+        print(f"training_words = {result['words']}")
+        print(f"training_status = {result['status']}")
+        print(f"ck_en_violations = {result['ck_en_violations']}")
+        if settings is None:
+            # No codes, so no estimate: the rows on the estimate fail for want of a figure
+            print(f"training ended in {result['text']}, so the model has no codes to estimate with")
+            return 0
         pattern = centre.Pattern(args.symbols)
-        settings = centre.train(params, pattern, NOISE, JITTER)
         result = centre.estimate(params, pattern, settings, NOISE, JITTER)
         quiet = centre.quiet_eye(params, pattern, settings)
-    except (setup.CharacterisationError, link.LinkError, ber.EstimateError, ValueError,
-            OSError) as err:
+    except (setup.CharacterisationError, link.LinkError, ber.EstimateError, training.TrainingError,
+            rtl.RtlError, ValueError, OSError) as err:
         print(f"link bench failed: {err}", file=sys.stderr)
         return 1
 
-    print("codes: ideal centring on the model (training by the logic is not built yet)")
-    print(f"ffe taps: {settings['taps']}, trims: {settings['trims']}")
+    print(f"codes from the logic: {settings}")
     eyes = result["eyes"]
     figures = {
         "ber_log10": ber.log10_rate(result["rate"]),
@@ -103,7 +128,7 @@ def main(argv=None):
         "symbols": result["symbols"],
         "noise_mv": NOISE * 1e3,
         "jitter_ps": JITTER * 1e12,
-        "codes_from_logic": 0,
+        "codes_from_logic": 1,
         "delay_code": settings["delay"],
         "skew_code": settings["skew"],
         "strobe_trim_code": settings["strobe_trim"],

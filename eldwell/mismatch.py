@@ -63,13 +63,15 @@ def flatten(text, external=(), title=False):
     return "\n".join(lines) + "\n"
 
 
-def apply(text, seed, sigma=SIGMA, root=None, external=(), title=False):
+def apply(text, seed, sigma=SIGMA, root=None, external=(), title=False, only=None):
     """Flatten and set a drawn `delvtrand` on every FinFET.
 
     Returns the flat text and a table of (path, delvtrand) in netlist order.
     Paths are taken below the top-level instance `root`, so a lane deck with
     root "xlane" draws the same values as an ADC bench for `xadc_even`.
     Seed None gives the nominal circuit, with every given `delvtrand` removed.
+    With `only`, a list of instance paths below root, devices elsewhere stay
+    nominal (the table holds them with 0).
 
     Note that the kit's BSIM-CMG subtracts `delvtrand` from the threshold
     magnitude, so a positive value makes an n or a p device stronger.
@@ -86,6 +88,12 @@ def apply(text, seed, sigma=SIGMA, root=None, external=(), title=False):
             raise NetlistError(f"no devices under a top-level instance {root}")
         prefix = root + "."
 
+    drawn = None
+    if only is not None:
+        drawn = tuple(p.strip().lower().rstrip(".") + "." for p in only)
+        if not drawn:
+            raise NetlistError("only names no instance")
+
     table, seen = [], set()
     for index, path in devices:
         if prefix and path.startswith(prefix):
@@ -94,13 +102,15 @@ def apply(text, seed, sigma=SIGMA, root=None, external=(), title=False):
             raise NetlistError(f"two devices share the path {path}")
         seen.add(path)
         line = _DELVTRAND.sub("", lines[index])
-        if seed is None:
+        if seed is None or (drawn and not path.startswith(drawn)):
             value = 0.0
         else:
             value = draw(seed, path, sigma)
             line += f" delvtrand={value!r}"
         lines[index] = line
         table.append((path, value))
+    if drawn and not any(path.startswith(drawn) for path, _ in table):
+        raise NetlistError(f"no devices under {', '.join(only)}")
     return "\n".join(lines) + "\n", table
 
 

@@ -6,6 +6,7 @@ from eldwell import rtl
 
 COCOTB_MODULES = {
     "ffe_tests": ("pam_ffe", 3),
+    "lms_tests": ("pam_lms", 4),
     "align_tests": ("word_align", 2),
     "monitor_tests": ("train_monitor", 6),
     "training_tests": ("pam_core", 10),

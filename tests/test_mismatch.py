@@ -155,6 +155,23 @@ def test_same_device_same_draw_in_adc_and_lane():
         f"nmos_rvt l=20n nfin=2 delvtrand={value!r}" in lane_text.splitlines()
 
 
+def test_only_draws_under_the_named_instances():
+    _, full = mismatch.apply(LANE_BENCH, seed=3, root="xlane")
+    text, table = mismatch.apply(LANE_BENCH, seed=3, root="xlane", only=["xadc_odd"])
+    full, table = dict(full), dict(table)
+    assert table["xadc_odd.x3.nin1"] == full["xadc_odd.x3.nin1"] != 0.0
+    assert table["xadc_even.x3.nin1"] == 0.0
+    nominal = [line for line in text.splitlines() if line.startswith("n.xlane.xadc_even.")]
+    assert nominal and not any("delvtrand" in line for line in nominal)
+
+
+def test_only_that_matches_nothing_fails():
+    with pytest.raises(NetlistError):
+        mismatch.apply(LANE_BENCH, seed=3, root="xlane", only=["xadc_middle"])
+    with pytest.raises(NetlistError):
+        mismatch.apply(LANE_BENCH, seed=3, root="xlane", only=[])
+
+
 def test_seed_none_is_nominal():
     text = ADC_BENCH.replace("Nin1 outn inp tail vss nmos_rvt l=20n nfin=2",
                              "Nin1 outn inp tail vss nmos_rvt l=20n nfin=2 delvtrand=0.03")

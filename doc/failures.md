@@ -134,3 +134,6 @@ A test patch that gave the pull-up replica the leg resistors of two slices inste
 
 ## A planted serialiser slip crashed at ff
 A test patch that gave the d1 relaunch latch the clocks of the wrong window put 16 wrong symbols of 94 on the serialiser output at ss, but at ff the handoff deck failed its first time point (timestep too small), so the fault stage saw a crash rather than a missed row. A second patch, feeding the window 1 branch from d1 itself, passed the handoff row at every corner, because the bench toggles every input on every cycle and an inverted toggling bit looks like the next cycle's bit. Neither is planted. The handoff bench needs a pattern that does not toggle every input every cycle before it can tell a swapped or inverted input from a clean one.
+
+## FFE taps at the bound together failed the PRBS check at ff
+Training on the model of the fast corner ended in FAIL in state 11 (the PRBS check), with the sign-sign LMS at +2 on both outer taps. On 3-bit codes a single outer tap of 2 can add at most 14 to the FFE output, short of the 16 that moves a decision, but both together add up to 28, and the model's estimate at ff went from log10 -9.0 with either tap alone to -1.3 with both (32,768 PRBS31 symbols, `benches/link.py` on the characterised ff corner). The LMS now keeps the two magnitudes within 2 together (`JOINT` in `rtl/pam_lms.sv`, cocotb `lms_tests`), so the bounded FFE can no longer move a decision at all, as the 3-bit codes leave it no safe authority.
