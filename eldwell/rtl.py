@@ -274,7 +274,8 @@ def cocotb_run(top, module, build_dir, testcase=None, extra_env=None):
     from cocotb_tools.runner import get_runner
 
     _tool("iverilog")
-    build_dir = Path(build_dir)
+    # cocotb runs the tests from tests/logic, so a relative folder would land there
+    build_dir = Path(build_dir).resolve()
     runner = get_runner("icarus")
     runner.build(sources=design_files(CORE_MODULES), hdl_toplevel=top, build_dir=build_dir,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
