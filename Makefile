@@ -4,6 +4,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff/eldwell-pam.toml
 
+# one thread a run: ngspice sets its own, and numpy would take every core
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: setup netlists bench lane test unit signoff plots clean
 
 setup: $(VENV)/.ready

@@ -19,10 +19,14 @@ Xstrobe_rx dqs_rx iref trim0 trim1 trim2 trim3 strobe vdd 0 strobe_rx
 Xdelay strobe strobe_late code0 code1 code2 code3 code4 code5 code6 vdd 0 delay_line
 Xclocks strobe_late enable skew0 skew1 skew2 ck_even ck_odd vdd 0 clock_buffers
 
-* 7 comparator clock pins (2 fF assumed each) and 7 gearbox flip-flop clock
-* pins (0.6 fF assumed each) on each clock
-Cload_even ck_even 0 18.2f
-Cload_odd ck_odd 0 18.2f
+* the lane's wire estimate on the chain's own nets, worth 0.9 ps of ck_even at tt
+Cwire_strobe strobe 0 {@wire@*cfactor}
+Cwire_late strobe_late 0 {@wire@*cfactor}
+
+* each clock's load: seven comparator and seven capture flip-flop clock pins,
+* each measured at the corner as the charge that brings it to half the supply
+Cpins_even ck_even 0 @clock_pins@
+Cpins_odd ck_odd 0 @clock_pins@
 
 .ic v(xstrobe_rx.mean)=@mean@
 .tran 1p @stop@ 0 2p uic

@@ -2,6 +2,8 @@
 """Transistor lane bench: PRBS7 PAM4 from the RTL through serialisers, driver, pads and channel into both ADCs."""
 
 import argparse
+import dataclasses
+import importlib.util
 import json
 import os
 import resource
@@ -14,7 +16,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from eldwell import lane as measure  # noqa: E402
-from eldwell import comparator, rtl, spice, waves  # noqa: E402
+from eldwell import comparator, mismatch, rtl, spice, training, waves  # noqa: E402
+from model import corner as setup  # noqa: E402
+from model import eye, link, tx  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import strongarm  # noqa: E402
@@ -25,7 +29,6 @@ CELLS = ["ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strong
 PARENTS = ["adc", "lane"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CAPTURE = ROOT / "rtl" / "rx_capture.json"
-CODES = ROOT / "benches" / "lane_codes.json"
 
 UI = 125e-12
 CK_PERIOD = 500e-12
@@ -38,6 +41,10 @@ WORDS = 9
 IDLE_CYCLES = 6
 TAIL = 0.8e-9
 MAX_STEP = 2e-12
+# The comparators carry the draws that the link bench characterised, so their
+# trained trims meet the same offsets; the other blocks stay nominal as in the model
+MISMATCH_SEED = 1
+ADCS = ("xadc_even", "xadc_odd")
 
 # Serialiser output window of each input, after the ck0 edge that launched it
 WINDOW = {2: 250e-12, 3: 375e-12, 0: 500e-12, 1: 625e-12}
@@ -90,12 +97,17 @@ def clock_source(name, delay, period):
 
 
 def flop_timing(header, cells, folder):
-    """Clock-to-output delay of the gearbox flip-flop and its D pin capacitance.
+    """Clock-to-output delay of the gearbox flip-flop, its D pin capacitance and its clock-pin load.
 
     The flip-flop is clocked as ck0 is in the lane and drives a serialiser
     input. A second flip-flop takes a D step through 100 ohm while its clock
-    is low, and the charge drawn over the step gives its pin capacitance.
+    is low, and the charge drawn over the step gives its pin capacitance. A
+    third hangs on the clock source through its own 25 ohm, and the model's
+    strobe stage reads its clock-pin load in the same way.
     """
+    from model import strobe as strobe_stage
+
+    pin_circuit, pin_control = strobe_stage.clock_pin_lines("ck_src")
     # The deck starts from uic with the supply ramping up, because the operating
     # point of the flip-flop with a serialiser behind it fails at ff
     lines = ["* gearbox flip-flop timing", header, cells, spice.kit_cells([FLOP]),
@@ -108,20 +120,21 @@ def flop_timing(header, cells, folder):
              f"vpin pin_src 0 pwl(0 0 2250p 0 {2250 + EDGE * 1e12:.0f}p {{vdd}})",
              "rpin pin_src pin 100",
              "vmeter pin pin_dut 0",
-             f"xload 0 vdd ck pin_dut pin_q {FLOP}",
+             f"xload 0 vdd ck pin_dut pin_q {FLOP}", *pin_circuit,
              ".control", f"tran 0.5p 2500p 0 {MAX_STEP * 1e12:.0f}p uic",
              "meas tran supply find v(vdd) at=300p", "let half = supply / 2",
              "meas tran fall trig v(ck) val=$&half rise=2 targ v(qn) val=$&half td=800p fall=1",
              "meas tran rise trig v(ck) val=$&half rise=3 targ v(qn) val=$&half td=1300p rise=1",
              "meas tran charge integ i(vmeter) from=2200p to=2380p",
              "let cpin = charge / supply",
-             "echo tcq_fall = $&fall", "echo tcq_rise = $&rise", "echo cpin = $&cpin",
+             "echo tcq_fall = $&fall", "echo tcq_rise = $&rise", "echo cpin = $&cpin", *pin_control,
              ".endc", ".end"]
     figures = spice.figures(spice.run("\n".join(lines) + "\n", folder, "flop"))
     out = {k: figures.get(k) for k in ("tcq_fall", "tcq_rise", "cpin")}
     if None in out.values() or not (5e-12 < out["tcq_rise"] < 100e-12 and 5e-12 < out["tcq_fall"] < 100e-12
                                     and 0.05e-15 < out["cpin"] < 5e-15):
         raise measure.MeasureError(f"flip-flop timing out of range: {out}")
+    out["clock_pin"] = strobe_stage.clock_pin(figures)
     return out
 
 
@@ -205,6 +218,10 @@ def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps):
         b.append(f"cqe{k} qe{k} 0 {flop['cpin']:.4g}")
         b.append(f"cqo{k} qo{k} 0 {flop['cpin']:.4g}")
 
+    b.append("* capture flip-flop clock pins, seven on each ADC clock beside its comparators")
+    b.append(f"cflops_even ck_even 0 {7 * flop['clock_pin']:.4g}")
+    b.append(f"cflops_odd ck_odd 0 {7 * flop['clock_pin']:.4g}")
+
     saved = (["v(dq_rx)", "v(dq_tx)", "v(ck_even)", "v(ck_odd)", "v(dqs_rx)"]
              + [f"v(qe{k})" for k in range(7)] + [f"v(qo{k})" for k in range(7)]
              + [f"v(xlane.t{k})" for k in range(7)]
@@ -261,7 +278,8 @@ def netlists(signoff_netlist=None):
     return spice.resolve_includes(text), spice.resolve_includes(text + parents)
 
 
-def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, reuse=False):
+def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, reuse=False,
+             seed=MISMATCH_SEED):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.CORNERS[corner]["vdd"]
@@ -279,12 +297,14 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
     nb_start = t_first - (PREAMBLE + 24) * UI
     nb_levels = list(rng.integers(0, 4, n_neighbour))
     nb_times = [0.0] + [nb_start + j * UI for j in range(1, n_neighbour)]
+    nb_sent = [int(level) for level in nb_levels[1:]]
     kept = [j for j, at in enumerate(nb_times) if j == 0 or at > EDGE]
     nb_times, nb_levels = [nb_times[j] for j in kept], [nb_levels[j] for j in kept]
 
     flop = flop_timing(header, cells, folder / "flop")
     taps = ladder_taps(header, cells, codes, folder / "ladder")
     text, saved = deck(header, full, codes, tx_lines, (nb_times, nb_levels), t_stop, flop, taps)
+    text, _ = mismatch.apply(text, seed, title=True, root="xlane", only=ADCS)
     cpu = wall = float("nan")
     if not reuse:
         start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -400,42 +420,93 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
         figures[f"tap{k}_mv"] = v * 1e3
     figures["align_lag_ps"] = lag * 1e12
     figures["align_score"] = score
-    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+    figures["mismatch_seed"] = seed
+    sent = {"symbols": symbols, "first_ps": (t_first - T0) * 1e12, "neighbour": nb_sent,
+            "neighbour_first_ps": (nb_start + UI - T0) * 1e12, "checked_from": PREAMBLE}
+    (folder / "pattern.json").write_text(json.dumps(sent))
     return figures
 
 
-def load_codes(corner, path=CODES):
-    table = json.loads(Path(path).read_text())
-    if corner not in table:
-        raise KeyError(f"no lane codes for corner {corner}")
-    return table[corner]
+def agreement(params, codes, figures, folder):
+    """Worst eye of the model on the lane's own symbols, codes and neighbour, against the lane's."""
+    sent = json.loads((Path(folder) / "pattern.json").read_text())
+    idle = (sent["first_ps"] * 1e-12 - tx.BOUNDARY) / UI
+    lead = (sent["first_ps"] - sent["neighbour_first_ps"]) * 1e-12 / UI
+    if abs(idle - eye.IDLE) > 1e-6 or abs(lead - round(lead)) > 1e-6:
+        raise measure.MeasureError(f"lane symbols are not on the model's grid ({idle}, {lead})")
+    model = eye.pattern_eye(params, sent["symbols"], sent["neighbour"], codes,
+                            first=sent["checked_from"], lead=round(lead))
+    return {"model_eye_even_mv": model.eye_even_mv, "model_eye_odd_mv": model.eye_odd_mv,
+            "model_eye_mv": model.eye_mv,
+            "eye_agreement_pct": eye.eye_agreement(model.eye_mv, figures["eye_mv"])}
+
+
+def link_bench():
+    """benches/link.py as a module, for its characterisation and training."""
+    spec = importlib.util.spec_from_file_location("link_bench", ROOT / "benches" / "link.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def trained_codes(corner, folder, params_path=None):
+    """Characterise the corner (or read params_path), train pam_core on its model, and hand over the codes."""
+    bench = link_bench()
+    run = setup.from_environment(corner, folder / "model")
+    run = dataclasses.replace(run, folder=folder / "model")
+    run.folder.mkdir(parents=True, exist_ok=True)
+    if params_path is None:
+        params = bench.characterise(run, log=lambda text: print(text, file=sys.stderr))
+    else:
+        params = setup.load(params_path)
+    params_path = setup.save(params, run.folder / bench.PARAMS)
+    result = training.train(params_path, folder / "training")
+    return params, result
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--out", default=None)
-    ap.add_argument("--delay", type=int, default=None, help="override the strobe delay code")
+    ap.add_argument("--params", default=None, help="a characterised corner to reuse instead of simulating the blocks")
+    ap.add_argument("--delay", type=int, default=None, help="override the trained strobe delay code")
     ap.add_argument("--aperture", type=float, default=None, help="comparator aperture in ps")
     ap.add_argument("--capture", default=str(CAPTURE), help="capture budget file")
-    ap.add_argument("--reuse", action="store_true", help="measure the waveforms of the last run again")
+    ap.add_argument("--reuse", action="store_true",
+                    help="measure the last run again, with its characterised corner and codes")
     args = ap.parse_args(argv)
 
     if os.environ.get("SIGNOFF_HEADER"):
         corner = os.environ["SIGNOFF_CORNER"]
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         signoff_netlist = os.environ["SIGNOFF_NETLIST"]
     else:
         corner = args.corner
         header = spice.header(corner)
-        folder = Path(args.out or ROOT / "build" / "lane" / corner)
+        folder = Path(args.out or ROOT / "build" / "lane" / corner).resolve()
         signoff_netlist = None
+    folder.mkdir(parents=True, exist_ok=True)
 
-    codes = load_codes(corner)
-    if args.delay is not None:
-        codes = dict(codes, delay=args.delay)
     try:
+        if args.reuse:
+            params = setup.load(folder / "model" / "link_params.json")
+            codes = json.loads((folder / "codes.json").read_text())
+            print("characterisation, training and the lane's run of the last time are reused")
+        else:
+            params, result = trained_codes(corner, folder, args.params)
+            print(f"training_done = {int(result['done'])}")
+            print(f"training_words = {result['words']}")
+            if not result["done"]:
+                # Without trained codes the lane has nothing to run, so its rows fail for want of figures
+                print(f"training at {corner} ended in {result['text']}, so the lane was not run")
+                return 0
+            codes = training.lane_codes(result)
+        if args.delay is not None:
+            codes = dict(codes, delay=args.delay)
+        (folder / "codes.json").write_text(json.dumps(codes, indent=1))
+        print("codes from the logic: " + ", ".join(f"{k} {v}" for k, v in codes.items()))
+
         cells, full = netlists(signoff_netlist)
         capture = comparator.capture_budget(args.capture, corner)
         if args.aperture is None:
@@ -443,10 +514,13 @@ def main(argv=None):
         else:
             aperture = args.aperture
         figures = run_lane(corner, header, folder, codes, cells, full, aperture, capture, args.reuse)
+        figures.update(agreement(params, codes, figures, folder))
     except (spice.SimulationError, measure.MeasureError, comparator.MeasureError, rtl.RtlError,
-            strongarm.BenchError, KeyError) as err:
+            strongarm.BenchError, setup.CharacterisationError, training.TrainingError,
+            link.LinkError, eye.EyeError, KeyError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         return 1
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

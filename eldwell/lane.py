@@ -65,16 +65,6 @@ def eye_heights(values, levels):
     return eyes
 
 
-def eye_agreement(model, lane):
-    """Difference of the model's worst eye from the lane's, in percent of the lane's."""
-    model, lane = float(model), float(lane)
-    if not (np.isfinite(model) and np.isfinite(lane)):
-        raise MeasureError(f"eye heights must be finite, not {model} and {lane}")
-    if lane <= 0:
-        raise MeasureError(f"the lane's eye is closed ({lane}), so there is nothing to agree with")
-    return 100.0 * abs(model - lane) / lane
-
-
 def average_power(t, current, volts, window):
     """Mean power drawn from a supply source over window (start, stop).
 

@@ -5,11 +5,16 @@ in model time) and reaches dqs_rx through the channel copy, DELAY later. The
 even clock rises delay[code] after each rising mean crossing at dqs_rx and
 the odd clock follows it by odd_offset[skew]; the receiver trim moves both.
 Delay codes are measured on every coarse tap and every fine step, and a code
-is the sum of its coarse and fine parts, checked on two further codes.
+is the sum of its coarse and fine parts, checked on two further codes. Each
+clock carries the lane's loads, seven comparators and seven capture flip-flop
+clock pins, whose load is measured at the corner first.
 """
+
+import math
 
 import numpy as np
 
+from eldwell import spice
 from eldwell import strobe as sweep
 from eldwell import waves
 
@@ -30,6 +35,17 @@ TRIM_POINTS = (4, 12)
 # the channel leaves the fifth harmonic of the strobe at about a millivolt
 HARMONICS = 5
 CHECKS = (127, 63)
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+FLOPS = 7
+COMPARATORS = 7
+# a comparator as the ADC leaves it with a quiet input: input above its tap, cal and trim low
+COMPARATOR_LOAD = ["vclockpin_in clockpin_in 0 {0.26*vdd}", "vclockpin_ref clockpin_ref 0 {0.24*vdd}",
+                   "xclockpin clockpin_in clockpin_ref clockpin 0 0 0 0 0 0 0 clockpin_q clockpin_qb "
+                   "vdd 0 strongarm"]
+# the clock-pin deck clocks as ck0 does in the lane, and reads its third rising edge
+PIN_CLOCK = "pulse(0 {vdd} 400p 20p 20p 230p 500p)"
+PIN_EDGE = 1400e-12
+PIN_WINDOW = (-10e-12, 100e-12)
 
 
 class StrobeError(setup.CharacterisationError):
@@ -115,29 +131,86 @@ def code_sources(steps, start):
     return "\n".join(lines)
 
 
-def deck(run, channel_params, vdd, cfactor):
+def clock_pin_lines(source, edge=PIN_EDGE, load=None):
+    """A capture flip-flop hung on the clock at source through 25 ohm and a meter,
+    and the control lines that echo its clock-pin load as clock_pin.
+
+    The load is the charge drawn into the pin from the start of the rising edge
+    at edge until the pin crosses half the supply, over half the supply. We
+    stop at the crossing because the pin's own inverter switches after it and
+    draws more charge then, which does not slow the crossing. A capacitor of
+    the whole edge's charge over vdd (0.47 fF at tt) put ck_even 0.8 ps later
+    than seven kit flip-flops did in a transistor run of the strobe path.
+    """
+    start, end = (edge + x for x in PIN_WINDOW)
+    circuit = [f"rclockpin {source} clockpin_drive 25",
+               "vclockpin clockpin_drive clockpin 0"]
+    circuit += load or [f"xclockpin 0 vdd clockpin 0 clockpin_qn {FLOP}"]
+    control = [f"meas tran clockpin_supply find v(vdd) at={edge * 1e12:.0f}p",
+               "let clockpin_half = clockpin_supply / 2",
+               f"meas tran clockpin_middle when v(clockpin)=$&clockpin_half rise=1 "
+               f"from={start * 1e12:.0f}p to={end * 1e12:.0f}p",
+               f"meas tran clockpin_charge integ i(vclockpin) from={start * 1e12:.0f}p to=$&clockpin_middle",
+               "let clock_pin = clockpin_charge / clockpin_half",
+               "echo clock_pin = $&clock_pin"]
+    return circuit, control
+
+
+def clock_pin_deck(header, cells, edge=PIN_EDGE, load=None):
+    circuit, control = clock_pin_lines("clock", edge, load)
+    # the supply ramps from zero, as in the lane's flip-flop deck
+    lines = ["* capture flip-flop clock pin", header, cells,
+             "vsupply vdd 0 pwl(0 0 200p {vdd})",
+             f"vclock clock 0 {PIN_CLOCK}"] + circuit
+    lines += [".control", f"tran 0.5p {(edge + 200e-12) * 1e12:.0f}p 0 2p uic"] + control
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_pin(figures):
+    """The clock-pin load that a run echoed, in farads."""
+    value = figures.get("clock_pin")
+    if value is None or not math.isfinite(value) or not 0.05e-15 < value < 5e-15:
+        raise StrobeError(f"capture flip-flop clock pin reads {value}")
+    return value
+
+
+def flop_clock_pin(run):
+    deck_text = clock_pin_deck(f".include {run.header}", spice.kit_cells([FLOP]))
+    return clock_pin(spice.figures(setup.run(deck_text, run.folder / "strobe", "clock_pin")))
+
+
+def comparator_clock_pin(run):
+    """A strongarm's clock-pin load, read as the flip-flop's is."""
+    deck_text = clock_pin_deck(f".include {run.header}", f".include {run.netlist}", load=COMPARATOR_LOAD)
+    return clock_pin(spice.figures(setup.run(deck_text, run.folder / "strobe", "comparator_pin")))
+
+
+def deck(run, channel_params, vdd, cfactor, flop_pin, comparator_pin):
     grid, wave, mean, _ = pad_waveform(channel_params, vdd)
-    steps = schedule()
-    start = np.concatenate([[0.0], np.cumsum([s[3] for s in steps]) * PERIOD])
-    # changes land a quarter period after a rising source crossing, well clear of the edges read
-    start[1:] += PERIOD / 4
+    steps, start = windows()
     # one period past the last window, so that its last even edge has an odd one after it
     stop = start[-1] + PERIOD
     average, parts = harmonics(grid, wave, cfactor)
     text = setup.fill(setup.template("char_strobe"), header=run.header, netlist=run.netlist,
                       mean=f"{mean:.5f}", codes=code_sources(steps, start),
-                      strobe=sources(average, parts), stop=f"{stop * 1e12:.0f}p")
+                      strobe=sources(average, parts), stop=f"{stop * 1e12:.0f}p",
+                      clock_pins=f"{FLOPS * flop_pin + COMPARATORS * comparator_pin:.4g}",
+                      wire=f"{spice.CWIRE:.4g}")
     return text, steps, start
 
 
 def characterise(run, channel_params, vdd, cfactor):
-    text, steps, start = deck(run, channel_params, vdd, cfactor)
+    flop_pin = flop_clock_pin(run)
+    comparator_pin = comparator_clock_pin(run)
+    text, steps, start = deck(run, channel_params, vdd, cfactor, flop_pin, comparator_pin)
     folder = run.folder / "strobe"
     setup.run(text, folder, "char_strobe")
     data = waves.read_wrdata(folder / "strobe.txt", ["v(dqs_rx)", "v(strobe)", "v(strobe_late)",
                                                      "v(ck_even)", "v(ck_odd)"])
     _, _, _, delay = pad_waveform(channel_params, vdd)
-    return measure(data, steps, start, vdd, delay)
+    return dict(measure(data, steps, start, vdd, delay), flop_clock_pin=flop_pin,
+                comparator_clock_pin=comparator_pin)
 
 
 def measure(data, steps, start, vdd, channel_delay):
@@ -155,10 +228,7 @@ def measure(data, steps, start, vdd, channel_delay):
     readings = []
     for k, step in enumerate(steps):
         edge = sweep.last_edge(even, start[k], start[k + 1] - 10e-12)
-        later = odd[odd > edge]
-        if later.size == 0:
-            raise StrobeError(f"no ck_odd edge after ck_even in window {k}")
-        readings.append((sweep.phase(pad, edge), later[0] - edge))
+        readings.append((sweep.phase(pad, edge), odd_after(even, odd, start[k], start[k + 1], k)))
 
     phases = np.array([r[0] for r in readings])
     chain = [pad] + [waves.crossings(t, data[f"v({node})"], half, True)
@@ -190,7 +260,7 @@ def measure(data, steps, start, vdd, channel_delay):
     trims = {TRIM: (0.0, readings[0][1])}
     for k, s in enumerate(steps):
         if s[2] != TRIM:
-            trims[s[2]] = (phases[k] - insertion, readings[k][1])
+            trims[s[2]] = (wrapped(phases[k] - insertion), readings[k][1])
     window = (start[0] + SETTLE, start[1])
     return {
         "delays": table.tolist(),
@@ -204,6 +274,33 @@ def measure(data, steps, start, vdd, channel_delay):
         "duty_even": sweep.duty(even, even_fall, *window),
         "duty_odd": sweep.duty(odd, odd_fall, *window),
     }
+
+
+def odd_after(even, odd, start, end, window):
+    """ck_odd after ck_even, from the last pair of the window that ends before the window does.
+
+    The pair of the window's last even edge can end after the next window's
+    codes have arrived, which at ff read the next skew code.
+    """
+    for edge in even[(even >= start) & (even < end - 10e-12)][::-1]:
+        later = odd[odd > edge]
+        if later.size and later[0] < end - 10e-12:
+            return float(later[0] - edge)
+    raise StrobeError(f"no ck_even and ck_odd pair inside window {window}")
+
+
+def wrapped(shift):
+    """A time shift brought within half a period of zero."""
+    return float((shift + PERIOD / 2) % PERIOD - PERIOD / 2)
+
+
+def windows():
+    """Settings of the characterisation run and the start of each one's window."""
+    steps = schedule()
+    start = np.concatenate([[0.0], np.cumsum([s[3] for s in steps]) * PERIOD])
+    # changes land a quarter period after a rising source crossing, well clear of the edges read
+    start[1:] += PERIOD / 4
+    return steps, start
 
 
 def trim_effect(codes, values, trim):

@@ -80,22 +80,6 @@ def test_eye_missing_level_fails():
         m.eye_heights([0.0, 0.1, 0.3], [0, 1, 3])
 
 
-def test_eye_agreement_known_and_both_orders():
-    assert m.eye_agreement(0.030, 0.040) == pytest.approx(25.0)
-    assert m.eye_agreement(0.050, 0.040) == pytest.approx(25.0)
-    # the lane's eye is the reference, so swapping the two changes the figure
-    assert m.eye_agreement(0.040, 0.030) == pytest.approx(33.333, rel=1e-4)
-    assert m.eye_agreement(0.020, 0.040) == pytest.approx(50.0)
-
-
-def test_eye_agreement_closed_or_garbled_fails():
-    for model, lane in ((0.03, 0.0), (0.03, -0.01), (float("nan"), 0.04), (0.03, float("inf"))):
-        with pytest.raises(m.MeasureError):
-            m.eye_agreement(model, lane)
-    with pytest.raises(ValueError):
-        m.eye_agreement("wide", 0.04)
-
-
 def test_average_power_sign_and_value():
     t = np.linspace(0, 1e-9, 1001)
     current = np.full_like(t, -2e-3)

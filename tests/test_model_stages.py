@@ -242,21 +242,26 @@ def square(t, rises, width, vdd=0.7, edge=4e-12):
     return vdd * v
 
 
-def synthetic_strobe(coarse_step=14e-12):
-    steps = strobe.schedule()
-    start = np.concatenate([[0.0], np.cumsum([s[3] for s in steps]) * strobe.PERIOD])
-    start[1:] += strobe.PERIOD / 4
-    t = np.arange(0, start[-1], 0.5e-12)
+def synthetic_strobe(coarse_step=14e-12, insertion=80e-12, odd_own_window=False):
+    """A clean strobe path; with odd_own_window each ck_odd edge takes the skew and trim
+    of the window that it leaves in, as the clock buffers do at ff."""
+    steps, start = strobe.windows()
+    # the deck runs one period past the last window
+    t = np.arange(0, start[-1] + strobe.PERIOD, 0.5e-12)
     pad_rises = np.arange(10e-12, start[-1], strobe.PERIOD)
 
     def delay(code, trim):
-        return 80e-12 + coarse_step * (code // 8) + 1.5e-12 * (code % 8) + 2e-12 * (trim - 8)
+        return insertion + coarse_step * (code // 8) + 1.5e-12 * (code % 8) + 2e-12 * (trim - 8)
+
+    def window(at):
+        return steps[min(max(0, np.searchsorted(start, at, side="right") - 1), len(steps) - 1)]
 
     even, odd, late = [], [], []
     for r in pad_rises:
-        k = max(0, np.searchsorted(start, r, side="right") - 1)
-        code, skew, trim, _ = steps[min(k, len(steps) - 1)]
+        code, skew, trim, _ = window(r)
         even.append(r + delay(code, trim))
+        if odd_own_window:
+            _, skew, trim, _ = window(even[-1] + 125e-12)
         odd.append(even[-1] + 125e-12 + 1e-12 * (skew - 4) + 0.5e-12 * (trim - 8))
         late.append(r + 20e-12 + delay(code, trim) - 50e-12)
     data = {"time": t,
@@ -289,6 +294,18 @@ def test_strobe_delays_unwrap_past_a_period_and_read_skew_and_trim():
         strobe.even_time(result, 0, 128)
     with pytest.raises(strobe.StrobeError):
         strobe.odd_offset(result, 8)
+
+
+def test_strobe_reads_whole_pairs_and_wraps_trim_shifts():
+    # code 0 takes 245 ps, so trim 12 crosses a period, and every ck_odd after the
+    # last ck_even of a window leaves with the next window's codes
+    data, steps, start, _ = synthetic_strobe(insertion=245e-12, odd_own_window=True)
+    result = strobe.measure(data, steps, start, 0.7, 400e-12)
+    assert np.allclose(result["odd_offset"], [125e-12 + 1e-12 * (s - 4) for s in range(8)], atol=0.3e-12)
+    assert np.allclose(result["trim_even_shift"], [-8e-12, 0.0, 8e-12], atol=0.3e-12)
+    assert np.allclose(result["trim_odd_offset"], [123e-12, 125e-12, 127e-12], atol=0.3e-12)
+    assert strobe.wrapped(-238e-12) == pytest.approx(12e-12)
+    assert strobe.wrapped(130e-12) == pytest.approx(-120e-12)
 
 
 def test_strobe_missing_clock_fails():
@@ -394,3 +411,119 @@ def test_aperture_from_the_tie_and_the_input_lag():
     edges = np.array([sampler.edge(side, j) + 15e-12 for j in range(sampler.CYCLES)])
     aperture = sampler.aperture_time(data, side, 0, threshold, 20e-12, trials, edges)
     assert aperture == pytest.approx(20e-12 + 3e-12 - 15e-12, abs=0.3e-12)
+
+
+FAKE_FLOP = """.subckt DFFHQNx1_ASAP7_75t_R vss vdd clk d qn
+c0 clk vss 0.3f
+c1 clk vdd 0.2f
+c2 d vss 1f
+r0 qn vss 1k
+.ends
+"""
+
+
+def test_clock_pin_charge_known_and_rising_edge_only(tmp_path):
+    from eldwell import spice
+    header = ".param vdd=0.7"
+    log = corner.run(strobe.clock_pin_deck(header, FAKE_FLOP), tmp_path / "rise", "pin")
+    assert strobe.clock_pin(spice.figures(log)) == pytest.approx(0.5e-15, rel=0.02)
+    # a window that starts on a falling edge holds no rising crossing
+    with pytest.raises(corner.CharacterisationError):
+        corner.run(strobe.clock_pin_deck(header, FAKE_FLOP, edge=strobe.PIN_EDGE + 250e-12),
+                   tmp_path / "fall", "pin")
+
+
+def test_clock_pin_missing_or_garbled_fails():
+    for figures in ({}, {"clock_pin": float("nan")}, {"clock_pin": -0.47e-15}, {"clock_pin": 47e-15},
+                    {"cpin": 0.47e-15}):
+        with pytest.raises(strobe.StrobeError):
+            strobe.clock_pin(figures)
+    assert strobe.clock_pin({"clock_pin": 0.47e-15}) == 0.47e-15
+
+
+def capacitance(text):
+    """A capacitor's value as the decks write it: 3.29e-15, 0.3f or {1.5e-16*cfactor} (at cfactor 1)."""
+    text = text.strip("{}")
+    if text.endswith("*cfactor"):
+        text = text[:-len("*cfactor")]
+    return float(text[:-1]) * 1e-15 if text.endswith("f") else float(text)
+
+
+def net_loads(text, net):
+    """Leaf loads on a net of a deck: capacitors, and instances of subcircuits that the
+    deck does not define, with their port nets named from the top."""
+    from eldwell import spice
+    bodies, top, name, control = {}, [], None, False
+    # the first line is the title
+    for line in spice.join_continuations(text)[1:]:
+        fields = line.split()
+        if fields and fields[0].lower() in (".control", ".endc"):
+            control = fields[0].lower() == ".control"
+        if not fields or fields[0].startswith("*") or control:
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1].lower()
+            bodies[name] = ([f.lower() for f in fields[2:]], [])
+        elif fields[0].lower().startswith(".ends"):
+            name = None
+        elif not fields[0].startswith("."):
+            (bodies[name][1] if name else top).append([f.lower() for f in fields])
+
+    loads = []
+
+    def walk(elements, nets, prefix):
+        for fields in elements:
+            ports = [nets.get(f, prefix + f) for f in fields[1:]]
+            if fields[0][0] == "c" and net in ports[:2]:
+                loads.append(("c", capacitance(fields[3])))
+            elif fields[0][0] == "x" and fields[-1] in bodies:
+                inner, body = bodies[fields[-1]]
+                walk(body, {**dict(zip(inner, ports[:-1])), "0": "0"}, f"{prefix}{fields[0]}.")
+            elif fields[0][0] == "x" and net in ports[:-1]:
+                loads.append((fields[-1], tuple(ports[:-1])))
+
+    walk(top, {"0": "0"}, "")
+    return sorted(loads, key=str)
+
+
+def test_strobe_deck_loads_each_clock_as_the_lane_does(tmp_path):
+    import importlib.util
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("lane_bench", root / "benches" / "lane.py")
+    lane_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lane_bench)
+
+    run = corner.from_environment("tt", tmp_path)
+    time = np.arange(-100e-12, 7.9e-9, 1e-12)
+    params = {"time": time, "strobe": (time >= 330e-12).astype(float), "gain": 0.5}
+    model_deck, _, _ = strobe.deck(run, params, 0.7, 1.0, 0.47e-15, 0.36e-15)
+
+    codes = {"fir": 1, "pu": 16, "pd": 16, "base": 9, "span": 9, "trim_even": [0] * 7,
+             "trim_odd": [0] * 7, "delay": 29, "skew": 4, "strobe_trim": 8, "iref_sink_ua": 20,
+             "vdd": 0.7}
+    flop = {"tcq_rise": 47e-12, "tcq_fall": 46e-12, "cpin": 0.55e-15, "clock_pin": 0.47e-15}
+    parents = "".join((corner.PREPARED / f"{name}.sp").read_text() for name in ("adc", "lane"))
+    lane_deck, _ = lane_bench.deck("* tt", parents, codes, ["0" * 24], ([0.0], [0]), 1e-9, flop, [0.1] * 7)
+
+    for clock in ("ck_even", "ck_odd"):
+        # the model lumps the comparators' clock pins, measured as the flip-flop's are
+        loads = net_loads(model_deck, clock)
+        assert [x for x in loads if x[0] == "c"] == [("c", pytest.approx(7 * (0.47e-15 + 0.36e-15),
+                                                                         rel=1e-3, abs=0))]
+        assert len([x for x in loads if x[0] == "clock_buffers"]) == 1
+        assert len(loads) == 2
+
+        # the lane holds the comparators themselves
+        loads = net_loads(lane_deck, clock)
+        assert [x for x in loads if x[0] == "c"] == [("c", pytest.approx(7 * 0.47e-15, rel=1e-3, abs=0))]
+        assert len([x for x in loads if x[0] == "clock_buffers"]) == 1
+        comparators = [x[1] for x in loads if x[0] == "strongarm"]
+        assert len(comparators) == 7
+        assert len(loads) == 9
+
+    # the chain's own nets carry the same wire estimate in both
+    for node in ("strobe", "strobe_late"):
+        model = [x for x in net_loads(model_deck, node) if x[0] == "c"]
+        lane = [x for x in net_loads(lane_deck, f"xlane.{node}") if x[0] == "c"]
+        assert model == lane == [("c", pytest.approx(0.15e-15, rel=1e-3, abs=0))]

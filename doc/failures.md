@@ -137,3 +137,18 @@ A test patch that gave the d1 relaunch latch the clocks of the wrong window put 
 
 ## FFE taps at the bound together failed the PRBS check at ff
 Training on the model of the fast corner ended in FAIL in state 11 (the PRBS check), with the sign-sign LMS at +2 on both outer taps. On 3-bit codes a single outer tap of 2 can add at most 14 to the FFE output, short of the 16 that moves a decision, but both together add up to 28, and the model's estimate at ff went from log10 -9.0 with either tap alone to -1.3 with both (32,768 PRBS31 symbols, `benches/link.py` on the characterised ff corner). The LMS now keeps the two magnitudes within 2 together (`JOINT` in `rtl/pam_lms.sv`, cocotb `lms_tests`), so the bounded FFE can no longer move a decision at all, as the 3-bit codes leave it no safe authority.
+
+## Error-rate estimate at ss short of 1e-12 (three attempts)
+The model's estimate at ss is log10 -9.36 with the codes of ideal centring and -6.03 with the codes that the logic trains (131,000 symbols of PRBS31, 2 mV and 1.5 ps rms, model characterised from the schematic, `benches/link.py --params` on the saved ss corner). The worst eye is 18 mV. An ideal eye of 54 mV loses 30 mV to the channel's residual ISI after the 3/15 FIR (the skin-effect tail, post-cursors two to six at 0.016 to 0.019 of a level step each), 5 mV to the neighbour's crosstalk and about 1.4 mV to sampling phase and aperture spread. About 3 mV more margin on every data decision would meet the row. Three attempts within the training arithmetic were run on the model:
+
+1. Each ADC's sampling phase chosen by the estimate rather than by the widest eye (delay 46, skew 2): -9.83, the best figure. The logic would need a margined strobe sweep.
+2. Each data threshold chosen by the estimate on 8,192 symbols: -8.85, because a short set holds too few of the worst symbols. Not worth longer counts in the centring state.
+3. Outer FFE taps within ±4 instead of ±2: the best taps stay at (0, 16, 0), -9.36. On 3-bit codes one flipped code moves the FFE output by half a level, far more than the few millivolts of ISI.
+
+Circuit changes were estimated by scaling the characterised ss corner and retraining by ideal centring: a driver swing 1.5 times larger gives -12.28 (not available from one 0.7 V supply with 50 Ω at both ends), a FIR weight of 1/4 gives -8.40, 100 fF pads -9.13, half the crosstalk -10.39, and no neighbour at all -11.58. The residual ISI alone keeps the row open, so meeting it needs more equalisation than one fixed post-cursor tap, together with less crosstalk. The logic's own centring loses a further 3 decades at ss, because its trims leave the data thresholds up to 7.1 mV above their eye centres (T3 of the even ADC), which is the next thing to mend on the logic side.
+
+## Model clocks later than the lane's
+On the lane's own pattern and codes the model's worst eye at tt was 17 % below the lane's, and the model's `ck_even` rose 9.2 ps later than the lane's at tt and 17.5 ps at ss, although the strobe reached the pad at the same time in both. The strobe stage loaded each clock with an assumed 18.2 fF, while the lane carried its seven comparators (about 0.45 fF of clock pin each) and no capture flip-flops, and the model lacked the wire estimate of `strobe` and `strobe_late`. The lane now loads each clock with the seven capture flip-flops' clock pins as well, and the model's strobe stage measures a flip-flop's and a comparator's clock pin at the corner (charge to half the supply over half the supply) and lumps seven of each on each clock, with the same wire loads. In a short transistor run of the strobe path the model's `ck_even` then lands within 0.3 ps at tt and 0.85 ps at ss (with real comparators on the clocks; the lumped pins gave the same edge within 0.05 ps). Real comparators in the model's deck made the strobe stage six times slower, so they are lumped.
+
+## Strobe stage read the wrong window at ss and ff
+At ss the code-0 delay (261 ps) is longer than a strobe period, so the shift of strobe trim 4 was read as -238.2 ps instead of +11.8 ps. At ff each skew setting was read from the `ck_odd` edge of the next window (skew 7 read 120.8 ps). Every trim shift is now brought within half a period, and each skew is read from the last even and odd pair inside its own window.
