@@ -96,11 +96,11 @@ A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T
 
 ## The lane bench
 
-`benches/lane.py` is the sign-off bench `lane`. The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner with a flip-flop driving a serialiser. The deck then holds the whole transistor lane, both channel instances and the neighbour driven with its own PAM4 pattern through 50 Ω on the victim's clock. Each SR output carries the capture flip-flop's D pin capacitance, and the bench reads it at both ends of the capture window, the earliest and the latest instant at which a flip-flop on the comparator's clock net may sample it. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
+`benches/lane.py` is the sign-off bench `lane`. It starts as the `link` bench does: it characterises every block at its corner, builds the link model and lets `pam_core` train itself around that model in Icarus (cocotb, `tests/logic/corner_training.py`). The trained codes (ZQ pull-up and pull-down, ladder base and span, the 14 comparator trims, strobe delay, `ck_odd` skew and strobe trim) then enter the transistor deck as static control inputs. If training ends in FAIL, the lane is not run and its rows fail for want of figures.
 
-After the transient the bench lines the symbol windows up with the ADC input waveform by correlation and decodes every comparator word as `therm_decode` does. It counts errors against the bits sent, after one alignment offset, and counts every sent bit that was not received as an error. It also prints the RX RTL checker's own count, each comparator's decisions that disagree with the ADC input at its aperture against its tap, the eye at the apertures, the supply power of each group of blocks and of the four transmit phases over the checked symbols, and its CPU seconds a simulated bit.
+The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner. The deck then holds the whole transistor lane, both channel instances and the neighbour driven with its own PAM4 pattern through 50 Ω on the victim's clock. The comparators carry mismatch seed 1, the same per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) that the characterisation gave them, so the trained trims meet the offsets they were trained on. The other blocks stay nominal, as they are in the model. Each SR output carries the capture flip-flop's D pin capacitance, each ADC clock carries seven capture flip-flop clock pins beside its comparators, and the bench reads every SR output at both ends of the capture window. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
 
-The lane runs without mismatch for now. The per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) is used by the `duty`, `impedance` and `link` benches. The codes in `benches/lane_codes.json` were set by hand at tt (delay code 29) and are used at ss and ff too, until training on the model sets them per corner.
+After the transient the bench lines the symbol windows up with the ADC input waveform by correlation and decodes every comparator word as `therm_decode` does. It counts errors against the bits sent, after one alignment offset, and counts every sent bit that was not received as an error. It also prints the RX RTL checker's own count, each comparator's decisions that disagree with the ADC input at its aperture against its tap, the eye at the apertures, the supply power of each group of blocks and of the four transmit phases over the checked symbols, and its CPU seconds a simulated bit. Finally the model of the same corner is run on the lane's own symbols, neighbour and codes (`model/eye.py`), and its worst eye at the apertures is compared with the lane's (`eye_agreement_pct`).
 
 ## Getting started
 
