@@ -109,7 +109,8 @@ of ``signoff/pending``.
        symbol offsets, with ``word_rx`` compared against ``word_tx`` from every offset.
      - ``word_align`` in ``pam_core`` and its cocotb test over all 16 offsets on the test
        stand-in. The transistor lane counts its errors against the bits sent after one alignment
-       offset, so a slipped symbol counts. Pending until the ``logic`` bench runs on the model.
+       offset, so a slipped symbol counts. Training on the model of every corner (``link`` and
+       ``lane`` benches) aligns words before its PRBS check.
    * - C2
      - Stepping the delay code on a running strobe (63 to 64 changes all coarse bits) can pass a
        runt or extra clock pulse into logic timed for 250 ps and slip the FIFO pointers.
@@ -118,7 +119,8 @@ of ``signoff/pending``.
        gearbox counter and both FIFO pointers before counting errors.
      - The sequencer closes ``ck_en`` around every delay and skew change and resets the
        gearbox after it (cocotb tests on the test stand-in). The enable's whole-pulse gating is
-       in ``benches/clock_buffers_tb.sp``. Pending until the ``logic`` bench runs on the model.
+       in ``benches/clock_buffers_tb.sp``. The cocotb harness counts delay or skew changes with
+       the enable open (``ck_en_violations``), 0 in training on the model at every corner.
    * - C3
      - With a trim of about four sigma of offset, a data comparator far from zero offset has
        too little trim left to find both edges of its eye in the vertical sweep.
@@ -145,8 +147,9 @@ of ``signoff/pending``.
      - major
      - Estimate the error rate over at least 100,000 symbols of PRBS31 with an independent
        neighbour, and centre the thresholds on PRBS15 or PRBS31 too.
-     - Not built yet (pending ``case-ber-pattern``), with the link model. ``prbs_gen`` already
-       offers PRBS15 and PRBS31.
+     - ``link`` bench: the estimate runs over 131,000 symbols of PRBS31 with an independent
+       neighbour (``model_ber``, not met at ss, see ``doc/failures.md``). ``prbs_gen`` offers
+       PRBS15 and PRBS31.
    * - L1
      - The comparators decide about 20 ps after their clock edge, so the hand-set code that put
        the edge at the eye centre put the decisions at 0.73 UI, where the tt eye is 7.5 mV.

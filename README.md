@@ -13,36 +13,35 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The transistor lane carries PRBS7 PAM4 through pads and channel without an error at the typical corner. At the slow and fast corners it still runs with the typical corner's hand-set codes, because the logic's training on the link model does not yet hand its codes to the lane, and at ss those codes sample at the symbol edge. Every block row is met at every corner, and so are the impedance rows on the codes that the logic's ZQ search found. The link model estimates an error rate of about 4e-10 at ss, short of the specification's 1e-12, because its worst eye at the apertures is 15 to 18 mV against a 50 mV budget (see below).
+The lane trains itself. At every corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch. It carries PRBS7 PAM4 through pads and channel without an error at tt, ss and ff, with an eye of 37.7 to 38.9 mV at the apertures, and the model's eye on the same symbols agrees within 6 %. Every block row is met at every corner, and so are the impedance rows, the offset after trim and the delay rows. Two rows stay open. The link model's error-rate estimate at ss is about 1e-6 with the logic's codes and 4e-10 with ideal centring, against the specification's 1e-12, and the logic bench's case with data comparators at four sigma of offset (C3) still ends in FAIL.
 
-The lane rows come from the sign-off run below. Unless a row names another run, the other figures come from these runs on the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists): `signoff sim signoff/eldwell-pam.toml BENCH --corner C` for the block benches, and `python benches/lane.py --corner C --delay N` for the transistor lane (development runs of the committed circuits). The last whole `signoff run` is recorded under "Sign-off run" below.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. ss and ff lane figures come from `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 03574ae, and the others from the sign-off run recorded below unless a row names another run.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| `prbs_typical` | 0 errors | 0 of 256 bits (delay code 29) | | | schematic, `lane` | met |
-| `prbs` | 0 errors, logic's codes | 0 | 71 of 256 with the tt codes | 24 of 256 with the tt codes | schematic, `lane` | not met (pending) |
+| `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 (tt run below) | 0 of 256 | 0 of 256 | schematic, `lane` | met |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, `lane` | met |
-| `energy` | at most 0.9 pJ/bit | 0.298 pJ/bit (4.77 mW) | | | schematic, `lane` | met |
-| `eye_agreement` | within 20 % | not built | | | model against schematic | pending |
+| `energy` | at most 0.9 pJ/bit | 0.291 pJ/bit (tt run below) | | | schematic, `lane` | met |
+| `eye_agreement` | within 20 % | 0.2 % (model 34.0, lane 34.1 mV, tt run below) | 5.9 % (model 35.4, lane 37.7 mV) | 1.7 % (model 38.5, lane 37.9 mV) | model against schematic, `lane` | met |
 | `driver_impedance_low` / `_high` | 45 to 55 Ω | 50.4 to 52.4 Ω | 51.1 to 53.8 Ω | 51.0 to 52.0 Ω | schematic, `impedance`, seed 1 | met |
 | `termination_low` / `_high` | 45 to 55 Ω | 50.4 to 51.2 Ω | 51.2 to 52.3 Ω | 51.0 to 51.6 Ω | schematic, `impedance`, seed 1 | met |
 | `return_loss` | at least 12 dB | 16.2 dB | 15.1 dB | 17.0 dB | schematic, `impedance`, seed 1 | met |
 | `return_loss_stretch` | at least 15 dB | 16.2 dB | 15.1 dB | 17.0 dB | schematic, `impedance`, seed 1 | met (stretch) |
-| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | not built | | | pending |
+| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 3.4 mV worst of 112 (untrimmed sigma 7.0 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus | met |
 | `delay_range` | at least 140 ps | 237.3 ps | 318.8 ps | 192.0 ps | schematic, `strobe`, seed 1 | met |
 | `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1 | met |
 | `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1 | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel` | met |
-| `model_ber` | log10 at most -12 at ss | | -9.36 | | model, `link` (estimate over 131,000 symbols of PRBS31, 2 mV and 1.5 ps rms) | not met (pending) |
+| `model_ber` | log10 at most -12 at ss | | -6.04 | | model, `link` (estimate over 131,000 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic` | met |
-| `logic_bench` | 0 failed tests | 1 of 6 (data comparators at four sigma of offset end in FAIL while centring) | | | cocotb and Icarus around the model of tt, `logic` | not met (pending) |
+| `logic_bench` | 0 failed tests | 1 of 6 (C3), last run before the lane's training was built | | | cocotb and Icarus around the model of tt, `logic` | not met (pending) |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-Training around the model of the typical corner ends in done after 37,059 word clocks, and an open or shorted `zq`, a missing strobe and a channel too lossy to train end in FAIL in states 2, 2, 4 and 5 (`python benches/logic.py`). With every data comparator at four sigma of offset, the centring state ends in FAIL, because the trim left after a 40 mV offset cannot reach both edges of the eye (case C3).
+The project's row `link_training_done` holds training on the model to done at every corner. In the runs above it took 12,076 word clocks at ss and 36,873 at tt (model, `link` and `lane`). The logic bench's FAIL cases (open or shorted `zq`, no strobe, a channel too lossy to train) end in FAIL in states 2, 2, 4 and 5. With every data comparator at four sigma of offset, the centring state ends in FAIL, because the trim left after the offset cannot reach both edges of the eye (case C3).
 
-The model's error-rate estimate at tt is about 1e-9 and at ff about 5e-8, with worst eyes of 17.5 and 15.1 mV at the apertures (model, `python benches/link.py --corner tt` and `--corner ff`, characterised from the schematic, 131,000 symbols of PRBS31, 2 mV and 1.5 ps rms). The transistor lane's own eye at tt, over its 128 checked PRBS7 symbols, is 37.6 to 39.2 mV at the apertures. The two are not yet compared on one pattern (`eye_agreement`), and the gap is the first thing to explain.
+The error-rate estimate is short because the worst eye over 131,000 symbols of PRBS31 with an independent neighbour is 18 mV at ss (model), while the lane's 128 PRBS7 symbols meet only runs of up to four equal symbols and give 38 mV. Of an ideal 54 mV eye, the channel's skin-effect tail after the 3/15 FIR takes 30 mV and the neighbour's crosstalk 5 mV. With ideal centring the estimate is -9.36, and the logic's centring leaves the data thresholds up to 7 mV from their eye centres, which costs another three decades. The three attempts and the circuit changes estimated on the model are in `doc/failures.md`.
 
 ### Block rows
 
@@ -68,19 +67,20 @@ The comparator's aperture delay is 13.4 ps at tt, 17.8 ps at ss and 10.2 ps at f
 
 ### Sign-off run
 
-`.ci/run` on a clean clone of commit cd9eaa6 (unit tests, then `signoff run signoff/eldwell-pam.toml`) ended in SIGNOFF OPEN: 27 of 37 rows met, every failing row on the pending list, the planted fault caught, and the lock unchanged. It took 1,932 s on 8 cores, faults included. The lane rows from that run (schematic, `lane`, no mismatch, the tt codes at every corner):
+The last whole `.ci/run` that finished is that of commit cd9eaa6, before the lane trained itself: SIGNOFF OPEN, 27 of 37 rows met, every failing row on the pending list, the planted fault caught, 1,932 s on 8 cores. A whole `.ci/run` of commit 55e264a on a clean clone was started (its unit tests passed, 414 tests) and its sign-off run had not finished when this README was written, so its verdict is not recorded here.
 
-| corner | bit errors of 256 | RTL checker's errors | eye at the apertures, even / odd | aperture phase, even / odd | aperture delay | CPU s a simulated bit | energy |
+The tt lane figures in the table come from `python benches/lane.py --corner tt --params build/model/tt/link_params.json` on the committed circuits before the clock loads of the model and the lane were made equal (commit 4de9a12 plus the lane bench of 03574ae without its clock-pin loads): 0 errors of 256, eyes 34.1 and 38.3 mV at 0.44 and 0.51 UI, energy 0.291 pJ/bit, training done in 36,873 word clocks, model eye on the same symbols 34.0 mV. The ss and ff figures are from the clean-clone `signoff sim` runs of commit 03574ae:
+
+| corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye, even / odd | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 39.2 / 37.6 mV | 0.55 / 0.52 UI | 13.4 ps | 3.56 | 0.298 pJ/bit (4.77 mW) |
-| ss | 71 | 0 | closed | 0.03 / 0.04 UI | 17.8 ps | 3.41 | 0.232 pJ/bit |
-| ff | 24 | 0 | 8.6 mV / closed | 0.28 / 0.17 UI | 10.2 ps | 3.72 | 0.392 pJ/bit |
+| ss | 0 | 38.1 / 37.7 mV | 0.53 / 0.51 UI | 101 | 38.8 / 35.4 mV | 3.15 | 0.265 pJ/bit |
+| ff | 0 | 38.9 / 37.9 mV | 0.53 / 0.51 UI | 54 | 40.1 / 38.5 mV | 3.30 | 0.326 pJ/bit |
 
-At ss the tt delay code samples at the symbol boundary, so the comparators read the neighbouring symbol most of the time. The RTL's self-synchronising checker then locks onto the shifted stream and counts nothing, which is why the lane's own count against the bits sent is the row. In the same run the logic bench trained to done on the model of tt in 37,059 word clocks, and the link bench estimated log10 -9.36 at ss with a worst eye of 18.1 mV.
+Before the clock loads were made equal, the model's clocks ran 9 ps late at tt and 17.5 ps late at ss, and the ss lane sampled at 0.41 UI with a 27 mV eye (30 % from the model). With equal loads it samples at 0.53 UI.
 
 ### Cost
 
-The transistor lane holds every block of the data path and the strobe path in transistors, both channel copies and the neighbour. With the gearbox and capture flip-flops replaced by timed sources and their pin capacitance, and a 2 ps maximum step, it took 1,277 CPU s at tt for 180 symbol times (the idle start, the preamble, eight checked words and the tail), 3.56 CPU s a simulated bit, in the sign-off run with all 8 cores busy. That misses the aim of 3 CPU s a bit. The lane now holds more FinFETs in the serialisers, comparators and strobe receiver than the first one did. The first lane took 6.9 CPU s a bit. The link model's characterisation takes about 13 CPU minutes a corner (transmitter transient 245 s, comparators 240 s, strobe 156 s at tt, from `python benches/link.py --corner tt`) and the model itself about 100 s.
+The transistor lane took 1,130 CPU s at ss and 1,186 CPU s at ff for 180 symbol times, 3.15 and 3.30 CPU s a simulated bit, on a machine with other runs on every core (the aim is 3). Before it the bench characterises its corner (about 7 minutes on two cores: transmitter, channel and strobe path beside the comparators) and trains (2 minutes at ss, about 6 at tt and ff in Icarus), so a lane corner takes about 30 minutes of wall time and the `link` bench about 13. The whole CI run is therefore longer than the aim of 30 minutes.
 
 ## How the lane works
 
@@ -104,7 +104,7 @@ After the transient the bench lines the symbol windows up with the ADC input wav
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine. The first runs the transistor lane at the typical corner with the committed codes, and the second runs the unit tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first characterises the typical corner, trains the logic on its model and runs the transistor lane with the trained codes (about 30 minutes), and the second runs the unit tests and the whole sign-off.
 
 ```
 make lane
