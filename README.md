@@ -13,7 +13,7 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself. At every corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch. It carries PRBS7 PAM4 through pads and channel without an error at tt, ss and ff, with an eye of 37.7 to 38.9 mV at the apertures, and the model's eye on the same symbols agrees within 6 %. Every block row is met at every corner, and so are the impedance rows, the offset after trim and the delay rows. Two rows stay open. The link model's error-rate estimate at ss is about 1e-6 with the logic's codes and 4e-10 with ideal centring, against the specification's 1e-12, and the logic bench's case with data comparators at four sigma of offset (C3) still ends in FAIL.
+The lane trains itself at ss and ff. There the `lane` bench characterises the blocks, lets `pam_core` train around the model of its corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in PRBS7 PAM4 through pads and channel, an eye of 37.7 to 38.9 mV at the apertures, and the model's eye on the same symbols within 6 %. At tt the committed design does not train: since the model's clocks carry the same loads as the lane's, training around the tt model ends in FAIL in state 6 (the skew search), so the whole CI run of commit 55e264a did not run the tt lane, and `prbs_typical`, `energy` and the tt cells of `prbs`, `prbs_bits` and `eye_agreement` fail there. The tt figures below come from a run before that change. The link model's error-rate estimate at ss is about 1e-6 with the logic's codes and 4e-10 with ideal centring, against the specification's 1e-12, and the logic bench's case with data comparators at four sigma of offset (C3) still ends in FAIL.
 
 Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. ss and ff lane figures come from `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 03574ae, and the others from the sign-off run recorded below unless a row names another run.
 
@@ -67,7 +67,7 @@ The comparator's aperture delay is 13.4 ps at tt, 17.8 ps at ss and 10.2 ps at f
 
 ### Sign-off run
 
-The last whole `.ci/run` that finished is that of commit cd9eaa6, before the lane trained itself: SIGNOFF OPEN, 27 of 37 rows met, every failing row on the pending list, the planted fault caught, 1,932 s on 8 cores. A whole `.ci/run` of commit 55e264a on a clean clone was started (its unit tests passed, 414 tests) and its sign-off run had not finished when this README was written, so its verdict is not recorded here.
+The last whole `.ci/run` that finished is that of commit cd9eaa6, before the lane trained itself: SIGNOFF OPEN, 27 of 37 rows met, every failing row on the pending list, the planted fault caught, 1,932 s on 8 cores. A whole `.ci/run` of commit 55e264a on a clean clone was started (its unit tests passed, 414 tests). In its sign-off run, training around the tt model ended in FAIL in state 6 after 33,325 word clocks (delay 83, skew 0, strobe trim 0), so the tt lane was not run and the rows it feeds fail at tt. The run had not finished when this README was written, so its verdict is not recorded here.
 
 The tt lane figures in the table come from `python benches/lane.py --corner tt --params build/model/tt/link_params.json` on the committed circuits before the clock loads of the model and the lane were made equal (commit 4de9a12 plus the lane bench of 03574ae without its clock-pin loads): 0 errors of 256, eyes 34.1 and 38.3 mV at 0.44 and 0.51 UI, energy 0.291 pJ/bit, training done in 36,873 word clocks, model eye on the same symbols 34.0 mV. The ss and ff figures are from the clean-clone `signoff sim` runs of commit 03574ae:
 
