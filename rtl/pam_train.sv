@@ -12,7 +12,8 @@
 //   2      zq_pu    8'h22    8'h82        time-out, pull-up code 0 or 31
 //   3      zq_pd    8'h23    8'h83        time-out, pull-down code 0 or 31
 //   4      offset   8'h24    8'h84        time-out, any comparator trim magnitude 31
-//   5      sweep    8'h25    8'h85        time-out, even or odd window under 4 codes
+//   5      sweep    8'h25    8'h85        time-out, even window or the odd window
+//                                         that overlaps it under 4 codes
 //   6      skew     8'h26    8'h86        time-out, odd window under 4 codes at the
 //                                         second skew, an error at the chosen delay
 //                                         (a skew at its end sends training back to
@@ -180,6 +181,7 @@ module pam_train (
     // Sweep windows
     logic [7:0] even_run_start, even_run_length, even_best_start, even_best_length;
     logic [7:0] odd_run_start, odd_run_length, odd_best_start, odd_best_length;
+    logic [7:0] odd_last_start, odd_last_length;
     logic [8:0] even_centre, odd_centre_first;   // twice the centre code
 
     logic [8:0] odd_centre;
@@ -275,6 +277,44 @@ module pam_train (
 
     assign even_start_next = even_run_length == 0 ? {1'b0, code} : even_run_start;
     assign odd_start_next = odd_run_length == 0 ? {1'b0, code} : odd_run_start;
+
+    // The first sweep keeps the odd window that overlaps the even window. Each ADC sees
+    // an eye every unit interval, so the longest odd window alone can lie one interval
+    // away from the even one, and no skew brings the two together.
+    logic       even_new;
+    logic [7:0] even_window_start, even_window_end;
+    logic [7:0] odd_prior_start, odd_prior_length, odd_pick_start, odd_pick_length;
+    logic       odd_now_near, odd_prior_near, odd_best_near;
+
+    function automatic logic overlaps(logic [7:0] start, logic [7:0] length,
+                                      logic [7:0] from, logic [7:0] to);
+        return length != 0 && start <= to && start + length - 8'd1 >= from;
+    endfunction
+
+    assign even_new = even_clean && even_length_next > even_best_length;
+    assign even_window_start = even_new ? even_start_next : even_best_start;
+    assign even_window_end = even_new ? {1'b0, code} : even_best_start + even_best_length - 8'd1;
+    assign odd_prior_start = !odd_clean && odd_run_length != 0 ? odd_run_start : odd_last_start;
+    assign odd_prior_length = !odd_clean && odd_run_length != 0 ? odd_run_length : odd_last_length;
+
+    always_comb begin
+        odd_now_near = odd_clean && (even_new || even_best_length != 0)
+                       && overlaps(odd_start_next, odd_length_next, even_window_start, even_window_end);
+        odd_prior_near = (even_new || even_best_length != 0)
+                         && overlaps(odd_prior_start, odd_prior_length, even_window_start, even_window_end);
+        odd_best_near = (even_new || even_best_length != 0)
+                        && overlaps(odd_best_start, odd_best_length, even_window_start, even_window_end);
+        odd_pick_start = odd_best_near ? odd_best_start : '0;
+        odd_pick_length = odd_best_near ? odd_best_length : '0;
+        if (odd_prior_near && odd_prior_length > odd_pick_length) begin
+            odd_pick_start = odd_prior_start;
+            odd_pick_length = odd_prior_length;
+        end
+        if (odd_now_near && odd_length_next > odd_pick_length) begin
+            odd_pick_start = odd_start_next;
+            odd_pick_length = odd_length_next;
+        end
+    end
 
     // Trim scans of the three data comparators of one ADC, side by side. Each
     // steps up from its offset trim to its first error, then down from the
@@ -376,6 +416,8 @@ module pam_train (
             odd_run_length   <= '0;
             odd_best_start   <= '0;
             odd_best_length  <= '0;
+            odd_last_start   <= '0;
+            odd_last_length  <= '0;
             even_centre      <= '0;
             odd_centre_first <= '0;
             zq_pu            <= ZQ_START;
@@ -623,6 +665,8 @@ module pam_train (
                         odd_run_length   <= '0;
                         odd_best_length  <= '0;
                         odd_best_start   <= '0;
+                        odd_last_length  <= '0;
+                        odd_last_start   <= '0;
                         if (state == SWEEP) begin
                             even_run_length  <= '0;
                             even_best_length <= '0;
@@ -650,7 +694,14 @@ module pam_train (
                             end
                             odd_run_length <= odd_length_next;
                             odd_run_start  <= odd_start_next;
-                            if (odd_clean && odd_length_next > odd_best_length) begin
+                            if (!odd_clean && odd_run_length != 0) begin
+                                odd_last_length <= odd_run_length;
+                                odd_last_start  <= odd_run_start;
+                            end
+                            if (state == SWEEP) begin
+                                odd_best_length <= odd_pick_length;
+                                odd_best_start  <= odd_pick_start;
+                            end else if (odd_clean && odd_length_next > odd_best_length) begin
                                 odd_best_length <= odd_length_next;
                                 odd_best_start  <= odd_start_next;
                             end

@@ -9,7 +9,7 @@ COCOTB_MODULES = {
     "lms_tests": ("pam_lms", 4),
     "align_tests": ("word_align", 2),
     "monitor_tests": ("train_monitor", 6),
-    "training_tests": ("pam_core", 10),
+    "training_tests": ("pam_core", 11),
 }
 
 

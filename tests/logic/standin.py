@@ -24,7 +24,8 @@ class StandInLane:
     offsets are the comparator offsets in trim steps. A positive offset or
     trim raises the threshold, so the right trim is minus the offset. The even ADC samples cleanly
     for delay codes within even_window, the odd ADC for delay codes plus
-    (skew - 4) * skew_codes within odd_window. The strobe trim adds
+    (skew - 4) * skew_codes within odd_window. A window is a (low, high) pair, or
+    a list of them for an eye every unit interval. The strobe trim adds
     (strobe_trim - 8) times trim_even_codes and trim_odd_codes to the two.
     symbol_shift delays the stream by that many symbols, as rx_gearbox would
     at another start.
@@ -65,10 +66,10 @@ class StandInLane:
         code = controls["delay"] + (controls["strobe_trim"] - 8) * self.trim_codes[odd]
         if odd:
             code += (controls["skew"] - 4) * self.skew_codes
-            low, high = self.odd_window
-        else:
-            low, high = self.even_window
-        return low <= code <= high
+        windows = self.odd_window if odd else self.even_window
+        if not isinstance(windows[0], (list, tuple)):
+            windows = [windows]
+        return any(low <= code <= high for low, high in windows)
 
     def word(self, slices, controls):
         levels = [((slices["m1"] >> k) & 1) + ((slices["m2"] >> k) & 1) + ((slices["m3"] >> k) & 1)

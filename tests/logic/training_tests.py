@@ -131,6 +131,18 @@ async def strobe_trim_takes_up_what_skew_cannot(dut):
 
 
 @cocotb.test()
+async def odd_window_follows_the_even_window(dut):
+    # Each ADC sees an eye every unit interval. The longer even window is the
+    # later one (centre 87.5) and the longer odd window the earlier one, so the
+    # odd window of the same interval (centre 88) must be taken instead.
+    harness, _, status = await trained(dut, even_window=[(10, 31), (76, 99)],
+                                       odd_window=[(8, 33), (78, 98)])
+    assert status == DONE_STATUS, status_text(status)
+    assert (int(dut.skew.value), int(dut.delay.value)) == (4, 88)
+    assert harness.ck_en_violations == 0
+
+
+@cocotb.test()
 async def zq_open_fails_in_zq_pu(dut):
     _, _, status = await trained(dut, zq="open")
     assert status == failed_in(2), status_text(status)
