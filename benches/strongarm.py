@@ -51,7 +51,7 @@ LARGE_HIGH = 0.5
 STEP_AMPLITUDE = 10e-3
 WARM_CYCLES = 1
 LEVELS = 4
-SEARCH_PASSES = 6
+SEARCH_PASSES = 8
 RESOLUTION = 0.4e-3
 # decisions that disagree within this band count as the threshold's own width
 TOLERANCE = 0.3e-3
@@ -402,10 +402,10 @@ def case_name(tap, code):
 
 
 def prior(code):
-    """Search window for a code's threshold, from about 1.7 mV a code."""
+    """Search window for a code's threshold, from about 2.2 mV a code."""
     signed = int(code[1:]) * (1 if code[0] == "+" else -1)
-    spread = 12e-3 + abs(signed) * 0.7e-3
-    return signed * 1.7e-3 - spread, signed * 1.7e-3 + spread
+    spread = 12e-3 + abs(signed) * 1.0e-3
+    return signed * 2.2e-3 - spread, signed * 2.2e-3 + spread
 
 
 def aperture_delay(header, cells, folder):

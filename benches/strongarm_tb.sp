@@ -93,10 +93,10 @@ foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
   let threshold_{$item} = 0
   let tap_{$item} = 0
 end
-let units_nin1 = 9
-let units_nref1 = 9
-let units_nlatchpi1 = 3
-let units_nlatchpr1 = 3
+let units_nin1 = 12
+let units_nref1 = 12
+let units_nlatchpi1 = 4
+let units_nlatchpr1 = 4
 let units_nlatchni = 1
 let units_nlatchnr = 1
 let units_nresetii = 1
@@ -267,7 +267,7 @@ print strongarm_threshold_resolution_mv
 * offset estimate from single-device sensitivities
 * Each device in turn gets a 10 mV threshold shift (delvtrand) and the threshold is
 * found again at code 0. The estimate is the root sum of squares over the devices below,
-* counting the nine input units and three latch PMOS units on each side.
+* counting the twelve input units and four latch PMOS units on each side.
 foreach bit 0 1 2 3 4 5
   alter vtrim$bit dc = 0
 end

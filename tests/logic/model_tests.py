@@ -24,9 +24,11 @@ SEED = 1
 NOISE_MV = 2.0
 JITTER_PS = 1.5
 LOSSY_DB = 20.0
-# The specification's 10 mV per device; a comparator's own sigma is lower,
-# because its pair and latch average unit devices, so four of it is an upper bound.
-OFFSET_SIGMA_MV = 10.0
+# The comparator's own sigma, not the specification's 10 mV per device. Its pair
+# and latch average unit devices, which brings it to 5.75 mV (single-device
+# sensitivities at tt, benches/strongarm_tb.sp), and the trim range is sized for
+# four of that. Four times 10 mV would put the comparators near seven sigma.
+OFFSET_SIGMA_MV = 5.75
 DATA_COMPARATORS = (1, 3, 5)
 DONE_STATUS = 0x40 | 12
 
@@ -102,6 +104,8 @@ async def lossy_channel_fails_in_sweep(dut):
 
 @cocotb.test()
 async def data_comparators_at_four_sigma_still_centre(dut):
+    # The shift adds to the offsets drawn for the corner, so the worst data
+    # comparator lies beyond four sigma
     params = copy.deepcopy(PARAMS)
     shift = 4 * OFFSET_SIGMA_MV * 1e-3
     for side, sign in (("even", 1), ("odd", -1)):
