@@ -52,3 +52,12 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# Crossed corners, outside CI: each block bench once at each corner of corners/crossed.toml
+CROSSED_BENCHES := strongarm driver ser4to1 duty strobe impedance
+CROSSED_CORES := 2
+
+.PHONY: crossed
+crossed: setup netlists
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) -m eldwell.crossed run --benches "$(CROSSED_BENCHES)" --cores $(CROSSED_CORES) --out build/crossed
+	$(PY) -m eldwell.crossed doc --folder build/crossed --out doc/corners.md

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .waves import WaveError, checked, crossings
 
 MeasureError = WaveError
@@ -169,6 +170,24 @@ def trim_figures(thresholds):
     return min(up, down), max(steps)
 
 
+def flop_figure(table, corner):
+    """A flip-flop setup or hold time at a corner, or None.
+
+    The flow's Liberty has no crossed corner, so a crossed corner takes the
+    largest time of the Liberty corners, which shrinks both capture margins.
+    """
+    if not isinstance(table, dict):
+        return None
+    if corner in table:
+        return table[corner]
+    if corner not in spice.CORNERS or corner in spice.LOCKED or not table:
+        return None
+    values = list(table.values())
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        return None
+    return max(values)
+
+
 def capture_budget(path, corner):
     """Clock-tree window and the flip-flop's setup and hold at a corner, in ps."""
     path = Path(path)
@@ -184,7 +203,7 @@ def capture_budget(path, corner):
     for key in ("tree_min_ps", "tree_max_ps", "flop_setup_ps", "flop_hold_ps"):
         value = table.get(key)
         if key.startswith("flop"):
-            value = value.get(corner) if isinstance(value, dict) else None
+            value = flop_figure(value, corner)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasureError(f"capture budget {path} has no number {key} at {corner}")
         budget[key] = float(value)

@@ -15,7 +15,7 @@ LIMITS = ROOT / "signoff" / "eldwell-pam.limits.toml"
 
 
 def load_corners(path=LIMITS):
-    """Corners of the locked limits, keyed by name."""
+    """Corners of a limits or configuration file, keyed by name."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     corners = {}
@@ -46,7 +46,23 @@ class SimulationError(RuntimeError):
     pass
 
 
-CORNERS = load_corners()
+def extra_corners(paths, locked):
+    """Corners of the files that ELDWELL_CORNERS names, which may never shadow a locked corner."""
+    extra = {}
+    for name in (p for p in paths.split(os.pathsep) if p):
+        path = Path(name) if Path(name).is_absolute() else ROOT / name
+        if not path.is_file():
+            raise SimulationError(f"ELDWELL_CORNERS names {path}, which is missing")
+        for corner, values in load_corners(path).items():
+            if corner in locked or corner in extra:
+                raise SimulationError(f"{path}: corner {corner} is defined twice")
+            extra[corner] = values
+    return extra
+
+
+# The lock's corners, and those that make crossed adds through ELDWELL_CORNERS
+LOCKED = load_corners()
+CORNERS = {**LOCKED, **extra_corners(os.environ.get("ELDWELL_CORNERS", ""), LOCKED)}
 
 
 def header(corner):
