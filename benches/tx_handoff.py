@@ -57,13 +57,15 @@ def handoff_deck(header, cells, vdd, stop):
 
 def idle_deck(header, cells):
     """Phases stopped low after two cycles, one serialiser with all inputs low and one with all high."""
-    lines = ["* serialiser idle", header, cells, "vser vser 0 {vdd}"]
+    # the supply ramps from zero as in the handoff deck: at ss and 0 degC ngspice
+    # finds no operating point for these inputs
+    lines = ["* serialiser idle", header, cells, f"vser vser 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})"]
     lines += tx.phase_sources(cycles=IDLE_CYCLES)
     lines += ["xser_low 0 0 0 0 " + " ".join(tx.PHASES) + " q_low vser 0 ser4to1",
               "xser_high vser vser vser vser " + " ".join(tx.PHASES) + " q_high vser 0 ser4to1",
               "xload_low q_low gate_low vser 0 sst_predriver4",
               "xload_high q_high gate_high vser 0 sst_predriver4",
-              f".tran 1p {IDLE_STOP * 1e12:.0f}p 0 5p", ".control", "set wr_singlescale", "set wr_vecnames",
+              f".tran 1p {IDLE_STOP * 1e12:.0f}p 0 5p uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata idle.dat v(q_low) v(q_high) v(ck0) v(ck90) v(ck180) v(ck270)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
