@@ -3,7 +3,6 @@
 
 import argparse
 import dataclasses
-import importlib.util
 import json
 import os
 import resource
@@ -19,6 +18,7 @@ from eldwell import lane as measure  # noqa: E402
 from eldwell import comparator, mismatch, rtl, spice, training, waves  # noqa: E402
 from model import corner as setup  # noqa: E402
 from model import eye, link, tx  # noqa: E402
+from model.characterise import characterise  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import strongarm  # noqa: E402
@@ -29,6 +29,7 @@ CELLS = ["ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strong
 PARENTS = ["adc", "lane"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CAPTURE = ROOT / "rtl" / "rx_capture.json"
+PARAMS = "link_params.json"
 
 UI = 125e-12
 CK_PERIOD = 500e-12
@@ -41,7 +42,7 @@ WORDS = 9
 IDLE_CYCLES = 6
 TAIL = 0.8e-9
 MAX_STEP = 2e-12
-# The comparators carry the draws that the link bench characterised, so their
+# The comparators carry the draws that the characterisation used, so their
 # trained trims meet the same offsets; the other blocks stay nominal as in the model
 MISMATCH_SEED = 1
 ADCS = ("xadc_even", "xadc_odd")
@@ -441,25 +442,16 @@ def agreement(params, codes, figures, folder):
             "eye_agreement_pct": eye.eye_agreement(model.eye_mv, figures["eye_mv"])}
 
 
-def link_bench():
-    """benches/link.py as a module, for its characterisation and training."""
-    spec = importlib.util.spec_from_file_location("link_bench", ROOT / "benches" / "link.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def trained_codes(corner, folder, params_path=None):
     """Characterise the corner (or read params_path), train pam_core on its model, and hand over the codes."""
-    bench = link_bench()
     run = setup.from_environment(corner, folder / "model")
     run = dataclasses.replace(run, folder=folder / "model")
     run.folder.mkdir(parents=True, exist_ok=True)
     if params_path is None:
-        params = bench.characterise(run, log=lambda text: print(text, file=sys.stderr))
+        params = characterise(run, log=lambda text: print(text, file=sys.stderr))
     else:
         params = setup.load(params_path)
-    params_path = setup.save(params, run.folder / bench.PARAMS)
+    params_path = setup.save(params, run.folder / PARAMS)
     result = training.train(params_path, folder / "training")
     return params, result
 
@@ -490,7 +482,7 @@ def main(argv=None):
 
     try:
         if args.reuse:
-            params = setup.load(folder / "model" / "link_params.json")
+            params = setup.load(folder / "model" / PARAMS)
             codes = json.loads((folder / "codes.json").read_text())
             print("characterisation, training and the lane's run of the last time are reused")
         else:

@@ -5,7 +5,6 @@ Run by signoff once per corner, or alone as `python benches/link.py --corner ss`
 """
 
 import argparse
-import concurrent.futures
 import json
 import resource
 import sys
@@ -17,54 +16,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ber, centre, channel, link, sampler, strobe, tx  # noqa: E402
+from model import ber, centre, link, sampler  # noqa: E402
 from model import corner as setup  # noqa: E402
+from model.characterise import characterise  # noqa: E402
 from eldwell import rtl, training  # noqa: E402
 
-SEED = 1
 SYMBOLS = 131072
 NOISE = 2e-3
 JITTER = 1.5e-12
 PARAMS = "link_params.json"
-# base and span after reset (BASE_START and SPAN_START of rtl/pam_train.sv)
-LADDER_START = (9, 9)
-
-
-def characterise(run, log=print):
-    """Every block at the corner, with at most two ngspice runs at a time.
-
-    The comparators are characterised on the ladder codes that training starts
-    from, beside the transmitter, channel and strobe chain. Their offsets are
-    taken against their own tap, so the model uses them at any base and span.
-    """
-    vdd = run.corner.vdd
-    ladder = sampler.ladder_characterise(run)
-    odt = channel.odt_characterise(run)
-    dc = tx.driver(run)
-    log(f"driver calibrated to codes {dc['pu']} and {dc['pd']}")
-
-    def chain():
-        tx_params = tx.transitions(run, dc)
-        channel_params = channel.characterise(run, tx_params, odt, tx_params["pd"])
-        strobe_params = strobe.characterise(run, channel_params, vdd, run.corner.cfactor)
-        return tx_params, channel_params, strobe_params
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        pending = pool.submit(chain)
-        sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1],
-                                              SEED, vdd)
-        tx_params, channel_params, strobe_params = pending.result()
-    log(f"transmitter: {tx_params['transitions']} transitions")
-    log(f"comparators on base {LADDER_START[0]} and span {LADDER_START[1]}")
-    return {
-        "corner": vars(run.corner),
-        "seed": SEED,
-        "made_by": "benches/link.py",
-        "tx": tx_params,
-        "channel": channel_params,
-        "sampler": sampler_params,
-        "strobe": strobe_params,
-    }
 
 
 def train(params_path, folder, log=print):

@@ -7,7 +7,6 @@ alone as `python benches/logic.py`.
 """
 
 import argparse
-import importlib.util
 import json
 import os
 import sys
@@ -72,15 +71,13 @@ def read_summary(path):
 
 
 def characterise(folder):
-    """The typical corner's blocks through the link bench's characterisation, saved as JSON."""
-    spec = importlib.util.spec_from_file_location("link_bench", ROOT / "benches" / "link.py")
-    link_bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(link_bench)
+    """The typical corner's blocks, as the link bench characterises them, saved as JSON."""
     from model import corner as setup
+    from model import characterise as characterisation
 
     run = setup.from_environment(CORNER, folder)
     run.folder.mkdir(parents=True, exist_ok=True)
-    params = link_bench.characterise(run, log=lambda text: print(text, file=sys.stderr))
+    params = characterisation.characterise(run, log=lambda text: print(text, file=sys.stderr))
     return setup.save(params, run.folder / f"corner_{CORNER}.json")
 
 
