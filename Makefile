@@ -26,7 +26,7 @@ build/netlist/%/.ready: $(NETLIST_SOURCES) | setup
 	$(PY) -m eldwell.netlist --wires $* --out build/netlist/$*
 	touch $@
 
-# Main job: the transistor lane at the typical corner with the committed codes
+# Main job: the typical corner characterised, trained by the logic and run as a transistor lane
 lane: setup netlists
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(SIGNOFF) lane --corner tt
 
@@ -45,7 +45,9 @@ signoff: setup netlists
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit signoff
+# the unit tests take one core beside the sign-off run, whose lanes set the time
+test:
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 plots: setup
 	$(PY) doc/plots/channel_loss.py

@@ -153,5 +153,8 @@ On the lane's own pattern and codes the model's worst eye at tt was 17 % below t
 ## Strobe stage read the wrong window at ss and ff
 At ss the code-0 delay (261 ps) is longer than a strobe period, so the shift of strobe trim 4 was read as -238.2 ps instead of +11.8 ps. At ff each skew setting was read from the `ck_odd` edge of the next window (skew 7 read 120.8 ps). Every trim shift is now brought within half a period, and each skew is read from the last even and odd pair inside its own window.
 
-## Training at tt ends in FAIL in the skew search
-Once the model's clocks carried the lane's loads, training around the tt model ended in FAIL in state 6 after 33,325 word clocks, at skew 0 and strobe trim 0 (sign-off run of commit 55e264a, model characterised from the schematic). Before that change it had already ended at skew 0, a range end, with strobe trim 12. On that tt model `ck_odd` sits 116.5 to 127.9 ps after `ck_even` over the eight skews and 88.6 to 156.1 ps over the strobe trims, so the reach exists, and the retries ran the trim to the end away from 125 ps. The retry direction in the SKEW state is the first suspect. Not mended yet, so the tt lane is not run.
+## Training at tt ended in FAIL in the skew search
+Once the model's clocks carried the lane's loads, training around the tt model ended in FAIL in state 6 after 33,325 word clocks, at skew 0 and strobe trim 0 (sign-off run of commit 55e264a, model characterised from the schematic). The first sweep took the longest error-free window of each ADC on its own, and at tt they lay one unit interval apart (even 83 to 105, odd 15 to 39), which no skew or strobe trim can close, so the retries ran both to their ends. The sweep now keeps the odd window that overlaps the even one (cocotb `odd_window_follows_the_even_window`). Around the same tt model training then ends in done in 15,682 word clocks, and on a clean clone of commit 73e6131 the tt lane trained in 11,462 word clocks and carried 256 bits without an error (`signoff sim signoff/eldwell-pam.toml lane --corner tt`).
+
+## Serialiser idle deck without an operating point at slow_cold
+At ss, 0.665 V and 0 °C (a crossed corner) ngspice found no operating point for the serialiser's idle deck, with gmin and source stepping both failing, so the `ser4to1` bench printed no figure there. The idle deck now ramps its supply from zero under `uic`, as the handoff deck always did. It then reads 0.09 mV at slow_cold and 0.25 mV at tt (`signoff sim ... ser4to1`).
