@@ -9,8 +9,8 @@
 //   state  name     status   FAIL status  ends in FAIL on
 //   0      idle     8'h00    -            -
 //   1      zq_trim  8'h21    8'h81        time-out, trim magnitude 31
-//   2      zq_pu    8'h22    8'h82        time-out, pull-up code 0 or 31
-//   3      zq_pd    8'h23    8'h83        time-out, pull-down code 0 or 31
+//   2      zq_pu    8'h22    8'h82        time-out, last weak pull-up code 0 or 31
+//   3      zq_pd    8'h23    8'h83        time-out, last weak pull-down code 0 or 31
 //   4      offset   8'h24    8'h84        time-out, any comparator trim magnitude 31
 //   5      sweep    8'h25    8'h85        time-out, even window or the odd window
 //                                         that overlaps it under 4 codes
@@ -251,11 +251,21 @@ module pam_train (
         endcase
     end
 
-    logic [4:0] candidate, zq_result, trim_result;
+    logic [4:0] candidate, zq_result, zq_code, trim_result;
+    logic       zq_at_end;
 
     assign candidate = magnitude | (5'd1 << bit_index);
     assign zq_result = ((state == ZQ_PU) ? pu_keep : pd_keep) ? candidate : magnitude;
     assign trim_result = trim_keep ? candidate : magnitude;
+
+    // The search finds the last code judged weak, and we keep the next one, the
+    // first judged strong. The legs' slope impedance at the pad reads above the
+    // replica's V/I ratio at half the supply, so the stronger of the two codes
+    // around the trip centres the driver states in 45 to 55 ohm. A last weak
+    // code of 0 (code 0 never tried) or 31 (no strong code) is kept as it is
+    // and ends in FAIL, so a trained code runs from 2 to 31.
+    assign zq_at_end = zq_result == 5'd0 || zq_result == 5'd31;
+    assign zq_code = zq_at_end ? zq_result : zq_result + 5'd1;
 
     // Even centre less odd centre, both doubled
     logic [8:0]        even_centre_now;
@@ -593,10 +603,10 @@ module pam_train (
                         step      <= ZQ_WAIT;
                         if (bit_index == 3'd0) begin
                             if (state == ZQ_PU)
-                                zq_pu <= zq_result;
+                                zq_pu <= zq_code;
                             else
-                                zq_pd <= zq_result;
-                            if (zq_result == 5'd0 || zq_result == 5'd31)
+                                zq_pd <= zq_code;
+                            if (zq_at_end)
                                 fail_in(state);
                             else
                                 enter(state == ZQ_PU ? ZQ_PD : OFFSET);

@@ -214,15 +214,40 @@ def zq_run(zq_bench, **plusargs):
 
 
 def test_logic_finds_the_known_codes(zq_bench):
+    # The pull-up node crosses 350 mV between codes 12 (348 mV) and 13 (352 mV),
+    # the pull-down node between 17 (352 mV) and 18 (348 mV). The logic keeps
+    # the first code past the trip on the strong side.
     trim = CASES / "trim_offset_3p3.txt"
     first = zq_run(zq_bench, trim_table=trim)
     assert (first["stop_reason"], first["zq_trim"]) == (1, 32 | 3)
     second = zq_run(zq_bench, trim_table=trim, pu_table=CASES / "pull_up_4mv_a_code.txt",
                     trip_uv=350000, trip_trim=35)
-    assert (second["stop_reason"], second["zq_pu"]) == (2, 12)
+    assert (second["stop_reason"], second["zq_pu"]) == (2, 13)
     last = zq_run(zq_bench, trim_table=trim, pu_table=CASES / "pull_up_4mv_a_code.txt",
-                  pd_table=CASES / "pull_down_4mv_a_code.txt", trip_uv=350000, trip_trim=35, pd_pu=12)
-    assert last == {"stop_reason": 3, "status": 0x24, "zq_pu": 12, "zq_pd": 17, "zq_trim": 35}
+                  pd_table=CASES / "pull_down_4mv_a_code.txt", trip_uv=350000, trip_trim=35, pd_pu=13)
+    assert last == {"stop_reason": 3, "status": 0x24, "zq_pu": 13, "zq_pd": 18, "zq_trim": 35}
+
+
+def pull_up_table(folder, name, first_volts):
+    path = folder / name
+    path.write_text(impedance.node_table([first_volts + 0.004 * code for code in range(32)]))
+    return path
+
+
+def test_trip_below_the_last_code_keeps_code_31(zq_bench, tmp_path):
+    # 350 mV at code 30 is still weak and 354 mV at code 31 strong
+    table = pull_up_table(tmp_path, "top.txt", 0.230)
+    result = zq_run(zq_bench, trim_table=CASES / "trim_offset_3p3.txt", pu_table=table,
+                    trip_uv=350000, trip_trim=35)
+    assert (result["stop_reason"], result["zq_pu"]) == (2, 31)
+
+
+def test_trip_below_code_1_ends_in_fail(zq_bench, tmp_path):
+    # Every code tried is strong, so no weak code stands below the trip
+    table = pull_up_table(tmp_path, "bottom.txt", 0.350)
+    result = zq_run(zq_bench, trim_table=CASES / "trim_offset_3p3.txt", pu_table=table,
+                    trip_uv=350000, trip_trim=35)
+    assert (result["stop_reason"], result["status"], result["zq_pu"]) == (4, 0x82, 0)
 
 
 def test_shorted_pin_ends_in_fail(zq_bench):

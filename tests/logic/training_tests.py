@@ -74,9 +74,11 @@ async def training_ends_in_done(dut):
     assert status == DONE_STATUS, status_text(status)
     assert harness.ck_en_violations == 0
 
-    # ZQ: offset -5.4 steps (trim +5 has bit 5 set), matches at 13.4 and 18.6
+    # ZQ: offset -5.4 steps (trim +5 has bit 5 set), matches at 13.4 and 18.6.
+    # The 0.4 steps left move them by 0.02 codes, so pull-up 13 and pull-down 18
+    # are the last weak codes and the next ones are kept.
     assert int(dut.zq_trim.value) == 32 | 5
-    assert (int(dut.zq_pu.value), int(dut.zq_pd.value)) == (13, 18)
+    assert (int(dut.zq_pu.value), int(dut.zq_pd.value)) == (14, 19)
 
     # Level comparators cancel their offsets to within a step
     trim = trims(dut)
