@@ -127,8 +127,11 @@ of ``signoff/pending``.
      - major
      - Size the comparator so that four sigma plus half the widest eye plus the centring shift
        fits the trim range, and test adaptation with comparators at four sigma.
-     - Not built yet (pending ``case-trim-range``). The offset bench and the adaptation case
-       with data comparators at four sigma come with the logic's training.
+     - The comparator has twelve pair units a side and a trim of 59.6, 63.6 and 54.4 mV at tt,
+       ss and ff against the project's row ``comparator_trim_range`` of 52.6 mV (four times its
+       own 5.75 mV sigma, half the widest eye of 39.2 mV and 10 mV of centring). The logic
+       bench's case shifts every data comparator by four sigma on top of its drawn offset and
+       ends in done (``logic_bench``, model of tt), and a planted centring slip fails it.
    * - C4
      - The routed ``rx_gearbox`` sees the comparator edge after a clock tree. If the tree takes
        longer than the comparator's clock-to-SR delay at ff, one code mixes two symbols, while
