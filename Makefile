@@ -57,7 +57,7 @@ clean:
 
 # Crossed corners, outside CI: each block bench once at each corner of corners/crossed.toml
 CROSSED_BENCHES := strongarm driver ser4to1 duty strobe impedance
-CROSSED_CORES := 2
+CROSSED_CORES := 4
 
 .PHONY: crossed
 crossed: setup netlists

@@ -446,7 +446,7 @@ def document(entries, run_record, notes, remarks=(), config=CONFIG):
         "## How the figures were made",
         "",
         "`make crossed` runs `signoff sim corners/crossed.toml BENCH --corner C` for every bench and "
-        "corner, two cores at a time, in `build/crossed/`. `corners/crossed.toml` includes the project's "
+        f"corner, {run_record['cores']} cores at a time, in `build/crossed/`. `corners/crossed.toml` includes the project's "
         "configuration and adds the four corners, so every row is judged by `signoff` against the "
         "limit it has in sign-off. The benches learn the new corner names through `ELDWELL_CORNERS`, "
         "which `eldwell/spice.py` reads and which may never redefine tt, ss or ff. "
@@ -462,9 +462,9 @@ def document(entries, run_record, notes, remarks=(), config=CONFIG):
         f"which the same `make crossed` leaves. The causes below come from "
         f"`corners/crossed_notes.toml`, and a miss without a note stops the script. `make crossed` "
         f"exits with an error while any binding row is missed or not measured. The run took "
-        f"{minutes:.0f} minutes of wall time on {run_record['cores']} cores. The comparator was "
-        f"still being changed, so its files are named by the start of their sha256 at the run's "
-        f"start: `circuits/strongarm.sp` {circuit} and `benches/strongarm.py` {bench}.",
+        f"{minutes:.0f} minutes of wall time on {run_record['cores']} cores. Its sources are named in the run's "
+        f"`run.json` by their sha256 at the start, for example `circuits/strongarm.sp` {circuit} "
+        f"and `benches/strongarm.py` {bench}.",
         "",
     ]
     late = run_record["late"]

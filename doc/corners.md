@@ -13,41 +13,39 @@ Each block's own bench runs once at each of these corners, outside CI. The corne
 
 ## How the figures were made
 
-`make crossed` runs `signoff sim corners/crossed.toml BENCH --corner C` for every bench and corner, two cores at a time, in `build/crossed/`. `corners/crossed.toml` includes the project's configuration and adds the four corners, so every row is judged by `signoff` against the limit it has in sign-off. The benches learn the new corner names through `ELDWELL_CORNERS`, which `eldwell/spice.py` reads and which may never redefine tt, ss or ff. Every figure comes from the schematic (the prepared netlists of `make netlists`, 0.15 fF on every local net, no layout), with each bench's own seeds: `strobe` and `impedance` draw mismatch with seed 1, `duty` with seeds 1 to 8, and the other benches use nominal devices.
+`make crossed` runs `signoff sim corners/crossed.toml BENCH --corner C` for every bench and corner, 4 cores at a time, in `build/crossed/`. `corners/crossed.toml` includes the project's configuration and adds the four corners, so every row is judged by `signoff` against the limit it has in sign-off. The benches learn the new corner names through `ELDWELL_CORNERS`, which `eldwell/spice.py` reads and which may never redefine tt, ss or ff. Every figure comes from the schematic (the prepared netlists of `make netlists`, 0.15 fF on every local net, no layout), with each bench's own seeds: `strobe` and `impedance` draw mismatch with seed 1, `duty` with seeds 1 to 8, and the other benches use nominal devices.
 
 The flow's Liberty has no crossed corner, so the `strongarm` bench takes the flip-flop setup and hold of its capture budget (`rtl/rx_capture.json`) at the largest of the Liberty corners (21.2 ps setup and 21.2 ps hold). Both capture margins shrink with it.
 
-This file is written by `python -m eldwell.crossed doc` from `build/crossed/crossed.csv`, which the same `make crossed` leaves. The causes below come from `corners/crossed_notes.toml`, and a miss without a note stops the script. `make crossed` exits with an error while any binding row is missed or not measured. The run took 51 minutes of wall time on 2 cores. The comparator was still being changed, so its files are named by the start of their sha256 at the run's start: `circuits/strongarm.sp` 59393f36bfe4 and `benches/strongarm.py` 6799c2d98d03.
-
-Some runs started after a source of the run had changed. The runner watches every circuit, prepared netlist and RTL file for every bench, so a run named here need not read the file named with it. `rtl/pam_train.sv` changed before `driver` at every corner, `duty` at every corner, `impedance` at every corner, `ser4to1` at every corner and `strongarm` at `fast_slow_rc` started.
+This file is written by `python -m eldwell.crossed doc` from `build/crossed/crossed.csv`, which the same `make crossed` leaves. The causes below come from `corners/crossed_notes.toml`, and a miss without a note stops the script. `make crossed` exits with an error while any binding row is missed or not measured. The run took 23 minutes of wall time on 4 cores. Its sources are named in the run's `run.json` by their sha256 at the start, for example `circuits/strongarm.sp` 59393f36bfe4 and `benches/strongarm.py` 5f2900d6a849.
 
 ## Results
 
-Of 84 figures, 77 met their row, 4 missed it and 3 were not measured. A missed figure is in bold. A stretch row gates nothing.
+Of 84 figures, 75 met their row, 3 missed it and 6 were not measured. A missed figure is in bold. A stretch row gates nothing.
 
 | row | bench | limit | `slow_cold` | `fast_hot_low` | `slow_fast_rc` | `fast_slow_rc` |
 |---|---|---|---|---|---|---|
 | `comparator_settle` | `strongarm` | at least 0 ps | 1.201 ps | 46.93 ps | 18.77 ps | 48.3 ps |
 | `comparator_capture_setup` | `strongarm` | at least 0 ps | 111.1 ps | 158.1 ps | 127 ps | 160.8 ps |
-| `comparator_trim_range` | `strongarm` | at least 36.5 mV | 60.1 mV | 53.6 mV | 57.11 mV | 61.41 mV |
+| `comparator_trim_range` | `strongarm` | at least 52.6 mV | 60.1 mV | 53.6 mV | 57.11 mV | 61.41 mV |
 | `comparator_trim_step` | `strongarm` | at most 4 mV | 3.226 mV | 2.831 mV | 2.794 mV | 3.492 mV |
 | `comparator_capture_hold` | `strongarm` | at least 0 ps | 8.795 ps | **-0.5034 ps**, missed | 10.75 ps | **-4.528 ps**, missed |
 | `tx_crossing_spread` | `driver` | at most 10 ps | 3.258 ps | 4.758 ps | 6.012 ps | 5.239 ps |
 | `tx_transitions` | `driver` | at least 90 transitions | 96 transitions | 96 transitions | 96 transitions | 96 transitions |
 | `tx_level_error` | `driver` | at most 5 mV | 2.192 mV | 3.856 mV | **5.781 mV**, missed | 4.165 mV |
-| `ser4to1_handoff` | `ser4to1` | at most 0 symbols | not measured | 0 symbols | 0 symbols | 0 symbols |
-| `ser4to1_symbols` | `ser4to1` | at least 90 symbols | not measured | 94 symbols | 94 symbols | 94 symbols |
-| `ser4to1_idle` | `ser4to1` | at most 35 mV | not measured | 3.458 mV | 2.691 mV | 0.1019 mV |
+| `ser4to1_handoff` | `ser4to1` | at most 0 symbols | 0 symbols | 0 symbols | 0 symbols | 0 symbols |
+| `ser4to1_symbols` | `ser4to1` | at least 90 symbols | 94 symbols | 94 symbols | 94 symbols | 94 symbols |
+| `ser4to1_idle` | `ser4to1` | at most 35 mV | 0.08836 mV | 3.458 mV | 2.691 mV | 0.1019 mV |
 | `strobe_duty` | `duty` | at most 2 % | 0.396 % | 0.3539 % | 0.2446 % | 0.2639 % |
 | `delay_range` | `strobe` | at least 140 ps | 291.5 ps | 228.3 ps | 312 ps | 195.3 ps |
 | `delay_step` | `strobe` | at most 4 ps | 2.938 ps | 2.888 ps | 3.412 ps | 2.427 ps |
 | `delay_monotonic` | `strobe` | at least 0 ps | 0.635 ps | 1.067 ps | 0.8996 ps | 1.023 ps |
-| `driver_impedance_low` | `impedance` | at least 45 ohm | 49.95 ohm | 51.91 ohm | 51.28 ohm | 50.81 ohm |
-| `driver_impedance_high` | `impedance` | at most 55 ohm | 52.56 ohm | 54.18 ohm | **57.19 ohm**, missed | 52.56 ohm |
-| `termination_low` | `impedance` | at least 45 ohm | 49.99 ohm | 52.06 ohm | 51.38 ohm | 50.83 ohm |
-| `termination_high` | `impedance` | at most 55 ohm | 50.79 ohm | 53.61 ohm | 53.79 ohm | 51.09 ohm |
-| `return_loss` | `impedance` | at least 12 dB | 15.29 dB | 16.69 dB | 16.75 dB | 15.08 dB |
-| `return_loss_stretch` (stretch) | `impedance` | at least 15 dB | 15.29 dB | 16.69 dB | 16.75 dB | 15.08 dB |
+| `driver_impedance_low` | `impedance` | at least 45 ohm | not measured | 48.47 ohm | 48.11 ohm | 48.27 ohm |
+| `driver_impedance_high` | `impedance` | at most 55 ohm | not measured | 51.61 ohm | 54.76 ohm | 51.13 ohm |
+| `termination_low` | `impedance` | at least 45 ohm | not measured | 48.61 ohm | 48.2 ohm | 48.29 ohm |
+| `termination_high` | `impedance` | at most 55 ohm | not measured | 49.9 ohm | 50.46 ohm | 48.54 ohm |
+| `return_loss` | `impedance` | at least 12 dB | not measured | 17.27 dB | 17.4 dB | 15.36 dB |
+| `return_loss_stretch` (stretch) | `impedance` | at least 15 dB | not measured | 17.27 dB | 17.4 dB | 15.36 dB |
 
 ## Misses
 
@@ -63,19 +61,13 @@ Characterise the capture flip-flop's setup and hold at each crossed corner and e
 
 The error is static. The driver's settled levels bow below the straight line from level 0 to level 15 by up to 5.05 mV in the middle states (2.13 mV at ss in an earlier `signoff sim` run of the driver bench), and at the sampling instant the pad is within 2.1 mV of those settled levels. Each leg of a driver slice is a resistor in series with a code FinFET and a data switch. At `slow_fast_rc` the resistors are 20 % low and the FinFETs are slow, so the FinFETs carry a larger share of each leg than at any locked corner, and their resistance grows with their drain voltage. The pull-up legs see the largest drain voltage in the middle states, so those levels sag.
 
-Give the resistors a larger share of every leg. We tried this on a copy of `sst_driver` with every leg resistor 1.25 times larger and every leg FinFET 1.5 times wider (the driver bench's DC step alone, a development run that is not part of `make crossed`). The bow at `slow_fast_rc` fell from 5.05 to 1.08 mV, and at ss from 2.13 to 0.96 mV. The codes nearest 50 Ω moved from 15 and 12 to 15 and 14 at `slow_fast_rc`, and from 24 and 22 to 27 and 28 of 31 at ss, which leaves less headroom for the slowest corner. The wider FinFETs add pad capacitance and predriver load, so the return loss (15.1 dB at two crossings against the stretch row's 15 dB) and the energy have to be checked again.
+Give the resistors a larger share of every leg. We tried this on a copy of `sst_driver` with every leg resistor 1.25 times larger and every leg FinFET 1.5 times wider (the driver bench's DC step alone, a development run that is not part of `make crossed`). The bow at `slow_fast_rc` fell from 5.05 to 1.08 mV, and at ss from 2.13 to 0.96 mV. The codes nearest 50 Ω moved from 15 and 12 to 15 and 14 at `slow_fast_rc`, and from 24 and 22 to 27 and 28 of 31 at ss, which leaves less headroom for the slowest corner. The wider FinFETs add pad capacitance and predriver load, so the return loss (15.36 dB at `fast_slow_rc` against the stretch row's 15 dB) and the energy have to be checked again.
 
-### `ser4to1_handoff`, `ser4to1_symbols`, `ser4to1_idle` at `slow_cold`
+### `driver_impedance_low`, `driver_impedance_high`, `termination_low`, `termination_high`, `return_loss`, `return_loss_stretch` at `slow_cold`
 
-The bench failed, not the serialiser. Its idle deck starts from an operating point, and at ss and 0 °C ngspice finds none (gmin and source stepping both fail), so the bench stopped before it printed a figure. The handoff deck of the same bench ramps its supplies from zero under `uic` and ran to its end. Its waveform, read again with the bench's own measurement, has 0 wrong symbols of 94. The idle deck run again with its supply ramped from zero under `uic` leaves 0.09 mV on q. Both figures come from development runs at `slow_cold`, not from `make crossed`.
+The bench failed, not the driver. The logic's ZQ search ended in done at pull-up code 22 and pull-down code 23, and the driver deck then sweeps each driver state around its operating point. At ss and 0 °C the first point of one sweep needed dynamic gmin stepping, and on its way ngspice printed "singular matrix" for a predriver node (`xdriver.xprepost1.stage2`) before the stepping completed. The bench treats every such warning as a failed run, so it printed no figure. The same bench read every row at the other crossings and at tt, ss and ff. In the run before the ZQ searches kept the strong side of the trip, the same corner read 49.95 to 52.56 Ω and 15.29 dB.
 
-Start the idle deck of `benches/tx_handoff.py` the way its handoff deck starts, with the supply ramped from zero and `uic`, so that no operating point is needed.
-
-### `driver_impedance_high` at `slow_fast_rc`
-
-Two things add up here. The ZQ search of this run ended at pull-up code 13 and pull-down code 10, which the driver bench's code table puts at 52.5 and 52.6 Ω at half the supply, while codes 15 and 12 give 49.4 and 49.3 Ω. So the search stopped on the weak side of 50 Ω, by one code more than in the runs before it (14 and 11, with 55.35 Ω as the worst state), and `rtl/pam_train.sv` changed during this run. The driver's impedance is also the slope dV/dI at each state's own pad voltage, while the ZQ search matches the replica's V/I ratio at half the supply. The slope resistance of the FinFETs in a leg grows with their drain voltage, and more so when the FinFETs are slow and the resistors low. The level-2 states, whose pull-up legs conduct at a large drain voltage, therefore read highest (57.07 to 57.19 Ω), and the state with every slice pulled down reads lowest (51.3 Ω). In an earlier run, seeds 2 and 3 gave within 0.2 Ω of seed 1, so the miss does not come from mismatch.
-
-Let the search end on the code nearest 50 Ω at half the supply. From the driver bench's code table, codes 15 and 12 would lower every state here by about 6 %, to about 54 Ω for the worst state and 48 Ω for the lowest. The termination takes the pull-down code as well and would stay between about 48 and 50 Ω. These figures are estimates and have not been simulated. The leg change proposed for `tx_level_error` flattens the slope resistance too, but it has not been run through the impedance bench yet.
+Start the driver deck's sweeps from a converged operating point that needs no gmin stepping (a short supply ramp under `uic`, as the serialiser bench does, with the sweep's first point taken from it), or accept a warning only when the stepping that printed it completed and the point converged. Neither is built yet, so the impedance rows at `slow_cold` stay unmeasured in this table.
 
 ## Other findings
 
@@ -86,3 +78,7 @@ The driver bench steps its codes every 150 ps and reads each one at the end of i
 ### Comparator settling at `slow_cold`
 
 `comparator_settle` is met at `slow_cold` by only 1.2 ps. The worst case is the top tap (T6) at trim +31, where q settles 117.7 ps after the clock rises against a 118.9 ps high phase. An earlier `make crossed` run with the same bench and the previous circuit (`circuits/strongarm.sp` cb2ad5e6579e, trim range 39.5 mV at this corner) had 8.8 ps in the same case. The present circuit's trim range is 60.1 mV here, and the larger trim costs that margin.
+
+### Mended since the previous run
+
+In the previous `make crossed` run `driver_impedance_high` read 57.19 Ω at `slow_fast_rc`, because the ZQ searches kept the last code judged weak (pull-up 13, pull-down 10) and the legs' slope impedance reads 2 to 9 % above the replica's ratio at half the supply. The searches now keep the first code judged strong (14 and 12 here), and the worst state reads 54.76 Ω, within the row by only 0.24 Ω. The serialiser's idle deck found no operating point at `slow_cold`, so `ser4to1` printed nothing there. It now ramps its supply from zero under `uic` and meets all three rows.

@@ -158,3 +158,9 @@ Once the model's clocks carried the lane's loads, training around the tt model e
 
 ## Serialiser idle deck without an operating point at slow_cold
 At ss, 0.665 V and 0 °C (a crossed corner) ngspice found no operating point for the serialiser's idle deck, with gmin and source stepping both failing, so the `ser4to1` bench printed no figure there. The idle deck now ramps its supply from zero under `uic`, as the handoff deck always did. It then reads 0.09 mV at slow_cold and 0.25 mV at tt (`signoff sim ... ser4to1`).
+
+## ZQ search kept the weak side of the trip
+The ZQ searches kept the largest code judged weak, so the driver always ended 0 to 1 code (about 6 %) weak of the replica's match. That match is a V/I ratio at half the supply, while the driver's impedance is the slope dV/dI at each state's own pad voltage, which the leg FinFETs make 2 to 9 % higher. At the crossed corner `slow_fast_rc` (ss, 0.665 V, 100 °C, passives 0.8) the codes were 13 and 10 and the level-2 states read 57.19 Ω. Both searches now keep the first code judged strong. The impedance bench then reads 47.4 to 52.2 Ω at tt, ss and ff and 48.1 to 54.8 Ω at `slow_fast_rc` (schematic, seed 1).
+
+## Crossed-corner misses still open
+`make crossed` (doc/corners.md) leaves three kinds of miss. The capture hold at `fast_hot_low` and `fast_slow_rc` is judged against the slowest Liberty hold (21.2 ps), because no Liberty exists at a crossing, and a kit-netlist estimate of the flip-flop's hold there gives +2 to +7 ps instead. The driver's levels bow by 5.8 mV at `slow_fast_rc`, where slow FinFETs carry a larger share of each leg. At `slow_cold` the impedance bench stops on a "singular matrix" warning during gmin stepping of its driver deck and prints no figure. Causes and proposed mends are in doc/corners.md. None is built yet.
