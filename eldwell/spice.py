@@ -293,6 +293,36 @@ def circuit(name):
     return (ROOT / "circuits" / f"{name}.sp").read_text()
 
 
+PROBLEM = re.compile(r"(^Error|error:|interrupted|Timestep too small|singular matrix"
+                     r"|no simulations run|aborted)", re.I)
+STEPPING_START = re.compile(r"^Note: Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping", re.I)
+STEPPING_DONE = re.compile(r"^Note: (dynamic gmin|true gmin|spice3 gmin|source) stepping completed", re.I)
+
+
+def log_problems(log):
+    """Lines of an ngspice log that make the run a failure.
+
+    A singular matrix met inside a gmin or source stepping that then completed
+    is part of finding the operating point, not a failure. Anywhere else, or in
+    a stepping that never completed, it counts.
+    """
+    problems, held = [], None
+    for line in log.splitlines():
+        text = line.strip()
+        if STEPPING_START.match(text):
+            if held:
+                problems += held
+            held = []
+        elif STEPPING_DONE.match(text):
+            held = None
+        elif PROBLEM.search(text):
+            if held is not None and re.search("singular matrix", text, re.I):
+                held.append(line)
+            else:
+                problems.append(line)
+    return problems + (held or [])
+
+
 def run(deck, folder, name="run", timeout=None):
     """Run a deck in batch mode and return its log.
 
@@ -313,9 +343,7 @@ def run(deck, folder, name="run", timeout=None):
                           text=True, timeout=timeout)
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [l for l in log.splitlines()
-                if re.search(r"(^Error|error:|interrupted|Timestep too small|singular matrix"
-                             r"|no simulations run|aborted)", l, re.I)]
+    problems = log_problems(log)
     if proc.returncode != 0 or problems or END_MARK not in log:
         tail = "\n".join((problems or log.splitlines())[-12:])
         raise SimulationError(f"ngspice run {path} failed:\n{tail}")

@@ -13,35 +13,46 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself at ss and ff. There the `lane` bench characterises the blocks, lets `pam_core` train around the model of its corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in PRBS7 PAM4 through pads and channel, an eye of 37.7 to 38.9 mV at the apertures, and the model's eye on the same symbols within 6 %. At tt the committed design does not train: since the model's clocks carry the same loads as the lane's, training around the tt model ends in FAIL in state 6 (the skew search), so the whole CI run of commit 55e264a did not run the tt lane, and `prbs_typical`, `energy` and the tt cells of `prbs`, `prbs_bits` and `eye_agreement` fail there. The tt figures below come from a run before that change. The link model's error-rate estimate at ss is about 1e-6 with the logic's codes and 4e-10 with ideal centring, against the specification's 1e-12, and the logic bench's case with data comparators at four sigma of offset (C3) still ends in FAIL.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 37.6 to 39.3 mV at the apertures, and the model's eye on the same symbols within 6.2 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 1e-7 with the logic's codes and 4e-10 with ideal centring against the specification's 1e-12. The OpenROAD flow is not built yet.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. ss and ff lane figures come from `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 03574ae, and the others from the sign-off run recorded below unless a row names another run.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "Lane runs" are `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 73e6131, and the tt lane was run again on commit 1386fb9 after the ZQ searches changed.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 (tt run below) | 0 of 256 | 0 of 256 | schematic, `lane` | met |
-| `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, `lane` | met |
-| `energy` | at most 0.9 pJ/bit | 0.291 pJ/bit (tt run below) | | | schematic, `lane` | met |
-| `eye_agreement` | within 20 % | 0.2 % (model 34.0, lane 34.1 mV, tt run below) | 5.9 % (model 35.4, lane 37.7 mV) | 1.7 % (model 38.5, lane 37.9 mV) | model against schematic, `lane` | met |
-| `driver_impedance_low` / `_high` | 45 to 55 Ω | 50.4 to 52.4 Ω | 51.1 to 53.8 Ω | 51.0 to 52.0 Ω | schematic, `impedance`, seed 1 | met |
-| `termination_low` / `_high` | 45 to 55 Ω | 50.4 to 51.2 Ω | 51.2 to 52.3 Ω | 51.0 to 51.6 Ω | schematic, `impedance`, seed 1 | met |
-| `return_loss` | at least 12 dB | 16.2 dB | 15.1 dB | 17.0 dB | schematic, `impedance`, seed 1 | met |
-| `return_loss_stretch` | at least 15 dB | 16.2 dB | 15.1 dB | 17.0 dB | schematic, `impedance`, seed 1 | met (stretch) |
+| `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane runs | met |
+| `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, lane runs | met |
+| `energy` | at most 0.9 pJ/bit | 0.304 pJ/bit | 0.269 pJ/bit | 0.333 pJ/bit | schematic, lane runs (tt of 1386fb9) | met |
+| `eye_agreement` | within 20 % | 3.8 % | 6.2 % | 1.9 % | model against schematic, lane runs | met |
+| `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, seed 1, ZQ rule of 2fa5b41 | met |
+| `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1 | met |
+| `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1 | met |
+| `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1 | met (stretch) |
 | `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 3.4 mV worst of 112 (untrimmed sigma 7.0 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus | met |
 | `delay_range` | at least 140 ps | 237.3 ps | 318.8 ps | 192.0 ps | schematic, `strobe`, seed 1 | met |
 | `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1 | met |
 | `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1 | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel` | met |
-| `model_ber` | log10 at most -12 at ss | | -6.04 | | model, `link` (estimate over 131,000 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
+| `model_ber` | log10 at most -12 at ss | | -7.11 | | model, `link` (estimate over 131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic` | met |
-| `logic_bench` | 0 failed tests | 1 of 6 (C3), last run before the lane's training was built | | | cocotb and Icarus around the model of tt, `logic` | not met (pending) |
+| `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the model of tt, `logic` on a clean clone of 73e6131 | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's row `link_training_done` holds training on the model to done at every corner. In the runs above it took 12,076 word clocks at ss and 36,873 at tt (model, `link` and `lane`). The logic bench's FAIL cases (open or shorted `zq`, no strobe, a channel too lossy to train) end in FAIL in states 2, 2, 4 and 5. With every data comparator at four sigma of offset, the centring state ends in FAIL, because the trim left after the offset cannot reach both edges of the eye (case C3).
+The project's row `link_training_done` holds training on the model to done at every corner. In the lane runs it took 11,503 word clocks at tt, 11,420 at ss and 15,879 at ff. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done.
 
-The error-rate estimate is short because the worst eye over 131,000 symbols of PRBS31 with an independent neighbour is 18 mV at ss (model), while the lane's 128 PRBS7 symbols meet only runs of up to four equal symbols and give 38 mV. Of an ideal 54 mV eye, the channel's skin-effect tail after the 3/15 FIR takes 30 mV and the neighbour's crosstalk 5 mV. With ideal centring the estimate is -9.36, and the logic's centring leaves the data thresholds up to 7 mV from their eye centres, which costs another three decades. The three attempts and the circuit changes estimated on the model are in `doc/failures.md`.
+The error-rate estimate is short because the worst eye over 131,072 symbols of PRBS31 with an independent neighbour is about 19 mV at ss (model), while the lane's 128 PRBS7 symbols meet only runs of up to four equal symbols and give 38 mV. Of an ideal 54 mV eye, the channel's skin-effect tail after the 3/15 FIR takes 30 mV and the neighbour's crosstalk 5 mV. With ideal centring the estimate is -9.36, and the logic's centring leaves the data thresholds a few millivolts from their eye centres, which costs two more decades. The three attempts and the circuit changes estimated on the model are in `doc/failures.md`.
+
+### Lane runs
+
+| corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
+|---|---|---|---|---|---|---|---|
+| tt (1386fb9) | 0 | 39.2 / 37.6 mV | 0.55 / 0.52 UI | 28 | 36.1 mV | 3.12 | 0.304 pJ/bit |
+| tt (73e6131) | 0 | 39.1 / 39.3 mV | 0.53 / 0.51 UI | 94 | 37.1 mV | 3.55 | 0.296 pJ/bit |
+| ss (73e6131) | 0 | 38.0 / 37.8 mV | 0.53 / 0.51 UI | 101 | 35.5 mV | 3.21 | 0.269 pJ/bit |
+| ff (73e6131) | 0 | 38.9 / 37.9 mV | 0.53 / 0.51 UI | 54 | 38.6 mV | 3.58 | 0.333 pJ/bit |
+
+The two tt runs trained to sampling phases one unit interval apart (delay 94 and 28), which the sweep may do, because every unit interval of the strobe period holds an eye.
 
 ### Block rows
 
@@ -49,11 +60,11 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±31, 2 mV) | at least 0 ps | 38.7 ps | 10.9 ps | 58.7 ps | `strongarm` |
-| `comparator_trim_range` | at least 36.5 mV | 40.3 mV | 42.4 mV | 37.4 mV | `strongarm` |
-| `comparator_trim_step` | at most 4 mV | 2.53 mV | 2.51 mV | 3.30 mV | `strongarm` |
-| `comparator_capture_hold` | at least 0 ps | 7.8 ps | 13.6 ps | 2.8 ps | `strongarm` (ff run; tt and ss from the bench's fastest decision and the budget) |
-| `comparator_capture_setup` | at least 0 ps | 159.9 ps | 129.2 ps | 182.5 ps | `strongarm` |
+| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±31, 2 mV) | at least 0 ps | 34.1 ps | 6.4 ps | 55.4 ps | `strongarm` |
+| `comparator_trim_range` | at least 52.6 mV | 59.6 mV | 63.6 mV | 54.4 mV | `strongarm` |
+| `comparator_trim_step` | at most 4 mV | 3.03 mV | 3.56 mV | 3.46 mV | `strongarm` |
+| `comparator_capture_hold` | at least 0 ps | 7.0 ps | 11.7 ps | 2.5 ps | `strongarm` |
+| `comparator_capture_setup` | at least 0 ps | 153 ps | 115 ps | 179 ps | `strongarm` |
 | `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.63 ps | 2.11 ps | 3.85 ps | `driver` |
 | `tx_level_error` | at most 5 mV | 2.93 mV | 2.82 mV | 3.70 mV | `driver` |
 | `ser4to1_handoff` (kit flip-flops on ck0) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
@@ -61,26 +72,31 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.33 % | 0.54 % | 0.26 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
-One planted fault is caught. A package dielectric branch whose resistor is typed ten times too large (`tests/faults/channel_branch_resistor.patch`) spreads that trace's loss tangent by 158 % and fails `channel_tan_delta_package` at every corner, while the channel's loss at 4 GHz still reads 7.06 dB and passes (channel model, `signoff sim ... channel` on a patched copy, and the fault stage of the sign-off run). The faults that must move a model row and the logic bench wait for those rows to be met.
+The comparator's aperture delay is 12.9 ps at tt, 16.9 ps at ss and 9.9 ps at ff (`strongarm`), and the lane measures it again at its own corner before it reads any eye.
 
-The comparator's aperture delay is 13.4 ps at tt, 17.8 ps at ss and 10.2 ps at ff (`strongarm`), and the lane measures it again at its own corner before it reads any eye.
+### Planted faults
+
+Three planted faults come with the parts they test, and `signoff run` plants each in a copy of the project after every other check.
+
+| fault | slip | caught by |
+|---|---|---|
+| `channel_branch_resistor` | a package dielectric branch with its resistor typed ten times too large | `channel_tan_delta_package` (158 % at every corner), while the channel's loss still reads 7.06 dB |
+| `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done`: training around the ss model ends in FAIL in the sweep, and `model_ber` gets no estimate (`signoff sim ... link --corner ss` on a patched copy) |
+| `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench`: two of six cases fail (`signoff sim ... logic` on a patched clone of a17f69c) |
+
+A fault in the layout waits for a layout.
+
+### Crossed corners
+
+Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (`make crossed`, results and causes in `doc/corners.md`). Of 84 figures 75 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, the driver's level error is 5.8 mV at ss with fast passives, and the impedance bench stops on a simulator warning at slow and cold.
 
 ### Sign-off run
 
-The last whole `.ci/run` that finished is that of commit cd9eaa6, before the lane trained itself: SIGNOFF OPEN, 27 of 37 rows met, every failing row on the pending list, the planted fault caught, 1,932 s on 8 cores. A whole `.ci/run` of commit 55e264a on a clean clone was started (its unit tests passed, 414 tests). In its sign-off run, training around the tt model ended in FAIL in state 6 after 33,325 word clocks (delay 83, skew 0, strobe trim 0), so the tt lane was not run and the rows it feeds fail at tt. The run had not finished when this README was written, so its verdict is not recorded here.
-
-The tt lane figures in the table come from `python benches/lane.py --corner tt --params build/model/tt/link_params.json` on the committed circuits before the clock loads of the model and the lane were made equal (commit 4de9a12 plus the lane bench of 03574ae without its clock-pin loads): 0 errors of 256, eyes 34.1 and 38.3 mV at 0.44 and 0.51 UI, energy 0.291 pJ/bit, training done in 36,873 word clocks, model eye on the same symbols 34.0 mV. The ss and ff figures are from the clean-clone `signoff sim` runs of commit 03574ae:
-
-| corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye, even / odd | CPU s a simulated bit | energy |
-|---|---|---|---|---|---|---|---|
-| ss | 0 | 38.1 / 37.7 mV | 0.53 / 0.51 UI | 101 | 38.8 / 35.4 mV | 3.15 | 0.265 pJ/bit |
-| ff | 0 | 38.9 / 37.9 mV | 0.53 / 0.51 UI | 54 | 40.1 / 38.5 mV | 3.30 | 0.326 pJ/bit |
-
-Before the clock loads were made equal, the model's clocks ran 9 ps late at tt and 17.5 ps late at ss, and the ss lane sampled at 0.41 UI with a 27 mV eye (30 % from the model). With equal loads it samples at 0.53 UI.
+The last whole `.ci/run` that finished is that of commit 55e264a: its unit tests passed, and its sign-off run ended in SIGNOFF FAIL because training around the tt model ended in FAIL in state 6, so the tt lane never ran. The cause and its mend are in `doc/failures.md`.
 
 ### Cost
 
-The transistor lane took 1,130 CPU s at ss and 1,186 CPU s at ff for 180 symbol times, 3.15 and 3.30 CPU s a simulated bit, on a machine with other runs on every core (the aim is 3). Before it the bench characterises its corner (about 7 minutes on two cores: transmitter, channel and strobe path beside the comparators) and trains (2 minutes at ss, about 6 at tt and ff in Icarus), so a lane corner takes about 30 minutes of wall time and the `link` bench about 13. The whole CI run is therefore longer than the aim of 30 minutes.
+The transistor lane takes 3.1 to 3.6 CPU s a simulated bit for 144 symbol times (1,151 to 1,286 CPU s, lane runs with other runs on every core), against an aim of 3. Before it the bench characterises its corner (about 7 minutes on two cores: transmitter, channel and strobe path beside the comparators) and trains (about 2 minutes in Icarus), so a lane corner took 32 minutes of wall time with three lanes and the logic bench on eight cores. The `link` bench characterises and trains as well, and the logic bench characterises tt, because benches share no results. The whole CI run is therefore about twice its aim of 30 minutes.
 
 ## How the lane works
 

@@ -130,7 +130,7 @@ Two comparators shared each ladder, and the partner changed as finished comparat
 With the capture flip-flops behind one kit buffer (10 to 25 ps of tree), the comparator's fastest output change at ff (21.4 ps after its clock edge) came before the end of the tree delay plus the flip-flop's hold (21.2 ps from the slow Liberty), a margin of -24.8 ps at ff and -6.4 ps at ss. The capture flip-flops now hang on the comparators' own clock net with no buffer between (0 to 5 ps of wire), and the hold is taken from the Liberty of each corner (13.6 ps at ff), which leaves 2.8 ps at ff.
 
 ## A planted replica slip crashed the impedance bench
-A test patch that gave the pull-up replica the leg resistors of two slices instead of three moved the logic's pull-up code from 14 to 27 at tt. The driver deck at that code then needed gmin stepping, ngspice printed "singular matrix" warnings on its way to an operating point, and the bench failed as a crash rather than on the impedance rows. A crash is no catch, so that patch is not one of the planted faults. The bench still treats every such warning as a failed run, and its driver deck needs a start that converges at the code ends before such a slip can be caught on its rows.
+A test patch that gave the pull-up replica the leg resistors of two slices instead of three moved the logic's pull-up code from 14 to 27 at tt. The driver deck at that code then needed gmin stepping, ngspice printed "singular matrix" warnings on its way to an operating point, and the bench failed as a crash rather than on the impedance rows. A crash is no catch, so that patch is not one of the planted faults. Since then a "singular matrix" warning counts only outside a gmin or source stepping that completed (`eldwell/spice.py`, `tests/test_spice_log.py`), because the same warning inside a stepping that completes is part of finding the operating point. That patch has not been tried again.
 
 ## A planted serialiser slip crashed at ff
 A test patch that gave the d1 relaunch latch the clocks of the wrong window put 16 wrong symbols of 94 on the serialiser output at ss, but at ff the handoff deck failed its first time point (timestep too small), so the fault stage saw a crash rather than a missed row. A second patch, feeding the window 1 branch from d1 itself, passed the handoff row at every corner, because the bench toggles every input on every cycle and an inverted toggling bit looks like the next cycle's bit. Neither is planted. The handoff bench needs a pattern that does not toggle every input every cycle before it can tell a swapped or inverted input from a clean one.
@@ -163,4 +163,4 @@ At ss, 0.665 V and 0 °C (a crossed corner) ngspice found no operating point for
 The ZQ searches kept the largest code judged weak, so the driver always ended 0 to 1 code (about 6 %) weak of the replica's match. That match is a V/I ratio at half the supply, while the driver's impedance is the slope dV/dI at each state's own pad voltage, which the leg FinFETs make 2 to 9 % higher. At the crossed corner `slow_fast_rc` (ss, 0.665 V, 100 °C, passives 0.8) the codes were 13 and 10 and the level-2 states read 57.19 Ω. Both searches now keep the first code judged strong. The impedance bench then reads 47.4 to 52.2 Ω at tt, ss and ff and 48.1 to 54.8 Ω at `slow_fast_rc` (schematic, seed 1).
 
 ## Crossed-corner misses still open
-`make crossed` (doc/corners.md) leaves three kinds of miss. The capture hold at `fast_hot_low` and `fast_slow_rc` is judged against the slowest Liberty hold (21.2 ps), because no Liberty exists at a crossing, and a kit-netlist estimate of the flip-flop's hold there gives +2 to +7 ps instead. The driver's levels bow by 5.8 mV at `slow_fast_rc`, where slow FinFETs carry a larger share of each leg. At `slow_cold` the impedance bench stops on a "singular matrix" warning during gmin stepping of its driver deck and prints no figure. Causes and proposed mends are in doc/corners.md. None is built yet.
+`make crossed` (doc/corners.md) leaves two kinds of miss. The capture hold at `fast_hot_low` and `fast_slow_rc` is judged against the slowest Liberty hold (21.2 ps), because no Liberty exists at a crossing, and a kit-netlist estimate of the flip-flop's hold there gives +2 to +7 ps instead. The driver's levels bow by 5.8 mV at `slow_fast_rc`, where slow FinFETs carry a larger share of each leg. Causes and proposed mends are in doc/corners.md. None is built yet.
