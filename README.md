@@ -88,7 +88,7 @@ A fault in the layout waits for a layout.
 
 ### Crossed corners
 
-Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (`make crossed`, results and causes in `doc/corners.md`). Of 84 figures 75 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, the driver's level error is 5.8 mV at ss with fast passives, and the impedance bench stops on a simulator warning at slow and cold.
+Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (`make crossed`, results and causes in `doc/corners.md`). Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
 
 ### Sign-off run
 

@@ -17,11 +17,11 @@ Each block's own bench runs once at each of these corners, outside CI. The corne
 
 The flow's Liberty has no crossed corner, so the `strongarm` bench takes the flip-flop setup and hold of its capture budget (`rtl/rx_capture.json`) at the largest of the Liberty corners (21.2 ps setup and 21.2 ps hold). Both capture margins shrink with it.
 
-This file is written by `python -m eldwell.crossed doc` from `build/crossed/crossed.csv`, which the same `make crossed` leaves. The causes below come from `corners/crossed_notes.toml`, and a miss without a note stops the script. `make crossed` exits with an error while any binding row is missed or not measured. The run took 23 minutes of wall time on 4 cores. Its sources are named in the run's `run.json` by their sha256 at the start, for example `circuits/strongarm.sp` 59393f36bfe4 and `benches/strongarm.py` 5f2900d6a849.
+This file is written by `python -m eldwell.crossed doc` from `build/crossed/crossed.csv`, which the same `make crossed` leaves. The causes below come from `corners/crossed_notes.toml`, and a miss without a note stops the script. `make crossed` exits with an error while any binding row is missed or not measured. The run took 29 minutes of wall time on 4 cores. Its sources are named in the run's `run.json` by their sha256 at the start, for example `circuits/strongarm.sp` 59393f36bfe4 and `benches/strongarm.py` 5f2900d6a849.
 
 ## Results
 
-Of 84 figures, 75 met their row, 3 missed it and 6 were not measured. A missed figure is in bold. A stretch row gates nothing.
+Of 84 figures, 81 met their row, 3 missed it and 0 were not measured. A missed figure is in bold. A stretch row gates nothing.
 
 | row | bench | limit | `slow_cold` | `fast_hot_low` | `slow_fast_rc` | `fast_slow_rc` |
 |---|---|---|---|---|---|---|
@@ -40,12 +40,12 @@ Of 84 figures, 75 met their row, 3 missed it and 6 were not measured. A missed f
 | `delay_range` | `strobe` | at least 140 ps | 291.5 ps | 228.3 ps | 312 ps | 195.3 ps |
 | `delay_step` | `strobe` | at most 4 ps | 2.938 ps | 2.888 ps | 3.412 ps | 2.427 ps |
 | `delay_monotonic` | `strobe` | at least 0 ps | 0.635 ps | 1.067 ps | 0.8996 ps | 1.023 ps |
-| `driver_impedance_low` | `impedance` | at least 45 ohm | not measured | 48.47 ohm | 48.11 ohm | 48.27 ohm |
-| `driver_impedance_high` | `impedance` | at most 55 ohm | not measured | 51.61 ohm | 54.76 ohm | 51.13 ohm |
-| `termination_low` | `impedance` | at least 45 ohm | not measured | 48.61 ohm | 48.2 ohm | 48.29 ohm |
-| `termination_high` | `impedance` | at most 55 ohm | not measured | 49.9 ohm | 50.46 ohm | 48.54 ohm |
-| `return_loss` | `impedance` | at least 12 dB | not measured | 17.27 dB | 17.4 dB | 15.36 dB |
-| `return_loss_stretch` (stretch) | `impedance` | at least 15 dB | not measured | 17.27 dB | 17.4 dB | 15.36 dB |
+| `driver_impedance_low` | `impedance` | at least 45 ohm | 47.63 ohm | 48.47 ohm | 48.11 ohm | 48.27 ohm |
+| `driver_impedance_high` | `impedance` | at most 55 ohm | 51.1 ohm | 51.61 ohm | 54.76 ohm | 51.13 ohm |
+| `termination_low` | `impedance` | at least 45 ohm | 47.66 ohm | 48.61 ohm | 48.2 ohm | 48.29 ohm |
+| `termination_high` | `impedance` | at most 55 ohm | 48.42 ohm | 49.9 ohm | 50.46 ohm | 48.54 ohm |
+| `return_loss` | `impedance` | at least 12 dB | 15.54 dB | 17.27 dB | 17.4 dB | 15.36 dB |
+| `return_loss_stretch` (stretch) | `impedance` | at least 15 dB | 15.54 dB | 17.27 dB | 17.4 dB | 15.36 dB |
 
 ## Misses
 
@@ -63,12 +63,6 @@ The error is static. The driver's settled levels bow below the straight line fro
 
 Give the resistors a larger share of every leg. We tried this on a copy of `sst_driver` with every leg resistor 1.25 times larger and every leg FinFET 1.5 times wider (the driver bench's DC step alone, a development run that is not part of `make crossed`). The bow at `slow_fast_rc` fell from 5.05 to 1.08 mV, and at ss from 2.13 to 0.96 mV. The codes nearest 50 Ω moved from 15 and 12 to 15 and 14 at `slow_fast_rc`, and from 24 and 22 to 27 and 28 of 31 at ss, which leaves less headroom for the slowest corner. The wider FinFETs add pad capacitance and predriver load, so the return loss (15.36 dB at `fast_slow_rc` against the stretch row's 15 dB) and the energy have to be checked again.
 
-### `driver_impedance_low`, `driver_impedance_high`, `termination_low`, `termination_high`, `return_loss`, `return_loss_stretch` at `slow_cold`
-
-The bench failed, not the driver. The logic's ZQ search ended in done at pull-up code 22 and pull-down code 23, and the driver deck then sweeps each driver state around its operating point. At ss and 0 °C the first point of one sweep needed dynamic gmin stepping, and on its way ngspice printed "singular matrix" for a predriver node (`xdriver.xprepost1.stage2`) before the stepping completed. The bench treats every such warning as a failed run, so it printed no figure. The same bench read every row at the other crossings and at tt, ss and ff. In the run before the ZQ searches kept the strong side of the trip, the same corner read 49.95 to 52.56 Ω and 15.29 dB.
-
-Start the driver deck's sweeps from a converged operating point that needs no gmin stepping (a short supply ramp under `uic`, as the serialiser bench does, with the sweep's first point taken from it), or accept a warning only when the stepping that printed it completed and the point converged. Neither is built yet, so the impedance rows at `slow_cold` stay unmeasured in this table.
-
 ## Other findings
 
 ### Driver code table at the pull-up's top bit
@@ -81,4 +75,4 @@ The driver bench steps its codes every 150 ps and reads each one at the end of i
 
 ### Mended since the previous run
 
-In the previous `make crossed` run `driver_impedance_high` read 57.19 Ω at `slow_fast_rc`, because the ZQ searches kept the last code judged weak (pull-up 13, pull-down 10) and the legs' slope impedance reads 2 to 9 % above the replica's ratio at half the supply. The searches now keep the first code judged strong (14 and 12 here), and the worst state reads 54.76 Ω, within the row by only 0.24 Ω. The serialiser's idle deck found no operating point at `slow_cold`, so `ser4to1` printed nothing there. It now ramps its supply from zero under `uic` and meets all three rows.
+In the previous `make crossed` run `driver_impedance_high` read 57.19 Ω at `slow_fast_rc`, because the ZQ searches kept the last code judged weak (pull-up 13, pull-down 10) and the legs' slope impedance reads 2 to 9 % above the replica's ratio at half the supply. The searches now keep the first code judged strong (14 and 12 here), and the worst state reads 54.76 Ω, within the row by only 0.24 Ω. The serialiser's idle deck found no operating point at `slow_cold`, so `ser4to1` printed nothing there. It now ramps its supply from zero under `uic` and meets all three rows. With the new ZQ codes the impedance bench stopped at `slow_cold` on a "singular matrix" warning that ngspice printed during the gmin stepping of its driver deck, although the stepping completed. Such a warning now counts only outside a stepping that completed (`eldwell/spice.py`).
