@@ -31,7 +31,7 @@ BASE, SPAN = 9, 9
 # untrimmed thresholds to 0.25 mV over +-64 mV, trim shifts to 0.27 mV or
 # finer, trimmed thresholds to 0.25 mV over +-32 mV
 OFFSET_RANGE, OFFSET_DECISIONS = 0.064, 9
-TRIM_DECISIONS = 8
+TRIM_DECISIONS = 9
 RESIDUAL_RANGE, RESIDUAL_DECISIONS = 0.032, 8
 
 

@@ -175,6 +175,8 @@ def control(phases, vdd):
                 current[c] = int(following.trim)
             lines += [f"let target = ({lo} + {hi}) / 2", f"alter vin{c} dc = $&target"]
 
+    # enough digits that a 9-halving interval of a few tens of microvolts reads back exactly
+    lines.append("set numdgt=12")
     for p, phase in enumerate(phases):
         for side in SIDES:
             for k, job in enumerate(phase.jobs[side]):
@@ -357,8 +359,8 @@ def offset_phase(tap_volts, span, decisions):
 
 
 def trim_window(code):
-    """Where the threshold shift of a trim code is looked for: 0.6 to 2.2 mV a code, 10 mV either side."""
-    low, high = 0.6e-3 * abs(code) - 0.010, 2.2e-3 * abs(code) + 0.010
+    """Where the threshold shift of a trim code is looked for: 0.3 to 4 mV a code, 10 mV either side."""
+    low, high = 0.3e-3 * abs(code) - 0.010, 4.0e-3 * abs(code) + 0.010
     return (low, high) if code > 0 else (-high, -low)
 
 

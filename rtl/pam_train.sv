@@ -112,7 +112,7 @@ module pam_train (
     localparam logic [7:0] OFFSET_WORDS = 8'd4;
     localparam logic [7:0] SWEEP_WORDS  = 8'd32;
     localparam logic [7:0] LADDER_WORDS = 8'd8;
-    localparam logic [7:0] CENTRE_WORDS = 8'd32;
+    localparam logic [7:0] CENTRE_WORDS = 8'd64;
     localparam logic [5:0] LADDER_STEPS = 6'd32;
     localparam logic [10:0] LMS_WORDS   = 11'd1024;
     localparam logic signed [9:0] DEAD_ZONE = 10'sd8;
