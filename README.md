@@ -29,14 +29,14 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 | `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1 | met |
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1 | met |
 | `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1 | met (stretch) |
-| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 3.4 mV worst of 112 (untrimmed sigma 7.0 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus | met |
+| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 4.4 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, offset bench of 27c0cbb | met |
 | `delay_range` | at least 140 ps | 237.3 ps | 318.8 ps | 192.0 ps | schematic, `strobe`, seed 1 | met |
 | `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1 | met |
 | `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1 | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel` | met |
 | `model_ber` | log10 at most -12 at ss | | -7.11 | | model, `link` (estimate over 131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic` | met |
-| `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the model of tt, `logic` on a clean clone of 73e6131 | met |
+| `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the tt model of the CI run of 33a1018, logic of 27c0cbb | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
 The project's row `link_training_done` holds training on the model to done at every corner. In the lane runs it took 11,503 word clocks at tt, 11,420 at ss and 15,879 at ff. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done.
@@ -56,7 +56,7 @@ The two tt runs trained to sampling phases one unit interval apart (delay 94 and
 
 ### Block rows
 
-These rows belong to the project's configuration (`signoff/blocks/`) and guard findings of the design review.
+These rows belong to the project's configuration (`signoff/blocks/`) and guard findings of the design review. The figures come from the CI run of 33a1018.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -92,7 +92,9 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 ### Sign-off run
 
-The last whole `.ci/run` that finished is that of commit 55e264a: its unit tests passed, and its sign-off run ended in SIGNOFF FAIL because training around the tt model ended in FAIL in state 6, so the tt lane never ran. The cause and its mend are in `doc/failures.md`.
+The last whole `.ci/run` is that of commit 33a1018 on a clean clone: 74 minutes on 8 cores (the unit tests, 468 passed, ran beside the sign-off run for 19 of them, and the fault stage took 19). It ended in SIGNOFF FAIL for two reasons that later commits mend. The offset bench stopped, because its search window for a trim code's shift (2.2 mV a code) no longer held the wider trim of the comparator. The logic bench's four-sigma case trained to done, but its centred thresholds moved 6.06 mV from the nominal case's, against the case's bound of 6.0 mV. All other rows were met apart from `model_ber` (-5.55 at ss, pending) and the flow rows, and two of the three planted faults were caught. The third, the logic fault, could not be judged while `logic_bench` failed without it.
+
+Commit 27c0cbb judges each centring step over 64 word clocks instead of 32, and the four-sigma case's thresholds then move 2.81 mV (`python benches/logic.py --params` on that CI run's tt model, 6 of 6 cases pass). The offset bench now looks for a trim code's shift at 0.3 to 4 mV a code with one more decision, and meets its rows: 4.4 mV worst of 112 comparators after trim, untrimmed sigma 5.9 mV (`signoff sim signoff/eldwell-pam.toml offset --corner ss`). These mends have been run on their benches but not yet through a whole `.ci/run`.
 
 ### Cost
 

@@ -164,3 +164,9 @@ The ZQ searches kept the largest code judged weak, so the driver always ended 0 
 
 ## Crossed-corner misses still open
 `make crossed` (doc/corners.md) leaves two kinds of miss. The capture hold at `fast_hot_low` and `fast_slow_rc` is judged against the slowest Liberty hold (21.2 ps), because no Liberty exists at a crossing, and a kit-netlist estimate of the flip-flop's hold there gives +2 to +7 ps instead. The driver's levels bow by 5.8 mV at `slow_fast_rc`, where slow FinFETs carry a larger share of each leg. Causes and proposed mends are in doc/corners.md. None is built yet.
+
+## Offset bench lost the wider trim
+After the comparator's trim grew to about 60 mV, the offset bench stopped in the CI run of 33a1018: it looked for each trim code's threshold shift at 0.6 to 2.2 mV a code, and code -16 of an odd comparator shifted further. The window is now 0.3 to 4 mV a code (4 mV is the trim step's own row), with one more decision to keep a resolution near 0.26 mV. The narrower intervals then read back short, because ngspice printed six digits, so the deck prints twelve. At ss the bench then reads 4.4 mV worst of 112 comparators after trim.
+
+## Centring moved with four sigma of offset
+In the same CI run the logic bench's four-sigma case trained to done, but its centred data thresholds lay up to 6.06 mV from those of the nominal case (T5 of the even ADC), against the case's bound of 6.0 mV. Each centring step was judged over 32 word clocks, which meets the worst ISI patterns too seldom, so the found edges move by a code with small changes of the trims. Judging each step over 64 word clocks brings the case to 2.81 mV on the same tt model, and training takes 12,263 instead of 11,499 word clocks.
