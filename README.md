@@ -13,7 +13,7 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 37.6 to 39.3 mV at the apertures, and the model's eye on the same symbols within 6.2 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 1e-7 with the logic's codes and 4e-10 with ideal centring against the specification's 1e-12. The OpenROAD flow is not built yet.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 37.6 to 39.3 mV at the apertures, and the model's eye on the same symbols within 6.2 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 3e-6 with the logic's codes and 4e-10 with ideal centring against the specification's 1e-12. The OpenROAD flow is not built yet.
 
 Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "Lane runs" are `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 73e6131, and the tt lane was run again on commit 1386fb9 after the ZQ searches changed.
 
@@ -34,14 +34,14 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 | `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1 | met |
 | `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1 | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel` | met |
-| `model_ber` | log10 at most -12 at ss | | -7.11 | | model, `link` (estimate over 131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
+| `model_ber` | log10 at most -12 at ss | | -5.55 | | model, `link` of 27c0cbb (estimate over 131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic` | met |
 | `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the tt model of the CI run of 33a1018, logic of 27c0cbb | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
 The project's row `link_training_done` holds training on the model to done at every corner. In the lane runs it took 11,503 word clocks at tt, 11,420 at ss and 15,879 at ff. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done.
 
-The error-rate estimate is short because the worst eye over 131,072 symbols of PRBS31 with an independent neighbour is about 19 mV at ss (model), while the lane's 128 PRBS7 symbols meet only runs of up to four equal symbols and give 38 mV. Of an ideal 54 mV eye, the channel's skin-effect tail after the 3/15 FIR takes 30 mV and the neighbour's crosstalk 5 mV. With ideal centring the estimate is -9.36, and the logic's centring leaves the data thresholds a few millivolts from their eye centres, which costs two more decades. The three attempts and the circuit changes estimated on the model are in `doc/failures.md`.
+The error-rate estimate is short because the worst eye over 131,072 symbols of PRBS31 with an independent neighbour is 18.2 mV at ss (model, `link` of 27c0cbb), while the lane's 128 PRBS7 symbols meet only runs of up to four equal symbols and give 38 mV. Of an ideal 54 mV eye, the channel's skin-effect tail after the 3/15 FIR takes 30 mV and the neighbour's crosstalk 5 mV. With ideal centring the estimate is -9.36, and the logic's centring leaves the data thresholds a few millivolts from their eye centres, which costs three to four more decades. The estimate with the logic's codes moves between -5.5 and -7.1 with small changes of training (runs of 73e6131 and 27c0cbb), so the centring is the next thing to mend. The three attempts and the circuit changes estimated on the model are in `doc/failures.md`.
 
 ### Lane runs
 
