@@ -170,3 +170,6 @@ After the comparator's trim grew to about 60 mV, the offset bench stopped in the
 
 ## Centring moved with four sigma of offset
 In the same CI run the logic bench's four-sigma case trained to done, but its centred data thresholds lay up to 6.06 mV from those of the nominal case (T5 of the even ADC), against the case's bound of 6.0 mV. Each centring step was judged over 32 word clocks, which meets the worst ISI patterns too seldom, so the found edges move by a code with small changes of the trims. Judging each step over 64 word clocks brings the case to 2.81 mV on the same tt model, and training takes 12,263 instead of 11,499 word clocks.
+
+## Error-rate estimate and training lane used different driver levels
+The estimate builds its transmitter from the driver codes that the characterisation found (`model/centre.py`, `build()`), while the lane that training runs on takes the levels at the codes the logic trained (`AnalogLane.levels`). At ss the two differ by up to 3.7 mV, so the logic centres its thresholds on levels the estimate does not use. With the estimate built at the trained codes, a centring that searches the edges with the ladder base raised and lowered reaches log10 -10.22 at ss on the model, the same as ideal centring there (model runs on the ss corner of commit 73e6131). Neither that centring nor the estimate's fix is on the main line yet, because neither has been run through the lanes.
