@@ -13,33 +13,33 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 37.6 to 39.3 mV at the apertures, and the model's eye on the same symbols within 6.2 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 3e-6 with the logic's codes and 4e-10 with ideal centring against the specification's 1e-12. The OpenROAD flow is not built yet.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.3 to 39.4 mV at the apertures, and the model's eye on the same symbols within 3.8 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 3e-6 with the logic's codes and 4e-10 with ideal centring against the specification's 1e-12. The OpenROAD flow is not built yet.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "Lane runs" are `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 73e6131, and the tt lane was run again on commit 1386fb9 after the ZQ searches changed.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "Lane runs" are `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 27c0cbb, and "CI run" is the whole `.ci/run` of commit 33a1018 described below.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane runs | met |
-| `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, lane runs | met |
-| `energy` | at most 0.9 pJ/bit | 0.304 pJ/bit | 0.269 pJ/bit | 0.333 pJ/bit | schematic, lane runs (tt of 1386fb9) | met |
-| `eye_agreement` | within 20 % | 3.8 % | 6.2 % | 1.9 % | model against schematic, lane runs | met |
-| `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, seed 1, ZQ rule of 2fa5b41 | met |
-| `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1 | met |
-| `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1 | met |
-| `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1 | met (stretch) |
+| `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane runs and CI run | met |
+| `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, lane runs and CI run | met |
+| `energy` | at most 0.9 pJ/bit | 0.304 pJ/bit | 0.274 pJ/bit | 0.340 pJ/bit | schematic, lane runs | met |
+| `eye_agreement` | within 20 % | 3.8 % | 0.6 % | 1.2 % | model against schematic, lane runs | met |
+| `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, seed 1, CI run | met |
+| `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1, CI run | met |
+| `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
+| `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met (stretch) |
 | `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 4.4 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, offset bench of 27c0cbb | met |
-| `delay_range` | at least 140 ps | 237.3 ps | 318.8 ps | 192.0 ps | schematic, `strobe`, seed 1 | met |
-| `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1 | met |
-| `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1 | met |
-| `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel` | met |
+| `delay_range` | at least 140 ps | 237.3 ps | 318.8 ps | 192.0 ps | schematic, `strobe`, seed 1, CI run | met |
+| `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1, CI run | met |
+| `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1, CI run | met |
+| `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
 | `model_ber` | log10 at most -12 at ss | | -5.55 | | model, `link` of 27c0cbb (estimate over 131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
-| `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic` | met |
+| `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
 | `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the tt model of the CI run of 33a1018, logic of 27c0cbb | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's row `link_training_done` holds training on the model to done at every corner. In the lane runs it took 11,503 word clocks at tt, 11,420 at ss and 15,879 at ff. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done.
+The project's row `link_training_done` holds training on the model to done at every corner. In the lane runs it took 12,267 word clocks at tt, 11,974 at ss and 16,935 at ff. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done.
 
 The error-rate estimate is short because the worst eye over 131,072 symbols of PRBS31 with an independent neighbour is 18.2 mV at ss (model, `link` of 27c0cbb), while the lane's 128 PRBS7 symbols meet only runs of up to four equal symbols and give 38 mV. Of an ideal 54 mV eye, the channel's skin-effect tail after the 3/15 FIR takes 30 mV and the neighbour's crosstalk 5 mV. With ideal centring the estimate is -9.36, and the logic's centring leaves the data thresholds a few millivolts from their eye centres, which costs three to four more decades. The estimate with the logic's codes moves between -5.5 and -7.1 with small changes of training (runs of 73e6131 and 27c0cbb), so the centring is the next thing to mend. The three attempts and the circuit changes estimated on the model are in `doc/failures.md`.
 
@@ -47,12 +47,11 @@ The error-rate estimate is short because the worst eye over 131,072 symbols of P
 
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt (1386fb9) | 0 | 39.2 / 37.6 mV | 0.55 / 0.52 UI | 28 | 36.1 mV | 3.12 | 0.304 pJ/bit |
-| tt (73e6131) | 0 | 39.1 / 39.3 mV | 0.53 / 0.51 UI | 94 | 37.1 mV | 3.55 | 0.296 pJ/bit |
-| ss (73e6131) | 0 | 38.0 / 37.8 mV | 0.53 / 0.51 UI | 101 | 35.5 mV | 3.21 | 0.269 pJ/bit |
-| ff (73e6131) | 0 | 38.9 / 37.9 mV | 0.53 / 0.51 UI | 54 | 38.6 mV | 3.58 | 0.333 pJ/bit |
+| tt | 0 | 39.2 / 37.6 mV | 0.55 / 0.52 UI | 28 | 36.1 mV | 4.38 | 0.304 pJ/bit |
+| ss | 0 | 36.8 / 36.3 mV | 0.51 / 0.48 UI | 100 | 36.1 mV | 4.01 | 0.274 pJ/bit |
+| ff | 0 | 39.4 / 38.1 mV | 0.54 / 0.51 UI | 54 | 38.6 mV | 4.44 | 0.340 pJ/bit |
 
-The two tt runs trained to sampling phases one unit interval apart (delay 94 and 28), which the sweep may do, because every unit interval of the strobe period holds an eye.
+An earlier tt run (commit 73e6131, before the ZQ searches changed) trained to delay 94, one unit interval from 28, which the sweep may do, because every unit interval of the strobe period holds an eye.
 
 ### Block rows
 
@@ -98,7 +97,7 @@ Commit 27c0cbb judges each centring step over 64 word clocks instead of 32, and 
 
 ### Cost
 
-The transistor lane takes 3.1 to 3.6 CPU s a simulated bit for 144 symbol times (1,151 to 1,286 CPU s, lane runs with other runs on every core), against an aim of 3. Before it the bench characterises its corner (about 7 minutes on two cores: transmitter, channel and strobe path beside the comparators) and trains (about 2 minutes in Icarus), so a lane corner took 32 minutes of wall time with three lanes and the logic bench on eight cores. The `link` bench characterises and trains as well, and the logic bench characterises tt, because benches share no results. The whole CI run is therefore about twice its aim of 30 minutes.
+The transistor lane takes 3.1 to 3.6 CPU s a simulated bit for 144 symbol times when three lanes and the logic bench share eight cores (runs of 73e6131 and 1386fb9), and 4.0 to 4.4 in the lane runs above, which ran beside a fourth bench and other work on more threads than cores. The aim is 3. Before it the bench characterises its corner (about 7 minutes on two cores: transmitter, channel and strobe path beside the comparators) and trains (about 2 minutes in Icarus), so a lane corner took 32 minutes of wall time with three lanes and the logic bench on eight cores. The `link` bench characterises and trains as well, and the logic bench characterises tt, because benches share no results. The whole CI run therefore took 74 minutes (CI run of 33a1018), against an aim of 30.
 
 ## How the lane works
 
