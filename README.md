@@ -80,8 +80,8 @@ Three planted faults come with the parts they test, and `signoff run` plants eac
 | fault | slip | caught by |
 |---|---|---|
 | `channel_branch_resistor` | a package dielectric branch with its resistor typed ten times too large | `channel_tan_delta_package` (158 % at every corner), while the channel's loss still reads 7.06 dB |
-| `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done`: training around the ss model ends in FAIL in the sweep, and `model_ber` gets no estimate (`signoff sim ... link --corner ss` on a patched copy) |
-| `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench`: two of six cases fail (`signoff sim ... logic` on a patched clone of a17f69c) |
+| `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done`: training around the ss model ends in FAIL in the sweep, and `model_ber` gets no estimate (`signoff sim ... link --corner ss` on a patched copy, and the fault stage of the CI run) |
+| `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench`: two of six cases fail (`signoff sim ... logic` on a patched clone of a17f69c, and `python benches/logic.py --params` on the tt model of the CI run of 33a1018 with the logic of 7f52bdc) |
 
 A fault in the layout waits for a layout.
 
