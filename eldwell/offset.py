@@ -259,9 +259,8 @@ def run(deck, folder, name="search", stops=None, timeout=RUN_TIMEOUT):
 
 def check_log(log, returncode, stops, path="run"):
     lines = log.splitlines()
-    problems = [l for l in lines
-                if re.search(r"(^Error|error:|Timestep too small|singular matrix|no simulations run"
-                             r"|aborted)", l, re.I)]
+    # planned stops read as interruptions, so they are counted below instead
+    problems = [l for l in spice.log_problems(log) if not re.search(r"interrupted", l, re.I)]
     interrupted = sum(1 for l in lines if re.search(r"interrupted", l, re.I))
     met = sum(1 for l in lines if "condition met: stop" in l)
     if stops is not None and (met != stops or interrupted != stops):

@@ -175,6 +175,15 @@ def test_log_with_unplanned_interruption_fails():
         offset.check_log(good, 1, 1)
 
 
+def test_log_judges_singular_matrix_as_the_other_runs_do():
+    good = "1 : condition met: stop when time > 1e-10\nsimulation interrupted\n" + spice.END_MARK
+    stepped = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n1\n"
+               "Note: Dynamic gmin stepping completed\n")
+    offset.check_log(stepped + good, 0, 1)
+    with pytest.raises(OffsetError):
+        offset.check_log("Warning: singular matrix:  check node n1\n" + good, 0, 1)
+
+
 # offsets and worst
 
 def test_offset_is_threshold_less_tap_with_its_sign():
