@@ -128,10 +128,12 @@ of ``signoff/pending``.
      - Size the comparator so that four sigma plus half the widest eye plus the centring shift
        fits the trim range, and test adaptation with comparators at four sigma.
      - The comparator has twelve pair units a side and a trim of 59.6, 63.6 and 54.4 mV at tt,
-       ss and ff against the project's row ``comparator_trim_range`` of 52.6 mV (four times its
-       own 5.75 mV sigma, half the widest eye of 39.2 mV and 10 mV of centring). The logic
-       bench's case shifts every data comparator by four sigma on top of its drawn offset and
-       ends in done (``logic_bench``, model of tt), and a planted centring slip fails it.
+       ss and ff (schematic, ``strongarm`` in the CI run of commit 33a1018) against the project's
+       row ``comparator_trim_range`` of 52.6 mV (four times its own 5.75 mV sigma, half the widest
+       eye of 39.2 mV and 10 mV of centring). The logic bench's case shifts every data comparator
+       by four sigma on top of its drawn offset and ends in done, with the centred thresholds
+       2.81 mV from the nominal case's (``logic_bench`` on the tt model of that CI run, logic of
+       commit 27c0cbb), and a planted centring slip fails it.
    * - C4
      - The routed ``rx_gearbox`` sees the comparator edge after a clock tree. If the tree takes
        longer than the comparator's clock-to-SR delay at ff, one code mixes two symbols, while

@@ -45,6 +45,8 @@ The error-rate estimate is short because the worst eye over 131,072 symbols of P
 
 ### Lane runs
 
+Schematic, lane runs of 27c0cbb. The model eye is the model of the same corner on the lane's own symbols and codes.
+
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
 | tt | 0 | 39.2 / 37.6 mV | 0.55 / 0.52 UI | 28 | 36.1 mV | 4.38 | 0.304 pJ/bit |
@@ -55,7 +57,7 @@ An earlier tt run (commit 73e6131, before the ZQ searches changed) trained to de
 
 ### Block rows
 
-These rows belong to the project's configuration (`signoff/blocks/`) and guard findings of the design review. The figures come from the CI run of 33a1018.
+These rows belong to the project's configuration (`signoff/blocks/`) and guard findings of the design review. The figures come from the schematic in the CI run of 33a1018.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -71,7 +73,7 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.33 % | 0.54 % | 0.26 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
-The comparator's aperture delay is 12.9 ps at tt, 16.9 ps at ss and 9.9 ps at ff (`strongarm`), and the lane measures it again at its own corner before it reads any eye.
+The comparator's aperture delay is 12.9 ps at tt, 16.9 ps at ss and 9.9 ps at ff (schematic, `strongarm` in the CI run of 33a1018), and the lane measures it again at its own corner before it reads any eye.
 
 ### Planted faults
 
@@ -87,7 +89,7 @@ A fault in the layout waits for a layout.
 
 ### Crossed corners
 
-Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (`make crossed`, results and causes in `doc/corners.md`). Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
+Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (schematic, `make crossed` on commit 846616e, results and causes in `doc/corners.md`). Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
 
 ### Sign-off run
 
@@ -105,7 +107,7 @@ The transmitter maps two bits to a Gray-coded PAM4 level and each level to a thr
 
 `zq_replica` holds three driver slices of pull-up against the 250 Ω reference resistor, three of pull-down against a calibrated pull-up copy, and one trimmed comparator against half the supply. The logic trims that comparator first and then searches both codes, so a code that gives 250 Ω in the replica gives 50 Ω in the driver.
 
-The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.27 dB of loss at 4 GHz, about two thirds in the conductors. Its dielectric is six RC branches spread over the sections, which keeps the loss tangent flat within 3.4 % from 0.1 to 16 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
+The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.27 dB of loss at 4 GHz (channel model, CI run of 33a1018), about two thirds in the conductors. Its dielectric is six RC branches spread over the sections, which keeps the loss tangent flat within 3.4 % from 0.1 to 16 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
 
 A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, a 6-bit capacitive trim and a calibration switch. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
 
