@@ -215,22 +215,78 @@ def test_design_files_present():
             "prbs_check", "reset_sync"} <= set(DESIGN)
 
 
+def instantiated(module):
+    code = re.sub(r"//.*", "", (rtl.RTL / f"{module}.sv").read_text())
+    return [name for name in DESIGN
+            if name != module and re.search(rf"^\s*{name}\s+\w+\s*\(", code, re.M)]
+
+
+TOPS = [name for name in DESIGN if not any(name in instantiated(other) for other in DESIGN)]
+
+
+def top_holding(module):
+    """The top whose hierarchy holds module, so each design is synthesised once."""
+    for top in TOPS:
+        if module == top or module in instantiated(top):
+            return top
+    raise AssertionError(f"{module} is in no top's hierarchy")
+
+
+@pytest.fixture(scope="module")
+def synthesis(tmp_path_factory):
+    statistics = {}
+
+    def run(top):
+        if top not in statistics:
+            folder = tmp_path_factory.mktemp(f"yosys_{top}")
+            files = " ".join(str(rtl.RTL / f"{name}.sv") for name in instantiated(top) + [top])
+            yosys = shutil.which("yosys")
+            assert yosys, "yosys is not installed"
+            # Hierarchy is kept so that every module gets its own statistics. ABC is
+            # left out because it only remaps gates already mapped, at two thirds
+            # of the run time, and the flow maps the logic to the kit anyway.
+            done = subprocess.run(
+                [yosys, "-q", "-l", str(folder / "yosys.log"), "-p",
+                 f"read_slang --keep-hierarchy {files}; synth -noabc -top {top}; "
+                 f"check -assert; tee -q -o {folder / 'stat.txt'} stat"],
+                capture_output=True, text=True, timeout=300)
+            assert done.returncode == 0, done.stdout + done.stderr
+            statistics[top] = (folder / "stat.txt").read_text()
+        return statistics[top]
+
+    return run
+
+
+def module_statistics(text, module):
+    """Cells of every instance of a module in yosys stat output, each named module$path."""
+    sections = re.split(r"^=== (\S+) ===$", text, flags=re.M)
+    found = [cells for name, cells in zip(sections[1::2], sections[2::2])
+             if name.lstrip("\\").split("$")[0] == module]
+    assert found, f"no stat section for {module}"
+    return found
+
+
+def test_every_design_file_has_a_top():
+    assert "pam_core" in TOPS
+    assert {top_holding(name) for name in DESIGN} == set(TOPS)
+    assert top_holding("pam_train") == top_holding("pam_ffe") == "pam_core"
+
+
 @pytest.mark.parametrize("module", DESIGN)
-def test_design_file_is_synthesisable(module, tmp_path):
+def test_design_file_is_synthesisable(module, synthesis):
     text = (rtl.RTL / f"{module}.sv").read_text()
     assert re.search(rf"^module {module}\b", text, re.M)
     code = re.sub(r"//.*", "", text)
     assert not re.search(r"\binitial\b|#\s*\d|\$display", code)
 
-    used = [name for name in DESIGN
-            if name != module and re.search(rf"^\s*{name}\s+\w+\s*\(", code, re.M)]
-    files = " ".join(str(rtl.RTL / f"{name}.sv") for name in used + [module])
-    yosys = shutil.which("yosys")
-    assert yosys, "yosys is not installed"
-    done = subprocess.run(
-        [yosys, "-q", "-l", str(tmp_path / "yosys.log"), "-p",
-         f"read_slang {files}; synth -top {module}; check -assert; stat"],
-        capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    log = (tmp_path / "yosys.log").read_text()
-    assert re.search(r"\$_DFF|\$_SDFF|\$_DFFE", log) or module == "therm_decode"
+    for cells in module_statistics(synthesis(top_holding(module)), module):
+        assert re.search(r"\$_DFF|\$_SDFF|\$_DFFE", cells) or module == "therm_decode"
+
+
+def test_statistics_of_kept_instances():
+    text = ("=== pam_ffe$pam_core.equaliser ===\n 95 $_DFFE_PN0P_\n"
+            "=== \\pam_core ===\n 3 $_AND_\n=== design hierarchy ===\n 1 pam_ffe\n")
+    assert module_statistics(text, "pam_ffe") == ["\n 95 $_DFFE_PN0P_\n"]
+    assert module_statistics(text, "pam_core") == ["\n 3 $_AND_\n"]
+    with pytest.raises(AssertionError):
+        module_statistics(text, "pam_train")
