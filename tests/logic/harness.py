@@ -15,11 +15,28 @@ TRIM0, DELAY, LADDER, FFE, ERRORS = 0x10, 0x48, 0x4C, 0x50, 0x54
 
 DONE, FAIL = 0x40, 0x80
 
+# A training that runs past this many word clocks is stuck. The longest case
+# takes about 42,000, trying three strobe trims around the stand-in lane.
+LIMIT_WORDS = 60_000
+
+CODES = ("zq_pu", "zq_pd", "zq_trim", "zq_sel", "cal", "delay", "skew", "strobe_trim", "ck_en",
+         "base", "span", "fir")
+SLICES = ("m1", "m2", "m3", "p1", "p2", "p3")
+INPUTS = ("psel", "penable", "pwrite", "paddr", "pwdata", "word_tx", "rx_symbols", "rx_valid",
+          "zq_up")
+
 
 def signed_trim(code):
     """Signed value of a 6-bit trim; bit 5 set raises the threshold and counts positive."""
     magnitude = code & 31
     return magnitude if code & 32 else -magnitude
+
+
+def value_of(handle):
+    # Read the raw bit string rather than handle.value, which builds a
+    # LogicArray first, because the loop reads twenty signals a word. X or Z
+    # still raises ValueError.
+    return int(handle._handle.get_signal_val_binstr(), 2)
 
 
 def status_text(status):
@@ -44,11 +61,15 @@ class Harness:
         self.status = 0
         self.state_entry = {}
 
+        # handles looked up once, as the loop reads them every word
+        self.codes = [(name, getattr(dut, name)) for name in CODES]
+        self.slices = [(name, getattr(dut, name)) for name in SLICES]
+        self.trim = dut.trim
+
     async def start(self):
         dut = self.dut
         cocotb.start_soon(Clock(dut.clk_word, WORD_PS, unit="ps").start())
-        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "word_tx",
-                     "rx_symbols", "rx_valid", "zq_up"):
+        for name in INPUTS:
             getattr(dut, name).value = 0
         dut.rst_n.value = 0
         for _ in range(3):
@@ -59,26 +80,22 @@ class Harness:
         cocotb.start_soon(self.loop())
 
     def read_controls(self):
-        dut = self.dut
-        trim = int(dut.trim.value)
-        return {
-            "zq_pu": int(dut.zq_pu.value), "zq_pd": int(dut.zq_pd.value),
-            "zq_trim": int(dut.zq_trim.value), "zq_sel": int(dut.zq_sel.value),
-            "trim": [signed_trim((trim >> (6 * c)) & 63) for c in range(14)],
-            "cal": int(dut.cal.value), "delay": int(dut.delay.value),
-            "skew": int(dut.skew.value), "strobe_trim": int(dut.strobe_trim.value),
-            "ck_en": int(dut.ck_en.value), "base": int(dut.base.value),
-            "span": int(dut.span.value), "fir": int(dut.fir.value),
-        }
+        controls = {name: value_of(handle) for name, handle in self.codes}
+        trim = value_of(self.trim)
+        controls["trim"] = [signed_trim((trim >> (6 * c)) & 63) for c in range(14)]
+        return controls
 
     async def loop(self):
         dut = self.dut
+        falling = FallingEdge(dut.clk_word)
+        rx_reset, rx_symbols, rx_valid, zq = dut.rx_reset, dut.rx_symbols, dut.rx_valid, dut.zq_up
+        status_handle = dut.status
+        inputs = {}
         while True:
-            await FallingEdge(dut.clk_word)
+            await falling
             controls = self.read_controls()
-            slices = {name: int(getattr(dut, name).value)
-                      for name in ("m1", "m2", "m3", "p1", "p2", "p3")}
-            status = int(dut.status.value)
+            slices = {name: value_of(handle) for name, handle in self.slices}
+            status = value_of(status_handle)
             if status & 0x1F != self.status & 0x1F:
                 self.state_entry[status & 0x1F] = self.words
             self.status = status
@@ -92,18 +109,24 @@ class Harness:
             self.controls = controls
 
             self.pipe.append(self.lane.word(slices, controls))
-            if int(dut.rx_reset.value):
+            if value_of(rx_reset):
                 self.gap = RESET_GAP_WORDS
                 self.pipe.clear()
-            if len(self.pipe) > LATENCY_WORDS and self.gap == 0:
-                dut.rx_symbols.value = self.pipe.popleft()
-                dut.rx_valid.value = 1
+            valid = len(self.pipe) > LATENCY_WORDS and self.gap == 0
+            if valid:
+                rx_symbols.value = self.pipe.popleft()
             else:
                 if len(self.pipe) > LATENCY_WORDS:
                     self.pipe.popleft()
-                dut.rx_valid.value = 0
                 self.gap = max(0, self.gap - 1)
-            dut.zq_up.value = self.lane.zq_up(controls)
+            # Inputs are written only when they change, as each write costs a simulator call
+            if valid != inputs.get("rx_valid"):
+                inputs["rx_valid"] = valid
+                rx_valid.value = int(valid)
+            zq_up = self.lane.zq_up(controls)
+            if zq_up != inputs.get("zq_up"):
+                inputs["zq_up"] = zq_up
+                zq.value = zq_up
             self.words += 1
 
     async def write(self, address, data):
@@ -135,15 +158,16 @@ class Harness:
         dut.penable.value = 0
         return value
 
-    async def train(self, control=0, limit_words=120_000):
+    async def train(self, control=0, limit_words=LIMIT_WORDS):
         """Start training and return the status once it is done or failed."""
         await self.write(CONTROL, control | 1)
+        falling = FallingEdge(self.dut.clk_word)
         for _ in range(limit_words):
-            await FallingEdge(self.dut.clk_word)
+            await falling
             status = int(self.dut.status.value)
             if status & (DONE | FAIL):
                 # Let the lane loop see the last state too
-                await FallingEdge(self.dut.clk_word)
+                await falling
                 return status
         raise AssertionError(f"training still running after {limit_words} words "
                              f"({status_text(status)})")

@@ -52,7 +52,7 @@ class StandInLane:
         self.noise_mv = noise_mv
         self.flips = set(flips)      # words (counted from the first) whose symbol 3 is wrong
         self.stream = [0] * symbol_shift
-        self.held = [0] * 7
+        self.held = 0
         self.words = 0
 
     # Ladder taps: T0 near 60 mV and 40 mV a tap at base 10 to 11, span 12
@@ -80,23 +80,24 @@ class StandInLane:
         taps = self.taps(controls["base"], controls["span"])
         trims = controls["trim"]
         clocked = self.strobe and controls["ck_en"]
+        if clocked:
+            thresholds = [[taps[j] + (self.offsets[7 * odd + j] + trims[7 * odd + j]) * TRIM_STEP_MV
+                           for j in range(7)] for odd in (0, 1)]
+            clean = [self.sampled(odd, controls) for odd in (0, 1)]
+            flipped = self.words in self.flips
         result = 0
         for k, level in enumerate(received):
             odd = k % 2
             if clocked:
                 voltage = LEVELS_MV[level] + self.random.uniform(-self.noise_mv, self.noise_mv)
-                if not self.sampled(odd, controls):
+                if not clean[odd]:
                     voltage += self.random.choice((-100.0, 100.0))
-                if self.words in self.flips and k == 3:
+                if flipped and k == 3:
                     voltage += 80.0 if level < 3 else -80.0
-                bits = []
-                for j in range(7):
-                    c = 7 * odd + j
-                    threshold = taps[j] + (self.offsets[c] + trims[c]) * TRIM_STEP_MV
-                    bits.append(int((taps[j] if controls["cal"] else voltage) > threshold))
-                self.held = bits
-            for j, bit in enumerate(self.held):
-                result |= bit << (7 * k + j)
+                inputs = taps if controls["cal"] else [voltage] * 7
+                self.held = sum(int(x > threshold) << j
+                                for j, (x, threshold) in enumerate(zip(inputs, thresholds[odd])))
+            result |= self.held << (7 * k)
         self.words += 1
         return result
 
