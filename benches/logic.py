@@ -24,6 +24,14 @@ TESTS = ("training_ends_in_done", "open_zq_fails_in_zq_pu", "shorted_zq_fails_in
          "data_comparators_at_four_sigma_still_centre")
 FAIL_CASES = ("zq_open", "zq_short", "no_strobe", "lossy")
 
+# Two simulators side by side. The four-sigma case compares its thresholds
+# with those of the nominal case, so both must run in the same simulator.
+GROUPS = {
+    "trained": ("training_ends_in_done", "data_comparators_at_four_sigma_still_centre"),
+    "failing": ("lossy_channel_fails_in_sweep", "open_zq_fails_in_zq_pu",
+                "shorted_zq_fails_in_zq_pu", "no_strobe_fails_in_offset"),
+}
+
 
 class BenchError(RuntimeError):
     pass
@@ -70,6 +78,17 @@ def read_summary(path):
     return summary
 
 
+def merge_summaries(paths):
+    merged = {}
+    for path in paths:
+        summary = read_summary(path)
+        repeated = sorted(set(summary) & set(merged))
+        if repeated:
+            raise BenchError(f"{path} repeats cases {repeated}")
+        merged.update(summary)
+    return merged
+
+
 def characterise(folder):
     """The typical corner's blocks, as the link bench characterises them, saved as JSON."""
     from model import corner as setup
@@ -99,13 +118,16 @@ def main(argv=None):
         print(f"no characterised corner at {params}, so training was not run", file=sys.stderr)
         return 1
 
-    summary_path = folder / "training_summary.json"
-    summary_path.unlink(missing_ok=True)
-    outcome = rtl.cocotb_run("pam_core", MODULE, folder / "training", extra_env={
-        "LOGIC_LANE_PARAMS": str(params.resolve()), "LOGIC_SUMMARY": str(summary_path)})
+    summaries = {name: folder / f"summary_{name}.json" for name in GROUPS}
+    for path in summaries.values():
+        path.unlink(missing_ok=True)
+    groups = {name: (tests, {"LOGIC_SUMMARY": str(summaries[name])})
+              for name, tests in GROUPS.items()}
+    outcome = rtl.cocotb_groups("pam_core", MODULE, folder / "training", groups,
+                                extra_env={"LOGIC_LANE_PARAMS": str(params.resolve())})
     print(f"tests = {len(TESTS)}")
     print(f"failures = {failures(outcome)}")
-    for name, value in case_figures(read_summary(summary_path)):
+    for name, value in case_figures(merge_summaries(summaries.values())):
         print(f"{name} = {value}")
     return 0
 

@@ -220,7 +220,7 @@ CORE_MODULES = ["pam_core", "pam_regs", "pam_train", "pam_ffe", "pam_lms", "word
                 "train_monitor", "prbs_gen", "prbs_check", "pam_map", "therm_decode", "reset_sync"]
 FFE_OUTER_BOUND = 2
 FFE_MAIN_LEAST = 15
-COCOTB_TIMEOUT = 3600
+MAX_RUNS = 3
 
 
 def reset_unknowns(workdir=None, no_reset=False):
@@ -263,35 +263,42 @@ def ffe_decide(codes, taps, earlier=0, later=0):
     return levels, (pre_sum, post_sum)
 
 
-def cocotb_run(top, module, build_dir, testcase=None, extra_env=None):
-    """Run one cocotb test module in Icarus on pam_core or one of its modules.
-
-    Returns a dict of test name to True (passed) or False (failed). A build
-    that fails or a run that reports no tests raises RtlError.
-    """
-    import xml.etree.ElementTree as ElementTree
-
+def cocotb_build(top, build_dir):
+    """Compile pam_core or one of its modules for cocotb, return the build folder."""
     from cocotb_tools.runner import get_runner
 
     _tool("iverilog")
     # cocotb runs the tests from tests/logic, so a relative folder would land there
     build_dir = Path(build_dir).resolve()
+    get_runner("icarus").build(sources=design_files(CORE_MODULES), hdl_toplevel=top,
+                               build_dir=build_dir, build_args=["-g2012"],
+                               timescale=("1ps", "1ps"), always=True)
+    return build_dir
+
+
+def _cocotb_runner(top, build_dir):
+    """A runner on an image already built, for one run of it."""
+    from cocotb_tools.runner import get_runner
+
     runner = get_runner("icarus")
+    # A build that finds its image up to date only sets the runner up
     runner.build(sources=design_files(CORE_MODULES), hdl_toplevel=top, build_dir=build_dir,
-                 build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
-    results = build_dir / f"{module}.xml"
-    # Under pytest the runner would exit on a failed test, so it is run as if alone
-    current = os.environ.pop("PYTEST_CURRENT_TEST", None)
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), always=False)
+    return runner
+
+
+def _cocotb_test(runner, top, module, build_dir, name, testcase, extra_env):
+    """One run of a built image; results and log are named after the run."""
+    import xml.etree.ElementTree as ElementTree
+
+    results = build_dir / f"{name}.xml"
+    log = build_dir / f"{name}.log"
     try:
         runner.test(hdl_toplevel=top, test_module=module, test_dir=LOGIC_TESTS,
                     build_dir=build_dir, testcase=testcase, extra_env=extra_env or {},
-                    results_xml=str(results), log_file=build_dir / f"{module}.log")
+                    results_xml=str(results), log_file=log)
     except SystemExit as stop:
-        raise RtlError(f"simulation of {module} failed (exit {stop.code}), "
-                       f"see {build_dir / (module + '.log')}") from None
-    finally:
-        if current is not None:
-            os.environ["PYTEST_CURRENT_TEST"] = current
+        raise RtlError(f"simulation of {module} failed (exit {stop.code}), see {log}") from None
     if not results.is_file():
         raise RtlError(f"cocotb module {module} wrote no results")
     outcome = {}
@@ -300,4 +307,58 @@ def cocotb_run(top, module, build_dir, testcase=None, extra_env=None):
         outcome[case.get("name")] = not failed
     if not outcome:
         raise RtlError(f"cocotb module {module} ran no tests")
+    return outcome
+
+
+@contextmanager
+def _outside_pytest():
+    # Under pytest the runner would exit on a failed test, so it is run as if alone
+    current = os.environ.pop("PYTEST_CURRENT_TEST", None)
+    try:
+        yield
+    finally:
+        if current is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = current
+
+
+def cocotb_run(top, module, build_dir, testcase=None, extra_env=None):
+    """Run one cocotb test module in Icarus on pam_core or one of its modules.
+
+    Returns a dict of test name to True (passed) or False (failed). A build
+    that fails or a run that reports no tests raises RtlError.
+    """
+    with _outside_pytest():
+        build_dir = cocotb_build(top, build_dir)
+        runner = _cocotb_runner(top, build_dir)
+        return _cocotb_test(runner, top, module, build_dir, module, testcase, extra_env)
+
+
+def cocotb_groups(top, module, build_dir, groups, extra_env=None):
+    """Run groups of tests of one module side by side, one simulator each, on one build.
+
+    groups maps a run name to its test names and its own environment, as
+    (tests, env). Returns the outcome of every test of every group.
+    """
+    import concurrent.futures
+
+    if not groups or len(groups) > MAX_RUNS:
+        raise ValueError(f"1 to {MAX_RUNS} groups, not {len(groups)}")
+    names = [test for tests, _ in groups.values() for test in tests]
+    if len(set(names)) != len(names):
+        raise ValueError(f"a test is in more than one group: {names}")
+
+    with _outside_pytest():
+        build_dir = cocotb_build(top, build_dir)
+        runners = {name: _cocotb_runner(top, build_dir) for name in groups}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
+            runs = {name: pool.submit(_cocotb_test, runners[name], top, module, build_dir, name,
+                                      list(tests), {**(extra_env or {}), **env})
+                    for name, (tests, env) in groups.items()}
+            outcome = {}
+            for name, run in runs.items():
+                found = run.result()
+                strays = sorted(set(found) - set(groups[name][0]))
+                if strays:
+                    raise RtlError(f"run {name} ran {strays} as well")
+                outcome.update(found)
     return outcome

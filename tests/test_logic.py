@@ -64,3 +64,15 @@ def test_ffe_reference_refuses_bad_codes():
         rtl.ffe_decide([8] + [0] * 15, (0, 16, 0))
     with pytest.raises(ValueError):
         rtl.ffe_decide([0] * 15, (0, 16, 0))
+
+
+def test_groups_are_refused_before_any_build(tmp_path):
+    with pytest.raises(ValueError):
+        rtl.cocotb_groups("pam_core", "model_tests", tmp_path, {})
+    four = {f"run{n}": ([f"case{n}"], {}) for n in range(rtl.MAX_RUNS + 1)}
+    with pytest.raises(ValueError):
+        rtl.cocotb_groups("pam_core", "model_tests", tmp_path, four)
+    twice = {"first": (["case"], {}), "second": (["case"], {})}
+    with pytest.raises(ValueError):
+        rtl.cocotb_groups("pam_core", "model_tests", tmp_path, twice)
+    assert not any(tmp_path.iterdir())

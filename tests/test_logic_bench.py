@@ -46,3 +46,23 @@ def test_summary_missing_or_garbled(tmp_path):
     listed.write_text(json.dumps([1, 2]))
     with pytest.raises(bench.BenchError):
         bench.read_summary(listed)
+
+
+def test_groups_hold_every_case_once():
+    grouped = [name for tests in bench.GROUPS.values() for name in tests]
+    assert sorted(grouped) == sorted(bench.TESTS)
+    assert len(bench.GROUPS) <= bench.rtl.MAX_RUNS
+    # the four-sigma case reads the nominal case's codes in its own simulator
+    together = [tests for tests in bench.GROUPS.values() if "training_ends_in_done" in tests]
+    assert "data_comparators_at_four_sigma_still_centre" in together[0]
+
+
+def test_summaries_merge_and_refuse_a_repeated_case(tmp_path):
+    first, second = tmp_path / "first.json", tmp_path / "second.json"
+    first.write_text(json.dumps({"done": {"status": 0x4C}}))
+    second.write_text(json.dumps({"lossy": {"status": 0x85}}))
+    merged = bench.merge_summaries([first, second, tmp_path / "none.json"])
+    assert merged == {"done": {"status": 0x4C}, "lossy": {"status": 0x85}}
+    second.write_text(json.dumps({"done": {"status": 0x4C}}))
+    with pytest.raises(bench.BenchError):
+        bench.merge_summaries([first, second])
