@@ -259,7 +259,7 @@ def synthesis(tmp_path_factory):
 
 def module_statistics(text, module):
     """Cells of every instance of a module in yosys stat output, each named module$path."""
-    sections = re.split(r"^=== (\S+) ===$", text, flags=re.M)
+    sections = re.split(r"^=== (.+?) ===$", text, flags=re.M)
     found = [cells for name, cells in zip(sections[1::2], sections[2::2])
              if name.lstrip("\\").split("$")[0] == module]
     assert found, f"no stat section for {module}"
