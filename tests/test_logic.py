@@ -69,10 +69,24 @@ def test_ffe_reference_refuses_bad_codes():
 def test_groups_are_refused_before_any_build(tmp_path):
     with pytest.raises(ValueError):
         rtl.cocotb_groups("pam_core", "model_tests", tmp_path, {})
-    four = {f"run{n}": ([f"case{n}"], {}) for n in range(rtl.MAX_RUNS + 1)}
+    too_many = {f"run{n}": ([f"case{n}"], {}) for n in range(rtl.MAX_RUNS + 1)}
     with pytest.raises(ValueError):
-        rtl.cocotb_groups("pam_core", "model_tests", tmp_path, four)
+        rtl.cocotb_groups("pam_core", "model_tests", tmp_path, too_many)
     twice = {"first": (["case"], {}), "second": (["case"], {})}
     with pytest.raises(ValueError):
         rtl.cocotb_groups("pam_core", "model_tests", tmp_path, twice)
     assert not any(tmp_path.iterdir())
+
+
+def test_groups_run_side_by_side_on_one_build(tmp_path):
+    groups = {"first": (["alignment_at_every_offset"], {}),
+              "second": (["no_alignment_without_marker"], {})}
+    outcome = rtl.cocotb_groups("word_align", "align_tests", tmp_path / "sim", groups)
+    assert outcome == {"alignment_at_every_offset": True, "no_alignment_without_marker": True}
+    assert {path.name for path in (tmp_path / "sim").glob("*.xml")} == {"first.xml", "second.xml"}
+
+
+def test_group_with_no_matching_test_fails(tmp_path):
+    with pytest.raises(rtl.RtlError):
+        rtl.cocotb_groups("word_align", "align_tests", tmp_path / "sim",
+                          {"only": (["no_such_case"], {})})
