@@ -13,10 +13,12 @@ Xpad_rx dq_rx 0 pad
 Rodt dq_rx odt_meter @odt_ohms@
 Vodt odt_meter 0 0
 
-* neighbour through 50 ohm with 20 ps edges, 50 ohm at its far end, as the lane
-Vneighbour nb_source 0 dc 0 pwl(@neighbour@)
-Rneighbour nb_source nb_in 50
-Rneighbour_end nb_out 0 50
+* neighbour DQ: the same fast step behind the same driver, pads and odt at both ends
+Vneighbour nb_emf 0 dc 0 pwl(@neighbour@)
+Rneighbour nb_emf nb_in @source_ohms@
+Xpad_nb_tx nb_in 0 pad
+Xpad_nb_rx nb_out 0 pad
+Rneighbour_end nb_out 0 @odt_ohms@
 
 .control
 alter vemf dc = 1

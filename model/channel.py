@@ -3,9 +3,11 @@
 The ADC input is a sum of shaped steps. A driver transition from state a to
 b whose pad crosses mid-level at c adds (L[b] - L[a]) * r(t - c), where L is
 the settled level at the ADC input and r the response to the driver's own
-edge, normalised to settle at 1. A neighbour step of dv at its source adds
-dv * x(t - c), which settles at 0. The run drives a fast step, and r is its
-response convolved with the driver's rising or falling edge (or the
+edge, normalised to settle at 1. The neighbour is another of our DQs behind
+an identical driver, so its transition from a to b crossing at c adds
+(E[b] - E[a]) * x(t - c), where E is the open-circuit level and x settles
+at 0. The run drives a fast step on each line in turn, and r and x are
+their responses convolved with the driver's rising or falling edge (or the
 strobe's 20 ps ramp).
 """
 
@@ -18,10 +20,12 @@ from . import tx
 
 SEGMENT = 8e-9
 START = 100e-12
+# The neighbour steps first, because the victim's own step is still settling
+# by a few tenths of a millivolt a segment later and would hide its tail.
+NEIGHBOUR_START = START
+VICTIM_START = START + SEGMENT
 PRE = 100e-12
 STEP = 1e-12
-NEIGHBOUR_EDGE = 20e-12
-NEIGHBOUR_OHMS = 50.0
 STROBE_EDGE = 20e-12
 FAST_EDGE = 5e-12
 ODT_VOLTS = np.arange(0.0, 0.45 + 1e-9, 0.025)
@@ -75,8 +79,8 @@ def ramp(at, width):
 def deck(run, source_ohms, odt_ohms):
     stop = START + 2 * SEGMENT
     return setup.fill(setup.template("char_channel"), header=run.header, netlist=run.netlist,
-                      emf=pwl(ramp(START, FAST_EDGE)),
-                      neighbour=pwl(ramp(START + SEGMENT, NEIGHBOUR_EDGE)),
+                      neighbour=pwl(ramp(NEIGHBOUR_START, FAST_EDGE)),
+                      emf=pwl(ramp(VICTIM_START, FAST_EDGE)),
                       source_ohms=f"{source_ohms:.4f}", odt_ohms=f"{odt_ohms:.4f}",
                       stop=f"{stop * 1e12:.0f}p")
 
@@ -115,12 +119,14 @@ def responses(t, v, dc, source, termination, pd, odt, tx_params):
             raise ChannelError("channel run ends before its last segment")
         return np.interp(at + grid, t, v) - float(np.interp(at - PRE, t, v))
 
-    step = cut(START) / gain
+    step = cut(VICTIM_START) / gain
     if abs(step[-1] - 1) > 0.01:
         raise ChannelError(f"step response ends at {step[-1]:.4f} of its DC value")
     if abs(step[0]) > 1e-3:
         raise ChannelError("step response starts before the edge")
-    neighbour = cut(START + SEGMENT)
+    neighbour = cut(NEIGHBOUR_START)
+    if abs(neighbour[-1]) > 0.01 * max(np.abs(neighbour).max(), 1e-6):
+        raise ChannelError("neighbour crosstalk does not settle back to zero inside its segment")
     time = tx_params["edge_time"]
     strobe_time = np.linspace(-STROBE_EDGE / 2, STROBE_EDGE / 2, 21)
     return {
@@ -130,6 +136,8 @@ def responses(t, v, dc, source, termination, pd, odt, tx_params):
         "fall": shaped(grid, step, time, tx_params["edge_fall"]).tolist(),
         "strobe": shaped(grid, step, strobe_time, np.linspace(0, 1, 21)).tolist(),
         "neighbour": neighbour.tolist(),
+        "neighbour_rise": shaped(grid, neighbour, time, tx_params["edge_rise"]).tolist(),
+        "neighbour_fall": shaped(grid, neighbour, time, tx_params["edge_fall"]).tolist(),
         "gain": gain,
         "series_ohms": series,
         "source_ohms": source,

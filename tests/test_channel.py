@@ -1,8 +1,11 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 import skrf
 
 from eldwell import channel, sim, spice
+from model import channel as model_channel
 
 PULSE = dict(width=channel.UI, rise=20e-12, start=100e-12, amplitude=1.0)
 
@@ -354,3 +357,67 @@ def test_bench_loss_within_specification(corner, tmp_path):
     deck = (spice.ROOT / "benches" / "channel.sp").read_text()
     figures = spice.figures(spice.run(sim.compose(deck, corner, ["channel"]), tmp_path, "bench"))
     assert 7.0 <= figures["loss_4ghz_db"] <= 7.5
+
+
+# neighbour DQ in the model's channel run
+
+def neighbour_run(tail=0.0):
+    """Victim step of gain 0.5 in the second segment; in the first a crosstalk pulse of
+    -10 mV a volt rising over 50 ps from 330 ps and falling over 100 ps, plus tail."""
+    t = np.arange(0, model_channel.START + 2 * model_channel.SEGMENT, 1e-12)
+    after = t - model_channel.NEIGHBOUR_START
+    pulse = -0.01 * np.interp(after, [330e-12, 380e-12, 480e-12], [0.0, 1.0, 0.0]) + tail * (after > 500e-12)
+    victim = 0.5 * (1 - np.exp(-np.clip(t - model_channel.VICTIM_START - 300e-12, 0, None) / 40e-12))
+    return t, pulse + victim
+
+
+NEIGHBOUR_EDGES = {"edge_time": np.arange(-40e-12, 91e-12, 1e-12).tolist(),
+                   "edge_rise": np.clip(np.arange(-40, 91) / 20 + 0.5, 0, 1).tolist(),
+                   "edge_fall": np.clip(np.arange(-40, 91) / 60 + 0.5, 0, 1).tolist()}
+
+
+def neighbour_responses(tail=0.0):
+    t, v = neighbour_run(tail)
+    odt = model_channel.odt_table([(model_channel.ODT_VOLTS / 50.0 + 1e-6 * model_channel.ODT_VOLTS).tolist()] * 32)
+    dc = {"channel_rx": 0.5, "channel_tx": 0.52, "channel_current": 0.01}
+    return model_channel.responses(t, v, dc, 50.0, 50.0, 16, odt, NEIGHBOUR_EDGES)
+
+
+def test_neighbour_crosstalk_is_shaped_by_the_driver_edges():
+    result = neighbour_responses()
+    time = np.asarray(result["time"])
+    raw = np.asarray(result["neighbour"])
+    # a volt of open-circuit step, not normalised: the pulse's own -10 mV and area
+    assert raw.min() == pytest.approx(-0.01, rel=1e-3)
+    area = raw.sum() * 1e-12
+    assert area == pytest.approx(-0.01 * 75e-12, rel=1e-3)
+    for name in ("neighbour_rise", "neighbour_fall"):
+        shaped = np.asarray(result[name])
+        # an edge centred on its mid crossing keeps the area and the centroid
+        assert shaped.sum() * 1e-12 == pytest.approx(area, rel=1e-3)
+        centroid = (time * shaped).sum() / shaped.sum()
+        assert centroid == pytest.approx((time * raw).sum() / raw.sum(), abs=0.5e-12)
+    # the slower falling edge spreads the pulse further
+    assert result["neighbour_fall"][int(np.argmin(raw))] > result["neighbour_rise"][int(np.argmin(raw))]
+    # the victim is still measured as before
+    assert result["step"][-1] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_neighbour_that_never_settles_fails():
+    with pytest.raises(model_channel.ChannelError):
+        neighbour_responses(tail=1e-3)
+
+
+def test_neighbour_deck_is_our_driver_into_the_odt():
+    run = SimpleNamespace(header="corner.sp", netlist="cells.sp")
+    text = model_channel.deck(run, 51.25, 47.5)
+    lines = text.splitlines()
+    assert "Rneighbour nb_emf nb_in 51.2500" in lines
+    assert "Rneighbour_end nb_out 0 47.5000" in lines
+    assert "Xpad_nb_tx nb_in 0 pad" in lines and "Xpad_nb_rx nb_out 0 pad" in lines
+    assert "Rsource emf dq_tx 51.2500" in lines
+    # the neighbour's fast step comes first, mid-way at the start, the victim's a segment later
+    neighbour = next(line for line in lines if line.startswith("Vneighbour"))
+    victim = next(line for line in lines if line.startswith("Vemf"))
+    assert "97.50p 0 102.50p 1" in neighbour
+    assert f"{(model_channel.VICTIM_START - 2.5e-12) * 1e12:.2f}p 0" in victim

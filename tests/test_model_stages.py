@@ -76,7 +76,8 @@ def rc_run(gain=0.5, delay=300e-12, tau=40e-12):
         x = np.clip(t - at - delay, 0, None)
         return 1 - np.exp(-x / tau)
 
-    v = gain * step(starts[0]) + 0.01 * (step(starts[1]) - step(starts[1] + 200e-12))
+    # the neighbour's pulse first, then the victim's own step
+    v = 0.01 * (step(starts[0]) - step(starts[0] + 200e-12)) + gain * step(starts[1])
     return t, v
 
 
