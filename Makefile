@@ -52,6 +52,14 @@ test:
 plots: setup
 	$(PY) doc/plots/channel_loss.py
 
+# Estimate against neighbour skew over half a UI either way, on the model of one corner:
+# make skew CORNER=ss, or with PARAMS=path/link_params.json to skip the characterisation
+PARAMS ?=
+.PHONY: skew
+skew: setup netlists
+	$(PY) benches/link.py --corner $(CORNER) --out build/model/skew_$(CORNER) \
+		$(if $(PARAMS),--params $(PARAMS)) --sweep-skew doc/skew_$(CORNER).md
+
 clean:
 	rm -rf build
 

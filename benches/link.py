@@ -7,6 +7,7 @@ Run by signoff once per corner, or alone as `python benches/link.py --corner ss`
 import argparse
 import json
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -25,14 +26,82 @@ SYMBOLS = 131072
 NOISE = 2e-3
 JITTER = 1.5e-12
 PARAMS = "link_params.json"
+# neighbour skew budget of the byte, and the grid that looks for its worst
+SKEW_BUDGET = 15e-12
+SKEW_STEP = 2.5e-12
+SWEEP_REACH = 62.5e-12
 
 
-def train(params_path, folder, log=print):
+class Clock:
+    """CPU seconds of this process and of its children, part by part."""
+
+    def __init__(self):
+        self.parts = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self, name):
+        now = self.now()
+        self.parts[name] = self.parts.get(name, 0.0) + now - self.last
+        self.last = now
+
+
+def skew_grid(reach, step=SKEW_STEP):
+    count = int(round(reach / step))
+    return [k * step for k in range(-count, count + 1)]
+
+
+def worst_skew(params, pattern, aligned, log=print):
+    """Worst neighbour skew within the budget, at the timing of the reference centring found aligned."""
+    rates = centre.skew_sweep(params, pattern, aligned, NOISE, JITTER, skew_grid(SKEW_BUDGET))
+    worst = centre.worst_skew(rates)
+    between = [worst + d for d in (-SKEW_STEP / 2, SKEW_STEP / 2) if abs(worst + d) <= SKEW_BUDGET + 1e-15]
+    rates.update(centre.skew_sweep(params, pattern, aligned, NOISE, JITTER, between))
+    worst = centre.worst_skew(rates)
+    log("estimate against neighbour skew: " + ", ".join(
+        f"{skew * 1e12:+.2f} ps {ber.log10_rate(rate):.2f}" for skew, rate in sorted(rates.items())))
+    return worst
+
+
+def train(params_path, folder, skew, log=print):
     """pam_core's training around the corner; the result and the model settings of its codes."""
-    result = training.train(params_path, folder)
+    result = training.train(params_path, folder, skew_ps=skew * 1e12)
     log(f"training at the corner: {result['text']} after {result['words']} words")
     settings = training.model_settings(result) if result["done"] else None
     return result, settings
+
+
+def sweep(params, params_path, corner, out, symbols):
+    """The estimate against neighbour skew over half a UI either way, written as a table."""
+    pattern = centre.Pattern(symbols)
+    aligned, _ = centre.reference(params, pattern, NOISE, JITTER)
+    rates = centre.skew_sweep(params, pattern, aligned, NOISE, JITTER, skew_grid(SWEEP_REACH))
+    worst = centre.worst_skew({s: r for s, r in rates.items() if abs(s) <= SKEW_BUDGET + 1e-15})
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "an unknown commit"
+    lines = [f"# Error-rate estimate against neighbour skew at {corner}", "",
+             f"Written by `make skew CORNER={corner}` (benches/link.py --sweep-skew) at {commit}, "
+             f"from the link model of the {corner} corner in `{params_path}`. "
+             f"Model figures over {symbols} symbols with {NOISE * 1e3:g} mV rms noise and "
+             f"{JITTER * 1e12:g} ps rms jitter.", "",
+             "A positive skew means the neighbour crosses later than the victim. The timing codes are "
+             "those of the reference centring with the neighbour aligned, and the data thresholds are "
+             "centred again by the estimate at every skew.", "",
+             f"The worst skew within the byte's budget of ±{SKEW_BUDGET * 1e12:g} ps is "
+             f"{worst * 1e12:+.1f} ps.", "",
+             "| Skew (ps) | log10 BER |", "|---:|---:|"]
+    lines += [f"| {skew * 1e12:+.1f} | {ber.log10_rate(rate):.2f} |" for skew, rate in rates.items()]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    print(f"skew sweep written to {out}")
 
 
 def main(argv=None):
@@ -41,8 +110,11 @@ def main(argv=None):
     ap.add_argument("--out", default=None, help="run folder outside signoff (default build/model/CORNER)")
     ap.add_argument("--params", default=None, help="a characterised corner to reuse instead of simulating")
     ap.add_argument("--symbols", type=int, default=SYMBOLS)
+    ap.add_argument("--sweep-skew", default=None, metavar="TABLE",
+                    help="only sweep the neighbour skew over half a UI either way and write the table")
     args = ap.parse_args(argv)
     began = time.time()
+    clock = Clock()
 
     try:
         run = setup.from_environment(args.corner, args.out)
@@ -54,30 +126,48 @@ def main(argv=None):
         else:
             params = characterise(run)
             params_path = setup.save(params, run.folder / PARAMS)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        simulation_cpu = cpu.ru_utime + cpu.ru_stime
+        clock.lap("characterisation")
+        if args.sweep_skew:
+            sweep(params, params_path, run.corner.name, args.sweep_skew, args.symbols)
+            return 0
 
-        result, settings = train(params_path, run.folder / "training")
+        pattern = centre.Pattern(args.symbols)
+        aligned, judged = centre.reference(params, pattern, NOISE, JITTER)
+        skew = worst_skew(params, pattern, aligned)
+        print(f"worst neighbour skew within the budget: {skew * 1e12:+.2f} ps")
+        clock.lap("skew_search")
+
+        reference, more = centre.refine(params, pattern, aligned, NOISE, JITTER, skew)
+        judged += more
+        ideal = centre.estimate(params, pattern, reference, NOISE, JITTER, skew)
+        print(f"reference centring judged {judged} sides, estimate {ber.log10_rate(ideal['rate']):.2f}")
+        clock.lap("reference")
+
+        result, settings = train(params_path, run.folder / "training", skew)
         print(f"training_done = {int(settings is not None)}")
         print(f"training_words = {result['words']}")
         print(f"training_status = {result['status']}")
         print(f"ck_en_violations = {result['ck_en_violations']}")
+        clock.lap("training")
         if settings is None:
             # No codes, so no estimate: the rows on the estimate fail for want of a figure
             print(f"training ended in {result['text']}, so the model has no codes to estimate with")
             return 0
-        pattern = centre.Pattern(args.symbols)
-        result = centre.estimate(params, pattern, settings, NOISE, JITTER)
+        result = centre.estimate(params, pattern, settings, NOISE, JITTER, skew)
         quiet = centre.quiet_eye(params, pattern, settings)
+        clock.lap("estimate")
     except (setup.CharacterisationError, link.LinkError, ber.EstimateError, training.TrainingError,
             rtl.RtlError, ValueError, OSError) as err:
         print(f"link bench failed: {err}", file=sys.stderr)
         return 1
 
     print(f"codes from the logic: {settings}")
+    print(f"codes of the reference centring: { {k: v for k, v in reference.items() if k != 'means'} }")
     eyes = result["eyes"]
     figures = {
         "ber_log10": ber.log10_rate(result["rate"]),
+        "skew_ps": skew * 1e12,
+        "ber_log10_ideal": ber.log10_rate(ideal["rate"]),
         "ber_log10_without_ffe": ber.log10_rate(result["rate_without_ffe"]),
         "expected_bit_errors": result["bit_errors"],
         "wrong_decisions": result["wrong"],
@@ -85,10 +175,12 @@ def main(argv=None):
         "eye_even_mv": min(eyes["even"]) * 1e3,
         "eye_odd_mv": min(eyes["odd"]) * 1e3,
         "eye_quiet_neighbour_mv": quiet * 1e3,
+        "eye_ideal_mv": min(min(e) for e in ideal["eyes"].values()) * 1e3,
         "symbols": result["symbols"],
         "noise_mv": NOISE * 1e3,
         "jitter_ps": JITTER * 1e12,
         "codes_from_logic": 1,
+        "fir_code": settings["fir"],
         "delay_code": settings["delay"],
         "skew_code": settings["skew"],
         "strobe_trim_code": settings["strobe_trim"],
@@ -98,10 +190,15 @@ def main(argv=None):
         "pd_code": settings["pd"],
         "ffe_pre": settings["taps"][0],
         "ffe_post": settings["taps"][2],
-        "simulation_cpu_s": simulation_cpu,
-        "model_cpu_s": resource.getrusage(resource.RUSAGE_SELF).ru_utime,
-        "runtime_s": time.time() - began,
+        "reference_delay_code": reference["delay"],
+        "reference_skew_code": reference["skew"],
+        "reference_strobe_trim_code": reference["strobe_trim"],
+        "reference_sides_judged": judged,
     }
+    for side in sampler.SIDES:
+        for j in centre.DATA:
+            figures[f"centre_error_{side}{j}_mv"] = result["centre_errors"][f"{side}{j}"] * 1e3
+    figures["centre_error_worst_mv"] = max(abs(v) for v in result["centre_errors"].values()) * 1e3
     for side in sampler.SIDES:
         figures[f"aperture_{side}_ps"] = link.mean_aperture(params, side) * 1e12
         offsets = np.asarray(params["sampler"]["offsets"][side])
@@ -109,10 +206,14 @@ def main(argv=None):
     figures["searches_left_coarse"] = len(params["sampler"].get("unresolved", []))
     figures["duty_even_pct"] = params["strobe"]["duty_even"] * 100
     figures["duty_odd_pct"] = params["strobe"]["duty_odd"] * 100
+    for name, seconds in clock.parts.items():
+        figures[f"{name}_cpu_s"] = seconds
+    figures["model_cpu_s"] = sum(v for k, v in clock.parts.items() if k != "characterisation")
+    figures["runtime_s"] = time.time() - began
     centre.write_samples(run.folder / "adc_input.csv", result["samples"])
     (run.folder / "link_figures.json").write_text(json.dumps(
-        {"figures": figures, "settings": {k: v for k, v in settings.items()}}, indent=1,
-        default=float))
+        {"figures": figures, "settings": {k: v for k, v in settings.items()},
+         "reference": {k: v for k, v in reference.items() if k != "means"}}, indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

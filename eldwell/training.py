@@ -1,6 +1,7 @@
 """Training by pam_core in Icarus around a characterised corner, and the codes it hands to the lane."""
 
 import json
+import math
 from pathlib import Path
 
 from . import rtl
@@ -60,19 +61,23 @@ def model_settings(result):
     taps = result.get("ffe")
     if not isinstance(taps, list) or len(taps) != 3:
         raise TrainingError(f"training result has no three FFE taps: {taps!r}")
-    return {"pu": codes["pu"], "pd": codes["pd"], "base": codes["base"], "span": codes["span"],
+    return {"pu": codes["pu"], "pd": codes["pd"], "fir": codes["fir"], "base": codes["base"], "span": codes["span"],
             "delay": codes["delay"], "skew": codes["skew"], "strobe_trim": codes["strobe_trim"],
             "trims": codes["trims"], "taps": tuple(int(t) for t in taps)}
 
 
-def train(params_path, folder):
-    """Train pam_core around the corner in params_path; returns the result with its codes."""
+def train(params_path, folder, skew_ps=0.0):
+    """Train pam_core around the corner in params_path, with the neighbour skew_ps late; returns the result."""
+    skew_ps = float(skew_ps)
+    if not math.isfinite(skew_ps):
+        raise TrainingError(f"neighbour skew {skew_ps} ps is not a number")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "trained.json"
     out.unlink(missing_ok=True)
     outcome = rtl.cocotb_run("pam_core", MODULE, folder / "sim", extra_env={
-        "LOGIC_LANE_PARAMS": str(Path(params_path).resolve()), "LOGIC_CODES": str(out.resolve())})
+        "LOGIC_LANE_PARAMS": str(Path(params_path).resolve()), "LOGIC_CODES": str(out.resolve()),
+        "LOGIC_NEIGHBOUR_SKEW_PS": repr(skew_ps)})
     if not all(outcome.values()) or not out.is_file():
         raise TrainingError(f"training run did not finish, see {folder / 'sim'}")
     try:
@@ -81,4 +86,7 @@ def train(params_path, folder):
         raise TrainingError(f"{out}: {err}") from None
     if not isinstance(result, dict) or "status" not in result:
         raise TrainingError(f"{out} holds no training result")
+    if result.get("neighbour_skew_ps") != skew_ps:
+        raise TrainingError(f"{out} was trained with the neighbour at {result.get('neighbour_skew_ps')} ps, "
+                            f"not {skew_ps} ps")
     return result

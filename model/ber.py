@@ -72,6 +72,10 @@ def thermometer_code(bits):
     return (votes >= 2).sum(axis=1)
 
 
+CODE_OF_BITS = thermometer_code([[(value >> j) & 1 for j in range(COMPARATORS)]
+                                 for value in range(2 ** COMPARATORS)])
+
+
 def check_taps(taps):
     """Taps (c_minus1, c0, c1) as signed 6-bit values, bounded as the RTL bounds them."""
     pre, main, post = (int(t) for t in taps)
@@ -124,18 +128,22 @@ def flip_probability(distance, slope, noise, jitter):
     return ndtr(-np.abs(np.asarray(distance)) / sigma)
 
 
-def code_probabilities(distances, slopes, noise, jitter):
+def code_probabilities(distances, slopes, noise, jitter, chunk=8192):
     """Probability of each code 0..7 of every symbol, from independent comparator flips."""
     distances = np.asarray(distances, dtype=float)
-    bits = (distances > 0).astype(int)
     flip = flip_probability(distances, slopes, noise, jitter)
     keep = 1 - flip
+    bits = ((distances > 0).astype(int) << np.arange(COMPARATORS)).sum(axis=1)
     out = np.zeros((len(distances), 8))
-    rows = np.arange(len(distances))
-    for pattern in range(2 ** COMPARATORS):
-        mask = np.array([(pattern >> j) & 1 for j in range(COMPARATORS)], dtype=bool)
-        probability = np.prod(np.where(mask, flip, keep), axis=1)
-        np.add.at(out, (rows, thermometer_code(bits ^ mask)), probability)
+    for start in range(0, len(distances), chunk):
+        rows = slice(start, start + chunk)
+        # probability of every flip pattern, bit j of the pattern for comparator j
+        pattern = np.ones((len(bits[rows]), 1))
+        for j in range(COMPARATORS):
+            pattern = np.concatenate([pattern * keep[rows, j:j + 1], pattern * flip[rows, j:j + 1]], axis=1)
+        codes = CODE_OF_BITS[bits[rows, None] ^ np.arange(2 ** COMPARATORS)[None, :]]
+        for code in range(8):
+            out[rows, code] = np.where(codes == code, pattern, 0.0).sum(axis=1)
     return out
 
 
@@ -192,3 +200,31 @@ def estimate_from_codes(probabilities, levels, taps):
 
 def log10_rate(rate, floor=1e-300):
     return math.log10(max(rate, floor))
+
+
+def plain_errors(distances, slopes, levels, noise, jitter, share=1e-4, first=256):
+    """Expected bit errors without the FFE's outer taps, to within share of their sum.
+
+    Without outer taps every symbol is decided on its own code. A symbol whose
+    comparators other than the one on its own level all sit on their noiseless
+    side is decided right whichever way that one falls, so it is wrong only if
+    another flips, and at most two bits. Symbols are summed exactly in order
+    of that bound until the bound of those left is below share of the sum.
+    """
+    distances, slopes, levels = check_inputs(distances, slopes, levels)
+    flip = flip_probability(distances, slopes, noise, jitter)
+    column = np.arange(COMPARATORS)[None, :]
+    own = column == 2 * levels[:, None]
+    expected = column < 2 * levels[:, None]
+    clean = np.all(((distances > 0) == expected) | own, axis=1)
+    bound = np.where(clean, 2 * np.where(own, 0.0, flip).sum(axis=1), 2.0)
+    order = np.argsort(-bound)
+    left = np.concatenate([np.cumsum(bound[order][::-1])[::-1], [0.0]])
+    size = min(first, len(order))
+    while True:
+        chosen = order[:size]
+        probabilities = code_probabilities(distances[chosen], slopes[chosen], noise, jitter)
+        _, errors = estimate_from_codes(probabilities, levels[chosen], (0, C0, 0))
+        if size == len(order) or left[size] <= share * errors:
+            return errors
+        size = min(4 * size, len(order))

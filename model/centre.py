@@ -1,9 +1,11 @@
 """Codes found on the model by ideal centring, and the error-rate run that uses them.
 
-This stands in for the training of the logic: the strobe delay, ck_odd skew
-and receiver trim that open both eyes widest, ladder codes on the mean
-levels, offset trims on the level comparators and eye-centre trims on the
-data comparators, and the FFE's outer taps that give the lowest estimate.
+This is the reference that the logic's training is judged against. A coarse
+search on a short pattern takes the strobe delay, ck_odd skew and receiver
+trim that open both eyes widest, ladder codes on the mean levels, offset
+trims on the level comparators and eye-centre trims on the data comparators.
+A refinement then moves the timing codes and data trims to the lowest
+estimate over the whole pattern, and the FFE's outer taps are chosen last.
 """
 
 import numpy as np
@@ -13,6 +15,14 @@ from . import ber, link, sampler, strobe, tx
 DATA = (1, 3, 5)
 TAP_RANGE = range(-ber.OUTER_BOUND, ber.OUTER_BOUND + 1)
 SEARCH_SYMBOLS = 8192
+# bounds of the refinement: rounds over the timing codes, steps a code may
+# walk in a round, and data trims tried either side of the eye centre's
+TIMING_ROUNDS = 2
+TIMING_STEPS = 8
+TRIM_REACH = 2
+TIMING = (("delay", strobe.CODES), ("skew", strobe.SKEWS), ("strobe_trim", strobe.TRIMS))
+# cycles kept clear at either end, so a walked delay stays inside the pattern
+SPARE_CYCLES = 4
 
 
 class Pattern:
@@ -23,11 +33,18 @@ class Pattern:
         self.neighbour = ber.symbols_from_bits(ber.prbs31(2 * count, neighbour_state))
 
 
-def build(params, pattern, pd=None, extra_loss_db=0.0, fir=True):
-    vdd = params["tx"]["vdd"]
+def build(params, pattern, settings=None, neighbour_skew=0.0, extra_loss_db=0.0):
+    """Victim and neighbour through the driver at the settings' codes and FIR setting.
+
+    Codes that settings leaves out are the characterised ones, with the FIR on.
+    """
+    settings = settings or {}
+    fir = bool(settings.get("fir", 1))
+    driver = link.Driver(params, settings.get("pu"), settings.get("pd"))
     states = tx.states_of(pattern.levels, fir)
+    neighbour = tx.states_of(pattern.neighbour, fir)
     response = link.Response(params["channel"], extra_loss_db)
-    transmission = link.Transmission(params, states, fir, vdd * pattern.neighbour / 3, pd=pd)
+    transmission = link.Transmission(params, states, fir, neighbour, driver, neighbour_skew)
     return transmission, response
 
 
@@ -122,22 +139,20 @@ def centre_trims(params, transmission, response, levels, cycles, settings):
 def comparisons(params, transmission, response, levels, settings, cycles):
     """Distance to threshold and slope of every comparison, one row a symbol in time order."""
     threshold = link.thresholds(params, settings["base"], settings["span"], settings["trims"])
-    rows = {}
+    index, distances, slopes = [], [], []
     for side in sampler.SIDES:
-        at, index, _ = side_samples(params, transmission, response, levels, settings, cycles, side,
-                                    per_comparator=True)
-        values = link.adc_input(transmission, response, at)
-        slopes = link.slope(transmission, response, at)
-        for n, value, slope in zip(index, values - threshold[side][None, :], slopes):
-            if n in rows:
-                raise link.LinkError(f"symbol {n} is sampled twice")
-            rows[n] = (value, slope)
-    order = sorted(rows)
-    if order != list(range(order[0], order[-1] + 1)):
+        side_index, values, side_slopes = sample_side(params, transmission, response, cycles, settings, side)
+        index.append(side_index)
+        distances.append(values - threshold[side][None, :])
+        slopes.append(side_slopes)
+    index = np.concatenate(index)
+    order = np.argsort(index, kind="stable")
+    index = index[order]
+    if np.any(np.diff(index) == 0):
+        raise link.LinkError(f"symbol {index[np.nonzero(np.diff(index) == 0)[0][0]]} is sampled twice")
+    if np.any(np.diff(index) != 1):
         raise link.LinkError("some symbols are never sampled")
-    distances = np.array([rows[n][0] for n in order])
-    slopes = np.array([rows[n][1] for n in order])
-    return distances, slopes, np.asarray(levels)[order]
+    return (np.concatenate(distances)[order], np.concatenate(slopes)[order], np.asarray(levels)[index])
 
 
 def best_taps(distances, slopes, sent, noise, jitter):
@@ -154,70 +169,255 @@ def best_taps(distances, slopes, sent, noise, jitter):
     return (best[0], ber.C0, best[1]), results
 
 
-def train(params, pattern, noise, jitter, settings=None):
-    """Every code by ideal centring; settings may fix some of them beforehand."""
+def shortened(pattern, count):
+    short = Pattern.__new__(Pattern)
+    short.levels = pattern.levels[:count]
+    short.neighbour = pattern.neighbour[:count]
+    return short
+
+
+def train(params, pattern, noise, jitter, settings=None, neighbour_skew=0.0):
+    """Every code by the coarse centring on a short pattern; settings may fix some beforehand."""
     settings = dict(settings or {})
     settings.setdefault("pu", params["tx"]["pu"])
     settings.setdefault("pd", params["tx"]["pd"])
+    settings.setdefault("fir", 1)
     settings.setdefault("base", params["sampler"]["base"])
     settings.setdefault("span", params["sampler"]["span"])
     settings.setdefault("delay", 64)
     settings.setdefault("skew", strobe.SKEW)
     settings.setdefault("strobe_trim", strobe.TRIM)
-    short = Pattern.__new__(Pattern)
-    short.levels = pattern.levels[:SEARCH_SYMBOLS]
-    short.neighbour = pattern.neighbour[:SEARCH_SYMBOLS]
-    transmission, response = build(params, short, settings["pd"])
+    short = shortened(pattern, SEARCH_SYMBOLS)
+    transmission, response = build(params, short, settings, neighbour_skew)
     cycles = usable_cycles(params, response, SEARCH_SYMBOLS, settings)
     settings = centre_timing(params, transmission, response, short.levels, cycles, settings)
     cycles = usable_cycles(params, response, SEARCH_SYMBOLS, settings)
     (settings["base"], settings["span"]), settings["means"] = centre_levels(
         params, transmission, response, short.levels, cycles, settings)
     settings["trims"] = centre_trims(params, transmission, response, short.levels, cycles, settings)
-    distances, slopes, sent = comparisons(params, transmission, response, short.levels, settings,
-                                          cycles)
-    settings["taps"], _ = best_taps(distances, slopes, sent, noise, jitter)
+    settings["taps"] = short_taps(params, short, settings, noise, jitter, neighbour_skew)
     return settings
 
 
-def estimate(params, pattern, settings, noise, jitter, fir=True):
-    """Error-rate estimate and eyes over the whole pattern with the given codes."""
-    transmission, response = build(params, pattern, settings["pd"], fir=fir)
+def short_taps(params, short, settings, noise, jitter, neighbour_skew=0.0):
+    transmission, response = build(params, short, settings, neighbour_skew)
+    cycles = usable_cycles(params, response, len(short.levels), settings)
+    distances, slopes, sent = comparisons(params, transmission, response, short.levels, settings,
+                                          cycles)
+    return best_taps(distances, slopes, sent, noise, jitter)[0]
+
+
+# refinement on the whole pattern
+
+def sample_side(params, transmission, response, cycles, settings, side, lines=("own", "talk")):
+    """Symbol index, and input and slope at each comparator's own instant, of one side."""
+    first = link.instants(params, [0], settings["delay"], settings["skew"], settings["strobe_trim"])[side][0]
+    values, slopes = zip(*(link.periodic_input(transmission, response, cycles, instant, True, lines)
+                           for instant in first))
+    at = link.instants(params, cycles, settings["delay"], settings["skew"], settings["strobe_trim"])[side]
+    index = link.symbol_index(params, response, at.mean(axis=1))
+    return index, np.stack(values, axis=1), np.stack(slopes, axis=1)
+
+
+def eye_centre(values, sent, j):
+    """Middle of the eye that data comparator j splits, at its own instant."""
+    low = (j - 1) // 2
+    upper, lower = values[sent == low + 1, j], values[sent == low, j]
+    if not upper.size or not lower.size:
+        raise link.LinkError(f"levels {low} and {low + 1} are not both sent")
+    return (upper.min() + lower.max()) / 2
+
+
+def centre_errors(params, transmission, response, levels, settings, cycles):
+    """Every data threshold minus the centre of its own eye (V), keyed as even1 ... odd5."""
+    threshold = link.thresholds(params, settings["base"], settings["span"], settings["trims"])
+    out = {}
+    for side in sampler.SIDES:
+        index, values, _ = sample_side(params, transmission, response, cycles, settings, side)
+        sent = np.asarray(levels)[index]
+        for j in DATA:
+            out[f"{side}{j}"] = float(threshold[side][j] - eye_centre(values, sent, j))
+    return out
+
+
+class Side:
+    """Samples of one side at one timing, and the data trims with its fewest expected errors."""
+
+    def __init__(self, params, settings, side, index, values, slopes, levels, noise, jitter):
+        self.side = side
+        self.sent = np.asarray(levels)[index]
+        self.values, self.slopes = values, slopes
+        s = sampler.SIDES.index(side)
+        trims = list(settings["trims"])
+        taps = sampler.taps(params["sampler"], settings["base"], settings["span"])
+        offsets = params["sampler"]["offsets"][side]
+
+        def errors(candidate):
+            threshold = link.thresholds(params, settings["base"], settings["span"], candidate)[side]
+            return ber.plain_errors(values - threshold[None, :], slopes, self.sent, noise, jitter)
+
+        starts = {}
+        for j in DATA:
+            starts[j] = sampler.best_trim(params["sampler"], offsets[j],
+                                          eye_centre(values, self.sent, j) - taps[j])
+            trims[7 * s + j] = starts[j]
+        for j in DATA:
+            scores = {}
+            for code in range(starts[j] - TRIM_REACH, starts[j] + TRIM_REACH + 1):
+                if abs(code) <= sampler.TRIM_MAX:
+                    scores[code] = errors(trims[:7 * s + j] + [code] + trims[7 * s + j + 1:])
+            trims[7 * s + j] = min(scores, key=lambda c: (scores[c], abs(c - starts[j])))
+        self.trims = trims[7 * s:7 * s + 7]
+        self.errors = errors(trims)
+
+
+class Refinement:
+    """Expected errors over the whole pattern for timing codes, each side judged once."""
+
+    def __init__(self, params, pattern, settings, noise, jitter, neighbour_skew=0.0):
+        self.params, self.noise, self.jitter = params, noise, jitter
+        self.levels = pattern.levels
+        self.transmission, self.response = build(params, pattern, settings, neighbour_skew)
+        cycles = usable_cycles(params, self.response, len(pattern.levels), settings)
+        self.cycles = cycles[SPARE_CYCLES:-SPARE_CYCLES]
+        self.sides = {}
+        self.count = 0
+
+    def side(self, settings, side):
+        # the data trims are chosen again, so only the level comparators' trims name a side
+        levels = tuple(t for k, t in enumerate(settings["trims"]) if k % 7 not in DATA)
+        key = (side, settings["delay"], settings["strobe_trim"], settings["skew"] if side == "odd" else None,
+               settings["base"], settings["span"], levels)
+        if key not in self.sides:
+            index, values, slopes = sample_side(self.params, self.transmission, self.response, self.cycles,
+                                                settings, side)
+            self.sides[key] = Side(self.params, settings, side, index, values, slopes, self.levels,
+                                   self.noise, self.jitter)
+            self.count += 1
+        return self.sides[key]
+
+    def judge(self, settings):
+        """Expected errors and the settings with both sides' best data trims."""
+        even, odd = self.side(settings, "even"), self.side(settings, "odd")
+        return even.errors + odd.errors, dict(settings, trims=even.trims + odd.trims)
+
+    def rate(self, errors):
+        return errors / (2 * 2 * len(self.cycles))
+
+
+def refine(params, pattern, settings, noise, jitter, neighbour_skew=0.0,
+           rounds=TIMING_ROUNDS, steps=TIMING_STEPS):
+    """Delay, skew, receiver trim and data trims walked to the lowest estimate over the whole pattern.
+
+    Each timing code in turn steps one code at a time while the estimate
+    falls, at most steps codes a round, with the data trims chosen again at
+    every timing. Returns the settings and the number of sides judged.
+    """
+    search = Refinement(params, pattern, settings, noise, jitter, neighbour_skew)
+    best, settings = search.judge(dict(settings))
+    for _ in range(rounds):
+        moved = False
+        for name, top in TIMING:
+            for direction in (1, -1):
+                for _ in range(steps):
+                    code = settings[name] + direction
+                    if not 0 <= code < top:
+                        break
+                    errors, candidate = search.judge(dict(settings, **{name: code}))
+                    if errors >= best:
+                        break
+                    best, settings, moved = errors, candidate, True
+        if not moved:
+            break
+    settings["taps"] = short_taps(params, shortened(pattern, SEARCH_SYMBOLS), settings, noise, jitter,
+                                  neighbour_skew)
+    return settings, search.count
+
+
+def reference(params, pattern, noise, jitter, neighbour_skew=0.0, settings=None):
+    """The reference centring: the coarse search, then the refinement on the whole pattern."""
+    coarse = train(params, pattern, noise, jitter, settings, neighbour_skew)
+    return refine(params, pattern, coarse, noise, jitter, neighbour_skew)
+
+
+# neighbour skew
+
+def skew_sweep(params, pattern, settings, noise, jitter, skews):
+    """Estimate at each neighbour skew (s) with the timing codes held and the data trims centred again.
+
+    The victim's own part of the input does not move with the skew, so it is
+    sampled once and only the neighbour's part is sampled at each skew.
+    """
+    transmission, response = build(params, pattern, settings, 0.0)
+    cycles = usable_cycles(params, response, len(pattern.levels), settings)
+    own = {side: sample_side(params, transmission, response, cycles, settings, side, ("own",))
+           for side in sampler.SIDES}
+    out = {}
+    for skew in skews:
+        moved = transmission.with_skew(skew)
+        errors = 0.0
+        for side in sampler.SIDES:
+            index, values, slopes = own[side]
+            _, talk, talk_slopes = sample_side(params, moved, response, cycles, settings, side, ("talk",))
+            errors += Side(params, settings, side, index, values + talk, slopes + talk_slopes,
+                           pattern.levels, noise, jitter).errors
+        out[float(skew)] = errors / (2 * 2 * len(cycles))
+    return out
+
+
+def worst_skew(rates):
+    """The skew of the highest estimate; of equal ones, the one nearest aligned."""
+    if not rates:
+        raise link.LinkError("no skew was judged")
+    for skew, rate in rates.items():
+        if not (np.isfinite(skew) and np.isfinite(rate)) or rate < 0:
+            raise link.LinkError(f"estimate {rate} at skew {skew} is not a rate")
+    return max(rates, key=lambda skew: (rates[skew], -abs(skew), skew))
+
+
+def estimate(params, pattern, settings, noise, jitter, neighbour_skew=0.0):
+    """Error-rate estimate, eyes and data-threshold distances over the whole pattern with the given codes."""
+    transmission, response = build(params, pattern, settings, neighbour_skew)
     count = len(pattern.levels)
     cycles = usable_cycles(params, response, count, settings)
     distances, slopes, sent = comparisons(params, transmission, response, pattern.levels,
                                           settings, cycles)
-    rate, bit_errors, wrong = ber.estimate(distances, slopes, sent, settings["taps"], noise, jitter)
-    plain, _, _ = ber.estimate(distances, slopes, sent, (0, ber.C0, 0), noise, jitter)
+    distances, slopes, sent = ber.check_inputs(distances, slopes, sent)
+    taps = ber.check_taps(settings["taps"])
+    wrong = int(np.count_nonzero(ber.ffe(ber.thermometer_code((distances > 0).astype(int)), taps) != sent))
+    probabilities = ber.code_probabilities(distances, slopes, noise, jitter)
+    rate, bit_errors = ber.estimate_from_codes(probabilities, sent, taps)
+    plain, _ = ber.estimate_from_codes(probabilities, sent, (0, ber.C0, 0))
     eyes = {}
     samples = {}
     for side in sampler.SIDES:
         at, index, side_sent = side_samples(params, transmission, response, pattern.levels,
                                             settings, cycles, side)
-        values = link.adc_input(transmission, response, at)
+        values = link.periodic_input(transmission, response, cycles, at[0] - cycles[0] * strobe.PERIOD)
         eyes[side] = link.eye_heights(values, side_sent)
         samples[side] = (index, side_sent, values)
+    errors = centre_errors(params, transmission, response, pattern.levels, settings, cycles)
     return {"rate": rate, "rate_without_ffe": plain, "bit_errors": bit_errors, "wrong": wrong,
-            "symbols": len(sent), "eyes": eyes, "samples": samples}
+            "symbols": len(sent), "eyes": eyes, "samples": samples, "centre_errors": errors}
 
 
-def quiet_eye(params, pattern, settings, fir=True):
+def quiet_eye(params, pattern, settings):
     """Worst eye with the neighbour held still, to tell its crosstalk from the rest."""
-    samples = adc_samples(params, pattern.levels, np.zeros_like(pattern.neighbour), settings, fir)
+    samples = adc_samples(params, pattern.levels, np.zeros_like(pattern.neighbour), settings)
     return worst_eye(samples, first=link.MEMORY + 8)
 
 
-def adc_samples(params, levels, neighbour, settings, fir=True):
+def adc_samples(params, levels, neighbour, settings, neighbour_skew=0.0):
     """ADC input at both apertures for a given symbol stream, as the transistor lane sends it.
 
     levels and neighbour are symbol levels 0 to 3 from the first symbol on;
-    settings holds pd, delay, skew and strobe_trim. Returns, for each side,
-    the symbol index, its level and the input at the side's mean aperture.
+    settings holds pu, pd, fir, delay, skew and strobe_trim. Returns, for each
+    side, the symbol index, its level and the input at the side's mean aperture.
     """
     pattern = Pattern.__new__(Pattern)
     pattern.levels = np.asarray(levels, dtype=int)
     pattern.neighbour = np.asarray(neighbour, dtype=int)
-    transmission, response = build(params, pattern, settings.get("pd"), fir=fir)
+    transmission, response = build(params, pattern, settings, neighbour_skew)
     cycles = usable_cycles(params, response, len(pattern.levels), settings, margin=2)
     out = {}
     for side in sampler.SIDES:
@@ -254,7 +454,7 @@ def mean_levels(params, count=4096, phases=32, fir=True):
     only the transmitter and the channel are needed.
     """
     pattern = Pattern(count)
-    transmission, response = build(params, pattern, params["channel"]["pd"], fir=fir)
+    transmission, response = build(params, pattern, {"fir": fir})
     index = np.arange(link.MEMORY + 8, count - 8)
     start = link.arrival(params, response) + index * link.UI
     best = None

@@ -7,8 +7,7 @@ import numpy as np
 
 from eldwell import lane as measure
 
-from . import ber, channel, link, sampler, strobe, tx
-from .lane import driver_at_codes
+from . import ber, link, sampler, strobe, tx
 
 # the lane's stream: idle from the start, preamble on ck_tx0 cycle 6, idle again after the data
 IDLE = 24
@@ -92,19 +91,17 @@ def _levels(values, name):
     return values.astype(int)
 
 
-def stream(symbols, neighbour, lead, fir):
-    """Driver states and neighbour levels of idle, the symbols and idle again."""
+def stream(symbols, neighbour, fir):
+    """Driver states of the victim and of the neighbour over idle, the symbols and idle again."""
     symbols = _levels(symbols, "symbols")
     neighbour = _levels(neighbour, "neighbour")
-    lead = _whole(lead, "lead", 0, len(neighbour) + 1)
-    if len(neighbour) < lead + len(symbols):
-        raise EyeError(f"the neighbour needs {lead} symbols before and one for every symbol sent")
+    if len(neighbour) != len(symbols):
+        raise EyeError(f"the neighbour needs one level a symbol, not {len(neighbour)} for {len(symbols)}")
     levels = np.concatenate([np.zeros(IDLE, int), symbols, np.zeros(TAIL, int)])
 
-    # the neighbour holds its first level before its own history and its last one after
-    index = np.clip(lead - IDLE + np.arange(len(levels)), 0, len(neighbour) - 1)
-    talk = neighbour[index]
-    return symbols, levels, tx.states_of(levels, bool(fir)), talk
+    # the neighbour holds its first level before the symbols and its last one after
+    talk = np.concatenate([np.full(IDLE, neighbour[0]), neighbour, np.full(TAIL, neighbour[-1])])
+    return symbols, levels, tx.states_of(levels, bool(fir)), tx.states_of(talk, bool(fir), talk[0])
 
 
 def clock_edges(params, settings, start, count, edges=None):
@@ -126,13 +123,14 @@ def clock_edges(params, settings, start, count, edges=None):
     return out
 
 
-def pattern_eye(params, symbols, neighbour, codes, aperture=None, first=0, lead=0, edges=None):
+def pattern_eye(params, symbols, neighbour, codes, first=0, skew_ps=0.0, aperture=None, edges=None):
     """ADC input at both apertures and the worst eye of each ADC, on a given stream.
 
     symbols are the levels sent from the first preamble symbol on, launched
     as the lane launches them (after 24 idle symbols, idle again after the
-    last). neighbour[lead + k] is the neighbour's level launched with symbol
-    k. codes holds the keys that eldwell.training.lane_codes gives, trims as 6-bit
+    last). neighbour[k] is the level that the neighbour's own driver launches
+    with symbol k, crossing skew_ps (ps) after our driver would cross for the
+    same transition. codes holds the keys that eldwell.training.lane_codes gives, trims as 6-bit
     fields. aperture (s) replaces the model's mean aperture of each ADC, as
     the lane uses the one it measures. edges, if given, holds the rising
     edges of ck_even and ck_odd (s after the nominal start of symbol 0, the
@@ -141,17 +139,16 @@ def pattern_eye(params, symbols, neighbour, codes, aperture=None, first=0, lead=
     from first on.
     """
     settings = check_codes(codes)
-    symbols, levels, states, talk = stream(symbols, neighbour, lead, settings["fir"])
+    symbols, levels, states, talk = stream(symbols, neighbour, settings["fir"])
     first = _whole(first, "first symbol", 0, len(symbols))
+    if isinstance(skew_ps, (bool, str)) or not isinstance(skew_ps, (int, float)) or not math.isfinite(skew_ps):
+        raise EyeError(f"neighbour skew {skew_ps!r} is not a number of ps")
     if aperture is not None and (isinstance(aperture, (bool, str)) or not isinstance(aperture, (int, float))
                                  or not (math.isfinite(aperture) and 0 <= aperture < strobe.PERIOD)):
         raise EyeError(f"aperture {aperture!r} is not a time within a strobe period")
 
-    driver = driver_at_codes(params["tx"], settings["pu"], settings["pd"])
-    received_levels = channel.received_levels(driver, params["channel"], settings["pd"])
-    vdd = params["tx"]["vdd"]
-    transmission = link.Transmission(params, states, bool(settings["fir"]), vdd * talk / 3,
-                                     levels=received_levels)
+    driver = link.Driver(params, settings["pu"], settings["pd"])
+    transmission = link.Transmission(params, states, bool(settings["fir"]), talk, driver, skew_ps * 1e-12)
     response = link.Response(params["channel"])
 
     # symbol windows by correlation, as benches/lane.py lines up its waveform

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, link, sampler, strobe, tx
+from . import link, sampler, strobe, tx
 from . import corner as setup
+from .link import driver_at_codes  # noqa: F401
 
 SYMBOLS = 16
 CYCLES = SYMBOLS // 2
@@ -27,33 +28,6 @@ CONTROLS = ("zq_pu", "zq_pd", "trim", "cal", "delay", "skew", "strobe_trim", "ck
 
 class LaneError(ValueError):
     pass
-
-
-def driver_at_codes(tx_params, pu, pd):
-    """Levels and impedance of every state at other impedance codes.
-
-    The measured states are moved by the difference that a model of 15 equal
-    slices gives between the codes, each slice the whole driver's measured
-    pull-up or pull-down impedance times 15.
-    """
-    pu_ohms, pd_ohms = tx_params["pull_up"], tx_params["pull_down"]
-    vdd, load = tx_params["vdd"], tx_params["load"]
-
-    def slices(up_code, down_code):
-        n = np.arange(tx.STATES, dtype=float)
-        up, down = n / pu_ohms[up_code], (15 - n) / pd_ohms[down_code]
-        ohms = 15 / (up + down)
-        return vdd * up / (up + down) * load / (load + ohms), ohms
-
-    if (pu, pd) == (tx_params["pu"], tx_params["pd"]):
-        return tx_params
-    new_levels, new_ohms = slices(int(pu), int(pd))
-    old_levels, old_ohms = slices(tx_params["pu"], tx_params["pd"])
-    out = dict(tx_params)
-    out["levels"] = (np.asarray(tx_params["levels"]) + new_levels - old_levels).tolist()
-    out["ohms"] = (np.asarray(tx_params["ohms"]) * new_ohms / old_ohms).tolist()
-    out["pu"], out["pd"] = int(pu), int(pd)
-    return out
 
 
 def slice_states(slices):
@@ -89,7 +63,7 @@ def pack(symbols):
 
 class AnalogLane:
     def __init__(self, params, seed=1, noise_mv=0.0, jitter_ps=0.0, zq=None, strobe=True,
-                 extra_loss_db=0.0, zq_offset_mv=None):
+                 extra_loss_db=0.0, zq_offset_mv=None, skew_ps=0.0):
         if isinstance(params, (str, Path)):
             params = setup.load(params)
         if zq not in (None, "open", "short"):
@@ -100,6 +74,9 @@ class AnalogLane:
         self.jitter = jitter_ps * 1e-12
         self.zq = zq
         self.strobe_present = bool(strobe)
+        self.skew = float(skew_ps) * 1e-12
+        if not math.isfinite(self.skew):
+            raise LaneError(f"neighbour skew {skew_ps!r} is not a number")
         self.response = link.Response(params["channel"], extra_loss_db)
         self.vdd = params["tx"]["vdd"]
         offsets = params["sampler"]["offsets"]
@@ -108,11 +85,11 @@ class AnalogLane:
         self.zq_offset = offsets["even"][0] if zq_offset_mv is None else zq_offset_mv * 1e-3
         self.states = [QUIET_STATE] * HISTORY
         self.fir = [True] * HISTORY
-        self.neighbour = [0.0] * HISTORY
+        self.neighbour = [0] * HISTORY
         self.last = {side: [0] * sampler.COMPARATORS for side in sampler.SIDES}
         self.words = 0
         self.lag = self.framing_lag()
-        self._levels = {}
+        self._drivers = {}
 
     def framing_lag(self):
         """Words that a receive word trails its transmit word, from the latest instant."""
@@ -123,12 +100,22 @@ class AnalogLane:
                   + max(max(a) for a in self.params["sampler"]["apertures"].values()))
         return max(0, math.ceil((latest - 125e-12) / (CYCLES * strobe.PERIOD)))
 
-    def levels(self, pu, pd):
+    def driver(self, pu, pd):
         key = (int(pu), int(pd))
-        if key not in self._levels:
-            driver = driver_at_codes(self.params["tx"], *key)
-            self._levels[key] = np.asarray(channel.received_levels(driver, self.params["channel"], pd))
-        return self._levels[key]
+        if key not in self._drivers:
+            self._drivers[key] = link.Driver(self.params, *key)
+        return self._drivers[key]
+
+    def levels(self, pu, pd):
+        return self.driver(pu, pd).levels
+
+    def neighbour_states(self, start=0):
+        """Driver states of the neighbour from symbol start on: another of our DQs, with our FIR setting."""
+        before = max(start - 1, 0)
+        levels = np.asarray(self.neighbour[before:], dtype=int)
+        previous = np.insert(levels[:-1], 0, levels[0])
+        fir = np.asarray(self.fir[before:], dtype=bool)
+        return (4 * levels + np.where(fir, 3 - previous, levels))[start - before:]
 
     def _controls(self, controls):
         missing = [k for k in CONTROLS if k not in controls]
@@ -141,7 +128,7 @@ class AnalogLane:
         states = slice_states(slices)
         self.states += states
         self.fir += [bool(controls["fir"])] * SYMBOLS
-        self.neighbour += list(self.vdd * self.rng.integers(0, 4, SYMBOLS) / 3)
+        self.neighbour += self.rng.integers(0, 4, SYMBOLS).tolist()
         index = self.words
         self.words += 1
 
@@ -166,9 +153,9 @@ class AnalogLane:
         # transmitted symbols that the instants of this word can reach
         start = len(self.states) - SYMBOLS * (self.lag + 4) - link.MEMORY - 8
         start = max(0, start - start % SYMBOLS)
-        levels = self.levels(controls["zq_pu"], controls["zq_pd"])
         transmission = link.Transmission(self.params, self.states[start:], self.fir[start:],
-                                         self.neighbour[start:], levels=levels)
+                                         self.neighbour_states(start),
+                                         self.driver(controls["zq_pu"], controls["zq_pd"]), self.skew)
         cycles = np.arange(first, first + CYCLES)
         at = link.instants(self.params, cycles, controls["delay"], controls["skew"],
                            controls["strobe_trim"])

@@ -4,6 +4,10 @@ Model time starts at a ck0 edge of the transmitter, where the strobe rises
 too. Symbol n leaves at tx.BOUNDARY + n * UI plus its transition's delay.
 """
 
+import copy
+import dataclasses
+from dataclasses import dataclass
+
 import numpy as np
 
 from eldwell import lane as measure
@@ -20,28 +24,57 @@ class LinkError(ValueError):
 
 
 class Response:
-    """Step responses on a common grid, 0 before it and settled after it."""
+    """Step responses on a common uniform grid, 0 before it and settled after it.
+
+    rise and fall are the victim's responses to its own edges, normalised to
+    settle at 1. neighbour_rise and neighbour_fall are the crosstalk of a volt
+    of the neighbour's open-circuit step through its own driver's edges, and
+    settle at 0.
+    """
 
     def __init__(self, channel_params, extra_loss_db=0.0):
-        self.time = np.asarray(channel_params["time"])
-        self.rise = np.asarray(channel_params["rise"])
-        self.fall = np.asarray(channel_params["fall"])
-        self.neighbour = np.asarray(channel_params["neighbour"])
+        self.time = np.asarray(channel_params["time"], dtype=float)
+        try:
+            tables = [np.asarray(channel_params[k], dtype=float)
+                      for k in ("rise", "fall", "neighbour_rise", "neighbour_fall")]
+        except KeyError as err:
+            raise LinkError(f"channel response {err} missing, so the channel must be measured again") from None
+        if any(t.shape != self.time.shape for t in tables):
+            raise LinkError("channel responses and their time grid differ in length")
         if extra_loss_db:
-            self.rise, self.fall, self.neighbour = (
-                extra_loss(self.time, r, extra_loss_db)
-                for r in (self.rise, self.fall, self.neighbour))
+            tables = [extra_loss(self.time, t, extra_loss_db) for t in tables]
+        self.rise, self.fall, self.neighbour_rise, self.neighbour_fall = tables
+        self.spacing = float(self.time[1] - self.time[0])
+        if not np.allclose(np.diff(self.time), self.spacing, rtol=1e-6, atol=1e-18):
+            raise LinkError("channel responses need a uniform time grid")
         self.delay = float(self.time[np.argmax(self.rise >= 0.5)])
         if self.time[-1] < MEMORY * UI - 4 * UI:
             raise LinkError("channel response is shorter than the model's memory")
 
-    def step(self, tau, rising):
-        up = np.interp(tau, self.time, self.rise, left=0.0, right=1.0)
-        down = np.interp(tau, self.time, self.fall, left=0.0, right=1.0)
-        return np.where(rising, up, down)
+        # falling row first, so a rising flag picks its row by itself
+        self._own = self._table(self.fall, self.rise, 1.0)
+        self._talk = self._table(self.neighbour_fall, self.neighbour_rise, 0.0)
 
-    def crosstalk(self, tau):
-        return np.interp(tau, self.time, self.neighbour, left=0.0, right=0.0)
+    def _table(self, falling, rising, settled):
+        values = np.array([np.concatenate([[0.0], falling, [settled]]),
+                           np.concatenate([[0.0], rising, [settled]])])
+        return values, np.diff(values, axis=1, append=values[:, -1:]) / self.spacing
+
+    def _lookup(self, table, tau, rising):
+        values, slopes = table
+        width = values.shape[1]
+        position = np.clip((tau - self.time[0]) / self.spacing + 1.0, 0.0, width - 1.0)
+        index = np.minimum(position.astype(np.intp), width - 2)
+        fraction = position - index
+        flat = index + width * np.asarray(rising, dtype=np.intp)
+        below, above = values.ravel()[flat], values.ravel()[flat + 1]
+        return below + fraction * (above - below), slopes.ravel()[flat]
+
+    def step(self, tau, rising):
+        return self._lookup(self._own, tau, rising)[0]
+
+    def crosstalk(self, tau, rising):
+        return self._lookup(self._talk, tau, rising)[0]
 
 
 def extra_loss(time, response, loss_db):
@@ -55,66 +88,195 @@ def extra_loss(time, response, loss_db):
     return np.cumsum(filtered[:len(impulse)])
 
 
-class Transmission:
-    """Driver states of a symbol stream and the transitions they make."""
+def driver_at_codes(tx_params, pu, pd):
+    """Levels and impedance of every state at other impedance codes.
 
-    def __init__(self, params, states, fir, neighbour_volts, pd=None, levels=None):
+    The measured states are moved by the difference that a model of 15 equal
+    slices gives between the codes, each slice the whole driver's measured
+    pull-up or pull-down impedance times 15.
+    """
+    pu_ohms, pd_ohms = tx_params["pull_up"], tx_params["pull_down"]
+    vdd, load = tx_params["vdd"], tx_params["load"]
+
+    def slices(up_code, down_code):
+        n = np.arange(tx.STATES, dtype=float)
+        up, down = n / pu_ohms[up_code], (15 - n) / pd_ohms[down_code]
+        ohms = 15 / (up + down)
+        return vdd * up / (up + down) * load / (load + ohms), ohms
+
+    if (pu, pd) == (tx_params["pu"], tx_params["pd"]):
+        return tx_params
+    new_levels, new_ohms = slices(int(pu), int(pd))
+    old_levels, old_ohms = slices(tx_params["pu"], tx_params["pd"])
+    out = dict(tx_params)
+    out["levels"] = (np.asarray(tx_params["levels"]) + new_levels - old_levels).tolist()
+    out["ohms"] = (np.asarray(tx_params["ohms"]) * new_ohms / old_ohms).tolist()
+    out["pu"], out["pd"] = int(pu), int(pd)
+    return out
+
+
+class Driver:
+    """Our driver at a pair of impedance codes, for the victim and for the neighbour.
+
+    levels are the settled ADC inputs of every state, with the odt at the
+    pull-down code, and emf the open-circuit level of every state.
+    """
+
+    def __init__(self, params, pu=None, pd=None):
+        pu = params["tx"]["pu"] if pu is None else int(pu)
+        pd = params["tx"]["pd"] if pd is None else int(pd)
+        for name, code in (("pu", pu), ("pd", pd)):
+            if not 0 <= code < len(params["tx"]["pull_up"]):
+                raise LinkError(f"{name} code {code} is outside the driver's table")
+        self.pu, self.pd = pu, pd
+        self.tx = driver_at_codes(params["tx"], pu, pd)
+        self.levels = np.asarray(channel.received_levels(self.tx, params["channel"], pd))
+        self.emf = np.asarray(tx.emf(self.tx))
+
+
+@dataclass
+class Transitions:
+    """Steps of one line, one a symbol, and the delay and direction of each kind of transition."""
+    step: np.ndarray
+    crossing: np.ndarray
+    rising: np.ndarray
+    kind: np.ndarray
+    kind_delay: np.ndarray
+    kind_rising: np.ndarray
+
+
+class Transmission:
+    """Driver states of the victim and of the neighbour and the transitions they make.
+
+    Neighbour symbol n is launched on the same clock as victim symbol n by an
+    identical driver, and crosses skew later than our own driver would cross
+    for that transition.
+    """
+
+    def __init__(self, params, states, fir, neighbour_states, driver, skew=0.0):
         self.tx = params["tx"]
         self.states = np.asarray(states, dtype=int)
         self.fir = np.broadcast_to(np.asarray(fir, dtype=bool), self.states.shape)
-        if np.any((self.states < 0) | (self.states >= tx.STATES)):
-            raise LinkError("driver states are 0 to 15")
-        self.levels = np.asarray(levels if levels is not None else
-                                 channel.received_levels(self.tx, params["channel"], pd))
-        count = len(self.states)
-        previous = np.insert(self.states[:-1], 0, self.states[0])
-        self.step = self.levels[self.states] - self.levels[previous]
-        self.crossing = np.array([tx.boundary(n) - tx.T0 for n in range(count)])
-        cache = {}
-        for n in np.nonzero(self.states != previous)[0]:
-            key = (bool(self.fir[n]), int(previous[n]), int(self.states[n]))
-            if key not in cache:
-                cache[key] = tx.delay(self.tx, *key)
-            self.crossing[n] += cache[key]
-        self.rising = self.step > 0
-        self.neighbour = np.asarray(neighbour_volts, dtype=float)
-        if self.neighbour.shape != self.states.shape:
-            raise LinkError("the neighbour needs one level a symbol")
-        self.neighbour_step = np.diff(self.neighbour, prepend=self.neighbour[0])
+        self.neighbour_states = np.asarray(neighbour_states, dtype=int)
+        if self.neighbour_states.shape != self.states.shape:
+            raise LinkError("the neighbour needs one driver state a symbol")
+        for name, values in (("victim", self.states), ("neighbour", self.neighbour_states)):
+            if np.any((values < 0) | (values >= tx.STATES)):
+                raise LinkError(f"{name} driver states are 0 to 15")
+        if not np.isfinite(skew):
+            raise LinkError(f"neighbour skew {skew} is not a time")
+        self.driver = driver
+        self.levels = driver.levels
+        self.skew = float(skew)
+
+        self.own = self._transitions(self.states, driver.levels, 0.0)
+        self.talk = self._transitions(self.neighbour_states, driver.emf, self.skew)
+        self.step, self.crossing, self.rising = self.own.step, self.own.crossing, self.own.rising
+        self.neighbour_step, self.neighbour_crossing, self.neighbour_rising = (
+            self.talk.step, self.talk.crossing, self.talk.rising)
+
+    def _transitions(self, states, levels, skew):
+        count = len(states)
+        previous = np.insert(states[:-1], 0, states[0])
+        step = levels[states] - levels[previous]
+        code = (self.fir.astype(int) * tx.STATES + previous) * tx.STATES + states
+        keys, index = np.unique(code, return_inverse=True)
+        delays = np.zeros(len(keys))
+        for k, key in enumerate(keys):
+            fir, rest = divmod(int(key), tx.STATES * tx.STATES)
+            a, b = divmod(rest, tx.STATES)
+            if a != b:
+                delays[k] = tx.delay(self.tx, bool(fir), a, b)
+        # a symbol without a transition carries no step, so its delay is never used
+        delays += skew
+        rising = levels[keys % tx.STATES] > levels[(keys // tx.STATES) % tx.STATES]
+        crossing = tx.BOUNDARY + np.arange(count) * UI + delays[index]
+        return Transitions(step, crossing, step > 0, index, delays, rising)
 
     def __len__(self):
         return len(self.states)
 
+    def with_skew(self, skew):
+        """The same symbols with the neighbour at another skew."""
+        other = copy.copy(self)
+        shift = float(skew) - self.skew
+        other.skew = float(skew)
+        other.talk = dataclasses.replace(self.talk, crossing=self.talk.crossing + shift,
+                                         kind_delay=self.talk.kind_delay + shift)
+        other.neighbour_crossing = other.talk.crossing
+        return other
 
-def adc_input(transmission, response, times):
-    """ADC input voltage at the given model times."""
+
+def adc_input(transmission, response, times, with_slope=False):
+    """ADC input voltage at the given model times, and its slope if asked."""
     times = np.asarray(times, dtype=float)
-    out = np.empty_like(times)
+    if np.any((times < tx.BOUNDARY) | (times > tx.BOUNDARY + (len(transmission) - 3) * UI)):
+        raise LinkError("sampling instant outside the transmitted symbols")
+    flat = times.ravel()
+    out = np.empty_like(flat)
+    rate = np.empty_like(flat)
     count = len(transmission)
     offsets = np.arange(-MEMORY, 3)
-    for start in range(0, times.size, CHUNK):
-        t = times.ravel()[start:start + CHUNK]
-        latest = np.floor((t - (tx.BOUNDARY)) / UI).astype(int)
-        index = latest[:, None] + offsets[None, :]
-        valid = (index >= 1) & (index < count)
-        clipped = np.clip(index, 0, count - 1)
+    for start in range(0, flat.size, CHUNK):
+        t = flat[start:start + CHUNK]
+        latest = np.floor((t - tx.BOUNDARY) / UI).astype(int)
         first = np.clip(latest - MEMORY - 1, 0, count - 1)
-        tau = t[:, None] - transmission.crossing[clipped]
-        shaped = response.step(tau, transmission.rising[clipped])
-        value = transmission.levels[transmission.states[first]]
-        value = value + np.where(valid, transmission.step[clipped] * shaped, 0.0).sum(axis=1)
-        nominal = tx.BOUNDARY + clipped * UI
-        talk = response.crosstalk(t[:, None] - nominal)
-        value += np.where(valid, transmission.neighbour_step[clipped] * talk, 0.0).sum(axis=1)
-        out.ravel()[start:start + CHUNK] = value
-    if np.any((times < tx.BOUNDARY) | (times > tx.BOUNDARY + (count - 3) * UI)):
+
+        # symbol 0 carries no step, so indices before the run fall on it and add nothing
+        index = np.clip(latest[:, None] + offsets[None, :], 0, count - 1)
+        own, own_slope = response._lookup(response._own, t[:, None] - transmission.crossing[index],
+                                          transmission.rising[index])
+        talk, talk_slope = response._lookup(response._talk,
+                                            t[:, None] - transmission.neighbour_crossing[index],
+                                            transmission.neighbour_rising[index])
+        step = transmission.step[index]
+        neighbour_step = transmission.neighbour_step[index]
+        out[start:start + CHUNK] = (transmission.levels[transmission.states[first]]
+                                    + np.einsum("ij,ij->i", step, own)
+                                    + np.einsum("ij,ij->i", neighbour_step, talk))
+        if with_slope:
+            rate[start:start + CHUNK] = (np.einsum("ij,ij->i", step, own_slope)
+                                         + np.einsum("ij,ij->i", neighbour_step, talk_slope))
+    out = out.reshape(times.shape)
+    return (out, rate.reshape(times.shape)) if with_slope else out
+
+
+def slope(transmission, response, times):
+    return adc_input(transmission, response, times, with_slope=True)[1]
+
+
+def periodic_input(transmission, response, cycles, instant, with_slope=False, lines=("own", "talk")):
+    """ADC input at instant + cycle * strobe.PERIOD for each cycle, and its slope if asked.
+
+    This gives what adc_input gives for the same times. Every cycle sees each
+    kind of transition at the same delay, so the responses are looked up once
+    a kind and offset instead of once a sample.
+    """
+    cycles = np.asarray(cycles, dtype=int)
+    count = len(transmission)
+    times = instant + cycles * strobe.PERIOD
+    if cycles.size and (times.min() < tx.BOUNDARY or times.max() > tx.BOUNDARY + (count - 3) * UI):
         raise LinkError("sampling instant outside the transmitted symbols")
-    return out
+    base = int(np.floor((instant - tx.BOUNDARY) / UI))
+    phase = instant - tx.BOUNDARY - base * UI
+    latest = base + int(round(strobe.PERIOD / UI)) * cycles
+    offsets = np.arange(-MEMORY, 3)
 
-
-def slope(transmission, response, times, delta=0.5e-12):
-    return (adc_input(transmission, response, np.asarray(times) + delta)
-            - adc_input(transmission, response, np.asarray(times) - delta)) / (2 * delta)
+    out = np.zeros(len(cycles))
+    if "own" in lines:
+        out += transmission.levels[transmission.states[np.clip(latest - MEMORY - 1, 0, count - 1)]]
+    rate = np.zeros(len(cycles))
+    for name in lines:
+        line, table = getattr(transmission, name), getattr(response, f"_{name}")
+        tau = phase - offsets[:, None] * UI - line.kind_delay[None, :]
+        value, slope = response._lookup(table, tau, line.kind_rising[None, :])
+        for k, offset in enumerate(offsets):
+            n = np.clip(latest + offset, 0, count - 1)
+            kind = line.kind[n]
+            out += line.step[n] * value[k, kind]
+            if with_slope:
+                rate += line.step[n] * slope[k, kind]
+    return (out, rate) if with_slope else out
 
 
 def instants(params, cycles, code, skew, trim):

@@ -133,3 +133,35 @@ def test_estimate_garbled_input_fails(bad):
 def test_log10_rate():
     assert ber.log10_rate(1e-12) == pytest.approx(-12)
     assert ber.log10_rate(0.0) == -300
+
+
+def test_plain_errors_match_the_whole_estimate_without_outer_taps():
+    rng = np.random.default_rng(6)
+    levels = rng.integers(0, 4, 3000)
+    distances = clean(levels, far=0.014) + rng.normal(0, 0.002, (3000, 7))
+    # level comparators on their own level, and a few symbols already wrong
+    own = np.arange(7)[None, :] == 2 * levels[:, None]
+    distances = np.where(own, rng.normal(0, 1e-3, distances.shape), distances)
+    # symbol 0 is decided one level high before any noise
+    distances[0, 2 * levels[0] + 1] = 0.004 if levels[0] < 3 else distances[0, 5]
+    if levels[0] == 3:
+        distances[0, 5] = -0.004
+    slopes = rng.normal(0, 1e9, distances.shape)
+    whole = ber.estimate(distances, slopes, levels, (0, 16, 0), 2e-3, 1.5e-12)[1]
+    assert ber.plain_errors(distances, slopes, levels, 2e-3, 1.5e-12) == pytest.approx(whole, rel=1e-4)
+    # one data comparator 1 mV from its threshold dominates and is never left out
+    near = distances.copy()
+    row = 1 + int(np.nonzero(levels[1:] == 1)[0][0])
+    near[row, 3] = -1e-3
+    lifted = ber.estimate(near, slopes, levels, (0, 16, 0), 2e-3, 1.5e-12)[1]
+    assert lifted > whole + 0.2
+    assert ber.plain_errors(near, slopes, levels, 2e-3, 1.5e-12) == pytest.approx(lifted, rel=1e-4)
+
+
+def test_plain_errors_garbled_input_fails():
+    levels = np.ones(10, dtype=int)
+    distances = clean(levels)
+    with pytest.raises(ber.EstimateError):
+        ber.plain_errors(distances[:, :6], np.zeros((10, 6)), levels, 2e-3, 0.0)
+    with pytest.raises(ber.EstimateError):
+        ber.plain_errors(distances, np.zeros_like(distances), levels, 0.0, 0.0)

@@ -49,20 +49,22 @@ def test_an_aperture_one_symbol_later_swaps_the_adcs():
     assert np.allclose(later.volts, own.volts, atol=1e-6)
 
 
-def test_neighbour_step_lands_on_its_own_symbol_and_lead_moves_it():
+def test_neighbour_step_lands_on_its_own_symbol_and_skew_moves_it():
     params = ideal_corner()
-    # crosstalk of +0.01 a volt of neighbour step, for one symbol time from 310 ps after the step
+    # crosstalk of +0.01 a volt of neighbour step, for one symbol time from 310 ps after its crossing
     time = np.asarray(params["channel"]["time"])
-    params["channel"]["neighbour"] = np.where((time >= 310e-12) & (time < 435e-12), 0.01, 0.0).tolist()
+    pulse = np.where((time >= 310e-12) & (time < 435e-12), 0.01, 0.0).tolist()
+    params["channel"]["neighbour_rise"] = params["channel"]["neighbour_fall"] = pulse
     symbols = np.tile([0, 1, 2, 3, 3, 2, 1, 0], 15)
-    neighbour = np.zeros(len(symbols) + 5, dtype=int)
+    neighbour = np.zeros(len(symbols), dtype=int)
     neighbour[60:] = 3
     quiet = eye.pattern_eye(params, symbols, np.zeros_like(neighbour), codes())
-    for lead in (0, 5):
-        result = eye.pattern_eye(params, symbols, neighbour, codes(), lead=lead)
+    for skew_ps, moved_to in ((0.0, 60), (125.0, 61), (-125.0, 59), (250.0, 62)):
+        result = eye.pattern_eye(params, symbols, neighbour, codes(), skew_ps=skew_ps)
         moved = np.nonzero(np.abs(result.volts - quiet.volts) > 1e-6)[0]
-        assert moved.tolist() == [60 - lead]
-        assert result.volts[60 - lead] - quiet.volts[60 - lead] == pytest.approx(0.01 * VDD, rel=0.02)
+        assert moved.tolist() == [moved_to]
+        # the neighbour's open-circuit step is twice its 350 mV into 50 ohm
+        assert result.volts[moved_to] - quiet.volts[moved_to] == pytest.approx(0.01 * VDD, rel=1e-6)
 
 
 def test_worst_eye_is_the_smaller_adc_in_both_orders():
@@ -93,7 +95,7 @@ def test_missing_code_fails():
         eye.pattern_eye(ideal_corner(), symbols, neighbour, partial)
 
 
-@pytest.mark.parametrize("bad", ["level", "float", "empty", "short", "first", "aperture"])
+@pytest.mark.parametrize("bad", ["level", "float", "empty", "short", "long", "first", "aperture"])
 def test_garbled_stream_fails(bad):
     symbols, neighbour = stream(64)
     kwargs = {}
@@ -105,6 +107,8 @@ def test_garbled_stream_fails(bad):
         symbols = []
     elif bad == "short":
         neighbour = neighbour[:60]
+    elif bad == "long":
+        neighbour = np.zeros(65, dtype=int)
     elif bad == "first":
         kwargs["first"] = 64
     else:
@@ -169,7 +173,7 @@ def test_garbled_clock_edges_fail(bad):
         eye.pattern_eye(ideal_corner(), symbols, neighbour, codes(), edges=edges)
 
 
-@pytest.mark.parametrize("bad", ["none", "text", "list", "lead", "first"])
+@pytest.mark.parametrize("bad", ["none", "text", "list", "skew", "skew_nan", "first"])
 def test_codes_and_counts_of_the_wrong_type_fail(bad):
     symbols, neighbour = stream(64)
     change, kwargs = {}, {}
@@ -179,8 +183,10 @@ def test_codes_and_counts_of_the_wrong_type_fail(bad):
         change = {"delay": "29"}
     elif bad == "list":
         change = {"trim_even": 0}
-    elif bad == "lead":
-        kwargs["lead"] = 1.5
+    elif bad == "skew":
+        kwargs["skew_ps"] = "12.5"
+    elif bad == "skew_nan":
+        kwargs["skew_ps"] = math.nan
     else:
         kwargs["first"] = "16"
     with pytest.raises(eye.EyeError):

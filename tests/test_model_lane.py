@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import ber, centre, channel, lane, link, sampler, strobe, tx
+from model import ber, centre, channel, corner, lane, link, sampler, strobe, tx
 
 VDD = 0.7
 FLIGHT = 300e-12
@@ -28,7 +28,8 @@ def ideal_corner():
                "pull_up": [50.0 * 2 ** ((16 - c) / 16) for c in range(32)],
                "pull_down": [50.0 * 2 ** ((16 - c) / 16) for c in range(32)]},
         "channel": {"time": time.tolist(), "rise": ramp.tolist(), "fall": ramp.tolist(),
-                    "neighbour": [0.0] * len(time), "strobe": ramp.tolist(), "gain": 0.5,
+                    "neighbour": [0.0] * len(time), "neighbour_rise": [0.0] * len(time),
+                    "neighbour_fall": [0.0] * len(time), "strobe": ramp.tolist(), "gain": 0.5,
                     "series_ohms": 0.0, "pd": 16, "odt": odt, "delay": FLIGHT},
         "sampler": {"ladder": ladder, "base": 8, "span": 8,
                     "offsets": {"even": [0.0] * 7, "odd": [0.0] * 7},
@@ -141,7 +142,7 @@ def test_extra_loss_closes_the_eye():
     settings = {"pd": 16, "delay": 78, "skew": 4, "strobe_trim": 8}
     eyes = []
     for loss in (0.0, 12.0):
-        transmission, response = centre.build(params, pattern, extra_loss_db=loss, fir=False)
+        transmission, response = centre.build(params, pattern, {"fir": 0}, extra_loss_db=loss)
         cycles = centre.usable_cycles(params, response, 2048, settings)
         eyes.append(centre.eye(params, transmission, response, pattern.levels, settings, cycles, "even"))
     assert eyes[0] == pytest.approx(VDD / 2 / 3, rel=0.02)
@@ -151,10 +152,10 @@ def test_extra_loss_closes_the_eye():
 def test_ideal_corner_estimate_is_clean_and_noise_sets_it():
     params = ideal_corner()
     pattern = centre.Pattern(4096)
-    settings = {"pd": 16, "delay": 78, "skew": 4, "strobe_trim": 8, "base": 8, "span": 8,
+    settings = {"pd": 16, "fir": 0, "delay": 78, "skew": 4, "strobe_trim": 8, "base": 8, "span": 8,
                 "trims": [0] * 14, "taps": (0, 16, 0)}
     # data thresholds 58 mV from each level; 30 mV rms gives Q(1.94) a crossing
-    result = centre.estimate(params, pattern, settings, 30e-3, 0.0, fir=False)
+    result = centre.estimate(params, pattern, settings, 30e-3, 0.0)
     assert result["wrong"] == 0
     q = 0.5 * math.erfc(VDD / 2 / 15 * 2.5 / 30e-3 / math.sqrt(2))
     # levels 1 and 2 have a data threshold on each side, 0 and 3 one: 1.5 crossings
@@ -169,7 +170,7 @@ def test_adc_samples_of_a_given_stream_and_their_file(tmp_path):
     rng = np.random.default_rng(2)
     levels = rng.integers(0, 4, 400)
     samples = centre.adc_samples(params, levels, np.zeros(400, int),
-                                 {"pd": 16, "delay": 78, "skew": 4, "strobe_trim": 8}, fir=False)
+                                 {"pd": 16, "fir": 0, "delay": 78, "skew": 4, "strobe_trim": 8})
     assert set(samples) == {"even", "odd"}
     index, sent, values = samples["even"]
     assert np.array_equal(sent, levels[index])
@@ -212,3 +213,180 @@ def test_best_taps_prefer_none_when_they_cannot_help():
     taps, results = centre.best_taps(distances, np.zeros_like(distances), levels, 2e-3, 0.0)
     assert taps == (0, 16, 0)
     assert set(results) == {(a, b) for a in range(-2, 3) for b in range(-2, 3)}
+
+
+# the driver at the trained codes
+
+def test_estimate_builds_its_driver_at_the_trained_codes(tmp_path):
+    path = corner.save(ideal_corner(), tmp_path / "link_params.json")
+    params = corner.load(path)
+    pattern = centre.Pattern(512)
+    trained = {"pu": 22, "pd": 11, "fir": 0}
+    transmission, _ = centre.build(params, pattern, trained)
+    at_trained = lane.AnalogLane(params).levels(22, 11)
+    at_characterised = lane.AnalogLane(params).levels(16, 16)
+    assert np.array_equal(transmission.levels, at_trained)
+    assert np.abs(at_trained - at_characterised).max() > 5e-3
+    # the FIR setting reaches the states: off, every slice follows the main segment
+    assert transmission.states.tolist() == [5 * level for level in pattern.levels]
+    on, _ = centre.build(params, pattern, dict(trained, fir=1))
+    assert on.states.tolist() == tx.states_of(pattern.levels, True)
+
+
+def test_driver_outside_its_table_fails():
+    with pytest.raises(link.LinkError):
+        link.Driver(ideal_corner(), 32, 16)
+
+
+# neighbour
+
+def talking_corner():
+    """The ideal corner with a neighbour whose crosstalk rises 10 mV a volt over 50 ps,
+    320 ps after its crossing, and decays over 100 ps; falling edges give half."""
+    params = ideal_corner()
+    time = np.asarray(params["channel"]["time"])
+    pulse = 0.01 * np.interp(time, [320e-12, 370e-12, 470e-12], [0.0, 1.0, 0.0])
+    params["channel"]["neighbour_rise"] = pulse.tolist()
+    params["channel"]["neighbour_fall"] = (0.5 * pulse).tolist()
+    return params
+
+
+def neighbour_alone(params, skew, levels=(0,) * 40 + (3,) * 40):
+    levels = np.asarray(levels)
+    driver = link.Driver(params)
+    return link.Transmission(params, np.zeros(len(levels), int), False, tx.states_of(levels, False), driver,
+                             skew)
+
+
+def test_neighbour_step_at_a_skew_moves_its_crosstalk_by_exactly_the_skew():
+    params = talking_corner()
+    response = link.Response(params["channel"])
+    times = tx.BOUNDARY + 40 * tx.UI + np.arange(0.0, 700e-12, 1e-12)
+    aligned = link.adc_input(neighbour_alone(params, 0.0), response, times)
+    for skew in (7e-12, -12.5e-12, 31e-12):
+        moved = link.adc_input(neighbour_alone(params, skew), response, times + skew)
+        assert moved == pytest.approx(aligned, abs=1e-9)
+    # a positive skew crosses later, so its peak comes later
+    late = link.adc_input(neighbour_alone(params, 20e-12), response, times)
+    assert times[np.argmax(late)] - times[np.argmax(aligned)] == pytest.approx(20e-12, abs=1e-12)
+
+
+def test_neighbour_crosstalk_scales_with_its_open_circuit_step_and_edge():
+    params = talking_corner()
+    response = link.Response(params["channel"])
+    transmission = neighbour_alone(params, 0.0)
+    times = tx.BOUNDARY + 40 * tx.UI + np.arange(0.0, 700e-12, 1e-12)
+    # level 0 to 3 with the FIR off is 0 to 350 mV into 50 ohm, so 700 mV open-circuit
+    step = VDD
+    assert link.adc_input(transmission, response, times).max() == pytest.approx(0.01 * step, rel=1e-6)
+    down = neighbour_alone(params, 0.0, (3,) * 40 + (0,) * 40)
+    assert link.adc_input(down, response, times).min() == pytest.approx(-0.005 * step, rel=1e-6)
+
+
+def test_neighbour_crosses_when_our_driver_would_for_the_same_transition():
+    params = ideal_corner()
+    params["tx"]["delays"] = {"0,0,15": 61e-12, "0,15,0": 47e-12}
+    levels = np.array([0, 0, 3, 3, 0, 0, 3])
+    states = tx.states_of(levels, False)
+    transmission = link.Transmission(params, states, False, states, link.Driver(params), 9e-12)
+    moved = np.nonzero(transmission.step)[0]
+    assert moved.tolist() == [2, 4, 6]
+    nominal = tx.BOUNDARY + moved * tx.UI
+    assert transmission.crossing[moved] - nominal == pytest.approx([61e-12, 47e-12, 61e-12])
+    assert transmission.neighbour_crossing[moved] - transmission.crossing[moved] == pytest.approx([9e-12] * 3)
+    with pytest.raises(link.LinkError):
+        link.Transmission(params, states, True, states[:-1], link.Driver(params))
+    with pytest.raises(link.LinkError):
+        link.Transmission(params, states, True, [16] * len(states), link.Driver(params))
+
+
+def test_periodic_input_agrees_with_adc_input():
+    params = talking_corner()
+    params["tx"]["delays"] = {f"1,{a},{b}": 40e-12 + 1e-12 * ((a * 7 + b) % 11)
+                              for a in range(16) for b in range(16) if a != b}
+    params["channel"]["fall"] = np.clip(np.asarray(params["channel"]["fall"]) * 1.02, 0, 1).tolist()
+    rng = np.random.default_rng(8)
+    pattern = centre.Pattern.__new__(centre.Pattern)
+    pattern.levels, pattern.neighbour = rng.integers(0, 4, 600), rng.integers(0, 4, 600)
+    transmission, response = centre.build(params, pattern, {"fir": 1}, 13e-12)
+    cycles = np.arange(40, 290)
+    instant = 337.3e-12
+    value, slope = link.periodic_input(transmission, response, cycles, instant, with_slope=True)
+    times = instant + cycles * strobe.PERIOD
+    direct, direct_slope = link.adc_input(transmission, response, times, with_slope=True)
+    assert value == pytest.approx(direct, abs=1e-12)
+    assert slope == pytest.approx(direct_slope, rel=1e-6, abs=1.0)
+    with pytest.raises(link.LinkError):
+        link.periodic_input(transmission, response, np.arange(0, 400), instant)
+
+
+def test_lane_neighbour_follows_the_fir_setting_and_skew():
+    model = lane.AnalogLane(ideal_corner(), skew_ps=-12.5)
+    run_words(model, [1] * 64, fir=0)
+    assert model.skew == pytest.approx(-12.5e-12)
+    levels = model.neighbour[lane.HISTORY:]
+    states = model.neighbour_states(lane.HISTORY)
+    assert len(states) == 64 and states.tolist() == [5 * level for level in levels]
+    run_words(model, [1] * 16, fir=1)
+    assert model.neighbour_states(lane.HISTORY + 64).tolist() == tx.states_of(
+        model.neighbour[-16:], True, levels[-1])
+    with pytest.raises(lane.LaneError):
+        lane.AnalogLane(ideal_corner(), skew_ps=math.nan)
+
+
+# worst skew
+
+def test_worst_skew_is_the_higher_estimate_in_both_orders():
+    assert centre.worst_skew({-5e-12: 1e-12, 10e-12: 3e-12}) == 10e-12
+    assert centre.worst_skew({10e-12: 3e-12, -5e-12: 1e-12}) == 10e-12
+    assert centre.worst_skew({10e-12: 1e-12, -5e-12: 3e-12}) == -5e-12
+    # of equal estimates the one nearer aligned
+    assert centre.worst_skew({-15e-12: 2e-12, 5e-12: 2e-12}) == 5e-12
+    for bad in ({}, {0.0: math.nan}, {math.inf: 1e-12}, {0.0: -1.0}):
+        with pytest.raises(link.LinkError):
+            centre.worst_skew(bad)
+
+
+def test_skew_sweep_finds_the_crosstalk_on_the_sampling_instant():
+    params = talking_corner()
+    for key in ("neighbour_rise", "neighbour_fall"):
+        params["channel"][key] = (4 * np.asarray(params["channel"][key])).tolist()
+    pattern = centre.Pattern(2048)
+    settings = {"pd": 16, "fir": 0, "delay": 78, "skew": 4, "strobe_trim": 8, "base": 8, "span": 8,
+                "trims": [0] * 14, "taps": (0, 16, 0)}
+    rates = centre.skew_sweep(params, pattern, settings, 12e-3, 0.0, [-60e-12, 0.0, 60e-12])
+    assert list(rates) == [-60e-12, 0.0, 60e-12]
+    # the crosstalk peaks 370 ps after a crossing, and the instants sit mid-symbol 362 ps after
+    assert centre.worst_skew(rates) == 0.0
+    assert rates[0.0] > 5 * max(rates[-60e-12], rates[60e-12])
+
+
+# centring on the whole pattern
+
+def test_centre_errors_are_the_threshold_minus_the_eye_centre():
+    params = ideal_corner()
+    params["sampler"]["offsets"]["even"][3] = 4e-3
+    params["sampler"]["offsets"]["odd"][5] = -3e-3
+    pattern = centre.Pattern(1024)
+    settings = {"pd": 16, "fir": 0, "delay": 78, "skew": 4, "strobe_trim": 8, "base": 8, "span": 8,
+                "trims": [0] * 14, "taps": (0, 16, 0)}
+    transmission, response = centre.build(params, pattern, settings)
+    cycles = centre.usable_cycles(params, response, 1024, settings)
+    errors = centre.centre_errors(params, transmission, response, pattern.levels, settings, cycles)
+    assert sorted(errors) == ["even1", "even3", "even5", "odd1", "odd3", "odd5"]
+    assert errors["even3"] == pytest.approx(4e-3, abs=1e-5)
+    assert errors["odd5"] == pytest.approx(-3e-3, abs=1e-5)
+    assert errors["even1"] == pytest.approx(0.0, abs=1e-5)
+
+
+def test_refinement_trims_a_data_threshold_back_to_its_eye_centre():
+    params = ideal_corner()
+    # 10 mV high is five trim steps of 2 mV
+    params["sampler"]["offsets"]["even"][3] = 10e-3
+    pattern = centre.Pattern(2048)
+    settings = {"pu": 16, "pd": 16, "fir": 0, "delay": 78, "skew": 4, "strobe_trim": 8, "base": 8,
+                "span": 8, "trims": [0] * 14, "taps": (0, 16, 0)}
+    refined, judged = centre.refine(params, pattern, settings, 12e-3, 0.0, rounds=1, steps=2)
+    assert refined["trims"][3] == -5
+    assert refined["trims"][:3] == [0, 0, 0] and refined["trims"][7:] == [0] * 7
+    assert 2 <= judged <= 2 + 2 * 2 * 4

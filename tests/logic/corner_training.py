@@ -1,6 +1,7 @@
 """cocotb run of pam_core's training around the link model of one corner; writes the trained codes.
 
-The characterised corner comes from LOGIC_LANE_PARAMS and the codes go to
+The characterised corner comes from LOGIC_LANE_PARAMS, the neighbour's skew
+(ps, positive late) from LOGIC_NEIGHBOUR_SKEW_PS, and the codes go to
 LOGIC_CODES as JSON. The run itself fails only if training does not end.
 """
 
@@ -30,7 +31,8 @@ def signed6(value):
 @cocotb.test()
 async def train_at_corner(dut):
     params = setup.load(os.environ["LOGIC_LANE_PARAMS"])
-    lane = AnalogLane(params, seed=SEED, noise_mv=NOISE_MV, jitter_ps=JITTER_PS)
+    skew_ps = float(os.environ.get("LOGIC_NEIGHBOUR_SKEW_PS", "0"))
+    lane = AnalogLane(params, seed=SEED, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, skew_ps=skew_ps)
     harness = Harness(dut, lane)
     await harness.start()
     await harness.write(FIR, 1)
@@ -46,6 +48,7 @@ async def train_at_corner(dut):
         "states_entered": {str(k): v for k, v in harness.state_entry.items()},
         "controls": controls,
         "ffe": [signed6(taps), signed6(taps >> 6), signed6(taps >> 12)],
+        "neighbour_skew_ps": skew_ps,
     }
     Path(os.environ["LOGIC_CODES"]).write_text(json.dumps(result, indent=1))
     dut._log.info("training at the corner: %s after %d words", status_text(status), harness.words)
