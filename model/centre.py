@@ -246,7 +246,6 @@ class Side:
     def __init__(self, params, settings, side, index, values, slopes, levels, noise, jitter):
         self.side = side
         self.sent = np.asarray(levels)[index]
-        self.values, self.slopes = values, slopes
         s = sampler.SIDES.index(side)
         trims = list(settings["trims"])
         taps = sampler.taps(params["sampler"], settings["base"], settings["span"])
@@ -300,9 +299,6 @@ class Refinement:
         """Expected errors and the settings with both sides' best data trims."""
         even, odd = self.side(settings, "even"), self.side(settings, "odd")
         return even.errors + odd.errors, dict(settings, trims=even.trims + odd.trims)
-
-    def rate(self, errors):
-        return errors / (2 * 2 * len(self.cycles))
 
 
 def refine(params, pattern, settings, noise, jitter, neighbour_skew=0.0,

@@ -13,7 +13,6 @@ import numpy as np
 
 from . import link, sampler, strobe, tx
 from . import corner as setup
-from .link import driver_at_codes  # noqa: F401
 
 SYMBOLS = 16
 CYCLES = SYMBOLS // 2

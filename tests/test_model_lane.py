@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -390,3 +392,25 @@ def test_refinement_trims_a_data_threshold_back_to_its_eye_centre():
     assert refined["trims"][3] == -5
     assert refined["trims"][:3] == [0, 0, 0] and refined["trims"][7:] == [0] * 7
     assert 2 <= judged <= 2 + 2 * 2 * 4
+
+
+def test_training_passes_the_skew_and_refuses_a_result_at_another(tmp_path, monkeypatch):
+    from eldwell import training
+
+    seen = {}
+
+    def fake_run(top, module, build_dir, extra_env=None):
+        seen.update(extra_env)
+        skew = float(extra_env["LOGIC_NEIGHBOUR_SKEW_PS"])
+        written = skew if skew < 10 else 0.0
+        Path(extra_env["LOGIC_CODES"]).write_text(json.dumps({"status": 0x4C, "neighbour_skew_ps": written}))
+        return {"train_at_corner": True}
+
+    monkeypatch.setattr(training.rtl, "cocotb_run", fake_run)
+    assert training.train(tmp_path / "p.json", tmp_path / "a", skew_ps=-7.5)["neighbour_skew_ps"] == -7.5
+    assert float(seen["LOGIC_NEIGHBOUR_SKEW_PS"]) == -7.5
+    assert training.train(tmp_path / "p.json", tmp_path / "b")["neighbour_skew_ps"] == 0.0
+    with pytest.raises(training.TrainingError):
+        training.train(tmp_path / "p.json", tmp_path / "c", skew_ps=12.5)
+    with pytest.raises(training.TrainingError):
+        training.train(tmp_path / "p.json", tmp_path / "d", skew_ps=math.inf)
