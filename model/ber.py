@@ -120,22 +120,31 @@ def ffe(codes, taps):
     return decide(codes, ffe_sum(codes, taps), check_taps(taps)[1])
 
 
-def flip_probability(distance, slope, noise, jitter):
-    """Gaussian tail beyond |distance| for noise (V rms) and jitter (s rms) through slope (V/s)."""
-    sigma = np.sqrt(noise ** 2 + (np.asarray(slope) * jitter) ** 2)
+def spread(slopes, noise, jitter):
+    """rms of noise (V) and of jitter (s) through each slope (V/s), in quadrature."""
+    sigma = np.sqrt(noise ** 2 + (np.asarray(slopes) * jitter) ** 2)
     if np.any(sigma <= 0):
         raise EstimateError("noise and jitter are both zero")
-    return ndtr(-np.abs(np.asarray(distance)) / sigma)
+    return sigma
 
 
-def code_probabilities(distances, slopes, noise, jitter, chunk=8192):
+def flip_probability(distance, slope, noise, jitter):
+    """Gaussian tail beyond |distance| for noise (V rms) and jitter (s rms) through slope (V/s)."""
+    return ndtr(-np.abs(np.asarray(distance)) / spread(slope, noise, jitter))
+
+
+def code_probabilities(distances, slopes, noise, jitter):
     """Probability of each code 0..7 of every symbol, from independent comparator flips."""
     distances = np.asarray(distances, dtype=float)
-    flip = flip_probability(distances, slopes, noise, jitter)
+    return codes_from_flips(distances > 0, flip_probability(distances, slopes, noise, jitter))
+
+
+def codes_from_flips(above, flip, chunk=8192):
+    """Probability of each code of every symbol from its noiseless bits and each bit's flip probability."""
     keep = 1 - flip
-    bits = ((distances > 0).astype(int) << np.arange(COMPARATORS)).sum(axis=1)
-    out = np.zeros((len(distances), 8))
-    for start in range(0, len(distances), chunk):
+    bits = (np.asarray(above, dtype=int) << np.arange(COMPARATORS)).sum(axis=1)
+    out = np.zeros((len(bits), 8))
+    for start in range(0, len(bits), chunk):
         rows = slice(start, start + chunk)
         # probability of every flip pattern, bit j of the pattern for comparator j
         pattern = np.ones((len(bits[rows]), 1))
@@ -202,8 +211,15 @@ def log10_rate(rate, floor=1e-300):
     return math.log10(max(rate, floor))
 
 
-def plain_errors(distances, slopes, levels, noise, jitter, share=1e-4, first=256):
-    """Expected bit errors without the FFE's outer taps, to within share of their sum.
+def plain_errors(distances, slopes, levels, noise, jitter, share=1e-4):
+    """Expected bit errors without the FFE's outer taps, to within share of their sum."""
+    distances, slopes, levels = check_inputs(distances, slopes, levels)
+    return errors_from_flips(distances > 0, flip_probability(distances, slopes, noise, jitter), levels,
+                             share)
+
+
+def errors_from_flips(above, flip, levels, share=1e-4, first=256):
+    """Expected bit errors without outer taps from noiseless bits and flip probabilities.
 
     Without outer taps every symbol is decided on its own code. A symbol whose
     comparators other than the one on its own level all sit on their noiseless
@@ -211,19 +227,17 @@ def plain_errors(distances, slopes, levels, noise, jitter, share=1e-4, first=256
     another flips, and at most two bits. Symbols are summed exactly in order
     of that bound until the bound of those left is below share of the sum.
     """
-    distances, slopes, levels = check_inputs(distances, slopes, levels)
-    flip = flip_probability(distances, slopes, noise, jitter)
     column = np.arange(COMPARATORS)[None, :]
     own = column == 2 * levels[:, None]
     expected = column < 2 * levels[:, None]
-    clean = np.all(((distances > 0) == expected) | own, axis=1)
+    clean = np.all((above == expected) | own, axis=1)
     bound = np.where(clean, 2 * np.where(own, 0.0, flip).sum(axis=1), 2.0)
     order = np.argsort(-bound)
     left = np.concatenate([np.cumsum(bound[order][::-1])[::-1], [0.0]])
     size = min(first, len(order))
     while True:
         chosen = order[:size]
-        probabilities = code_probabilities(distances[chosen], slopes[chosen], noise, jitter)
+        probabilities = codes_from_flips(above[chosen], flip[chosen])
         _, errors = estimate_from_codes(probabilities, levels[chosen], (0, C0, 0))
         if size == len(order) or left[size] <= share * errors:
             return errors

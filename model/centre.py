@@ -9,14 +9,15 @@ estimate over the whole pattern, and the FFE's outer taps are chosen last.
 """
 
 import numpy as np
+from scipy.special import ndtr
 
 from . import ber, link, sampler, strobe, tx
 
 DATA = (1, 3, 5)
 TAP_RANGE = range(-ber.OUTER_BOUND, ber.OUTER_BOUND + 1)
 SEARCH_SYMBOLS = 8192
-# bounds of the refinement: rounds over the timing codes, steps a code may
-# walk in a round, and data trims tried either side of the eye centre's
+# bounds of the refinement: rounds over the timing codes, moves a code may
+# make in a round, and data trims tried either side of the eye centre's
 TIMING_ROUNDS = 2
 TIMING_STEPS = 8
 TRIM_REACH = 2
@@ -251,23 +252,32 @@ class Side:
         taps = sampler.taps(params["sampler"], settings["base"], settings["span"])
         offsets = params["sampler"]["offsets"][side]
 
-        def errors(candidate):
-            threshold = link.thresholds(params, settings["base"], settings["span"], candidate)[side]
-            return ber.plain_errors(values - threshold[None, :], slopes, self.sent, noise, jitter)
-
         starts = {}
         for j in DATA:
             starts[j] = sampler.best_trim(params["sampler"], offsets[j],
                                           eye_centre(values, self.sent, j) - taps[j])
             trims[7 * s + j] = starts[j]
+
+        # only one comparator's threshold moves at a time, so only its column is worked out again
+        sigma = ber.spread(slopes, noise, jitter)
+        distances = values - link.thresholds(params, settings["base"], settings["span"], trims)[side][None, :]
+        above, flip = distances > 0, ndtr(-np.abs(distances) / sigma)
         for j in DATA:
             scores = {}
             for code in range(starts[j] - TRIM_REACH, starts[j] + TRIM_REACH + 1):
-                if abs(code) <= sampler.TRIM_MAX:
-                    scores[code] = errors(trims[:7 * s + j] + [code] + trims[7 * s + j + 1:])
+                if abs(code) > sampler.TRIM_MAX:
+                    continue
+                candidate = trims[:7 * s + j] + [code] + trims[7 * s + j + 1:]
+                column = values[:, j] - link.thresholds(params, settings["base"], settings["span"],
+                                                        candidate)[side][j]
+                above[:, j], flip[:, j] = column > 0, ndtr(-np.abs(column) / sigma[:, j])
+                scores[code] = ber.errors_from_flips(above, flip, self.sent)
             trims[7 * s + j] = min(scores, key=lambda c: (scores[c], abs(c - starts[j])))
+            column = values[:, j] - link.thresholds(params, settings["base"], settings["span"],
+                                                    trims)[side][j]
+            above[:, j], flip[:, j] = column > 0, ndtr(-np.abs(column) / sigma[:, j])
         self.trims = trims[7 * s:7 * s + 7]
-        self.errors = errors(trims)
+        self.errors = ber.errors_from_flips(above, flip, self.sent)
 
 
 class Refinement:
@@ -303,26 +313,38 @@ class Refinement:
 
 def refine(params, pattern, settings, noise, jitter, neighbour_skew=0.0,
            rounds=TIMING_ROUNDS, steps=TIMING_STEPS):
-    """Delay, skew, receiver trim and data trims walked to the lowest estimate over the whole pattern.
+    """Delay, skew, receiver trim and data trims moved to the lowest estimate over the whole pattern.
 
-    Each timing code in turn steps one code at a time while the estimate
-    falls, at most steps codes a round, with the data trims chosen again at
-    every timing. Returns the settings and the number of sides judged.
+    Every ck_odd skew code is judged, because there are eight and they move
+    only the odd ADC. Delay and receiver trim walk while the estimate falls,
+    one code at a time or two where the next code is worse, at most steps
+    moves a round. The data trims are chosen again at every timing. Returns
+    the settings and the number of sides judged.
     """
     search = Refinement(params, pattern, settings, noise, jitter, neighbour_skew)
     best, settings = search.judge(dict(settings))
     for _ in range(rounds):
         moved = False
         for name, top in TIMING:
+            if name == "skew":
+                for code in range(top):
+                    errors, candidate = search.judge(dict(settings, skew=code))
+                    if errors < best:
+                        best, settings, moved = errors, candidate, True
+                continue
             for direction in (1, -1):
                 for _ in range(steps):
-                    code = settings[name] + direction
-                    if not 0 <= code < top:
+                    step = None
+                    for reach in (1, 2):
+                        code = settings[name] + direction * reach
+                        if 0 <= code < top:
+                            errors, candidate = search.judge(dict(settings, **{name: code}))
+                            if errors < best:
+                                step = errors, candidate
+                                break
+                    if step is None:
                         break
-                    errors, candidate = search.judge(dict(settings, **{name: code}))
-                    if errors >= best:
-                        break
-                    best, settings, moved = errors, candidate, True
+                    (best, settings), moved = step, True
         if not moved:
             break
     settings["taps"] = short_taps(params, shortened(pattern, SEARCH_SYMBOLS), settings, noise, jitter,

@@ -259,8 +259,12 @@ def periodic_input(transmission, response, cycles, instant, with_slope=False, li
         raise LinkError("sampling instant outside the transmitted symbols")
     base = int(np.floor((instant - tx.BOUNDARY) / UI))
     phase = instant - tx.BOUNDARY - base * UI
-    latest = base + int(round(strobe.PERIOD / UI)) * cycles
+    stride = int(round(strobe.PERIOD / UI))
+    latest = base + stride * cycles
     offsets = np.arange(-MEMORY, 3)
+    # whole runs of cycles inside the symbols are read as strided slices, which is quicker
+    clipped = not (cycles.size and np.all(np.diff(cycles) == 1) and latest[0] - MEMORY >= 0
+                   and latest[-1] + 2 < count)
 
     out = np.zeros(len(cycles))
     if "own" in lines:
@@ -271,11 +275,12 @@ def periodic_input(transmission, response, cycles, instant, with_slope=False, li
         tau = phase - offsets[:, None] * UI - line.kind_delay[None, :]
         value, slope = response._lookup(table, tau, line.kind_rising[None, :])
         for k, offset in enumerate(offsets):
-            n = np.clip(latest + offset, 0, count - 1)
-            kind = line.kind[n]
-            out += line.step[n] * value[k, kind]
+            n = np.clip(latest + offset, 0, count - 1) if clipped else slice(
+                int(latest[0]) + offset, int(latest[-1]) + offset + 1, stride)
+            kind, step = line.kind[n], line.step[n]
+            out += step * value[k, kind]
             if with_slope:
-                rate += line.step[n] * slope[k, kind]
+                rate += step * slope[k, kind]
     return (out, rate) if with_slope else out
 
 

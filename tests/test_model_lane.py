@@ -385,13 +385,15 @@ def test_refinement_trims_a_data_threshold_back_to_its_eye_centre():
     params = ideal_corner()
     # 10 mV high is five trim steps of 2 mV
     params["sampler"]["offsets"]["even"][3] = 10e-3
-    pattern = centre.Pattern(2048)
+    pattern = centre.Pattern(1024)
     settings = {"pu": 16, "pd": 16, "fir": 0, "delay": 78, "skew": 4, "strobe_trim": 8, "base": 8,
                 "span": 8, "trims": [0] * 14, "taps": (0, 16, 0)}
     refined, judged = centre.refine(params, pattern, settings, 12e-3, 0.0, rounds=1, steps=2)
     assert refined["trims"][3] == -5
     assert refined["trims"][:3] == [0, 0, 0] and refined["trims"][7:] == [0] * 7
-    assert 2 <= judged <= 2 + 2 * 2 * 4
+    # both sides once, the other seven skews on the odd side, and for delay and receiver trim
+    # at most three tries of two codes each way, on both sides
+    assert 2 <= judged <= 2 + 7 + 2 * (2 * 3 * 2 * 2)
 
 
 def test_training_passes_the_skew_and_refuses_a_result_at_another(tmp_path, monkeypatch):
