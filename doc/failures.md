@@ -173,3 +173,6 @@ In the same CI run the logic bench's four-sigma case trained to done, but its ce
 
 ## Error-rate estimate and training lane used different driver levels
 The estimate builds its transmitter from the driver codes that the characterisation found (`model/centre.py`, `build()`), while the lane that training runs on takes the levels at the codes the logic trained (`AnalogLane.levels`). At ss the two differ by up to 3.7 mV, so the logic centres its thresholds on levels the estimate does not use. With the estimate built at the trained codes, a centring that searches the edges with the ladder base raised and lowered reaches log10 -10.22 at ss on the model, the same as ideal centring there (model runs on the ss corner of commit 73e6131). Neither that centring nor the estimate's fix is on the main line yet, because neither has been run through the lanes.
+
+## Error-rate estimate still open at the neighbour's worst skew
+With the estimate built from the driver at the logic's codes and the neighbour modelled as another of our DQs (its own symbols through an identical driver, crossing when our driver would, plus a skew), `model_ber` still misses at ss. The worst skew within the byte's ±15 ps is +15 ps (the neighbour late) at ss, tt and ff, and there the logic's codes give log10 -8.37 at ss, while the reference centring gives -10.90 (`signoff sim signoff/eldwell-pam.toml link --corner ss` at 3caa7d6, model of the corner characterised from the schematic in the same run). The gap is the logic's centring. Its data thresholds lie up to 5.3 mV from their eye centres at ss (T3 of the odd ADC) and 4.1 mV at tt (link bench at 118b48b on the tt model characterised at 15d3344), against a half-eye of about 10 mV. Even the reference misses by a decade, so the row needs the split FIR, a finer trim step near the trained point and tighter centring in the logic. None of these is built here. Over half a UI the estimate is worst with the neighbour 45 ps early (-8.30, doc/skew_ss.md), and at 30 ps early it is already -9.35, so the byte's skew budget must not grow.
