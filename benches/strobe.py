@@ -7,6 +7,7 @@ Run by signoff once per corner, or alone after `make netlists` as
 
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -25,6 +26,9 @@ COMPARATOR_CLOCK = 2e-15
 PERIOD = 250e-12
 SETTLE = 1.0e-9
 EDGE = 20e-12
+# Against a 1 ps step a 2 ps maximum step moved no delay step by more than
+# 0.17 ps at ss (tests/cases/strobe/ss_step.csv), in under half the time.
+MAX_STEP = 2e-12
 SAMPLED = [0, 42, 85, 127]
 TRIM = 8
 SKEW = 4
@@ -85,7 +89,7 @@ def deck(header, cells, codes, flops, stop, saved, seed):
     # uic skips an operating point that the latches and flip-flops make hard,
     # and the mean starts where the strobe will hold it
     b += [f".ic v(xstrobe_rx.mean)={STROBE_MEAN}",
-          f".tran 1p {stop * 1e12:.0f}p uic",
+          f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic",
           ".control",
           "set wr_singlescale",
           "set wr_vecnames",
@@ -212,12 +216,14 @@ def main(argv=None):
         for code, delay in enumerate(delays):
             f.write(f"{code},{delay * 1e12:.3f}\n")
 
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     model_error = max(abs(delays[k] - d) for k, d in loaded["samples"].items())
     result.update({
         "insertion_delay_ps": loaded["insertion"] * 1e12,
         "duty_even_pct": loaded["duty"] * 100,
         "duty_error_pct": abs(loaded["duty"] - 0.5) * 100,
         "flop_load_error_ps": model_error * 1e12,
+        "cpu_s": children.ru_utime + children.ru_stime,
         "runtime_s": time.time() - began,
     })
     for name, value in result.items():

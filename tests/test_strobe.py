@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -323,3 +325,19 @@ def test_bracket_rejects_bad_arguments(start, slope):
 def test_bracket_rejects_a_share_that_is_not_a_number():
     with pytest.raises(SweepError):
         strobe.bracket(lambda code: float("nan"), 8, 15, 0.02)
+
+
+# maximum step of the sweep
+
+CASES = Path(__file__).parent / "cases" / "strobe"
+
+
+def test_two_picosecond_step_keeps_every_delay_step_at_ss():
+    table = np.loadtxt(CASES / "ss_step.csv", delimiter=",", skiprows=3)
+    assert table.shape == (strobe.CODES, 3)
+    fine, coarse = table[:, 1] * PS, table[:, 2] * PS
+    old, new = strobe.figures(fine), strobe.figures(coarse)
+    assert np.abs(np.diff(coarse) - np.diff(fine)).max() < 0.3 * PS
+    assert new["range_ps"] == pytest.approx(old["range_ps"], abs=1.0)
+    assert new["max_step_ps"] == pytest.approx(old["max_step_ps"], abs=0.3)
+    assert new["min_step_ps"] == pytest.approx(old["min_step_ps"], abs=0.3)
