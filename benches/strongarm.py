@@ -51,7 +51,17 @@ LARGE_HIGH = 0.5
 STEP_AMPLITUDE = 10e-3
 WARM_CYCLES = 1
 LEVELS = 4
-SEARCH_PASSES = 8
+# Once every comparator in a run has its threshold bracketed, two inputs a pass
+# reach the resolution in fewer decisions than four, and the decisions near the
+# threshold are the slow ones to simulate.
+NARROW_LEVELS = 2
+SEARCH_PASSES = 10
+# The first pass halves its way to the threshold: after each decision the
+# input moves against q by a quarter, an eighth, ... of the window, so eight
+# decisions narrow the widest window below RESOLUTION in one run.
+HALVINGS = 8
+GATE_RISE = 5e-12
+GATE_FLAT = 10e-12
 RESOLUTION = 0.4e-3
 # decisions that disagree within this band count as the threshold's own width
 TOLERANCE = 0.3e-3
@@ -89,6 +99,14 @@ def stepped(times, values, edge=INPUT_EDGE):
     return points
 
 
+def staircase(low, high, count):
+    """Inputs of one search pass: count levels from low to high, the ends first, and
+    the first level repeated for the warm-up cycles."""
+    levels = list(np.linspace(low, high, count))
+    order = [levels[k] for k in (0, 3, 1, 2)] if count == 4 else levels
+    return [order[0]] * WARM_CYCLES + order
+
+
 def source_edge(phase, cycle):
     return FIRST_EDGE + (PERIOD / 2 if phase == "odd" else 0) + cycle * PERIOD + EDGE / 2
 
@@ -98,10 +116,26 @@ class Comparator:
     input per cycle (volts from the tap's DC value). steps, when given, holds
     a second input level and its time after each source clock edge."""
 
-    def __init__(self, name, tap, phase, codes, inputs, steps=None, cell="strongarm"):
+    def __init__(self, name, tap, phase, codes, inputs, steps=None, cell="strongarm", halving=None):
         self.name, self.tap, self.phase = name, tap, phase
         self.codes, self.inputs, self.steps = codes, inputs, steps
         self.cell = cell
+        self.halving = halving
+
+
+def gate_points(phase, cycles):
+    """Gate pulses after each measured decision but the last, pulse k 2**-(k + 2) V high.
+
+    Each pulse ends just after the input change of the next cycle, when q of
+    the decision before has long settled.
+    """
+    points = [(0.0, 0.0)]
+    for k, cycle in enumerate(range(WARM_CYCLES, cycles - 1)):
+        height = 2.0 ** -(k + 2)
+        end = source_edge(phase, cycle + 1) - PERIOD / 4 + GATE_RISE
+        start = end - 2 * GATE_RISE - GATE_FLAT
+        points += [(start, 0.0), (start + GATE_RISE, height), (end - GATE_RISE, height), (end, 0.0)]
+    return points
 
 
 def deck(header, cells, kit, comparators, taps, cycles, saved):
@@ -118,6 +152,9 @@ def deck(header, cells, kit, comparators, taps, cycles, saved):
                   f"Cwire_clk_{phase} clk_{phase} 0 {{cwire*cfactor}}"]
     lines += [f"Vbase{k} base{k} 0 {{{v}*vdd}}" for k, v in enumerate(bits(BASE, 4))]
     lines += [f"Vspan{k} span{k} 0 {{{v}*vdd}}" for k, v in enumerate(bits(SPAN, 4))]
+    for phase in ("even", "odd"):
+        if any(dut.halving and dut.phase == phase for dut in comparators):
+            lines.append(f"Vgate_{phase} gate_{phase} 0 pwl({pwl(gate_points(phase, cycles))})")
 
     # a ladder of its own for each comparator, so that no other comparator's
     # decisions move its threshold between runs
@@ -142,8 +179,18 @@ def deck(header, cells, kit, comparators, taps, cycles, saved):
                 edge = source_edge(dut.phase, k) + at
                 points += [(begin - INPUT_EDGE / 2, points[-1][1]), (begin + INPUT_EDGE / 2, level),
                            (edge - INPUT_EDGE / 2, level), (edge + INPUT_EDGE / 2, taps[dut.tap] + late)]
-        lines += [f"Vin_{n} source_{n} 0 pwl({pwl(points)})",
-                  f"Rin_{n} source_{n} in_{n} 25",
+        if dut.halving is None:
+            lines.append(f"Vin_{n} source_{n} 0 pwl({pwl(points)})")
+        else:
+            # a gate pulse of 1 V charges 1 pF by the window's width, against the sign of q
+            centre, width = dut.halving
+            lines += [f"Bstep_{n} 0 step_{n} i={1e-12 * width / (GATE_RISE + GATE_FLAT):.6g}"
+                      f"*v(gate_{dut.phase})"
+                      f"*tanh((2*v(q_{n})-v(vdd))/0.1)",
+                      f"Cstep_{n} step_{n} 0 1p",
+                      f"Rstep_{n} step_{n} 0 1g",
+                      f"Bin_{n} source_{n} 0 v={taps[dut.tap] + centre:.6f}-v(step_{n})"]
+        lines += [f"Rin_{n} source_{n} in_{n} 25",
                   f"Cpad_{n} in_{n} 0 200f"]
         for j in range(6):
             level = [trim_bits(code)[j] for code in dut.codes]
@@ -235,26 +282,36 @@ class Bench:
         """Thresholds (input less reference) of comparators with fixed codes, by staircase search.
 
         cases: list of (name, tap, phase, code); windows: name -> (low, high)
-        in volts from the tap. Each pass places LEVELS inputs across the
-        window and narrows it to the bracket found so far.
+        in volts from the tap. The first pass halves its way through the
+        window. Each later pass places LEVELS inputs across the window, or
+        NARROW_LEVELS once every window left is a bracket, and narrows it to
+        the bracket found so far.
         """
         seen = {name: ([], []) for name, *_ in cases}
         shift = {name: 0.0 for name, *_ in cases}
-        found = {}
+        found, bracketed = {}, set()
         for search in range(SEARCH_PASSES):
             if len(found) == len(cases):
                 break
+            active = [case for case in cases if case[0] not in found]
+            if search == 0:
+                count = HALVINGS
+            elif all(name in bracketed for name, *_ in active):
+                count = NARROW_LEVELS
+            else:
+                count = LEVELS
             comparators = []
-            for name, tap, phase, code in cases:
-                if name in found:
-                    continue
+            for name, tap, phase, code in active:
                 low, high = windows[name]
-                levels = list(np.linspace(low, high, LEVELS))
-                order = [levels[k] for k in (0, 3, 1, 2)] if LEVELS == 4 else levels
-                inputs = [order[0]] * WARM_CYCLES + order
+                if search == 0:
+                    inputs = [(low + high) / 2] * (WARM_CYCLES + count)
+                    halving = ((low + high) / 2, high - low)
+                else:
+                    inputs, halving = staircase(low, high, count), None
                 comparators.append(Comparator(name, tap, phase, [code] * len(inputs), inputs,
-                                              cell=(cells or {}).get(name, "strongarm")))
-            result, vdd, clocks = self.simulate(f"search{search}", comparators, WARM_CYCLES + LEVELS)
+                                              cell=(cells or {}).get(name, "strongarm"),
+                                              halving=halving))
+            result, vdd, clocks = self.simulate(f"search{search}", comparators, WARM_CYCLES + count)
             for dut in comparators:
                 read = self.readings(result, vdd, clocks, dut)[WARM_CYCLES:]
                 seen[dut.name][0].extend(r["difference"] for r in read)
@@ -271,7 +328,8 @@ class Bench:
                     found[dut.name] = ((below + above) / 2, above - below, shift[dut.name])
                 else:
                     # inputs are set from the tap's DC value, which kickback moves by shift
-                    pitch = (above - below) / (LEVELS + 1)
+                    bracketed.add(dut.name)
+                    pitch = (above - below) / (NARROW_LEVELS + 1)
                     windows[dut.name] = (below + pitch + shift[dut.name], above - pitch + shift[dut.name])
         missing = [name for name, *_ in cases if name not in found]
         if missing:
@@ -345,8 +403,10 @@ class Bench:
         windows = {"rise": (-30e-12, 90e-12), "fall": (-30e-12, 90e-12)}
         seen = {key: ([], []) for key in windows}
         lag = {key: 0.0 for key in windows}
-        found = {}
+        found, bracketed = {}, set()
         for search in range(SEARCH_PASSES):
+            active = [key for key in windows if key not in found]
+            count = NARROW_LEVELS if all(key in bracketed for key in active) else LEVELS
             comparators = []
             for key, phase in (("rise", "even"), ("fall", "odd")):
                 if key in found:
@@ -354,8 +414,7 @@ class Bench:
                 low, high = max(windows[key][0], -PERIOD / 5), min(windows[key][1], PERIOD * 0.45)
                 if high <= low:
                     raise BenchError(f"aperture {key} outside the clock's high phase")
-                offsets = list(np.linspace(low, high, LEVELS))
-                offsets = [offsets[0]] * WARM_CYCLES + offsets
+                offsets = staircase(low, high, count)
                 sign = 1 if key == "rise" else -1
                 before = centre + shift - sign * STEP_AMPLITUDE
                 after = centre + shift + sign * STEP_AMPLITUDE
@@ -364,7 +423,7 @@ class Bench:
                 comparators.append(dut)
             if not comparators:
                 break
-            result, vdd, clocks = self.simulate(f"aperture{search}", comparators, WARM_CYCLES + LEVELS)
+            result, vdd, clocks = self.simulate(f"aperture{search}", comparators, WARM_CYCLES + count)
             t = result["time"]
             for dut in comparators:
                 key = dut.name.split("_")[1]
@@ -390,7 +449,8 @@ class Bench:
                     found[key] = (before + after) / 2
                 else:
                     # steps are placed from the source clock, which the kit buffer delays by lag
-                    pitch = (after - before) / (LEVELS + 1)
+                    bracketed.add(key)
+                    pitch = (after - before) / (NARROW_LEVELS + 1)
                     windows[key] = (before + pitch - lag[key], after - pitch - lag[key])
         if len(found) < 2:
             raise BenchError(f"no aperture within {SEARCH_PASSES} passes")
@@ -402,9 +462,14 @@ def case_name(tap, code):
 
 
 def prior(code):
-    """Search window for a code's threshold, from about 2.2 mV a code."""
+    """Search window for a code's threshold, from about 2.2 mV a code.
+
+    The ss run of the wider prior read 2.0 to 3.6 mV a code and the end taps
+    up to 17 mV from the mid tap at -31, inside this window. A threshold
+    outside it widens the search by one pass.
+    """
     signed = int(code[1:]) * (1 if code[0] == "+" else -1)
-    spread = 12e-3 + abs(signed) * 1.0e-3
+    spread = 8e-3 + abs(signed) * 0.7e-3
     return signed * 2.2e-3 - spread, signed * 2.2e-3 + spread
 
 

@@ -1,10 +1,17 @@
+import importlib.util
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from eldwell import comparator
 from eldwell.comparator import MeasureError
+
+SPEC = importlib.util.spec_from_file_location(
+    "strongarm_bench", Path(__file__).resolve().parent.parent / "benches" / "strongarm.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 PS = 1e-12
 VDD = 0.7
@@ -217,3 +224,55 @@ def test_threshold_accepts_a_small_overlap_as_its_width():
     assert comparator.threshold(differences, bits, tolerance=0.3e-3) == pytest.approx((0.1e-3, 0.2e-3))
     with pytest.raises(MeasureError):
         comparator.threshold(differences, bits, tolerance=0.05e-3)
+
+
+# search inputs of the strongarm bench
+
+def gate_areas(phase, cycles):
+    t, v = np.array(bench.gate_points(phase, cycles)).T
+    pulses = np.flatnonzero((v[:-1] == 0) & (v[1:] > 0))
+    areas = [np.trapezoid(v[k:k + 4], t[k:k + 4]) for k in pulses]
+    return np.array(areas) / (bench.GATE_RISE + bench.GATE_FLAT), t[pulses + 3]
+
+
+def test_halving_gates_halve_from_a_quarter_of_the_window():
+    cycles = bench.WARM_CYCLES + bench.HALVINGS
+    areas, ends = gate_areas("even", cycles)
+    assert areas == pytest.approx(2.0 ** -np.arange(2, bench.HALVINGS + 1))
+    changes = [bench.source_edge("even", k) - bench.PERIOD / 4
+               for k in range(bench.WARM_CYCLES + 1, cycles)]
+    assert ends == pytest.approx(np.array(changes) + bench.GATE_RISE)
+
+
+def test_odd_gates_follow_the_even_ones_by_half_a_period():
+    _, even = gate_areas("even", 6)
+    _, odd = gate_areas("odd", 6)
+    assert odd - even == pytest.approx(np.full(len(even), bench.PERIOD / 2))
+
+
+@pytest.mark.parametrize("threshold", [-0.029, -0.0123, 0.0, 0.0071, 0.0297])
+def test_halving_brackets_a_threshold_anywhere_in_the_window(threshold):
+    areas, _ = gate_areas("even", bench.WARM_CYCLES + bench.HALVINGS)
+    width, level, differences, bits = 0.06, 0.0, [], []
+    for k in range(bench.HALVINGS):
+        differences.append(level)
+        bits.append(int(level > threshold))
+        if k < len(areas):
+            level -= width * areas[k] * (1 if bits[-1] else -1)
+    below, above = comparator.threshold(differences, bits)
+    assert below <= threshold < above
+    assert above - below <= width / 2 ** (bench.HALVINGS - 1)
+    assert above - below < bench.RESOLUTION
+
+
+def test_staircase_puts_the_ends_first_and_repeats_the_first_level():
+    assert bench.staircase(0.0, 3.0, 4) == pytest.approx([0.0] * bench.WARM_CYCLES + [0.0, 3.0, 1.0, 2.0])
+    assert bench.staircase(1.0, 2.0, 2) == pytest.approx([1.0] * bench.WARM_CYCLES + [1.0, 2.0])
+
+
+def test_halving_search_keeps_the_figures_of_the_staircase_at_ss():
+    path = Path(__file__).parent / "cases" / "comparator" / "ss_search.csv"
+    lines = [line.split(",") for line in path.read_text().splitlines()[3:]]
+    assert len(lines) == 14
+    for figure, staircase, halving, bound in lines:
+        assert abs(float(halving) - float(staircase)) <= float(bound), figure
