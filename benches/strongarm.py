@@ -114,7 +114,9 @@ def source_edge(phase, cycle):
 class Comparator:
     """One comparator under test: its tap, clock phase, trim code per cycle and
     input per cycle (volts from the tap's DC value). steps, when given, holds
-    a second input level and its time after each source clock edge."""
+    a second input level and its time after each source clock edge. halving,
+    when given, holds the centre and width of a halving search, which then
+    sets the input instead."""
 
     def __init__(self, name, tap, phase, codes, inputs, steps=None, cell="strongarm", halving=None):
         self.name, self.tap, self.phase = name, tap, phase
