@@ -26,8 +26,10 @@ COMPARATOR_CLOCK = 2e-15
 PERIOD = 250e-12
 SETTLE = 1.0e-9
 EDGE = 20e-12
-# Against a 1 ps step a 2 ps maximum step moved no delay step by more than
-# 0.17 ps at ss (tests/cases/strobe/ss_step.csv), in under half the time.
+# Against a 1 ps step a 2 ps maximum step moved single delay steps by up to
+# 0.17 ps at ss, 0.30 ps at tt and 0.38 ps at ff, the largest and smallest
+# step by up to 0.23 ps and the range by up to 0.9 ps (tests/cases/strobe),
+# and takes half to two thirds of the time.
 MAX_STEP = 2e-12
 SAMPLED = [0, 42, 85, 127]
 TRIM = 8

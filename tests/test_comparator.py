@@ -272,7 +272,7 @@ def test_staircase_puts_the_ends_first_and_repeats_the_first_level():
 
 def test_halving_search_keeps_the_figures_of_the_staircase_at_ss():
     path = Path(__file__).parent / "cases" / "comparator" / "ss_search.csv"
-    lines = [line.split(",") for line in path.read_text().splitlines()[3:]]
-    assert len(lines) == 14
+    lines = [line.split(",") for line in path.read_text().splitlines() if not line.startswith("#")][1:]
+    assert len(lines) == 15
     for figure, staircase, halving, bound in lines:
         assert abs(float(halving) - float(staircase)) <= float(bound), figure

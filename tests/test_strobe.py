@@ -332,12 +332,27 @@ def test_bracket_rejects_a_share_that_is_not_a_number():
 CASES = Path(__file__).parent / "cases" / "strobe"
 
 
-def test_two_picosecond_step_keeps_every_delay_step_at_ss():
-    table = np.loadtxt(CASES / "ss_step.csv", delimiter=",", skiprows=3)
+def step_case(corner):
+    table = np.loadtxt(CASES / f"{corner}_step.csv", delimiter=",", skiprows=3)
     assert table.shape == (strobe.CODES, 3)
-    fine, coarse = table[:, 1] * PS, table[:, 2] * PS
+    return table[:, 1] * PS, table[:, 2] * PS
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_two_picosecond_step_keeps_the_figures(corner):
+    fine, coarse = step_case(corner)
     old, new = strobe.figures(fine), strobe.figures(coarse)
-    assert np.abs(np.diff(coarse) - np.diff(fine)).max() < 0.3 * PS
     assert new["range_ps"] == pytest.approx(old["range_ps"], abs=1.0)
     assert new["max_step_ps"] == pytest.approx(old["max_step_ps"], abs=0.3)
     assert new["min_step_ps"] == pytest.approx(old["min_step_ps"], abs=0.3)
+
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    "ss",
+    pytest.param("ff", marks=pytest.mark.xfail(
+        strict=True, reason="at ff three single steps move 0.31 to 0.38 ps")),
+])
+def test_two_picosecond_step_keeps_every_delay_step(corner):
+    fine, coarse = step_case(corner)
+    assert np.abs(np.diff(coarse) - np.diff(fine)).max() < 0.3 * PS

@@ -173,3 +173,9 @@ In the same CI run the logic bench's four-sigma case trained to done, but its ce
 
 ## Error-rate estimate and training lane used different driver levels
 The estimate builds its transmitter from the driver codes that the characterisation found (`model/centre.py`, `build()`), while the lane that training runs on takes the levels at the codes the logic trained (`AnalogLane.levels`). At ss the two differ by up to 3.7 mV, so the logic centres its thresholds on levels the estimate does not use. With the estimate built at the trained codes, a centring that searches the edges with the ladder base raised and lowered reaches log10 -10.22 at ss on the model, the same as ideal centring there (model runs on the ss corner of commit 73e6131). Neither that centring nor the estimate's fix is on the main line yet, because neither has been run through the lanes.
+
+## Strobe sweep scheduled from its end codes only
+To shorten the strobe bench's loaded run we tried sampling codes 0 and 127 alone, since the delay lies within 2.3 ps of the straight line between them at ss. The bench then stopped at ss with "code 24: clock edge 252 ps after its change, 407 ps needed" (`signoff sim ... strobe --corner ss`, schematic). The loaded run reads each sample's delay as a phase and unwraps it from the code before, and the 319 ps from code 0 to 127 is more than half a period, so code 127 was read a whole period short and the schedule with it. The four samples stay, 106 ps apart at ss.
+
+## Strobe delay steps at a 2 ps maximum step
+With a 2 ps maximum step instead of a 1 ps step the strobe bench takes about half the time, and its rows move by at most 0.9 ps (range) and 0.23 ps (largest and smallest step) at tt, ss and ff. Single delay steps move by up to 0.17 ps at ss and 0.30 ps at tt, but at ff three of them move by 0.31 to 0.38 ps (codes 55 to 56, 63 to 64 and 79 to 80), which `tests/test_strobe.py` keeps as an expected failure against a 0.3 ps bound. The recorded runs are in `tests/cases/strobe/`.
