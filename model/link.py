@@ -149,7 +149,7 @@ def thresholds(params, base, span, trims):
     out = {}
     for s, side in enumerate(sampler.SIDES):
         out[side] = np.array([taps[j] + offsets[side][j]
-                              + sampler.trim_shift(params["sampler"], trims[7 * s + j])
+                              + sampler.trim_shift(params["sampler"], trims[7 * s + j], side, j)
                               for j in range(sampler.COMPARATORS)])
     return out
 

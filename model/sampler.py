@@ -27,13 +27,32 @@ STEP_AMPLITUDE = 0.010
 APERTURE_RANGE = (-40e-12, 120e-12)
 OFFSET_RANGE = 0.064
 
-# The second pass finds the aperture of the comparators on T1 and T5 of each
-# side and the threshold shift of a trim code on each of the others.
+# The step search finds the aperture of the comparators on T1 and T5 of each
+# side, two runs over this window about the tie.
 APERTURE_COMPARATORS = (1, 5)
+APERTURE_WINDOW = (-8e-12, 56e-12)
+APERTURE_ROUNDS = 2
+# The input steps straddle the tap by this much, so that they cross the
+# threshold whatever the offset found beside them.
+APERTURE_AMPLITUDE = 0.026
 # Codes of magnitude 1 are left out: their shift is about the 1 mV by which
-# the taps' kickback moves a threshold from one pass to the next.
+# the taps' kickback moves a threshold from one pass to the next. The offset
+# bench reads these codes too.
 TRIM_CODES = {"even": {0: 2, 2: -4, 3: 16, 4: -31, 6: 8}, "odd": {0: -2, 2: 4, 3: -16, 4: 31, 6: -8}}
 TRIM_SPAN_MIN = 0.010
+
+# The data comparators get their own trim curve, measured two codes either
+# side of the offset-cancelling codes (within a few codes of zero) and out to
+# the +-12 that centring moves them by. The others share the pooled curve.
+OWN_COMPARATORS = (1, 3, 5)
+OWN_CODES = (-6, -12, 6, 12)
+POOLED_CODES = ({"even": {0: 2, 2: -4, 4: -31, 6: 8}, "odd": {0: -2, 2: 4, 4: 31, 6: -8}},
+                {"even": {0: 16}, "odd": {0: -16}})
+# Decisions a phase: offsets to 0.25 mV over +-64 mV, then each trim phase to
+# about 0.5 mV over the window of its code step (0.3 to 4 mV a code, 10 mV
+# either side).
+OFFSET_DECISIONS = 9
+TRIM_DECISIONS = (8, 7, 8, 7)
 
 
 class SamplerError(setup.CharacterisationError):
@@ -80,14 +99,53 @@ def ladder_codes(params, levels):
 
 # trim
 
-def trim_shift(params, code):
-    """Threshold shift of a signed trim code; positive codes set bit 5 and raise it."""
-    code = int(code)
-    if abs(code) > TRIM_MAX:
-        raise SamplerError(f"trim {code} is outside +-{TRIM_MAX}")
+def _pooled_shift(params, code):
     curve = params["trim_curve"]
     side = "plus" if code >= 0 else "minus"
     return float(np.interp(abs(code), curve["magnitude"], curve[side]))
+
+
+def own_curve(params, side, k):
+    """A comparator's own curve, or None when it uses the pooled one."""
+    if side not in SIDES or not 0 <= int(k) < COMPARATORS:
+        raise SamplerError(f"no comparator {side} {k}")
+    curve = params.get("trim_curves", {}).get(side, {}).get(str(int(k)))
+    if curve is None:
+        return None
+    try:
+        codes = np.asarray(curve["codes"], dtype=float)
+        shifts = np.asarray(curve["shifts"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise SamplerError(f"trim curve of {side} {k} is not codes and shifts") from None
+    if codes.ndim != 1 or codes.shape != shifts.shape or codes.size < 3:
+        raise SamplerError(f"trim curve of {side} {k} needs as many shifts as codes, three or more")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(shifts))):
+        raise SamplerError(f"trim curve of {side} {k} holds a value that is not a number")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(shifts) <= 0):
+        raise SamplerError(f"trim curve of {side} {k} does not rise with the code")
+    if 0 not in codes or shifts[list(codes).index(0)] != 0.0 or abs(codes).max() > TRIM_MAX:
+        raise SamplerError(f"trim curve of {side} {k} must hold code 0 at no shift, within +-{TRIM_MAX}")
+    return codes, shifts
+
+
+def trim_shift(params, code, side=None, k=None):
+    """Threshold shift of a signed trim code; positive codes set bit 5 and raise it.
+
+    A comparator with its own curve (side and k given) interpolates it, and
+    beyond its last measured code follows the pooled curve from there.
+    """
+    code = int(code)
+    if abs(code) > TRIM_MAX:
+        raise SamplerError(f"trim {code} is outside +-{TRIM_MAX}")
+    own = None if side is None and k is None else own_curve(params, side, k)
+    if own is None:
+        return _pooled_shift(params, code)
+    codes, shifts = own
+    end = codes[0] if code < codes[0] else codes[-1] if code > codes[-1] else None
+    if end is None:
+        return float(np.interp(code, codes, shifts))
+    return float(np.interp(end, codes, shifts) + _pooled_shift(params, code)
+                 - _pooled_shift(params, int(end)))
 
 
 def trim_field(code):
@@ -127,10 +185,23 @@ def trim_curve(points):
             "minus": np.minimum.accumulate(down).tolist()}
 
 
-def best_trim(params, offset, wanted=0.0):
-    """The code whose shift brings offset nearest to wanted."""
-    codes = range(-TRIM_MAX, TRIM_MAX + 1)
-    return min(codes, key=lambda c: (abs(offset + trim_shift(params, c) - wanted), abs(c)))
+def best_trim(params, offset, wanted=0.0, side=None, k=None):
+    """The code whose shift brings offset nearest to wanted, on the comparator's own curve if it has one."""
+    shifts = {c: trim_shift(params, c, side, k) for c in range(-TRIM_MAX, TRIM_MAX + 1)}
+    return min(shifts, key=lambda c: (abs(offset + shifts[c] - wanted), abs(c)))
+
+
+def own_trim_curve(points):
+    """Own curve from (code, shift) pairs, code 0 at no shift added."""
+    table = {0: 0.0}
+    for code, shift in points:
+        if int(code) == 0 or abs(int(code)) > TRIM_MAX:
+            raise SamplerError(f"own trim point at code {code}")
+        table[int(code)] = float(shift)
+    codes = sorted(table)
+    curve = {"codes": codes, "shifts": [table[c] for c in codes]}
+    own_curve({"trim_curves": {"even": {"0": curve}}}, "even", 0)
+    return curve
 
 
 # comparator runs
@@ -251,22 +322,29 @@ def trial_points(low, high):
     return low + (high - low) * np.arange(1, CYCLES + 1) / (CYCLES + 1)
 
 
-def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name):
-    """Thresholds or apertures of every comparator, three runs of seven trials each.
+def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=ROUNDS):
+    """Thresholds or apertures of every comparator, runs of seven trials each.
 
-    jobs[side][k] is ("level", trim, low, high) for a threshold search or
-    ("aperture", threshold, low, high) for an aperture search.
+    jobs[side][k] is ("level", trim, low, high) for a threshold search,
+    ("aperture", centre, low, high, amplitude) for an aperture search with
+    steps of amplitude either side of centre, or ("park", volts) for a
+    comparator held at a level that it decides the same way every cycle.
     """
-    intervals = {side: [list(job[2:]) for job in jobs[side]] for side in SIDES}
+    intervals = {side: [list(job[2:4]) if job[0] != "park" else None for job in jobs[side]]
+                 for side in SIDES}
     stop = edge("odd", CYCLES) + 100e-12
     final = None
     trials_used = {}
     unresolved = []
-    for round_ in range(ROUNDS):
+    for round_ in range(rounds):
         trims, inputs = {}, {}
         for side in SIDES:
             trims[side], inputs[side] = [], []
             for k, job in enumerate(jobs[side]):
+                if job[0] == "park":
+                    trims[side].append(0)
+                    inputs[side].append([(0.0, job[1])])
+                    continue
                 low, high = intervals[side][k]
                 trials = trial_points(low, high)
                 trials_used[(side, k)] = trials
@@ -275,7 +353,7 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name):
                     inputs[side].append(level_inputs(side, trials))
                 else:
                     trims[side].append(0)
-                    inputs[side].append(step_inputs(side, job[1], trials))
+                    inputs[side].append(step_inputs(side, job[1], trials, *job[4:5]))
         text = comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop)
         folder = run.folder / "comparator" / f"{name}_{round_}"
         setup.run(text, folder, "char_comparator")
@@ -285,6 +363,8 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name):
             answers, edges = decisions(data, side, vdd)
             final[1][side] = edges
             for k, job in enumerate(jobs[side]):
+                if job[0] == "park":
+                    continue
                 low, high = intervals[side][k]
                 try:
                     intervals[side][k] = list(narrow(low, high, answers[k], job[0] == "level"))
@@ -297,48 +377,115 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name):
                     unresolved.append(f"{name} {side} {k}")
     for side in SIDES:
         for k, job in enumerate(jobs[side]):
+            if job[0] == "park":
+                continue
             if intervals[side][k][0] <= job[2] or intervals[side][k][1] >= job[3]:
                 raise SamplerError(f"{name}, {side} comparator {k}: the value lies outside "
                                    f"{job[2]:.4g} to {job[3]:.4g}")
     return intervals, final, unresolved
 
 
-def characterise(run, ladder_table_, base, span, seed, vdd):
+def threshold_phases(tap_volts):
+    """Successive-approximation phases of the threshold run: offsets, then trim codes.
+
+    A trim search is placed about the comparator's threshold in its latest
+    phase, so its window is that of the code step from there.
+    """
+    from eldwell import offset
+
+    phases = [offset.offset_phase(tap_volts, OFFSET_RANGE, OFFSET_DECISIONS)]
+    latest = {side: [0] * COMPARATORS for side in SIDES}
+    for p, decisions in enumerate(TRIM_DECISIONS):
+        jobs = {}
+        for side in SIDES:
+            plan = dict(POOLED_CODES[p].get(side, {})) if p < len(POOLED_CODES) else {}
+            plan.update({k: OWN_CODES[p] for k in OWN_COMPARATORS})
+            jobs[side] = [None] * COMPARATORS
+            for k, code in plan.items():
+                jobs[side][k] = offset.Search(code, *offset.trim_window(code - latest[side][k]),
+                                              relative=True)
+                latest[side][k] = code
+        phases.append(offset.Phase(decisions, jobs))
+    return phases
+
+
+def threshold_run(run, cells, seed, tap_volts, ladder, vdd):
+    """Offsets, pooled trim points and each data comparator's own points, in one transient."""
+    from eldwell import offset
+
+    phases = threshold_phases(tap_volts)
+    try:
+        deck, stop = offset.adc_deck(run.header, cells, seed, tap_volts, ladder, phases, vdd)
+        log = offset.run(deck, run.folder / "comparator" / "thresholds", "char_offset",
+                         stops=len(offset.read_times(phases)) - 1)
+        found = offset.intervals(log, phases, stop)
+    except offset.OffsetError as err:
+        raise SamplerError(str(err)) from None
+    return threshold_results(found, phases, tap_volts)
+
+
+def threshold_results(found, phases, tap_volts):
+    """Offsets, pooled points and own curves from the intervals of every phase."""
+    untrimmed = {side: [float(np.mean(i)) for i in found[0][side]] for side in SIDES}
+    offsets = {side: [untrimmed[side][k] - float(tap_volts[k]) for k in range(COMPARATORS)]
+               for side in SIDES}
+    pooled, own = [], {side: {k: [] for k in OWN_COMPARATORS} for side in SIDES}
+    for p in range(1, len(phases)):
+        for side in SIDES:
+            for k, job in enumerate(phases[p].jobs[side]):
+                if job is None:
+                    continue
+                point = (int(job.trim), float(np.mean(found[p][side][k])) - untrimmed[side][k])
+                (own[side][k] if k in OWN_COMPARATORS else pooled).append(point)
+    curve = trim_curve(pooled)
+    curves = {side: {str(k): own_trim_curve(own[side][k]) for k in OWN_COMPARATORS} for side in SIDES}
+    params = {"trim_curve": curve, "trim_curves": curves}
+    for side in SIDES:
+        for k in OWN_COMPARATORS:
+            centred = best_trim(params, offsets[side][k], 0.0, side, k)
+            codes = curves[side][str(k)]["codes"]
+            if sum(c < centred for c in codes) < 2 or sum(c > centred for c in codes) < 2:
+                raise SamplerError(f"{side} comparator {k} cancels its offset at code {centred}, "
+                                   f"outside its measured codes {codes}")
+    return offsets, pooled, curve, curves
+
+
+def characterise(run, ladder_table_, base, span, seed, vdd, pool=None, slots=None):
+    """Every comparator at the corner: the threshold run and the aperture run side by side.
+
+    pool, an executor, takes the aperture run, and the threshold run holds
+    one of slots (a semaphore) while it runs; without a pool the two run in
+    turn.
+    """
     params = {"ladder": ladder_table_}
     tap_volts = taps(params, base, span)
     cells = cells_for_mismatch(run)
-    level = {side: [("level", 0, tap_volts[k] - OFFSET_RANGE, tap_volts[k] + OFFSET_RANGE)
-                    for k in range(COMPARATORS)] for side in SIDES}
-    found, _, coarse = search(run, cells, seed, tap_volts, (base, span), vdd, level, "offset")
-    thresholds = {side: [float(np.mean(i)) for i in found[side]] for side in SIDES}
-    offsets = {side: [thresholds[side][k] - tap_volts[k] for k in range(COMPARATORS)]
-               for side in SIDES}
+    park = 0.020
+    jobs = {side: [("aperture", tap_volts[k], *APERTURE_WINDOW, APERTURE_AMPLITUDE)
+                   if k in APERTURE_COMPARATORS else ("park", tap_volts[k] + park)
+                   for k in range(COMPARATORS)] for side in SIDES}
 
-    jobs = {}
-    for side in SIDES:
-        jobs[side] = []
-        for k in range(COMPARATORS):
-            if k in APERTURE_COMPARATORS:
-                jobs[side].append(("aperture", thresholds[side][k], *APERTURE_RANGE))
-                continue
-            code = TRIM_CODES[side][k]
-            centre = thresholds[side][k]
-            low = centre + min(0.0, 3.5e-3 * code) - 0.015
-            high = centre + max(0.0, 3.5e-3 * code) + 0.015
-            jobs[side].append(("level", code, low, high))
-    intervals, (data, edges, trials), more = search(run, cells, seed, tap_volts, (base, span),
-                                                    vdd, jobs, "aperture")
+    def apertures_search():
+        return search(run, cells, seed, tap_volts, (base, span), vdd, jobs, "aperture",
+                      APERTURE_ROUNDS)
 
-    apertures, points = {}, []
+    pending = pool.submit(apertures_search) if pool else None
+    if slots is None:
+        offsets, points, curve, curves = threshold_run(run, cells, seed, tap_volts, (base, span), vdd)
+    else:
+        with slots:
+            offsets, points, curve, curves = threshold_run(run, cells, seed, tap_volts, (base, span),
+                                                           vdd)
+    intervals, (data, edges, trials), unresolved = (pending.result() if pending
+                                                    else apertures_search())
+
+    apertures = {}
     for side in SIDES:
         measured = {}
-        for k in range(COMPARATORS):
-            middle = float(np.mean(intervals[side][k]))
-            if k in APERTURE_COMPARATORS:
-                measured[k] = aperture_time(data, side, k, thresholds[side][k], middle,
-                                            trials[(side, k)], edges[side])
-            else:
-                points.append((TRIM_CODES[side][k], middle - thresholds[side][k]))
+        for k in APERTURE_COMPARATORS:
+            threshold = tap_volts[k] + offsets[side][k]
+            measured[k] = aperture_time(data, side, k, threshold, float(np.mean(intervals[side][k])),
+                                        trials[(side, k)], edges[side])
         # the others follow the two measured ones along the taps
         low, high = APERTURE_COMPARATORS
         slope = (measured[high] - measured[low]) / (tap_volts[high] - tap_volts[low])
@@ -349,11 +496,12 @@ def characterise(run, ladder_table_, base, span, seed, vdd):
         "base": base, "span": span, "seed": seed,
         "taps": tap_volts.tolist(),
         "offsets": offsets,
-        "trim_curve": trim_curve(points),
+        "trim_curve": curve,
         "trim_points": points,
+        "trim_curves": curves,
         "apertures": apertures,
         "aperture_measured": list(APERTURE_COMPARATORS),
-        "unresolved": coarse + more,
+        "unresolved": unresolved,
     }
 
 

@@ -29,6 +29,7 @@ SKEW = 4
 TRIM = 8
 EDGE = 20e-12
 SETTLE = 1.5e-9
+CODE_PERIODS = 2
 RC_OHMS = 25.0
 PAD = 200e-15
 TRIM_POINTS = (4, 12)
@@ -104,11 +105,17 @@ def sources(mean, parts):
 
 
 def schedule():
-    """Settings held in turn: (code, skew, trim, periods)."""
+    """Settings held in turn: (code, skew, trim, periods).
+
+    A delay code is read on the second even edge after it changes. Where the
+    coarse part falls, the first edge at the new code can land inside the
+    high phase of the last one at the old code and merge with it, so such a
+    code is held a period longer.
+    """
     steps = [(0, SKEW, TRIM, int(SETTLE / PERIOD) + 4)]
-    steps += [(FINE * c, SKEW, TRIM, 3) for c in range(1, CODES // FINE)]
-    steps += [(f, SKEW, TRIM, 3) for f in range(1, FINE)]
-    steps += [(c, SKEW, TRIM, 3) for c in CHECKS]
+    for code in [FINE * c for c in range(1, CODES // FINE)] + list(range(1, FINE)) + list(CHECKS):
+        falls = code // FINE < steps[-1][0] // FINE
+        steps.append((code, SKEW, TRIM, CODE_PERIODS + int(falls)))
     steps += [(0, s, TRIM, 2) for s in range(SKEWS)]
     steps += [(0, SKEW, t, 12) for t in TRIM_POINTS]
     return steps

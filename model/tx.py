@@ -23,6 +23,7 @@ LOAD = 50.0
 STATES = 16
 PREAMBLE = 8
 TAIL = 4
+CHUNKS = 2
 
 # edge shape window around the mid-level crossing
 SHAPE_BEFORE = 40e-12
@@ -76,17 +77,34 @@ def de_bruijn(alphabet, order):
 def pattern():
     """Symbols and FIR flags that make every transition between driver states once.
 
-    A de Bruijn sequence of words of three symbols with the FIR on (a pair of
-    states spans three symbols), then of two with it off. Each transition is
+    A de Bruijn sequence of words of three symbols with the FIR on, as the
+    lane runs it (a pair of states spans three symbols). Each transition is
     taken in one serialiser window, which keeps the run short.
     """
-    levels, fir = [1] * PREAMBLE, [True] * PREAMBLE
-    for order, flag in ((3, True), (2, False)):
-        cycle = de_bruijn(4, order)
-        body = cycle + cycle[:order - 1] + [1] * TAIL
-        levels += body
-        fir += [flag] * len(body)
-    return levels, fir
+    cycle = de_bruijn(4, 3)
+    body = cycle + cycle[:2] + [1] * TAIL
+    return [1] * PREAMBLE + body, [True] * (PREAMBLE + len(body))
+
+
+def chunks(count=CHUNKS):
+    """The pattern cut into count runs that can go side by side.
+
+    Each run starts with the preamble and repeats the two symbols before its
+    cut, so that every word of three symbols is still played. Cuts fall on a
+    multiple of four symbols, so every symbol keeps its serialiser window.
+    """
+    levels, fir = pattern()
+    body = len(levels) - PREAMBLE
+    if count < 1 or body < 4 * count:
+        raise TxError(f"the pattern cannot be cut into {count} runs")
+    cuts = [PREAMBLE] + [PREAMBLE + 2 + 4 * round(body * i / count / 4) for i in range(1, count)]
+    cuts.append(len(levels))
+    out = []
+    for i in range(count):
+        start = cuts[i] - (2 if i else PREAMBLE)
+        out.append(([1] * (PREAMBLE if i else 0) + levels[start:cuts[i + 1]],
+                    [True] * (PREAMBLE if i else 0) + fir[start:cuts[i + 1]]))
+    return out
 
 
 def slices(levels, fir):
@@ -134,9 +152,10 @@ def driver_deck(run, pu=None, pd=None):
                       search=int(search), pu=0 if search else int(pu), pd=0 if search else int(pd))
 
 
-def deck(run, pu, pd):
-    """Serialisers and driver playing the pattern at the given codes."""
-    levels, fir = pattern()
+def deck(run, pu, pd, levels=None, fir=None):
+    """Serialisers and driver playing a pattern (the whole one by default) at the given codes."""
+    if levels is None:
+        levels, fir = pattern()
     stop = boundary(len(levels)) + 100e-12
     return setup.fill(setup.template("char_tx"), header=run.header, netlist=run.netlist,
                       data=data_sources(levels, fir), stop=f"{stop * 1e12:.0f}p",
@@ -177,14 +196,24 @@ def driver(run, pu=None, pd=None):
     return out
 
 
-def transitions(run, dc):
-    """The pattern run at the codes of dc, measured against its static levels."""
-    text, levels, fir = deck(run, dc["pu"], dc["pd"])
-    folder = run.folder / "tx"
-    setup.run(text, folder, "char_tx")
-    data = waves.read_wrdata(folder / "tx.txt", ["v(pad)"])
-    params = measure(data["time"], data["v(pad)"], levels, fir, dc["levels"], dc["ohms"],
-                     dc["pu"], dc["pd"])
+def transitions(run, dc, pool=None):
+    """The pattern run in chunks at the codes of dc, measured against its static levels.
+
+    pool, an executor, takes the chunks side by side; without one they run in turn.
+    """
+    def play(index, levels, fir):
+        text = deck(run, dc["pu"], dc["pd"], levels, fir)[0]
+        folder = run.folder / "tx" / f"chunk_{index}"
+        setup.run(text, folder, "char_tx")
+        data = waves.read_wrdata(folder / "tx.txt", ["v(pad)"])
+        return data["time"], data["v(pad)"], levels, fir
+
+    parts = chunks()
+    if pool is None:
+        played = [play(i, *part) for i, part in enumerate(parts)]
+    else:
+        played = [f.result() for f in [pool.submit(play, i, *part) for i, part in enumerate(parts)]]
+    params = measure_runs(played, dc["levels"], dc["ohms"], dc["pu"], dc["pd"])
     params.update({k: dc[k] for k in ("pull_up", "pull_down", "vdd")})
     return params
 
@@ -199,7 +228,13 @@ def measure(t, v, levels, fir, state_volts, state_ohms, pu=None, pd=None):
     state_volts are the driver's levels into LOAD and state_ohms its source
     impedance, state by state.
     """
-    t, v = waves.checked(t, v)
+    return measure_runs([(t, v, levels, fir)], state_volts, state_ohms, pu, pd)
+
+
+def measure_runs(runs, state_volts, state_ohms, pu=None, pd=None):
+    """As measure, over several runs (time, volts, levels, fir) pooled."""
+    if not runs:
+        raise TxError("no pattern run to measure")
     state_volts = np.asarray(state_volts, dtype=float)
     state_ohms = np.asarray(state_ohms, dtype=float)
     if state_volts.shape != (STATES,) or state_ohms.shape != (STATES,):
@@ -211,6 +246,16 @@ def measure(t, v, levels, fir, state_volts, state_ohms, pu=None, pd=None):
 
     delays, windows, rises, falls = {}, {}, [], []
     grid = np.arange(-SHAPE_BEFORE, SHAPE_AFTER + 0.5e-12, 1e-12)
+    for t, v, levels, fir in runs:
+        _crossings(t, v, levels, fir, state_volts, grid, delays, windows, rises, falls)
+    if not rises or not falls:
+        raise TxError("pattern gave no large rising or falling edge")
+    return _table(delays, windows, rises, falls, grid, state_volts, state_ohms, pu, pd)
+
+
+def _crossings(t, v, levels, fir, state_volts, grid, delays, windows, rises, falls):
+    """Crossing delays and edge shapes of one run, added to the lists given."""
+    t, v = waves.checked(t, v)
     states = [state(levels[n], levels[n - 1] if n else levels[0], fir[n])
               for n in range(len(levels))]
     for n in range(2, len(levels)):
@@ -236,9 +281,9 @@ def measure(t, v, levels, fir, state_volts, state_ohms, pu=None, pd=None):
                 and grid[0] + cross >= t[0] and grid[-1] + cross <= t[-1]:
             shape = (np.interp(cross + grid, t, v) - state_volts[a]) / step
             (rises if rising else falls).append(shape)
-    if not rises or not falls:
-        raise TxError("pattern gave no large rising or falling edge")
 
+
+def _table(delays, windows, rises, falls, grid, state_volts, state_ohms, pu, pd):
     table = {key: float(np.mean(values)) for key, values in delays.items()}
     mean = {}
     for key, value in table.items():

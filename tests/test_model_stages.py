@@ -31,7 +31,22 @@ def test_tx_pattern_makes_every_transition():
     pairs = {(fir[n], states[n - 1], states[n]) for n in range(2, len(levels))
              if states[n] != states[n - 1] and fir[n] == fir[n - 1]}
     assert sum(1 for p in pairs if p[0]) == 60
-    assert sum(1 for p in pairs if not p[0]) == 12
+    assert sum(1 for p in pairs if not p[0]) == 0
+
+
+def test_tx_chunks_keep_every_word_in_its_window():
+    def words(levels, fir):
+        states = tx.states_of(levels, True)
+        return {(states[n - 1], states[n], tx.ORDER[n % 4]) for n in range(2, len(levels))
+                if states[n] != states[n - 1]}
+
+    whole = words(*tx.pattern())
+    parts = tx.chunks(2)
+    assert len(parts) == 2 and all(len(levels) < len(tx.pattern()[0]) for levels, _ in parts)
+    assert whole <= set().union(*(words(*part) for part in parts))
+    assert len(tx.chunks(1)[0][0]) == len(tx.pattern()[0])
+    with pytest.raises(tx.TxError):
+        tx.chunks(0)
 
 
 def test_tx_crossing_delays_known_and_signed():
@@ -40,7 +55,7 @@ def test_tx_crossing_delays_known_and_signed():
 
     t, v, levels, fir, volts = synthetic_tx(delay_of)
     result = tx.measure(t, v, levels, fir, volts, np.full(16, 50.0))
-    assert result["transitions"] == 72
+    assert result["transitions"] == 60
     for key, value in result["delays"].items():
         _, a, b = (int(x) for x in key.split(","))
         assert value == pytest.approx(delay_of(a, b), abs=0.1e-12)
@@ -183,6 +198,115 @@ def test_trim_curve_and_codes():
         sampler.trim_curve([(2, 3e-3), (31, 40e-3), (-2, 3e-3), (-31, 40e-3)])
     with pytest.raises(sampler.SamplerError):
         sampler.trim_shift(params, 32)
+
+
+def pooled_and_own(even_step, odd_step):
+    """Pooled curve at 2.5 mV a code, and T3 of each side on its own straight curve."""
+    codes = (-31, -16, -4, 4, 16, 31)
+    params = {"trim_curve": sampler.trim_curve([(c, 2.5e-3 * c) for c in codes]),
+              "trim_curves": {side: {"3": sampler.own_trim_curve([(c, step * c) for c in (-12, -6, 6, 12)])}
+                              for side, step in (("even", even_step), ("odd", odd_step))}}
+    return params
+
+
+def test_own_trim_curve_inside_and_beyond_its_codes():
+    params = pooled_and_own(1.5e-3, 3.5e-3)
+    assert sampler.trim_shift(params, 8, "even", 3) == pytest.approx(12e-3)
+    assert sampler.trim_shift(params, -3, "odd", 3) == pytest.approx(-10.5e-3)
+    # beyond code 12 the pooled curve's slope carries on from the last own point
+    assert sampler.trim_shift(params, 20, "even", 3) == pytest.approx(18e-3 + 20e-3)
+    assert sampler.trim_shift(params, -20, "odd", 3) == pytest.approx(-42e-3 - 20e-3)
+    # comparators without their own curve, and calls without one, read the pooled curve
+    assert sampler.trim_shift(params, 8, "even", 2) == pytest.approx(20e-3)
+    assert sampler.trim_shift(params, 8) == pytest.approx(20e-3)
+    assert sampler.best_trim(params, -6e-3, 0.0, "even", 3) == 4
+    assert sampler.best_trim(params, -6e-3, 0.0, "odd", 3) == 2
+    assert sampler.best_trim(params, -6e-3) == 2
+
+
+def test_unequal_own_steps_give_unequal_thresholds_in_both_orders():
+    taps = np.linspace(0.05, 0.35, 7)
+    ladder = np.tile(taps, (16, 16, 1))
+    trims = [0, 0, 0, 8, 0, 0, 0] * 2
+    for even_step, odd_step in ((1.5e-3, 3.5e-3), (3.5e-3, 1.5e-3)):
+        params = {"sampler": dict(pooled_and_own(even_step, odd_step), ladder=ladder.tolist(),
+                                  offsets={side: [0.0] * 7 for side in sampler.SIDES})}
+        found = link.thresholds(params, 9, 9, trims)
+        assert found["even"][3] - taps[3] == pytest.approx(8 * even_step)
+        assert found["odd"][3] - taps[3] == pytest.approx(8 * odd_step)
+        assert found["even"][2] == pytest.approx(taps[2])
+
+
+def test_garbled_own_trim_curves_fail():
+    params = pooled_and_own(2e-3, 2e-3)
+    good = params["trim_curves"]["even"]["3"]
+    garbled = [{"codes": good["codes"][:-1], "shifts": good["shifts"]},
+               {"codes": good["codes"], "shifts": good["shifts"][::-1]},
+               {"codes": [-12, -6, 6, 12], "shifts": [-24e-3, -12e-3, 12e-3, 24e-3]},
+               {"codes": good["codes"], "shifts": [float("nan")] * len(good["codes"])},
+               {"codes": [-40, 0, 40], "shifts": [-0.08, 0.0, 0.08]},
+               {"shifts": good["shifts"]}]
+    for curve in garbled:
+        params["trim_curves"]["even"]["3"] = curve
+        with pytest.raises(sampler.SamplerError):
+            sampler.trim_shift(params, 4, "even", 3)
+    with pytest.raises(sampler.SamplerError):
+        sampler.trim_shift(pooled_and_own(2e-3, 2e-3), 4, "middle", 3)
+    with pytest.raises(sampler.SamplerError):
+        sampler.trim_shift(pooled_and_own(2e-3, 2e-3), 4, "even", 7)
+    with pytest.raises(sampler.SamplerError):
+        sampler.own_trim_curve([(0, 1e-3), (6, 12e-3), (12, 24e-3)])
+
+
+def synthetic_intervals(phases, taps, offsets, steps):
+    """Intervals a search would end on for comparators of known offset and trim step."""
+    found = []
+    for p, phase in enumerate(phases):
+        found.append({})
+        for side in sampler.SIDES:
+            found[p][side] = []
+            for k, job in enumerate(phase.jobs[side]):
+                if job is None:
+                    found[p][side].append(None)
+                    continue
+                level = taps[k] + offsets[side][k] + steps[side][k] * job.trim
+                found[p][side].append((level - 1e-4, level + 1e-4))
+    return found
+
+
+def test_threshold_run_results_known_answer():
+    taps = np.linspace(0.05, 0.35, 7)
+    offsets = {"even": [4e-3, -3e-3, 2e-3, 5e-3, -1e-3, 6e-3, 0.0],
+               "odd": [-2e-3, 7e-3, 1e-3, -4e-3, 3e-3, -6e-3, 2e-3]}
+    steps = {"even": [2.5e-3, 1.5e-3, 2.5e-3, 3.0e-3, 2.5e-3, 2.0e-3, 2.5e-3],
+             "odd": [2.5e-3, 3.5e-3, 2.5e-3, 2.0e-3, 2.5e-3, 1.8e-3, 2.5e-3]}
+    phases = sampler.threshold_phases(taps)
+    found = synthetic_intervals(phases, taps, offsets, steps)
+    # each trim search's window, about the comparator's latest threshold, holds its answer
+    for side in sampler.SIDES:
+        for k in range(sampler.COMPARATORS):
+            latest = np.mean(found[0][side][k])
+            for p in range(1, len(phases)):
+                job = phases[p].jobs[side][k]
+                if job is None:
+                    continue
+                level = np.mean(found[p][side][k])
+                assert job.relative and job.low < level - latest < job.high
+                latest = level
+    measured, pooled, curve, curves = sampler.threshold_results(found, phases, taps)
+    for side in sampler.SIDES:
+        assert measured[side] == pytest.approx(offsets[side], abs=1e-9)
+        for k in sampler.OWN_COMPARATORS:
+            own = curves[side][str(k)]
+            assert own["codes"] == [-12, -6, 0, 6, 12]
+            assert own["shifts"] == pytest.approx([steps[side][k] * c for c in own["codes"]], abs=1e-9)
+    assert {code for code, _ in pooled} == {2, -2, 4, -4, 8, -8, 16, -16, 31, -31}
+    assert sampler.trim_shift({"trim_curve": curve}, 16) == pytest.approx(40e-3)
+    # an offset that no measured code on one side of it cancels is refused
+    offsets["odd"][5] = 30e-3
+    found = synthetic_intervals(phases, taps, offsets, steps)
+    with pytest.raises(sampler.SamplerError):
+        sampler.threshold_results(found, phases, taps)
 
 
 def test_eye_heights_known_and_worst_in_both_orders():
