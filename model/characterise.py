@@ -1,6 +1,8 @@
 """Every block of the link at one corner, for the model."""
 
 import concurrent.futures
+import heapq
+import itertools
 import threading
 
 from . import channel, sampler, strobe, tx
@@ -10,20 +12,55 @@ SEED = 1
 LADDER_START = (9, 9)
 # ngspice runs at a time
 WORKERS = 2
+# The transmitter, channel and strobe runs follow one another, so they go
+# ahead of the comparator runs, which fill the gaps. The long threshold run
+# goes last, so that it never holds up the second transmitter chunk.
+CHAIN, APERTURES, THRESHOLDS = 0, 1, 2
 
 
-class _Limited:
-    """Executor whose tasks each take one of a fixed number of slots while they run."""
+class Slots:
+    """A fixed number of run slots, handed out by priority and then in order of asking."""
 
-    def __init__(self, pool, slots):
-        self.pool = pool
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError(f"{count} run slots")
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.lock = threading.Condition()
+
+    def acquire(self, priority):
+        with self.lock:
+            ticket = (priority, next(self.order))
+            heapq.heappush(self.waiting, ticket)
+            while self.free == 0 or self.waiting[0] != ticket:
+                self.lock.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.lock.notify_all()
+
+    def release(self):
+        with self.lock:
+            self.free += 1
+            self.lock.notify_all()
+
+
+class Pool:
+    """Executor whose tasks each hold a slot at one priority while they run."""
+
+    def __init__(self, threads, slots, priority):
+        self.threads = threads
         self.slots = slots
+        self.priority = priority
 
     def submit(self, task, *args):
         def held():
-            with self.slots:
+            self.slots.acquire(self.priority)
+            try:
                 return task(*args)
-        return self.pool.submit(held)
+            finally:
+                self.slots.release()
+        return self.threads.submit(held)
 
 
 def characterise(run, log=print, workers=WORKERS):
@@ -34,27 +71,27 @@ def characterise(run, log=print, workers=WORKERS):
     taken against their own tap, so the model uses them at any base and span.
     """
     vdd = run.corner.vdd
-    slots = threading.BoundedSemaphore(workers)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as threads:
-        limited = _Limited(threads, slots)
-        ladder = limited.submit(sampler.ladder_characterise, run).result()
+    slots = Slots(workers)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as threads:
+        chain = Pool(threads, slots, CHAIN)
+        ladder = chain.submit(sampler.ladder_characterise, run).result()
+        odt = chain.submit(channel.odt_characterise, run).result()
 
-        def comparators():
-            # the threshold run holds its slot itself; the aperture run takes another
-            return sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1], SEED, vdd,
-                                        pool=limited, slots=slots)
+        def blocks():
+            # One slot carries the chain from the driver to the strobe path; the
+            # second transmitter chunk asks for another as soon as the driver is done.
+            dc = tx.driver(run)
+            log(f"driver calibrated to codes {dc['pu']} and {dc['pd']}")
+            tx_params = tx.transitions(run, dc, pool=chain)
+            channel_params = channel.characterise(run, tx_params, odt, tx_params["pd"])
+            return tx_params, channel_params, strobe.characterise(run, channel_params, vdd,
+                                                                   run.corner.cfactor)
 
-        pending = threads.submit(comparators)
-        odt = limited.submit(channel.odt_characterise, run).result()
-        dc = limited.submit(tx.driver, run).result()
-        log(f"driver calibrated to codes {dc['pu']} and {dc['pd']}")
-        # the chunks take their own slots, so this call must not hold one
-        tx_params = tx.transitions(run, dc, pool=limited)
-        channel_params = limited.submit(channel.characterise, run, tx_params, odt,
-                                        tx_params["pd"]).result()
-        strobe_params = limited.submit(strobe.characterise, run, channel_params, vdd,
-                                       run.corner.cfactor).result()
-        sampler_params = pending.result()
+        pending = chain.submit(blocks)
+        sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1], SEED,
+                                              vdd, Pool(threads, slots, APERTURES),
+                                              Pool(threads, slots, THRESHOLDS))
+        tx_params, channel_params, strobe_params = pending.result()
     log(f"transmitter: {tx_params['transitions']} transitions")
     log(f"comparators on base {LADDER_START[0]} and span {LADDER_START[1]}")
     return {

@@ -4,6 +4,9 @@ Comparator j of either ADC decides 1 when its input, at its aperture after
 its clock edge, lies above tap j + offset + trim shift.
 """
 
+import concurrent.futures
+import threading
+
 import numpy as np
 
 from eldwell import mismatch, spice, waves
@@ -322,7 +325,8 @@ def trial_points(low, high):
     return low + (high - low) * np.arange(1, CYCLES + 1) / (CYCLES + 1)
 
 
-def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=ROUNDS):
+def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=ROUNDS, pool=None,
+           asked=None):
     """Thresholds or apertures of every comparator, runs of seven trials each.
 
     jobs[side][k] is ("level", trim, low, high) for a threshold search,
@@ -356,7 +360,13 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=ROUNDS):
                     inputs[side].append(step_inputs(side, job[1], trials, *job[4:5]))
         text = comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop)
         folder = run.folder / "comparator" / f"{name}_{round_}"
-        setup.run(text, folder, "char_comparator")
+        if pool is None:
+            setup.run(text, folder, "char_comparator")
+        else:
+            running = pool.submit(setup.run, text, folder, "char_comparator")
+            if asked is not None:
+                asked.set()
+            running.result()
         data = waves.read_wrdata(folder / "comparator.txt")
         final = (data, {}, dict(trials_used))
         for side in SIDES:
@@ -450,13 +460,13 @@ def threshold_results(found, phases, tap_volts):
     return offsets, pooled, curve, curves
 
 
-def characterise(run, ladder_table_, base, span, seed, vdd, pool=None, slots=None):
-    """Every comparator at the corner: the threshold run and the aperture run side by side.
+def characterise(run, ladder_table_, base, span, seed, vdd, pool=None, threshold_pool=None):
+    """Every comparator at the corner: the threshold run and the aperture runs.
 
-    pool, an executor, takes the aperture run, and the threshold run holds
-    one of slots (a semaphore) while it runs; without a pool the two run in
-    turn.
+    pool, an executor, takes the aperture runs and threshold_pool (pool if
+    not given) the threshold run, side by side; without them they run in turn.
     """
+    threshold_pool = threshold_pool or pool
     params = {"ladder": ladder_table_}
     tap_volts = taps(params, base, span)
     cells = cells_for_mismatch(run)
@@ -464,20 +474,20 @@ def characterise(run, ladder_table_, base, span, seed, vdd, pool=None, slots=Non
     jobs = {side: [("aperture", tap_volts[k], *APERTURE_WINDOW, APERTURE_AMPLITUDE)
                    if k in APERTURE_COMPARATORS else ("park", tap_volts[k] + park)
                    for k in range(COMPARATORS)] for side in SIDES}
-
-    def apertures_search():
-        return search(run, cells, seed, tap_volts, (base, span), vdd, jobs, "aperture",
-                      APERTURE_ROUNDS)
-
-    pending = pool.submit(apertures_search) if pool else None
-    if slots is None:
-        offsets, points, curve, curves = threshold_run(run, cells, seed, tap_volts, (base, span), vdd)
-    else:
-        with slots:
-            offsets, points, curve, curves = threshold_run(run, cells, seed, tap_volts, (base, span),
-                                                           vdd)
-    intervals, (data, edges, trials), unresolved = (pending.result() if pending
-                                                    else apertures_search())
+    # Each aperture round takes its own slot. The threshold run asks for one
+    # only after the first round has, so the short round goes first.
+    asked = threading.Event()
+    rounds = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    with rounds:
+        searching = rounds.submit(search, run, cells, seed, tap_volts, (base, span), vdd, jobs,
+                                  "aperture", APERTURE_ROUNDS, pool, asked)
+        while pool is not None and not (asked.is_set() or searching.done()):
+            asked.wait(0.5)
+        arguments = (run, cells, seed, tap_volts, (base, span), vdd)
+        found = (threshold_pool.submit(threshold_run, *arguments).result() if threshold_pool
+                 else threshold_run(*arguments))
+        offsets, points, curve, curves = found
+        intervals, (data, edges, trials), unresolved = searching.result()
 
     apertures = {}
     for side in SIDES:

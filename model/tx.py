@@ -199,7 +199,8 @@ def driver(run, pu=None, pd=None):
 def transitions(run, dc, pool=None):
     """The pattern run in chunks at the codes of dc, measured against its static levels.
 
-    pool, an executor, takes the chunks side by side; without one they run in turn.
+    The first chunk runs here and pool, an executor, takes the others beside
+    it; without one they run in turn.
     """
     def play(index, levels, fir):
         text = deck(run, dc["pu"], dc["pd"], levels, fir)[0]
@@ -209,10 +210,9 @@ def transitions(run, dc, pool=None):
         return data["time"], data["v(pad)"], levels, fir
 
     parts = chunks()
-    if pool is None:
-        played = [play(i, *part) for i, part in enumerate(parts)]
-    else:
-        played = [f.result() for f in [pool.submit(play, i, *part) for i, part in enumerate(parts)]]
+    others = [pool.submit(play, i, *part) for i, part in enumerate(parts[1:], 1)] if pool else []
+    played = [play(0, *parts[0])]
+    played += [f.result() for f in others] if pool else [play(i, *p) for i, p in enumerate(parts[1:], 1)]
     params = measure_runs(played, dc["levels"], dc["ohms"], dc["pu"], dc["pd"])
     params.update({k: dc[k] for k in ("pull_up", "pull_down", "vdd")})
     return params

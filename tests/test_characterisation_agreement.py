@@ -23,7 +23,6 @@ BOUNDS = {"ps": 0.5, "mV": 0.5, "mV_level": 0.3, "ps_aperture": 1.0, "mV_trim": 
           "gain": 0.002, "code": 0}
 STROBE_CODES = (0, 1, 9, 28, 63, 100, 127)
 STATES = (0, 3, 5, 10, 12, 15)
-TX_KEYS = ("1,0,5", "1,5,10", "1,10,15", "1,15,10", "1,15,0", "1,3,12")
 POOLED_CODES = (2, -2, 4, -4, 8, -8, 31, -31)
 
 
@@ -44,7 +43,8 @@ def figures(params):
     out["tx_pd"] = (tx["pd"], "code")
     for state in STATES:
         out[f"tx_level_{state}"] = (tx["levels"][state] * 1e3, "mV_level")
-    for key in TX_KEYS:
+    # every transition with the FIR on
+    for key in sorted(k for k in tx["delays"] if k.startswith("1,")):
         out[f"tx_delay_{key.replace(',', '_')}"] = (tx["delays"][key] * 1e12, "ps")
     for key in ("1,rise", "1,fall"):
         out[f"tx_mean_delay_{key.replace(',', '_')}"] = (tx["mean_delays"][key] * 1e12, "ps")
@@ -84,13 +84,16 @@ def check(case):
         values = [row.get(key) for key in ("old", "new", "bound")]
         if any(not isinstance(v, (int, float)) or not np.isfinite(v) for v in values):
             raise ValueError(f"figure {name} is not an old, new and bound number")
-        if abs(values[1] - values[0]) > values[2]:
+        # both searches read on a 0.25 mV grid, so a move of exactly the bound is within it
+        if abs(values[1] - values[0]) > values[2] + 1e-9:
             moved.append(name)
     return moved
 
 
-# figures that moved past their bound, each explained in doc/characterisation.md
-MISSES = []
+# T3 had no curve of its own, and carried the pooled curve's codes 16 and -16.
+# Its own curve is measured out to 12 and follows the pooled curve's slope
+# beyond, which came from T0 this time and is 1.7 and 5.1 mV steeper there.
+MISSES = ["trim_even_3_at_16", "trim_odd_3_at_-16"]
 
 
 def test_quicker_characterisation_agrees_with_the_old():

@@ -1,7 +1,10 @@
+import threading
+import time
+
 import numpy as np
 import pytest
 
-from model import channel, corner, link, sampler, strobe, tx
+from model import channel, characterise, corner, link, sampler, strobe, tx
 
 STEP = 20e-3
 
@@ -651,3 +654,26 @@ def test_strobe_deck_loads_each_clock_as_the_lane_does(tmp_path):
         model = [x for x in net_loads(model_deck, node) if x[0] == "c"]
         lane = [x for x in net_loads(lane_deck, f"xlane.{node}") if x[0] == "c"]
         assert model == lane == [("c", pytest.approx(0.15e-15, rel=1e-3, abs=0))]
+
+
+def test_run_slots_go_by_priority_then_order():
+    slots = characterise.Slots(1)
+    slots.acquire(0)
+    granted = []
+
+    def ask(priority, name):
+        slots.acquire(priority)
+        granted.append(name)
+        slots.release()
+
+    waiting = [threading.Thread(target=ask, args=args)
+               for args in ((2, "thresholds"), (1, "aperture"), (0, "chain"), (1, "aperture again"))]
+    for thread in waiting:
+        thread.start()
+        time.sleep(0.05)
+    slots.release()
+    for thread in waiting:
+        thread.join(5)
+    assert granted == ["chain", "aperture", "aperture again", "thresholds"]
+    with pytest.raises(ValueError):
+        characterise.Slots(0)

@@ -173,3 +173,6 @@ In the same CI run the logic bench's four-sigma case trained to done, but its ce
 
 ## Error-rate estimate and training lane used different driver levels
 The estimate builds its transmitter from the driver codes that the characterisation found (`model/centre.py`, `build()`), while the lane that training runs on takes the levels at the codes the logic trained (`AnalogLane.levels`). At ss the two differ by up to 3.7 mV, so the logic centres its thresholds on levels the estimate does not use. With the estimate built at the trained codes, a centring that searches the edges with the ladder base raised and lowered reaches log10 -10.22 at ss on the model, the same as ideal centring there (model runs on the ss corner of commit 73e6131). Neither that centring nor the estimate's fix is on the main line yet, because neither has been run through the lanes.
+
+## Own trim searches looked in the wrong window
+The first threshold run of the quicker characterisation at tt stopped with "phase 2, even comparator 1: the threshold lies outside -8.2 to 34.0 mV" (schematic, seed 1). A trim search of `eldwell/offset.py` is placed about the comparator's threshold in its latest phase, not its offset phase, and T1 had moved to code -6 in the phase before. Code 6 then lay 34 mV above the window's base. Each window is now taken for the code step from the comparator's latest code (`sampler.threshold_phases()`), and a unit test checks that every window holds its answer on comparators of 1.5 to 3.5 mV a code. The next run at tt finished, with every interval inside its window.
