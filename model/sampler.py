@@ -18,7 +18,6 @@ SIDES = ("even", "odd")
 PERIOD = 250e-12
 FIRST = 100e-12
 CYCLES = 7
-ROUNDS = 3
 # cycles before the trials, which start from an initial condition rather than a decision
 WARMUP = 1
 INPUT_OHMS = 25.0
@@ -26,8 +25,6 @@ PAD = 200e-15
 FLOP_D = 0.6e-15
 BUFFER = "BUFx4_ASAP7_75t_R"
 TRIM_MAX = 31
-STEP_AMPLITUDE = 0.010
-APERTURE_RANGE = (-40e-12, 120e-12)
 OFFSET_RANGE = 0.064
 
 # The step search finds the aperture of the comparators on T1 and T5 of each
@@ -263,17 +260,7 @@ def edge(side, j):
     return FIRST + (j + WARMUP) * PERIOD + (PERIOD / 2 if side == "odd" else 0.0)
 
 
-def level_inputs(side, values):
-    """Input held at values[j] around trial j, changed 110 ps before each edge."""
-    values = [values[len(values) // 2]] * WARMUP + list(values)
-    points = [(0.0, values[0])]
-    for j in range(1, len(values)):
-        at = edge(side, j - WARMUP) - 110e-12
-        points += [(at - 5e-12, values[j - 1]), (at + 5e-12, values[j])]
-    return points
-
-
-def step_inputs(side, threshold, steps, amplitude=STEP_AMPLITUDE):
+def step_inputs(side, threshold, steps, amplitude):
     """Input stepping from below to above threshold at edge + steps[j] in trial j."""
     low, high = threshold - amplitude, threshold + amplitude
     points = [(0.0, low)]
@@ -325,14 +312,15 @@ def trial_points(low, high):
     return low + (high - low) * np.arange(1, CYCLES + 1) / (CYCLES + 1)
 
 
-def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=ROUNDS, pool=None,
+def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=APERTURE_ROUNDS, pool=None,
            asked=None):
-    """Thresholds or apertures of every comparator, runs of seven trials each.
+    """Apertures of the comparators, runs of seven trials each.
 
-    jobs[side][k] is ("level", trim, low, high) for a threshold search,
-    ("aperture", centre, low, high, amplitude) for an aperture search with
-    steps of amplitude either side of centre, or ("park", volts) for a
+    jobs[side][k] is ("aperture", centre, low, high, amplitude) for a search
+    with steps of amplitude either side of centre, or ("park", volts) for a
     comparator held at a level that it decides the same way every cycle.
+    pool, an executor, takes the runs, and asked (an event) is set once the
+    first run has asked it for a slot.
     """
     intervals = {side: [list(job[2:4]) if job[0] != "park" else None for job in jobs[side]]
                  for side in SIDES}
@@ -352,12 +340,8 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=ROUNDS, 
                 low, high = intervals[side][k]
                 trials = trial_points(low, high)
                 trials_used[(side, k)] = trials
-                if job[0] == "level":
-                    trims[side].append(job[1])
-                    inputs[side].append(level_inputs(side, trials))
-                else:
-                    trims[side].append(0)
-                    inputs[side].append(step_inputs(side, job[1], trials, *job[4:5]))
+                trims[side].append(0)
+                inputs[side].append(step_inputs(side, job[1], trials, job[4]))
         text = comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop)
         folder = run.folder / "comparator" / f"{name}_{round_}"
         if pool is None:
@@ -377,7 +361,7 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=ROUNDS, 
                     continue
                 low, high = intervals[side][k]
                 try:
-                    intervals[side][k] = list(narrow(low, high, answers[k], job[0] == "level"))
+                    intervals[side][k] = list(narrow(low, high, answers[k], rising=False))
                 except SamplerError as err:
                     # Below about a millivolt the kickback of the other comparators on the
                     # shared taps moves the threshold from cycle to cycle, so a later run

@@ -531,13 +531,16 @@ def test_aperture_from_the_tie_and_the_input_lag():
     t = np.arange(0, 2.5e-9, 0.25e-12)
     side, threshold = "even", 0.1
     trials = sampler.trial_points(10e-12, 30e-12)
-    # the pin follows the source 3 ps late
-    points = sampler.step_inputs(side, threshold, trials)
-    source = np.interp(t - 3e-12, [p[0] for p in points], [p[1] for p in points])
-    data = {"time": t, "v(ine0)": source}
     edges = np.array([sampler.edge(side, j) + 15e-12 for j in range(sampler.CYCLES)])
-    aperture = sampler.aperture_time(data, side, 0, threshold, 20e-12, trials, edges)
-    assert aperture == pytest.approx(20e-12 + 3e-12 - 15e-12, abs=0.3e-12)
+    # the pin follows the source 3 ps late, for steps about the threshold or
+    # about a tap 8 mV above it, whose 2 ps edge crosses the threshold 0.31 ps early
+    for centre, amplitude, early in ((threshold, 0.010, 0.0),
+                                     (threshold + 0.008, sampler.APERTURE_AMPLITUDE, 0.31e-12)):
+        points = sampler.step_inputs(side, centre, trials, amplitude)
+        source = np.interp(t - 3e-12, [p[0] for p in points], [p[1] for p in points])
+        data = {"time": t, "v(ine0)": source}
+        aperture = sampler.aperture_time(data, side, 0, threshold, 20e-12, trials, edges)
+        assert aperture == pytest.approx(20e-12 + 3e-12 - early - 15e-12, abs=0.05e-12)
 
 
 FAKE_FLOP = """.subckt DFFHQNx1_ASAP7_75t_R vss vdd clk d qn

@@ -53,11 +53,15 @@ The apertures of T1 and T5 are found as before, by stepping the input through th
 
 ## Cost
 
-CPU time is that of the ngspice runs (children of the process). Wall time is for the whole characterisation with two runs at a time. The machine is shared, so the figures move with its load.
+CPU time is that of the ngspice runs (children of the process). Wall time is for the whole characterisation with two runs at a time. The machine is shared with other jobs, and the same tt characterisation took 428 and 583 CPU s at a load of about 4 and 8, so figures from different rows compare only roughly.
 
 | Corner | Before, CPU s | Before, wall s | After, CPU s | After, wall s |
 |--------|---------------|----------------|--------------|---------------|
 | tt | 540 | 324 | 428 | 280 |
+| ss | 601 | 332 | 517 | 320 |
+| ff | 723 | 425 | 512 | 347 |
+
+At tt the runs take about 35 s (driver), 58 and 74 s (transmitter chunks), 10 s (channel), 91 s (strobe path), 107 s (threshold run) and 38 s for each of the two aperture runs. A characterisation therefore still costs about 7 CPU minutes. The transmitter, the strobe path and the comparators each need a cheaper measurement, not only a shorter schedule, to come near 3 CPU minutes.
 
 ## Agreement with the characterisation it replaced
 
@@ -74,4 +78,19 @@ CPU time is that of the ngspice runs (children of the process). Wall time is for
 | Pooled trim shifts | 8 | 0.93 mV |
 | T3 at ±16 | 2 | 5.1 mV (listed miss) |
 
+The same comparison at ss (not committed as a case) moves two figures past their bounds besides the T3 pair: the offsets of T0 on both sides read 1.0 mV lower than before. At ss the strobe delays move by up to 0.26 ps (code 100), so a settling error of the two-period code windows there is within the 0.5 ps bound but not negligible.
+
 The two listed misses compare T3's direct point at 16 or -16 from the old pooled curve with T3's own curve, which is measured to 12 and follows the pooled curve's shape beyond it. The pooled points at ±16 now come from T0, whose step there is steeper.
+
+## Effect on training at tt
+
+We trained pam_core around four versions of the tt corner with `benches/link.py --params` (model figures, 131,072 symbols, seed 1). The first is the characterisation of 092e9d8 and the last is this one. The middle two swap one change at a time: the new comparator measurement read with the pooled curve only, and the old measurement with the new own curves added.
+
+| Corner | Words to done | Skew | Trims, even T0 to T6 | Trims, odd T0 to T6 | model_ber (log10) | Eye, even and odd (mV) |
+|--------|---------------|------|----------------------|---------------------|-------------------|------------------------|
+| Old | 12,267 | 4 | -2 -5 1 3 1 -2 -2 | 0 -4 -2 0 -3 -4 0 | -6.28 | 16.75, 18.76 |
+| New, pooled curve only | 12,194 | 4 | -1 -4 1 4 1 -2 -2 | 0 -4 -2 -1 -2 -4 0 | -5.99 | 16.84, 18.98 |
+| Old, own curves added | 15,563 | 2 | -2 -4 1 2 1 -2 -2 | 0 -3 -2 1 -3 -4 0 | -5.67 | 16.75, 18.99 |
+| New | 15,546 | 2 | -1 -4 1 3 1 -2 -2 | 0 -2 -2 0 -2 -4 0 | -6.22 | 16.84, 18.90 |
+
+The 0.25 to 0.5 mV moves of the offsets shift some trims by one code. The own curves move the skew code from 4 to 2 and lengthen training by about 3,300 word clocks. The error-rate estimate moves by up to 0.6 decades between these cases and misses its row (-12) in every one. `signoff sim signoff/eldwell-pam.toml link --corner tt` on this version gives the last row.
