@@ -53,11 +53,11 @@ The apertures of T1 and T5 are found as before, by stepping the input through th
 
 ## Cost
 
-CPU time is that of the ngspice runs (children of the process). Wall time is for the whole characterisation with two runs at a time. The machine is shared with other jobs, and the same tt characterisation took 428 and 583 CPU s at a load of about 4 and 8, so figures from different rows compare only roughly.
+CPU time is that of the ngspice runs (children of the process). Wall time is for the whole characterisation with two runs at a time. The machine is shared with other jobs, and the same characterisation took 428 to 583 CPU s at tt as the load moved between about 4 and 8, so only runs made one after the other compare well. Each row below is such a pair.
 
 | Corner | Before, CPU s | Before, wall s | After, CPU s | After, wall s |
 |--------|---------------|----------------|--------------|---------------|
-| tt | 540 | 324 | 428 | 280 |
+| tt | 581 | 312 | 545 | 292 |
 | ss | 601 | 332 | 517 | 320 |
 | ff | 723 | 425 | 512 | 347 |
 
