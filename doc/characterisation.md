@@ -61,7 +61,7 @@ CPU time is that of the ngspice runs (children of the process). Wall time is for
 | ss | 601 | 332 | 517 | 320 |
 | ff | 723 | 425 | 512 | 347 |
 
-At tt the runs take about 35 s (driver), 58 and 74 s (transmitter chunks), 10 s (channel), 91 s (strobe path), 107 s (threshold run) and 38 s for each of the two aperture runs. A characterisation therefore still costs about 7 CPU minutes. The transmitter, the strobe path and the comparators each need a cheaper measurement, not only a shorter schedule, to come near 3 CPU minutes.
+At tt the runs take about 35 s (driver), 58 and 74 s (transmitter chunks), 10 s (channel), 91 s (strobe path), 107 s (threshold run) and 38 s for each of the two aperture runs. A characterisation therefore still costs 7 to 9 CPU minutes. The transmitter, the strobe path and the comparators each need a cheaper measurement, not only a shorter schedule, to come near 3 CPU minutes.
 
 ## Agreement with the characterisation it replaced
 
