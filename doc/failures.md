@@ -182,3 +182,6 @@ To shorten the strobe bench's loaded run we tried sampling codes 0 and 127 alone
 
 ## Strobe delay steps at a 2 ps maximum step
 With a 2 ps maximum step instead of a 1 ps step the strobe bench takes about half the time, and its rows move by at most 0.9 ps (range) and 0.23 ps (largest and smallest step) at tt, ss and ff. Single delay steps move by up to 0.17 ps at ss and 0.30 ps at tt, but at ff three of them move by 0.31 to 0.38 ps (codes 55 to 56, 63 to 64 and 79 to 80), which `tests/test_strobe.py` keeps as an expected failure against a 0.3 ps bound. The recorded runs are in `tests/cases/strobe/`.
+
+## Own trim searches looked in the wrong window
+The first threshold run of the quicker characterisation at tt stopped with "phase 2, even comparator 1: the threshold lies outside -8.2 to 34.0 mV" (schematic, seed 1). A trim search of `eldwell/offset.py` is placed about the comparator's threshold in its latest phase, not its offset phase, and T1 had moved to code -6 in the phase before. Code 6 then lay 34 mV above the window's base. Each window is now taken for the code step from the comparator's latest code (`sampler.threshold_phases()`), and a unit test checks that every window holds its answer on comparators of 1.5 to 3.5 mV a code. The next run at tt finished, with every interval inside its window.
