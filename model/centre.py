@@ -133,7 +133,7 @@ def centre_trims(params, transmission, response, levels, cycles, settings):
                 low = (j - 1) // 2
                 centre = (values[sent == low + 1].min() + values[sent == low].max()) / 2
                 wanted = centre - taps[j]
-            trims.append(sampler.best_trim(params["sampler"], offsets[j], wanted))
+            trims.append(sampler.best_trim(params["sampler"], offsets[j], wanted, side, j))
     return trims
 
 
@@ -255,7 +255,7 @@ class Side:
         starts = {}
         for j in DATA:
             starts[j] = sampler.best_trim(params["sampler"], offsets[j],
-                                          eye_centre(values, self.sent, j) - taps[j])
+                                          eye_centre(values, self.sent, j) - taps[j], side, j)
             trims[7 * s + j] = starts[j]
 
         # only one comparator's threshold moves at a time, so only its column is worked out again
