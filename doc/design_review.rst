@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
-A second reading of the plan added cases C1 to C5. The last column names the test or run that
+A second reading of the plan added cases C1 to C5, the review of the first transistor lane
+added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11 and
+M12 are covered here. The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
 of ``signoff/pending``.
 
@@ -32,8 +34,8 @@ of ``signoff/pending``.
      - ``odt`` on the strobe pad, receiver referenced to the strobe's own filtered mean, 4-bit
        receiver trim and 3-bit ``ck_odd`` skew trained from separate even and odd windows.
      - ``duty`` bench, row ``strobe_duty`` (worst over seeds 1 to 8 after trim and skew, every
-       corner). The sequencer's skew and trim search is in ``pam_train``. ``prbs`` at ss and ff
-       with trained codes is pending.
+       corner). The sequencer's skew and trim search is in ``pam_train``, and ``prbs`` holds the
+       lane with the trained codes at tt, ss and ff.
    * - R3
      - A PMOS-input StrongARM resets its outputs low, which forces a NAND SR latch to 11 in every
        reset, and sampling on the opposite edge leaves about 50 ps at ss.
@@ -47,14 +49,17 @@ of ``signoff/pending``.
      - Input pair of parallel unit devices, trim of about 4 sigma, decision time checked at
        full trim.
      - ``strongarm`` bench, rows ``comparator_trim_range``, ``comparator_trim_step`` and
-       ``comparator_settle`` (settling at trim +31 and -31). The ``offset`` bench is not built yet.
+       ``comparator_settle`` (settling at trim +31 and -31). ``offset`` bench at ss (seeds 1 to 8,
+       112 comparators, trims found by ``pam_core`` in Icarus), rows ``offset_after_trim`` and
+       ``offset_samples``.
    * - R5
      - ngspice draws random values in netlist order, so the same comparator gets different
        offsets in the ADC bench and in the lane.
      - blocking
      - Each device's ``delvtrand`` comes from a hash of the seed and its hierarchical instance
        name.
-     - ``tests/test_mismatch.py``. ``eye_agreement`` is not built yet.
+     - ``tests/test_mismatch.py``, and ``eye_agreement`` at every corner, where the lane's
+       comparators carry the draws that the characterisation trained on.
    * - R6
      - At the match point each millivolt of ZQ comparator offset is 0.57 % of impedance, so an
        untrimmed comparator breaks 10 % in a quarter to a half of parts.
@@ -78,7 +83,8 @@ of ``signoff/pending``.
      - Spare codes at each end, FAIL on a range end or a window under four codes, PRBS check
        needing lock and 64 words.
      - FAIL cases of the cocotb tests on a test stand-in of the lane (open and shorted ZQ, no
-       strobe, short window). The ``logic`` bench around the link model is not running yet.
+       strobe, short window), and the ``logic`` bench around the link model of tt (open and
+       shorted ``zq``, no strobe, a channel too lossy to train), row ``logic_bench``.
    * - R9
      - With the register block gated, idle can never be left, and an enable from the word clock
        cuts runt pulses into the 4 GHz clocks.
@@ -98,8 +104,8 @@ of ``signoff/pending``.
        scale. A skewed neighbour adds 19 mV of far-end crosstalk.
      - minor
      - 50 mV eye budget, FIR off or 3/15, neighbour launched on the victim's clock.
-     - The lane launches its neighbour on the victim's clock. ``model_ber`` and the crosstalk
-       sweep are not built yet.
+     - The neighbour is another DQ through an identical driver (see M11). ``model_ber`` at ss,
+       the worst eye printed by ``link``, and the skew sweep of ``make skew``.
    * - C1
      - The strobe carries no word mark, so ``rx_gearbox`` may group 16 symbols from any of the
        eight strobe cycles of a word. The PRBS checker locks at any offset, so every row passes
@@ -184,7 +190,8 @@ of ``signoff/pending``.
      - major
      - Decoded windows with transmission-gate branches, matched main and post predrivers.
      - ``driver`` bench, row ``tx_crossing_spread`` (at most 10 ps, every corner). The link model
-       takes its edges from a transient of serialiser and driver (not running yet).
+       takes every transition's crossing delay and edge shape from a transient of serialisers and
+       driver at its corner (``model/tx.py``).
    * - L5
      - Block figures were printed but never judged, and the driver bench sampled at a fixed time.
      - major
@@ -199,3 +206,51 @@ of ``signoff/pending``.
      - Flip-flops replaced by timed sources and pin loads, 2 ps maximum step, shorter tail.
      - The lane prints ``cpu_s_per_bit``. The serialiser handoff stays covered by the ``ser4to1``
        bench with kit flip-flops.
+   * - M1
+     - The error-rate estimate built its transmitter from the codes that the characterisation
+       found, while training and the lane use the codes the logic trained (up to 3.7 mV apart at
+       ss), and it dropped the ``fir`` code.
+     - blocking
+     - The estimate, the training model and the lane's eye comparison take the driver's levels at
+       the trained codes and FIR setting from one function (``model.link.Driver``).
+     - ``tests/test_model_lane.py::test_estimate_builds_its_driver_at_the_trained_codes`` on a
+       corner whose trained codes differ from the characterised ones, and ``model_ber``.
+   * - M2
+     - The trim shift came from one curve pooled over T0, T2, T3, T4 and T6, so the data
+       comparators T1 and T5, whose centring trims decide the estimate, had no trim point of
+       their own.
+     - major
+     - T1, T3 and T5 of both ADCs get their own curve, measured at codes -12, -6, 6 and 12 in
+       the characterisation's threshold run. The training model and the estimate use it.
+     - ``tests/test_model_stages.py::test_unequal_own_steps_give_unequal_thresholds_in_both_orders``
+       and ``test_garbled_own_trim_curves_fail``, ``model_ber``.
+   * - M10
+     - The impedance bench measured the driver after a calibration that ended in FAIL, at its
+       reset codes, against rows that say "after calibration".
+     - major
+     - The bench exits with an error and prints no impedance unless ZQ calibration ended in done.
+     - ``tests/test_impedance.py::test_bench_fails_when_calibration_ends_in_fail``, and the
+       impedance rows at every corner.
+   * - M11
+     - The neighbour was launched at the victim's clock edge through 50 ohm with 20 ps ramps, so
+       it led the victim's pad by the driver's delay (76 ps at ss). That is neither another DQ
+       of the byte nor its worst case.
+     - major
+     - The neighbour is another of our DQs: its own symbols through the same FIR into an
+       identical driver's impedance, edges of our driver and each transition crossing when
+       our driver would, plus a skew, into a pad and the odt's impedance. ``link`` trains and
+       estimates at the worst skew within the byte's ±15 ps, and the transistor lane runs the
+       aligned case.
+     - ``link`` prints ``skew_ps`` and ``ber_log10`` there at every corner (``model_ber`` at ss).
+       ``make skew CORNER=ss`` writes the estimate against skew over ±0.5 UI to
+       ``doc/skew_ss.md``. Model tests of the neighbour's timing, amplitude and edge shape, and of
+       the worst-skew choice in both orders.
+   * - M12
+     - The reference centring chose its phase by the widest eye over 8,192 symbols, worth 1.3
+       decades against the lowest estimate over the whole pattern at ss.
+     - minor
+     - The reference centring searches on a short pattern and then refines delay, skew, receiver
+       trim and data thresholds by the estimate over all 131,072 symbols.
+     - ``link`` prints ``ber_log10_ideal`` beside ``ber_log10`` and each data threshold's
+       distance from its eye centre (``centre_error_*_mv``) at every corner.
+       ``tests/test_model_lane.py::test_refinement_trims_a_data_threshold_back_to_its_eye_centre``.
