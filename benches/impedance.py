@@ -390,7 +390,6 @@ def measure(bench):
     logic = bench.calibrate(tables)
     figures["trim_table_ones"] = sum(trim_table)
 
-    zq_done = 0
     if logic["stop_reason"] == 1:
         trim = logic["zq_trim"]
         codes = [trim] + [c for c in (0 | 32,) + STEP_CODES if c != trim]
@@ -412,11 +411,16 @@ def measure(bench):
         if logic["stop_reason"] == 2:
             tables.update(pd=bench.node_table("pd_table", 1, logic["zq_pu"]), pd_pu=logic["zq_pu"])
             logic = bench.calibrate(tables)
-            zq_done = int(logic["stop_reason"] == 3)
-    if logic["stop_reason"] not in (3, 4):
-        raise BenchError(f"ZQ calibration stopped without done or FAIL (reason {logic['stop_reason']})")
+
+    # The rows hold the driver and termination after calibration, so a FAIL
+    # leaves nothing to measure: the reset codes would pass for calibrated ones.
+    if logic["stop_reason"] == 4:
+        raise BenchError(f"ZQ calibration ended in FAIL (status 0x{logic['status']:02X}, pull-up "
+                         f"{logic['zq_pu']}, pull-down {logic['zq_pd']}), so there is no calibrated impedance")
+    if logic["stop_reason"] != 3:
+        raise BenchError(f"ZQ calibration stopped without done (reason {logic['stop_reason']})")
     figures.update(zq_pu=logic["zq_pu"], zq_pd=logic["zq_pd"], zq_trim=logic["zq_trim"],
-                   zq_done=zq_done, zq_status=logic["status"], zq_words=logic["words"])
+                   zq_done=1, zq_status=logic["status"], zq_words=logic["words"])
     figures["zq_pin_mv"] = pu_table[logic["zq_pu"]] * 1e3
     if "pd" in tables:
         figures["zq_inner_mv"] = tables["pd"][logic["zq_pd"]] * 1e3

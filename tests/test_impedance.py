@@ -1,3 +1,4 @@
+import importlib.util
 import re
 from pathlib import Path
 
@@ -270,3 +271,73 @@ def test_missing_or_garbled_tables_fail(zq_bench):
     with pytest.raises(rtl.RtlError):
         zq_run(zq_bench, trim_table=CASES / "trim_offset_3p3.txt",
                pu_table=CASES / "pull_up_4mv_a_code.txt", trip_uv=350000, trip_trim=34)
+
+
+# the bench refuses a calibration that ended in FAIL
+
+SPEC = importlib.util.spec_from_file_location("impedance_bench", ROOT / "benches" / "impedance.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+def table_volts(name):
+    return [int(line) * 1e-6 for line in (CASES / name).read_text().split()]
+
+
+class TableBench(bench.Bench):
+    """The bench with its replica simulations answered from the ZQ case tables, and the logic in Icarus."""
+
+    def __init__(self, folder, pull_up):
+        super().__init__("", "", "", folder, 0.7, 1)
+        self.pull_up = pull_up
+        self.measured = []
+
+    def node_table(self, name, sel, fixed):
+        return table_volts(self.pull_up if sel == 0 else "pull_down_4mv_a_code.txt")
+
+    def trim_table(self):
+        return [int(b) for b in (CASES / "trim_offset_3p3.txt").read_text().split()]
+
+    def trips(self, codes, windows, pu):
+        return {code: (0.350, 0.2e-3, 0.350 - 0.5e-3 * impedance.trim_value(code)) for code in codes}
+
+    def driver(self, pu, pd):
+        self.measured.append(("driver", pu, pd))
+        return {"l0_fir_p111": (50.5, 0.064), "l3_fir_p000": (49.0, 0.31)}
+
+    def termination(self, pd):
+        self.measured.append(("termination", pd))
+        return np.array([48.8, 49.9]), np.array([0.1, 0.2])
+
+    def return_loss(self, pd):
+        self.measured.append(("return_loss", pd))
+        return {"level0": (16.2, 4e9), "level1": (15.4, 3.9e9)}
+
+
+def test_bench_measures_on_the_codes_of_a_calibration_that_ended_in_done(tmp_path):
+    replica = TableBench(tmp_path, "pull_up_4mv_a_code.txt")
+    figures = bench.measure(replica)
+    assert (figures["zq_done"], figures["zq_pu"], figures["zq_pd"], figures["zq_trim"]) == (1, 13, 18, 35)
+    assert replica.measured == [("driver", 13, 18), ("termination", 18), ("return_loss", 18)]
+    assert (figures["driver_min_ohm"], figures["driver_max_ohm"]) == (49.0, 50.5)
+    assert figures["return_loss_db"] == 15.4
+
+
+def test_bench_fails_when_calibration_ends_in_fail(tmp_path, monkeypatch, capsys):
+    # a shorted zq pin never reaches the trip, and the logic ends in FAIL in the pull-up state
+    replica = TableBench(tmp_path, "pull_up_shorted.txt")
+    with pytest.raises(bench.BenchError, match="FAIL"):
+        bench.measure(replica)
+    assert replica.measured == []
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "netlists", lambda signoff_netlist: ("", ""))
+    monkeypatch.setattr(bench, "Bench", lambda *args: TableBench(tmp_path / "main", "pull_up_shorted.txt"))
+    assert bench.main([]) != 0
+    printed = capsys.readouterr()
+    assert "ohm" not in printed.out and "return_loss" not in printed.out
+    assert "FAIL" in printed.err
