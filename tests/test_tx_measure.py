@@ -1,3 +1,6 @@
+import csv
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -209,3 +212,13 @@ def test_median_delay_skips_a_missing_crossing():
     assert tx.median_delay(t, flat, edges, starts, ends) == pytest.approx(30e-12, abs=0.6e-12)
     with pytest.raises(WaveError):
         tx.median_delay(t, np.zeros_like(v), edges, starts, ends)
+
+
+# the shortened driver bench against the one it replaced
+
+def test_shorter_driver_run_gives_the_old_figures_at_ss():
+    with open(Path(__file__).resolve().parent / "cases" / "bench_cost" / "driver_ss.csv") as table:
+        rows = list(csv.DictReader(table))
+    assert {row["figure"] for row in rows} >= {"crossing_spread_ps", "level_error_mv", "clock_to_pad_ps"}
+    for row in rows:
+        assert abs(float(row["new"]) - float(row["old"])) <= float(row["bound"]), row["figure"]
