@@ -29,7 +29,10 @@ WORKERS = 2
 BASE, SPAN = 9, 9
 
 # untrimmed thresholds to 0.25 mV over +-64 mV, trim shifts to 0.27 mV or
-# finer, trimmed thresholds to 0.25 mV over +-32 mV
+# finer, trimmed thresholds to 0.25 mV over +-32 mV. The ranges stay as they
+# are although they are wide: a comparator's threshold depends a little on the
+# inputs that came before, and a trimmed search over +-16 mV in 7 decisions
+# moved residuals by up to 0.5 mV at the same resolution.
 OFFSET_RANGE, OFFSET_DECISIONS = 0.064, 9
 TRIM_DECISIONS = 9
 RESIDUAL_RANGE, RESIDUAL_DECISIONS = 0.032, 8

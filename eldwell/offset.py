@@ -27,9 +27,12 @@ READ = 175e-12
 # so that it decides the same way every cycle and kicks its tap the same way.
 PARK = 0.020
 RUN_TIMEOUT = 3600
-# The comparator characterisation steps at 2 ps at most. At 4 ps the 112
+# The comparator characterisation steps at 4 ps at most. Against 2 ps the 112
 # untrimmed offsets of seeds 1 to 8 at ss moved by 0.25 mV at most (0.09 mV
 # rms) and the trimmed ones by 0.5 mV at most, for a third less CPU time.
+# A run at 8 ps, with the untrimmed search over +-32 mV in 8 decisions, moved
+# them by up to 1.5 mV and the logic chose six other trims, so the step stays
+# at 4 ps. At 16 ps the planned stops fail.
 MAX_STEP = 4e-12
 
 # logic run: the model's comparator noise, as in the logic bench
@@ -399,6 +402,10 @@ class OffsetLane(AnalogLane):
     """
 
     def __init__(self, sampler_params, vdd, seed=1, noise_mv=NOISE_MV):
+        # The ladder table comes as nested lists from JSON. Held as one array,
+        # it is not converted again for every symbol of a calibration word,
+        # which took four fifths of the offset state's run time.
+        sampler_params = {**sampler_params, "ladder": np.asarray(sampler_params["ladder"], dtype=float)}
         self.params = {"sampler": sampler_params, "tx": {"vdd": float(vdd)}}
         self.rng = np.random.default_rng(seed)
         self.noise = noise_mv * 1e-3
