@@ -1,5 +1,6 @@
 """Offset search, residual offsets and their figures, with behavioural comparators of known threshold."""
 
+import csv
 import importlib.util
 import json
 from pathlib import Path
@@ -355,3 +356,16 @@ def test_figures_count_only_comparators_the_logic_finished():
 def test_figures_need_a_seed():
     with pytest.raises(bench.BenchError):
         bench.summary([])
+
+
+# the shorter residual search against the bench it replaced
+
+def test_shorter_residual_search_gives_the_old_offsets_at_ss():
+    with open(Path(__file__).resolve().parent / "cases" / "bench_cost" / "offset_ss.csv") as table:
+        rows = list(csv.DictReader(table))
+    assert len(rows) == 112
+    for row in rows:
+        where = f"seed {row['seed']} {row['side']} {row['comparator']}"
+        assert row["old_trim"] == row["new_trim"], where
+        assert abs(float(row["new_offset_mv"]) - float(row["old_offset_mv"])) <= 0.3, where
+        assert abs(float(row["new_residual_mv"]) - float(row["old_residual_mv"])) <= 0.3, where
