@@ -2,9 +2,11 @@
 """Transistor lane bench: PRBS7 PAM4 from the RTL through serialisers, driver, pads and channel into both ADCs."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -42,6 +44,11 @@ WORDS = 9
 IDLE_CYCLES = 6
 TAIL = 0.8e-9
 MAX_STEP = 2e-12
+CHUNKS = 2
+LEAD = 2.5e-9
+NEIGHBOUR_SEED = 7
+KNOT_TOLERANCE = 0.02
+SKEW_WINDOW = 60e-12
 # The comparators carry the draws that the characterisation used, so their
 # trained trims meet the same offsets; the other blocks stay nominal as in the model
 MISMATCH_SEED = 1
@@ -60,16 +67,6 @@ def bits(value, width):
 
 def pwl(points):
     return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
-
-
-def stepped(times, values, edge=EDGE):
-    """PWL points of a stepped waveform whose value k is centred on times[k]."""
-    points = [(0.0, values[0])]
-    for t, previous, value in zip(times[1:], values[:-1], values[1:]):
-        if value != previous:
-            points.append((t - edge / 2, previous))
-            points.append((t + edge / 2, value))
-    return points
 
 
 def code_nodes(codes):
@@ -156,7 +153,7 @@ def ladder_taps(header, cells, codes, folder):
     return taps
 
 
-def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps):
+def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps, output="lane"):
     n = code_nodes(codes)
     hi = "vdd_bench"
     vdd = codes["vdd"]
@@ -197,12 +194,13 @@ def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps):
              + ["ck_even", "ck_odd", "vdd_ser", "vdd_drv", "vdd_rx", "vdd_stb", "0"])
     b.append("xlane " + " ".join(ports) + " lane")
 
-    b.append("* data channel with the neighbour launched on the victim's clock")
+    b.append("* data channel and the neighbour DQ, its driver as open-circuit levels behind its mean impedance")
     b.append("xch_dq dq_tx dq_rx nb_in nb_out 0 channel")
-    nb_times, nb_levels = neighbour
-    b.append(f"vnb nb_src 0 pwl({pwl(stepped(nb_times, [vdd * l / 3 for l in nb_levels]))})")
-    b.append("rnb nb_src nb_in 50")
-    b.append("rnb_end nb_out 0 50")
+    b.append(f"vnb nb_emf 0 pwl({pwl(neighbour['points'])})")
+    b.append(f"rnb nb_emf nb_in {neighbour['source_ohms']:.4f}")
+    b.append("xpad_nb_in nb_in 0 pad")
+    b.append("xpad_nb_out nb_out 0 pad")
+    b.append(f"rnb_end nb_out 0 {neighbour['odt_ohms']:.4f}")
 
     b.append("* forwarded strobe through its own channel copy")
     b.append(clock_source("dqs", T0 - EDGE / 2, STROBE_PERIOD))
@@ -223,7 +221,7 @@ def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps):
     b.append(f"cflops_even ck_even 0 {7 * flop['clock_pin']:.4g}")
     b.append(f"cflops_odd ck_odd 0 {7 * flop['clock_pin']:.4g}")
 
-    saved = (["v(dq_rx)", "v(dq_tx)", "v(ck_even)", "v(ck_odd)", "v(dqs_rx)"]
+    saved = (["v(dq_rx)", "v(dq_tx)", "v(nb_in)", "v(ck_even)", "v(ck_odd)", "v(dqs_rx)"]
              + [f"v(qe{k})" for k in range(7)] + [f"v(qo{k})" for k in range(7)]
              + [f"v(xlane.t{k})" for k in range(7)]
              + [f"i({s})" for s in SUPPLIES.values()]
@@ -238,7 +236,8 @@ def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps):
     b.append("set wr_vecnames")
     b.append("save " + " ".join(saved))
     b.append("run")
-    b.append("wrdata lane.dat " + " ".join(saved))
+    b.append("rusage all")
+    b.append(f"wrdata {output}.dat " + " ".join(saved))
     b.append(".endc")
     b.append(".end")
     parts.append("\n".join(b))
@@ -279,46 +278,256 @@ def netlists(signoff_netlist=None):
     return spice.resolve_includes(text), spice.resolve_includes(text + parents)
 
 
+def neighbour_drive(params, fir, levels, t_first):
+    """Open-circuit voltage of the neighbour DQ as a function of lane time.
+
+    The neighbour holds its first level before its first symbol and its last
+    after. Each change of driver state is shaped by the measured edge and
+    crosses its mid level when our own driver would cross for the same
+    transition after that symbol's boundary.
+    """
+    drive = params["tx"]
+    emf = tx.emf(drive)
+    held = list(levels) + [levels[-1]] * 2
+    states = tx.states_of(held, fir, previous=held[0])
+    before = [tx.state(held[0], held[0], fir)] + states[:-1]
+    steps, centres = [], []
+    for n, (a, b) in enumerate(zip(before, states)):
+        if a != b:
+            steps.append(emf[b] - emf[a])
+            centres.append(t_first + n * UI + tx.delay(drive, fir, a, b))
+    grid = np.asarray(drive["edge_time"], dtype=float)
+    rise = np.asarray(drive["edge_rise"], dtype=float)
+    fall = np.asarray(drive["edge_fall"], dtype=float)
+
+    # Knots only where the edge bends, because every PWL corner is a forced time point. They sit
+    # on whole picoseconds, as the clocks' corners do: a chunk stopped with a time step too small
+    # at a knot 0.3 ps off that grid.
+    offsets = {direction: grid[measure.simplified_knots(grid, shape, KNOT_TOLERANCE)]
+               for direction, shape in ((True, rise), (False, fall))}
+    knots = np.unique(np.round(np.concatenate(
+        [centre + offsets[step > 0] for step, centre in zip(steps, centres)]) * 1e12) * 1e-12)
+
+    def volts(times):
+        return measure.edge_sum(times, emf[before[0]], steps, centres, grid, rise, fall)
+
+    return knots, volts, states
+
+
+def neighbour_points(knots, volts, start, stop):
+    """PWL points of the neighbour for a chunk that starts at lane time start."""
+    inside = knots[(knots > start + 0.5e-12) & (knots < stop)]
+    inside = np.round((inside - start) * 1e12) * 1e-12 + start
+    times = np.concatenate([[start], inside])
+    return list(zip(times - start, volts(times)))
+
+
+def skew_edges(params, fir, symbols, neighbour, t_first):
+    """Symbols at which both DQs step by two levels or more, with each line's mid level and direction."""
+    drive = params["tx"]
+    levels = drive["levels"]
+    victim = tx.states_of(symbols, fir, previous=0)
+    victim_before = [tx.state(0, 0, fir)] + victim[:-1]
+    other = tx.states_of(neighbour, fir, previous=neighbour[0])
+    other_before = [tx.state(neighbour[0], neighbour[0], fir)] + other[:-1]
+    edges = []
+    for n in range(1, len(symbols)):
+        if abs(symbols[n] - symbols[n - 1]) < 2 or abs(neighbour[n] - neighbour[n - 1]) < 2:
+            continue
+        a, b = victim_before[n], victim[n]
+        c, d = other_before[n], other[n]
+        expected = t_first + n * UI + tx.delay(drive, fir, a, b)
+        edges.append((expected, (levels[a] + levels[b]) / 2, levels[b] > levels[a],
+                      (levels[c] + levels[d]) / 2, levels[d] > levels[c]))
+    return edges
+
+
+def chunk_plan(n_symbols, t_first, count):
+    """Start cycle, stop time and first owned symbol of every chunk, in lane time.
+
+    One chunk is the whole lane from the first idle cycle. With more, the
+    checked symbols are shared out and each chunk starts whole clock cycles
+    early enough to have LEAD of settling before its first own symbol, the
+    first chunk's own symbols starting with the preamble.
+    """
+    if count < 1 or count > (n_symbols - PREAMBLE) // 16:
+        raise measure.MeasureError(f"cannot share {n_symbols - PREAMBLE} checked symbols among {count} chunks")
+    owned = [PREAMBLE + round(k * (n_symbols - PREAMBLE) / count) for k in range(count)] + [n_symbols]
+    owned[0] = 0
+    plan = []
+    for k in range(count):
+        if count == 1:
+            start = 0
+        else:
+            settle_from = PREAMBLE if k == 0 else owned[k]
+            start = max(0, int(np.floor((t_first + settle_from * UI - LEAD - T0) / CK_PERIOD)))
+        plan.append({"start": start, "stop": t_first + owned[k + 1] * UI + TAIL, "first": owned[k]})
+    return plan
+
+
+def chunk_edges(t, wave, clock, vdd, low, high):
+    edges = waves.crossings(t, wave[clock], vdd / 2, rising=True)
+    return edges[(edges > low) & (edges < high)]
+
+
+def stitch(chunks, cuts):
+    """One waveform from the chunks, each kept from its own cut to the next."""
+    out = {}
+    for name in chunks[0]:
+        pieces = []
+        for k, wave in enumerate(chunks):
+            t = wave["time"]
+            keep = (t >= cuts[k]) & (t < cuts[k + 1])
+            pieces.append(wave[name][keep])
+        out[name] = np.concatenate(pieces)
+    return out
+
+
+def handover(before, after, cut, vdd, capture):
+    """Clock edges and decisions of two chunks around their cut, which must agree.
+
+    Returns the largest edge shift (s), the largest differences of the input
+    and of a ladder tap (V) and the count of comparator words that differ,
+    over three strobe cycles before the cut and one after.
+    """
+    low, high = cut - 3 * STROBE_PERIOD, cut + STROBE_PERIOD
+    shift, words, inputs = 0.0, 0, 0.0
+    for clock, prefix in (("v(ck_even)", "qe"), ("v(ck_odd)", "qo")):
+        first = chunk_edges(before["time"], before, clock, vdd, low, high)
+        second = chunk_edges(after["time"], after, clock, vdd, low, high)
+        if first.size == 0 or first.size != second.size:
+            raise measure.MeasureError(f"chunks disagree on the {clock} edges around {cut * 1e12:.0f} ps")
+        shift = max(shift, float(np.max(np.abs(first - second))))
+        names = [f"v({prefix}{k})" for k in range(7)]
+        edges_a, early_a, late_a = decisions(before["time"], before, clock, names, vdd, capture)
+        edges_b, early_b, late_b = decisions(after["time"], after, clock, names, vdd, capture)
+        for k, at in enumerate(edges_a):
+            if not (low < at < high):
+                continue
+            j = int(np.argmin(np.abs(edges_b - at)))
+            if abs(edges_b[j] - at) > STROBE_PERIOD / 4:
+                raise measure.MeasureError(f"no edge of the next chunk near {at * 1e12:.0f} ps")
+            words += int(np.any(early_a[k] != early_b[j]) or np.any(late_a[k] != late_b[j]))
+    grid = np.linspace(low, high, 200)
+
+    def apart(name):
+        return float(np.max(np.abs(np.interp(grid, before["time"], before[name])
+                                   - np.interp(grid, after["time"], after[name]))))
+
+    return shift, apart("v(dq_rx)"), max(apart(f"v(xlane.t{k})") for k in range(7)), words
+
+
+def run_stats(log):
+    """Time points, rejected points and Newton iterations of a run, from its rusage."""
+    found = {}
+    for key, pattern in (("timepoints", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("rejected", r"Rejected timepoints\s*=\s*(\d+)"),
+                         ("iterations", r"Transient iterations\s*=\s*(\d+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise measure.MeasureError(f"no {key} in the run's statistics")
+        found[key] = int(match.group(1))
+    return found
+
+
 def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, reuse=False,
-             seed=MISMATCH_SEED):
+             seed=MISMATCH_SEED, params=None, chunks=CHUNKS, jobs=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.CORNERS[corner]["vdd"]
     codes = dict(codes, vdd=vdd)
+    fir = bool(codes["fir"])
 
-    tx = rtl.tx_stream(IDLE_CYCLES, words=WORDS, fir=bool(codes["fir"]), workdir=folder / "rtl_tx")
-    tx_lines, symbols = tx.lines, list(tx.levels)
-    cycle0, input0 = tx.preamble.line, tx.preamble.input
+    stream = rtl.tx_stream(IDLE_CYCLES, words=WORDS, fir=fir, workdir=folder / "rtl_tx")
+    tx_lines, symbols = stream.lines, list(stream.levels)
+    cycle0, input0 = stream.preamble.line, stream.preamble.input
     t_first = T0 + cycle0 * CK_PERIOD + WINDOW[input0]
     n_symbols = len(symbols)
     t_stop = t_first + n_symbols * UI + TAIL
 
-    rng = np.random.default_rng(7)
-    n_neighbour = int((t_stop - t_first) / UI) + PREAMBLE + 40
-    nb_start = t_first - (PREAMBLE + 24) * UI
-    nb_levels = list(rng.integers(0, 4, n_neighbour))
-    nb_times = [0.0] + [nb_start + j * UI for j in range(1, n_neighbour)]
-    nb_sent = [int(level) for level in nb_levels[1:]]
-    kept = [j for j, at in enumerate(nb_times) if j == 0 or at > EDGE]
-    nb_times, nb_levels = [nb_times[j] for j in kept], [nb_levels[j] for j in kept]
+    # Neighbour DQ on the same clock, one symbol for each of ours
+    rng = np.random.default_rng(NEIGHBOUR_SEED)
+    neighbour = [int(level) for level in rng.integers(0, 4, n_symbols)]
+    knots, emf_at, _ = neighbour_drive(params, fir, neighbour, t_first)
+    network = {"source_ohms": tx.source_ohms(params["tx"]), "odt_ohms": params["channel"]["odt_ohms"]}
 
     flop = flop_timing(header, cells, folder / "flop")
     taps = ladder_taps(header, cells, codes, folder / "ladder")
-    text, saved = deck(header, full, codes, tx_lines, (nb_times, nb_levels), t_stop, flop, taps)
-    text, _ = mismatch.apply(text, seed, title=True, root="xlane", only=ADCS)
+    plan = chunk_plan(n_symbols, t_first, chunks)
+    texts, saved = [], None
+    for k, part in enumerate(plan):
+        offset = part["start"] * CK_PERIOD
+        nb = dict(network, points=neighbour_points(knots, emf_at, offset, part["stop"]))
+        text, saved = deck(header, full, codes, tx_lines[part["start"]:], nb, part["stop"] - offset,
+                           flop, taps, output=f"lane{k}")
+        text, _ = mismatch.apply(text, seed, title=True, root="xlane", only=ADCS)
+        texts.append(text)
+
     cpu = wall = float("nan")
+    logs = [None] * len(plan)
     if not reuse:
         start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         start_wall = time.time()
-        spice.run(text, folder, "lane")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or len(plan)) as pool:
+            runs = [pool.submit(spice.run, text, folder / f"chunk{k}", f"lane{k}") for k, text in enumerate(texts)]
+            logs = [run.result() for run in runs]
         end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
         wall = time.time() - start_wall
+    else:
+        logs = [(folder / f"chunk{k}" / f"lane{k}.log").read_text() for k in range(len(plan))]
 
-    wave = waves.read_wrdata(folder / "lane.dat", saved)
+    # Each chunk back on lane time
+    parts = []
+    for k, part in enumerate(plan):
+        wave = waves.read_wrdata(folder / f"chunk{k}" / f"lane{k}.dat", saved)
+        end = part["stop"] - part["start"] * CK_PERIOD
+        if wave["time"][-1] < end - 2e-12:
+            raise measure.MeasureError(f"chunk {k} stopped at {wave['time'][-1]:.3e} s, before {end:.3e} s")
+        wave["time"] = wave["time"] + part["start"] * CK_PERIOD
+        parts.append(wave)
+
+    # Cut between chunks midway from a ck_even edge to the next ck_odd edge, where no clock moves.
+    # The cut comes before the first own symbol of the later chunk reaches the ADCs, so the earlier
+    # chunk still runs TAIL past it.
+    figures = {}
+    cuts, shifts, differences, taps_apart, words = [-np.inf], [], [], [], 0
+    for k in range(1, len(plan)):
+        before = parts[k - 1]
+        due = t_first + plan[k]["first"] * UI
+        even = chunk_edges(before["time"], before, "v(ck_even)", vdd, due, due + 2 * STROBE_PERIOD)
+        odd = chunk_edges(before["time"], before, "v(ck_odd)", vdd, due, due + 3 * STROBE_PERIOD)
+        if even.size == 0 or not np.any(odd > even[0]):
+            raise measure.MeasureError(f"no clock edges to cut chunk {k - 1} from chunk {k}")
+        cut = (even[0] + odd[odd > even[0]][0]) / 2
+        shift, difference, tap_difference, count = handover(before, parts[k], cut, vdd, capture)
+        shifts.append(shift)
+        differences.append(difference)
+        taps_apart.append(tap_difference)
+        words += count
+        cuts.append(cut)
+    cuts.append(np.inf)
+    if words:
+        raise measure.MeasureError(f"{words} comparator words differ between neighbouring chunks "
+                                   "where they overlap, so a chunk did not start settled")
+    wave = stitch(parts, cuts)
     t = wave["time"]
     if t[-1] < t_stop - 2e-12:
         raise measure.MeasureError(f"simulation stopped at {t[-1]:.3e} s, before {t_stop:.3e} s")
+    figures["chunks"] = len(plan)
+    figures["chunk_edge_shift_ps"] = max(shifts, default=0.0) * 1e12
+    figures["chunk_input_shift_mv"] = max(differences, default=0.0) * 1e3
+    figures["chunk_tap_shift_mv"] = max(taps_apart, default=0.0) * 1e3
+    simulated = sum(part["stop"] - part["start"] * CK_PERIOD for part in plan)
+    stats = [run_stats(log) for log in logs]
+    for key in ("timepoints", "rejected", "iterations"):
+        figures[key] = sum(s[key] for s in stats)
+
+    # Neighbour against our own driver at the near end
+    skew, pairs = measure.edge_skew(t, wave["v(dq_tx)"], wave["v(nb_in)"],
+                                    skew_edges(params, fir, symbols, neighbour, t_first), SKEW_WINDOW)
+    figures["neighbour_skew_ps"] = skew * 1e12
+    figures["neighbour_skew_edges"] = pairs
 
     # Symbol windows at the ADC input
     lag, score = measure.align(t, wave["v(dq_rx)"], symbols, t_first, UI, search=(0, 0.7e-9))
@@ -348,7 +557,6 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
         raise measure.MeasureError(f"symbols never sampled: {missing[:8]}")
 
     checked = range(PREAMBLE, n_symbols)
-    figures = {}
 
     # Bits against those sent, at both ends of the capture window
     expected = 2 * (n_symbols - PREAMBLE)
@@ -393,6 +601,15 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
         figures[f"best_shift_{side}_ps"] = best_shift * 1e12
         figures[f"best_eye_{side}_mv"] = best_eye * 1e3
     figures["eye_mv"] = min(figures["eye_even_mv"], figures["eye_odd_mv"])
+
+    # Every checked decision and its input, to set one run beside another
+    record = []
+    for j in checked:
+        at, side, early, late = by_symbol[j]
+        record.append({"symbol": j, "side": side, "early": "".join(str(b) for b in early),
+                       "late": "".join(str(b) for b in late),
+                       "input_mv": float(waves.sample(t, wave["v(dq_rx)"], [at + aperture])[0] * 1e3)})
+    (folder / "decisions.json").write_text(json.dumps(record, indent=0))
     figures["disagreements"] = sum(v for k, v in figures.items() if k.startswith("disagree_"))
 
     # Supply power over the checked symbols, transmit phases included
@@ -410,7 +627,8 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
 
     figures["cpu_s"] = cpu
     figures["wall_s"] = wall
-    figures["cpu_s_per_bit"] = cpu / (2 * t_stop / UI)
+    figures["simulated_ns"] = simulated * 1e9
+    figures["cpu_s_per_bit"] = cpu / (2 * simulated / UI)
     figures["symbols_simulated"] = n_symbols
     figures["delay_code"] = codes["delay"]
     figures["aperture_ps"] = aperture_ps
@@ -422,8 +640,8 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
     figures["align_lag_ps"] = lag * 1e12
     figures["align_score"] = score
     figures["mismatch_seed"] = seed
-    sent = {"symbols": symbols, "first_ps": (t_first - T0) * 1e12, "neighbour": nb_sent,
-            "neighbour_first_ps": (nb_start + UI - T0) * 1e12, "checked_from": PREAMBLE}
+    sent = {"symbols": symbols, "neighbour": neighbour, "first_ps": (t_first - T0) * 1e12,
+            "checked_from": PREAMBLE, "neighbour_skew_ps": 0.0}
     (folder / "pattern.json").write_text(json.dumps(sent))
     return figures
 
@@ -432,11 +650,10 @@ def agreement(params, codes, figures, folder):
     """Worst eye of the model on the lane's own symbols, codes and neighbour, against the lane's."""
     sent = json.loads((Path(folder) / "pattern.json").read_text())
     idle = (sent["first_ps"] * 1e-12 - tx.BOUNDARY) / UI
-    lead = (sent["first_ps"] - sent["neighbour_first_ps"]) * 1e-12 / UI
-    if abs(idle - eye.IDLE) > 1e-6 or abs(lead - round(lead)) > 1e-6:
-        raise measure.MeasureError(f"lane symbols are not on the model's grid ({idle}, {lead})")
+    if abs(idle - eye.IDLE) > 1e-6 or len(sent["neighbour"]) != len(sent["symbols"]):
+        raise measure.MeasureError(f"lane symbols are not on the model's grid ({idle} idle symbols)")
     model = eye.pattern_eye(params, sent["symbols"], sent["neighbour"], codes,
-                            first=sent["checked_from"], lead=round(lead))
+                            first=sent["checked_from"], skew_ps=float(sent["neighbour_skew_ps"]))
     return {"model_eye_even_mv": model.eye_even_mv, "model_eye_odd_mv": model.eye_odd_mv,
             "model_eye_mv": model.eye_mv,
             "eye_agreement_pct": eye.eye_agreement(model.eye_mv, figures["eye_mv"])}
@@ -466,7 +683,11 @@ def main(argv=None):
     ap.add_argument("--capture", default=str(CAPTURE), help="capture budget file")
     ap.add_argument("--reuse", action="store_true",
                     help="measure the last run again, with its characterised corner and codes")
+    ap.add_argument("--chunks", type=int, default=CHUNKS,
+                    help="time chunks of the transient; 1 runs the whole lane from the first idle cycle")
+    ap.add_argument("--jobs", type=int, default=None, help="chunks run at once (default all)")
     args = ap.parse_args(argv)
+    started = time.time()
 
     if os.environ.get("SIGNOFF_HEADER"):
         corner = os.environ["SIGNOFF_CORNER"]
@@ -505,16 +726,27 @@ def main(argv=None):
             aperture = strongarm.aperture_delay(header, cells, folder / "aperture") * 1e12
         else:
             aperture = args.aperture
-        figures = run_lane(corner, header, folder, codes, cells, full, aperture, capture, args.reuse)
-        figures.update(agreement(params, codes, figures, folder))
+        figures = run_lane(corner, header, folder, codes, cells, full, aperture, capture, args.reuse,
+                           params=params, chunks=args.chunks, jobs=args.jobs)
     except (spice.SimulationError, measure.MeasureError, comparator.MeasureError, rtl.RtlError,
             strongarm.BenchError, setup.CharacterisationError, training.TrainingError,
             link.LinkError, eye.EyeError, KeyError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         return 1
+
+    # The lane's own figures are printed even when the model's eye cannot be had
+    failed = None
+    try:
+        figures.update(agreement(params, codes, figures, folder))
+    except (measure.MeasureError, link.LinkError, eye.EyeError, KeyError, TypeError) as err:
+        failed = err
+    figures["bench_wall_s"] = time.time() - started
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failed is not None:
+        print(f"lane bench failed: no eye agreement: {failed}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -159,3 +159,64 @@ def source_power(t, volts, current, window):
     grid = np.linspace(start, stop, max(2, int((stop - start) / 0.25e-12)))
     p = np.interp(grid, t, volts) * np.interp(grid, t, current)
     return float(-np.trapezoid(p, grid) / (stop - start))
+
+
+def edge_skew(t, victim, neighbour, edges, window):
+    """Mean time by which the neighbour's mid-crossings follow the victim's on paired edges.
+
+    edges holds (expected, victim_mid, victim_rising, neighbour_mid,
+    neighbour_rising) for every symbol at which both lines step. On each
+    line the crossing of its own mid level in its own direction nearest the
+    expected time, within window, is taken. Returns (mean, count).
+    """
+    t, victim = _check(t, victim)
+    _, neighbour = _check(t, neighbour)
+    if len(edges) == 0:
+        raise MeasureError("no paired edges to measure the skew on")
+    if not (np.isfinite(window) and window > 0):
+        raise MeasureError(f"window must be a positive time, not {window}")
+
+    def nearest(v, level, rising, expected):
+        found = crossings(t, v, level, rising)
+        found = found[np.abs(found - expected) <= window]
+        if found.size == 0:
+            raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V "
+                               f"within {window * 1e12:.0f} ps of {expected * 1e12:.1f} ps")
+        return found[np.argmin(np.abs(found - expected))]
+
+    shifts = []
+    for expected, victim_mid, victim_rising, neighbour_mid, neighbour_rising in edges:
+        shifts.append(nearest(neighbour, neighbour_mid, neighbour_rising, expected)
+                      - nearest(victim, victim_mid, victim_rising, expected))
+    return float(np.mean(shifts)), len(shifts)
+
+
+def simplified_knots(x, y, tolerance):
+    """Indices of a piecewise-linear subset of (x, y) that stays within tolerance of every point."""
+    x, y = _check(x, y)
+    keep, start = [0], 0
+    while start < len(x) - 1:
+        end = start + 1
+        while end + 1 < len(x):
+            candidate = end + 1
+            line = np.interp(x[start:candidate + 1], [x[start], x[candidate]], [y[start], y[candidate]])
+            if np.max(np.abs(line - y[start:candidate + 1])) > tolerance:
+                break
+            end = candidate
+        keep.append(end)
+        start = end
+    return keep
+
+
+def edge_sum(times, start, steps, at, grid, rise, fall):
+    """Open-circuit voltage of a driver from its start level and steps, each shaped by its own edge.
+
+    steps[k] is taken at at[k] (the mid crossing, 0 on grid) with the rising
+    shape for a positive step and the falling shape otherwise.
+    """
+    times = np.asarray(times, dtype=float)
+    out = np.full(times.shape, float(start))
+    for step, centre in zip(steps, at):
+        shape = rise if step > 0 else fall
+        out += step * np.interp(times - centre, grid, shape, left=0.0, right=1.0)
+    return out

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -167,3 +169,170 @@ def test_source_power_of_a_clock_into_a_resistor():
     assert power == pytest.approx(0.7 ** 2 / 100 / 2, rel=0.01)
     with pytest.raises(m.MeasureError):
         m.source_power(t, volts, current, (0, 2e-9))
+
+
+# Neighbour skew and the neighbour's edge
+
+def stepped_line(steps, t_end=3e-9, rise=20e-12, step=0.5e-12):
+    """Line that ramps linearly through each (mid time, level before, level after)."""
+    t = np.arange(0, t_end, step)
+    v = np.full(t.shape, steps[0][1])
+    for centre, before, after in steps:
+        fraction = np.clip((t - centre) / rise + 0.5, 0, 1)
+        v = np.where(t >= centre - rise / 2, before + (after - before) * fraction, v)
+    return t, v
+
+
+VICTIM = [(0.5e-9, 0.0, 0.3), (1.0e-9, 0.3, 0.1), (1.5e-9, 0.1, 0.4)]
+NEIGHBOUR = [(0.5e-9, 0.4, 0.1), (1.0e-9, 0.1, 0.35), (1.5e-9, 0.35, 0.05)]
+
+
+def skew_case(delay):
+    t, victim = stepped_line(VICTIM)
+    _, neighbour = stepped_line([(c + delay, a, b) for c, a, b in NEIGHBOUR])
+    edges = [(c, (a + b) / 2, b > a, (d + e) / 2, e > d) for (c, a, b), (_, d, e) in zip(VICTIM, NEIGHBOUR)]
+    return t, victim, neighbour, edges
+
+
+def test_edge_skew_known_delay_and_sign():
+    for delay in (7e-12, -12e-12):
+        t, victim, neighbour, edges = skew_case(delay)
+        skew, count = m.edge_skew(t, victim, neighbour, edges, 60e-12)
+        assert count == 3
+        assert skew == pytest.approx(delay, abs=0.2e-12)
+
+
+def test_edge_skew_swapped_direction_fails():
+    t, victim, neighbour, edges = skew_case(5e-12)
+    swapped = [(c, vm, vr, nm, not nr) for c, vm, vr, nm, nr in edges]
+    with pytest.raises(m.MeasureError):
+        m.edge_skew(t, victim, neighbour, swapped, 60e-12)
+
+
+def test_edge_skew_missing_or_garbled_fails():
+    t, victim, neighbour, edges = skew_case(5e-12)
+    with pytest.raises(m.MeasureError):
+        m.edge_skew(t, victim, np.zeros_like(neighbour), edges, 60e-12)
+    with pytest.raises(m.MeasureError):
+        m.edge_skew(t, victim, neighbour, [], 60e-12)
+    with pytest.raises(m.MeasureError):
+        m.edge_skew(t, victim, neighbour[:-1], edges, 60e-12)
+    garbled = neighbour.copy()
+    garbled[10] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.edge_skew(t, victim, garbled, edges, 60e-12)
+
+
+def test_edge_skew_outside_window_fails():
+    t, victim, neighbour, edges = skew_case(90e-12)
+    with pytest.raises(m.MeasureError):
+        m.edge_skew(t, victim, neighbour, edges, 60e-12)
+
+
+def test_knots_keep_corners_and_drop_straight_runs():
+    x = np.linspace(0, 10, 101)
+    y = np.interp(x, [0, 3, 7, 10], [0, 0, 1, 1])
+    keep = m.simplified_knots(x, y, 1e-3)
+    assert list(x[keep]) == pytest.approx([0, 3, 7, 10])
+    curve = np.sin(x)
+    rebuilt = np.interp(x, x[m.simplified_knots(x, curve, 0.01)], curve[m.simplified_knots(x, curve, 0.01)])
+    assert np.max(np.abs(rebuilt - curve)) <= 0.01
+
+
+def test_edge_sum_steps_and_directions():
+    grid = np.array([-10e-12, 0.0, 10e-12])
+    rise = np.array([0.0, 0.5, 1.0])
+    fall = np.array([0.0, 0.25, 1.0])
+    at = [100e-12, 300e-12]
+    v = m.edge_sum([0, 100e-12, 200e-12, 300e-12, 400e-12], 0.1, [0.6, -0.4], at, grid, rise, fall)
+    assert v == pytest.approx([0.1, 0.4, 0.7, 0.6, 0.3])
+
+
+# Bench side: neighbour drive, chunks and the model's eye on the lane's pattern
+
+def lane_bench():
+    import importlib.util
+    import sys
+    from pathlib import Path
+
+    benches = Path(__file__).resolve().parent.parent / "benches"
+    sys.path.insert(0, str(benches))
+    spec = importlib.util.spec_from_file_location("lane_bench", benches / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def drive_params():
+    grid = np.linspace(-40e-12, 90e-12, 261)
+    shape = np.clip((grid + 10e-12) / 20e-12, 0, 1)
+    levels = [0.35 * s / 15 for s in range(16)]
+    return {"tx": {"levels": levels, "ohms": [50.0] * 16, "load": 50.0, "delays": {"1,3,15": 40e-12},
+                   "mean_delays": {f"{f},{d}": 50e-12 for f in (0, 1) for d in ("rise", "fall")},
+                   "edge_time": grid.tolist(), "edge_rise": shape.tolist(), "edge_fall": shape.tolist()}}
+
+
+def test_neighbour_drive_levels_and_crossings():
+    bench = lane_bench()
+    params = drive_params()
+    knots, volts, states = bench.neighbour_drive(params, True, [0, 3, 3, 0], 1e-9)
+    emf = 2 * np.asarray(params["tx"]["levels"])
+    assert states[:2] == [3, 15]
+    # held before the first symbol, and the measured delay of 3 to 15 sets the mid crossing
+    assert volts([0.0])[0] == pytest.approx(emf[3])
+    assert volts([1e-9 + UI + 40e-12])[0] == pytest.approx((emf[3] + emf[15]) / 2, abs=1e-9)
+    assert volts([1e-9 + UI + 60e-12])[0] == pytest.approx(emf[15], abs=1e-9)
+    # four state changes, each a ramp that needs its corners and the window's ends
+    assert len(knots) == 4 * 4
+
+
+def test_chunk_plan_shares_the_checked_symbols():
+    bench = lane_bench()
+    t_first = bench.T0 + 6 * bench.CK_PERIOD + 250e-12
+    whole = bench.chunk_plan(144, t_first, 1)
+    assert whole == [{"start": 0, "stop": t_first + 144 * UI + bench.TAIL, "first": 0}]
+    parts = bench.chunk_plan(144, t_first, 2)
+    assert [p["first"] for p in parts] == [0, 80]
+    for part, settled in zip(parts, (bench.PREAMBLE, 80)):
+        lead = t_first + settled * UI - bench.T0 - part["start"] * bench.CK_PERIOD
+        assert bench.LEAD <= lead < bench.LEAD + bench.CK_PERIOD
+    assert parts[-1]["stop"] == whole[0]["stop"]
+    with pytest.raises(m.MeasureError):
+        bench.chunk_plan(144, t_first, 0)
+
+
+def test_stitch_keeps_each_chunk_between_its_cuts():
+    bench = lane_bench()
+    first = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(x)": np.array([1.0, 1.0, 1.0, 1.0])}
+    second = {"time": np.array([1.5, 2.5, 3.5, 4.5]), "v(x)": np.array([2.0, 2.0, 2.0, 2.0])}
+    wave = bench.stitch([first, second], [-np.inf, 2.2, np.inf])
+    assert list(wave["time"]) == [0.0, 1.0, 2.0, 2.5, 3.5, 4.5]
+    assert list(wave["v(x)"]) == [1.0, 1.0, 1.0, 2.0, 2.0, 2.0]
+
+
+def test_agreement_hands_the_pattern_to_the_model(tmp_path, monkeypatch):
+    bench = lane_bench()
+    seen = {}
+
+    class Eye:
+        eye_even_mv, eye_odd_mv, eye_mv = 30.0, 28.0, 28.0
+
+    def stand_in(params, symbols, neighbour, codes, first=0, skew_ps=None):
+        seen.update(symbols=symbols, neighbour=neighbour, first=first, skew_ps=skew_ps)
+        return Eye()
+
+    monkeypatch.setattr(bench.eye, "pattern_eye", stand_in)
+    first_ps = (bench.tx.BOUNDARY + bench.eye.IDLE * UI) * 1e12
+    pattern = {"symbols": [0, 1, 2, 3], "neighbour": [3, 2, 1, 0], "first_ps": first_ps,
+               "checked_from": 2, "neighbour_skew_ps": 0.0}
+    (tmp_path / "pattern.json").write_text(json.dumps(pattern))
+    result = bench.agreement({}, {}, {"eye_mv": 35.0}, tmp_path)
+    assert seen == {"symbols": [0, 1, 2, 3], "neighbour": [3, 2, 1, 0], "first": 2, "skew_ps": 0.0}
+    assert result["model_eye_mv"] == 28.0
+    assert result["eye_agreement_pct"] == pytest.approx(bench.eye.eye_agreement(28.0, 35.0))
+
+    # a neighbour of another length, or symbols off the model's grid, fail
+    for change in ({"neighbour": [3, 2, 1]}, {"first_ps": first_ps + 125.0}):
+        (tmp_path / "pattern.json").write_text(json.dumps(dict(pattern, **change)))
+        with pytest.raises(m.MeasureError):
+            bench.agreement({}, {}, {"eye_mv": 35.0}, tmp_path)
