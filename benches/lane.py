@@ -196,7 +196,13 @@ def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps, output="
 
     b.append("* data channel and the neighbour DQ, its driver as open-circuit levels behind its mean impedance")
     b.append("xch_dq dq_tx dq_rx nb_in nb_out 0 channel")
-    b.append(f"vnb nb_emf 0 pwl({pwl(neighbour['points'])})")
+    # A behavioural source sets no breakpoints: as a PWL voltage source the neighbour's
+    # knots added a quarter to the time points, and one chunk stopped at a knot with a
+    # time step too small
+    pairs = [f"{t * 1e12:.3f}p, {v:.5g}" for t, v in neighbour["points"]]
+    b.append("bnb nb_emf 0 v = pwl(time,")
+    b += ["+ " + ", ".join(pairs[k:k + 6]) + ("," if k + 6 < len(pairs) else ")")
+          for k in range(0, len(pairs), 6)]
     b.append(f"rnb nb_emf nb_in {neighbour['source_ohms']:.4f}")
     b.append("xpad_nb_in nb_in 0 pad")
     b.append("xpad_nb_out nb_out 0 pad")
@@ -300,13 +306,11 @@ def neighbour_drive(params, fir, levels, t_first):
     rise = np.asarray(drive["edge_rise"], dtype=float)
     fall = np.asarray(drive["edge_fall"], dtype=float)
 
-    # Knots only where the edge bends, because every PWL corner is a forced time point. They sit
-    # on whole picoseconds, as the clocks' corners do: a chunk stopped with a time step too small
-    # at a knot 0.3 ps off that grid.
+    # Knots only where the edge bends, to keep the source short
     offsets = {direction: grid[measure.simplified_knots(grid, shape, KNOT_TOLERANCE)]
                for direction, shape in ((True, rise), (False, fall))}
     knots = np.unique(np.round(np.concatenate(
-        [centre + offsets[step > 0] for step, centre in zip(steps, centres)]) * 1e12) * 1e-12)
+        [centre + offsets[step > 0] for step, centre in zip(steps, centres)]), 16))
 
     def volts(times):
         return measure.edge_sum(times, emf[before[0]], steps, centres, grid, rise, fall)
@@ -317,8 +321,7 @@ def neighbour_drive(params, fir, levels, t_first):
 def neighbour_points(knots, volts, start, stop):
     """PWL points of the neighbour for a chunk that starts at lane time start."""
     inside = knots[(knots > start + 0.5e-12) & (knots < stop)]
-    inside = np.round((inside - start) * 1e12) * 1e-12 + start
-    times = np.concatenate([[start], inside])
+    times = np.concatenate([[start], inside, [stop]])
     return list(zip(times - start, volts(times)))
 
 
