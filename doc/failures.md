@@ -173,3 +173,19 @@ In the same CI run the logic bench's four-sigma case trained to done, but its ce
 
 ## Error-rate estimate and training lane used different driver levels
 The estimate builds its transmitter from the driver codes that the characterisation found (`model/centre.py`, `build()`), while the lane that training runs on takes the levels at the codes the logic trained (`AnalogLane.levels`). At ss the two differ by up to 3.7 mV, so the logic centres its thresholds on levels the estimate does not use. With the estimate built at the trained codes, a centring that searches the edges with the ladder base raised and lowered reaches log10 -10.22 at ss on the model, the same as ideal centring there (model runs on the ss corner of commit 73e6131). Neither that centring nor the estimate's fix is on the main line yet, because neither has been run through the lanes.
+
+## Lane transient over its share of the sign-off time
+A lane corner took 2,444 to 2,607 s of wall time in the last whole sign-off, most of it one transient of 22.45 ns. We profiled that transient at tt on the old deck (schematic, `/work/runs/lane/base_tt`): 982 CPU s, 13,179 time points (about 587 a nanosecond, as many in the idle preamble as with data), 76 % of the steps at the 2 ps maximum, 156 rejected points and 49,661 Newton iterations. Matrix factor and solve took about 11 % of a run, so the FinFETs set the cost, and the comparators hold 1,078 of the lane's 2,285 FinFETs. Nothing waits for the 3.65 ns before the first symbol except the strobe receiver's mean, which puts `ck_even` and `ck_odd` within 0.5 ps of their final edges 2.5 ns after the strobe starts, and the ladder taps. The supply ramp pulls the taps up to 9 mV off their operating point, and they recover over several nanoseconds (about 0.9 mV off at the first checked symbol).
+
+The transient now runs as two time chunks side by side. Each starts whole clock cycles and 2.5 ns before its first own symbol with the real symbols of that time, and the two are cut where neither ADC clock moves. The bench fails if the chunks' comparator words differ where they overlap, and prints their largest clock-edge, input and tap differences there. We compared one chunk and two on the same characterised corner and codes at tt (schematic, `/work/runs/lane/ref1_tt` and `/work/runs/lane/new3_tt`, both with the neighbour as another DQ):
+
+| Figure | One chunk | Two chunks |
+|---|---|---|
+| Bit errors of 256, early and late reads | 0, 0 | 0, 0 |
+| Comparator decisions equal | | 895 of 896 |
+| Eye even / odd (mV) | 38.77 / 40.51 | 38.85 / 40.82 |
+| Energy (pJ/bit) | 0.30420 | 0.30424 |
+| Simulated (ns) | 22.45 | 23.90 |
+| CPU (s) | 1,301 | 1,386 |
+
+The one decision that moved is T4 of the odd ADC at symbol 122, whose input lay within 0.1 mV of its tap, and both words give level 2. The later chunk starts with the channel's slow tail empty, so its input reads 1.5 mV low at its first own symbol and 0.25 mV low 2 ns later. Its taps are 1.7 mV off at the cut. The neighbour's knots, as a PWL voltage source, had added a quarter to the time points, so it is now a behavioural source. With it, `signoff sim signoff/eldwell-pam.toml lane --corner tt` on commit cf20c9f took 13,701 time points, 1,122 CPU s and 564 s of wall time for the two chunks, gave the same 896 words as the two-chunk run above, and read eyes of 38.78 and 40.94 mV and 0.30428 pJ/bit.
