@@ -11,7 +11,7 @@ SEED = 1
 # base and span after reset (BASE_START and SPAN_START of rtl/pam_train.sv)
 LADDER_START = (9, 9)
 # ngspice runs at a time
-WORKERS = 2
+WORKERS = 3
 # The transmitter, channel and strobe runs follow one another, so they go
 # ahead of the comparator runs, which fill the gaps. The long threshold run
 # goes last, so that it never holds up the second transmitter chunk.
@@ -78,14 +78,15 @@ def characterise(run, log=print, workers=WORKERS):
         odt = chain.submit(channel.odt_characterise, run).result()
 
         def blocks():
-            # One slot carries the chain from the driver to the strobe path; the
-            # second transmitter chunk asks for another as soon as the driver is done.
+            # One slot carries the chain from the driver to the strobe path. The
+            # second transmitter chunk and the second strobe run each ask for
+            # another as soon as their first one starts.
             dc = tx.driver(run)
             log(f"driver calibrated to codes {dc['pu']} and {dc['pd']}")
             tx_params = tx.transitions(run, dc, pool=chain)
             channel_params = channel.characterise(run, tx_params, odt, tx_params["pd"])
             return tx_params, channel_params, strobe.characterise(run, channel_params, vdd,
-                                                                   run.corner.cfactor)
+                                                                   run.corner.cfactor, pool=chain)
 
         pending = chain.submit(blocks)
         sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1], SEED,

@@ -24,14 +24,18 @@ INPUT_OHMS = 25.0
 PAD = 200e-15
 FLOP_D = 0.6e-15
 BUFFER = "BUFx4_ASAP7_75t_R"
+# a strongarm's clock pin as the strobe run measures it at tt (0.38 fF at ss, 0.54 fF at ff)
+CLOCK_PIN = 0.45e-15
 TRIM_MAX = 31
 OFFSET_RANGE = 0.064
 
 # The step search finds the aperture of the comparators on T1 and T5 of each
-# side, two runs over this window about the tie.
+# side, three runs over this window about the tie. Two runs leave a 1 ps
+# interval, and a tie near its edge then reads up to 1 ps apart from one
+# deck to the next, so a third run brings it to 0.125 ps.
 APERTURE_COMPARATORS = (1, 5)
 APERTURE_WINDOW = (-8e-12, 56e-12)
-APERTURE_ROUNDS = 2
+APERTURE_ROUNDS = 3
 # The input steps straddle the tap by this much, so that they cross the
 # threshold whatever the offset found beside them.
 APERTURE_AMPLITUDE = 0.026
@@ -214,19 +218,27 @@ def cells_for_mismatch(run):
     return setup.inline_includes(run.netlist_text, run.netlist.parent)
 
 
-def comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop):
-    """One run: trims[side][k] signed codes, inputs[side][k] PWL points (time, volts)."""
+def comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop, present=None):
+    """One run: trims[side][k] signed codes, inputs[side][k] PWL points (time, volts).
+
+    Only the comparators in present (every one if not given) are placed, on
+    both sides. Their paths are those of the ADC, so they draw the same mismatch.
+    """
+    present = sorted(range(COMPARATORS) if present is None else set(present))
+    if not present or not all(0 <= k < COMPARATORS for k in present):
+        raise SamplerError(f"comparators {present} are not a choice of 0 to {COMPARATORS - 1}")
+
     def trim_nodes(side):
         nodes = []
         for k in range(COMPARATORS):
-            field = trim_field(trims[side][k])
+            field = trim_field(trims[side][k]) if k in present else 0
             nodes += ["vddrx" if (field >> b) & 1 else "0" for b in range(6)]
         return "\n".join("+ " + " ".join(nodes[i:i + 12]) for i in range(0, len(nodes), 12))
 
     sources, loads, saved = [], [], []
     for side in SIDES:
         letter = side[0]
-        for k in range(COMPARATORS):
+        for k in present:
             points = " ".join(f"{t * 1e12:.2f}p {v:.6f}" for t, v in inputs[side][k])
             sources.append(f"Vin{letter}{k} src{letter}{k} 0 pwl({points})")
             sources.append(f"Rin{letter}{k} src{letter}{k} in{letter}{k} {INPUT_OHMS:g}")
@@ -237,8 +249,12 @@ def comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop):
     for name, code in (("base", ladder[0]), ("span", ladder[1])):
         for b, bit in enumerate(setup.bits(code, 4)):
             ladder_lines.append(f"V{name}{b} {name}{b} 0 {{{bit}*vdd}}")
+    comparators = "\n".join(f"x{k} in{k} t{k} clk cal {' '.join(f'tr{k}_{b}' for b in range(6))} "
+                            f"q{k} qb{k} vdd vss strongarm" for k in present)
     text = setup.fill(
-        setup.template("char_comparator"), header=run.header, cells=cells,
+        setup.template("char_comparator"), header=run.header, cells=cells, comparators=comparators,
+        clock_load="\n".join(f"Cclock_{side} ck_{side} 0 {(COMPARATORS - len(present)) * CLOCK_PIN:.4g}"
+                              for side in SIDES if len(present) < COMPARATORS),
         ladder="\n".join(ladder_lines), first=f"{FIRST * 1e12 - 10:.1f}p",
         first_odd=f"{(FIRST + PERIOD / 2) * 1e12 - 10:.1f}p", inputs="\n".join(sources),
         trim_even=trim_nodes("even"), trim_odd=trim_nodes("odd"), loads="\n".join(loads),
@@ -247,7 +263,7 @@ def comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop):
     flat, table = mismatch.apply(text, seed, title=True, external=(BUFFER,))
     paths = {p.rsplit(".", 1)[0] for p, _ in table}
     for side in SIDES:
-        for k in range(COMPARATORS):
+        for k in present:
             if _paths(side, k) not in paths:
                 raise SamplerError(f"no mismatch drawn under {_paths(side, k)}")
     kit = spice.kit_cells([BUFFER])
@@ -271,8 +287,8 @@ def step_inputs(side, threshold, steps, amplitude):
     return points
 
 
-def decisions(data, side, vdd):
-    """Decision of every comparator of a side after each of the cycles."""
+def decisions(data, side, vdd, present=None):
+    """Decision of every comparator of a side (those in present) after each of the cycles."""
     t = data["time"]
     letter = side[0]
     clock = waves.crossings(t, data[f"v(ck_{side})"], vdd / 2, rising=True)
@@ -283,7 +299,7 @@ def decisions(data, side, vdd):
         raise SamplerError(f"ck_{side} edges are missing")
     read = [e + PERIOD - 10e-12 for e in edges]
     out = np.zeros((COMPARATORS, CYCLES), dtype=int)
-    for k in range(COMPARATORS):
+    for k in range(COMPARATORS) if present is None else present:
         out[k] = waves.sample(t, data[f"v(q{letter}{k})"], read) > vdd / 2
     return out, np.array(edges)
 
@@ -317,13 +333,15 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=APERTURE
     """Apertures of the comparators, runs of seven trials each.
 
     jobs[side][k] is ("aperture", centre, low, high, amplitude) for a search
-    with steps of amplitude either side of centre, or ("park", volts) for a
-    comparator held at a level that it decides the same way every cycle.
+    with steps of amplitude either side of centre, ("park", volts) for a
+    comparator held at a level that it decides the same way every cycle, or
+    ("absent",) for one left out of the deck.
     pool, an executor, takes the runs, and asked (an event) is set once the
     first run has asked it for a slot.
     """
-    intervals = {side: [list(job[2:4]) if job[0] != "park" else None for job in jobs[side]]
+    intervals = {side: [list(job[2:4]) if job[0] == "aperture" else None for job in jobs[side]]
                  for side in SIDES}
+    present = [k for k in range(COMPARATORS) if any(jobs[side][k][0] != "absent" for side in SIDES)]
     stop = edge("odd", CYCLES) + 100e-12
     final = None
     trials_used = {}
@@ -333,16 +351,16 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=APERTURE
         for side in SIDES:
             trims[side], inputs[side] = [], []
             for k, job in enumerate(jobs[side]):
-                if job[0] == "park":
+                if job[0] != "aperture":
                     trims[side].append(0)
-                    inputs[side].append([(0.0, job[1])])
+                    inputs[side].append([(0.0, job[1] if job[0] == "park" else 0.0)])
                     continue
                 low, high = intervals[side][k]
                 trials = trial_points(low, high)
                 trials_used[(side, k)] = trials
                 trims[side].append(0)
                 inputs[side].append(step_inputs(side, job[1], trials, job[4]))
-        text = comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop)
+        text = comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop, present)
         folder = run.folder / "comparator" / f"{name}_{round_}"
         if pool is None:
             setup.run(text, folder, "char_comparator")
@@ -354,10 +372,10 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=APERTURE
         data = waves.read_wrdata(folder / "comparator.txt")
         final = (data, {}, dict(trials_used))
         for side in SIDES:
-            answers, edges = decisions(data, side, vdd)
+            answers, edges = decisions(data, side, vdd, present)
             final[1][side] = edges
             for k, job in enumerate(jobs[side]):
-                if job[0] == "park":
+                if job[0] != "aperture":
                     continue
                 low, high = intervals[side][k]
                 try:
@@ -371,7 +389,7 @@ def search(run, cells, seed, tap_volts, ladder, vdd, jobs, name, rounds=APERTURE
                     unresolved.append(f"{name} {side} {k}")
     for side in SIDES:
         for k, job in enumerate(jobs[side]):
-            if job[0] == "park":
+            if job[0] != "aperture":
                 continue
             if intervals[side][k][0] <= job[2] or intervals[side][k][1] >= job[3]:
                 raise SamplerError(f"{name}, {side} comparator {k}: the value lies outside "
@@ -454,9 +472,11 @@ def characterise(run, ladder_table_, base, span, seed, vdd, pool=None, threshold
     params = {"ladder": ladder_table_}
     tap_volts = taps(params, base, span)
     cells = cells_for_mismatch(run)
-    park = 0.020
+    # Only the measured comparators are placed. T1 and T5 keep both of their
+    # own comparators, and the other taps lose a few femtofarads of gate
+    # against their 100 fF of decoupling.
     jobs = {side: [("aperture", tap_volts[k], *APERTURE_WINDOW, APERTURE_AMPLITUDE)
-                   if k in APERTURE_COMPARATORS else ("park", tap_volts[k] + park)
+                   if k in APERTURE_COMPARATORS else ("absent",)
                    for k in range(COMPARATORS)] for side in SIDES}
     # Each aperture round takes its own slot. The threshold run asks for one
     # only after the first round has, so the short round goes first.

@@ -193,9 +193,9 @@ def comparator_clock_pin(run):
     return clock_pin(spice.figures(setup.run(deck_text, run.folder / "strobe", "comparator_pin")))
 
 
-def deck(run, channel_params, vdd, cfactor, flop_pin, comparator_pin):
+def deck(run, channel_params, vdd, cfactor, flop_pin, comparator_pin, steps=None):
     grid, wave, mean, _ = pad_waveform(channel_params, vdd)
-    steps, start = windows()
+    steps, start = windows(steps)
     # one period past the last window, so that its last even edge has an odd one after it
     stop = start[-1] + PERIOD
     average, parts = harmonics(grid, wave, cfactor)
@@ -207,38 +207,86 @@ def deck(run, channel_params, vdd, cfactor, flop_pin, comparator_pin):
     return text, steps, start
 
 
-def characterise(run, channel_params, vdd, cfactor):
+def parts():
+    """The schedule cut into two runs that go side by side, each from its own settling window:
+    the delay codes, then the skew and trim codes."""
+    steps = schedule()
+    end = len(steps) - SKEWS - len(TRIM_POINTS)
+    return [steps[:end], steps[:1] + steps[end:]]
+
+
+def characterise(run, channel_params, vdd, cfactor, pool=None):
+    """The strobe path in two runs; pool, an executor, takes the second beside the first."""
     flop_pin = flop_clock_pin(run)
     comparator_pin = comparator_clock_pin(run)
-    text, steps, start = deck(run, channel_params, vdd, cfactor, flop_pin, comparator_pin)
-    folder = run.folder / "strobe"
-    setup.run(text, folder, "char_strobe")
-    data = waves.read_wrdata(folder / "strobe.txt", ["v(dqs_rx)", "v(strobe)", "v(strobe_late)",
-                                                     "v(ck_even)", "v(ck_odd)"])
+
+    def play(index, steps):
+        text, steps, start = deck(run, channel_params, vdd, cfactor, flop_pin, comparator_pin, steps)
+        folder = run.folder / "strobe" / f"part_{index}"
+        setup.run(text, folder, "char_strobe")
+        data = waves.read_wrdata(folder / "strobe.txt", ["v(dqs_rx)", "v(strobe)", "v(strobe_late)",
+                                                         "v(ck_even)", "v(ck_odd)"])
+        return data, steps, start
+
+    first, second = parts()
+    later = pool.submit(play, 1, second) if pool else None
+    played = [play(0, first), later.result() if later else play(1, second)]
     _, _, _, delay = pad_waveform(channel_params, vdd)
-    return dict(measure(data, steps, start, vdd, delay), flop_clock_pin=flop_pin,
+    return dict(measure_runs(played, vdd, delay), flop_clock_pin=flop_pin,
                 comparator_clock_pin=comparator_pin)
 
 
-def measure(data, steps, start, vdd, channel_delay):
+def read_run(data, steps, start, vdd):
+    """Crossings of one run, and the even phase and odd offset that each window ends with."""
     t = data["time"]
     half = vdd / 2
     # the pad's mean over whole periods of the first window, on an even grid
     grid = np.arange(start[1] - 4 * PERIOD, start[1], 0.25e-12)
     mean = float(np.mean(np.interp(grid, t, data["v(dqs_rx)"])))
-    pad = waves.crossings(t, data["v(dqs_rx)"], mean, True)
-    even = waves.crossings(t, data["v(ck_even)"], half, True)
-    even_fall = waves.crossings(t, data["v(ck_even)"], half, False)
-    odd = waves.crossings(t, data["v(ck_odd)"], half, True)
-    odd_fall = waves.crossings(t, data["v(ck_odd)"], half, False)
-
+    edges = {"pad": waves.crossings(t, data["v(dqs_rx)"], mean, True),
+             "even": waves.crossings(t, data["v(ck_even)"], half, True),
+             "even_fall": waves.crossings(t, data["v(ck_even)"], half, False),
+             "odd": waves.crossings(t, data["v(ck_odd)"], half, True),
+             "odd_fall": waves.crossings(t, data["v(ck_odd)"], half, False)}
     readings = []
     for k, step in enumerate(steps):
-        edge = sweep.last_edge(even, start[k], start[k + 1] - 10e-12)
-        readings.append((sweep.phase(pad, edge), odd_after(even, odd, start[k], start[k + 1], k)))
+        edge = sweep.last_edge(edges["even"], start[k], start[k + 1] - 10e-12)
+        readings.append((sweep.phase(edges["pad"], edge),
+                         odd_after(edges["even"], edges["odd"], start[k], start[k + 1], k)))
+    return edges, readings
+
+
+def measure(data, steps, start, vdd, channel_delay):
+    return measure_runs([(data, steps, start)], vdd, channel_delay)
+
+
+def measure_runs(runs, vdd, channel_delay):
+    """As measure, over runs (data, steps, start) that each begin with the settling
+    window and together hold the schedule in order.
+
+    The first run gives the insertion delay and duty cycle. A trim shift is
+    taken against the settling window of its own run.
+    """
+    if not runs:
+        raise StrobeError("no strobe run to measure")
+    steps, readings, own_start = [], [], []
+    for index, (data, run_steps, start) in enumerate(runs):
+        if run_steps[0] != runs[0][1][0]:
+            raise StrobeError(f"strobe run {index} does not begin with the settling window")
+        edges, run_readings = read_run(data, run_steps, start, vdd)
+        if index == 0:
+            first, first_data, first_start = edges, data, start
+        skip = 1 if index else 0
+        steps += run_steps[skip:]
+        readings += run_readings[skip:]
+        own_start += [run_readings[0][0]] * (len(run_steps) - skip)
+    if steps != schedule():
+        raise StrobeError("strobe runs do not hold the whole schedule")
+    pad, even, odd = first["pad"], first["even"], first["odd"]
+    start = first_start
 
     phases = np.array([r[0] for r in readings])
-    chain = [pad] + [waves.crossings(t, data[f"v({node})"], half, True)
+    chain = [pad] + [waves.crossings(first_data["time"], first_data[f"v({node})"], vdd / 2, True)
                      for node in ("strobe", "strobe_late")] + [even]
     insertion = sweep.insertion_delay(chain, sweep.last_edge(even, start[0], start[1] - 10e-12))
     if abs(insertion - phases[0]) % PERIOD > 1e-12 and abs(abs(insertion - phases[0]) - PERIOD) > 1e-12:
@@ -267,7 +315,7 @@ def measure(data, steps, start, vdd, channel_delay):
     trims = {TRIM: (0.0, readings[0][1])}
     for k, s in enumerate(steps):
         if s[2] != TRIM:
-            trims[s[2]] = (wrapped(phases[k] - insertion), readings[k][1])
+            trims[s[2]] = (wrapped(phases[k] - own_start[k]), readings[k][1])
     window = (start[0] + SETTLE, start[1])
     return {
         "delays": table.tolist(),
@@ -278,8 +326,8 @@ def measure(data, steps, start, vdd, channel_delay):
         "trim_codes": sorted(trims),
         "trim_even_shift": [float(trims[k][0]) for k in sorted(trims)],
         "trim_odd_offset": [float(trims[k][1]) for k in sorted(trims)],
-        "duty_even": sweep.duty(even, even_fall, *window),
-        "duty_odd": sweep.duty(odd, odd_fall, *window),
+        "duty_even": sweep.duty(even, first["even_fall"], *window),
+        "duty_odd": sweep.duty(odd, first["odd_fall"], *window),
     }
 
 
@@ -301,9 +349,10 @@ def wrapped(shift):
     return float((shift + PERIOD / 2) % PERIOD - PERIOD / 2)
 
 
-def windows():
-    """Settings of the characterisation run and the start of each one's window."""
-    steps = schedule()
+def windows(steps=None):
+    """Settings of a characterisation run (the whole schedule by default) and the start
+    of each one's window."""
+    steps = schedule() if steps is None else steps
     start = np.concatenate([[0.0], np.cumsum([s[3] for s in steps]) * PERIOD])
     # changes land a quarter period after a rising source crossing, well clear of the edges read
     start[1:] += PERIOD / 4

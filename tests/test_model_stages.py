@@ -370,10 +370,10 @@ def square(t, rises, width, vdd=0.7, edge=4e-12):
     return vdd * v
 
 
-def synthetic_strobe(coarse_step=14e-12, insertion=80e-12, odd_own_window=False):
+def synthetic_strobe(coarse_step=14e-12, insertion=80e-12, odd_own_window=False, steps=None):
     """A clean strobe path; with odd_own_window each ck_odd edge takes the skew and trim
     of the window that it leaves in, as the clock buffers do at ff."""
-    steps, start = strobe.windows()
+    steps, start = strobe.windows(steps)
     # the deck runs one period past the last window
     t = np.arange(0, start[-1] + strobe.PERIOD, 0.5e-12)
     pad_rises = np.arange(10e-12, start[-1], strobe.PERIOD)
@@ -441,6 +441,45 @@ def test_strobe_missing_clock_fails():
     data["v(ck_odd)"] = np.zeros_like(data["time"])
     with pytest.raises(strobe.StrobeError):
         strobe.measure(data, steps, start, 0.7, 400e-12)
+
+
+def test_strobe_runs_side_by_side_read_as_one():
+    whole = strobe.measure(*synthetic_strobe()[:3], 0.7, 400e-12)
+    runs = [synthetic_strobe(steps=part)[:3] for part in strobe.parts()]
+    assert len(runs[1][1]) == strobe.SKEWS + len(strobe.TRIM_POINTS) + 1
+    split = strobe.measure_runs(runs, 0.7, 400e-12)
+    for key in ("delays", "odd_offset", "trim_even_shift", "trim_odd_offset"):
+        assert np.allclose(split[key], whole[key], atol=0.01e-12)
+    assert split["insertion"] == pytest.approx(whole["insertion"], abs=0.01e-12)
+
+    # swapped runs, a missing run and a run without its settling window all fail
+    for bad in (runs[::-1], runs[:1], [runs[0], (runs[1][0], runs[1][1][1:], runs[1][2][1:])]):
+        with pytest.raises(strobe.StrobeError):
+            strobe.measure_runs(bad, 0.7, 400e-12)
+
+
+def test_comparator_deck_places_only_the_measured_comparators(tmp_path):
+    run = corner.from_environment("tt", tmp_path)
+    cells = sampler.cells_for_mismatch(run)
+    taps = [0.07 + 0.03 * k for k in range(7)]
+    trims = {side: [0] * 7 for side in sampler.SIDES}
+    inputs = {side: [[(0.0, 0.1)]] * 7 for side in sampler.SIDES}
+    full = sampler.comparator_deck(run, cells, 3, taps, (8, 8), trims, inputs, 1e-9)
+    some = sampler.comparator_deck(run, cells, 3, taps, (8, 8), trims, inputs, 1e-9, present=(1, 5))
+
+    def drawn(deck):
+        return {fields[0].lower(): [f for f in fields if f.startswith("delvtrand=")][0]
+                for fields in map(str.split, deck.splitlines())
+                if fields and fields[0].lower().startswith("n.xadc_")}
+
+    kept = drawn(some)
+    assert {name.split(".")[2] for name in kept} == {"x1", "x5"}
+    assert all(drawn(full)[name] == value for name, value in kept.items())
+    assert "vine1" in some.lower() and "vine0" not in some.lower()
+    assert "cclock_even ck_even 0 2.25e-15" in some.lower()
+    assert "cclock_" not in full.lower()
+    with pytest.raises(sampler.SamplerError):
+        sampler.comparator_deck(run, cells, 3, taps, (8, 8), trims, inputs, 1e-9, present=(7,))
 
 
 def test_comparator_deck_draws_the_lane_adc_devices(tmp_path):
