@@ -185,3 +185,6 @@ With a 2 ps maximum step instead of a 1 ps step the strobe bench takes about hal
 
 ## Own trim searches looked in the wrong window
 The first threshold run of the quicker characterisation at tt stopped with "phase 2, even comparator 1: the threshold lies outside -8.2 to 34.0 mV" (schematic, seed 1). A trim search of `eldwell/offset.py` is placed about the comparator's threshold in its latest phase, not its offset phase, and T1 had moved to code -6 in the phase before. Code 6 then lay 34 mV above the window's base. Each window is now taken for the code step from the comparator's latest code (`sampler.threshold_phases()`), and a unit test checks that every window holds its answer on comparators of 1.5 to 3.5 mV a code. The next run at tt finished, with every interval inside its window.
+
+## Aperture of one comparator moved by the whole search interval
+The first characterisation at tt with only the T1 and T5 comparators in the aperture deck read the even T1 aperture 1.07 ps earlier than the characterisation of 092e9d8 did, past the agreement test's 1 ps bound (schematic, seed 1). Its clock edges lay within 0.05 ps of those of the full deck, and one trial of the second run decided the other way. Two runs of seven trials leave a 1 ps interval, and this tie lay near an edge of it, so the smallest change of the deck moved the reading by the whole interval. A third run of seven trials now brings the interval to 0.125 ps.
