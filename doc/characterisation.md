@@ -55,7 +55,7 @@ The apertures of T1 and T5 are found as before, by stepping the input through th
 
 The aperture deck places only the four measured comparators, T1 and T5 of each ADC, under their ADC paths, so they draw the same mismatch as in the threshold run. T1 and T5 keep both of their own comparators on the tap. The other taps lose a few femtofarads of gate against their 100 fF of decoupling. Each clock carries a capacitor for the clock pins of the five comparators left out (0.45 fF each, the strongarm's pin at tt), and the clock edges at the comparators lie within 0.05 ps of those of the full deck at tt. Three runs of seven trials over -8 to 56 ps leave an interval of 0.125 ps. With two runs the interval was 1 ps, and a tie near its edge read a whole interval apart from one deck to the next.
 
-Without the other comparators' kickback on the ladder the apertures read slightly earlier. At ss they moved by -0.40 to -0.86 ps against the full deck (schematic, seed 1, runs `old_ss` and `new_ss` below), within the 1 ps bound. At tt they moved by -0.49 to +0.33 ps and at ff by -0.03 to -0.52 ps.
+The apertures read slightly earlier than with the full deck, probably because the other comparators no longer kick the ladder at the clock edge. At ss they moved by -0.40 to -0.86 ps (schematic, seed 1, the ss pair of the cost table below), within the 1 ps bound. At tt they moved by -0.49 to +0.33 ps and at ff by -0.03 to -0.52 ps.
 
 ## Cost
 
