@@ -201,3 +201,6 @@ The transient now runs as two time chunks side by side. Each starts whole clock 
 | CPU (s) | 1,301 | 1,386 |
 
 The one decision that moved is T4 of the odd ADC at symbol 122, whose input lay within 0.1 mV of its tap, and both words give level 2. The later chunk starts with the channel's slow tail empty, so its input reads 1.5 mV low at its first own symbol and 0.25 mV low 2 ns later. Its taps are 1.7 mV off at the cut. The neighbour's knots, as a PWL voltage source, had added a quarter to the time points, so it is now a behavioural source. With it, `signoff sim signoff/eldwell-pam.toml lane --corner tt` on commit cf20c9f took 13,701 time points, 1,122 CPU s and 564 s of wall time for the two chunks, gave the same 896 words as the two-chunk run above, and read eyes of 38.78 and 40.94 mV and 0.30428 pJ/bit.
+
+## Aperture of one comparator moved by the whole search interval
+The first characterisation at tt with only the T1 and T5 comparators in the aperture deck read the even T1 aperture 1.07 ps earlier than the characterisation of 092e9d8 did, past the agreement test's 1 ps bound (schematic, seed 1). Its clock edges lay within 0.05 ps of those of the full deck, and one trial of the second run decided the other way. Two runs of seven trials leave a 1 ps interval, and this tie lay near an edge of it, so the smallest change of the deck moved the reading by the whole interval. A third run of seven trials now brings the interval to 0.125 ps.
