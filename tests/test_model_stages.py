@@ -674,7 +674,8 @@ def test_strobe_deck_loads_each_clock_as_the_lane_does(tmp_path):
              "vdd": 0.7}
     flop = {"tcq_rise": 47e-12, "tcq_fall": 46e-12, "cpin": 0.55e-15, "clock_pin": 0.47e-15}
     parents = "".join((corner.PREPARED / f"{name}.sp").read_text() for name in ("adc", "lane"))
-    lane_deck, _ = lane_bench.deck("* tt", parents, codes, ["0" * 24], ([0.0], [0]), 1e-9, flop, [0.1] * 7)
+    neighbour = {"points": [(0.0, 0.0), (1e-9, 0.0)], "source_ohms": 50.0, "odt_ohms": 48.0}
+    lane_deck, _ = lane_bench.deck("* tt", parents, codes, ["0" * 24], neighbour, 1e-9, flop, [0.1] * 7)
 
     for clock in ("ck_even", "ck_odd"):
         # the model lumps the comparators' clock pins, measured as the flip-flop's are
