@@ -117,13 +117,21 @@ A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T
 
 `benches/lane.py` is the sign-off bench `lane`. It starts as the `link` bench does: it characterises every block at its corner, builds the link model and lets `pam_core` train itself around that model in Icarus (cocotb, `tests/logic/corner_training.py`). The trained codes (ZQ pull-up and pull-down, ladder base and span, the 14 comparator trims, strobe delay, `ck_odd` skew and strobe trim) then enter the transistor deck as static control inputs. If training ends in FAIL, the lane is not run and its rows fail for want of figures.
 
-The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner. The deck then holds the whole transistor lane, both channel instances and the neighbour driven with its own PAM4 pattern through 50 Ω on the victim's clock. The comparators carry mismatch seed 1, the same per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) that the characterisation gave them, so the trained trims meet the offsets they were trained on. The other blocks stay nominal, as they are in the model. Each SR output carries the capture flip-flop's D pin capacitance, each ADC clock carries seven capture flip-flop clock pins beside its comparators, and the bench reads every SR output at both ends of the capture window. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
+The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner. The deck then holds the whole transistor lane, both channel instances and the neighbouring DQ. The neighbour is another of our DQs, aligned with the victim: its own PAM4 symbols go through the same FIR setting into the open-circuit levels of our driver, behind the driver's mean impedance and a pad, with every transition shaped by our driver's measured edge and crossing when our own driver would cross for that transition. Its far end carries a pad and the termination's impedance. The bench prints the measured skew between the two pads' crossings (`neighbour_skew_ps`). The comparators carry mismatch seed 1, the same per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) that the characterisation gave them, so the trained trims meet the offsets they were trained on. The other blocks stay nominal, as they are in the model. Each SR output carries the capture flip-flop's D pin capacitance, each ADC clock carries seven capture flip-flop clock pins beside its comparators, and the bench reads every SR output at both ends of the capture window. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
+
+The transient runs as two time chunks side by side, each with its own share of the checked symbols. A chunk ramps its supplies from zero and starts its ladder taps at their DC values 2.5 ns before its first own symbol (the first chunk 2.5 ns before the end of the preamble), because the ADC clocks need about that long to come within 0.5 ps of their final edges. The bench fails if the two chunks decide any comparator word differently where they overlap, and prints how far their clocks, input and taps still differ at the cut.
 
 After the transient the bench lines the symbol windows up with the ADC input waveform by correlation and decodes every comparator word as `therm_decode` does. It counts errors against the bits sent, after one alignment offset, and counts every sent bit that was not received as an error. It also prints the RX RTL checker's own count, each comparator's decisions that disagree with the ADC input at its aperture against its tap, the eye at the apertures, the supply power of each group of blocks and of the four transmit phases over the checked symbols, and its CPU seconds a simulated bit. Finally the model of the same corner is run on the lane's own symbols, neighbour and codes (`model/eye.py`), and its worst eye at the apertures is compared with the lane's (`eye_agreement_pct`).
 
+## The error-rate estimate
+
+`benches/link.py` is the sign-off bench `link`. It characterises the corner (`model/characterise.py`, every block as transistors with the lane's loads, about 7 CPU minutes in three ngspice runs at a time), then works on the model alone. The neighbour in the model is the same other DQ as in the lane, with a skew between the two. Within the byte's skew budget of ±15 ps the bench looks for the skew that gives the highest estimate, with the reference centring found at zero skew, and trains `pam_core` in Icarus around the model with the neighbour at that skew. The estimate (`ber_log10`) then uses the logic's own codes, with the driver's levels taken at the trained impedance codes and FIR setting, and each data comparator's own trim step. It adds 2 mV rms of noise and 1.5 ps rms of jitter to every comparison over 131,072 symbols of PRBS31 with an independent PRBS31 on the neighbour.
+
+The bench prints beside it the estimate of the reference centring (`ber_log10_ideal`), which refines delay, skew, receiver trim and the data thresholds by the estimate over the whole pattern, the worst skew (`skew_ps`) and each data threshold's distance from the centre of its own eye (`centre_error_even1_mv` to `centre_error_odd5_mv`). `make skew CORNER=ss` sweeps the skew over half a unit interval either way and writes `doc/skew_ss.md`.
+
 ## Getting started
 
-Two commands do all the set-up on a fresh machine. The first characterises the typical corner, trains the logic on its model and runs the transistor lane with the trained codes (about 30 minutes), and the second runs the unit tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first characterises the typical corner, trains the logic on its model and runs the transistor lane with the trained codes (about 17 minutes on an otherwise idle machine with three free cores), and the second runs the unit tests and the whole sign-off.
 
 ```
 make lane
