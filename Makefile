@@ -52,6 +52,12 @@ test:
 plots: setup
 	$(PY) doc/plots/channel_loss.py
 
+# The typical corner that the logic bench trains around, characterised again
+# after any change to the files it was made from (the bench refuses it then)
+.PHONY: logic-params
+logic-params: setup netlists
+	$(PY) benches/logic.py --characterise
+
 # Estimate against neighbour skew over half a UI either way, on the model of one corner:
 # make skew CORNER=ss, or with PARAMS=path/link_params.json to skip the characterisation
 PARAMS ?=

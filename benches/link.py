@@ -30,6 +30,11 @@ PARAMS = "link_params.json"
 SKEW_BUDGET = 15e-12
 SKEW_STEP = 2.5e-12
 SWEEP_REACH = 62.5e-12
+# A coarse reference centring worse than this on the short pattern has no
+# open eye to refine, as with a ladder tap far off. The refinement would then
+# walk every timing code with every trim at its end, at about half a minute a
+# code, so the bench goes straight to training with the neighbour aligned.
+NO_EYE_LOG10 = -2.0
 
 
 class Clock:
@@ -49,6 +54,13 @@ class Clock:
         now = self.now()
         self.parts[name] = self.parts.get(name, 0.0) + now - self.last
         self.last = now
+
+
+def eye_open(log10_rate):
+    """True when the coarse reference centring leaves an eye worth refining."""
+    if not np.isfinite(log10_rate) and log10_rate != -np.inf:
+        raise link.LinkError(f"estimate log10 {log10_rate} is not a rate")
+    return log10_rate <= NO_EYE_LOG10
 
 
 def skew_grid(reach, step=SKEW_STEP):
@@ -132,13 +144,22 @@ def main(argv=None):
             return 0
 
         pattern = centre.Pattern(args.symbols)
-        aligned, judged = centre.reference(params, pattern, NOISE, JITTER)
-        skew = worst_skew(params, pattern, aligned)
-        print(f"worst neighbour skew within the budget: {skew * 1e12:+.2f} ps")
-        clock.lap("skew_search")
-
-        reference, more = centre.refine(params, pattern, aligned, NOISE, JITTER, skew)
-        judged += more
+        coarse = centre.train(params, pattern, NOISE, JITTER)
+        short = centre.shortened(pattern, centre.SEARCH_SYMBOLS)
+        opening = ber.log10_rate(centre.estimate(params, short, coarse, NOISE, JITTER)["rate"])
+        print(f"reference_open = {int(eye_open(opening))}")
+        if eye_open(opening):
+            aligned, judged = centre.refine(params, pattern, coarse, NOISE, JITTER)
+            skew = worst_skew(params, pattern, aligned)
+            print(f"worst neighbour skew within the budget: {skew * 1e12:+.2f} ps")
+            clock.lap("skew_search")
+            reference, more = centre.refine(params, pattern, aligned, NOISE, JITTER, skew)
+            judged += more
+        else:
+            print(f"the coarse reference centring leaves no open eye (log10 {opening:.2f} over "
+                  f"{len(short.levels)} symbols), so neither the refinement nor the skew search is run "
+                  "and training runs with the neighbour aligned", file=sys.stderr)
+            reference, judged, skew = coarse, 0, 0.0
         ideal = centre.estimate(params, pattern, reference, NOISE, JITTER, skew)
         print(f"reference centring judged {judged} sides, estimate {ber.log10_rate(ideal['rate']):.2f}")
         clock.lap("reference")

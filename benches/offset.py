@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from eldwell import offset, rtl  # noqa: E402
+from eldwell import offset, rtl, spice  # noqa: E402
 from model import corner as setup  # noqa: E402
 from model import sampler  # noqa: E402
 
@@ -169,6 +169,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    spice.behind_lane()
     try:
         sys.exit(main())
     except (offset.OffsetError, setup.CharacterisationError, rtl.RtlError, BenchError,

@@ -149,4 +149,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    spice.behind_lane()
     sys.exit(main())

@@ -41,6 +41,15 @@ NO_WIRE_LOAD = {"channel", "pad"}
 
 END_MARK = "eldwell_run_complete"
 
+# Block benches run behind the lane and link benches, whose chain of
+# characterisation, training and transient sets the length of a sign-off run.
+BLOCK_BENCH_NICE = 5
+
+
+def behind_lane():
+    """Lower this process's priority, and that of the runs it starts, for a block bench."""
+    os.nice(BLOCK_BENCH_NICE)
+
 
 class SimulationError(RuntimeError):
     pass

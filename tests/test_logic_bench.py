@@ -66,3 +66,77 @@ def test_summaries_merge_and_refuse_a_repeated_case(tmp_path):
     second.write_text(json.dumps({"done": {"status": 0x4C}}))
     with pytest.raises(bench.BenchError):
         bench.merge_summaries([first, second])
+
+
+def _project(tmp_path):
+    """A small project tree with one circuit, one deck, the limits and a model module."""
+    for name, text in {"circuits/a.sp": "* a\n", "benches/char_a.sp": "* deck\n",
+                       "signoff/eldwell-pam.limits.toml": "kind = 'models'\n",
+                       "model/__init__.py": "", "model/characterise.py": "X = 1\n",
+                       "eldwell/__init__.py": "", "eldwell/offset.py": "",
+                       "eldwell/netlist.py": ""}.items():
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return tmp_path
+
+
+def test_source_files_hold_circuits_decks_limits_and_imported_modules(tmp_path):
+    root = _project(tmp_path)
+    (root / "benches" / "other.sp").write_text("* not a characterisation deck\n")
+    files = bench.source_files(root)
+    assert files == sorted(["circuits/a.sp", "benches/char_a.sp", "signoff/eldwell-pam.limits.toml",
+                            "model/__init__.py", "model/characterise.py", "eldwell/__init__.py",
+                            "eldwell/offset.py", "eldwell/netlist.py"])
+
+
+def test_real_sources_include_the_characterisation_chain():
+    files = bench.source_files()
+    for name in ("model/characterise.py", "model/tx.py", "model/sampler.py", "eldwell/offset.py",
+                 "circuits/sst_driver.sp", "benches/char_tx.sp"):
+        assert name in files
+    assert not [name for name in files if name.startswith("tests/")]
+
+
+def test_fixture_refused_when_a_source_changes(tmp_path):
+    root = _project(tmp_path)
+    path = root / "fixture.json"
+    path.write_text(json.dumps({"sources": bench.source_digests(root), "params": {"a": 1}}))
+    assert bench.read_fixture(path, root) == {"a": 1}
+    (root / "circuits" / "a.sp").write_text("* a, changed\n")
+    with pytest.raises(bench.BenchError, match="circuits/a.sp"):
+        bench.read_fixture(path, root)
+    # a new circuit that the fixture never saw is a change too
+    (root / "circuits" / "a.sp").write_text("* a\n")
+    assert bench.read_fixture(path, root) == {"a": 1}
+    (root / "circuits" / "b.sp").write_text("* b\n")
+    with pytest.raises(bench.BenchError, match="circuits/b.sp"):
+        bench.read_fixture(path, root)
+
+
+def test_fixture_missing_or_garbled_fails(tmp_path):
+    root = _project(tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.read_fixture(root / "none.json", root)
+    garbled = root / "garbled.json"
+    garbled.write_text("{not json")
+    with pytest.raises(bench.BenchError):
+        bench.read_fixture(garbled, root)
+    bare = root / "bare.json"
+    bare.write_text(json.dumps({"params": {"a": 1}}))
+    with pytest.raises(bench.BenchError, match="no source digests"):
+        bench.read_fixture(bare, root)
+    no_params = root / "no_params.json"
+    no_params.write_text(json.dumps({"sources": bench.source_digests(root)}))
+    with pytest.raises(bench.BenchError):
+        bench.read_fixture(no_params, root)
+
+
+def test_committed_fixture_is_current():
+    """The committed typical corner was made from today's sources (make logic-params)."""
+    params = bench.read_fixture()
+    for key in ("corner", "tx", "sampler", "strobe"):
+        assert key in params
+    # the channel's responses are waveforms, which the bench simulates again
+    assert "channel" not in params
+    assert params["corner"]["name"] == "tt"

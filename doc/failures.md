@@ -204,3 +204,8 @@ The one decision that moved is T4 of the odd ADC at symbol 122, whose input lay 
 
 ## Aperture of one comparator moved by the whole search interval
 The first characterisation at tt with only the T1 and T5 comparators in the aperture deck read the even T1 aperture 1.07 ps earlier than the characterisation of 092e9d8 did, past the agreement test's 1 ps bound (schematic, seed 1). Its clock edges lay within 0.05 ps of those of the full deck, and one trial of the second run decided the other way. Two runs of seven trials leave a 1 ps interval, and this tie lay near an edge of it, so the smallest change of the deck moved the reading by the whole interval. A third run of seven trials now brings the interval to 0.125 ps.
+
+## Ladder fault's link runs filled the fault stage
+In the whole `.ci/run` of 49dae02 on a clean clone the fault stage ran the `link` bench of the ladder fault at tt and ss for more than 20 minutes each after their characterisations had ended. With a tap segment ten times too large the coarse reference centring leaves no eye (log10 -0.58 at tt and -0.61 at ss over 8,192 symbols, against -13.49 on the sound tt corner), every data trim of the refinement runs to the end of its range, and each timing code it judges then takes about 27 s instead of about 1 s (profile of `centre.refine()` on the faulted tt corner of that run). The refinement walks up to about a hundred codes. The bench now estimates the coarse centring on the short pattern first. Worse than log10 -2, it runs neither the refinement nor the skew search and trains with the neighbour aligned (`reference_open = 0`). On the faulted corners of that run training then ends in FAIL in state 5, the sweep, within two minutes at tt and ss (`python benches/link.py --params`), so the fault is still caught. On a sound corner the bench takes the same path as before.
+
+The ladder fault is now judged on a project row at ss alone (`link_training_done_ss`), so the fault stage runs one `link` bench instead of three. `link_training_done` still holds training to done at every corner in the main run.
