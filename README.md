@@ -13,79 +13,79 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.3 to 39.4 mV at the apertures, and the model's eye on the same symbols within 3.8 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 3e-6 with the logic's codes and 4e-10 with ideal centring against the specification's 1e-12. The OpenROAD flow is not built yet.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.3 to 42.1 mV at the apertures, and the model's eye on the same symbols within 4.9 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 8e-10 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 1e-11 with the reference centring, against the specification's 1e-12. The OpenROAD flow is not built yet.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "Lane runs" are `signoff sim signoff/eldwell-pam.toml lane --corner C` on a clean clone of commit 27c0cbb, and "CI run" is the whole `.ci/run` of commit 33a1018 described below.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit e49209b on a clean clone with eight cores, described under "Sign-off run" below.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane runs and CI run | met |
-| `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, lane runs and CI run | met |
-| `energy` | at most 0.9 pJ/bit | 0.304 pJ/bit | 0.274 pJ/bit | 0.340 pJ/bit | schematic, lane runs | met |
-| `eye_agreement` | within 20 % | 3.8 % | 0.6 % | 1.2 % | model against schematic, lane runs | met |
+| `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, CI run | met |
+| `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, CI run | met |
+| `energy` | at most 0.9 pJ/bit | 0.304 pJ/bit | 0.270 pJ/bit | 0.340 pJ/bit | schematic, CI run (the row is judged at tt) | met |
+| `eye_agreement` | within 20 % | 3.4 % | 4.9 % | 2.1 % | model against schematic, CI run | met |
 | `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met (stretch) |
-| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 4.4 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, offset bench of 27c0cbb | met |
-| `delay_range` | at least 140 ps | 237.3 ps | 318.8 ps | 192.0 ps | schematic, `strobe`, seed 1, CI run | met |
-| `delay_step` | at most 4 ps | 2.54 ps | 3.28 ps | 2.50 ps | schematic, `strobe`, seed 1, CI run | met |
-| `delay_monotonic` | at least 0 ps | 0.91 ps | 0.64 ps | 1.15 ps | schematic, `strobe`, seed 1, CI run | met |
+| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 4.4 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, CI run | met |
+| `delay_range` | at least 140 ps | 238.1 ps | 319.4 ps | 192.9 ps | schematic, `strobe`, seed 1, CI run | met |
+| `delay_step` | at most 4 ps | 2.69 ps | 3.38 ps | 2.69 ps | schematic, `strobe`, seed 1, CI run | met |
+| `delay_monotonic` | at least 0 ps | 1.14 ps | 0.73 ps | 0.98 ps | schematic, `strobe`, seed 1, CI run | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
-| `model_ber` | log10 at most -12 at ss | | -5.55 | | model, `link` of 27c0cbb (estimate over 131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes) | not met (pending) |
+| `model_ber` | log10 at most -12 at ss | | -9.12 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at +15 ps) | not met (pending) |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
-| `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the tt model of the CI run of 33a1018, logic of 27c0cbb | met |
+| `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the committed tt model, `logic`, CI run | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's row `link_training_done` holds training on the model to done at every corner. In the lane runs it took 12,267 word clocks at tt, 11,974 at ss and 16,935 at ff. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done.
+The project's rows `link_training_done` and `link_training_done_ss` hold training on the model to done at every corner. In the CI run it took 15,925 word clocks at tt, 15,814 at ss and 17,008 at ff in the `link` bench, where the neighbour sits at its worst skew, and 15,946, 15,741 and 17,175 in the `lane` bench, where it is aligned. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 4.64 mV.
 
-The error-rate estimate is short because the worst eye over 131,072 symbols of PRBS31 with an independent neighbour is 18.2 mV at ss (model, `link` of 27c0cbb), while the lane's 128 PRBS7 symbols meet only runs of up to four equal symbols and give 38 mV. Of an ideal 54 mV eye, the channel's skin-effect tail after the 3/15 FIR takes 30 mV and the neighbour's crosstalk 5 mV. With ideal centring the estimate is -9.36, and the logic's centring leaves the data thresholds a few millivolts from their eye centres, which costs three to four more decades. The estimate with the logic's codes moves between -5.5 and -7.1 with small changes of training (runs of 73e6131 and 27c0cbb), so the centring is the next thing to mend. The three attempts and the circuit changes estimated on the model are in `doc/failures.md`.
+The estimate at ss is short for two reasons (model, `link` in the CI run). The estimate grows as the neighbour comes later, so +15 ps, the end of the byte's skew budget, is the worst skew at every corner, and the residual ISI after the 3/15 FIR leaves a worst eye of 20.0 mV over 131,072 symbols at ss. Even the reference centring then gives only -10.88. The logic's centring leaves its data thresholds 0.3 to 2.9 mV from their eye centres at ss (up to 2.4 mV at tt and 4.2 mV at ff), which costs another 1.8 decades. At tt the estimate is -10.34 with the logic's codes and -11.57 with the reference centring, and at ff -10.19 and -12.29. The split post-cursor FIR and a finer trim near the trained point are the next steps. The attempts so far are in `doc/failures.md`.
 
 ### Lane runs
 
-Schematic, lane runs of 27c0cbb. The model eye is the model of the same corner on the lane's own symbols and codes.
+Schematic, CI run. The model eye is the model of the same corner on the lane's own symbols, neighbour and codes.
 
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 39.2 / 37.6 mV | 0.55 / 0.52 UI | 28 | 36.1 mV | 4.38 | 0.304 pJ/bit |
-| ss | 0 | 36.8 / 36.3 mV | 0.51 / 0.48 UI | 100 | 36.1 mV | 4.01 | 0.274 pJ/bit |
-| ff | 0 | 39.4 / 38.1 mV | 0.54 / 0.51 UI | 54 | 38.6 mV | 4.44 | 0.340 pJ/bit |
+| tt | 0 | 38.7 / 40.4 mV | 0.53 / 0.51 UI | 26 | 40.0 mV | 3.91 | 0.304 pJ/bit |
+| ss | 0 | 38.9 / 36.3 mV | 0.51 / 0.51 UI | 50 | 38.1 mV | 3.54 | 0.270 pJ/bit |
+| ff | 0 | 40.8 / 42.1 mV | 0.54 / 0.51 UI | 54 | 41.7 mV | 4.14 | 0.340 pJ/bit |
 
-An earlier tt run (commit 73e6131, before the ZQ searches changed) trained to delay 94, one unit interval from 28, which the sweep may do, because every unit interval of the strobe period holds an eye.
+The CPU time a bit counts both transient chunks (23.9 ns simulated for 144 symbol times) while eight benches shared eight cores.
 
 ### Block rows
 
-These rows belong to the project's configuration (`signoff/blocks/`) and guard findings of the design review. The figures come from the schematic in the CI run of 33a1018.
+These rows belong to the project's configuration (`signoff/blocks/`) and guard findings of the design review. The figures come from the schematic in the CI run.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±31, 2 mV) | at least 0 ps | 34.1 ps | 6.4 ps | 55.4 ps | `strongarm` |
-| `comparator_trim_range` | at least 52.6 mV | 59.6 mV | 63.6 mV | 54.4 mV | `strongarm` |
-| `comparator_trim_step` | at most 4 mV | 3.03 mV | 3.56 mV | 3.46 mV | `strongarm` |
+| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±31, 2 mV) | at least 0 ps | 33.5 ps | 6.6 ps | 55.4 ps | `strongarm` |
+| `comparator_trim_range` | at least 52.6 mV | 59.6 mV | 63.7 mV | 54.5 mV | `strongarm` |
+| `comparator_trim_step` | at most 4 mV | 2.90 mV | 3.62 mV | 3.21 mV | `strongarm` |
 | `comparator_capture_hold` | at least 0 ps | 7.0 ps | 11.7 ps | 2.5 ps | `strongarm` |
 | `comparator_capture_setup` | at least 0 ps | 153 ps | 115 ps | 179 ps | `strongarm` |
-| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.63 ps | 2.11 ps | 3.85 ps | `driver` |
+| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.62 ps | 2.11 ps | 3.84 ps | `driver` |
 | `tx_level_error` | at most 5 mV | 2.93 mV | 2.82 mV | 3.70 mV | `driver` |
 | `ser4to1_handoff` (kit flip-flops on ck0) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
 | `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.73 mV | 0.10 mV | `ser4to1` |
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.33 % | 0.54 % | 0.26 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
-The comparator's aperture delay is 12.9 ps at tt, 16.9 ps at ss and 9.9 ps at ff (schematic, `strongarm` in the CI run of 33a1018), and the lane measures it again at its own corner before it reads any eye.
+The lane measures the comparator's aperture delay at its own corner before it reads any eye (12.8 ps at tt in the CI run).
 
 ### Planted faults
 
-Three planted faults come with the parts they test, and `signoff run` plants each in a copy of the project after every other check.
+Three planted faults come with the parts they test, and `signoff run` plants each in a copy of the project after every other check. All three were caught in the CI run.
 
 | fault | slip | caught by |
 |---|---|---|
 | `channel_branch_resistor` | a package dielectric branch with its resistor typed ten times too large | `channel_tan_delta_package` (158 % at every corner), while the channel's loss still reads 7.06 dB |
-| `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done`: training around the ss model ends in FAIL in the sweep, and `model_ber` gets no estimate (`signoff sim ... link --corner ss` on a patched copy, and the fault stage of the CI run) |
-| `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench`: two of six cases fail (`signoff sim ... logic` on a patched clone of a17f69c, and `python benches/logic.py --params` on the tt model of the CI run of 33a1018 with the logic of 7f52bdc) |
+| `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done_ss`: the coarse reference centring finds no open eye (log10 -0.6), and training around the ss model ends in FAIL in state 5, the sweep |
+| `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench`: two of six cases fail |
 
-A fault in the layout waits for a layout.
+The ladder fault is judged at ss alone, so the fault stage runs one `link` bench rather than three. A fault in the layout waits for a layout.
 
 ### Crossed corners
 
@@ -93,13 +93,22 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 ### Sign-off run
 
-The last whole `.ci/run` is that of commit 33a1018 on a clean clone: 74 minutes on 8 cores (the unit tests, 468 passed, ran beside the sign-off run for 19 of them, and the fault stage took 19). It ended in SIGNOFF FAIL for two reasons that later commits mend. The offset bench stopped, because its search window for a trim code's shift (2.2 mV a code) no longer held the wider trim of the comparator. The logic bench's four-sigma case trained to done, but its centred thresholds moved 6.06 mV from the nominal case's, against the case's bound of 6.0 mV. All other rows were met apart from `model_ber` (-5.55 at ss, pending) and the flow rows, and two of the three planted faults were caught. The third, the logic fault, could not be judged while `logic_bench` failed without it.
+The CI run (commit e49209b, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 41.0 minutes. The unit tests (540 passed, one expected failure) ran beside the sign-off run. The spec check met 34 of its 39 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 7.0 minutes (4.5 minutes in the run of e9ead80).
 
-Commit 27c0cbb judges each centring step over 64 word clocks instead of 32, and the four-sigma case's thresholds then move 2.81 mV (`python benches/logic.py --params` on that CI run's tt model, 6 of 6 cases pass). The offset bench now looks for a trim code's shift at 0.3 to 4 mV a code with one more decision, and meets its rows: 4.4 mV worst of 112 comparators after trim, untrimmed sigma 5.9 mV (`signoff sim signoff/eldwell-pam.toml offset --corner ss`). These mends have been run on their benches but not yet through a whole `.ci/run`.
+The same run held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of e49209b, with other work on the remaining six cores) was still in its spec check after 120 minutes, CI's limit. Sign-off ran two benches at a time there, and at 120 minutes the `ser4to1` and `duty` benches and the fault stage were left, about 25 CPU minutes, so the whole run takes about 135 minutes on two cores. Until the CPU time falls by about a fifth, CI does not fit a two-core machine.
 
 ### Cost
 
-The transistor lane takes 3.1 to 3.6 CPU s a simulated bit for 144 symbol times when three lanes and the logic bench share eight cores (runs of 73e6131 and 1386fb9), and 4.0 to 4.4 in the lane runs above, which ran beside a fourth bench and other work on more threads than cores. The aim is 3. Before it the bench characterises its corner (about 7 minutes on two cores: transmitter, channel and strobe path beside the comparators) and trains (about 2 minutes in Icarus), so a lane corner took 32 minutes of wall time with three lanes and the logic bench on eight cores. The `link` bench characterises and trains as well, and the logic bench characterises tt, because benches share no results. The whole CI run therefore took 74 minutes (CI run of 33a1018), against an aim of 30.
+| run | commit | cores | wall | CPU (user and system) |
+|---|---|---|---|---|
+| earlier CI run | 092e9d8 | 8 | 61 min | about 360 min |
+| CI run | e9ead80 | 8 | 36.9 min | 236 min |
+| CI run | e49209b | 8 | 41.0 min | 279 min |
+| CI run held to two cores | e49209b | 2 | over 120 min (about 135 min from the benches left) | not read, the run outlasted the time available |
+
+The aim is 30 minutes on eight cores and 100 minutes on two, and neither is met yet. The whole run is bound by its CPU time: on eight cores the spec check alone needs at least 30 minutes at 236 CPU minutes, and the CPU time of one bench grows by 20 to 50 % when every core is busy (the `driver` bench took 223 CPU s at tt in the run of e9ead80 and 328 s in that of e49209b). In the run of e49209b the three lanes took 1,355 to 1,584 CPU s each for their transients and 20 to 24 minutes of wall time in all, the `link` benches 860 to 1,219 CPU s each (characterisation 562 to 889 s), `offset` 1,024 s, `strobe` 230 to 306 s a corner, `driver` 314 to 341 s, `strongarm` 251 to 312 s, `duty` 221 s, `impedance` 145 to 175 s and `ser4to1` about 100 s. The lane and link benches characterise their corners themselves (about 7 CPU minutes a corner on a quiet machine), because benches share no results, so the model is characterised seven times a run.
+
+Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench now trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye, which had kept the ladder fault's runs going for more than 20 minutes each. The next lever, measured outside CI, is the comparator's one-fin unit devices: merged with their mismatch draws averaged, they take 15 % off the lane's transient with every decision unchanged, and a quarter off the offset bench (`doc/failures.md`).
 
 ## How the lane works
 
@@ -127,7 +136,7 @@ After the transient the bench lines the symbol windows up with the ADC input wav
 
 `benches/link.py` is the sign-off bench `link`. It characterises the corner (`model/characterise.py`, every block as transistors with the lane's loads, about 7 CPU minutes in three ngspice runs at a time), then works on the model alone. The neighbour in the model is the same other DQ as in the lane, with a skew between the two. Within the byte's skew budget of ±15 ps the bench looks for the skew that gives the highest estimate, with the reference centring found at zero skew, and trains `pam_core` in Icarus around the model with the neighbour at that skew. The estimate (`ber_log10`) then uses the logic's own codes, with the driver's levels taken at the trained impedance codes and FIR setting, and each data comparator's own trim step. It adds 2 mV rms of noise and 1.5 ps rms of jitter to every comparison over 131,072 symbols of PRBS31 with an independent PRBS31 on the neighbour.
 
-The bench prints beside it the estimate of the reference centring (`ber_log10_ideal`), which refines delay, skew, receiver trim and the data thresholds by the estimate over the whole pattern, the worst skew (`skew_ps`) and each data threshold's distance from the centre of its own eye (`centre_error_even1_mv` to `centre_error_odd5_mv`). `make skew CORNER=ss` sweeps the skew over half a unit interval either way and writes `doc/skew_ss.md`.
+The bench prints beside it the estimate of the reference centring (`ber_log10_ideal`), which refines delay, skew, receiver trim and the data thresholds by the estimate over the whole pattern, the worst skew (`skew_ps`) and each data threshold's distance from the centre of its own eye (`centre_error_even1_mv` to `centre_error_odd5_mv`). `make skew CORNER=ss` sweeps the skew over half a unit interval either way and writes `doc/skew_ss.md`. When the coarse reference centring already gives an estimate worse than log10 -2 on 8,192 symbols (`reference_open = 0`), as with a ladder tap far off, the bench skips the refinement and the skew search and trains with the neighbour aligned.
 
 ## Getting started
 
@@ -138,7 +147,7 @@ make lane
 make test
 ```
 
-`make test` is what `.ci/run` calls. It needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys and `signoff`, the project's sign-off command. The ASAP7 kit must sit under `$PDK_ROOT/asap7`. Python packages come from PyPI into `.venv`. `make bench B=strongarm CORNER=ss` runs one bench at one corner.
+`make test` is what `.ci/run` calls. It needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys and `signoff`, the project's sign-off command. The ASAP7 kit must sit under `$PDK_ROOT/asap7`. Python packages come from PyPI into `.venv`. `make bench B=strongarm CORNER=ss` runs one bench at one corner. The logic bench trains around the block figures of the typical corner committed in `tests/cases/logic/corner_tt.json`, and refuses them once a circuit, characterisation deck or model file that they were made from has changed. `make logic-params` characterises the corner again and writes them (about 7 CPU minutes).
 
 `signoff run signoff/eldwell-pam.toml` runs every bench at every corner on the netlists that `make netlists` prepares, and judges each figure against the specification and the project's block rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row, cell and fault that is not met or not built yet, with its reason.
 

@@ -206,6 +206,32 @@ The one decision that moved is T4 of the odd ADC at symbol 122, whose input lay 
 The first characterisation at tt with only the T1 and T5 comparators in the aperture deck read the even T1 aperture 1.07 ps earlier than the characterisation of 092e9d8 did, past the agreement test's 1 ps bound (schematic, seed 1). Its clock edges lay within 0.05 ps of those of the full deck, and one trial of the second run decided the other way. Two runs of seven trials leave a 1 ps interval, and this tie lay near an edge of it, so the smallest change of the deck moved the reading by the whole interval. A third run of seven trials now brings the interval to 0.125 ps.
 
 ## Ladder fault's link runs filled the fault stage
-In the whole `.ci/run` of 49dae02 on a clean clone the fault stage ran the `link` bench of the ladder fault at tt and ss for more than 20 minutes each after their characterisations had ended. With a tap segment ten times too large the coarse reference centring leaves no eye (log10 -0.58 at tt and -0.61 at ss over 8,192 symbols, against -13.49 on the sound tt corner), every data trim of the refinement runs to the end of its range, and each timing code it judges then takes about 27 s instead of about 1 s (profile of `centre.refine()` on the faulted tt corner of that run). The refinement walks up to about a hundred codes. The bench now estimates the coarse centring on the short pattern first. Worse than log10 -2, it runs neither the refinement nor the skew search and trains with the neighbour aligned (`reference_open = 0`). On the faulted corners of that run training then ends in FAIL in state 5, the sweep, within two minutes at tt and ss (`python benches/link.py --params`), so the fault is still caught. On a sound corner the bench takes the same path as before.
+In the whole `.ci/run` of 49dae02 on a clean clone the fault stage ran the `link` bench of the ladder fault at tt and ss for more than 20 minutes each after their characterisations had ended. With a tap segment ten times too large the coarse reference centring leaves no eye (log10 -0.58 at tt and -0.61 at ss over 8,192 symbols, against -13.49 on the sound tt corner), every data trim of the refinement runs to the end of its range, and each timing code it judges then takes about 27 s instead of about 1 s (profile of `centre.refine()` on the faulted tt corner of that run). The refinement walks up to about a hundred codes. The bench now estimates the coarse centring on the short pattern first. Worse than log10 -2, it runs neither the refinement nor the skew search and trains with the neighbour aligned (`reference_open = 0`). On the faulted corners of that run training then ends in FAIL in state 5, the sweep, within two minutes at tt and ss (`python benches/link.py --params`), so the fault is still caught. On a sound corner the bench takes the same path as before (every figure of the tt corner of that run repeated exactly).
 
 The ladder fault is now judged on a project row at ss alone (`link_training_done_ss`), so the fault stage runs one `link` bench instead of three. `link_training_done` still holds training to done at every corner in the main run.
+
+## CI time over its aim on eight and on two cores
+The whole `.ci/run` took 61 minutes and about 360 CPU minutes on eight cores at 092e9d8. Three rounds of cuts followed, each timed on a clean clone.
+
+| run | commit | cores | wall | CPU (user and system) |
+|---|---|---|---|---|
+| quicker characterisation, lane in two chunks, block benches at a 2 ps step | 49dae02 | 8 | over 57 min (stopped by hand in the fault stage, after a spec check of 42.5 min) | |
+| logic bench on committed tt block figures, ladder fault at ss, no refinement without an eye, block benches behind the lane | e9ead80 | 8 | 36.9 min | 236 min |
+| link rows ahead of the block rows | e49209b | 8 | 41.0 min | 279 min |
+| the same, held to two cores | e49209b | 2 | over 120 min, still in the spec check with `ser4to1`, `duty` and the fault stage left (about 135 min in all) | not read |
+
+The run is bound by its CPU time. At 236 CPU minutes the spec check cannot end before 30 minutes on eight cores, and the CPU time of one bench grows by 20 to 50 % when every core is busy, so moving benches earlier or later only trades one bench's wait for another's. On two cores sign-off runs two benches at a time, and the lanes' transients took 1,281 and 1,318 CPU s at tt and ss against 1,355 to 1,584 s on eight busy cores. The three lanes and the seven characterisations (lane and link at each corner, and the ladder fault's `link` at ss) are about 60 % of the CPU time.
+
+What would close it, in CPU minutes of the run of e9ead80: about 45 to reach 30 minutes on eight cores and 100 on two. The levers measured or counted so far are the comparator's unit devices (32 of its 77 FinFET instances are 1-fin units that only average their mismatch draws, about 19 % of the lane's instances and 30 % of those of the threshold, aperture and offset runs), the lane's 2.5 ns leads before each chunk's first own symbol (about a fifth of its 23.9 simulated nanoseconds, set by the strobe receiver's mean, which could start at its settled value), and the duplicated preambles and settling windows of the characterisation's chunks, which buy wall time on an idle machine but only cost CPU time when every core is busy.
+
+We measured the first lever outside CI, on a branch off e49209b with runs pinned to six cores beside the two-core run above (schematic, seed 1). The comparator's 32 one-fin units become four devices (`Nin1to12` and `Nref1to12` of 12 fins, `Nlatchpi1to4` and `Nlatchpr1to4` of 4), 49 FinFET instances a comparator instead of 77. `eldwell/mismatch.py` then reads a device named `STEM<first>to<last>` as the units `STEM<first>` to `STEM<last>` and gives it the mean of the draws those units get today (same seed, same unit paths), so every offset stays the same to first order, and refuses a range that does not rise, a fin count that differs from the unit count and a unit path used twice. The strongarm bench's single-device sensitivity deck then adds shift²/units for a merged device.
+
+| run | before | after |
+|---|---|---|
+| lane transient at tt, same characterised corner and codes (`python benches/lane.py --params`) | 1,354 CPU s | 1,156 CPU s (896 of 896 decisions equal, eye 38.7208 and 38.7204 mV) |
+| `strongarm` at tt, both run at once | 256 CPU s | 202 CPU s (one figure moved by 0.001 ps) |
+| `offset` at ss | 1,143 CPU s | 845 CPU s |
+| threshold run of the tt characterisation, against decks without comparators in the same runs | | 27 % less |
+| aperture runs of the same | | 32 % less |
+
+Comparator offsets of the tt characterisation moved by at most 0.5 mV (two steps of the 0.25 mV search) and apertures by at most 0.15 ps. In the offset bench the untrimmed offsets of the 112 comparators moved by 0.31 mV rms and 1.5 mV at most, probably the second-order term that a mean of thresholds leaves out, and the worst comparator after trim went from 4.375 to 5.125 mV (seed 3, odd T5, whose trim code moved from -2 to -1), within the 8 mV of `offset_after_trim`. The lane bench under `signoff sim`, the link bench and the logic bench were not run with the change. Counted over the run of e9ead80 (three lanes, seven characterisations, the offset bench and three strongarm benches), this is about 20 CPU minutes, so it does not close the gap alone. `strobe_rx` uses one-fin units for the same reason (16 a side) and could take the same rule.
