@@ -95,7 +95,7 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 The CI run (commit e49209b, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 41.0 minutes. The unit tests (540 passed, one expected failure) ran beside the sign-off run. The spec check met 34 of its 39 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 7.0 minutes (4.5 minutes in the run of e9ead80).
 
-The same run held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of e49209b, with other work on the remaining six cores) was still in its spec check after 120 minutes, CI's limit. Sign-off ran two benches at a time there, and at 120 minutes the `ser4to1` and `duty` benches and the fault stage were left, about 25 CPU minutes, so the whole run takes about 135 minutes on two cores. Until the CPU time falls by about a fifth, CI does not fit a two-core machine.
+The same run held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of e49209b, with other work on the remaining six cores) spent 123 minutes in its spec check alone (7,383 s, SIGNOFF items as on eight cores, 34 of 39), past CI's limit of 120 minutes, and its fault stage was still running after 132 minutes. Sign-off ran two benches at a time there. Until the CPU time falls by about a fifth, CI does not fit a two-core machine.
 
 ### Cost
 
@@ -104,7 +104,7 @@ The same run held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone o
 | earlier CI run | 092e9d8 | 8 | 61 min | about 360 min |
 | CI run | e9ead80 | 8 | 36.9 min | 236 min |
 | CI run | e49209b | 8 | 41.0 min | 279 min |
-| CI run held to two cores | e49209b | 2 | over 120 min (about 135 min from the benches left) | not read, the run outlasted the time available |
+| CI run held to two cores | e49209b | 2 | over 132 min (spec check 123 min) | not read, the run outlasted the time available |
 
 The aim is 30 minutes on eight cores and 100 minutes on two, and neither is met yet. The whole run is bound by its CPU time: on eight cores the spec check alone needs at least 30 minutes at 236 CPU minutes, and the CPU time of one bench grows by 20 to 50 % when every core is busy (the `driver` bench took 223 CPU s at tt in the run of e9ead80 and 328 s in that of e49209b). In the run of e49209b the three lanes took 1,355 to 1,584 CPU s each for their transients and 20 to 24 minutes of wall time in all, the `link` benches 860 to 1,219 CPU s each (characterisation 562 to 889 s), `offset` 1,024 s, `strobe` 230 to 306 s a corner, `driver` 314 to 341 s, `strongarm` 251 to 312 s, `duty` 221 s, `impedance` 145 to 175 s and `ser4to1` about 100 s. The lane and link benches characterise their corners themselves (about 7 CPU minutes a corner on a quiet machine), because benches share no results, so the model is characterised seven times a run.
 

@@ -218,7 +218,7 @@ The whole `.ci/run` took 61 minutes and about 360 CPU minutes on eight cores at 
 | quicker characterisation, lane in two chunks, block benches at a 2 ps step | 49dae02 | 8 | over 57 min (stopped by hand in the fault stage, after a spec check of 42.5 min) | |
 | logic bench on committed tt block figures, ladder fault at ss, no refinement without an eye, block benches behind the lane | e9ead80 | 8 | 36.9 min | 236 min |
 | link rows ahead of the block rows | e49209b | 8 | 41.0 min | 279 min |
-| the same, held to two cores | e49209b | 2 | over 120 min, still in the spec check with `ser4to1`, `duty` and the fault stage left (about 135 min in all) | not read |
+| the same, held to two cores | e49209b | 2 | over 132 min (spec check 123 min, fault stage still running) | not read |
 
 The run is bound by its CPU time. At 236 CPU minutes the spec check cannot end before 30 minutes on eight cores, and the CPU time of one bench grows by 20 to 50 % when every core is busy, so moving benches earlier or later only trades one bench's wait for another's. On two cores sign-off runs two benches at a time, and the lanes' transients took 1,281 and 1,318 CPU s at tt and ss against 1,355 to 1,584 s on eight busy cores. The three lanes and the seven characterisations (lane and link at each corner, and the ladder fault's `link` at ss) are about 60 % of the CPU time.
 
