@@ -93,10 +93,10 @@ foreach item 1 2 3 4 5 6 7 8 9 10 11 12 13
   let threshold_{$item} = 0
   let tap_{$item} = 0
 end
-let units_nin1 = 12
-let units_nref1 = 12
-let units_nlatchpi1 = 4
-let units_nlatchpr1 = 4
+let units_nin1to12 = 12
+let units_nref1to12 = 12
+let units_nlatchpi1to4 = 4
+let units_nlatchpr1to4 = 4
 let units_nlatchni = 1
 let units_nlatchnr = 1
 let units_nresetii = 1
@@ -266,8 +266,9 @@ print strongarm_threshold_resolution_mv
 
 * offset estimate from single-device sensitivities
 * Each device in turn gets a 10 mV threshold shift (delvtrand) and the threshold is
-* found again at code 0. The estimate is the root sum of squares over the devices below,
-* counting the twelve input units and four latch PMOS units on each side.
+* found again at code 0. The estimate is the root sum of squares over the devices below.
+* A merged device shifts all of its units at once, so each of its independent units
+* contributes its shift over the unit count, squared.
 foreach bit 0 1 2 3 4 5
   alter vtrim$bit dc = 0
 end
@@ -287,7 +288,7 @@ while round lt 10
   let round = round + 1
 end
 let baseline = ((lower + upper) / 2 - tapdc) * 1000
-foreach device nin1 nref1 nlatchpi1 nlatchpr1 nlatchni nlatchnr nresetii nresetir npass nrefpass
+foreach device nin1to12 nref1to12 nlatchpi1to4 nlatchpr1to4 nlatchni nlatchnr nresetii nresetir npass nrefpass
   alter n.xdut.$device delvtrand = 0.01
   let lower = tapdc + baseline / 1000 - 0.02
   let upper = tapdc + baseline / 1000 + 0.02
@@ -308,7 +309,7 @@ foreach device nin1 nref1 nlatchpi1 nlatchpr1 nlatchni nlatchnr nresetii nreseti
   let shift = ((lower + upper) / 2 - tapdc) * 1000 - baseline
   let units = units_{$device}
   echo "sensitivity $device $&shift mV"
-  let sigma_square = sigma_square + units * shift^2
+  let sigma_square = sigma_square + shift^2 / units
 end
 let strongarm_offset_sigma_mv = sqrt(sigma_square)
 print strongarm_offset_sigma_mv

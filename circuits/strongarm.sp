@@ -22,48 +22,21 @@ Nrefoff gateref vss ref vss nmos_slvt l=20n nfin=2
 * tail, 21 fins: holds the tail near vdd for twelve pair units a side
 Ntail tail clkb vdd vdd pmos_slvt l=20n nfin=21
 
-* input pair, twelve 1-fin units a side
-* The units average their threshold draws (4.0 mV sigma for the pair). Twelve rather
-* than nine carry the full trim bank at the top tap at ss, where the pair has under
-* 0.4 V of gate drive.
-Nin1 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin2 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin3 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin4 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin5 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin6 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin7 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin8 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin9 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin10 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin11 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nin12 int_in gatein tail vdd pmos_slvt l=20n nfin=1
-Nref1 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref2 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref3 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref4 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref5 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref6 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref7 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref8 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref9 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref10 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref11 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
-Nref12 int_ref gateref tail vdd pmos_slvt l=20n nfin=1
+* input pair, 12 fins a side, each device drawn as twelve 1-fin units
+* The names mark the units, whose threshold draws the device takes the mean of
+* (4.0 mV sigma for the pair, eldwell/mismatch.py). Twelve fins rather than nine
+* carry the full trim bank at the top tap at ss, where the pair has under 0.4 V
+* of gate drive.
+Nin1to12 int_in gatein tail vdd pmos_slvt l=20n nfin=12
+Nref1to12 int_ref gateref tail vdd pmos_slvt l=20n nfin=12
 * No capacitor of its own on the integration nodes. The drains, switches and wire
 * load them enough, and every femtofarad more both slows the top tap at ss and
 * narrows the trim range.
 
-* latch PMOS, four 1-fin units a side: its offset reaches the input almost undivided,
-* so it is averaged too
-Nlatchpi1 clear set int_in vdd pmos_slvt l=20n nfin=1
-Nlatchpi2 clear set int_in vdd pmos_slvt l=20n nfin=1
-Nlatchpi3 clear set int_in vdd pmos_slvt l=20n nfin=1
-Nlatchpi4 clear set int_in vdd pmos_slvt l=20n nfin=1
-Nlatchpr1 set clear int_ref vdd pmos_slvt l=20n nfin=1
-Nlatchpr2 set clear int_ref vdd pmos_slvt l=20n nfin=1
-Nlatchpr3 set clear int_ref vdd pmos_slvt l=20n nfin=1
-Nlatchpr4 set clear int_ref vdd pmos_slvt l=20n nfin=1
+* latch PMOS, 4 fins a side drawn as four 1-fin units: its offset reaches the
+* input almost undivided, so it is averaged too
+Nlatchpi1to4 clear set int_in vdd pmos_slvt l=20n nfin=4
+Nlatchpr1to4 set clear int_ref vdd pmos_slvt l=20n nfin=4
 
 * latch NMOS, 3 fins: regenerates against the SR latch inputs and the output reset,
 * fast enough at ss with the full trim bank on one side

@@ -26,6 +26,15 @@ _INLINE_COMMENT = re.compile(r"\s(\$|;|//)")
 _DELVTRAND = re.compile(r"\s+delvtrand\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", re.I)
 _END = re.compile(r"^\.end\s*$", re.I)
 
+# A FinFET named for a run of one-fin units (nin1to12) stands for nin1 .. nin12
+# merged into one device of as many fins, and gets the mean of their draws. The
+# comparator keeps the offset it had as twelve devices at a twelfth of the
+# evaluations. A name that only looks like a run is refused, because drawn as one
+# device it would quietly get the full sigma of a single unit.
+_MERGED = re.compile(r"^(?P<stem>n\w*?[a-z_])(?P<first>\d+)to(?P<last>\d+)$")
+_MERGED_LOOK = re.compile(r"\dto|to\d")
+_FINS = re.compile(r"\bnfin\s*=\s*(\S+)", re.I)
+
 
 class NetlistError(ValueError):
     pass
@@ -49,6 +58,31 @@ def draw(seed, path, sigma=SIGMA):
     return sigma * NormalDist().inv_cdf((bits + 0.5) / 2**53)
 
 
+def units(path, card):
+    """Paths of the units that the device at `path` stands for, only its own unless merged.
+
+    A merged device (xadc_even.x3.nin1to12) must have exactly one fin a unit
+    on its `card`.
+    """
+    path = _check_path(path)
+    parent, _, name = path.rpartition(".")
+    if not _MERGED_LOOK.search(name):
+        return [path]
+    found = _MERGED.match(name)
+    if not found:
+        raise NetlistError(f"{path} is not a run of units such as nin1to12")
+    first, last = int(found["first"]), int(found["last"])
+    if first >= last:
+        raise NetlistError(f"{path} names units {first} to {last}, not a rising run")
+    fins = _FINS.search(card)
+    count = last - first + 1
+    if not fins or fins.group(1) != str(count):
+        given = fins.group(1) if fins else "no nfin"
+        raise NetlistError(f"{path} stands for {count} one-fin units but has {given}")
+    stem = f"{parent}.{found['stem']}" if parent else found["stem"]
+    return [f"{stem}{k}" for k in range(first, last + 1)]
+
+
 def flatten(text, external=(), title=False):
     """Flat netlist text, with the subcircuit definitions expanded away.
 
@@ -69,6 +103,8 @@ def apply(text, seed, sigma=SIGMA, root=None, external=(), title=False, only=Non
     Returns the flat text and a table of (path, delvtrand) in netlist order.
     Paths are taken below the top-level instance `root`, so a lane deck with
     root "xlane" draws the same values as an ADC bench for `xadc_even`.
+    A merged device is drawn as the mean of its units (see `units`), under its
+    own path in the table.
     Seed None gives the nominal circuit, with every given `delvtrand` removed.
     With `only`, a list of instance paths below root, devices elsewhere stay
     nominal (the table holds them with 0).
@@ -98,14 +134,16 @@ def apply(text, seed, sigma=SIGMA, root=None, external=(), title=False, only=Non
     for index, path in devices:
         if prefix and path.startswith(prefix):
             path = path[len(prefix):]
-        if path in seen:
-            raise NetlistError(f"two devices share the path {path}")
-        seen.add(path)
         line = _DELVTRAND.sub("", lines[index])
+        parts = units(path, line)
+        for part in {path, *parts}:
+            if part in seen:
+                raise NetlistError(f"two devices share the path {part}")
+            seen.add(part)
         if seed is None or (drawn and not path.startswith(drawn)):
             value = 0.0
         else:
-            value = draw(seed, path, sigma)
+            value = math.fsum(draw(seed, part, sigma) for part in parts) / len(parts)
             line += f" delvtrand={value!r}"
         lines[index] = line
         table.append((path, value))

@@ -1,4 +1,5 @@
 import hashlib
+import re
 import shutil
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.special import ndtri
 
-from eldwell import mismatch, spice
+from eldwell import mismatch, netlist, spice
 from eldwell.mismatch import NetlistError
 
 SCRATCH = Path("/tmp/mismatch")
@@ -180,6 +181,127 @@ def test_seed_none_is_nominal():
     assert [v for _, v in table] == [0.0] * 6
     seeded, _ = mismatch.apply(text, seed=1)
     assert seeded.count("delvtrand") == 6 and "delvtrand=0.03" not in seeded
+
+
+# merged units
+
+UNITS = """
+.subckt comp inp inn outp outn vdd vss
+Nin1 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin2 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin3 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin4 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin5 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin6 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin7 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin8 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin9 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin10 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin11 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nin12 outn inp tail vdd pmos_slvt l=20n nfin=1
+Nlatchpi1 outp outn tail vdd pmos_slvt l=20n nfin=1
+Nlatchpi2 outp outn tail vdd pmos_slvt l=20n nfin=1
+Nlatchpi3 outp outn tail vdd pmos_slvt l=20n nfin=1
+Nlatchpi4 outp outn tail vdd pmos_slvt l=20n nfin=1
+Ntail tail vdd vss vss nmos_rvt l=20n nfin=4
+.ends
+.subckt adc vin vref vdd vss
+x3 vin vref o3 p3 vdd vss comp
+.ends
+.subckt lane vin vref vdd vss
+xadc_even vin vref vdd vss adc
+.ends
+xlane vin vref vdd 0 lane
+"""
+
+MERGED = """
+.subckt comp inp inn outp outn vdd vss
+Nin1to12 outn inp tail vdd pmos_slvt l=20n nfin=12
+Nlatchpi1to4 outp outn tail vdd pmos_slvt l=20n nfin=4
+Ntail tail vdd vss vss nmos_rvt l=20n nfin=4
+.ends
+.subckt adc vin vref vdd vss
+x3 vin vref o3 p3 vdd vss comp
+.ends
+.subckt lane vin vref vdd vss
+xadc_even vin vref vdd vss adc
+.ends
+xlane vin vref vdd 0 lane
+"""
+
+# mean of the draws of xadc_even.x3.nin1 .. nin12 at seed 1
+KNOWN_PAIR = -1.2155205e-3
+
+
+def test_merged_device_takes_the_mean_of_its_units():
+    _, units = mismatch.apply(UNITS, seed=1, root="xlane")
+    text, merged = mismatch.apply(MERGED, seed=1, root="xlane")
+    units, merged = dict(units), dict(merged)
+    assert set(merged) == {"xadc_even.x3.nin1to12", "xadc_even.x3.nlatchpi1to4", "xadc_even.x3.ntail"}
+
+    # the units' draws as the hash gives them, away from mismatch.draw
+    def unit(path):
+        digest = hashlib.sha256(f"1:{path}".encode()).digest()
+        return 0.010 * ndtri(((int.from_bytes(digest[:8], "big") >> 11) + 0.5) / 2**53)
+
+    pair = np.mean([unit(f"xadc_even.x3.nin{k}") for k in range(1, 13)])
+    latch = np.mean([unit(f"xadc_even.x3.nlatchpi{k}") for k in range(1, 5)])
+    assert merged["xadc_even.x3.nin1to12"] == pytest.approx(pair, rel=1e-9)
+    assert merged["xadc_even.x3.nlatchpi1to4"] == pytest.approx(latch, rel=1e-9)
+    assert merged["xadc_even.x3.nin1to12"] == pytest.approx(
+        np.mean([units[f"xadc_even.x3.nin{k}"] for k in range(1, 13)]), rel=1e-12)
+    assert merged["xadc_even.x3.ntail"] == units["xadc_even.x3.ntail"]
+
+    # known answer of seed 1, away from zero so that a sign or a factor shows
+    assert merged["xadc_even.x3.nin1to12"] == pytest.approx(KNOWN_PAIR, abs=1e-7)
+    assert abs(KNOWN_PAIR) > 1e-3
+
+    value = merged["xadc_even.x3.nin1to12"]
+    assert (f"n.xlane.xadc_even.x3.nin1to12 xlane.xadc_even.p3 vin xlane.xadc_even.x3.tail vdd "
+            f"pmos_slvt l=20n nfin=12 delvtrand={value!r}") in text.splitlines()
+
+
+def test_merged_draw_has_the_sigma_of_a_mean():
+    values = np.array([np.mean([mismatch.draw(7, p)
+                                for p in mismatch.units(f"xadc_even.x{i}.nin1to12", "nfin=12")])
+                       for i in range(3000)])
+    assert values.std() == pytest.approx(0.010 / np.sqrt(12), rel=0.05)
+    assert abs(values.mean()) < 0.1 * 0.010 / np.sqrt(12)
+
+
+def test_strongarm_units_survive_preparation(tmp_path):
+    netlist.build(tmp_path, "single")
+    cell = (tmp_path / "strongarm.sp").read_text()
+    ports = "in ref clk cal t0 t1 t2 t3 t4 t5 q qb vdd vss"
+    text = cell + f".subckt adc {ports}\nx3 {ports} strongarm\n.ends\nxadc_even {ports} adc\n"
+    flat, table = mismatch.apply(text, seed=1)
+    drawn = dict(table)
+    lines = {line.split()[0]: line for line in flat.splitlines() if line.startswith("n.")}
+    for name, count in (("nin", 12), ("nref", 12), ("nlatchpi", 4), ("nlatchpr", 4)):
+        path = f"xadc_even.x3.{name}1to{count}"
+        units = [mismatch.draw(1, f"xadc_even.x3.{name}{k}") for k in range(1, count + 1)]
+        assert drawn[path] == pytest.approx(np.mean(units), rel=1e-12)
+        assert f" nfin={count} " in lines[f"n.{path}"] and "asej=" in lines[f"n.{path}"]
+    assert len(drawn) == 49
+    assert sum(1 for path in drawn if re.search(r"\dto\d", path)) == 4
+
+
+@pytest.mark.parametrize("card, message", [
+    ("Nin12to1 outn inp tail vdd pmos_slvt l=20n nfin=12", "rising"),
+    ("Nin1to12 outn inp tail vdd pmos_slvt l=20n nfin=6", "12 one-fin units but has 6"),
+    ("Nin1to12 outn inp tail vdd pmos_slvt l=20n nfin=24", "12 one-fin units but has 24"),
+    ("Nin1to12 outn inp tail vdd pmos_slvt l=20n nfin={12}", "has {12}"),
+    ("Nin1to outn inp tail vdd pmos_slvt l=20n nfin=12", "not a run"),
+    ("Ninto12 outn inp tail vdd pmos_slvt l=20n nfin=12", "not a run"),
+    ("Nin1_to12 outn inp tail vdd pmos_slvt l=20n nfin=12", "not a run"),
+    ("Nin1to12 outn inp tail vdd pmos_slvt l=20n nfin=12\nNin3 outn inp tail vdd pmos_slvt l=20n nfin=1",
+     "share the path xadc_even.x3.nin3"),
+])
+def test_garbled_merged_device_fails(card, message):
+    text = MERGED.replace("Nin1to12 outn inp tail vdd pmos_slvt l=20n nfin=12", card)
+    for seed in (1, None):
+        with pytest.raises(NetlistError, match=re.escape(message)):
+            mismatch.apply(text, seed, root="xlane")
 
 
 # garbled input
