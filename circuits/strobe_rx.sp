@@ -29,72 +29,13 @@ Rtrim2 trimup2 mean {105e3*rfactor}
 Rtrim3 trimup3 mean {52.5e3*rfactor}
 Rcentre mean vss {15.8e3*rfactor}
 
-* PMOS pair, the pad sits at 0.1 to 0.26 V. Pair and mirror are built from
-* 1-fin units, 16 a side, so that their threshold draws average.
-Npin1 first in tail vdd pmos_lvt l=20n nfin=1
-Npin2 first in tail vdd pmos_lvt l=20n nfin=1
-Npin3 first in tail vdd pmos_lvt l=20n nfin=1
-Npin4 first in tail vdd pmos_lvt l=20n nfin=1
-Npin5 first in tail vdd pmos_lvt l=20n nfin=1
-Npin6 first in tail vdd pmos_lvt l=20n nfin=1
-Npin7 first in tail vdd pmos_lvt l=20n nfin=1
-Npin8 first in tail vdd pmos_lvt l=20n nfin=1
-Npin9 first in tail vdd pmos_lvt l=20n nfin=1
-Npin10 first in tail vdd pmos_lvt l=20n nfin=1
-Npin11 first in tail vdd pmos_lvt l=20n nfin=1
-Npin12 first in tail vdd pmos_lvt l=20n nfin=1
-Npin13 first in tail vdd pmos_lvt l=20n nfin=1
-Npin14 first in tail vdd pmos_lvt l=20n nfin=1
-Npin15 first in tail vdd pmos_lvt l=20n nfin=1
-Npin16 first in tail vdd pmos_lvt l=20n nfin=1
-Npref1 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref2 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref3 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref4 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref5 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref6 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref7 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref8 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref9 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref10 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref11 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref12 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref13 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref14 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref15 second mean tail vdd pmos_lvt l=20n nfin=1
-Npref16 second mean tail vdd pmos_lvt l=20n nfin=1
-Nnmirror1 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror2 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror3 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror4 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror5 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror6 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror7 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror8 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror9 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror10 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror11 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror12 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror13 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror14 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror15 first first vss vss nmos_lvt l=20n nfin=1
-Nnmirror16 first first vss vss nmos_lvt l=20n nfin=1
-Nnload1 second first vss vss nmos_lvt l=20n nfin=1
-Nnload2 second first vss vss nmos_lvt l=20n nfin=1
-Nnload3 second first vss vss nmos_lvt l=20n nfin=1
-Nnload4 second first vss vss nmos_lvt l=20n nfin=1
-Nnload5 second first vss vss nmos_lvt l=20n nfin=1
-Nnload6 second first vss vss nmos_lvt l=20n nfin=1
-Nnload7 second first vss vss nmos_lvt l=20n nfin=1
-Nnload8 second first vss vss nmos_lvt l=20n nfin=1
-Nnload9 second first vss vss nmos_lvt l=20n nfin=1
-Nnload10 second first vss vss nmos_lvt l=20n nfin=1
-Nnload11 second first vss vss nmos_lvt l=20n nfin=1
-Nnload12 second first vss vss nmos_lvt l=20n nfin=1
-Nnload13 second first vss vss nmos_lvt l=20n nfin=1
-Nnload14 second first vss vss nmos_lvt l=20n nfin=1
-Nnload15 second first vss vss nmos_lvt l=20n nfin=1
-Nnload16 second first vss vss nmos_lvt l=20n nfin=1
+* PMOS pair, the pad sits at 0.1 to 0.26 V. Pair and mirror have 16 fins a
+* side, each device drawn as sixteen 1-fin units whose threshold draws it takes
+* the mean of (eldwell/mismatch.py).
+Npin1to16 first in tail vdd pmos_lvt l=20n nfin=16
+Npref1to16 second mean tail vdd pmos_lvt l=20n nfin=16
+Nnmirror1to16 first first vss vss nmos_lvt l=20n nfin=16
+Nnload1to16 second first vss vss nmos_lvt l=20n nfin=16
 
 * restore to full swing
 Nnrestore1 stage1 second vss vss nmos_lvt l=20n nfin=4
