@@ -8,6 +8,9 @@ from .waves import WaveError, checked, crossings, sample  # noqa: F401
 MeasureError = WaveError
 _check = checked
 
+# lag steps between the first scores of an alignment
+COARSE = 10
+
 
 def level_waveform(times, levels, t_first, ui):
     """Ideal stepped waveform of symbol levels starting at t_first."""
@@ -31,15 +34,24 @@ def align(t, v, levels, t_first, ui, search, step=1e-12):
     if grid[0] < t[0] or grid[-1] > t[-1]:
         raise MeasureError("search window runs outside the waveform")
     wave = np.interp(grid, t, v)
-    best, best_lag = -np.inf, None
-    for lag in np.arange(search[0], search[1], step):
+
+    def score(lag):
         ideal = level_waveform(grid, levels, t_first + lag, ui)
         keep = ~np.isnan(ideal)
         a = ideal[keep] - ideal[keep].mean()
         b = wave[keep] - wave[keep].mean()
-        score = float(np.dot(a, b) / np.sqrt(np.dot(a, a) * np.dot(b, b)))
-        if score > best:
-            best, best_lag = score, lag
+        return float(np.dot(a, b) / np.sqrt(np.dot(a, a) * np.dot(b, b)))
+
+    # Every COARSE-th lag first, then every lag within COARSE of the best of them.
+    # The correlation's main lobe is about a UI wide, far wider than the coarse
+    # steps, so this finds the lag of the full search at about an eighth of its cost.
+    lags = np.arange(search[0], search[1], step)
+    coarse = max(range(0, len(lags), COARSE), key=lambda k: (score(lags[k]), -k))
+    best, best_lag = -np.inf, None
+    for lag in lags[max(0, coarse - COARSE):coarse + COARSE + 1]:
+        value = score(lag)
+        if value > best:
+            best, best_lag = value, lag
     if best < 0.5:
         raise MeasureError(f"waveform does not follow the symbols (correlation {best:.2f})")
     return best_lag, best

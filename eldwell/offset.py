@@ -421,6 +421,7 @@ class OffsetLane(AnalogLane):
         self.words = 0
         self.lag = 0
         self._levels = {}
+        self._thresholds = {}
         self.codes = (int(sampler_params["base"]), int(sampler_params["span"]))
         self.calibration_words = 0
 

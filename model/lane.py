@@ -89,6 +89,7 @@ class AnalogLane:
         self.words = 0
         self.lag = self.framing_lag()
         self._drivers = {}
+        self._thresholds = {}
 
     def framing_lag(self):
         """Words that a receive word trails its transmit word, from the latest instant."""
@@ -104,6 +105,12 @@ class AnalogLane:
         if key not in self._drivers:
             self._drivers[key] = link.Driver(self.params, *key)
         return self._drivers[key]
+
+    def thresholds(self, base, span, trims):
+        key = (int(base), int(span), tuple(trims))
+        if key not in self._thresholds:
+            self._thresholds[key] = link.thresholds(self.params, *key[:2], list(key[2]))
+        return self._thresholds[key]
 
     def levels(self, pu, pd):
         return self.driver(pu, pd).levels
@@ -137,7 +144,7 @@ class AnalogLane:
             return pack([self.last[sampler.SIDES[k % 2]] for k in range(SYMBOLS)])
 
         trims = signed_trims(controls["trim"])
-        threshold = link.thresholds(self.params, controls["base"], controls["span"], trims)
+        threshold = self.thresholds(controls["base"], controls["span"], trims)
         if controls["cal"]:
             symbols = []
             for k in range(SYMBOLS):

@@ -132,6 +132,19 @@ class Driver:
         self.tx = driver_at_codes(params["tx"], pu, pd)
         self.levels = np.asarray(channel.received_levels(self.tx, params["channel"], pd))
         self.emf = np.asarray(tx.emf(self.tx))
+        # looked up by every transmission, which the training loop builds once a word
+        self.delays = delay_table(params["tx"])
+
+
+def delay_table(tx_params):
+    """Crossing delay of every transition code (fir * 16 + a) * 16 + b, 0 where a equals b."""
+    table = np.zeros(2 * tx.STATES * tx.STATES)
+    for key in range(table.size):
+        fir, rest = divmod(key, tx.STATES * tx.STATES)
+        a, b = divmod(rest, tx.STATES)
+        if a != b:
+            table[key] = tx.delay(tx_params, bool(fir), a, b)
+    return table
 
 
 @dataclass
@@ -181,14 +194,8 @@ class Transmission:
         step = levels[states] - levels[previous]
         code = (self.fir.astype(int) * tx.STATES + previous) * tx.STATES + states
         keys, index = np.unique(code, return_inverse=True)
-        delays = np.zeros(len(keys))
-        for k, key in enumerate(keys):
-            fir, rest = divmod(int(key), tx.STATES * tx.STATES)
-            a, b = divmod(rest, tx.STATES)
-            if a != b:
-                delays[k] = tx.delay(self.tx, bool(fir), a, b)
         # a symbol without a transition carries no step, so its delay is never used
-        delays += skew
+        delays = self.driver.delays[keys] + skew
         rising = levels[keys % tx.STATES] > levels[(keys // tx.STATES) % tx.STATES]
         crossing = tx.BOUNDARY + np.arange(count) * UI + delays[index]
         return Transitions(step, crossing, step > 0, index, delays, rising)

@@ -55,6 +55,26 @@ def test_align_finds_the_delay():
     assert score > 0.99
 
 
+@pytest.mark.parametrize("delay", [3e-12, 337e-12, 996e-12])
+def test_align_gives_the_full_search_between_and_at_the_ends_of_its_coarse_steps(delay):
+    rng = np.random.default_rng(5)
+    levels = list(rng.integers(0, 4, 64))
+    t, v = symbol_wave(levels, 1e-9, delay)
+    v = np.convolve(v, np.ones(30) / 30, mode="same") + rng.normal(0.0, 0.01, v.size)
+    lags = np.arange(0, 1e-9, 1e-12)
+    grid = np.arange(1e-9, 2e-9 + len(levels) * UI, 1e-12)
+    wave = np.interp(grid, t, v)
+    scores = []
+    for lag in lags:
+        ideal = m.level_waveform(grid, levels, 1e-9 + lag, UI)
+        keep = ~np.isnan(ideal)
+        a, b = ideal[keep] - ideal[keep].mean(), wave[keep] - wave[keep].mean()
+        scores.append(np.dot(a, b) / np.sqrt(np.dot(a, a) * np.dot(b, b)))
+    lag, score = m.align(t, v, levels, 1e-9, UI, search=(0, 1e-9))
+    assert lag == lags[int(np.argmax(scores))]
+    assert score == pytest.approx(max(scores), rel=1e-12)
+
+
 def test_align_refuses_an_unrelated_waveform():
     rng = np.random.default_rng(4)
     levels = list(rng.integers(0, 4, 64))

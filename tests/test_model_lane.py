@@ -416,3 +416,34 @@ def test_training_passes_the_skew_and_refuses_a_result_at_another(tmp_path, monk
         training.train(tmp_path / "p.json", tmp_path / "c", skew_ps=12.5)
     with pytest.raises(training.TrainingError):
         training.train(tmp_path / "p.json", tmp_path / "d", skew_ps=math.inf)
+
+
+# tables kept between words
+
+def test_delay_table_holds_every_transition_in_its_own_slot():
+    params = ideal_corner()
+    params["tx"]["delays"] = {"1,0,15": 61e-12, "1,15,0": 47e-12}
+    params["tx"]["mean_delays"] = {"0,rise": 52e-12, "0,fall": 44e-12, "1,rise": 58e-12, "1,fall": 41e-12}
+    table = link.delay_table(params["tx"])
+    assert table.shape == (2 * 16 * 16,)
+    assert table[(16 + 0) * 16 + 15] == pytest.approx(61e-12)
+    assert table[(16 + 15) * 16 + 0] == pytest.approx(47e-12)
+    assert table[(0 + 0) * 16 + 15] == pytest.approx(52e-12)
+    assert table[(0 + 15) * 16 + 0] == pytest.approx(44e-12)
+    assert table[(16 + 3) * 16 + 9] == pytest.approx(58e-12)
+    assert table[(16 + 7) * 16 + 7] == 0.0
+    assert link.Driver(params).delays.tolist() == table.tolist()
+
+
+def test_lane_thresholds_follow_every_trim_change():
+    params = ideal_corner()
+    model = lane.AnalogLane(params)
+    trims = [0] * 14
+    first = model.thresholds(8, 8, trims)
+    trims[9] = 20
+    moved = model.thresholds(8, 8, trims)
+    expected = link.thresholds(params, 8, 8, trims)
+    assert moved["odd"].tolist() == expected["odd"].tolist()
+    assert moved["odd"][2] > first["odd"][2]
+    assert moved["even"].tolist() == first["even"].tolist()
+    assert model.thresholds(9, 8, [0] * 14)["even"][0] != first["even"][0]

@@ -234,4 +234,12 @@ We measured the first lever outside CI, on a branch off e49209b with runs pinned
 | threshold run of the tt characterisation, against decks without comparators in the same runs | | 27 % less |
 | aperture runs of the same | | 32 % less |
 
-Comparator offsets of the tt characterisation moved by at most 0.5 mV (two steps of the 0.25 mV search) and apertures by at most 0.15 ps. In the offset bench the untrimmed offsets of the 112 comparators moved by 0.31 mV rms and 1.5 mV at most, probably the second-order term that a mean of thresholds leaves out, and the worst comparator after trim went from 4.375 to 5.125 mV (seed 3, odd T5, whose trim code moved from -2 to -1), within the 8 mV of `offset_after_trim`. The lane bench under `signoff sim`, the link bench and the logic bench were not run with the change. Counted over the run of e9ead80 (three lanes, seven characterisations, the offset bench and three strongarm benches), this is about 20 CPU minutes, so it does not close the gap alone. `strobe_rx` uses one-fin units for the same reason (16 a side) and could take the same rule.
+Comparator offsets of the tt characterisation moved by at most 0.5 mV (two steps of the 0.25 mV search) and apertures by at most 0.15 ps. In the offset bench the untrimmed offsets of the 112 comparators moved by 0.31 mV rms and 1.5 mV at most, probably the second-order term that a mean of thresholds leaves out, and the worst comparator after trim went from 4.375 to 5.125 mV (seed 3, odd T5, whose trim code moved from -2 to -1), within the 8 mV of `offset_after_trim`. Counted over the run of e9ead80 (three lanes, seven characterisations, the offset bench and three strongarm benches), this is about 20 CPU minutes, so it does not close the gap alone.
+
+The change then landed together with three more, each run at tt under `signoff sim` on a machine shared with the other runs listed here:
+
+- `strobe_rx` takes the same rule for its pair, mirror and load (`Npin1to16`, `Npref1to16`, `Nnmirror1to16`, `Nnload1to16`), 18 FinFET instances instead of 78. `strobe` took 181 CPU s against 230 s at tt in the two-core run of e49209b, with the delay range unchanged at 238 ps and its largest step at 2.636 against 2.687 ps, and `duty` took 114 against 163 CPU s, with the trimmed duty error at 0.36 against 0.33 %. The characterisation's strobe figures moved by less than 1e-16 s, because it runs the receiver without mismatch.
+- The link model's loop in `pam_core`'s training built the threshold of every comparator and looked up the crossing delay of every transition again for each word. `AnalogLane` now keeps the thresholds of each set of ladder codes and trims, and each `link.Driver` holds a table of the delays of all 512 transition codes. A word takes about 40 % less time, and 3,000 words with changing trims, delays and calibration words gave bit-identical answers before and after. Training at tt took 87 against 110 CPU s in the link bench.
+- `align`, which lines the symbols up with a waveform, scores every tenth lag and then every lag within ten steps of the best of them, instead of all 700. The correlation's main lobe is about a UI wide, so the answer is that of the full search. Run again with `--reuse` on the transistor waveforms of the two-core CI run of e49209b at tt, ss and ff, the lane bench printed the same 74 figures to the last digit with either version, the model's pattern eye included. The unit tests that build pattern eyes took 170 s and now take a few seconds.
+
+The lane at tt then took 996 CPU s for its transient (1,318 s in the two-core run of e49209b) and met all five of its rows, with the eye at the apertures at 38.7204 mV as with the comparator merge alone. The logic's committed tt figures (`tests/cases/logic/corner_tt.json`) were characterised again after these changes. Against those made after the comparator merge alone, only the strobe figures moved, by less than 1e-16 s.
