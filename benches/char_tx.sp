@@ -1,4 +1,4 @@
-char_tx: serialisers and driver into 50 ohm, every transition between driver states
+char_tx: window decode, serialisers and driver into 50 ohm, every transition between driver states
 .include @header@
 .include @netlist@
 Vserialiser vddserialiser 0 {vdd}
@@ -32,12 +32,20 @@ Rphase270 phase270 ck270 25
 * as the gearbox flip-flops would
 @data@
 
-Xserm1 m1_d0 m1_d1 m1_d2 m1_d3 ck0 ck90 ck180 ck270 m1 vddserialiser 0 ser4to1
-Xserm2 m2_d0 m2_d1 m2_d2 m2_d3 ck0 ck90 ck180 ck270 m2 vddserialiser 0 ser4to1
-Xserm3 m3_d0 m3_d1 m3_d2 m3_d3 ck0 ck90 ck180 ck270 m3 vddserialiser 0 ser4to1
-Xserp1 p1_d0 p1_d1 p1_d2 p1_d3 ck0 ck90 ck180 ck270 p1 vddserialiser 0 ser4to1
-Xserp2 p2_d0 p2_d1 p2_d2 p2_d3 ck0 ck90 ck180 ck270 p2 vddserialiser 0 ser4to1
-Xserp3 p3_d0 p3_d1 p3_d2 p3_d3 ck0 ck90 ck180 ck270 p3 vddserialiser 0 ser4to1
+Xphases ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle vddserialiser 0
++ tx_phases
+Xserm1 m1_d0 m1_d1 m1_d2 m1_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
++ shut2 shut3 idle m1 vddserialiser 0 ser4to1
+Xserm2 m2_d0 m2_d1 m2_d2 m2_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
++ shut2 shut3 idle m2 vddserialiser 0 ser4to1
+Xserm3 m3_d0 m3_d1 m3_d2 m3_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
++ shut2 shut3 idle m3 vddserialiser 0 ser4to1
+Xserp1 p1_d0 p1_d1 p1_d2 p1_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
++ shut2 shut3 idle p1 vddserialiser 0 ser4to1
+Xserp2 p2_d0 p2_d1 p2_d2 p2_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
++ shut2 shut3 idle p2 vddserialiser 0 ser4to1
+Xserp3 p3_d0 p3_d1 p3_d2 p3_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
++ shut2 shut3 idle p3 vddserialiser 0 ser4to1
 
 * driver into 50 ohm, which stands for the channel; the pads belong to the
 * channel response

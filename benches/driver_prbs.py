@@ -15,7 +15,7 @@ from eldwell import mismatch, spice, tx, waves  # noqa: E402
 from eldwell.lane import average_power, source_power  # noqa: E402
 
 ROOT = spice.ROOT
-CELLS = ["ser4to1", "sst_driver", "pad"]
+CELLS = ["tx_phases", "ser4to1", "sst_driver", "pad"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 SLICES = ["m1", "m2", "m3", "p1", "p2", "p3"]
 PHASES = tx.PHASES
@@ -114,7 +114,8 @@ def clock_to_output(header, cells, folder, vdd):
         lines.append(f"vdata{i} data{i}_src 0 pwl({tx.pwl(changes, vdd)})")
         lines.append(f"rdata{i} data{i}_src data{i} 100")
         lines.append(f"xflop{i} 0 vser ck0 data{i} d{i} {FLOP}")
-    lines.append("xser d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vser 0 ser4to1")
+    lines += tx.window_decode("vser", 1)
+    lines.append("xser d0 d1 d2 d3 " + " ".join(PHASES + tx.CONTROLS) + " q vser 0 ser4to1")
     lines.append("xload q gate vser 0 sst_predriver4")
     stop = T0 + len(pattern) * CK_PERIOD
     lines += [".ic " + " ".join(f"v(d{i})=0" for i in range(4)), f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
@@ -141,6 +142,7 @@ def transient(header, cells, folder, vdd, lines_in, symbols, pu, pd, rise, fall)
     lines = ["* transmit prbs7", header, cells]
     lines += [f"{name} {name} 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})" for name in ("vser", "vdrv")]
     lines += tx.phase_sources()
+    lines += tx.window_decode("vser", len(SLICES))
     lines += code_lines(pu, pd, vdd)
     for s in range(6):
         for i in range(4):
@@ -151,7 +153,7 @@ def transient(header, cells, folder, vdd, lines_in, symbols, pu, pd, rise, fall)
                     changes.append((T0 + j * CK_PERIOD + (rise if bit else fall), bit))
             lines.append(f"vs{s}d{i} s{s}d{i}_src 0 pwl({tx.pwl(changes, vdd)})")
             lines.append(f"rs{s}d{i} s{s}d{i}_src s{s}d{i} 100")
-        lines.append(f"xser_{SLICES[s]} s{s}d0 s{s}d1 s{s}d2 s{s}d3 " + " ".join(PHASES)
+        lines.append(f"xser_{SLICES[s]} s{s}d0 s{s}d1 s{s}d2 s{s}d3 " + " ".join(PHASES + tx.CONTROLS)
                      + f" {SLICES[s]} vser 0 ser4to1")
     lines += ["xdriver " + " ".join(SLICES) + " pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdrv 0 sst_driver",
               "xpad pad 0 pad", f"rload pad 0 {TERMINATION:g}"]

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from eldwell import lane as measure  # noqa: E402
 from eldwell import comparator, mismatch, rtl, spice, training, waves  # noqa: E402
+from eldwell import tx as transmit  # noqa: E402
 from model import corner as setup  # noqa: E402
 from model import eye, link, tx  # noqa: E402
 from model.characterise import characterise  # noqa: E402
@@ -26,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import strongarm  # noqa: E402
 
 ROOT = spice.ROOT
-CELLS = ["ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strongarm",
+CELLS = ["tx_phases", "ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strongarm",
          "strobe_rx", "delay_line", "clock_buffers"]
 PARENTS = ["adc", "lane"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -117,7 +118,8 @@ def flop_timing(header, cells, folder):
              f"vd d 0 pulse(0 {{vdd}} 600p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
              f"{(CK_PERIOD - EDGE) * 1e12:.0f}p {2 * CK_PERIOD * 1e12:.0f}p)",
              f"xlaunch 0 vdd ck d qn {FLOP}",
-             "xser 0 0 qn 0 ck ck ck ck q vdd 0 ser4to1",
+             *transmit.window_decode("vdd", 1, phases=["ck"] * 4),
+             "xser 0 0 qn 0 ck ck ck ck " + " ".join(transmit.CONTROLS) + " q vdd 0 ser4to1",
              f"vpin pin_src 0 pwl(0 0 2250p 0 {2250 + EDGE * 1e12:.0f}p {{vdd}})",
              "rpin pin_src pin 100",
              "vmeter pin pin_dut 0",

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from eldwell import spice, tx, waves  # noqa: E402
 
 ROOT = spice.ROOT
-CELLS = ["ser4to1", "sst_driver", "pad"]
+CELLS = ["tx_phases", "ser4to1", "sst_driver", "pad"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 WORDS = 12
 IDLE_CYCLES = 2
@@ -30,6 +30,7 @@ def handoff_deck(header, cells, vdd, stop):
     lines = ["* gearbox handoff", header, spice.kit_cells([FLOP]), cells]
     lines += [f"{name} {name} 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})" for name in ("vser", "vdrv", "vbench")]
     lines += tx.phase_sources()
+    lines += tx.window_decode("vser", len(PATTERNS))
 
     # flip-flops have QN only, so each D carries the inverse of its word from half a cycle before the edge
     flops = []
@@ -42,13 +43,14 @@ def handoff_deck(header, cells, vdd, stop):
             lines.append(f"rdata_{name}{i} data_{name}{i}_src data_{name}{i} 100")
             lines.append(f"xflop_{name}{i} 0 vbench ck0 data_{name}{i} d_{name}{i} {FLOP}")
             flops.append(f"d_{name}{i}")
-        lines.append(f"xser_{name} d_{name}0 d_{name}1 d_{name}2 d_{name}3 " + " ".join(tx.PHASES)
+        lines.append(f"xser_{name} d_{name}0 d_{name}1 d_{name}2 d_{name}3 " + " ".join(tx.PHASES + tx.CONTROLS)
                      + f" q_{name} vser 0 ser4to1")
 
     # both serialisers into main inputs of the driver, the rest low, codes at mid range
     lines += ["xdriver q_a q_b 0 0 0 0 vbench vbench vbench vbench 0 vbench vbench vbench vbench 0 pad vdrv 0 "
               "sst_driver", "xpad pad 0 pad", "rload pad 0 50"]
     saved = ["v(q_a)", "v(q_b)", "v(ck0)", "v(ck180)"] + [f"v({f})" for f in flops]
+    saved += [f"v({c})" for c in tx.CONTROLS if c != "idle"]
     lines += [".ic " + " ".join(f"v({f})=0" for f in flops), f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved), "run",
               "wrdata handoff.dat " + " ".join(saved), ".endc", ".end"]
@@ -61,8 +63,9 @@ def idle_deck(header, cells):
     # finds no operating point for these inputs
     lines = ["* serialiser idle", header, cells, f"vser vser 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})"]
     lines += tx.phase_sources(cycles=IDLE_CYCLES)
-    lines += ["xser_low 0 0 0 0 " + " ".join(tx.PHASES) + " q_low vser 0 ser4to1",
-              "xser_high vser vser vser vser " + " ".join(tx.PHASES) + " q_high vser 0 ser4to1",
+    lines += tx.window_decode("vser", 2)
+    lines += ["xser_low 0 0 0 0 " + " ".join(tx.PHASES + tx.CONTROLS) + " q_low vser 0 ser4to1",
+              "xser_high vser vser vser vser " + " ".join(tx.PHASES + tx.CONTROLS) + " q_high vser 0 ser4to1",
               "xload_low q_low gate_low vser 0 sst_predriver4",
               "xload_high q_high gate_high vser 0 sst_predriver4",
               f".tran 1p {IDLE_STOP * 1e12:.0f}p 0 5p uic", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -91,6 +94,10 @@ def measure(w, vdd, flops):
         spreads.append(spread)
         margins.append(margin)
 
+    # each window shuts before the next opens, on both sides of the gates
+    gaps = tx.window_gaps(t, [w[f"v(open{i})"] for i in range(4)], [w[f"v(shut{i})"] for i in range(4)], vdd,
+                          start=tx.T0)
+
     # gearbox clock to output, which is the relaunch latches' hold margin
     clock = waves.crossings(t, w["v(ck0)"], vdd / 2, rising=True)
     outputs = []
@@ -108,6 +115,8 @@ def measure(w, vdd, flops):
         "q_level_margin_mv": min(margins) * 1e3,
         "flop_clock_to_output_min_ps": min(outputs) * 1e12,
         "flop_clock_to_output_max_ps": max(outputs) * 1e12,
+        "window_gap_min_ps": gaps.min() * 1e12,
+        "window_gap_max_ps": gaps.max() * 1e12,
     })
     if all(np.isfinite(spreads)):
         figures["q_spread_ps"] = float(np.max(spreads)) * 1e12

@@ -17,13 +17,22 @@
 + qe0 qe1 qe2 qe3 qe4 qe5 qe6 qo0 qo1 qo2 qo3 qo4 qo5 qo6 ck_even ck_odd
 + vdd_ser vdd_drv vdd_rx vdd_stb vss
 
+* window decode shared by the serialisers
+xphases ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle vdd_ser vss tx_phases
+
 * serialisers m1 m2 m3 p1 p2 p3
-xser_m1 s0d0 s0d1 s0d2 s0d3 ck0 ck90 ck180 ck270 m1 vdd_ser vss ser4to1
-xser_m2 s1d0 s1d1 s1d2 s1d3 ck0 ck90 ck180 ck270 m2 vdd_ser vss ser4to1
-xser_m3 s2d0 s2d1 s2d2 s2d3 ck0 ck90 ck180 ck270 m3 vdd_ser vss ser4to1
-xser_p1 s3d0 s3d1 s3d2 s3d3 ck0 ck90 ck180 ck270 p1 vdd_ser vss ser4to1
-xser_p2 s4d0 s4d1 s4d2 s4d3 ck0 ck90 ck180 ck270 p2 vdd_ser vss ser4to1
-xser_p3 s5d0 s5d1 s5d2 s5d3 ck0 ck90 ck180 ck270 p3 vdd_ser vss ser4to1
+xser_m1 s0d0 s0d1 s0d2 s0d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
++ m1 vdd_ser vss ser4to1
+xser_m2 s1d0 s1d1 s1d2 s1d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
++ m2 vdd_ser vss ser4to1
+xser_m3 s2d0 s2d1 s2d2 s2d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
++ m3 vdd_ser vss ser4to1
+xser_p1 s3d0 s3d1 s3d2 s3d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
++ p1 vdd_ser vss ser4to1
+xser_p2 s4d0 s4d1 s4d2 s4d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
++ p2 vdd_ser vss ser4to1
+xser_p3 s5d0 s5d1 s5d2 s5d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
++ p3 vdd_ser vss ser4to1
 
 * driver and transmit pad
 xdriver m1 m2 m3 p1 p2 p3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dq_tx vdd_drv vss sst_driver

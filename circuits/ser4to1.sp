@@ -1,8 +1,9 @@
 * ser4to1: quarter-rate 4:1 serialiser, 8 GBd from four 2 GHz phases
 *
-* Window i is open while ck_i and the phase before it are both high. Each
-* window is decoded once and opens a transmission gate from its branch onto
-* q. Each branch inverts the inverse of its data, so q carries d_i itself.
+* Window i is open while ck_i and the phase before it are both high. The
+* windows are decoded once for all six serialisers in tx_phases, and open_i
+* with shut_i opens a transmission gate from branch i onto q. Each branch
+* inverts the inverse of its data, so q carries d_i itself.
 *
 * The gearbox launches d0..d3 together on ck0. d0 and d1 are latched again
 * while ck180 and ck270 are both high (375 to 500 ps after ck0 rises), in
@@ -16,11 +17,12 @@
 *   window 0, 500 to 625 ps    d0 of word k
 *   window 1, 625 to 750 ps    d1 of word k
 *
-* With every phase stopped low every window is shut and a NOR of the phases
-* holds q low, so the driver rests at 0 V and draws no current. Weak keepers
-* hold the relaunched d0 and d1 while their latches are shut.
+* With every phase stopped low every window is shut and idle holds q low,
+* so the driver rests at 0 V and draws no current. Weak keepers hold the
+* relaunched d0 and d1 while their latches are shut.
 
-.subckt ser4to1 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss
+.subckt ser4to1 d0 d1 d2 d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
++ q vdd vss
 * relaunch latches, open while ck0 and ck90 are low and ck180 and ck270 high
 * not speed critical (125 ps to settle), so the clocks stay in the stack
 Npheld0a held0a d0 vdd vdd pmos_lvt l=20n nfin=2
@@ -42,48 +44,6 @@ Npinv2 inverse2 d2 vdd vdd pmos_lvt l=20n nfin=2
 Nninv2 inverse2 d2 vss vss nmos_lvt l=20n nfin=2
 Npinv3 inverse3 d3 vdd vdd pmos_lvt l=20n nfin=2
 Nninv3 inverse3 d3 vss vss nmos_lvt l=20n nfin=2
-
-* window decode: a NAND low while window i is open, then an inverter for
-* the NMOS side of the transmission gate and an always-on pass gate of about
-* the same delay for the PMOS side. With every phase low both sides are off.
-* The NAND pulls up through single wide devices and down through a stack, so
-* a window shuts 1 to 3 ps before the next one opens and no two branches
-* ever fight on q.
-Npnand0a nand0 ck0 vdd vdd pmos_slvt l=20n nfin=4
-Npnand0b nand0 ck270 vdd vdd pmos_slvt l=20n nfin=4
-Nnnand0a nand0 ck0 nand0n vss nmos_slvt l=20n nfin=3
-Nnnand0b nand0n ck270 vss vss nmos_slvt l=20n nfin=3
-Npopen0 open0 nand0 vdd vdd pmos_slvt l=20n nfin=4
-Nnopen0 open0 nand0 vss vss nmos_slvt l=20n nfin=3
-Nnshut0 shut0 vdd nand0 vss nmos_slvt l=20n nfin=1
-Npshut0 shut0 vss nand0 vdd pmos_slvt l=20n nfin=1
-
-Npnand1a nand1 ck90 vdd vdd pmos_slvt l=20n nfin=4
-Npnand1b nand1 ck0 vdd vdd pmos_slvt l=20n nfin=4
-Nnnand1a nand1 ck90 nand1n vss nmos_slvt l=20n nfin=3
-Nnnand1b nand1n ck0 vss vss nmos_slvt l=20n nfin=3
-Npopen1 open1 nand1 vdd vdd pmos_slvt l=20n nfin=4
-Nnopen1 open1 nand1 vss vss nmos_slvt l=20n nfin=3
-Nnshut1 shut1 vdd nand1 vss nmos_slvt l=20n nfin=1
-Npshut1 shut1 vss nand1 vdd pmos_slvt l=20n nfin=1
-
-Npnand2a nand2 ck180 vdd vdd pmos_slvt l=20n nfin=4
-Npnand2b nand2 ck90 vdd vdd pmos_slvt l=20n nfin=4
-Nnnand2a nand2 ck180 nand2n vss nmos_slvt l=20n nfin=3
-Nnnand2b nand2n ck90 vss vss nmos_slvt l=20n nfin=3
-Npopen2 open2 nand2 vdd vdd pmos_slvt l=20n nfin=4
-Nnopen2 open2 nand2 vss vss nmos_slvt l=20n nfin=3
-Nnshut2 shut2 vdd nand2 vss nmos_slvt l=20n nfin=1
-Npshut2 shut2 vss nand2 vdd pmos_slvt l=20n nfin=1
-
-Npnand3a nand3 ck270 vdd vdd pmos_slvt l=20n nfin=4
-Npnand3b nand3 ck180 vdd vdd pmos_slvt l=20n nfin=4
-Nnnand3a nand3 ck270 nand3n vss nmos_slvt l=20n nfin=3
-Nnnand3b nand3n ck180 vss vss nmos_slvt l=20n nfin=3
-Npopen3 open3 nand3 vdd vdd pmos_slvt l=20n nfin=4
-Nnopen3 open3 nand3 vss vss nmos_slvt l=20n nfin=3
-Nnshut3 shut3 vdd nand3 vss nmos_slvt l=20n nfin=1
-Npshut3 shut3 vss nand3 vdd pmos_slvt l=20n nfin=1
 
 * window branches, an inverter and a transmission gate onto q
 * The gate's two sides share the inverter's output, which is always driven.
@@ -122,17 +82,8 @@ Npkeep1b held1 branch1 keep1p vdd pmos_rvt l=20n nfin=1
 Nnkeep1b held1 branch1 keep1n vss nmos_rvt l=20n nfin=1
 Nnkeep1a keep1n branch1 vss vss nmos_rvt l=20n nfin=1
 
-* idle hold: a NOR of all four phases pulls q low once they have stopped
+* idle hold, on tx_phases' NOR of all four phases
 * A stack on the window signals would conduct in the few ps between two
-* windows and slowed rising edges by up to 1.7 ps. Two phases are always
-* high while they run, so the NOR never glitches.
-Npidle0 idle0 ck0 vdd vdd pmos_lvt l=20n nfin=1
-Npidle1 idle1 ck90 idle0 vdd pmos_lvt l=20n nfin=1
-Npidle2 idle2 ck180 idle1 vdd pmos_lvt l=20n nfin=1
-Npidle3 idle ck270 idle2 vdd pmos_lvt l=20n nfin=1
-Nnidle0 idle ck0 vss vss nmos_lvt l=20n nfin=1
-Nnidle1 idle ck90 vss vss nmos_lvt l=20n nfin=1
-Nnidle2 idle ck180 vss vss nmos_lvt l=20n nfin=1
-Nnidle3 idle ck270 vss vss nmos_lvt l=20n nfin=1
+* windows and slowed rising edges by up to 1.7 ps.
 Nnhold q idle vss vss nmos_lvt l=20n nfin=1
 .ends

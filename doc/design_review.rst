@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
 added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11 and
-M12 are covered here. The last column names the test or run that
+M12 are covered here. P1 is a change made for the CPU time of CI rather than a review finding.
+The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
 of ``signoff/pending``.
 
@@ -254,3 +255,17 @@ of ``signoff/pending``.
      - ``link`` prints ``ber_log10_ideal`` beside ``ber_log10`` and each data threshold's
        distance from its eye centre (``centre_error_*_mv``) at every corner.
        ``tests/test_model_lane.py::test_refinement_trims_a_data_threshold_back_to_its_eye_centre``.
+   * - P1
+     - Each of the six serialisers decoded the same four windows and the same idle NOR from the
+       same four phases, 40 of its 81 FinFET instances. A transient's cost in ngspice goes with
+       the instance count, so 200 instances of the lane and of the characterisation deck (482
+       instead of 682 there) only repeated one decoder, and CI does not fit two cores.
+     - minor
+     - One ``tx_phases`` beside the serialisers decodes ``open``, ``shut`` and ``idle`` for all six,
+       with devices six times the old ones and a 1.7 fF route estimate on each shared net. Its
+       NAND pull-ups have 23 fins rather than 24, so a window still shuts 1 to 3 ps before the
+       next one opens at every corner. A bench with fewer serialisers loads the decoder with the
+       gates of the missing ones.
+     - ``ser4to1`` bench, rows ``ser4to1_handoff`` and ``ser4to1_idle``, with the window gaps
+       printed (``window_gap_min_ps`` and ``window_gap_max_ps``), and ``driver`` bench, rows
+       ``tx_crossing_spread``, ``tx_transitions`` and ``tx_level_error``, at every corner.

@@ -19,6 +19,10 @@ T0 = 400e-12
 EDGE = 20e-12
 RAMP = 200e-12
 
+# Windows decoded once in tx_phases for the six serialisers of a lane
+CONTROLS = ["open0", "open1", "open2", "open3", "shut0", "shut1", "shut2", "shut3", "idle"]
+SERIALISERS = 6
+
 
 def prbs7(count, state=0x7F):
     """Bits of x^7 + x^6 + 1 from a non-zero 7-bit state, first bit first."""
@@ -236,6 +240,51 @@ def idle_level(t, outputs, phases, vdd, settle=200e-12):
     if np.count_nonzero(quiet) < 2:
         raise WaveError("the phases never stopped")
     return float(max(np.max(np.abs(np.asarray(v, dtype=float)[quiet])) for v in outputs))
+
+
+def window_gaps(t, opens, shuts, vdd, start=0.0, near=60e-12):
+    """How long each window's gates have passed half the supply before the next window's, in s.
+
+    opens and shuts hold open_i and shut_i for windows 0 to 3. On the NMOS
+    side open_i falls before open_(i+1) rises, and on the PMOS side shut_i
+    rises before shut_(i+1) falls. A negative gap means two branches overlap.
+    """
+    gaps = []
+    for side, leaving, coming in (("open", False, True), ("shut", True, False)):
+        signals = opens if side == "open" else shuts
+        if len(signals) != 4:
+            raise WaveError(f"need four {side} waveforms")
+        for i in range(4):
+            ends = crossings(t, signals[i], vdd / 2, rising=leaving)
+            starts = crossings(t, signals[(i + 1) % 4], vdd / 2, rising=coming)
+            for end in ends[ends > start]:
+                close = starts[np.abs(starts - end) < near]
+                if close.size:
+                    gaps.append(float(close[np.argmin(np.abs(close - end))] - end))
+    if len(gaps) < 8:
+        raise WaveError("too few window changes to time")
+    return np.array(gaps)
+
+
+def window_decode(supply, placed, phases=PHASES):
+    """tx_phases on the bench phases, with the gates of the serialisers a deck leaves out.
+
+    Each missing serialiser is a 3-fin NMOS on open_i, a 4-fin PMOS on shut_i
+    and a 1-fin NMOS on idle, merged over the missing ones. Half of the
+    transmission gates sit on a low q and branch and the other half on a high
+    one, as the data would leave them on average.
+    """
+    lines = [f"xphases {' '.join(phases)} {' '.join(CONTROLS)} {supply} 0 tx_phases"]
+    missing = SERIALISERS - placed
+    for level, count in (("low", missing // 2), ("high", missing - missing // 2)):
+        if count <= 0:
+            continue
+        side = "0" if level == "low" else supply
+        for i in range(4):
+            lines.append(f"Nnopen{i}_{level} {side} open{i} {side} 0 nmos_slvt l=20n nfin={3 * count}")
+            lines.append(f"Npshut{i}_{level} {side} shut{i} {side} {supply} pmos_slvt l=20n nfin={4 * count}")
+        lines.append(f"Nnidle_{level} 0 idle 0 0 nmos_lvt l=20n nfin={count}")
+    return lines
 
 
 def phase_sources(cycles=None):

@@ -13,7 +13,7 @@ from eldwell import spice
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff" / "eldwell-pam.limits.toml"
 PREPARED = ROOT / "build" / "netlist" / "single"
-CELLS = ["ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strongarm",
+CELLS = ["tx_phases", "ser4to1", "sst_driver", "odt", "pad", "channel", "ref_ladder", "strongarm",
          "strobe_rx", "delay_line", "clock_buffers"]
 
 

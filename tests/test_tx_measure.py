@@ -222,3 +222,33 @@ def test_shorter_driver_run_gives_the_old_figures_at_ss():
     assert {row["figure"] for row in rows} >= {"crossing_spread_ps", "level_error_mv", "clock_to_pad_ps"}
     for row in rows:
         assert abs(float(row["new"]) - float(row["old"])) <= float(row["bound"]), row["figure"]
+
+
+def window_waves(gap, overlap_window=None):
+    """open and shut of four 125 ps windows with tanh edges, each shutting gap before the next opens."""
+    t = np.arange(0, 2e-9, STEP)
+    opens, shuts = [], []
+    for i in range(4):
+        v = np.zeros(t.shape)
+        for k in range(4):
+            start = 200e-12 + (4 * k + i) * UI
+            shift = -gap if (i + 1) % 4 != overlap_window else gap
+            v += 0.5 * (np.tanh((t - start) / 3e-12) - np.tanh((t - start - UI - shift) / 3e-12))
+        opens.append(0.7 * v)
+        shuts.append(0.7 * (1 - v))
+    return t, opens, shuts
+
+
+def test_window_gaps_read_each_change():
+    t, opens, shuts = window_waves(2e-12)
+    gaps = tx.window_gaps(t, opens, shuts, 0.7)
+    assert len(gaps) >= 8
+    assert np.allclose(gaps, 2e-12, atol=0.05e-12)
+
+
+def test_window_gaps_show_an_overlap_and_refuse_missing_waves():
+    t, opens, shuts = window_waves(2e-12, overlap_window=2)
+    gaps = tx.window_gaps(t, opens, shuts, 0.7)
+    assert gaps.min() == pytest.approx(-2e-12, abs=0.05e-12)
+    with pytest.raises(WaveError):
+        tx.window_gaps(t, opens[:3], shuts, 0.7)

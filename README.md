@@ -112,7 +112,7 @@ Since the run of 092e9d8 the characterisation, the lane's transient and the bloc
 
 ## How the lane works
 
-The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to six quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for the post-cursor slices. Each serialiser decodes its four windows from pairs of phases and opens one transmission gate a window onto its output. It relaunches d0 and d1 in window 3 (`ck_tx[2]` and `ck_tx[3]` high), so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments, and the three post slices carry the inverted thermometer of the previous symbol, a post-cursor weight of 3/15. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together.
+The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to six quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for the post-cursor slices. `tx_phases` decodes the four windows from pairs of phases once for all six, and each serialiser opens one transmission gate a window onto its output. It relaunches d0 and d1 in window 3 (`ck_tx[2]` and `ck_tx[3]` high), so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments, and the three post slices carry the inverted thermometer of the previous symbol, a post-cursor weight of 3/15. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together.
 
 `zq_replica` holds three driver slices of pull-up against the 250 Ω reference resistor, three of pull-down against a calibrated pull-up copy, and one trimmed comparator against half the supply. The logic trims that comparator first and then searches both codes, so a code that gives 250 Ω in the replica gives 50 Ω in the driver.
 

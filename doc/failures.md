@@ -243,3 +243,6 @@ The change then landed together with three more, each run at tt under `signoff s
 - `align`, which lines the symbols up with a waveform, scores every tenth lag and then every lag within ten steps of the best of them, instead of all 700. The correlation's main lobe is about a UI wide, so the answer is that of the full search. Run again with `--reuse` on the transistor waveforms of the two-core CI run of e49209b at tt, ss and ff, the lane bench printed the same 74 figures to the last digit with either version, the model's pattern eye included. The unit tests that build pattern eyes took 170 s and now take a few seconds.
 
 The lane at tt then took 996 CPU s for its transient (1,318 s in the two-core run of e49209b) and met all five of its rows, with the eye at the apertures at 38.7204 mV as with the comparator merge alone. The logic's committed tt figures (`tests/cases/logic/corner_tt.json`) were characterised again after these changes. Against those made after the comparator merge alone, only the strobe figures moved, by less than 1e-16 s.
+
+## Shared window decoder shut its windows early at ss
+We first drew every device of `tx_phases` at six times the one-serialiser decoder it replaces, with 24-fin NAND pull-ups. With the 1.7 fF route on each shared net, the PMOS side of a window then shut 3.05 ps before the next one opened at ss, outside the serialiser's 1 to 3 ps (2.30 ps at tt and 2.01 ps at ff). The gap comes from the NAND's single fast pull-up against its stacked pull-down, and the heavier load on the shared nets stretches it. Pull-ups of 21 fins brought it down to 1.19 to 1.79 ps, and 23 fins give 1.73 to 2.62 ps over both sides at tt, ss and ff. These figures come from a deck of the decoder, six serialisers with their predriver loads and the bench phases, read at half the supply. In the same deck the per-serialiser decoders of the earlier design gave 1.26 to 3.29 ps, with the PMOS side of windows 1 and 3 over 3 ps at ss. The `ser4to1` bench now prints the gap with its toggling data (`window_gap_min_ps`, `window_gap_max_ps`), 1.62 to 2.93 ps over the three corners.
