@@ -79,15 +79,17 @@ Nnidle3 idle ck270 vss vss nmos_lvt l=20n nfin=6
 
 * routes to the six serialisers
 * Each shared net runs about 10 um along the row of serialisers, at the
-* 0.17 fF/um of the flow's signal wires (platforms/asap7/setRC.tcl). The
-* prepared netlists load only local nets, and these are ports.
-Crouteopen0 open0 vss {1.7e-15*cfactor}
-Crouteopen1 open1 vss {1.7e-15*cfactor}
-Crouteopen2 open2 vss {1.7e-15*cfactor}
-Crouteopen3 open3 vss {1.7e-15*cfactor}
-Crouteshut0 shut0 vss {1.7e-15*cfactor}
-Crouteshut1 shut1 vss {1.7e-15*cfactor}
-Crouteshut2 shut2 vss {1.7e-15*cfactor}
-Crouteshut3 shut3 vss {1.7e-15*cfactor}
-Crouteidle idle vss {1.7e-15*cfactor}
+* 0.17 fF/um of the flow's signal wires (platforms/asap7/setRC.tcl), 1.7 fF
+* against the 0.15 fF of a local net. The prepared netlists load only local
+* nets, and these are ports, so the route is given here as a multiple of
+* the local estimate cwire and doubles with it.
+Crouteopen0 open0 vss {cwire*1.7/0.15*cfactor}
+Crouteopen1 open1 vss {cwire*1.7/0.15*cfactor}
+Crouteopen2 open2 vss {cwire*1.7/0.15*cfactor}
+Crouteopen3 open3 vss {cwire*1.7/0.15*cfactor}
+Crouteshut0 shut0 vss {cwire*1.7/0.15*cfactor}
+Crouteshut1 shut1 vss {cwire*1.7/0.15*cfactor}
+Crouteshut2 shut2 vss {cwire*1.7/0.15*cfactor}
+Crouteshut3 shut3 vss {cwire*1.7/0.15*cfactor}
+Crouteidle idle vss {cwire*1.7/0.15*cfactor}
 .ends
