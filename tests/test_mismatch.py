@@ -204,14 +204,6 @@ Nlatchpi2 outp outn tail vdd pmos_slvt l=20n nfin=1
 Nlatchpi3 outp outn tail vdd pmos_slvt l=20n nfin=1
 Nlatchpi4 outp outn tail vdd pmos_slvt l=20n nfin=1
 Ntail tail vdd vss vss nmos_rvt l=20n nfin=4
-.ends
-.subckt adc vin vref vdd vss
-x3 vin vref o3 p3 vdd vss comp
-.ends
-.subckt lane vin vref vdd vss
-xadc_even vin vref vdd vss adc
-.ends
-xlane vin vref vdd 0 lane
 """
 
 MERGED = """
@@ -219,7 +211,10 @@ MERGED = """
 Nin1to12 outn inp tail vdd pmos_slvt l=20n nfin=12
 Nlatchpi1to4 outp outn tail vdd pmos_slvt l=20n nfin=4
 Ntail tail vdd vss vss nmos_rvt l=20n nfin=4
-.ends
+"""
+
+# both comparators one level below the ADC, as in the lane
+HIERARCHY = """.ends
 .subckt adc vin vref vdd vss
 x3 vin vref o3 p3 vdd vss comp
 .ends
@@ -228,6 +223,8 @@ xadc_even vin vref vdd vss adc
 .ends
 xlane vin vref vdd 0 lane
 """
+UNITS += HIERARCHY
+MERGED += HIERARCHY
 
 # mean of the draws of xadc_even.x3.nin1 .. nin12 at seed 1
 KNOWN_PAIR = -1.2155205e-3
