@@ -110,7 +110,7 @@ The same commit held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clon
 
 The aim is 30 minutes on eight cores and 100 minutes on two, and neither is met yet. The whole run is bound by its CPU time, and the CPU time of one bench grows by 20 to 50 % when every core is busy or when other work shares the machine's cache. On two cores the lanes' transients took 1,220 to 1,384 CPU s and `offset` 1,024 s while the other cores were busy, and the `link` benches, which ran after that work had ended, 490 to 553 s for their characterisation, less than on eight cores. In the run of 706e463 on eight cores the three lanes took 1,093 to 1,247 CPU s each for their transients and 18 to 21 minutes of wall time in all, the `link` benches about 620 to 660 s each (characterisation 551 to 597 s, training 106 to 127 s), `offset` 699 s, `driver` 314 to 326 s a corner, `strobe` 225 to 239 s, `strongarm` 165 to 207 s, `impedance` 142 to 209 s, `duty` 122 to 129 s and `ser4to1` about 100 s. The spec check took 28.5 minutes and the fault stage 7.0, most of it the ladder fault's `link` bench at ss, which characterises its corner before training can fail. The lane and link benches characterise their corners themselves (about 7 CPU minutes a corner on a quiet machine), because benches share no results, so the model is characterised seven times a run.
 
-Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. Since the run of e49209b the comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. Together they took 42 CPU minutes off the run on eight cores, with every received symbol of the three lanes as before and their eyes within 0.001 mV. Of the 128 comparator words of each lane, one differs at ss (the error sign of the level comparator T2 on symbol 58, whose input sat at 140.12 mV in both runs, on the same codes) and two at ff, where two trims moved one step. The block rows moved by at most a few hundredths of a picosecond, apart from the strobe receiver's duty and the comparators' trimmed offsets, and the logic's centring at ss moved the error-rate estimate (`doc/failures.md`). The serialisers are now the largest block left in the transistor lane and the transmitter characterisation, with 81 FinFET instances each, 40 of them in window decoders and an idle gate that all six repeat.
+Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. Since the run of e49209b the comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. Together they took 42 CPU minutes off the run on eight cores, with every received symbol of the three lanes as before and their eyes within 0.001 mV. Of the 128 comparator words of each lane, one differs at ss (the error sign of the level comparator T2 on symbol 58, whose input sat at 140.12 mV in both runs, on the same codes) and two at ff, where two trims moved one step. The block rows moved by at most a few hundredths of a picosecond, apart from the strobe receiver's duty and the comparators' trimmed offsets, and the logic's centring at ss moved the error-rate estimate (`doc/failures.md`). The serialisers are now the largest block left in the transistor lane and the transmitter characterisation, with 81 FinFET instances each, 40 of them in window decoders and an idle gate that all six repeat. One decoder shared by the six took a whole CI run on eight cores to 30.9 minutes and 212 CPU minutes on a branch, which has not been timed on two cores yet (`doc/failures.md`).
 
 ## How the lane works
 

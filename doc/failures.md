@@ -248,6 +248,6 @@ The change then landed together with three more, each run at tt under `signoff s
 
 The lane at tt then took 996 CPU s for its transient (1,318 s in the two-core run of e49209b) and met all five of its rows, with the eye at the apertures at 38.7204 mV as with the comparator merge alone. The logic's committed tt figures (`tests/cases/logic/corner_tt.json`) were characterised again after these changes. Against those made after the comparator merge alone, only the strobe figures moved, by less than 1e-16 s.
 
-The serialisers are the next lever, measured on a branch off 706e463 and not yet in CI. Each `ser4to1` repeats the same four window decoders and idle NOR, 40 of its 81 FinFET instances. One shared `tx_phases` beside the six (devices six times the old ones, NAND pull-ups of 23 fins, a route of 1.7 fF on each shared net that doubles with the wire variant) takes the lane from 1,633 to 1,433 instances and the transmitter characterisation deck from 682 to 482. Run on one core each, that deck took 152 against 203 CPU s at tt and the driver bench's PRBS transient 198 against 285 s at ss. Every transmit row stayed met at tt, ss and ff (crossing spread 1.65, 2.33 and 3.82 ps, level error at most 3.69 mV, idle at most 2.90 mV, no handoff error), every window shut 1.62 to 2.93 ps before the next one opened, and the crossing delays of the characterisation moved by +0.34 to +0.66 ps. The lane at tt and ss ran without error, with eyes of 38.59 and 36.42 mV against 38.72 and 36.28 mV and eye agreement of 3.80 and 4.85 %. It has not been run through `.ci/run` on eight or two cores.
+The serialisers are the next lever, measured on a branch off 706e463 and not yet in CI. Each `ser4to1` repeats the same four window decoders and idle NOR, 40 of its 81 FinFET instances. One shared `tx_phases` beside the six (devices six times the old ones, NAND pull-ups of 23 fins, a route of 1.7 fF on each shared net that doubles with the wire variant) takes the lane from 1,633 to 1,433 instances and the transmitter characterisation deck from 682 to 482. Run on one core each, that deck took 152 against 203 CPU s at tt and the driver bench's PRBS transient 198 against 285 s at ss. Every transmit row stayed met at tt, ss and ff (crossing spread 1.65, 2.33 and 3.82 ps, level error at most 3.69 mV, idle at most 2.90 mV, no handoff error), every window shut 1.62 to 2.93 ps before the next one opened, and the crossing delays of the characterisation moved by +0.34 to +0.66 ps. The lane at tt and ss ran without error, with eyes of 38.59 and 36.42 mV against 38.72 and 36.28 mV and eye agreement of 3.80 and 4.85 %. A whole `.ci/run` of that branch on a clean clone with eight cores (its commit 743f9cb, which also holds the window gap as a row, `ser4to1_window_gap`, 1.62 ps at ff at least) ended in SIGNOFF OPEN after 30.9 minutes and 212 CPU minutes, with 35 of 40 spec items met (the pending five as before), all three faults caught in a fault stage of 3.6 minutes, every lane error-free and `model_ber` at -9.29 at ss. It has not been timed on two cores, so it is not on the main line yet.
 
 On eight cores the run of 706e463 took 42 CPU minutes less than that of e49209b and ended 4.6 minutes sooner. On two cores it did not get shorter: 133.4 minutes, with the spec check at 122 minutes as before. The benches that ran while four other cores carried simulations of the serialiser work above took more CPU time than on eight busy cores (lanes 1,220 to 1,384 s against 1,093 to 1,247 s, `offset` 1,024 against 699 s, `strobe` at tt 340 against 225 s), and those that ran after that work had ended took less (`link` characterisation 490 to 553 against 551 to 597 s). The run was therefore slowed by the shared cache, and a two-core run on an otherwise idle machine is still to be timed. Even so, at 262 CPU minutes CI needs about a sixth less CPU time to end within 110 minutes on two cores. Besides the shared window decoder, the next lever is the number of ngspice runs that share a core: on two cores sign-off runs two benches at a time, and each starts two or three ngspice runs (the characterisation's three workers, the lane's two chunks, the offset and duty benches' two), so every core switches between several runs of 70 to 100 MB each.
