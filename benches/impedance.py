@@ -120,8 +120,12 @@ class Bench:
     def simulate(self, name, body, parents=False):
         """Run a deck with the seed's mismatch drawn on every device; return its log and folder."""
         self.runs += 1
+        # The first Newton solve from zero fails in nearly every deck and gmin
+        # stepping finds the operating point. Starting with the stepping
+        # (noopiter) halves the cost of the driver's 18 operating points and
+        # the return loss's four, with the same answers to 0.1 uV.
         text = "\n".join([f"* impedance {name}", self.header, self.cells,
-                          self.parents if parents else "", body, ".end"]) + "\n"
+                          self.parents if parents else "", ".options noopiter", body, ".end"]) + "\n"
         text, _ = mismatch.apply(text, self.seed, title=True)
         folder = self.folder / f"{self.runs:02d}_{name}"
         log = spice.run(text, folder, name)
