@@ -256,7 +256,7 @@ On eight cores the run of 706e463 took 42 CPU minutes less than that of e49209b 
 We first drew every device of `tx_phases` at six times the one-serialiser decoder it replaces, with 24-fin NAND pull-ups. With the 1.7 fF route on each shared net, the PMOS side of a window then shut 3.05 ps before the next one opened at ss, outside the serialiser's 1 to 3 ps (2.30 ps at tt and 2.01 ps at ff). The gap comes from the NAND's single fast pull-up against its stacked pull-down, and the heavier load on the shared nets stretches it. Pull-ups of 21 fins brought it down to 1.19 to 1.79 ps, and 23 fins give 1.73 to 2.62 ps over both sides at tt, ss and ff. These figures come from a deck of the decoder, six serialisers with their predriver loads and the bench phases, read at half the supply. In the same deck the per-serialiser decoders of the earlier design gave 1.26 to 3.29 ps, with the PMOS side of windows 1 and 3 over 3 ps at ss. The `ser4to1` bench now prints the gap with its toggling data (`window_gap_min_ps`, `window_gap_max_ps`), 1.62 to 2.93 ps over the three corners.
 
 ## ZQ transients at a 20 ps maximum step
-To make the impedance bench cheaper we tried a 20 ps maximum step in its transients instead of 10 ps. The trim table then stalled at tt and ff ("timestep too small" on `zq` at 4.05 ns, the second comparator clock edge), so the bench ran it again at 10 ps and spent more than before (`benches/impedance.py` run alone, prepared netlists, seed 1). The step stays at 10 ps. We also tried to share one operating point between the driver's 18 states with a nested DC sweep, a stepped source picking each state through behavioural sources. With the state as the outer loop every state still began with gmin stepping (14.7 against 19.6 CPU s for the deck), and with the state as the inner loop every step failed first (50.7 s). What worked is `.options noopiter` in every deck of the bench. The first Newton solve from zero failed in nearly all of them anyway, and starting with gmin stepping took the driver deck to 9.4 s and the return loss deck from 5.2 to 2.6 s, with the same answers to 0.1 µV.
+To make the impedance bench cheaper we tried a 20 ps maximum step in its transients instead of 10 ps. The trim table then stalled at tt and ff ("timestep too small" on `zq` at 4.05 ns, the second comparator clock edge), so the bench ran it again at 10 ps and spent more than before (`benches/impedance.py` run alone, prepared netlists, seed 1). The step stays at 10 ps. We also tried to share one operating point between the driver's 18 states with a nested DC sweep, a stepped source picking each state through behavioural sources. With the state as the outer loop every state still began with gmin stepping (14.7 against 19.6 CPU s for the deck), and with the state as the inner loop every step failed first (50.7 s). What worked is `.options noopiter` in every deck of the bench. The first Newton solve from zero failed in nearly all of them anyway, and starting with gmin stepping took the driver deck from about 20 to about 10 CPU s and the return loss deck from 5.2 to 2.6 s, with the same answers to 0.1 µV. The whole bench then took 90 to 100 CPU s at tt against 110 s (`signoff sim signoff/eldwell-pam.toml impedance`, prepared netlists, three corners run side by side on three cores).
 
 ## Driver PRBS transient at a coarser step
 A 3 ps maximum step in the driver bench's PRBS transient cut the bench from 161.8 to 131.5 CPU s at tt, and 4 ps to 122.9 s, but the crossing spread moved from 1.652 to 1.563 and 1.616 ps and the clock-to-pad delay by +0.29 and +0.45 ps (`benches/driver_prbs.py --corner tt`, prepared netlists). That is more than the 0.05 ps we hold on a crossing, so the step stays at 2 ps. The transient already steps at its maximum almost everywhere (9,286 points in 16.25 ns), as the strobe sweep does (19,329 points in 37 ns), so a cheaper linear solver does not help either. KLU took the strobe bench's loaded run from 35 to 43 CPU s.
