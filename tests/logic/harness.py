@@ -158,14 +158,15 @@ class Harness:
         dut.penable.value = 0
         return value
 
-    async def train(self, control=0, limit_words=LIMIT_WORDS):
-        """Start training and return the status once it is done or failed."""
+    async def train(self, control=0, limit_words=LIMIT_WORDS, until=None):
+        """Start training and return the status once it is done or failed, or enters state until."""
         await self.write(CONTROL, control | 1)
         falling = FallingEdge(self.dut.clk_word)
+        status_handle = self.dut.status
         for _ in range(limit_words):
             await falling
-            status = int(self.dut.status.value)
-            if status & (DONE | FAIL):
+            status = value_of(status_handle)
+            if status & (DONE | FAIL) or status & 0x1F == until:
                 # Let the lane loop see the last state too
                 await falling
                 return status

@@ -5,11 +5,13 @@ windows and the ZQ comparator are simple rules with known answers, so that
 each search of the sequencer has one right result.
 """
 
+import bisect
 import random
 
 LEVELS_MV = (60.0, 140.0, 220.0, 300.0)
 TRIM_STEP_MV = 2.0
 SYMBOLS = 16
+REPEAT = sum(1 << (7 * k) for k in range(SYMBOLS))
 
 
 def signed_trim(code):
@@ -76,29 +78,53 @@ class StandInLane:
                   for k in range(SYMBOLS)]
         self.stream.extend(levels)
         received, self.stream = self.stream[:SYMBOLS], self.stream[SYMBOLS:]
+        flipped = self.words in self.flips
+        self.words += 1
+
+        # Without a strobe every symbol repeats the held decisions
+        if not (self.strobe and controls["ck_en"]):
+            return self.held * REPEAT
 
         taps = self.taps(controls["base"], controls["span"])
         trims = controls["trim"]
-        clocked = self.strobe and controls["ck_en"]
-        if clocked:
-            thresholds = [[taps[j] + (self.offsets[7 * odd + j] + trims[7 * odd + j]) * TRIM_STEP_MV
-                           for j in range(7)] for odd in (0, 1)]
-            clean = [self.sampled(odd, controls) for odd in (0, 1)]
-            flipped = self.words in self.flips
+        thresholds = [[taps[j] + (self.offsets[7 * odd + j] + trims[7 * odd + j]) * TRIM_STEP_MV
+                       for j in range(7)] for odd in (0, 1)]
+        clean = [self.sampled(odd, controls) for odd in (0, 1)]
+
+        # Thresholds sorted with the decision bits up to each, so one bisect
+        # per symbol gives its decisions
+        ladders = []
+        for row in thresholds:
+            order = sorted(range(7), key=row.__getitem__)
+            below = [0]
+            for j in order:
+                below.append(below[-1] | 1 << j)
+            ladders.append(([row[j] for j in order], below))
+        cal = controls["cal"]
+        if cal:
+            calibrated = [sum(int(tap > threshold) << j
+                              for j, (tap, threshold) in enumerate(zip(taps, row)))
+                          for row in thresholds]
+
+        # Every symbol draws its noise as uniform() would, since the random
+        # sequence fixes the known answers
+        draw, choice = self.random.random, self.random.choice
+        low = -self.noise_mv
+        width = self.noise_mv - low
         result = 0
         for k, level in enumerate(received):
-            odd = k % 2
-            if clocked:
-                voltage = LEVELS_MV[level] + self.random.uniform(-self.noise_mv, self.noise_mv)
-                if not clean[odd]:
-                    voltage += self.random.choice((-100.0, 100.0))
-                if flipped and k == 3:
-                    voltage += 80.0 if level < 3 else -80.0
-                inputs = taps if controls["cal"] else [voltage] * 7
-                self.held = sum(int(x > threshold) << j
-                                for j, (x, threshold) in enumerate(zip(inputs, thresholds[odd])))
+            odd = k & 1
+            voltage = LEVELS_MV[level] + (low + width * draw())
+            if not clean[odd]:
+                voltage += choice((-100.0, 100.0))
+            if flipped and k == 3:
+                voltage += 80.0 if level < 3 else -80.0
+            if cal:
+                self.held = calibrated[odd]
+            else:
+                rising, below = ladders[odd]
+                self.held = below[bisect.bisect_left(rising, voltage)]
             result |= self.held << (7 * k)
-        self.words += 1
         return result
 
     def zq_up(self, controls):

@@ -10,6 +10,8 @@ from harness import (CONTROL, DELAY, FFE, FIR, LADDER, STATUS, TRIM0, ZQ, Harnes
 from standin import LEVELS_MV, TRIM_STEP_MV, StandInLane
 
 DONE_STATUS = 0x40 | 12
+ALIGN = 7
+ALIGNING_STATUS = 0x20 | ALIGN
 CHECK = 11
 
 
@@ -17,11 +19,11 @@ def failed_in(state):
     return 0x80 | state
 
 
-async def trained(dut, **lane_settings):
+async def trained(dut, until=None, **lane_settings):
     lane = StandInLane(**lane_settings)
     harness = Harness(dut, lane)
     await harness.start()
-    status = await harness.train()
+    status = await harness.train(until=until)
     dut._log.info("%s after %d words, states entered at %s", status_text(status),
                   harness.words, harness.state_entry)
     return harness, lane, status
@@ -125,9 +127,10 @@ async def training_ends_in_done(dut):
 async def strobe_trim_takes_up_what_skew_cannot(dut):
     # The odd centre (85.5) sits 30 codes after the even centre (55.5), and
     # skew reaches 12 codes. Strobe trim 4 moves it 10 codes closer, so trim 0
-    # is tried next, where skew 7 leaves one code.
-    harness, _, status = await trained(dut, odd_window=(70, 101), trim_odd_codes=-2.5)
-    assert status == DONE_STATUS, status_text(status)
+    # is tried next, where skew 7 leaves one code. Delay, skew and strobe trim
+    # are final once the sequencer enters ALIGN, so the run stops there.
+    harness, _, status = await trained(dut, until=ALIGN, odd_window=(70, 101), trim_odd_codes=-2.5)
+    assert status == ALIGNING_STATUS, status_text(status)
     assert (int(dut.strobe_trim.value), int(dut.skew.value), int(dut.delay.value)) == (0, 7, 56)
     assert harness.ck_en_violations == 0
 
@@ -137,9 +140,9 @@ async def odd_window_follows_the_even_window(dut):
     # Each ADC sees an eye every unit interval. The longer even window is the
     # later one (centre 87.5) and the longer odd window the earlier one, so the
     # odd window of the same interval (centre 88) must be taken instead.
-    harness, _, status = await trained(dut, even_window=[(10, 31), (76, 99)],
+    harness, _, status = await trained(dut, until=ALIGN, even_window=[(10, 31), (76, 99)],
                                        odd_window=[(8, 33), (78, 98)])
-    assert status == DONE_STATUS, status_text(status)
+    assert status == ALIGNING_STATUS, status_text(status)
     assert (int(dut.skew.value), int(dut.delay.value)) == (4, 88)
     assert harness.ck_en_violations == 0
 
