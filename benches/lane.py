@@ -46,8 +46,10 @@ IDLE_CYCLES = 6
 TAIL = 0.8e-9
 MAX_STEP = 2e-12
 # The transient runs as CHUNKS pieces side by side. Each gets LEAD of real symbols before its
-# first own one, because the strobe receiver's mean brings the ADC clocks within 0.5 ps of
-# their final edges about 2.5 ns after the strobe starts.
+# first own one, because the ADC clocks come within 0.5 ps of their final edges only about
+# 2.5 ns after the strobe starts, following the strobe's average at the pad through its channel
+# copy. The input (the channel's slow tail) and the taps (their recovery from the supply ramp)
+# are no closer by then, so an .ic on the strobe receiver's mean would not let LEAD shrink.
 CHUNKS = 2
 LEAD = 2.5e-9
 NEIGHBOUR_SEED = 7

@@ -254,3 +254,21 @@ On eight cores the run of 706e463 took 42 CPU minutes less than that of e49209b 
 
 ## Shared window decoder shut its windows early at ss
 We first drew every device of `tx_phases` at six times the one-serialiser decoder it replaces, with 24-fin NAND pull-ups. With the 1.7 fF route on each shared net, the PMOS side of a window then shut 3.05 ps before the next one opened at ss, outside the serialiser's 1 to 3 ps (2.30 ps at tt and 2.01 ps at ff). The gap comes from the NAND's single fast pull-up against its stacked pull-down, and the heavier load on the shared nets stretches it. Pull-ups of 21 fins brought it down to 1.19 to 1.79 ps, and 23 fins give 1.73 to 2.62 ps over both sides at tt, ss and ff. These figures come from a deck of the decoder, six serialisers with their predriver loads and the bench phases, read at half the supply. In the same deck the per-serialiser decoders of the earlier design gave 1.26 to 3.29 ps, with the PMOS side of windows 1 and 3 over 3 ps at ss. The `ser4to1` bench now prints the gap with its toggling data (`window_gap_min_ps`, `window_gap_max_ps`), 1.62 to 2.93 ps over the three corners.
+
+## Shorter chunk leads moved a comparator word
+We tried to start each lane chunk nearer its first own symbol. The strobe receiver's mean started at its settled value by `.ic` (161.6 mV at tt, worked out by the bench from the characterised termination at the pad and the trim resistors), and `LEAD` went from 2.5 to 2.0 ns, so each chunk started one clock cycle later. At tt (schematic, characterised corner of the eight-core CI run reused, `/work/runs/lead/tt_base` against `/work/runs/lead/tt_mean20`):
+
+| Figure | LEAD 2.5 ns | LEAD 2.0 ns with the mean set |
+|---|---|---|
+| Simulated (ns) | 23.9 | 22.9 |
+| Time points | 13,704 | 13,130 |
+| Newton iterations | 51,755 | 49,517 |
+| Comparator words equal | | 895 of 896 |
+| Bit errors, early and late | 0, 0 | 0, 0 |
+| Eye even / odd (mV) | 38.589 / 40.058 | 38.664 / 40.146 |
+| Handover edge, input and tap differences | 1.11 ps, 4.22 mV, 1.69 mV | 2.66 ps, 7.74 mV, 2.22 mV |
+| Transient CPU, two runs (s) | 938, 946 | 769, 913 |
+
+The word that moved is T0 of the odd ADC at symbol 52 (`0000000` to `1000000`, level 0 in both), 7.6 ns into the first chunk. Its input moved by less than 1 µV, but T0 lay 32 µV lower, because the taps recover from the supply ramp over several nanoseconds and the chunk had started 0.5 ns later. The eyes moved by 0.075 and 0.087 mV. The even eye is set by symbol 17, the second checked symbol, where `ck_even` moved by 0.22 ps and the input by 0.13 mV, and the odd eye by symbol 92, 1.5 ns into the second chunk's own symbols, where its input still moved by 0.09 mV with the channel's slow tail. Two runs of each deck took 938 and 946 CPU s (the second in `/work/runs/lead/tt_base_clean`) against 769 and 913 s, so the spread between runs of one deck is larger than the 4 % fewer time points.
+
+The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.
