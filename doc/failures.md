@@ -260,3 +260,21 @@ To make the impedance bench cheaper we tried a 20 ps maximum step in its transie
 
 ## Driver PRBS transient at a coarser step
 A 3 ps maximum step in the driver bench's PRBS transient cut the bench from 161.8 to 131.5 CPU s at tt, and 4 ps to 122.9 s, but the crossing spread moved from 1.652 to 1.563 and 1.616 ps and the clock-to-pad delay by +0.29 and +0.45 ps (`benches/driver_prbs.py --corner tt`, prepared netlists). That is more than the 0.05 ps we hold on a crossing, so the step stays at 2 ps. The transient already steps at its maximum almost everywhere (9,286 points in 16.25 ns), as the strobe sweep does (19,329 points in 37 ns), so a cheaper linear solver does not help either. KLU took the strobe bench's loaded run from 35 to 43 CPU s.
+
+## Shorter chunk leads moved a comparator word
+We tried to start each lane chunk nearer its first own symbol. The strobe receiver's mean started at its settled value by `.ic` (161.6 mV at tt, worked out by the bench from the characterised termination at the pad and the trim resistors), and `LEAD` went from 2.5 to 2.0 ns, so each chunk started one clock cycle later. At tt (schematic, characterised corner of the eight-core CI run reused, `/work/runs/lead/tt_base` against `/work/runs/lead/tt_mean20`):
+
+| Figure | LEAD 2.5 ns | LEAD 2.0 ns with the mean set |
+|---|---|---|
+| Simulated (ns) | 23.9 | 22.9 |
+| Time points | 13,704 | 13,130 |
+| Newton iterations | 51,755 | 49,517 |
+| Comparator words equal | | 895 of 896 |
+| Bit errors, early and late | 0, 0 | 0, 0 |
+| Eye even / odd (mV) | 38.589 / 40.058 | 38.664 / 40.146 |
+| Handover edge, input and tap differences | 1.11 ps, 4.22 mV, 1.69 mV | 2.66 ps, 7.74 mV, 2.22 mV |
+| Transient CPU, two runs (s) | 938, 946 | 769, 913 |
+
+The word that moved is T0 of the odd ADC at symbol 52 (`0000000` to `1000000`, level 0 in both), 7.6 ns into the first chunk. Its input moved by less than 1 µV, but T0 lay 32 µV lower, because the taps recover from the supply ramp over several nanoseconds and the chunk had started 0.5 ns later. The eyes moved by 0.075 and 0.087 mV. The even eye is set by symbol 17, the second checked symbol, where `ck_even` moved by 0.22 ps and the input by 0.13 mV, and the odd eye by symbol 92, 1.5 ns into the second chunk's own symbols, where its input still moved by 0.09 mV with the channel's slow tail. Two runs of each deck took 938 and 946 CPU s (the second in `/work/runs/lead/tt_base_clean`) against 769 and 913 s, so the spread between runs of one deck is larger than the 4 % fewer time points.
+
+The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.
