@@ -271,4 +271,6 @@ We tried to start each lane chunk nearer its first own symbol. The strobe receiv
 
 The word that moved is T0 of the odd ADC at symbol 52 (`0000000` to `1000000`, level 0 in both), 7.6 ns into the first chunk. Its input moved by less than 1 µV, but T0 lay 32 µV lower, because the taps recover from the supply ramp over several nanoseconds and the chunk had started 0.5 ns later. The eyes moved by 0.075 and 0.087 mV. The even eye is set by symbol 17, the second checked symbol, where `ck_even` moved by 0.22 ps and the input by 0.13 mV, and the odd eye by symbol 92, 1.5 ns into the second chunk's own symbols, where its input still moved by 0.09 mV with the channel's slow tail. Two runs of each deck took 938 and 946 CPU s (the second in `/work/runs/lead/tt_base_clean`) against 769 and 913 s, so the spread between runs of one deck is larger than the 4 % fewer time points.
 
+At ss (`/work/runs/lead/ss_mean20` against the CI run's lane at ss) one word moved as well, T4 of the even ADC at symbol 50 (`1111000` to `1111100`, level 2 in both). The odd eye fell by 1.04 mV to 35.38 mV, because symbol 77, which sets it, is read from the second chunk and its input moved by 1.05 mV. The handover differences grew from 5.93 ps, 4.68 mV and 2.11 mV to 9.87 ps, 8.75 mV and 2.75 mV, with 4 % fewer time points and Newton iterations.
+
 The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.
