@@ -259,13 +259,13 @@ of ``signoff/pending``.
      - Each of the six serialisers decoded the same four windows and the same idle NOR from the
        same four phases, 40 of its 81 FinFET instances. A transient's cost in ngspice goes with
        the instance count, so 200 instances of the lane and of the characterisation deck (482
-       instead of 682 there) only repeated one decoder, and CI does not fit two cores.
+       instead of 682 there) only repeated one decoder, while CI did not fit two cores.
      - minor
      - One ``tx_phases`` beside the serialisers decodes ``open``, ``shut`` and ``idle`` for all six,
        with devices six times the old ones and a 1.7 fF route estimate on each shared net. Its
        NAND pull-ups have 23 fins rather than 24, so a window still shuts 1 to 3 ps before the
        next one opens at every corner. A bench with fewer serialisers loads the decoder with the
        gates of the missing ones.
-     - ``ser4to1`` bench, rows ``ser4to1_handoff`` and ``ser4to1_idle``, with the window gaps
-       printed (``window_gap_min_ps`` and ``window_gap_max_ps``), and ``driver`` bench, rows
+     - ``ser4to1`` bench, rows ``ser4to1_handoff``, ``ser4to1_idle`` and ``ser4to1_window_gap``
+       (``window_gap_min_ps``, with ``window_gap_max_ps`` printed), and ``driver`` bench, rows
        ``tx_crossing_spread``, ``tx_transitions`` and ``tx_level_error``, at every corner.

@@ -13,9 +13,9 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.3 to 42.1 mV at the apertures, and the model's eye on the same symbols within 5.0 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 2e-9 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 1e-11 with the reference centring, against the specification's 1e-12. The OpenROAD flow is not built yet.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.4 to 41.8 mV at the apertures, and the model's eye on the same symbols within 4.9 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 5e-10 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 1e-11 with the reference centring, against the specification's 1e-12. The OpenROAD flow is not built yet.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit 706e463 on a clean clone with eight cores, described under "Sign-off run" below.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit d486225 on a clean clone with eight cores, described under "Sign-off run" below.
 
 ### Rows of the specification
 
@@ -24,7 +24,7 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 | `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, CI run | met |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, CI run | met |
 | `energy` | at most 0.9 pJ/bit | 0.304 pJ/bit | 0.270 pJ/bit | 0.340 pJ/bit | schematic, CI run (the row is judged at tt) | met |
-| `eye_agreement` | within 20 % | 3.4 % | 5.0 % | 2.2 % | model against schematic, CI run | met |
+| `eye_agreement` | within 20 % | 3.8 % | 4.9 % | 2.2 % | model against schematic, CI run | met |
 | `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
@@ -34,14 +34,14 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 | `delay_step` | at most 4 ps | 2.64 ps | 3.38 ps | 2.72 ps | schematic, `strobe`, seed 1, CI run | met |
 | `delay_monotonic` | at least 0 ps | 1.16 ps | 0.74 ps | 1.01 ps | schematic, `strobe`, seed 1, CI run | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
-| `model_ber` | log10 at most -12 at ss | | -8.72 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at +15 ps) | not met (pending) |
+| `model_ber` | log10 at most -12 at ss | | -9.29 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at +15 ps) | not met (pending) |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
 | `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the committed tt model, `logic`, CI run | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's rows `link_training_done` and `link_training_done_ss` hold training on the model to done at every corner. In the CI run it took 15,998 word clocks at tt, 15,668 at ss and 17,008 at ff in the `link` bench, where the neighbour sits at its worst skew, and 16,019, 15,741 and 17,175 in the `lane` bench, where it is aligned. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 5.84 mV.
+The project's rows `link_training_done` and `link_training_done_ss` hold training on the model to done at every corner. In the CI run it took 15,925 word clocks at tt, 12,047 at ss and 17,008 at ff in the `link` bench, where the neighbour sits at its worst skew, and 15,946, 15,814 and 17,175 in the `lane` bench, where it is aligned. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 4.72 mV.
 
-The estimate at ss is short for two reasons (model, `link` in the CI run). The estimate grows as the neighbour comes later, so +15 ps, the end of the byte's skew budget, is the worst skew at every corner, and the residual ISI after the 3/15 FIR leaves a worst eye of 20.0 mV over 131,072 symbols at ss. Even the reference centring then gives only -11.00. The logic's centring leaves its data thresholds 0.04 to 4.3 mV from their eye centres at ss (up to 2.3 mV at tt and 4.1 mV at ff), which costs another 2.3 decades. At tt the estimate is -10.32 with the logic's codes and -11.53 with the reference centring, and at ff -10.03 and -12.29. The logic's centring is the part that moves most from run to run: in the CI run of e49209b, before the comparators' unit devices were merged (which moved their characterised offsets by at most 0.25 mV at ss), the same corner gave -9.12 with a worst centring error of 2.9 mV. The split post-cursor FIR and a finer trim near the trained point are the next steps. The attempts so far are in `doc/failures.md`.
+The estimate at ss is short for two reasons (model, `link` in the CI run). The estimate grows as the neighbour comes later, so +15 ps, the end of the byte's skew budget, is the worst skew at every corner, and the residual ISI after the 3/15 FIR leaves a worst eye of 20.4 mV over 131,072 symbols at ss. Even the reference centring then gives only -10.92. The logic's centring leaves its data thresholds 0.46 to 3.1 mV from their eye centres at ss (up to 2.3 mV at tt and 4.1 mV at ff), which costs another 1.6 decades. At tt the estimate is -10.34 with the logic's codes and -11.47 with the reference centring, and at ff -10.12 and -12.25. The logic's centring is the part that moves most from run to run. The same corner gave -9.12 with a worst centring error of 2.9 mV in the CI run of e49209b, -8.72 with 4.3 mV in that of 706e463, after the comparators' unit devices were merged (which moved their characterised offsets by at most 0.25 mV at ss), and -9.29 with 3.1 mV now that one window decoder serves the six serialisers (which moved the transmitter's crossing delays by 0.34 to 0.66 ps). The split post-cursor FIR and a finer trim near the trained point are the next steps. The attempts so far are in `doc/failures.md`.
 
 ### Lane runs
 
@@ -49,9 +49,9 @@ Schematic, CI run. The model eye is the model of the same corner on the lane's o
 
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 38.7 / 40.4 mV | 0.53 / 0.51 UI | 26 | 40.0 mV | 3.03 | 0.304 pJ/bit |
-| ss | 0 | 38.9 / 36.3 mV | 0.51 / 0.51 UI | 50 | 38.1 mV | 2.86 | 0.270 pJ/bit |
-| ff | 0 | 40.8 / 42.1 mV | 0.54 / 0.51 UI | 54 | 41.7 mV | 3.26 | 0.340 pJ/bit |
+| tt | 0 | 38.6 / 40.1 mV | 0.52 / 0.50 UI | 26 | 40.1 mV | 2.51 | 0.304 pJ/bit |
+| ss | 0 | 38.3 / 36.4 mV | 0.51 / 0.51 UI | 50 | 38.2 mV | 2.27 | 0.270 pJ/bit |
+| ff | 0 | 40.9 / 41.8 mV | 0.54 / 0.51 UI | 54 | 41.8 mV | 2.56 | 0.340 pJ/bit |
 
 The CPU time a bit counts both transient chunks (23.9 ns simulated for 144 symbol times) while eight benches shared eight cores.
 
@@ -66,10 +66,11 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 | `comparator_trim_step` | at most 4 mV | 2.90 mV | 3.62 mV | 3.21 mV | `strongarm` |
 | `comparator_capture_hold` | at least 0 ps | 7.0 ps | 11.7 ps | 2.5 ps | `strongarm` |
 | `comparator_capture_setup` | at least 0 ps | 153 ps | 115 ps | 179 ps | `strongarm` |
-| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.62 ps | 2.11 ps | 3.84 ps | `driver` |
-| `tx_level_error` | at most 5 mV | 2.93 mV | 2.82 mV | 3.70 mV | `driver` |
+| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.65 ps | 2.33 ps | 3.82 ps | `driver` |
+| `tx_level_error` | at most 5 mV | 2.93 mV | 2.82 mV | 3.69 mV | `driver` |
 | `ser4to1_handoff` (kit flip-flops on ck0) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
-| `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.73 mV | 0.10 mV | `ser4to1` |
+| `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.90 mV | 0.10 mV | `ser4to1` |
+| `ser4to1_window_gap` (a window shuts before the next opens) | at least 0 ps | 1.79 ps | 2.24 ps | 1.62 ps | `ser4to1` |
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.36 % | 0.28 % | 0.29 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
@@ -93,9 +94,9 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 ### Sign-off run
 
-The CI run (commit 706e463, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 36.4 minutes. The unit tests (556 passed, one expected failure) ran beside the sign-off run. The spec check took 28.5 minutes and met 34 of its 39 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 7.0 minutes.
+The CI run (commit d486225, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 26.0 minutes. The unit tests (558 passed, one expected failure) ran beside the sign-off run. The spec check took 22.0 minutes and met 35 of its 40 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 3.3 minutes.
 
-The same commit held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME) also ended in SIGNOFF OPEN with the same items and all three faults caught, but after 133.4 minutes, past CI's limit of 120. Its spec check took 122 minutes and its fault stage 10. Sign-off ran two benches at a time there, and for its first 80 minutes other simulations ran on four of the remaining six cores. Until the CPU time falls further, CI does not fit a two-core machine.
+The same commit held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, the other six cores idle) also ended in SIGNOFF OPEN with the same items and all three faults caught, after 98.5 minutes, within CI's limit of 120. Its spec check took 90.4 minutes and its fault stage 7.3. All 704 figures that the benches printed, CPU times aside, were the same in both runs.
 
 ### Cost
 
@@ -106,11 +107,15 @@ The same commit held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clon
 | CI run | e49209b | 8 | 41.0 min | 279 min |
 | CI run held to two cores | e49209b | 2 | over 132 min (spec check 123 min) | not read, the run outlasted the time available |
 | CI run | 706e463 | 8 | 36.4 min | 237 min |
-| CI run held to two cores | 706e463 | 2 | 133.4 min (spec check 122 min) | 262 min |
+| CI run held to two cores, other simulations on four more cores | 706e463 | 2 | 133.4 min (spec check 122 min) | 262 min |
+| CI run | d486225 | 8 | 26.0 min (spec check 22.0, faults 3.3) | 178 min |
+| CI run held to two cores | d486225 | 2 | 98.5 min (spec check 90.4, faults 7.3) | 196 min |
 
-The aim is 30 minutes on eight cores and 100 minutes on two, and neither is met yet. The whole run is bound by its CPU time, and the CPU time of one bench grows by 20 to 50 % when every core is busy or when other work shares the machine's cache. On two cores the lanes' transients took 1,220 to 1,384 CPU s and `offset` 1,024 s while the other cores were busy, and the `link` benches, which ran after that work had ended, 490 to 553 s for their characterisation, less than on eight cores. In the run of 706e463 on eight cores the three lanes took 1,093 to 1,247 CPU s each for their transients and 18 to 21 minutes of wall time in all, the `link` benches about 620 to 660 s each (characterisation 551 to 597 s, training 106 to 127 s), `offset` 699 s, `driver` 314 to 326 s a corner, `strobe` 225 to 239 s, `strongarm` 165 to 207 s, `impedance` 142 to 209 s, `duty` 122 to 129 s and `ser4to1` about 100 s. The spec check took 28.5 minutes and the fault stage 7.0, most of it the ladder fault's `link` bench at ss, which characterises its corner before training can fail. The lane and link benches characterise their corners themselves (about 7 CPU minutes a corner on a quiet machine), because benches share no results, so the model is characterised seven times a run.
+The aim is 30 minutes on eight cores and 100 minutes on two, and both are met, the second with 1.5 minutes to spare. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from run to run on this machine. Every bench that the branch run of 743f9cb and the run of d486225 share took 10 to 20 % less CPU time in the later run (the lanes' transients 870 to 979 against 1,011 to 1,105 s). Most benches then took more CPU time on two cores than on eight, up to 60 % more (`duty` 110 to 117 against 70 to 73 s, `link` characterisation 515 to 578 against 422 to 441 s), while the lanes' transients and `impedance` took about as much (the lanes 806 to 1,046 against 870 to 979 s). A two-core run on a busier host can therefore pass 100 minutes, with the 120-minute limit about 20 minutes away.
 
-Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. Since the run of e49209b the comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. Together they took 42 CPU minutes off the run on eight cores, with every received symbol of the three lanes as before and their eyes within 0.001 mV. Of the 128 comparator words of each lane, one differs at ss (the error sign of the level comparator T2 on symbol 58, whose input sat at 140.12 mV in both runs, on the same codes) and two at ff, where two trims moved one step. The block rows moved by at most a few hundredths of a picosecond, apart from the strobe receiver's duty and the comparators' trimmed offsets, and the logic's centring at ss moved the error-rate estimate (`doc/failures.md`). The serialisers are now the largest block left in the transistor lane and the transmitter characterisation, with 81 FinFET instances each, 40 of them in window decoders and an idle gate that all six repeat. One decoder shared by the six took a whole CI run on eight cores to 30.9 minutes and 212 CPU minutes on a branch, which has not been timed on two cores yet (`doc/failures.md`).
+In the two-core run the three lanes took 806 to 1,046 CPU s each for their transients and 19 to 26 minutes of wall time each. The `link` benches took about 830 to 990 s each (characterisation 515 to 578 s, training 81 to 120 s, the model's skew search, reference centring and estimate 230 to 290 s), `offset` 639 s, `strobe` 199 to 227 s a corner, `driver` 203 to 232 s, `strongarm` 172 to 204 s, `impedance` 113 to 132 s, `duty` 110 to 117 s and `ser4to1` 84 to 91 s. The unit tests took 9.9 minutes of wall time beside the sign-off run. The lane and link benches characterise their corners themselves, because benches share no results, so the model is characterised seven times a run, the seventh in the ladder fault's `link` bench at ss.
+
+Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. The comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. One window decoder (`tx_phases`) now serves the six serialisers, which took the transistor lane from 1,633 to 1,433 FinFET instances and the transmitter characterisation deck from 682 to 482. The impedance bench starts every operating point with gmin stepping, which its decks needed anyway, and the stand-in lane of the training unit tests decides each symbol with one search. The cuts that were tried and dropped, a shorter lead before each lane chunk among them, are in `doc/failures.md`.
 
 ## How the lane works
 

@@ -177,7 +177,7 @@ The estimate builds its transmitter from the driver codes that the characterisat
 ## Error-rate estimate still open at the neighbour's worst skew
 With the estimate built from the driver at the logic's codes and the neighbour modelled as another of our DQs (its own symbols through an identical driver, crossing when our driver would, plus a skew), `model_ber` still misses at ss. The worst skew within the byte's ±15 ps is +15 ps (the neighbour late) at ss, tt and ff, and there the logic's codes give log10 -8.37 at ss, while the reference centring gives -10.90 (`signoff sim signoff/eldwell-pam.toml link --corner ss` at 3caa7d6, model of the corner characterised from the schematic in the same run). The gap is the logic's centring. Its data thresholds lie up to 5.3 mV from their eye centres at ss (T3 of the odd ADC) and 4.1 mV at tt (link bench at 118b48b on the tt model characterised at 15d3344), against a half-eye of about 10 mV. Even the reference misses by a decade, so the row needs the split FIR, a finer trim step near the trained point and tighter centring in the logic. None of these is built here. Over half a UI the estimate is worst with the neighbour 45 ps early (-8.30, doc/skew_ss.md), and at 30 ps early it is already -9.35, so the byte's skew budget must not grow.
 
-The logic's centring also moves the most when anything upstream moves a little. In the CI run of e49209b the estimate at ss was -9.12 with a worst centring error of 2.9 mV. After the comparators' unit devices were merged (the characterised offsets moved by at most 0.25 mV at ss, 0.5 mV at tt and 0.75 mV at ff, link benches of the two CI runs), the CI run of 706e463 gave -8.72 at ss with a worst centring error of 4.3 mV (odd T3), while the reference centring improved from -10.88 to -11.00 and the eye at the apertures stayed at 20.0 mV. The row was not met before and is not met now. We read this as the centring's own spread, one trim step and the 32-word vertical sweep at each step, and not as a change of the circuit, and the thresholds at their eye centres are the fix that the split FIR work takes up.
+The logic's centring also moves the most when anything upstream moves a little. In the CI run of e49209b the estimate at ss was -9.12 with a worst centring error of 2.9 mV. After the comparators' unit devices were merged (the characterised offsets moved by at most 0.25 mV at ss, 0.5 mV at tt and 0.75 mV at ff, link benches of the two CI runs), the CI run of 706e463 gave -8.72 at ss with a worst centring error of 4.3 mV (odd T3), while the reference centring improved from -10.88 to -11.00 and the eye at the apertures stayed at 20.0 mV. The row was not met before and is not met now. We read this as the centring's own spread, one trim step and the 32-word vertical sweep at each step, and not as a change of the circuit, and the thresholds at their eye centres are the fix that the split FIR work takes up. The shared window decoder of the serialisers then moved the transmitter's crossing delays by 0.34 to 0.66 ps, and the CI run of d486225 gave -9.29 at ss with a worst centring error of 3.1 mV (odd T5), with the reference centring at -10.92 and the eye at 20.4 mV.
 
 ## Strobe sweep scheduled from its end codes only
 To shorten the strobe bench's loaded run we tried sampling codes 0 and 127 alone, since the delay lies within 2.3 ps of the straight line between them at ss. The bench then stopped at ss with "code 24: clock edge 252 ps after its change, 407 ps needed" (`signoff sim ... strobe --corner ss`, schematic). The loaded run reads each sample's delay as a phase and unwraps it from the code before, and the 319 ps from code 0 to 127 is more than half a period, so code 127 was read a whole period short and the schedule with it. The four samples stay, 106 ps apart at ss.
@@ -223,6 +223,9 @@ The whole `.ci/run` took 61 minutes and about 360 CPU minutes on eight cores at 
 | the same, held to two cores | e49209b | 2 | over 132 min (spec check 123 min, fault stage still running) | not read |
 | merged unit devices in comparator and strobe receiver, training loop and alignment cheaper | 706e463 | 8 | 36.4 min (spec check 28.5, faults 7.0) | 237 min |
 | the same, held to two cores | 706e463 | 2 | 133.4 min (spec check 122, faults 10.1) | 262 min |
+| one window decoder for the six serialisers, on a branch | 743f9cb | 8 | 30.9 min (spec check 26.2, faults 3.6) | 212 min |
+| the same on the main line, impedance decks from gmin stepping, stand-in lane of the training tests quicker | d486225 | 8 | 26.0 min (spec check 22.0, faults 3.3) | 178 min |
+| the same, held to two cores | d486225 | 2 | 98.5 min (spec check 90.4, faults 7.3) | 196 min |
 
 The run is bound by its CPU time. At 236 CPU minutes the spec check cannot end before 30 minutes on eight cores, and the CPU time of one bench grows by 20 to 50 % when every core is busy, so moving benches earlier or later only trades one bench's wait for another's. On two cores sign-off runs two benches at a time, and the lanes' transients took 1,281 and 1,318 CPU s at tt and ss against 1,355 to 1,584 s on eight busy cores. The three lanes and the seven characterisations (lane and link at each corner, and the ladder fault's `link` at ss) are about 60 % of the CPU time.
 
@@ -248,9 +251,11 @@ The change then landed together with three more, each run at tt under `signoff s
 
 The lane at tt then took 996 CPU s for its transient (1,318 s in the two-core run of e49209b) and met all five of its rows, with the eye at the apertures at 38.7204 mV as with the comparator merge alone. The logic's committed tt figures (`tests/cases/logic/corner_tt.json`) were characterised again after these changes. Against those made after the comparator merge alone, only the strobe figures moved, by less than 1e-16 s.
 
-The serialisers are the next lever, measured on a branch off 706e463 and not yet in CI. Each `ser4to1` repeats the same four window decoders and idle NOR, 40 of its 81 FinFET instances. One shared `tx_phases` beside the six (devices six times the old ones, NAND pull-ups of 23 fins, a route of 1.7 fF on each shared net that doubles with the wire variant) takes the lane from 1,633 to 1,433 instances and the transmitter characterisation deck from 682 to 482. Run on one core each, that deck took 152 against 203 CPU s at tt and the driver bench's PRBS transient 198 against 285 s at ss. Every transmit row stayed met at tt, ss and ff (crossing spread 1.65, 2.33 and 3.82 ps, level error at most 3.69 mV, idle at most 2.90 mV, no handoff error), every window shut 1.62 to 2.93 ps before the next one opened, and the crossing delays of the characterisation moved by +0.34 to +0.66 ps. The lane at tt and ss ran without error, with eyes of 38.59 and 36.42 mV against 38.72 and 36.28 mV and eye agreement of 3.80 and 4.85 %. A whole `.ci/run` of that branch on a clean clone with eight cores (its commit 743f9cb, which also holds the window gap as a row, `ser4to1_window_gap`, 1.62 ps at ff at least) ended in SIGNOFF OPEN after 30.9 minutes and 212 CPU minutes, with 35 of 40 spec items met (the pending five as before), all three faults caught in a fault stage of 3.6 minutes, every lane error-free and `model_ber` at -9.29 at ss. It has not been timed on two cores, so it is not on the main line yet.
+The serialisers were the next lever, measured first on a branch off 706e463. Each `ser4to1` repeats the same four window decoders and idle NOR, 40 of its 81 FinFET instances. One shared `tx_phases` beside the six (devices six times the old ones, NAND pull-ups of 23 fins, a route of 1.7 fF on each shared net that doubles with the wire variant) takes the lane from 1,633 to 1,433 instances and the transmitter characterisation deck from 682 to 482. Run on one core each, that deck took 152 against 203 CPU s at tt and the driver bench's PRBS transient 198 against 285 s at ss. Every transmit row stayed met at tt, ss and ff (crossing spread 1.65, 2.33 and 3.82 ps, level error at most 3.69 mV, idle at most 2.90 mV, no handoff error), every window shut 1.62 to 2.93 ps before the next one opened, and the crossing delays of the characterisation moved by +0.34 to +0.66 ps. The lane at tt and ss ran without error, with eyes of 38.59 and 36.42 mV against 38.72 and 36.28 mV and eye agreement of 3.80 and 4.85 %. A whole `.ci/run` of that branch on a clean clone with eight cores (its commit 743f9cb, which also holds the window gap as a row, `ser4to1_window_gap`, 1.62 ps at ff at least) ended in SIGNOFF OPEN after 30.9 minutes and 212 CPU minutes, with 35 of 40 spec items met (the pending five as before), all three faults caught in a fault stage of 3.6 minutes, every lane error-free and `model_ber` at -9.29 at ss. It landed on the main line with d486225, whose CI runs are in the table above.
 
-On eight cores the run of 706e463 took 42 CPU minutes less than that of e49209b and ended 4.6 minutes sooner. On two cores it did not get shorter: 133.4 minutes, with the spec check at 122 minutes as before. The benches that ran while four other cores carried simulations of the serialiser work above took more CPU time than on eight busy cores (lanes 1,220 to 1,384 s against 1,093 to 1,247 s, `offset` 1,024 against 699 s, `strobe` at tt 340 against 225 s), and those that ran after that work had ended took less (`link` characterisation 490 to 553 against 551 to 597 s). The run was therefore slowed by the shared cache, and a two-core run on an otherwise idle machine is still to be timed. Even so, at 262 CPU minutes CI needs about a sixth less CPU time to end within 110 minutes on two cores. Besides the shared window decoder, the next lever is the number of ngspice runs that share a core: on two cores sign-off runs two benches at a time, and each starts two or three ngspice runs (the characterisation's three workers, the lane's two chunks, the offset and duty benches' two), so every core switches between several runs of 70 to 100 MB each.
+On eight cores the run of 706e463 took 42 CPU minutes less than that of e49209b and ended 4.6 minutes sooner. On two cores it did not get shorter: 133.4 minutes, with the spec check at 122 minutes as before. The benches that ran while four other cores carried simulations of the serialiser work above took more CPU time than on eight busy cores (lanes 1,220 to 1,384 s against 1,093 to 1,247 s, `offset` 1,024 against 699 s, `strobe` at tt 340 against 225 s), and those that ran after that work had ended took less (`link` characterisation 490 to 553 against 551 to 597 s). The run was therefore slowed by the shared cache, and a two-core run on an otherwise idle machine is still to be timed. Even so, at 262 CPU minutes CI needs about a sixth less CPU time to end within 110 minutes on two cores. We suspected the number of ngspice runs that share a core as well, because on two cores sign-off runs two benches at a time and each starts two or three ngspice runs (the characterisation's three workers, the lane's two chunks, the offset and duty benches' two). Copies of one transmitter characterisation chunk held to two cores took 56 to 69 CPU s each with two at a time, 58 to 60 s with three and 65 to 68 s with four (`/usr/bin/time`, tt deck of d486225's parent, other work on the remaining cores). The sharing costs no more than the spread between runs of the same deck, so the benches keep their worker counts.
+
+Both aims are met at d486225, on eight cores by 4 minutes and on two by 1.5. Most of the fall from 212 to 178 CPU minutes on eight cores came from the machine: every bench shared by the branch run of 743f9cb and the run of d486225 took 10 to 20 % less CPU time in the later one, though only the impedance bench and the training unit tests changed between them, about 1.5 CPU minutes. On two cores most benches took more CPU time than on eight, up to 60 % more for `duty`, while the lanes took about as much. The two-core figure therefore has little margin. The levers we know of either move what the lane decides or cost wall time on eight cores: a lane in one chunk (one lead and one tail fewer, about 14 % of its transient), shorter leads once the ladder taps start recovered, and a quicker link model, whose skew search, reference centring and estimate take 230 to 290 CPU s a corner.
 
 ## Shared window decoder shut its windows early at ss
 We first drew every device of `tx_phases` at six times the one-serialiser decoder it replaces, with 24-fin NAND pull-ups. With the 1.7 fF route on each shared net, the PMOS side of a window then shut 3.05 ps before the next one opened at ss, outside the serialiser's 1 to 3 ps (2.30 ps at tt and 2.01 ps at ff). The gap comes from the NAND's single fast pull-up against its stacked pull-down, and the heavier load on the shared nets stretches it. Pull-ups of 21 fins brought it down to 1.19 to 1.79 ps, and 23 fins give 1.73 to 2.62 ps over both sides at tt, ss and ff. These figures come from a deck of the decoder, six serialisers with their predriver loads and the bench phases, read at half the supply. In the same deck the per-serialiser decoders of the earlier design gave 1.26 to 3.29 ps, with the PMOS side of windows 1 and 3 over 3 ps at ss. The `ser4to1` bench now prints the gap with its toggling data (`window_gap_min_ps`, `window_gap_max_ps`), 1.62 to 2.93 ps over the three corners.
