@@ -135,7 +135,7 @@ A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T
 
 The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner. The deck then holds the whole transistor lane, both channel instances and the neighbouring DQ. The neighbour is another of our DQs, aligned with the victim: its own PAM4 symbols go through the same FIR setting into the open-circuit levels of our driver, behind the driver's mean impedance and a pad, with every transition shaped by our driver's measured edge and crossing when our own driver would cross for that transition. Its far end carries a pad and the termination's impedance. The bench prints the measured skew between the two pads' crossings (`neighbour_skew_ps`). The comparators carry mismatch seed 1, the same per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) that the characterisation gave them, so the trained trims meet the offsets they were trained on. The other blocks stay nominal, as they are in the model. Each SR output carries the capture flip-flop's D pin capacitance, each ADC clock carries seven capture flip-flop clock pins beside its comparators, and the bench reads every SR output at both ends of the capture window. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
 
-The transient runs as two time chunks side by side, each with its own share of the checked symbols. A chunk ramps its supplies from zero and starts its ladder taps at their DC values 2.5 ns before its first own symbol (the first chunk 2.5 ns before the end of the preamble), because the ADC clocks need about that long to come within 0.5 ps of their final edges. They follow the strobe's average at the pad, which builds up through the strobe's channel copy from the strobe's first edge, so starting the strobe receiver's mean at its settled value does not shorten the lead. The input and the taps settle no sooner, and some comparator decisions lie within 0.1 mV of their thresholds. The bench fails if the two chunks decide any comparator word differently where they overlap, and prints how far their clocks, input and taps still differ at the cut.
+The transient runs as two time chunks side by side, each with its own share of the checked symbols. A chunk ramps its supplies from zero and starts its ladder taps at their DC values 2.5 ns before its first own symbol (the first chunk 2.5 ns before the end of the preamble), because the ADC clocks need about that long to come within 0.5 ps of their final edges. They follow the strobe's average at the pad, which builds up through the strobe's channel copy from the strobe's first edge, so starting the strobe receiver's mean at its settled value does not let a chunk start later. The input and the taps settle no sooner, and some comparator decisions lie within 0.1 mV of their thresholds. The bench fails if the two chunks decide any comparator word differently where they overlap, and prints how far their clocks, input and taps still differ at the cut.
 
 After the transient the bench lines the symbol windows up with the ADC input waveform by correlation and decodes every comparator word as `therm_decode` does. It counts errors against the bits sent, after one alignment offset, and counts every sent bit that was not received as an error. It also prints the RX RTL checker's own count, each comparator's decisions that disagree with the ADC input at its aperture against its tap, the eye at the apertures, the supply power of each group of blocks and of the four transmit phases over the checked symbols, and its CPU seconds a simulated bit. Finally the model of the same corner is run on the lane's own symbols, neighbour and codes (`model/eye.py`), and its worst eye at the apertures is compared with the lane's (`eye_agreement_pct`).
 
