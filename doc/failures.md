@@ -264,7 +264,7 @@ We first drew every device of `tx_phases` at six times the one-serialiser decode
 To make the impedance bench cheaper we tried a 20 ps maximum step in its transients instead of 10 ps. The trim table then stalled at tt and ff ("timestep too small" on `zq` at 4.05 ns, the second comparator clock edge), so the bench ran it again at 10 ps and spent more than before (`benches/impedance.py` run alone, prepared netlists, seed 1). The step stays at 10 ps. We also tried to share one operating point between the driver's 18 states with a nested DC sweep, a stepped source picking each state through behavioural sources. With the state as the outer loop every state still began with gmin stepping (14.7 against 19.6 CPU s for the deck), and with the state as the inner loop every step failed first (50.7 s). What worked is `.options noopiter` in every deck of the bench. The first Newton solve from zero failed in nearly all of them anyway, and starting with gmin stepping took the driver deck from about 20 to about 10 CPU s and the return loss deck from 5.2 to 2.6 s, with the same answers to 0.1 µV. The whole bench then took 90 to 100 CPU s at tt against 110 s (`signoff sim signoff/eldwell-pam.toml impedance`, prepared netlists, three corners run side by side on three cores).
 
 ## Driver PRBS transient at a coarser step
-A 3 ps maximum step in the driver bench's PRBS transient cut the bench from 161.8 to 131.5 CPU s at tt, and 4 ps to 122.9 s, but the crossing spread moved from 1.652 to 1.563 and 1.616 ps and the clock-to-pad delay by +0.29 and +0.45 ps (`benches/driver_prbs.py --corner tt`, prepared netlists). That is more than the 0.05 ps we hold on a crossing, so the step stays at 2 ps. The transient already steps at its maximum almost everywhere (9,286 points in 16.25 ns), as the strobe sweep does (19,329 points in 37 ns), so a cheaper linear solver does not help either. KLU took the strobe bench's loaded run from 35 to 43 CPU s.
+A 3 ps maximum step in the driver bench's PRBS transient cut the bench from 161.8 to 131.5 CPU s at tt, and 4 ps to 122.9 s, but the crossing spread moved from 1.652 to 1.563 and 1.616 ps and the clock-to-pad delay by +0.29 and +0.45 ps (`benches/driver_prbs.py --corner tt`, prepared netlists). That is more than the 0.05 ps we hold on a crossing, so the step stays at 2 ps. The transient already steps at its maximum almost everywhere (9,286 points in 16.25 ns), as the strobe sweep does (19,329 points in 37 ns), so a cheaper linear solver does not help either. KLU took the strobe bench's loaded run from 35 to 43 CPU s. A whole characterisation of the tt corner with `.option klu` added to every deck took 434 against 450 CPU s for the same decks without it, run side by side on three cores each, and moved the figures by round-off (driver impedance by 0.35 mΩ at most), so the decks keep the default solver.
 
 ## Shorter chunk leads moved a comparator word
 We tried to start each lane chunk nearer its first own symbol. The strobe receiver's mean started at its settled value by `.ic` (161.6 mV at tt, worked out by the bench from the characterised termination at the pad and the trim resistors), and `LEAD` went from 2.5 to 2.0 ns, so each chunk started one clock cycle later. At tt (schematic, characterised corner of the eight-core CI run reused, `/work/runs/lead/tt_base` against `/work/runs/lead/tt_mean20`):
