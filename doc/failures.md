@@ -253,7 +253,7 @@ The lane at tt then took 996 CPU s for its transient (1,318 s in the two-core ru
 
 The serialisers were the next lever, measured first on a branch off 706e463. Each `ser4to1` repeats the same four window decoders and idle NOR, 40 of its 81 FinFET instances. One shared `tx_phases` beside the six (devices six times the old ones, NAND pull-ups of 23 fins, a route of 1.7 fF on each shared net that doubles with the wire variant) takes the lane from 1,633 to 1,433 instances and the transmitter characterisation deck from 682 to 482. Run on one core each, that deck took 152 against 203 CPU s at tt and the driver bench's PRBS transient 198 against 285 s at ss. Every transmit row stayed met at tt, ss and ff (crossing spread 1.65, 2.33 and 3.82 ps, level error at most 3.69 mV, idle at most 2.90 mV, no handoff error), every window shut 1.62 to 2.93 ps before the next one opened, and the crossing delays of the characterisation moved by +0.34 to +0.66 ps. The lane at tt and ss ran without error, with eyes of 38.59 and 36.42 mV against 38.72 and 36.28 mV and eye agreement of 3.80 and 4.85 %. A whole `.ci/run` of that branch on a clean clone with eight cores (its commit 743f9cb, which also holds the window gap as a row, `ser4to1_window_gap`, 1.62 ps at ff at least) ended in SIGNOFF OPEN after 30.9 minutes and 212 CPU minutes, with 35 of 40 spec items met (the pending five as before), all three faults caught in a fault stage of 3.6 minutes, every lane error-free and `model_ber` at -9.29 at ss. It landed on the main line with d486225, whose CI runs are in the table above.
 
-On eight cores the run of 706e463 took 42 CPU minutes less than that of e49209b and ended 4.6 minutes sooner. On two cores it did not get shorter: 133.4 minutes, with the spec check at 122 minutes as before. The benches that ran while four other cores carried simulations of the serialiser work above took more CPU time than on eight busy cores (lanes 1,220 to 1,384 s against 1,093 to 1,247 s, `offset` 1,024 against 699 s, `strobe` at tt 340 against 225 s), and those that ran after that work had ended took less (`link` characterisation 490 to 553 against 551 to 597 s). The run was therefore slowed by the shared cache, and a two-core run on an otherwise idle machine is still to be timed. Even so, at 262 CPU minutes CI needs about a sixth less CPU time to end within 110 minutes on two cores. We suspected the number of ngspice runs that share a core as well, because on two cores sign-off runs two benches at a time and each starts two or three ngspice runs (the characterisation's three workers, the lane's two chunks, the offset and duty benches' two). Copies of one transmitter characterisation chunk held to two cores took 56 to 69 CPU s each with two at a time, 58 to 60 s with three and 65 to 68 s with four (`/usr/bin/time`, tt deck of d486225's parent, other work on the remaining cores). The sharing costs no more than the spread between runs of the same deck, so the benches keep their worker counts.
+On eight cores the run of 706e463 took 42 CPU minutes less than that of e49209b and ended 4.6 minutes sooner. On two cores it did not get shorter: 133.4 minutes, with the spec check at 122 minutes as before. The benches that ran while four other cores carried simulations of the serialiser work above took more CPU time than on eight busy cores (lanes 1,220 to 1,384 s against 1,093 to 1,247 s, `offset` 1,024 against 699 s, `strobe` at tt 340 against 225 s), and those that ran after that work had ended took less (`link` characterisation 490 to 553 against 551 to 597 s). The run was therefore slowed by the shared cache, and a two-core run on an otherwise idle machine is still to be timed. Even so, at 262 CPU minutes CI needs about a sixth less CPU time to end within 110 minutes on two cores. We suspected the number of ngspice runs that share a core as well, because on two cores sign-off runs two benches at a time and each starts two or three ngspice runs (the characterisation's three workers, the lane's two chunks, the offset and duty benches' two). Copies of one transmitter characterisation chunk held to two cores took 56 to 69 CPU s each with two at a time, 58 to 60 s with three and 65 to 68 s with four (`/usr/bin/time`, schematic, the first chunk of the tt characterisation of e3d5549, other work on the remaining cores). The sharing costs no more than the spread between runs of the same deck, so the benches keep their worker counts.
 
 Both aims are met at d486225, on eight cores by 4 minutes and on two by 1.5. Most of the fall from 212 to 178 CPU minutes on eight cores came from the machine: every bench shared by the branch run of 743f9cb and the run of d486225 took 10 to 20 % less CPU time in the later one, though only the impedance bench and the training unit tests changed between them, about 1.5 CPU minutes. On two cores most benches took more CPU time than on eight, up to 60 % more for `duty`, while the lanes took about as much. The two-core figure therefore has little margin. The levers we know of either move what the lane decides or cost wall time on eight cores: a lane in one chunk (one lead and one tail fewer, about 14 % of its transient), shorter leads once the ladder taps start recovered, and a quicker link model, whose skew search, reference centring and estimate take 230 to 290 CPU s a corner.
 
@@ -264,7 +264,7 @@ We first drew every device of `tx_phases` at six times the one-serialiser decode
 To make the impedance bench cheaper we tried a 20 ps maximum step in its transients instead of 10 ps. The trim table then stalled at tt and ff ("timestep too small" on `zq` at 4.05 ns, the second comparator clock edge), so the bench ran it again at 10 ps and spent more than before (`benches/impedance.py` run alone, prepared netlists, seed 1). The step stays at 10 ps. We also tried to share one operating point between the driver's 18 states with a nested DC sweep, a stepped source picking each state through behavioural sources. With the state as the outer loop every state still began with gmin stepping (14.7 against 19.6 CPU s for the deck), and with the state as the inner loop every step failed first (50.7 s). What worked is `.options noopiter` in every deck of the bench. The first Newton solve from zero failed in nearly all of them anyway, and starting with gmin stepping took the driver deck from about 20 to about 10 CPU s and the return loss deck from 5.2 to 2.6 s, with the same answers to 0.1 µV. The whole bench then took 90 to 100 CPU s at tt against 110 s (`signoff sim signoff/eldwell-pam.toml impedance`, prepared netlists, three corners run side by side on three cores).
 
 ## Driver PRBS transient at a coarser step
-A 3 ps maximum step in the driver bench's PRBS transient cut the bench from 161.8 to 131.5 CPU s at tt, and 4 ps to 122.9 s, but the crossing spread moved from 1.652 to 1.563 and 1.616 ps and the clock-to-pad delay by +0.29 and +0.45 ps (`benches/driver_prbs.py --corner tt`, prepared netlists). That is more than the 0.05 ps we hold on a crossing, so the step stays at 2 ps. The transient already steps at its maximum almost everywhere (9,286 points in 16.25 ns), as the strobe sweep does (19,329 points in 37 ns), so a cheaper linear solver does not help either. KLU took the strobe bench's loaded run from 35 to 43 CPU s. A whole characterisation of the tt corner with `.option klu` added to every deck took 434 against 450 CPU s for the same decks without it, run side by side on three cores each, and moved the figures by round-off (driver impedance by 0.35 mΩ at most), so the decks keep the default solver.
+A 3 ps maximum step in the driver bench's PRBS transient cut the bench from 161.8 to 131.5 CPU s at tt, and 4 ps to 122.9 s, but the crossing spread moved from 1.652 to 1.563 and 1.616 ps and the clock-to-pad delay by +0.29 and +0.45 ps (`benches/driver_prbs.py --corner tt`, prepared netlists). That is more than the 0.05 ps we hold on a crossing, so the step stays at 2 ps. The transient already steps at its maximum almost everywhere (9,286 points in 16.25 ns), as the strobe sweep does (19,329 points in 37 ns), so a cheaper linear solver does not help either. KLU took the strobe bench's loaded run from 35 to 43 CPU s. A whole characterisation of the tt corner (schematic, `model/characterise.py` of e3d5549) with `.option klu` added to every deck took 434 against 450 CPU s for the same decks without it, run side by side on three cores each, and moved the figures by round-off (driver impedance by 0.35 mΩ at most), so the decks keep the default solver.
 
 ## Shorter chunk leads moved a comparator word
 We tried to start each lane chunk nearer its first own symbol. The strobe receiver's mean started at its settled value by `.ic` (161.6 mV at tt, worked out by the bench from the characterised termination at the pad and the trim resistors), and `LEAD` went from 2.5 to 2.0 ns, so each chunk started one clock cycle later. At tt (schematic, characterised corner of the eight-core CI run reused, `/work/runs/lead/tt_base` against `/work/runs/lead/tt_mean20`):
