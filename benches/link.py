@@ -101,7 +101,7 @@ def sweep(params, params_path, corner, out, symbols):
         commit = "an unknown commit"
     lines = [f"# Error-rate estimate against neighbour skew at {corner}", "",
              f"Written by `make skew CORNER={corner}` (benches/link.py --sweep-skew) at {commit}, "
-             f"from the link model of the {corner} corner in `{params_path}`. "
+             f"from the link model of the {corner} corner {'read with PARAMS' if '--params' in sys.argv else 'characterised by that command'}. "
              f"Model figures over {symbols} symbols with {NOISE * 1e3:g} mV rms noise and "
              f"{JITTER * 1e12:g} ps rms jitter.", "",
              "A positive skew means the neighbour crosses later than the victim. The timing codes are "

@@ -59,7 +59,7 @@ The apertures read slightly earlier than with the full deck, probably because th
 
 ## Cost
 
-CPU time is that of the ngspice runs (children of the process). Wall time is for the whole characterisation with three runs at a time after the change and two before. The machine is shared with other jobs, and load moves the CPU time of one characterisation by up to 25 %, so only runs made one after the other compare well. Each row below is such a pair, the version of b267226 against that of 8f71bc6, and the second tt pair was run on a lighter load (schematic, seed 1, runs under `/work/runs/char2`).
+CPU time is that of the ngspice runs (children of the process). Wall time is for the whole characterisation with three runs at a time after the change and two before. The machine is shared with other jobs, and load moves the CPU time of one characterisation by up to 25 %, so only runs made one after the other compare well. Each row below is such a pair, the version of b267226 against that of 8f71bc6, and the second tt pair was run on a lighter load (schematic, seed 1, runs outside CI of those two commits whose commands are not recorded).
 
 | Corner | Before, CPU s | Before, wall s | After, CPU s | After, wall s |
 |--------|---------------|----------------|--------------|---------------|

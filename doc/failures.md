@@ -189,9 +189,9 @@ With a 2 ps maximum step instead of a 1 ps step the strobe bench takes about hal
 The first threshold run of the quicker characterisation at tt stopped with "phase 2, even comparator 1: the threshold lies outside -8.2 to 34.0 mV" (schematic, seed 1). A trim search of `eldwell/offset.py` is placed about the comparator's threshold in its latest phase, not its offset phase, and T1 had moved to code -6 in the phase before. Code 6 then lay 34 mV above the window's base. Each window is now taken for the code step from the comparator's latest code (`sampler.threshold_phases()`), and a unit test checks that every window holds its answer on comparators of 1.5 to 3.5 mV a code. The next run at tt finished, with every interval inside its window.
 
 ## Lane transient over its share of the sign-off time
-A lane corner took 2,444 to 2,607 s of wall time in the last whole sign-off, most of it one transient of 22.45 ns. We profiled that transient at tt on the old deck (schematic, `/work/runs/lane/base_tt`): 982 CPU s, 13,179 time points (about 587 a nanosecond, as many in the idle preamble as with data), 76 % of the steps at the 2 ps maximum, 156 rejected points and 49,661 Newton iterations. Matrix factor and solve took about 11 % of a run, so the FinFETs set the cost, and the comparators hold 1,078 of the lane's 2,285 FinFETs. Nothing waits for the 3.65 ns before the first symbol except the strobe receiver's mean, which puts `ck_even` and `ck_odd` within 0.5 ps of their final edges 2.5 ns after the strobe starts, and the ladder taps. The supply ramp pulls the taps up to 9 mV off their operating point, and they recover over several nanoseconds (about 0.9 mV off at the first checked symbol).
+A lane corner took 2,444 to 2,607 s of wall time in the last whole sign-off, most of it one transient of 22.45 ns. We profiled that transient at tt on the old deck (schematic, a run of the lane bench outside CI whose commit is not recorded): 982 CPU s, 13,179 time points (about 587 a nanosecond, as many in the idle preamble as with data), 76 % of the steps at the 2 ps maximum, 156 rejected points and 49,661 Newton iterations. Matrix factor and solve took about 11 % of a run, so the FinFETs set the cost, and the comparators hold 1,078 of the lane's 2,285 FinFETs. Nothing waits for the 3.65 ns before the first symbol except the strobe receiver's mean, which puts `ck_even` and `ck_odd` within 0.5 ps of their final edges 2.5 ns after the strobe starts, and the ladder taps. The supply ramp pulls the taps up to 9 mV off their operating point, and they recover over several nanoseconds (about 0.9 mV off at the first checked symbol).
 
-The transient now runs as two time chunks side by side. Each starts whole clock cycles and 2.5 ns before its first own symbol with the real symbols of that time, and the two are cut where neither ADC clock moves. The bench fails if the chunks' comparator words differ where they overlap, and prints their largest clock-edge, input and tap differences there. We compared one chunk and two on the same characterised corner and codes at tt (schematic, `/work/runs/lane/ref1_tt` and `/work/runs/lane/new3_tt`, both with the neighbour as another DQ):
+The transient now runs as two time chunks side by side. Each starts whole clock cycles and 2.5 ns before its first own symbol with the real symbols of that time, and the two are cut where neither ADC clock moves. The bench fails if the chunks' comparator words differ where they overlap, and prints their largest clock-edge, input and tap differences there. We compared one chunk and two on the same characterised corner and codes at tt (schematic, two runs of the lane bench outside CI whose commits are not recorded, both with the neighbour as another DQ):
 
 | Figure | One chunk | Two chunks |
 |---|---|---|
@@ -267,7 +267,7 @@ To make the impedance bench cheaper we tried a 20 ps maximum step in its transie
 A 3 ps maximum step in the driver bench's PRBS transient cut the bench from 161.8 to 131.5 CPU s at tt, and 4 ps to 122.9 s, but the crossing spread moved from 1.652 to 1.563 and 1.616 ps and the clock-to-pad delay by +0.29 and +0.45 ps (`benches/driver_prbs.py --corner tt`, prepared netlists). That is more than the 0.05 ps we hold on a crossing, so the step stays at 2 ps. The transient already steps at its maximum almost everywhere (9,286 points in 16.25 ns), as the strobe sweep does (19,329 points in 37 ns), so a cheaper linear solver does not help either. KLU took the strobe bench's loaded run from 35 to 43 CPU s. A whole characterisation of the tt corner (schematic, `model/characterise.py` of e3d5549) with `.option klu` added to every deck took 434 against 450 CPU s for the same decks without it, run side by side on three cores each, and moved the figures by round-off (driver impedance by 0.35 mΩ at most), so the decks keep the default solver.
 
 ## Shorter chunk leads moved a comparator word
-We tried to start each lane chunk nearer its first own symbol. The strobe receiver's mean started at its settled value by `.ic` (161.6 mV at tt, worked out by the bench from the characterised termination at the pad and the trim resistors), and `LEAD` went from 2.5 to 2.0 ns, so each chunk started one clock cycle later. At tt (schematic, characterised corner of the eight-core CI run reused, `/work/runs/lead/tt_base` against `/work/runs/lead/tt_mean20`):
+We tried to start each lane chunk nearer its first own symbol. The strobe receiver's mean started at its settled value by `.ic` (161.6 mV at tt, worked out by the bench from the characterised termination at the pad and the trim resistors), and `LEAD` went from 2.5 to 2.0 ns, so each chunk started one clock cycle later. At tt (schematic, characterised corner of the eight-core CI run reused, two runs of the lane bench outside CI whose commits are not recorded):
 
 | Figure | LEAD 2.5 ns | LEAD 2.0 ns with the mean set |
 |---|---|---|
@@ -280,8 +280,8 @@ We tried to start each lane chunk nearer its first own symbol. The strobe receiv
 | Handover edge, input and tap differences | 1.11 ps, 4.22 mV, 1.69 mV | 2.66 ps, 7.74 mV, 2.22 mV |
 | Transient CPU, two runs (s) | 938, 946 | 769, 913 |
 
-The word that moved is T0 of the odd ADC at symbol 52 (`0000000` to `1000000`, level 0 in both), 7.6 ns into the first chunk. Its input moved by less than 1 µV, but T0 lay 32 µV lower, because the taps recover from the supply ramp over several nanoseconds and the chunk had started 0.5 ns later. The eyes moved by 0.075 and 0.087 mV. The even eye is set by symbol 17, the second checked symbol, where `ck_even` moved by 0.22 ps and the input by 0.13 mV, and the odd eye by symbol 92, 1.5 ns into the second chunk's own symbols, where its input still moved by 0.09 mV with the channel's slow tail. Two runs of each deck took 938 and 946 CPU s (the second in `/work/runs/lead/tt_base_clean`) against 769 and 913 s, so the spread between runs of one deck is larger than the 4 % fewer time points.
+The word that moved is T0 of the odd ADC at symbol 52 (`0000000` to `1000000`, level 0 in both), 7.6 ns into the first chunk. Its input moved by less than 1 µV, but T0 lay 32 µV lower, because the taps recover from the supply ramp over several nanoseconds and the chunk had started 0.5 ns later. The eyes moved by 0.075 and 0.087 mV. The even eye is set by symbol 17, the second checked symbol, where `ck_even` moved by 0.22 ps and the input by 0.13 mV, and the odd eye by symbol 92, 1.5 ns into the second chunk's own symbols, where its input still moved by 0.09 mV with the channel's slow tail. Two runs of each deck took 938 and 946 CPU s (the second a repeat outside CI, not recorded by commit either) against 769 and 913 s, so the spread between runs of one deck is larger than the 4 % fewer time points.
 
-At ss (`/work/runs/lead/ss_mean20` against the CI run's lane at ss) one word moved as well, T4 of the even ADC at symbol 50 (`1111000` to `1111100`, level 2 in both). The odd eye fell by 1.04 mV to 35.38 mV, because symbol 77, which sets it, is read from the second chunk and its input moved by 1.05 mV. The handover differences grew from 5.93 ps, 4.68 mV and 2.11 mV to 9.87 ps, 8.75 mV and 2.75 mV, with 4 % fewer time points and Newton iterations.
+At ss (a run outside CI, not recorded by commit, against the CI run's lane at ss) one word moved as well, T4 of the even ADC at symbol 50 (`1111000` to `1111100`, level 2 in both). The odd eye fell by 1.04 mV to 35.38 mV, because symbol 77, which sets it, is read from the second chunk and its input moved by 1.05 mV. The handover differences grew from 5.93 ps, 4.68 mV and 2.11 mV to 9.87 ps, 8.75 mV and 2.75 mV, with 4 % fewer time points and Newton iterations.
 
 The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.

@@ -1,6 +1,6 @@
 # Error-rate estimate against neighbour skew at ss
 
-Written by `make skew CORNER=ss` (benches/link.py --sweep-skew) at 118b48b, from the link model of the ss corner in `/work/runs/est/ss/link_params.json`. Model figures over 131072 symbols with 2 mV rms noise and 1.5 ps rms jitter.
+Written by `make skew CORNER=ss` with `PARAMS` set (benches/link.py --sweep-skew) at 118b48b, from the link model of the ss corner characterised at 092e9d8 with its channel measured again at 30f414f, in runs outside CI whose commands are not recorded. Model figures over 131072 symbols with 2 mV rms noise and 1.5 ps rms jitter.
 
 A positive skew means the neighbour crosses later than the victim. The timing codes are those of the reference centring with the neighbour aligned, and the data thresholds are centred again by the estimate at every skew.
 
