@@ -4,13 +4,15 @@
 The bench tests the logic, so it trains around one fixed model: the typical
 corner characterised as the link bench does it. Its block figures are
 committed in tests/cases/logic/corner_tt.json together with a SHA-256 digest
-of every file the characterisation reads, and the channel's responses, which
-are waveforms, are simulated again by the bench (ODT and channel, seconds).
-The bench refuses the fixture when any of those files has changed since, and
-`python benches/logic.py --characterise` (make logic-params) writes it again. The link and lane benches characterise their
-corners afresh in every run and train the same logic around them. --params
-names another characterised corner instead. Run by signoff once (no
-corners), or alone as `python benches/logic.py`.
+of every file the characterisation reads, the kit's model cards, OSDI model
+and cell netlists among them, and the wire variant of the netlists. The
+channel's responses, which are waveforms, are simulated again by the bench
+(ODT and channel, seconds). The bench refuses the fixture when any of those
+files or the wire variant has changed since, and `python benches/logic.py
+--characterise` (make logic-params) writes it again. The link and lane
+benches characterise their corners afresh in every run and train the same
+logic around them. --params names another characterised corner instead.
+Run by signoff once (no corners), or alone as `python benches/logic.py`.
 """
 
 import argparse
@@ -25,6 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from eldwell import rtl, spice  # noqa: E402
+from eldwell.netlist import WIRE_LOADS  # noqa: E402
 
 CORNER = "tt"
 FIXTURE = ROOT / "tests" / "cases" / "logic" / "corner_tt.json"
@@ -131,15 +134,43 @@ def source_files(root=ROOT):
     return sorted(set(files) | modules)
 
 
-def source_digests(root=ROOT):
-    """SHA-256 of every file the characterisation reads."""
+def kit_files(corner=CORNER):
+    """Kit files that the characterisation's decks load, by their path in the kit."""
+    process = spice.CORNERS[corner]["process"].upper()
+    paths = [spice.PDK / "models" / "ngspice" / f"7nm_{process}.pm", spice.OSDI, spice.KIT_CELLS]
+    return {f"kit/{path.relative_to(spice.PDK).as_posix()}": path for path in paths}
+
+
+def wire_variant(environ=None):
+    """Wire load variant of the netlists: the folder that signoff's netlist includes from, single outside signoff."""
+    environ = os.environ if environ is None else environ
+    if not environ.get("SIGNOFF_HEADER"):
+        return "single"
+    netlist = Path(environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise BenchError(f"no netlist at {netlist}")
+    try:
+        folder = spice.included_folder(netlist.read_text())
+    except spice.SimulationError as err:
+        raise BenchError(f"{netlist}: {err}") from None
+    if folder.name not in WIRE_LOADS:
+        raise BenchError(f"{netlist} includes from {folder}, which is no wire variant")
+    return folder.name
+
+
+def source_digests(root=ROOT, wires=None, kit=None):
+    """SHA-256 of every file the characterisation reads, and the wire variant."""
     root = Path(root)
+    files = {name: root / name for name in source_files(root)}
+    files.update(kit_files() if kit is None else kit)
     digests = {}
-    for name in source_files(root):
-        path = root / name
-        if not path.is_file():
+    for name, path in files.items():
+        if not Path(path).is_file():
             raise BenchError(f"{name} is not there")
-        digests[name] = hashlib.sha256(path.read_bytes()).hexdigest()
+        digests[name] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    digests["wires"] = wire_variant() if wires is None else wires
+    if digests["wires"] not in WIRE_LOADS:
+        raise BenchError(f"no wire variant {digests['wires']}")
     return digests
 
 
@@ -152,7 +183,7 @@ def stale_sources(fixture, digests):
                   if recorded.get(name) != digests.get(name))
 
 
-def read_fixture(path=FIXTURE, root=ROOT):
+def read_fixture(path=FIXTURE, root=ROOT, wires=None, kit=None):
     """The committed typical corner, refused if a file it was made from has changed."""
     path = Path(path)
     if not path.is_file():
@@ -163,7 +194,7 @@ def read_fixture(path=FIXTURE, root=ROOT):
         raise BenchError(f"{path}: {err}") from None
     if not isinstance(fixture, dict) or "params" not in fixture:
         raise BenchError(f"{path} holds no characterised corner")
-    stale = stale_sources(fixture, source_digests(root))
+    stale = stale_sources(fixture, source_digests(root, wires, kit))
     if stale:
         raise BenchError(f"{path} was made before changes to {', '.join(stale)}; "
                          "run make logic-params")

@@ -140,3 +140,62 @@ def test_committed_fixture_is_current():
     # the channel's responses are waveforms, which the bench simulates again
     assert "channel" not in params
     assert params["corner"]["name"] == "tt"
+
+
+def _kit(root):
+    """Stand-ins for the kit's model cards, OSDI model and cell netlists."""
+    kit = {}
+    for name in ("models/ngspice/7nm_TT.pm", "models/osdi/bsimcmg.osdi", "netlist/cells.sp"):
+        path = root / "kit" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {name}\n")
+        kit[f"kit/{name}"] = path
+    return kit
+
+
+def test_fixture_refused_for_another_wire_variant(tmp_path):
+    root = _project(tmp_path)
+    kit = _kit(root)
+    path = root / "fixture.json"
+    path.write_text(json.dumps({"sources": bench.source_digests(root, "single", kit), "params": {"a": 1}}))
+    assert bench.read_fixture(path, root, "single", kit) == {"a": 1}
+    with pytest.raises(bench.BenchError, match="wires"):
+        bench.read_fixture(path, root, "double", kit)
+    with pytest.raises(bench.BenchError):
+        bench.source_digests(root, "triple", kit)
+
+
+def test_fixture_refused_when_a_kit_file_changes_or_goes(tmp_path):
+    root = _project(tmp_path)
+    kit = _kit(root)
+    path = root / "fixture.json"
+    path.write_text(json.dumps({"sources": bench.source_digests(root, "single", kit), "params": {"a": 1}}))
+    kit["kit/models/ngspice/7nm_TT.pm"].write_text("* other model cards\n")
+    with pytest.raises(bench.BenchError, match="7nm_TT.pm"):
+        bench.read_fixture(path, root, "single", kit)
+    kit["kit/models/ngspice/7nm_TT.pm"].write_text("* models/ngspice/7nm_TT.pm\n")
+    assert bench.read_fixture(path, root, "single", kit) == {"a": 1}
+    kit["kit/models/osdi/bsimcmg.osdi"].unlink()
+    with pytest.raises(bench.BenchError, match="bsimcmg.osdi"):
+        bench.read_fixture(path, root, "single", kit)
+
+
+def test_wire_variant_from_signoff_netlist(tmp_path):
+    assert bench.wire_variant({}) == "single"
+    for wires in ("single", "double"):
+        netlist = tmp_path / f"{wires}.sp"
+        netlist.write_text("".join(f'.include "/x/build/netlist/{wires}/{c}.sp"\n' for c in ("odt", "pad")))
+        assert bench.wire_variant({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist)}) == wires
+    odd = tmp_path / "odd.sp"
+    odd.write_text('.include "/x/build/netlist/triple/odt.sp"\n')
+    with pytest.raises(bench.BenchError):
+        bench.wire_variant({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(odd)})
+    with pytest.raises(bench.BenchError):
+        bench.wire_variant({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(tmp_path / "none.sp")})
+
+
+def test_real_kit_files_are_the_corners():
+    kit = bench.kit_files()
+    assert set(kit) == {"kit/models/ngspice/7nm_TT.pm", "kit/models/osdi/bsimcmg.osdi",
+                        "kit/netlist/asap7sc7p5t_28_R.sp"}
+    assert "kit/models/ngspice/7nm_SS.pm" in bench.kit_files("ss")
