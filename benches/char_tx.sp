@@ -32,20 +32,26 @@ Rphase270 phase270 ck270 25
 * as the gearbox flip-flops would
 @data@
 
-Xphases ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle vddserialiser 0
-+ tx_phases
-Xserm1 m1_d0 m1_d1 m1_d2 m1_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
-+ shut2 shut3 idle m1 vddserialiser 0 ser4to1
-Xserm2 m2_d0 m2_d1 m2_d2 m2_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
-+ shut2 shut3 idle m2 vddserialiser 0 ser4to1
-Xserm3 m3_d0 m3_d1 m3_d2 m3_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
-+ shut2 shut3 idle m3 vddserialiser 0 ser4to1
-Xserp1 p1_d0 p1_d1 p1_d2 p1_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
-+ shut2 shut3 idle p1 vddserialiser 0 ser4to1
-Xserp2 p2_d0 p2_d1 p2_d2 p2_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
-+ shut2 shut3 idle p2 vddserialiser 0 ser4to1
-Xserp3 p3_d0 p3_d1 p3_d2 p3_d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1
-+ shut2 shut3 idle p3 vddserialiser 0 ser4to1
+Xphases ck0 ck90 ck180 ck270
++ open0_1 open1_1 open2_1 open3_1 shut0_1 shut1_1 shut2_1 shut3_1 idle_1
++ open0_2 open1_2 open2_2 open3_2 shut0_2 shut1_2 shut2_2 shut3_2 idle_2
++ open0_3 open1_3 open2_3 open3_3 shut0_3 shut1_3 shut2_3 shut3_3 idle_3
++ open0_4 open1_4 open2_4 open3_4 shut0_4 shut1_4 shut2_4 shut3_4 idle_4
++ open0_5 open1_5 open2_5 open3_5 shut0_5 shut1_5 shut2_5 shut3_5 idle_5
++ open0_6 open1_6 open2_6 open3_6 shut0_6 shut1_6 shut2_6 shut3_6 idle_6
++ vddserialiser 0 tx_phases
+Xserm1 m1_d0 m1_d1 m1_d2 m1_d3 ck0 ck90 ck180 ck270
++ open0_1 open1_1 open2_1 open3_1 shut0_1 shut1_1 shut2_1 shut3_1 idle_1 m1 vddserialiser 0 ser4to1
+Xserm2 m2_d0 m2_d1 m2_d2 m2_d3 ck0 ck90 ck180 ck270
++ open0_2 open1_2 open2_2 open3_2 shut0_2 shut1_2 shut2_2 shut3_2 idle_2 m2 vddserialiser 0 ser4to1
+Xserm3 m3_d0 m3_d1 m3_d2 m3_d3 ck0 ck90 ck180 ck270
++ open0_3 open1_3 open2_3 open3_3 shut0_3 shut1_3 shut2_3 shut3_3 idle_3 m3 vddserialiser 0 ser4to1
+Xserp1 p1_d0 p1_d1 p1_d2 p1_d3 ck0 ck90 ck180 ck270
++ open0_4 open1_4 open2_4 open3_4 shut0_4 shut1_4 shut2_4 shut3_4 idle_4 p1 vddserialiser 0 ser4to1
+Xserp2 p2_d0 p2_d1 p2_d2 p2_d3 ck0 ck90 ck180 ck270
++ open0_5 open1_5 open2_5 open3_5 shut0_5 shut1_5 shut2_5 shut3_5 idle_5 p2 vddserialiser 0 ser4to1
+Xserp3 p3_d0 p3_d1 p3_d2 p3_d3 ck0 ck90 ck180 ck270
++ open0_6 open1_6 open2_6 open3_6 shut0_6 shut1_6 shut2_6 shut3_6 idle_6 p3 vddserialiser 0 ser4to1
 
 * driver into 50 ohm, which stands for the channel; the pads belong to the
 * channel response

@@ -153,7 +153,7 @@ def transient(header, cells, folder, vdd, lines_in, symbols, pu, pd, rise, fall)
                     changes.append((T0 + j * CK_PERIOD + (rise if bit else fall), bit))
             lines.append(f"vs{s}d{i} s{s}d{i}_src 0 pwl({tx.pwl(changes, vdd)})")
             lines.append(f"rs{s}d{i} s{s}d{i}_src s{s}d{i} 100")
-        lines.append(f"xser_{SLICES[s]} s{s}d0 s{s}d1 s{s}d2 s{s}d3 " + " ".join(PHASES + tx.CONTROLS)
+        lines.append(f"xser_{SLICES[s]} s{s}d0 s{s}d1 s{s}d2 s{s}d3 " + " ".join(PHASES + tx.controls(s))
                      + f" {SLICES[s]} vser 0 ser4to1")
     lines += ["xdriver " + " ".join(SLICES) + " pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdrv 0 sst_driver",
               "xpad pad 0 pad", f"rload pad 0 {TERMINATION:g}"]

@@ -24,17 +24,23 @@ IDLE_STOP = 4e-9
 # most symbols, the other in pairs. The word before the first edge is zero.
 PATTERNS = {"a": (1, 0, 1, 0), "b": (1, 1, 0, 0)}
 
+# The two serialisers sit at the near and far ends of the decoder's routes
+TAPS = (0, tx.SERIALISERS - 1)
+
+# Gate sweep at a small drain voltage for the thresholds of the transmission gates
+DRAIN = 0.05
+
 
 def handoff_deck(header, cells, vdd, stop):
     # supplies ramp from zero, because the kit flip-flop has no operating point at ff
     lines = ["* gearbox handoff", header, spice.kit_cells([FLOP]), cells]
     lines += [f"{name} {name} 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})" for name in ("vser", "vdrv", "vbench")]
     lines += tx.phase_sources()
-    lines += tx.window_decode("vser", len(PATTERNS))
+    lines += tx.window_decode("vser", len(PATTERNS), taps=TAPS)
 
     # flip-flops have QN only, so each D carries the inverse of its word from half a cycle before the edge
     flops = []
-    for name, pattern in PATTERNS.items():
+    for j, (name, pattern) in enumerate(PATTERNS.items()):
         word_list = tx.toggling_words(pattern, WORDS)
         for i in range(4):
             changes = [(0.0, 1)] + [(tx.T0 + (w - 1.5) * tx.CK_PERIOD, 1 - word[i])
@@ -43,14 +49,14 @@ def handoff_deck(header, cells, vdd, stop):
             lines.append(f"rdata_{name}{i} data_{name}{i}_src data_{name}{i} 100")
             lines.append(f"xflop_{name}{i} 0 vbench ck0 data_{name}{i} d_{name}{i} {FLOP}")
             flops.append(f"d_{name}{i}")
-        lines.append(f"xser_{name} d_{name}0 d_{name}1 d_{name}2 d_{name}3 " + " ".join(tx.PHASES + tx.CONTROLS)
+        lines.append(f"xser_{name} d_{name}0 d_{name}1 d_{name}2 d_{name}3 " + " ".join(tx.PHASES + tx.controls(j))
                      + f" q_{name} vser 0 ser4to1")
 
     # both serialisers into main inputs of the driver, the rest low, codes at mid range
     lines += ["xdriver q_a q_b 0 0 0 0 vbench vbench vbench vbench 0 vbench vbench vbench vbench 0 pad vdrv 0 "
               "sst_driver", "xpad pad 0 pad", "rload pad 0 50"]
     saved = ["v(q_a)", "v(q_b)", "v(ck0)", "v(ck180)"] + [f"v({f})" for f in flops]
-    saved += [f"v({c})" for c in tx.CONTROLS if c != "idle"]
+    saved += [f"v({c})" for j in range(len(PATTERNS)) for c in tx.controls(j)[:8]]
     lines += [".ic " + " ".join(f"v({f})=0" for f in flops), f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved), "run",
               "wrdata handoff.dat " + " ".join(saved), ".endc", ".end"]
@@ -65,7 +71,7 @@ def idle_deck(header, cells):
     lines += tx.phase_sources(cycles=IDLE_CYCLES)
     lines += tx.window_decode("vser", 2)
     lines += ["xser_low 0 0 0 0 " + " ".join(tx.PHASES + tx.CONTROLS) + " q_low vser 0 ser4to1",
-              "xser_high vser vser vser vser " + " ".join(tx.PHASES + tx.CONTROLS) + " q_high vser 0 ser4to1",
+              "xser_high vser vser vser vser " + " ".join(tx.PHASES + tx.controls(1)) + " q_high vser 0 ser4to1",
               "xload_low q_low gate_low vser 0 sst_predriver4",
               "xload_high q_high gate_high vser 0 sst_predriver4",
               f".tran 1p {IDLE_STOP * 1e12:.0f}p 0 5p uic", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -73,7 +79,26 @@ def idle_deck(header, cells):
     return "\n".join(lines) + "\n"
 
 
-def measure(w, vdd, flops):
+def threshold_deck(header, vdd):
+    """Gate sweeps of the serialiser's transmission-gate devices at DRAIN volts."""
+    lines = ["* gate thresholds", header, "vgate gate 0 0", f"vndrain ndrain 0 {DRAIN}",
+             f"vpdrain pdrain 0 {vdd - DRAIN:.4g}", "vpsource psource 0 {vdd}",
+             "Nngate ndrain gate 0 0 nmos_slvt l=20n nfin=3",
+             "Npgate pdrain gate psource psource pmos_slvt l=20n nfin=4",
+             ".control", f"dc vgate 0 {vdd:.4g} 0.002", "set wr_singlescale", "set wr_vecnames",
+             "wrdata threshold.dat i(vndrain) i(vpdrain)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def thresholds(w, vdd):
+    """NMOS and PMOS threshold magnitudes from the gate sweeps, in V."""
+    gate = w["time"]
+    nmos = tx.linear_threshold(gate, np.abs(w["i(vndrain)"]), DRAIN)
+    pmos = tx.linear_threshold(vdd - gate, np.abs(w["i(vpdrain)"]), DRAIN)
+    return nmos, pmos
+
+
+def measure(w, vdd, flops, gate_threshold):
     t = w["time"]
     figures = {"handoff_errors": 0, "symbols_checked": 0}
     delays, spreads, margins = [], [], []
@@ -94,9 +119,18 @@ def measure(w, vdd, flops):
         spreads.append(spread)
         margins.append(margin)
 
-    # each window shuts before the next opens, on both sides of the gates
-    gaps = tx.window_gaps(t, [w[f"v(open{i})"] for i in range(4)], [w[f"v(shut{i})"] for i in range(4)], vdd,
-                          start=tx.T0)
+    # each window shuts before the next opens, like gates at half the supply, every gate pair at the thresholds
+    half, gate_gaps = [], {pair: [] for pair in tx.GATE_PAIRS}
+    for j in range(len(PATTERNS)):
+        nets = tx.controls(j)
+        opens, shuts = [w[f"v({c})"] for c in nets[:4]], [w[f"v({c})"] for c in nets[4:8]]
+        half.append(tx.window_gaps(t, opens, shuts, vdd, start=tx.T0))
+        for pair, found in tx.conduction_gaps(t, opens, shuts, vdd, *gate_threshold, start=tx.T0).items():
+            gate_gaps[pair].append(found)
+    half = np.concatenate(half)
+    gate_gaps = {pair: np.concatenate(found) for pair, found in gate_gaps.items()}
+    cross = np.concatenate([gate_gaps[("n", "p")], gate_gaps[("p", "n")]])
+    every = np.concatenate(list(gate_gaps.values()))
 
     # gearbox clock to output, which is the relaunch latches' hold margin
     clock = waves.crossings(t, w["v(ck0)"], vdd / 2, rising=True)
@@ -115,8 +149,12 @@ def measure(w, vdd, flops):
         "q_level_margin_mv": min(margins) * 1e3,
         "flop_clock_to_output_min_ps": min(outputs) * 1e12,
         "flop_clock_to_output_max_ps": max(outputs) * 1e12,
-        "window_gap_min_ps": gaps.min() * 1e12,
-        "window_gap_max_ps": gaps.max() * 1e12,
+        "window_gap_min_ps": every.min() * 1e12,
+        "window_gap_cross_min_ps": cross.min() * 1e12,
+        "window_gap_half_min_ps": half.min() * 1e12,
+        "window_gap_half_max_ps": half.max() * 1e12,
+        "nmos_threshold_mv": gate_threshold[0] * 1e3,
+        "pmos_threshold_mv": gate_threshold[1] * 1e3,
     })
     if all(np.isfinite(spreads)):
         figures["q_spread_ps"] = float(np.max(spreads)) * 1e12
@@ -140,7 +178,9 @@ def main(argv=None):
         w = waves.read_wrdata(folder / "handoff" / "handoff.dat", saved)
         if w["time"][-1] < stop - 2e-12:
             raise waves.WaveError(f"transient stopped at {w['time'][-1]:.4g} s, before {stop:.4g} s")
-        figures = measure(w, vdd, flops)
+        spice.run(threshold_deck(header, vdd), folder / "threshold", "threshold")
+        sweep = waves.read_wrdata(folder / "threshold" / "threshold.dat", ["i(vndrain)", "i(vpdrain)"])
+        figures = measure(w, vdd, flops, thresholds(sweep, vdd))
         spice.run(idle_deck(header, cells), folder / "idle", "idle")
         phases = [f"v({p})" for p in tx.PHASES]
         idle = waves.read_wrdata(folder / "idle" / "idle.dat", ["v(q_low)", "v(q_high)"] + phases)

@@ -18,20 +18,27 @@
 + vdd_ser vdd_drv vdd_rx vdd_stb vss
 
 * window decode shared by the serialisers
-xphases ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle vdd_ser vss tx_phases
+xphases ck0 ck90 ck180 ck270
++ open0_1 open1_1 open2_1 open3_1 shut0_1 shut1_1 shut2_1 shut3_1 idle_1
++ open0_2 open1_2 open2_2 open3_2 shut0_2 shut1_2 shut2_2 shut3_2 idle_2
++ open0_3 open1_3 open2_3 open3_3 shut0_3 shut1_3 shut2_3 shut3_3 idle_3
++ open0_4 open1_4 open2_4 open3_4 shut0_4 shut1_4 shut2_4 shut3_4 idle_4
++ open0_5 open1_5 open2_5 open3_5 shut0_5 shut1_5 shut2_5 shut3_5 idle_5
++ open0_6 open1_6 open2_6 open3_6 shut0_6 shut1_6 shut2_6 shut3_6 idle_6
++ vdd_ser vss tx_phases
 
 * serialisers m1 m2 m3 p1 p2 p3
-xser_m1 s0d0 s0d1 s0d2 s0d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
+xser_m1 s0d0 s0d1 s0d2 s0d3 ck0 ck90 ck180 ck270 open0_1 open1_1 open2_1 open3_1 shut0_1 shut1_1 shut2_1 shut3_1 idle_1
 + m1 vdd_ser vss ser4to1
-xser_m2 s1d0 s1d1 s1d2 s1d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
+xser_m2 s1d0 s1d1 s1d2 s1d3 ck0 ck90 ck180 ck270 open0_2 open1_2 open2_2 open3_2 shut0_2 shut1_2 shut2_2 shut3_2 idle_2
 + m2 vdd_ser vss ser4to1
-xser_m3 s2d0 s2d1 s2d2 s2d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
+xser_m3 s2d0 s2d1 s2d2 s2d3 ck0 ck90 ck180 ck270 open0_3 open1_3 open2_3 open3_3 shut0_3 shut1_3 shut2_3 shut3_3 idle_3
 + m3 vdd_ser vss ser4to1
-xser_p1 s3d0 s3d1 s3d2 s3d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
+xser_p1 s3d0 s3d1 s3d2 s3d3 ck0 ck90 ck180 ck270 open0_4 open1_4 open2_4 open3_4 shut0_4 shut1_4 shut2_4 shut3_4 idle_4
 + p1 vdd_ser vss ser4to1
-xser_p2 s4d0 s4d1 s4d2 s4d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
+xser_p2 s4d0 s4d1 s4d2 s4d3 ck0 ck90 ck180 ck270 open0_5 open1_5 open2_5 open3_5 shut0_5 shut1_5 shut2_5 shut3_5 idle_5
 + p2 vdd_ser vss ser4to1
-xser_p3 s5d0 s5d1 s5d2 s5d3 ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle
+xser_p3 s5d0 s5d1 s5d2 s5d3 ck0 ck90 ck180 ck270 open0_6 open1_6 open2_6 open3_6 shut0_6 shut1_6 shut2_6 shut3_6 idle_6
 + p3 vdd_ser vss ser4to1
 
 * driver and transmit pad

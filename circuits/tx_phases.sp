@@ -2,22 +2,56 @@
 *
 * Window i is open while ck_i and the phase before it are both high. open_i
 * drives the NMOS side of every serialiser's transmission gate i and shut_i
-* its PMOS side. idle rises once all four phases have stopped low.
+* its PMOS side. idle rises once all four phases have stopped low. Each net
+* reaches the serialisers along one route, tapped at _1 (nearest) to _6.
 
-.subckt tx_phases ck0 ck90 ck180 ck270 open0 open1 open2 open3 shut0 shut1 shut2 shut3 idle vdd vss
+.subckt tx_phases ck0 ck90 ck180 ck270
++ open0_1 open1_1 open2_1 open3_1 shut0_1 shut1_1 shut2_1 shut3_1 idle_1
++ open0_2 open1_2 open2_2 open3_2 shut0_2 shut1_2 shut2_2 shut3_2 idle_2
++ open0_3 open1_3 open2_3 open3_3 shut0_3 shut1_3 shut2_3 shut3_3 idle_3
++ open0_4 open1_4 open2_4 open3_4 shut0_4 shut1_4 shut2_4 shut3_4 idle_4
++ open0_5 open1_5 open2_5 open3_5 shut0_5 shut1_5 shut2_5 shut3_5 idle_5
++ open0_6 open1_6 open2_6 open3_6 shut0_6 shut1_6 shut2_6 shut3_6 idle_6
++ vdd vss
 * window decode
 * Devices are six times those of the one-serialiser decoder they replace, so
 * the phases keep their load and each stage its fan-out. The NAND pulls up
-* through single wide devices and down through a stack, so a window shuts
-* 1 to 3 ps before the next one opens and no two branches ever fight on q.
-* The pull-ups are one fin short of six times 4, which centres that gap at
-* about 2 ps with the route load (24 fins gave 3.05 ps at ss). With every
-* phase low every window is shut.
+* through single wide devices and down through a stack, and its opening
+* input comes late (below), so a window's gates stop conducting before the
+* next window's start. With every phase low every window is shut.
+
+* opening phases, two inverters late
+* Window i opens on ck_i and the window before it shuts on the opposite
+* phase, at the same instant. The gates conduct down to their thresholds,
+* 4 to 15 ps from the mid-supply crossings on the routed nets (the shut
+* edges are the slow ones), so we delay each NAND's opening input by about
+* 17 ps at tt. The gap between one window's last gate and the next
+* window's first is then at least 2.9 ps at ss at the thresholds.
+Npdelay0_0 delay0_0 ck0 vdd vdd pmos_slvt l=20n nfin=1
+Nndelay0_0 delay0_0 ck0 vss vss nmos_slvt l=20n nfin=1
+Npdelay0_1 late0 delay0_0 vdd vdd pmos_slvt l=20n nfin=8
+Nndelay0_1 late0 delay0_0 vss vss nmos_slvt l=20n nfin=6
+
+Npdelay1_0 delay1_0 ck90 vdd vdd pmos_slvt l=20n nfin=1
+Nndelay1_0 delay1_0 ck90 vss vss nmos_slvt l=20n nfin=1
+Npdelay1_1 late1 delay1_0 vdd vdd pmos_slvt l=20n nfin=8
+Nndelay1_1 late1 delay1_0 vss vss nmos_slvt l=20n nfin=6
+
+Npdelay2_0 delay2_0 ck180 vdd vdd pmos_slvt l=20n nfin=1
+Nndelay2_0 delay2_0 ck180 vss vss nmos_slvt l=20n nfin=1
+Npdelay2_1 late2 delay2_0 vdd vdd pmos_slvt l=20n nfin=8
+Nndelay2_1 late2 delay2_0 vss vss nmos_slvt l=20n nfin=6
+
+Npdelay3_0 delay3_0 ck270 vdd vdd pmos_slvt l=20n nfin=1
+Nndelay3_0 delay3_0 ck270 vss vss nmos_slvt l=20n nfin=1
+Npdelay3_1 late3 delay3_0 vdd vdd pmos_slvt l=20n nfin=8
+Nndelay3_1 late3 delay3_0 vss vss nmos_slvt l=20n nfin=6
+
 * NAND, one 23-fin pull-up shuts the window
-Npnand0a nand0 ck0 vdd vdd pmos_slvt l=20n nfin=23
+Npnand0a nand0 late0 vdd vdd pmos_slvt l=20n nfin=23
 Npnand0b nand0 ck270 vdd vdd pmos_slvt l=20n nfin=23
 * stack of 18 fins, opens later than the pull-up shuts
-Nnnand0a nand0 ck0 nand0n vss nmos_slvt l=20n nfin=18
+Nnnand0a nand0 late0 nand0n vss nmos_slvt l=20n nfin=18
 Nnnand0b nand0n ck270 vss vss nmos_slvt l=20n nfin=18
 * open, six 3-fin gates and the route
 Npopen0 open0 nand0 vdd vdd pmos_slvt l=20n nfin=24
@@ -27,10 +61,10 @@ Nnshut0 shut0 vdd nand0 vss nmos_slvt l=20n nfin=6
 Npshut0 shut0 vss nand0 vdd pmos_slvt l=20n nfin=6
 
 * NAND, one 23-fin pull-up shuts the window
-Npnand1a nand1 ck90 vdd vdd pmos_slvt l=20n nfin=23
+Npnand1a nand1 late1 vdd vdd pmos_slvt l=20n nfin=23
 Npnand1b nand1 ck0 vdd vdd pmos_slvt l=20n nfin=23
 * stack of 18 fins, opens later than the pull-up shuts
-Nnnand1a nand1 ck90 nand1n vss nmos_slvt l=20n nfin=18
+Nnnand1a nand1 late1 nand1n vss nmos_slvt l=20n nfin=18
 Nnnand1b nand1n ck0 vss vss nmos_slvt l=20n nfin=18
 * open, six 3-fin gates and the route
 Npopen1 open1 nand1 vdd vdd pmos_slvt l=20n nfin=24
@@ -40,10 +74,10 @@ Nnshut1 shut1 vdd nand1 vss nmos_slvt l=20n nfin=6
 Npshut1 shut1 vss nand1 vdd pmos_slvt l=20n nfin=6
 
 * NAND, one 23-fin pull-up shuts the window
-Npnand2a nand2 ck180 vdd vdd pmos_slvt l=20n nfin=23
+Npnand2a nand2 late2 vdd vdd pmos_slvt l=20n nfin=23
 Npnand2b nand2 ck90 vdd vdd pmos_slvt l=20n nfin=23
 * stack of 18 fins, opens later than the pull-up shuts
-Nnnand2a nand2 ck180 nand2n vss nmos_slvt l=20n nfin=18
+Nnnand2a nand2 late2 nand2n vss nmos_slvt l=20n nfin=18
 Nnnand2b nand2n ck90 vss vss nmos_slvt l=20n nfin=18
 * open, six 3-fin gates and the route
 Npopen2 open2 nand2 vdd vdd pmos_slvt l=20n nfin=24
@@ -53,10 +87,10 @@ Nnshut2 shut2 vdd nand2 vss nmos_slvt l=20n nfin=6
 Npshut2 shut2 vss nand2 vdd pmos_slvt l=20n nfin=6
 
 * NAND, one 23-fin pull-up shuts the window
-Npnand3a nand3 ck270 vdd vdd pmos_slvt l=20n nfin=23
+Npnand3a nand3 late3 vdd vdd pmos_slvt l=20n nfin=23
 Npnand3b nand3 ck180 vdd vdd pmos_slvt l=20n nfin=23
 * stack of 18 fins, opens later than the pull-up shuts
-Nnnand3a nand3 ck270 nand3n vss nmos_slvt l=20n nfin=18
+Nnnand3a nand3 late3 nand3n vss nmos_slvt l=20n nfin=18
 Nnnand3b nand3n ck180 vss vss nmos_slvt l=20n nfin=18
 * open, six 3-fin gates and the route
 Npopen3 open3 nand3 vdd vdd pmos_slvt l=20n nfin=24
@@ -78,18 +112,33 @@ Nnidle2 idle ck180 vss vss nmos_lvt l=20n nfin=6
 Nnidle3 idle ck270 vss vss nmos_lvt l=20n nfin=6
 
 * routes to the six serialisers
-* Each shared net runs about 10 um along the row of serialisers, at the
-* 0.17 fF/um of the flow's signal wires (platforms/asap7/setRC.tcl), 1.7 fF
-* against the 0.15 fF of a local net. The prepared netlists load only local
-* nets, and these are ports, so the route is given here as a multiple of
-* the local estimate cwire and doubles with it.
-Crouteopen0 open0 vss {cwire*1.7/0.15*cfactor}
-Crouteopen1 open1 vss {cwire*1.7/0.15*cfactor}
-Crouteopen2 open2 vss {cwire*1.7/0.15*cfactor}
-Crouteopen3 open3 vss {cwire*1.7/0.15*cfactor}
-Crouteshut0 shut0 vss {cwire*1.7/0.15*cfactor}
-Crouteshut1 shut1 vss {cwire*1.7/0.15*cfactor}
-Crouteshut2 shut2 vss {cwire*1.7/0.15*cfactor}
-Crouteshut3 shut3 vss {cwire*1.7/0.15*cfactor}
-Crouteidle idle vss {cwire*1.7/0.15*cfactor}
+* Each shared net runs about 10 um along the row of serialisers on the flow's
+* signal wires, 32.3 ohm/um and 0.173 fF/um (set_wire_rc -signal in
+* platforms/asap7/setRC.tcl), so 323 ohm and 1.7 fF in six sections with a
+* serialiser at the end of each. The capacitance is a multiple of the local
+* net estimate cwire, so it doubles with the wire variant.
+xrouteopen0 open0 open0_1 open0_2 open0_3 open0_4 open0_5 open0_6 vss tx_route
+xrouteopen1 open1 open1_1 open1_2 open1_3 open1_4 open1_5 open1_6 vss tx_route
+xrouteopen2 open2 open2_1 open2_2 open2_3 open2_4 open2_5 open2_6 vss tx_route
+xrouteopen3 open3 open3_1 open3_2 open3_3 open3_4 open3_5 open3_6 vss tx_route
+xrouteshut0 shut0 shut0_1 shut0_2 shut0_3 shut0_4 shut0_5 shut0_6 vss tx_route
+xrouteshut1 shut1 shut1_1 shut1_2 shut1_3 shut1_4 shut1_5 shut1_6 vss tx_route
+xrouteshut2 shut2 shut2_1 shut2_2 shut2_3 shut2_4 shut2_5 shut2_6 vss tx_route
+xrouteshut3 shut3 shut3_1 shut3_2 shut3_3 shut3_4 shut3_5 shut3_6 vss tx_route
+xrouteidle idle idle_1 idle_2 idle_3 idle_4 idle_5 idle_6 vss tx_route
+.ends
+
+.subckt tx_route near tap1 tap2 tap3 tap4 tap5 tap6 vss
+Rsection1 near tap1 {32.3*10/6*rfactor}
+Rsection2 tap1 tap2 {32.3*10/6*rfactor}
+Rsection3 tap2 tap3 {32.3*10/6*rfactor}
+Rsection4 tap3 tap4 {32.3*10/6*rfactor}
+Rsection5 tap4 tap5 {32.3*10/6*rfactor}
+Rsection6 tap5 tap6 {32.3*10/6*rfactor}
+Ctap1 tap1 vss {cwire*1.7/0.15/6*cfactor}
+Ctap2 tap2 vss {cwire*1.7/0.15/6*cfactor}
+Ctap3 tap3 vss {cwire*1.7/0.15/6*cfactor}
+Ctap4 tap4 vss {cwire*1.7/0.15/6*cfactor}
+Ctap5 tap5 vss {cwire*1.7/0.15/6*cfactor}
+Ctap6 tap6 vss {cwire*1.7/0.15/6*cfactor}
 .ends

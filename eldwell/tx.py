@@ -266,25 +266,40 @@ def window_gaps(t, opens, shuts, vdd, start=0.0, near=60e-12):
     return np.array(gaps)
 
 
-def window_decode(supply, placed, phases=PHASES):
+def controls(serialiser=0):
+    """Window nets of the placed serialisers of a window_decode deck, in order; the first gets CONTROLS."""
+    if not 0 <= serialiser < SERIALISERS:
+        raise ValueError(f"a lane has serialisers 0 to {SERIALISERS - 1}")
+    return list(CONTROLS) if serialiser == 0 else [f"{name}_s{serialiser}" for name in CONTROLS]
+
+
+def window_decode(supply, placed, phases=PHASES, taps=None):
     """tx_phases on the bench phases, with the gates of the serialisers a deck leaves out.
 
-    Each missing serialiser is a 3-fin NMOS on open_i, a 4-fin PMOS on shut_i
-    and a 1-fin NMOS on idle, merged over the missing ones. Half of the
-    transmission gates sit on a low q and branch and the other half on a high
-    one, as the data would leave them on average.
+    The placed serialisers hang on the route taps that taps lists (0 nearest
+    the decoder, 5 farthest; by default the farthest ones) and get the nets
+    of controls(0), controls(1) and so on. Each missing serialiser is a 3-fin
+    NMOS on open_i, a 4-fin PMOS on shut_i and a 1-fin NMOS on idle at its
+    own tap. Half of them sit on a low q and branch and the other half on a
+    high one, as the data would leave them on average.
     """
-    lines = [f"xphases {' '.join(phases)} {' '.join(CONTROLS)} {supply} 0 tx_phases"]
-    missing = SERIALISERS - placed
-    for level, count in (("low", missing // 2), ("high", missing - missing // 2)):
-        if count <= 0:
+    taps = list(range(SERIALISERS - placed, SERIALISERS)) if taps is None else list(taps)
+    if len(taps) != placed or len(set(taps)) != placed or not all(0 <= k < SERIALISERS for k in taps):
+        raise ValueError(f"{placed} serialisers need as many different taps of 0 to {SERIALISERS - 1}")
+    nets, lines, missing = [], [], 0
+    for tap in range(SERIALISERS):
+        if tap in taps:
+            nets += controls(taps.index(tap))
             continue
-        side = "0" if level == "low" else supply
+        names = [f"{name}_t{tap}" for name in CONTROLS]
+        nets += names
+        side = "0" if missing % 2 == 0 else supply
         for i in range(4):
-            lines.append(f"Nnopen{i}_{level} {side} open{i} {side} 0 nmos_slvt l=20n nfin={3 * count}")
-            lines.append(f"Npshut{i}_{level} {side} shut{i} {side} {supply} pmos_slvt l=20n nfin={4 * count}")
-        lines.append(f"Nnidle_{level} 0 idle 0 0 nmos_lvt l=20n nfin={count}")
-    return lines
+            lines.append(f"Nnopen{i}_t{tap} {side} {names[i]} {side} 0 nmos_slvt l=20n nfin=3")
+            lines.append(f"Npshut{i}_t{tap} {side} {names[4 + i]} {side} {supply} pmos_slvt l=20n nfin=4")
+        lines.append(f"Nnidle_t{tap} 0 {names[8]} 0 0 nmos_lvt l=20n nfin=1")
+        missing += 1
+    return [f"xphases {' '.join(phases)} {' '.join(nets)} {supply} 0 tx_phases"] + lines
 
 
 def phase_sources(cycles=None):
@@ -325,3 +340,60 @@ def pwl(changes, vdd):
             points.append((t - EDGE / 2, previous))
             points.append((t + EDGE / 2, bit))
     return " ".join(f"{t * 1e12:.3f}p {b * vdd:.4g}" for t, b in points)
+
+
+def linear_threshold(gate, current, drain):
+    """Threshold of a device from a gate sweep at a small drain voltage, in V.
+
+    gate and current are the gate-to-source voltage and drain current in
+    magnitudes, drain the magnitude of the drain voltage. The tangent at the
+    largest transconductance is extended to zero current, and half the drain
+    voltage is taken off.
+    """
+    gate, current = np.asarray(gate, dtype=float), np.asarray(current, dtype=float)
+    if not 0 < drain < 0.2:
+        raise WaveError("drain voltage must be small and positive")
+    if gate.ndim != 1 or gate.shape != current.shape:
+        raise WaveError("gate and current must be equal 1-D arrays")
+    order = np.argsort(gate)
+    gate, current = checked(gate[order], current[order])
+    slope = np.gradient(current, gate)
+    k = int(np.argmax(slope))
+    if slope[k] <= 0 or k in (0, gate.size - 1):
+        raise WaveError("no transconductance peak inside the sweep")
+    return float(gate[k] - current[k] / slope[k] - drain / 2)
+
+
+GATE_PAIRS = [("n", "n"), ("n", "p"), ("p", "n"), ("p", "p")]
+
+
+def conduction_gaps(t, opens, shuts, vdd, nmos_threshold, pmos_threshold, start=0.0, near=60e-12):
+    """Time from a window's gate stopping to the next window's gate starting to conduct, in s.
+
+    The NMOS of window i conducts while open_i is above nmos_threshold and its
+    PMOS while shut_i is below vdd - pmos_threshold. Returns the gaps of each
+    pair in GATE_PAIRS, keyed by (gate of window i, gate of window i + 1).
+    Below zero both gates conduct and the two branches fight on q.
+    """
+    if len(opens) != 4 or len(shuts) != 4:
+        raise WaveError("need four open and four shut waveforms")
+    if not (0 < nmos_threshold < vdd and 0 < pmos_threshold < vdd):
+        raise WaveError("thresholds must lie between 0 and the supply")
+    level = {"n": nmos_threshold, "p": vdd - pmos_threshold}
+    wave = {"n": opens, "p": shuts}
+    # NMOS stops on a falling open, PMOS on a rising shut
+    stops_rising = {"n": False, "p": True}
+    gaps = {}
+    for off, on in GATE_PAIRS:
+        found = []
+        for i in range(4):
+            ends = crossings(t, wave[off][i], level[off], rising=stops_rising[off])
+            starts = crossings(t, wave[on][(i + 1) % 4], level[on], rising=not stops_rising[on])
+            for end in ends[ends > start]:
+                close = starts[np.abs(starts - end) < near]
+                if close.size:
+                    found.append(float(close[np.argmin(np.abs(close - end))] - end))
+        if len(found) < 4:
+            raise WaveError(f"too few window changes to time on the {off}{on} pair")
+        gaps[(off, on)] = np.array(found)
+    return gaps

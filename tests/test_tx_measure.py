@@ -252,3 +252,105 @@ def test_window_gaps_show_an_overlap_and_refuse_missing_waves():
     assert gaps.min() == pytest.approx(-2e-12, abs=0.05e-12)
     with pytest.raises(WaveError):
         tx.window_gaps(t, opens[:3], shuts, 0.7)
+
+
+def ramp_windows(gap, ramp=10e-12, vdd=0.7, late=None):
+    """open and shut of four 125 ps windows with linear edges, each opening gap after the last shuts at mid-supply.
+
+    late maps a window to an extra delay of its shutting edge.
+    """
+    t = np.arange(0, 2e-9, STEP)
+    opens, shuts = [], []
+    for i in range(4):
+        v = np.zeros(t.shape)
+        for k in range(3):
+            rise = 200e-12 + (4 * k + i) * UI + gap / 2
+            fall = rise + UI - gap + (late or {}).get(i, 0.0)
+            v += np.clip((t - rise) / ramp + 0.5, 0, 1) - np.clip((t - fall) / ramp + 0.5, 0, 1)
+        opens.append(vdd * v)
+        shuts.append(vdd * (1 - v))
+    return t, opens, shuts
+
+
+def test_conduction_gaps_known_answer_on_each_pair():
+    # gap 8 ps at mid-supply, 10 ps edges: each threshold moves a crossing by (0.5 - vt / vdd) * 10 ps
+    t, opens, shuts = ramp_windows(8e-12)
+    gaps = tx.conduction_gaps(t, opens, shuts, 0.7, 0.14, 0.21)
+    expected = {("n", "n"): 2e-12, ("n", "p"): 3e-12, ("p", "n"): 3e-12, ("p", "p"): 4e-12}
+    for pair, value in expected.items():
+        assert len(gaps[pair]) >= 8
+        assert np.allclose(gaps[pair], value, atol=0.05e-12), pair
+
+
+def test_conduction_gaps_thresholds_not_swapped():
+    t, opens, shuts = ramp_windows(8e-12)
+    gaps = tx.conduction_gaps(t, opens, shuts, 0.7, 0.21, 0.14)
+    assert gaps[("n", "n")].min() == pytest.approx(4e-12, abs=0.05e-12)
+    assert gaps[("p", "p")].min() == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_conduction_gaps_late_shut_is_an_overlap_in_either_window():
+    for window in (0, 2):
+        t, opens, shuts = ramp_windows(8e-12, late={window: 5e-12})
+        gaps = tx.conduction_gaps(t, opens, shuts, 0.7, 0.14, 0.21)
+        assert gaps[("n", "n")].min() == pytest.approx(-3e-12, abs=0.05e-12)
+        assert gaps[("n", "n")].max() == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_conduction_gaps_refuse_missing_waves_and_thresholds():
+    t, opens, shuts = ramp_windows(8e-12)
+    with pytest.raises(WaveError):
+        tx.conduction_gaps(t, opens[:3], shuts, 0.7, 0.14, 0.21)
+    with pytest.raises(WaveError):
+        tx.conduction_gaps(t, opens, shuts, 0.7, 0.0, 0.21)
+    with pytest.raises(WaveError):
+        tx.conduction_gaps(t, opens, shuts, 0.7, 0.14, float("nan"))
+    flat = [np.zeros(t.shape)] * 4
+    with pytest.raises(WaveError):
+        tx.conduction_gaps(t, flat, shuts, 0.7, 0.14, 0.21)
+
+
+def sweep_current(gate, threshold, drain=0.05, fall=True):
+    """Linear-region drain current of unit transconductance from threshold, falling off 0.15 V above it."""
+    drive = 0.01 * np.log1p(np.exp((gate - threshold - drain / 2) / 0.01))
+    if fall:
+        drive = drive - 0.5 * np.maximum(drive - 0.15, 0) ** 2
+    return 1e-4 * drain * drive
+
+
+def test_linear_threshold_known_answer_and_order():
+    gate = np.arange(0, 0.7, 0.002)
+    for threshold in (0.15, 0.3):
+        found = tx.linear_threshold(gate, sweep_current(gate, threshold), 0.05)
+        assert found == pytest.approx(threshold, abs=0.002)
+        # a PMOS sweep comes in falling gate drive
+        assert tx.linear_threshold(gate[::-1], sweep_current(gate, threshold)[::-1], 0.05) == pytest.approx(found)
+
+
+def test_linear_threshold_refuses_bad_sweeps():
+    gate = np.arange(0, 0.7, 0.002)
+    current = sweep_current(gate, 0.15)
+    with pytest.raises(WaveError):
+        tx.linear_threshold(gate[:-1], current, 0.05)
+    with pytest.raises(WaveError):
+        tx.linear_threshold(gate, current, 0.0)
+    with pytest.raises(WaveError):
+        tx.linear_threshold(gate, np.full(gate.shape, np.nan), 0.05)
+    # square law all the way, so the transconductance peaks at the end of the sweep
+    with pytest.raises(WaveError):
+        tx.linear_threshold(gate, sweep_current(gate, 0.15, fall=False) ** 2, 0.05)
+
+
+def test_window_decode_taps_and_nets():
+    lines = tx.window_decode("vdd", 2, taps=(0, 5))
+    decoder = lines[0].split()
+    assert decoder[1:5] == tx.PHASES and decoder[-1] == "tx_phases"
+    nets = decoder[5:-3]
+    assert len(nets) == 9 * tx.SERIALISERS
+    assert nets[:9] == tx.CONTROLS and nets[45:] == tx.controls(1)
+    assert len(lines) == 1 + 9 * 4
+    assert tx.window_decode("vdd", 1)[0].split()[5 + 45:5 + 54] == tx.CONTROLS
+    with pytest.raises(ValueError):
+        tx.window_decode("vdd", 2, taps=(3, 3))
+    with pytest.raises(ValueError):
+        tx.window_decode("vdd", 1, taps=(6,))
