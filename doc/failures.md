@@ -285,3 +285,23 @@ The word that moved is T0 of the odd ADC at symbol 52 (`0000000` to `1000000`, l
 At ss (a run outside CI, not recorded by commit, against the CI run's lane at ss) one word moved as well, T4 of the even ADC at symbol 50 (`1111000` to `1111100`, level 2 in both). The odd eye fell by 1.04 mV to 35.38 mV, because symbol 77, which sets it, is read from the second chunk and its input moved by 1.05 mV. The handover differences grew from 5.93 ps, 4.68 mV and 2.11 mV to 9.87 ps, 8.75 mV and 2.75 mV, with 4 % fewer time points and Newton iterations.
 
 The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.
+
+## Window gap at half the supply hid a fight at the thresholds
+The `ser4to1_window_gap` row compared like gates of `tx_phases` at half the supply and read 1.79, 2.24 and 1.62 ps at tt, ss and ff at 3e1f577. The fight on `q` is between any gate of one window and any gate of the next, and a gate conducts down to its threshold. We took the thresholds from a gate sweep of the transmission-gate devices (3-fin `nmos_slvt`, 4-fin `pmos_slvt`) at 50 mV of drain, as the tangent at peak transconductance extended to zero current, less half the drain voltage. That gives 158, 140 and 161 mV for the NMOS and 153, 106 and 169 mV for the PMOS at tt, ss and ff. Read at those levels on the waves of `python benches/tx_handoff.py --corner X` at 3e1f577 (schematic), the NMOS of one window and the PMOS of the next conducted together for up to 6.85, 12.54 and 5.43 ps, and over all four gate pairings for up to 9.93, 18.45 and 7.34 ps. The PMOS pairs are worst, because the `shut` nets take 19 to 30 ps from 10 to 90 % behind their pass gates and routes. Window i shuts on the falling edge of the phase before it and window i + 1 opens on the opposite phase's rising edge at the same instant, so only the NAND's skew kept them apart.
+
+Each NAND's opening input now comes from its phase through two inverters (1 and 8/6 fins), about 17 ps at tt. The row reads the shortest gap over all four pairings at the thresholds, at the nearest and the farthest serialiser on the routes, and prints the NMOS-to-PMOS pairs and the old half-supply figure beside it. With `signoff sim signoff/eldwell-pam.toml ser4to1 driver --corner tt,ss,ff` on 220408c (schematic) every transmit row is met:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Gap, all pairs at the thresholds (ps) | -9.93 | 7.08 | -18.45 | 2.88 | -7.34 | 7.12 |
+| Gap, NMOS against PMOS at the thresholds (ps) | -6.85 | 10.48 | -12.54 | 8.99 | -5.43 | 9.24 |
+| Gap, like gates at half the supply (ps) | 1.79 | 19.15 | 2.24 | 24.74 | 1.62 | 16.04 |
+| Crossing spread (ps) | 1.65 | 1.25 | 2.33 | 1.45 | 3.82 | 3.07 |
+| Level error (mV) | 2.93 | 2.93 | 2.82 | 2.78 | 3.69 | 3.66 |
+| Clock to pad (ps) | 63.6 | 81.1 | 82.1 | 104.7 | 52.4 | 66.9 |
+| Idle q (mV) | 0.25 | 0.25 | 2.90 | 2.97 | 0.10 | 0.10 |
+
+The before columns come from the handoff and driver benches run directly at 3e1f577 (`python benches/driver_prbs.py --corner X`). No handoff error was seen before or after. The same commit turned each decoder route into six RC sections (below), which alone moved the gaps by less than 0.5 ps. Variants tried first on the handoff bench, uncommitted: two inverters of 2/2 and 8/6 fins left the PMOS pair at -2.85 ps at ss, 2/2 and 6/5 fins at -2.32 ps, and a 12-fin `shut` pass gate at -1.34 ps, while four inverters gave 8 to 9 ps at tt and ff for 19 ps more delay. The windows now open later, so the clock-to-pad delay grows by 14 to 23 ps and each window is that much shorter. The lane, link and characterisation benches have not been run on this change.
+
+## Decoder routes as capacitance only
+Each shared net of `tx_phases` ran to the six serialisers as one 1.7 fF capacitor. At the flow's 32.3 Ω/µm for signal wires (`set_wire_rc -signal` in `platforms/asap7/setRC.tcl`) the 10 µm route holds about 323 Ω, close to the on-resistance of the inverter that drives it. The routes are now six RC sections with a serialiser at the end of each (`tx_route`), and `tx_phases` brings out every tap. With the routes alone (no opening delay), `python benches/tx_handoff.py` on an uncommitted tree at tt and ff moved the half-supply gap from 1.79 to 1.77 ps and from 1.62 to 1.62 ps, the gap at the thresholds from -9.93 to -10.36 ps and from -7.34 to -7.58 ps, and the serialiser delay by +0.4 ps. The handoff bench now places its two serialisers at the nearest and farthest taps.
