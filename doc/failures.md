@@ -301,7 +301,7 @@ Each NAND's opening input now comes from its phase through two inverters (1 and 
 | Clock to pad (ps) | 63.6 | 81.1 | 82.1 | 104.7 | 52.4 | 66.9 |
 | Idle q (mV) | 0.25 | 0.25 | 2.90 | 2.97 | 0.10 | 0.10 |
 
-The before columns come from the handoff and driver benches run directly at 3e1f577 (`python benches/driver_prbs.py --corner X`). No handoff error was seen before or after. The same commit turned each decoder route into six RC sections (below), which alone moved the gaps by less than 0.5 ps. Variants tried first on the handoff bench, uncommitted: two inverters of 2/2 and 8/6 fins left the PMOS pair at -2.85 ps at ss, 2/2 and 6/5 fins at -2.32 ps, and a 12-fin `shut` pass gate at -1.34 ps, while four inverters gave 8 to 9 ps at tt and ff for 19 ps more delay. The windows now open later, so the clock-to-pad delay grows by 14 to 23 ps and each window is that much shorter. The lane, link and characterisation benches have not been run on this change.
+The before columns come from the handoff and driver benches run directly at 3e1f577 (`python benches/driver_prbs.py --corner X`). No handoff error was seen before or after. The same commit turned each decoder route into six RC sections (below), which alone moved the gaps by less than 0.5 ps. Variants tried first on the handoff bench, uncommitted: two inverters of 2/2 and 8/6 fins left the PMOS pair at -2.85 ps at ss, 2/2 and 6/5 fins at -2.32 ps, and a 12-fin `shut` pass gate at -1.34 ps, while four inverters gave 8 to 9 ps at tt and ff for 19 ps more delay. The windows now open later, so the clock-to-pad delay grows by 14 to 23 ps and each window is that much shorter. The lane bench at tt and ss (`signoff sim signoff/eldwell-pam.toml lane --corner X` on 0e759d6, schematic) met its five rows, with even eyes of 38.09 and 35.92 mV and eye agreement of 4.55 and 4.89 %. The link bench and the lane at ff have not been run on this change.
 
 ## Decoder routes as capacitance only
 Each shared net of `tx_phases` ran to the six serialisers as one 1.7 fF capacitor. At the flow's 32.3 Ω/µm for signal wires (`set_wire_rc -signal` in `platforms/asap7/setRC.tcl`) the 10 µm route holds about 323 Ω, close to the on-resistance of the inverter that drives it. The routes are now six RC sections with a serialiser at the end of each (`tx_route`), and `tx_phases` brings out every tap. With the routes alone (no opening delay), `python benches/tx_handoff.py` on an uncommitted tree at tt and ff moved the half-supply gap from 1.79 to 1.77 ps and from 1.62 to 1.62 ps, the gap at the thresholds from -9.93 to -10.36 ps and from -7.34 to -7.58 ps, and the serialiser delay by +0.4 ps. The handoff bench now places its two serialisers at the nearest and farthest taps.
