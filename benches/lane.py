@@ -669,13 +669,13 @@ def agreement(params, codes, figures, folder):
             "eye_agreement_pct": eye.eye_agreement(model.eye_mv, figures["eye_mv"])}
 
 
-def trained_codes(corner, folder, params_path=None):
+def trained_codes(corner, folder, params_path=None, seed=MISMATCH_SEED):
     """Characterise the corner (or read params_path), train pam_core on its model, and hand over the codes."""
     run = setup.from_environment(corner, folder / "model")
     run = dataclasses.replace(run, folder=folder / "model")
     run.folder.mkdir(parents=True, exist_ok=True)
     if params_path is None:
-        params = characterise(run, log=lambda text: print(text, file=sys.stderr))
+        params = characterise(run, log=lambda text: print(text, file=sys.stderr), seed=seed)
     else:
         params = setup.load(params_path)
     params_path = setup.save(params, run.folder / PARAMS)
@@ -696,6 +696,8 @@ def main(argv=None):
     ap.add_argument("--chunks", type=int, default=CHUNKS,
                     help="time chunks of the transient; 1 runs the whole lane from the first idle cycle")
     ap.add_argument("--jobs", type=int, default=None, help="chunks run at once (default all)")
+    ap.add_argument("--seed", type=int, default=MISMATCH_SEED, help="mismatch seed of the comparators")
+    ap.add_argument("--train-only", action="store_true", help="stop after training")
     args = ap.parse_args(argv)
     started = time.time()
 
@@ -717,7 +719,7 @@ def main(argv=None):
             codes = json.loads((folder / "codes.json").read_text())
             print("characterisation, training and the lane's run of the last time are reused")
         else:
-            params, result = trained_codes(corner, folder, args.params)
+            params, result = trained_codes(corner, folder, args.params, args.seed)
             print(f"training_done = {int(result['done'])}")
             print(f"training_words = {result['words']}")
             if not result["done"]:
@@ -725,6 +727,8 @@ def main(argv=None):
                 print(f"training at {corner} ended in {result['text']}, so the lane was not run")
                 return 0
             codes = training.lane_codes(result)
+            if args.train_only:
+                return 0
         if args.delay is not None:
             codes = dict(codes, delay=args.delay)
         (folder / "codes.json").write_text(json.dumps(codes, indent=1))
@@ -737,7 +741,7 @@ def main(argv=None):
         else:
             aperture = args.aperture
         figures = run_lane(corner, header, folder, codes, cells, full, aperture, capture, args.reuse,
-                           params=params, chunks=args.chunks, jobs=args.jobs)
+                           seed=args.seed, params=params, chunks=args.chunks, jobs=args.jobs)
     except (spice.SimulationError, measure.MeasureError, comparator.MeasureError, rtl.RtlError,
             strongarm.BenchError, setup.CharacterisationError, training.TrainingError,
             link.LinkError, eye.EyeError, KeyError) as err:

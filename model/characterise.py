@@ -63,15 +63,16 @@ class Pool:
         return self.threads.submit(held)
 
 
-def characterise(run, log=print, workers=WORKERS):
-    """Every block at the corner, with at most `workers` ngspice runs at a time.
+def characterise(run, log=print, workers=None, seed=SEED):
+    """Every block at the corner, with at most `workers` ngspice runs at a time,
+    and the comparators at mismatch seed `seed`.
 
     The comparators are characterised on the ladder codes that training starts
     from, beside the transmitter, channel and strobe chain. Their offsets are
     taken against their own tap, so the model uses them at any base and span.
     """
     vdd = run.corner.vdd
-    slots = Slots(workers)
+    slots = Slots(WORKERS if workers is None else workers)
     with concurrent.futures.ThreadPoolExecutor(max_workers=8) as threads:
         chain = Pool(threads, slots, CHAIN)
         ladder = chain.submit(sampler.ladder_characterise, run).result()
@@ -89,7 +90,7 @@ def characterise(run, log=print, workers=WORKERS):
                                                                    run.corner.cfactor, pool=chain)
 
         pending = chain.submit(blocks)
-        sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1], SEED,
+        sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1], seed,
                                               vdd, Pool(threads, slots, APERTURES),
                                               Pool(threads, slots, THRESHOLDS))
         tx_params, channel_params, strobe_params = pending.result()
@@ -97,7 +98,7 @@ def characterise(run, log=print, workers=WORKERS):
     log(f"comparators on base {LADDER_START[0]} and span {LADDER_START[1]}")
     return {
         "corner": vars(run.corner),
-        "seed": SEED,
+        "seed": seed,
         "made_by": "model/characterise.py",
         "tx": tx_params,
         "channel": channel_params,

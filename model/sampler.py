@@ -33,8 +33,12 @@ OFFSET_RANGE = 0.064
 # side, three runs over this window about the tie. Two runs leave a 1 ps
 # interval, and a tie near its edge then reads up to 1 ps apart from one
 # deck to the next, so a third run brings it to 0.125 ps.
+# The window counts from the source edge, and the kit buffer puts the clock pin
+# 23 ps after it at ff and 36.5 ps at ss, so the ties lie 27 to 58 ps out. It
+# stays on the 8 ps grid of the first run, which keeps every trial point of
+# the later runs where it was before the window moved.
 APERTURE_COMPARATORS = (1, 5)
-APERTURE_WINDOW = (-8e-12, 56e-12)
+APERTURE_WINDOW = (8e-12, 72e-12)
 APERTURE_ROUNDS = 3
 # The input steps straddle the tap by this much, so that they cross the
 # threshold whatever the offset found beside them.
