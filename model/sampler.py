@@ -33,10 +33,10 @@ OFFSET_RANGE = 0.064
 # side, three runs over this window about the tie. Two runs leave a 1 ps
 # interval, and a tie near its edge then reads up to 1 ps apart from one
 # deck to the next, so a third run brings it to 0.125 ps.
-# The window counts from the source edge, and the kit buffer puts the clock pin
-# 23 ps after it at ff and 36.5 ps at ss, so the ties lie 27 to 58 ps out. It
-# stays on the 8 ps grid of the first run, which keeps every trial point of
-# the later runs where it was before the window moved.
+# The window counts from the source edge. The kit buffer puts the clock pin
+# 23 ps after that edge at ff and 36.5 ps at ss, and the ties of seeds 1 and 5
+# lie 27 to 58 ps after it. The window sits on the 8 ps grid that the first
+# run had before it moved, so the later runs keep their trial points.
 APERTURE_COMPARATORS = (1, 5)
 APERTURE_WINDOW = (8e-12, 72e-12)
 APERTURE_ROUNDS = 3
