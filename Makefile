@@ -78,12 +78,12 @@ crossed: setup netlists
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PY) -m eldwell.crossed run --benches "$(CROSSED_BENCHES)" --cores $(CROSSED_CORES) --out build/crossed
 	$(PY) -m eldwell.crossed doc --folder build/crossed --out doc/corners.md
 
-# Lane characterisation and training at mismatch seeds 1 to 8, outside CI, two seeds at a
-# time with one ngspice run each: make seeds CORNER=ss (SEEDS_OUT to run elsewhere)
+# Lane characterisation and training at mismatch seeds 1 to 8, outside CI, one seed at a
+# time with two ngspice runs: make seeds CORNER=ss (SEEDS_OUT to run elsewhere)
 SEEDS_OUT ?= build/seeds/$(CORNER)
 
 .PHONY: seeds
 seeds: setup netlists
-	-PATH=$(abspath $(VENV))/bin:$$PATH $(PY) -m eldwell.seeds run --corner $(CORNER) --out $(SEEDS_OUT) --parallel 2 --workers 1
+	-PATH=$(abspath $(VENV))/bin:$$PATH $(PY) -m eldwell.seeds run --corner $(CORNER) --out $(SEEDS_OUT) --parallel 1 --workers 2
 	$(PY) -m eldwell.seeds doc --corner $(CORNER) --folder $(SEEDS_OUT) --out doc/seeds_$(CORNER).md \
 		--command "make seeds CORNER=$(CORNER)"

@@ -6,6 +6,7 @@ import itertools
 import threading
 
 from . import channel, sampler, strobe, tx
+from .corner import CharacterisationError
 
 SEED = 1
 # base and span after reset (BASE_START and SPAN_START of rtl/pam_train.sv)
@@ -71,8 +72,13 @@ def characterise(run, log=print, workers=None, seed=SEED):
     from, beside the transmitter, channel and strobe chain. Their offsets are
     taken against their own tap, so the model uses them at any base and span.
     """
+    workers = WORKERS if workers is None else workers
+    # The chain holds its slot while its second transmitter chunk and strobe run
+    # wait for another, so one slot would never free.
+    if workers < 2:
+        raise CharacterisationError(f"{workers} run slots, the characterisation needs two or more")
     vdd = run.corner.vdd
-    slots = Slots(WORKERS if workers is None else workers)
+    slots = Slots(workers)
     with concurrent.futures.ThreadPoolExecutor(max_workers=8) as threads:
         chain = Pool(threads, slots, CHAIN)
         ladder = chain.submit(sampler.ladder_characterise, run).result()

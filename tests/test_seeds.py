@@ -47,3 +47,10 @@ def test_doc_needs_the_commit_of_the_runs(tmp_path):
     (tmp_path / "commit").write_text("966d28b-modified\n")
     with pytest.raises(seeds.SeedsError):
         seeds.commit_of(tmp_path)
+
+
+def test_characterisation_refuses_one_run_slot():
+    from model import characterise, corner
+
+    with pytest.raises(corner.CharacterisationError, match="two or more"):
+        characterise.characterise(None, workers=1)
