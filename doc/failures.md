@@ -287,9 +287,9 @@ At ss (`/work/runs/lead/ss_mean20` against the CI run's lane at ss) one word mov
 The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.
 
 ## Aperture search window ended before the ties at ss
-With comparator mismatch seed 5 the characterisation at ss stopped in the aperture search ("aperture, odd comparator 5: the value lies outside -8e-12 to 5.6e-11"). The search's window counts from the source edge of the clock, and the kit buffer in front of the comparators puts the clock pin 36.5 ps after that edge at ss and 22.8 ps at ff. For seeds 1 and 5 the ties of T1 and T5 lay 45.6 to 57.2 ps after the source edge at ss, 34.9 to 43.4 ps at tt and 27.6 to 34.1 ps at ff, so at ss they all sat in the top 8 ps part of the window of -8 to 56 ps, and the odd T5 of seed 5 lay 1.2 ps past its end. The window is now 8 to 72 ps. It keeps its width and its 8 ps grid, so the second and third runs put their trials where they did before. Seed 1 at ss gives the same apertures within 0.001 ps, and training the same codes after the same 15,814 words (`make seeds CORNER=ss` at d7e687f against the lane bench's characterisation at ss at 3e1f577, schematic).
+With comparator mismatch seed 5 the characterisation at ss stopped in the aperture search ("aperture, odd comparator 5: the value lies outside -8e-12 to 5.6e-11"). The search's window counts from the source edge of the clock, and the kit buffer in front of the comparators puts the clock pin 36.5 ps after that edge at ss and 22.8 ps at ff. For seeds 1 and 5 the ties of T1 and T5 lay 45.6 to 57.2 ps after the source edge at ss, 34.9 to 43.4 ps at tt and 27.6 to 34.1 ps at ff, so at ss they all sat in the top 8 ps part of the window of -8 to 56 ps, and the odd T5 of seed 5 lay 1.2 ps past its end. The window is now 8 to 72 ps. It keeps its width and its 8 ps grid, so the second and third runs put their trials where they did before. Seed 1 at ss gives the same apertures within 0.001 ps, and training the same codes after the same 15,814 words (`make seeds CORNER=ss` at d7e687f against the lane bench's characterisation at ss at 3e1f577, schematic). Training now ends in done at seeds 1 to 8 at ss (`doc/seeds_ss.md`).
 
-The odd T5 of seed 5 is late because of how it is driven. The search leaves it untrimmed with its -12.6 mV offset and centres the steps on the tap, 26 mV either side, so the input ends 38.6 mV above its threshold after the step but only 13.4 mV below it before, and the part after the step wins even late in the integration. Centred on its own threshold the same comparator ties at 51.1 ps, and trimmed to code 5 or 6 at 50.9 and 49.6 ps. The model therefore places the aperture of a comparator with a large offset late, by about half a picosecond a millivolt here. That bias is not mended. Centring the steps on each threshold needs the threshold run ahead of the aperture runs and moves the apertures of every seed.
+The odd T5 of seed 5 is late because of how it is driven. The search leaves it untrimmed with its -12.6 mV offset and centres the steps on the tap, 26 mV either side, so the input ends 38.6 mV above its threshold after the step but only 13.4 mV below it before, and the part after the step wins even late in the integration. Centred on its own threshold the same comparator ties at 51.1 ps, and trimmed to code 5 or 6 at 50.9 and 49.6 ps. The model therefore places the aperture of a comparator with a large offset late, by about half a picosecond a millivolt here. In the characterisation it reads 22.5 ps against 15.5 to 20.7 ps for every other measured comparator of seeds 1 to 8 (`doc/seeds_ss.md`). That bias is not mended. Centring the steps on each threshold needs the threshold run ahead of the aperture runs and moves the apertures of every seed.
 
 All figures are from the schematic, from `model.sampler.search` run on its own at 3e1f577 on the ladder's start codes, three runs over 0 to 128 ps (0.25 ps resolution, figures at the middle of the last interval), with the window, the centre of the steps or the trims changed by hand.
 
