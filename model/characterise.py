@@ -6,6 +6,7 @@ import itertools
 import threading
 
 from . import channel, sampler, strobe, tx
+from .corner import CharacterisationError
 
 SEED = 1
 # base and span after reset (BASE_START and SPAN_START of rtl/pam_train.sv)
@@ -63,13 +64,19 @@ class Pool:
         return self.threads.submit(held)
 
 
-def characterise(run, log=print, workers=WORKERS):
-    """Every block at the corner, with at most `workers` ngspice runs at a time.
+def characterise(run, log=print, workers=None, seed=SEED):
+    """Every block at the corner, with at most `workers` ngspice runs at a time,
+    and the comparators at mismatch seed `seed`.
 
     The comparators are characterised on the ladder codes that training starts
     from, beside the transmitter, channel and strobe chain. Their offsets are
     taken against their own tap, so the model uses them at any base and span.
     """
+    workers = WORKERS if workers is None else workers
+    # The chain holds its slot while its second transmitter chunk and strobe run
+    # wait for another, so one slot would never free.
+    if workers < 2:
+        raise CharacterisationError(f"{workers} run slots, the characterisation needs two or more")
     vdd = run.corner.vdd
     slots = Slots(workers)
     with concurrent.futures.ThreadPoolExecutor(max_workers=8) as threads:
@@ -89,7 +96,7 @@ def characterise(run, log=print, workers=WORKERS):
                                                                    run.corner.cfactor, pool=chain)
 
         pending = chain.submit(blocks)
-        sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1], SEED,
+        sampler_params = sampler.characterise(run, ladder, LADDER_START[0], LADDER_START[1], seed,
                                               vdd, Pool(threads, slots, APERTURES),
                                               Pool(threads, slots, THRESHOLDS))
         tx_params, channel_params, strobe_params = pending.result()
@@ -97,7 +104,7 @@ def characterise(run, log=print, workers=WORKERS):
     log(f"comparators on base {LADDER_START[0]} and span {LADDER_START[1]}")
     return {
         "corner": vars(run.corner),
-        "seed": SEED,
+        "seed": seed,
         "made_by": "model/characterise.py",
         "tx": tx_params,
         "channel": channel_params,
