@@ -23,11 +23,11 @@ from model.characterise import characterise  # noqa: E402
 from eldwell import rtl, training  # noqa: E402
 
 SYMBOLS = 131072
-NOISE = 2e-3
-JITTER = 1.5e-12
+NOISE = centre.NOISE
+JITTER = centre.JITTER
 PARAMS = "link_params.json"
 # neighbour skew budget of the byte, and the grid that looks for its worst
-SKEW_BUDGET = 15e-12
+SKEW_BUDGET = centre.SKEW_BUDGET
 SKEW_STEP = 2.5e-12
 SWEEP_REACH = 62.5e-12
 # A coarse reference centring worse than this on the short pattern has no
@@ -64,20 +64,24 @@ def eye_open(log10_rate):
 
 
 def skew_grid(reach, step=SKEW_STEP):
-    count = int(round(reach / step))
-    return [k * step for k in range(-count, count + 1)]
+    return centre.skew_grid(reach, step)
 
 
 def worst_skew(params, pattern, aligned, log=print):
     """Worst neighbour skew within the budget, at the timing of the reference centring found aligned."""
-    rates = centre.skew_sweep(params, pattern, aligned, NOISE, JITTER, skew_grid(SKEW_BUDGET))
-    worst = centre.worst_skew(rates)
-    between = [worst + d for d in (-SKEW_STEP / 2, SKEW_STEP / 2) if abs(worst + d) <= SKEW_BUDGET + 1e-15]
-    rates.update(centre.skew_sweep(params, pattern, aligned, NOISE, JITTER, between))
-    worst = centre.worst_skew(rates)
+    worst, rates = centre.search_skew(
+        lambda skews: centre.skew_sweep(params, pattern, aligned, NOISE, JITTER, skews), skew_grid(SKEW_BUDGET))
     log("estimate against neighbour skew: " + ", ".join(
         f"{skew * 1e12:+.2f} ps {ber.log10_rate(rate):.2f}" for skew, rate in sorted(rates.items())))
     return worst
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
 
 
 def train(params_path, folder, skew, log=print):
@@ -94,13 +98,8 @@ def sweep(params, params_path, corner, out, symbols):
     aligned, _ = centre.reference(params, pattern, NOISE, JITTER)
     rates = centre.skew_sweep(params, pattern, aligned, NOISE, JITTER, skew_grid(SWEEP_REACH))
     worst = centre.worst_skew({s: r for s, r in rates.items() if abs(s) <= SKEW_BUDGET + 1e-15})
-    try:
-        commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "an unknown commit"
     lines = [f"# Error-rate estimate against neighbour skew at {corner}", "",
-             f"Written by `make skew CORNER={corner}` (benches/link.py --sweep-skew) at {commit}, "
+             f"Written by `make skew CORNER={corner}` (benches/link.py --sweep-skew) at {commit()}, "
              f"from the link model of the {corner} corner in `{params_path}`. "
              f"Model figures over {symbols} symbols with {NOISE * 1e3:g} mV rms noise and "
              f"{JITTER * 1e12:g} ps rms jitter.", "",
@@ -147,22 +146,18 @@ def main(argv=None):
         coarse = centre.train(params, pattern, NOISE, JITTER)
         short = centre.shortened(pattern, centre.SEARCH_SYMBOLS)
         opening = ber.log10_rate(centre.estimate(params, short, coarse, NOISE, JITTER)["rate"])
-        print(f"reference_open = {int(eye_open(opening))}")
-        if eye_open(opening):
+        open_eye = eye_open(opening)
+        print(f"reference_open = {int(open_eye)}")
+        if open_eye:
             aligned, judged = centre.refine(params, pattern, coarse, NOISE, JITTER)
             skew = worst_skew(params, pattern, aligned)
             print(f"worst neighbour skew within the budget: {skew * 1e12:+.2f} ps")
-            clock.lap("skew_search")
-            reference, more = centre.refine(params, pattern, aligned, NOISE, JITTER, skew)
-            judged += more
         else:
             print(f"the coarse reference centring leaves no open eye (log10 {opening:.2f} over "
                   f"{len(short.levels)} symbols), so neither the refinement nor the skew search is run "
                   "and training runs with the neighbour aligned", file=sys.stderr)
-            reference, judged, skew = coarse, 0, 0.0
-        ideal = centre.estimate(params, pattern, reference, NOISE, JITTER, skew)
-        print(f"reference centring judged {judged} sides, estimate {ber.log10_rate(ideal['rate']):.2f}")
-        clock.lap("reference")
+            judged, skew = 0, 0.0
+        clock.lap("skew_search")
 
         result, settings = train(params_path, run.folder / "training", skew)
         print(f"training_done = {int(settings is not None)}")
@@ -174,6 +169,20 @@ def main(argv=None):
             # No codes, so no estimate: the rows on the estimate fail for want of a figure
             print(f"training ended in {result['text']}, so the model has no codes to estimate with")
             return 0
+
+        # The reference is centred again on the driver and FIR that the logic trained, so
+        # that the gap to the logic's estimate is its centring alone
+        driver = {name: settings[name] for name in ("pu", "pd", "fir")}
+        print(f"driver codes: characterisation pu {params['tx']['pu']} pd {params['tx']['pd']}, "
+              f"trained pu {driver['pu']} pd {driver['pd']} fir {driver['fir']}")
+        reference = centre.train(params, pattern, NOISE, JITTER, driver, skew)
+        if open_eye:
+            reference, more = centre.refine(params, pattern, reference, NOISE, JITTER, skew)
+            judged += more
+        ideal = centre.estimate(params, pattern, reference, NOISE, JITTER, skew)
+        print(f"reference centring judged {judged} sides, estimate {ber.log10_rate(ideal['rate']):.2f}")
+        clock.lap("reference")
+
         result = centre.estimate(params, pattern, settings, NOISE, JITTER, skew)
         quiet = centre.quiet_eye(params, pattern, settings)
         clock.lap("estimate")
@@ -209,11 +218,16 @@ def main(argv=None):
         "span_code": settings["span"],
         "pu_code": settings["pu"],
         "pd_code": settings["pd"],
+        "characterised_pu_code": params["tx"]["pu"],
+        "characterised_pd_code": params["tx"]["pd"],
         "ffe_pre": settings["taps"][0],
         "ffe_post": settings["taps"][2],
         "reference_delay_code": reference["delay"],
         "reference_skew_code": reference["skew"],
         "reference_strobe_trim_code": reference["strobe_trim"],
+        "reference_pu_code": reference["pu"],
+        "reference_pd_code": reference["pd"],
+        "reference_fir_code": reference["fir"],
         "reference_sides_judged": judged,
     }
     for side in sampler.SIDES:
@@ -233,7 +247,8 @@ def main(argv=None):
     figures["runtime_s"] = time.time() - began
     centre.write_samples(run.folder / "adc_input.csv", result["samples"])
     (run.folder / "link_figures.json").write_text(json.dumps(
-        {"figures": figures, "settings": {k: v for k, v in settings.items()},
+        {"corner": run.corner.name, "commit": commit(), "command": " ".join(["benches/link.py"] + list(sys.argv[1:] if argv is None else argv)),
+         "figures": figures, "settings": {k: v for k, v in settings.items()},
          "reference": {k: v for k, v in reference.items() if k != "means"}}, indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -16,6 +16,12 @@ from . import ber, link, sampler, strobe, tx
 DATA = (1, 3, 5)
 TAP_RANGE = range(-ber.OUTER_BOUND, ber.OUTER_BOUND + 1)
 SEARCH_SYMBOLS = 8192
+# rms noise and jitter on every comparison, and the byte's neighbour skew budget
+NOISE = 2e-3
+JITTER = 1.5e-12
+SKEW_BUDGET = 15e-12
+# grid of the short skew search, on the coarse centring over SEARCH_SYMBOLS
+SHORT_SKEW_STEP = 7.5e-12
 # bounds of the refinement: rounds over the timing codes, moves a code may
 # make in a round, and data trims tried either side of the eye centre's
 TIMING_ROUNDS = 2
@@ -391,6 +397,46 @@ def worst_skew(rates):
         if not (np.isfinite(skew) and np.isfinite(rate)) or rate < 0:
             raise link.LinkError(f"estimate {rate} at skew {skew} is not a rate")
     return max(rates, key=lambda skew: (rates[skew], -abs(skew), skew))
+
+
+def skew_grid(budget, step):
+    """Skews from -budget to +budget (s) in equal steps, aligned among them."""
+    count = int(round(budget / step)) if step > 0 else 0
+    if count < 1 or abs(count * step - budget) > 1e-15:
+        raise link.LinkError(f"a step of {step} s does not divide the skew budget of {budget} s")
+    return [k * step for k in range(-count, count + 1)]
+
+
+def search_skew(rates_at, grid):
+    """Worst neighbour skew on a grid, then halfway to the grid's skews either side of it.
+
+    rates_at takes a list of skews (s) and returns the estimate at each,
+    keyed by skew. Returns the worst skew and every estimate judged.
+    """
+    def judged(skews):
+        rates = rates_at(skews)
+        missing = [s for s in skews if s not in rates]
+        if missing:
+            raise link.LinkError(f"no estimate at skew {missing[0]}")
+        return {float(s): rates[s] for s in skews}
+
+    ordered = sorted(float(s) for s in grid)
+    if len(ordered) < 2 or len(set(ordered)) != len(ordered):
+        raise link.LinkError(f"skew grid {grid} needs two or more distinct skews")
+    rates = judged(ordered)
+    worst = worst_skew(rates)
+    k = ordered.index(worst)
+    between = [(worst + ordered[j]) / 2 for j in (k - 1, k + 1) if 0 <= j < len(ordered)]
+    rates.update(judged(between))
+    return worst_skew(rates), rates
+
+
+def short_skew_search(params, noise=NOISE, jitter=JITTER, budget=SKEW_BUDGET, step=SHORT_SKEW_STEP):
+    """Worst neighbour skew within the budget at the coarse centring found aligned, on SEARCH_SYMBOLS."""
+    pattern = Pattern(SEARCH_SYMBOLS)
+    coarse = train(params, pattern, noise, jitter)
+    return search_skew(lambda skews: skew_sweep(params, pattern, coarse, noise, jitter, skews),
+                       skew_grid(budget, step))
 
 
 def estimate(params, pattern, settings, noise, jitter, neighbour_skew=0.0):

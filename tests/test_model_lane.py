@@ -349,6 +349,53 @@ def test_worst_skew_is_the_higher_estimate_in_both_orders():
             centre.worst_skew(bad)
 
 
+def peaked(worst, judged):
+    """Estimates that fall away from a known worst skew, the skews asked for kept in judged."""
+    def rates_at(skews):
+        judged.extend(skews)
+        return {s: 1e-9 * math.exp(-abs(s - worst) / 5e-12) for s in skews}
+    return rates_at
+
+
+def test_skew_grid_spans_the_budget():
+    grid = centre.skew_grid(15e-12, 7.5e-12)
+    assert grid == pytest.approx([-15e-12, -7.5e-12, 0.0, 7.5e-12, 15e-12], abs=1e-18)
+    assert 0.0 in grid
+    for step in (4e-12, 0.0, -7.5e-12, 30e-12):
+        with pytest.raises(link.LinkError):
+            centre.skew_grid(15e-12, step)
+
+
+@pytest.mark.parametrize("worst, found, between", [
+    (15e-12, 15e-12, [11.25e-12]),
+    (-15e-12, -15e-12, [-11.25e-12]),
+    (1e-12, 0.0, [-3.75e-12, 3.75e-12]),
+    (-5e-12, -3.75e-12, [-11.25e-12, -3.75e-12]),
+])
+def test_search_skew_finds_the_known_worst_in_both_orders(worst, found, between):
+    grid = centre.skew_grid(15e-12, 7.5e-12)
+    for order in (grid, grid[::-1]):
+        judged = []
+        skew, rates = centre.search_skew(peaked(worst, judged), order)
+        assert skew == pytest.approx(found, abs=1e-18)
+        # the whole grid first, then halfway either side of its worst
+        assert judged[:5] == pytest.approx(sorted(grid), abs=1e-18)
+        assert judged[5:] == pytest.approx(between, abs=1e-18)
+        assert len(rates) == 5 + len(between)
+
+
+def test_search_skew_fails_on_what_is_not_a_rate():
+    grid = centre.skew_grid(15e-12, 7.5e-12)
+    for bad in (math.nan, math.inf, -1e-12):
+        with pytest.raises(link.LinkError):
+            centre.search_skew(lambda skews, bad=bad: {s: (bad if s == 0.0 else 1e-12) for s in skews}, grid)
+    # a skew left out, or a grid of one skew
+    with pytest.raises(link.LinkError):
+        centre.search_skew(lambda skews: {s: 1e-12 for s in skews[1:]}, grid)
+    with pytest.raises(link.LinkError):
+        centre.search_skew(lambda skews: {s: 1e-12 for s in skews}, [0.0])
+
+
 def test_skew_sweep_finds_the_crosstalk_on_the_sampling_instant():
     params = talking_corner()
     for key in ("neighbour_rise", "neighbour_fall"):
