@@ -20,7 +20,7 @@ from eldwell import lane as measure  # noqa: E402
 from eldwell import comparator, mismatch, rtl, spice, training, waves  # noqa: E402
 from eldwell import tx as transmit  # noqa: E402
 from model import corner as setup  # noqa: E402
-from model import eye, link, tx  # noqa: E402
+from model import ber, centre, eye, link, tx  # noqa: E402
 from model.characterise import characterise  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -291,13 +291,13 @@ def netlists(signoff_netlist=None):
     return spice.resolve_includes(text), spice.resolve_includes(text + parents)
 
 
-def neighbour_drive(params, fir, levels, t_first):
+def neighbour_drive(params, fir, levels, t_first, skew=0.0):
     """Open-circuit voltage of the neighbour DQ as a function of lane time.
 
     The neighbour holds its first level before its first symbol and its last
     after. Each change of driver state is shaped by the measured edge and
-    crosses its mid level when our own driver would cross for the same
-    transition after that symbol's boundary.
+    crosses its mid level skew (s) after our own driver would cross for the
+    same transition after that symbol's boundary.
     """
     drive = params["tx"]
     emf = tx.emf(drive)
@@ -308,7 +308,7 @@ def neighbour_drive(params, fir, levels, t_first):
     for n, (a, b) in enumerate(zip(before, states)):
         if a != b:
             steps.append(emf[b] - emf[a])
-            centres.append(t_first + n * UI + tx.delay(drive, fir, a, b))
+            centres.append(t_first + n * UI + tx.delay(drive, fir, a, b) + skew)
     grid = np.asarray(drive["edge_time"], dtype=float)
     rise = np.asarray(drive["edge_rise"], dtype=float)
     fall = np.asarray(drive["edge_fall"], dtype=float)
@@ -332,8 +332,12 @@ def neighbour_points(knots, volts, start, stop):
     return list(zip(times - start, volts(times)))
 
 
-def skew_edges(params, fir, symbols, neighbour, t_first):
-    """Symbols at which both DQs step by two levels or more, with each line's mid level and direction."""
+def skew_edges(params, fir, symbols, neighbour, t_first, skew=0.0):
+    """Symbols at which both DQs step by two levels or more, with each line's mid level and direction.
+
+    The expected time lies halfway between our driver's crossing and the
+    neighbour's, skew (s) later, so both crossings sit well inside the window.
+    """
     drive = params["tx"]
     levels = drive["levels"]
     victim = tx.states_of(symbols, fir, previous=0)
@@ -346,7 +350,7 @@ def skew_edges(params, fir, symbols, neighbour, t_first):
             continue
         a, b = victim_before[n], victim[n]
         c, d = other_before[n], other[n]
-        expected = t_first + n * UI + tx.delay(drive, fir, a, b)
+        expected = t_first + n * UI + tx.delay(drive, fir, a, b) + skew / 2
         edges.append((expected, (levels[a] + levels[b]) / 2, levels[b] > levels[a],
                       (levels[c] + levels[d]) / 2, levels[d] > levels[c]))
     return edges
@@ -441,7 +445,7 @@ def run_stats(log):
 
 
 def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, reuse=False,
-             seed=MISMATCH_SEED, params=None, chunks=CHUNKS, jobs=None):
+             seed=MISMATCH_SEED, params=None, chunks=CHUNKS, jobs=None, neighbour_skew=0.0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.CORNERS[corner]["vdd"]
@@ -458,7 +462,7 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
     # Neighbour DQ on the same clock, one symbol for each of ours
     rng = np.random.default_rng(NEIGHBOUR_SEED)
     neighbour = [int(level) for level in rng.integers(0, 4, n_symbols)]
-    knots, emf_at, _ = neighbour_drive(params, fir, neighbour, t_first)
+    knots, emf_at, _ = neighbour_drive(params, fir, neighbour, t_first, neighbour_skew)
     network = {"source_ohms": tx.source_ohms(params["tx"]), "odt_ohms": params["channel"]["odt_ohms"]}
 
     flop = flop_timing(header, cells, folder / "flop")
@@ -535,7 +539,9 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
 
     # Neighbour against our own driver at the near end
     skew, pairs = measure.edge_skew(t, wave["v(dq_tx)"], wave["v(nb_in)"],
-                                    skew_edges(params, fir, symbols, neighbour, t_first), SKEW_WINDOW)
+                                    skew_edges(params, fir, symbols, neighbour, t_first, neighbour_skew),
+                                    SKEW_WINDOW)
+    figures["neighbour_skew_target_ps"] = neighbour_skew * 1e12
     figures["neighbour_skew_ps"] = skew * 1e12
     figures["neighbour_skew_edges"] = pairs
 
@@ -651,7 +657,7 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
     figures["align_score"] = score
     figures["mismatch_seed"] = seed
     sent = {"symbols": symbols, "neighbour": neighbour, "first_ps": (t_first - T0) * 1e12,
-            "checked_from": PREAMBLE, "neighbour_skew_ps": 0.0}
+            "checked_from": PREAMBLE, "neighbour_skew_ps": neighbour_skew * 1e12}
     (folder / "pattern.json").write_text(json.dumps(sent))
     return figures
 
@@ -669,8 +675,22 @@ def agreement(params, codes, figures, folder):
             "eye_agreement_pct": eye.eye_agreement(model.eye_mv, figures["eye_mv"])}
 
 
+def worst_neighbour_skew(params, log=print):
+    """The neighbour's worst skew within the byte's budget, by the short search on the corner's model."""
+    began = time.process_time()
+    skew, rates = centre.short_skew_search(params)
+    seconds = time.process_time() - began
+    log("model estimate against neighbour skew: " + ", ".join(
+        f"{s * 1e12:+.2f} ps {ber.log10_rate(r):.2f}" for s, r in sorted(rates.items())))
+    return skew, seconds
+
+
 def trained_codes(corner, folder, params_path=None):
-    """Characterise the corner (or read params_path), train pam_core on its model, and hand over the codes."""
+    """Characterise the corner (or read params_path), train pam_core on its model at the neighbour's worst skew.
+
+    Returns the model's parameters, the training result, the skew (s) and
+    the CPU seconds of the skew search.
+    """
     run = setup.from_environment(corner, folder / "model")
     run = dataclasses.replace(run, folder=folder / "model")
     run.folder.mkdir(parents=True, exist_ok=True)
@@ -679,8 +699,10 @@ def trained_codes(corner, folder, params_path=None):
     else:
         params = setup.load(params_path)
     params_path = setup.save(params, run.folder / PARAMS)
-    result = training.train(params_path, folder / "training")
-    return params, result
+    skew, seconds = worst_neighbour_skew(params)
+    print(f"worst neighbour skew within the budget: {skew * 1e12:+.2f} ps")
+    result = training.train(params_path, folder / "training", skew_ps=skew * 1e12)
+    return params, result, skew, seconds
 
 
 def main(argv=None):
@@ -712,12 +734,14 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        search_seconds = 0.0
         if args.reuse:
             params = setup.load(folder / "model" / PARAMS)
             codes = json.loads((folder / "codes.json").read_text())
-            print("characterisation, training and the lane's run of the last time are reused")
+            skew = float(json.loads((folder / "pattern.json").read_text())["neighbour_skew_ps"]) * 1e-12
+            print("characterisation, training, the neighbour's skew and the lane's run of the last time are reused")
         else:
-            params, result = trained_codes(corner, folder, args.params)
+            params, result, skew, search_seconds = trained_codes(corner, folder, args.params)
             print(f"training_done = {int(result['done'])}")
             print(f"training_words = {result['words']}")
             if not result["done"]:
@@ -737,10 +761,11 @@ def main(argv=None):
         else:
             aperture = args.aperture
         figures = run_lane(corner, header, folder, codes, cells, full, aperture, capture, args.reuse,
-                           params=params, chunks=args.chunks, jobs=args.jobs)
+                           params=params, chunks=args.chunks, jobs=args.jobs, neighbour_skew=skew)
+        figures["skew_search_cpu_s"] = search_seconds
     except (spice.SimulationError, measure.MeasureError, comparator.MeasureError, rtl.RtlError,
             strongarm.BenchError, setup.CharacterisationError, training.TrainingError,
-            link.LinkError, eye.EyeError, KeyError) as err:
+            link.LinkError, ber.EstimateError, eye.EyeError, KeyError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         return 1
 

@@ -306,6 +306,29 @@ def test_neighbour_drive_levels_and_crossings():
     assert len(knots) == 4 * 4
 
 
+@pytest.mark.parametrize("skew", [12e-12, -12e-12, 2.5e-12])
+def test_neighbour_skew_moves_its_crossings_and_is_measured_back(skew):
+    bench = lane_bench()
+    params = drive_params()
+    levels = [0, 3, 0, 3, 3, 0, 0, 3, 0]
+    t_first = 1e-9
+    _, aligned, _ = bench.neighbour_drive(params, True, levels, t_first)
+    knots, moved, _ = bench.neighbour_drive(params, True, levels, t_first, skew)
+    # every knot of the ramps moves with the skew
+    plain, _, _ = bench.neighbour_drive(params, True, levels, t_first)
+    assert knots == pytest.approx(plain + skew, abs=1e-16)
+    t = np.arange(0.0, t_first + 12 * UI, 0.1e-12)
+    assert moved(t) == pytest.approx(aligned(t - skew), abs=1e-9)
+
+    # the expected times sit halfway, and our own driver's waveform against the moved one reads the skew
+    edges = bench.skew_edges(params, True, levels, levels, t_first, skew)
+    assert [e[0] for e in edges] == pytest.approx(
+        [e[0] + skew / 2 for e in bench.skew_edges(params, True, levels, levels, t_first)], abs=1e-16)
+    measured, count = m.edge_skew(t, aligned(t) / 2, moved(t) / 2, edges, bench.SKEW_WINDOW)
+    assert count == len(edges) > 3
+    assert measured == pytest.approx(skew, abs=0.1e-12)
+
+
 def test_chunk_plan_shares_the_checked_symbols():
     bench = lane_bench()
     t_first = bench.T0 + 6 * bench.CK_PERIOD + 250e-12
