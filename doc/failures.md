@@ -285,3 +285,6 @@ The word that moved is T0 of the odd ADC at symbol 52 (`0000000` to `1000000`, l
 At ss (`/work/runs/lead/ss_mean20` against the CI run's lane at ss) one word moved as well, T4 of the even ADC at symbol 50 (`1111000` to `1111100`, level 2 in both). The odd eye fell by 1.04 mV to 35.38 mV, because symbol 77, which sets it, is read from the second chunk and its input moved by 1.05 mV. The handover differences grew from 5.93 ps, 4.68 mV and 2.11 mV to 9.87 ps, 8.75 mV and 2.75 mV, with 4 % fewer time points and Newton iterations.
 
 The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.
+
+## Reference centring on the characterisation's driver codes
+`ber_log10_ideal` was centred and estimated with the pull-up and pull-down codes that the characterisation found (pu 24, pd 22 at ss) and the FIR on, while `ber_log10` uses the codes that the logic trained (pu 25, pd 23), so the gap between the two was not the logic's centring alone. The link bench now trains first and then centres the reference again, coarse and refined, at the trained driver and FIR codes with the neighbour at its worst skew, and prints both pairs of codes. At ss the reference moved from -10.92 to -10.75 while `ber_log10` stayed at -9.29 (neighbour at +15 ps, 12,047 words), so 1.46 decades are left to the logic's centring. These are model figures of `python benches/link.py --corner ss --params P` at 3e1f577 and at ebb6441, with P the ss corner characterised from the schematic by the lane bench at 3e1f577. The reference centring now takes 27 CPU s instead of 22.
