@@ -288,3 +288,6 @@ The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` a
 
 ## Reference centring on the characterisation's driver codes
 `ber_log10_ideal` was centred and estimated with the pull-up and pull-down codes that the characterisation found (pu 24, pd 22 at ss) and the FIR on, while `ber_log10` uses the codes that the logic trained (pu 25, pd 23), so the gap between the two was not the logic's centring alone. The link bench now trains first and then centres the reference again, coarse and refined, at the trained driver and FIR codes with the neighbour at its worst skew, and prints both pairs of codes. At ss the reference moved from -10.92 to -10.75 while `ber_log10` stayed at -9.29 (neighbour at +15 ps, 12,047 words), so 1.46 decades are left to the logic's centring. These are model figures of `python benches/link.py --corner ss --params P` at 3e1f577 and at ebb6441, with P the ss corner characterised from the schematic by the lane bench at 3e1f577. The reference centring now takes 27 CPU s instead of 22.
+
+## Lane trained and ran with the neighbour aligned
+The lane bench trained `pam_core` and ran its transient with the neighbour aligned, while the link bench trains with the neighbour at its worst skew, so the lane's codes were not the ones whose estimate is judged. The lane now looks for the worst skew on its corner's model after characterising (`centre.short_skew_search`). It takes the coarse reference centring on 8,192 symbols of PRBS31 and judges the estimate at -15, -7.5, 0, +7.5 and +15 ps and then halfway either side of the worst. At ss this picks +15 ps, as the link bench's refined search does, in 6.3 CPU s. The short search's estimates (log10 -12.20 to -11.79) are not the refined ones, so the link bench keeps its own search for `model_ber`. Training then takes 12,047 words, as in the link bench. The transient with the neighbour moved by the target reads a skew of 15.07 ps between the two pads, no error in 256 bits, an eye of 36.04 mV at the apertures and the model's pattern eye 3.75 % from it. These are model and schematic figures of `python benches/lane.py --corner ss --params P --jobs 1` at ebb6441, with P the ss corner characterised from the schematic by the lane bench at 3e1f577.
