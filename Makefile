@@ -67,15 +67,12 @@ skew: setup netlists
 		$(if $(PARAMS),--params $(PARAMS)) --sweep-skew doc/skew_$(CORNER).md
 
 # Error-rate estimates at tt and ff on the model, outside CI, written to doc/estimates.md
-# (sign-off runs the link bench at ss alone). Each corner is characterised again,
-# with ESTIMATE_WORKERS ngspice runs at a time.
+# (sign-off runs the link bench at ss alone). Each corner is characterised again.
 ESTIMATE_CORNERS := tt ff
-ESTIMATE_WORKERS ?= 3
 .PHONY: estimates
 estimates: setup netlists
 	for corner in $(ESTIMATE_CORNERS); do \
-		$(PY) benches/link.py --corner $$corner --out build/model/estimates_$$corner \
-			--workers $(ESTIMATE_WORKERS) || exit 1; \
+		$(PY) benches/link.py --corner $$corner --out build/model/estimates_$$corner || exit 1; \
 	done
 	$(PY) -m eldwell.estimates --out doc/estimates.md $(foreach c,$(ESTIMATE_CORNERS),build/model/estimates_$(c))
 

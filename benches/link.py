@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import ber, centre, link, sampler  # noqa: E402
 from model import corner as setup  # noqa: E402
-from model.characterise import WORKERS, characterise  # noqa: E402
+from model.characterise import characterise  # noqa: E402
 from eldwell import rtl, training  # noqa: E402
 
 SYMBOLS = 131072
@@ -121,12 +121,9 @@ def main(argv=None):
     ap.add_argument("--out", default=None, help="run folder outside signoff (default build/model/CORNER)")
     ap.add_argument("--params", default=None, help="a characterised corner to reuse instead of simulating")
     ap.add_argument("--symbols", type=int, default=SYMBOLS)
-    ap.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time while characterising")
     ap.add_argument("--sweep-skew", default=None, metavar="TABLE",
                     help="only sweep the neighbour skew over half a UI either way and write the table")
     args = ap.parse_args(argv)
-    if args.workers < 1:
-        ap.error(f"--workers {args.workers} leaves no ngspice run")
     began = time.time()
     clock = Clock()
 
@@ -138,7 +135,7 @@ def main(argv=None):
             params = setup.load(params_path)
             print(f"characterised corner read from {args.params}, no block simulated")
         else:
-            params = characterise(run, workers=args.workers)
+            params = characterise(run)
             params_path = setup.save(params, run.folder / PARAMS)
         clock.lap("characterisation")
         if args.sweep_skew:
