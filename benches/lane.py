@@ -52,6 +52,9 @@ MAX_STEP = 2e-12
 # are no closer by then, so an .ic on the strobe receiver's mean would not let LEAD shrink.
 CHUNKS = 2
 LEAD = 2.5e-9
+# Neighbouring chunks must agree this closely from their cut on
+EDGE_AGREEMENT = 0.5e-12
+LEVEL_AGREEMENT = 0.5e-3
 NEIGHBOUR_SEED = 7
 KNOT_TOLERANCE = 0.02
 SKEW_WINDOW = 60e-12
@@ -393,21 +396,45 @@ def stitch(chunks, cuts):
     return out
 
 
-def handover(before, after, cut, vdd, capture):
-    """Clock edges and decisions of two chunks around their cut, which must agree.
+def handover(before, after, cut, vdd):
+    """Largest clock-edge shift (s) and input and tap differences (V) of two chunks,
+    from their cut to the end of the earlier one."""
+    end = before["time"][-1]
+    reach = STROBE_PERIOD / 4
+    if not (after["time"][0] < cut < end - reach):
+        raise measure.MeasureError(f"the chunks do not overlap past the cut at {cut * 1e12:.0f} ps")
 
-    Returns the largest edge shift (s), the largest differences of the input
-    and of a ladder tap (V) and the count of comparator words that differ,
-    over three strobe cycles before the cut and one after.
-    """
+    # Every edge of either chunk needs one of the other within a quarter cycle
+    shift = 0.0
+    for clock in ("v(ck_even)", "v(ck_odd)"):
+        first = waves.crossings(before["time"], before[clock], vdd / 2, rising=True)
+        second = waves.crossings(after["time"], after[clock], vdd / 2, rising=True)
+        own = [edges[(edges > cut) & (edges < end - reach)] for edges in (first, second)]
+        if own[0].size == 0 or own[1].size == 0:
+            raise measure.MeasureError(f"no {clock} edges in one chunk from the cut at {cut * 1e12:.0f} ps")
+        for edges, other in ((own[0], second), (own[1], first)):
+            apart = np.abs(other[np.argmin(np.abs(other[None, :] - edges[:, None]), axis=1)] - edges)
+            if np.any(apart > reach):
+                at = edges[np.argmax(apart)]
+                raise measure.MeasureError(f"a {clock} edge at {at * 1e12:.0f} ps is missing from one chunk")
+            shift = max(shift, float(np.max(apart)))
+
+    # Input and taps on the time points of both chunks
+    grid = np.union1d(before["time"], after["time"])
+    grid = grid[(grid >= cut) & (grid <= end)]
+
+    def apart(name):
+        return float(np.max(np.abs(np.interp(grid, before["time"], before[name])
+                                   - np.interp(grid, after["time"], after[name]))))
+
+    return shift, apart("v(dq_rx)"), max(apart(f"v(xlane.t{k})") for k in range(7))
+
+
+def handover_words(before, after, cut, vdd, capture):
+    """Comparator words that two chunks decide differently over three strobe cycles before their cut and one after."""
     low, high = cut - 3 * STROBE_PERIOD, cut + STROBE_PERIOD
-    shift, words, inputs = 0.0, 0, 0.0
+    words = 0
     for clock, prefix in (("v(ck_even)", "qe"), ("v(ck_odd)", "qo")):
-        first = chunk_edges(before["time"], before, clock, vdd, low, high)
-        second = chunk_edges(after["time"], after, clock, vdd, low, high)
-        if first.size == 0 or first.size != second.size:
-            raise measure.MeasureError(f"chunks disagree on the {clock} edges around {cut * 1e12:.0f} ps")
-        shift = max(shift, float(np.max(np.abs(first - second))))
         names = [f"v({prefix}{k})" for k in range(7)]
         edges_a, early_a, late_a = decisions(before["time"], before, clock, names, vdd, capture)
         edges_b, early_b, late_b = decisions(after["time"], after, clock, names, vdd, capture)
@@ -418,13 +445,7 @@ def handover(before, after, cut, vdd, capture):
             if abs(edges_b[j] - at) > STROBE_PERIOD / 4:
                 raise measure.MeasureError(f"no edge of the next chunk near {at * 1e12:.0f} ps")
             words += int(np.any(early_a[k] != early_b[j]) or np.any(late_a[k] != late_b[j]))
-    grid = np.linspace(low, high, 200)
-
-    def apart(name):
-        return float(np.max(np.abs(np.interp(grid, before["time"], before[name])
-                                   - np.interp(grid, after["time"], after[name]))))
-
-    return shift, apart("v(dq_rx)"), max(apart(f"v(xlane.t{k})") for k in range(7)), words
+    return words
 
 
 def run_stats(log):
@@ -510,24 +531,30 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
         if even.size == 0 or not np.any(odd > even[0]):
             raise measure.MeasureError(f"no clock edges to cut chunk {k - 1} from chunk {k}")
         cut = (even[0] + odd[odd > even[0]][0]) / 2
-        shift, difference, tap_difference, count = handover(before, parts[k], cut, vdd, capture)
+        shift, difference, tap_difference = handover(before, parts[k], cut, vdd)
         shifts.append(shift)
         differences.append(difference)
         taps_apart.append(tap_difference)
-        words += count
+        words += handover_words(before, parts[k], cut, vdd, capture)
         cuts.append(cut)
     cuts.append(np.inf)
-    if words:
-        raise measure.MeasureError(f"{words} comparator words differ between neighbouring chunks "
-                                   "where they overlap, so a chunk did not start settled")
+    figures["chunks"] = len(plan)
+    if shifts:
+        figures["chunk_edge_shift_ps"] = max(shifts) * 1e12
+        figures["chunk_input_shift_mv"] = max(differences) * 1e3
+        figures["chunk_tap_shift_mv"] = max(taps_apart) * 1e3
+        apart = ", ".join(f"{name} = {figures[name]:.3f}" for name in
+                          ("chunk_edge_shift_ps", "chunk_input_shift_mv", "chunk_tap_shift_mv"))
+        if words:
+            raise measure.MeasureError(f"{words} comparator words differ between neighbouring chunks "
+                                       f"where they overlap, so a chunk did not start settled ({apart})")
+        if max(shifts) > EDGE_AGREEMENT or max(differences + taps_apart) > LEVEL_AGREEMENT:
+            raise measure.MeasureError(f"the chunks differ from the cut on ({apart}), against "
+                                       f"{EDGE_AGREEMENT * 1e12:.1f} ps and {LEVEL_AGREEMENT * 1e3:.1f} mV")
     wave = stitch(parts, cuts)
     t = wave["time"]
     if t[-1] < t_stop - 2e-12:
         raise measure.MeasureError(f"simulation stopped at {t[-1]:.3e} s, before {t_stop:.3e} s")
-    figures["chunks"] = len(plan)
-    figures["chunk_edge_shift_ps"] = max(shifts, default=0.0) * 1e12
-    figures["chunk_input_shift_mv"] = max(differences, default=0.0) * 1e3
-    figures["chunk_tap_shift_mv"] = max(taps_apart, default=0.0) * 1e3
     simulated = sum(part["stop"] - part["start"] * CK_PERIOD for part in plan)
     stats = [run_stats(log) for log in logs]
     for key in ("timepoints", "rejected", "iterations"):

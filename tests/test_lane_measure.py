@@ -356,3 +356,89 @@ def test_agreement_hands_the_pattern_to_the_model(tmp_path, monkeypatch):
         (tmp_path / "pattern.json").write_text(json.dumps(dict(pattern, **change)))
         with pytest.raises(m.MeasureError):
             bench.agreement({}, {}, {"eye_mv": 35.0}, tmp_path)
+
+
+# Chunk handover: clocks, input and taps from the cut to the end of the earlier chunk
+
+def chunk_wave(start, stop, even_shift=0.0, odd_shift=0.0, dq=0.2, taps=None, skip=None):
+    """Clocks with rising edges every 250 ps (odd 125 ps after even), a flat input and flat taps."""
+    t = np.arange(start, stop, 1e-12)
+    wave = {"time": t}
+    for name, shift in (("v(ck_even)", even_shift), ("v(ck_odd)", odd_shift + 125e-12)):
+        knots, volts = [start], [0.0]
+        for edge in np.arange(0, stop, 250e-12) + shift:
+            if edge - 5e-12 <= start or (skip is not None and abs(edge - skip) < 1e-12):
+                continue
+            knots += [edge - 5e-12, edge + 5e-12, edge + 100e-12, edge + 110e-12]
+            volts += [0.0, 0.7, 0.7, 0.0]
+        wave[name] = np.interp(t, knots, volts)
+    wave["v(dq_rx)"] = np.full(t.size, dq) if np.isscalar(dq) else dq(t)
+    for k in range(7):
+        level = 0.05 * (k + 1) if taps is None else taps(k, t)
+        wave[f"v(xlane.t{k})"] = np.broadcast_to(level, t.shape).astype(float)
+    return wave
+
+
+CUT = 2062.5e-12
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_handover_reports_a_shift_at_its_size_whatever_its_sign(sign):
+    bench = lane_bench()
+    before = chunk_wave(0, 3e-9)
+    after = chunk_wave(1e-9, 5e-9, odd_shift=sign * 0.3e-12, dq=0.2 + sign * 0.4e-3,
+                       taps=lambda k, t: 0.05 * (k + 1) + (sign * 0.7e-3 if k == 4 else 0.0))
+    shift, dq, tap = bench.handover(before, after, CUT, 0.7)
+    assert shift == pytest.approx(0.3e-12, abs=0.02e-12)
+    assert dq == pytest.approx(0.4e-3, rel=1e-6)
+    assert tap == pytest.approx(0.7e-3, rel=1e-6)
+    # the same with the chunks' roles swapped
+    shift, dq, tap = bench.handover(chunk_wave(0, 3e-9, even_shift=sign * 0.8e-12), chunk_wave(1e-9, 5e-9), CUT, 0.7)
+    assert shift == pytest.approx(0.8e-12, abs=0.02e-12)
+    assert dq == 0.0 and tap == 0.0
+
+
+def test_handover_ignores_differences_before_the_cut_and_counts_those_after():
+    bench = lane_bench()
+    before = chunk_wave(0, 3e-9)
+
+    def settling(t):
+        return 0.2 - 2e-3 * (t < CUT - 10e-12)
+
+    early = chunk_wave(1e-9, 5e-9, dq=settling, even_shift=0.0)
+    shift, dq, tap = bench.handover(before, early, CUT, 0.7)
+    assert shift == 0.0 and dq == pytest.approx(0.0, abs=1e-12) and tap == 0.0
+
+    def late(t):
+        return 0.2 + 1e-3 * ((t > 2.5e-9) & (t < 2.6e-9))
+
+    shift, dq, tap = bench.handover(before, chunk_wave(1e-9, 5e-9, dq=late), CUT, 0.7)
+    assert dq == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_handover_edge_shift_before_the_cut_is_ignored():
+    bench = lane_bench()
+    before = chunk_wave(0, 3e-9)
+    after = chunk_wave(1e-9, 5e-9)
+    # the later chunk's even edge at 2.0 ns lies before the cut, 3 ps late
+    after["v(ck_even)"] = np.interp(after["time"] - 3e-12 * (after["time"] < CUT), after["time"],
+                                    after["v(ck_even)"])
+    shift, _, _ = bench.handover(before, after, CUT, 0.7)
+    assert shift == 0.0
+
+
+@pytest.mark.parametrize("missing_in", ["before", "after"])
+def test_handover_fails_on_an_edge_missing_from_one_chunk(missing_in):
+    bench = lane_bench()
+    waves = {"before": chunk_wave(0, 3e-9), "after": chunk_wave(1e-9, 5e-9)}
+    waves[missing_in] = chunk_wave(*((0, 3e-9) if missing_in == "before" else (1e-9, 5e-9)), skip=2.5e-9)
+    with pytest.raises(m.MeasureError):
+        bench.handover(waves["before"], waves["after"], CUT, 0.7)
+
+
+def test_handover_fails_without_an_overlap_past_the_cut():
+    bench = lane_bench()
+    with pytest.raises(m.MeasureError):
+        bench.handover(chunk_wave(0, 2.1e-9), chunk_wave(1e-9, 5e-9), CUT, 0.7)
+    with pytest.raises(m.MeasureError):
+        bench.handover(chunk_wave(0, 3e-9), chunk_wave(2.2e-9, 5e-9), CUT, 0.7)
