@@ -45,13 +45,13 @@ WORDS = 9
 IDLE_CYCLES = 6
 TAIL = 0.8e-9
 MAX_STEP = 2e-12
-# The transient runs as CHUNKS pieces side by side. Each gets LEAD of real symbols before its
-# first own one, because the ADC clocks come within 0.5 ps of their final edges only about
-# 2.5 ns after the strobe starts, following the strobe's average at the pad through its channel
-# copy. The input (the channel's slow tail) and the taps (their recovery from the supply ramp)
-# are no closer by then, so an .ic on the strobe receiver's mean would not let LEAD shrink.
-CHUNKS = 2
-LEAD = 2.5e-9
+# The transient runs as one chunk. With more, each gets LEAD of real symbols before its first own
+# one, and a later chunk starts with its ladder taps about 8 mV low at ss, pulled by the supply ramp
+# and back with a time constant of about 5 ns. Its clocks and input settle within about 4.5 ns, but
+# the taps need 9 ns to hold the handover within 0.5 mV, which costs half as much CPU time again as
+# one chunk.
+CHUNKS = 1
+LEAD = 9e-9
 # Neighbouring chunks must agree this closely from their cut on
 EDGE_AGREEMENT = 0.5e-12
 LEVEL_AGREEMENT = 0.5e-3

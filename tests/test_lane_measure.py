@@ -315,7 +315,8 @@ def test_chunk_plan_shares_the_checked_symbols():
     assert [p["first"] for p in parts] == [0, 80]
     for part, settled in zip(parts, (bench.PREAMBLE, 80)):
         lead = t_first + settled * UI - bench.T0 - part["start"] * bench.CK_PERIOD
-        assert bench.LEAD <= lead < bench.LEAD + bench.CK_PERIOD
+        assert bench.LEAD <= lead < bench.LEAD + bench.CK_PERIOD or (part["start"] == 0 and lead < bench.LEAD)
+    assert parts[1]["start"] > 0
     assert parts[-1]["stop"] == whole[0]["stop"]
     with pytest.raises(m.MeasureError):
         bench.chunk_plan(144, t_first, 0)
