@@ -287,7 +287,7 @@ At ss (`/work/runs/lead/ss_mean20` against the CI run's lane at ss) one word mov
 The mean's `.ic` bought about 0.3 ns. The strobe source sits at 0 V until `T0` and the pad stays low until the first edge has crossed the channel copy, so the mean loses half its value before then (80 mV at 0.5 ns in a deck of the strobe path alone at tt). The pad's own average then sets the edges, 3 mV short of its final value 2.5 ns into a chunk and 1 mV short at 3.5 ns. Setting every node of the strobe's line to that average as well gave nothing more, because the source at 0 V discharges the line and the inductor currents start from zero. The input and the taps settle no sooner than the clocks, so `LEAD` stays at 2.5 ns with no `.ic` on the mean. A shorter lead would need the taps to start recovered and a reference run of one chunk to judge the decisions against.
 
 ## Lane's later chunk started unsettled at ss
-The lane's transient ran as two chunks side by side, the later one starting 2.5 ns before its first own symbol, and the bench only held the two to the same comparator words around the cut. The bench now also measures how far the chunks' ADC clock edges (`ck_even`, `ck_odd`), ADC input (`dq_rx`) and ladder taps differ from the cut to the end of the earlier chunk, and fails beyond 0.5 ps or 0.5 mV. Measured again that way (`--reuse` at 2ba0eb7), the two-chunk ss run below reads 1.76 ps, 1.64 mV and 1.49 mV, so it fails. The earlier figures of 5.93 ps, 4.68 mV and 2.11 mV came from a window that began three strobe cycles before the cut.
+The lane's transient ran as two chunks side by side, the later one starting 2.5 ns before its first own symbol, and the bench only held the two to the same comparator words around the cut. The bench now also measures how far the chunks' ADC clock edges (`ck_even`, `ck_odd`), ADC input (`dq_rx`) and ladder taps differ from the cut to the end of the earlier chunk, and fails beyond 0.5 ps or 0.5 mV. Measured again that way (`--reuse --chunks 2` at 2ba0eb7 with the lead at 2.5 ns), the two-chunk ss run below reads 1.76 ps, 1.64 mV and 1.49 mV, so it fails. The earlier figures of 5.93 ps, 4.68 mV and 2.11 mV came from a window that began three strobe cycles before the cut.
 
 Set against the one-chunk run below (schematic, ss), the later chunk's clocks stayed within 0.5 ps of it from about 4 ns after the chunk started and its input within 0.5 mV from 4.5 ns, but its taps only from 9.0 ns. The taps start at the ladder's operating point, which is within 0.1 mV of where the running lane settles. The supply ramp then pulls the upper taps down by up to 12 mV, and 2 ns later all seven lie 0.6 to 2.9 mV low together and come back with a time constant of about 5 ns. Setting more nodes by `.ic` does not help, because the taps already start where they should. The one-chunk lane sees the same ramp, and its taps are still about 1 mV low at its first checked symbol at ss.
 
@@ -306,6 +306,14 @@ The three runs below share the ss corner characterised by the first, with the sa
 | Transient CPU (s) | 431 | 461 | 646 |
 | Transient wall (s) | 431 | 231 | 362 |
 
-With the 2.5 ns lead, two words of the even ADC moved, each in both reads and with the same level. T2 at symbol 62 (`1100000` against `1110000`, in the first chunk, which starts 2.5 ns later than one chunk) had its input 0.88 and 0.74 mV below its tap, and T4 at symbol 118 (`1111000` against `1111100`, in the second chunk) 3.54 and 3.12 mV below. The taps here are read from the waveforms at the sampling instant, and the comparator's threshold adds its offset left after trim. Both eyes moved by more than 0.3 mV. With the 9 ns lead every word and bit is that of one chunk, and both eyes lie within 0.02 mV of it, because the first chunk then starts at the first idle cycle as one chunk does.
+With the 2.5 ns lead, two words of the even ADC moved, each in both reads and with the same level. T2 at symbol 62 (`1100000` against `1110000`, in the first chunk, which starts 2.5 ns later than one chunk) had its input 0.88 mV (one chunk) and 0.74 mV (two chunks) below its tap, and T4 at symbol 118 (`1111000` against `1111100`, in the second chunk) 3.54 and 3.12 mV below. The taps here are read from the waveforms at the sampling instant, and the comparator's threshold adds its offset left after trim. Both eyes moved by more than 0.3 mV. With the 9 ns lead every word and bit is that of one chunk, and both eyes lie within 0.02 mV of it, because the first chunk then starts at the first idle cycle as one chunk does.
 
-The lane now runs as one chunk (`CHUNKS = 1`), and `--chunks 2` runs with a 9 ns lead. Settled chunks cost 50 % more CPU time than one chunk, and CI's two-core run is bound by CPU time. Scaled to the 1,000 to 1,300 CPU s that each lane's transient takes on the CI host, one chunk saves about 6 % against the old two chunks (about 4 CPU minutes over three lanes), and two settled chunks would add about 23 CPU minutes to the old ones. On eight cores the price is wall time. One chunk takes 1.9 times the wall time of the old two chunks on this host, which would make each lane about 8 minutes longer on the CI host (its two chunks took 564 s of wall time at tt). Two settled chunks would take 1.6 times as long. If the taps started recovered from the ramp (not tried, for example with the ladder's supply up before the others), a 4.5 ns lead would do, and two chunks would still simulate about 27 % longer than one.
+Two chunks with the 9 ns lead held at tt and ff as well. Each corner was characterised by the two-chunk run (4089f61, `python benches/lane.py --corner tt --chunks 2`, the tt characterisation held to two ngspice runs at a time), and one chunk then ran on the same corner and codes (`python benches/lane.py --corner tt --params link_params.json`). Other designers' runs shared the host, so CPU times compare only within a corner.
+
+| Corner | Differences from the cut (two chunks) | Words equal | Eye even / odd, one chunk (mV) | Eye even / odd, two chunks (mV) | Transient CPU, one / two (s) | Transient wall, one / two (s) |
+|---|---|---|---|---|---|---|
+| ss | 0.011 ps, 0.075 mV, 0.261 mV | 256 of 256 | 37.993 / 36.762 | 38.013 / 36.772 | 431 / 646 | 431 / 362 |
+| tt | 0.011 ps, 0.034 mV, 0.173 mV | 256 of 256 | 38.739 / 39.727 | 38.749 / 39.750 | 500 / 755 | 500 / 427 |
+| ff | 0.070 ps, 0.054 mV, 0.086 mV | 256 of 256 | 40.827 / 41.457 | 40.838 / 41.484 | 510 / 759 | 510 / 426 |
+
+The lane now runs as one chunk (`CHUNKS = 1`), and `--chunks 2` runs with a 9 ns lead. Settled chunks cost 50 % more CPU time than one chunk at every corner, and CI's two-core run is bound by CPU time. Scaled to the 1,000 to 1,300 CPU s that each lane's transient takes on the CI host, one chunk saves about 6 % against the old two chunks (about 4 CPU minutes over three lanes), and two settled chunks would add about 23 CPU minutes to the old ones. On eight cores the price is wall time. One chunk took 1.9 times the wall time of the old two chunks at ss, which would make each lane about 8 minutes longer on the CI host (its two chunks took 564 s of wall time at tt). Two settled chunks took 1.6 times as long, and 0.84 times the wall time of one chunk at every corner. If the taps started recovered from the ramp (not tried, the ladder shares `vdd_rx` with both ADCs and the termination), a 4.5 ns lead would do, and two chunks would still simulate about 27 % longer than one.
