@@ -448,6 +448,20 @@ def handover_words(before, after, cut, vdd, capture):
     return words
 
 
+def handover_figures(shifts, differences, taps_apart, words):
+    """Worst clock shift (ps), input and tap differences (mV) over every cut, which must agree."""
+    figures = {"chunk_edge_shift_ps": max(shifts) * 1e12, "chunk_input_shift_mv": max(differences) * 1e3,
+               "chunk_tap_shift_mv": max(taps_apart) * 1e3}
+    apart = ", ".join(f"{name} = {value:.3f}" for name, value in figures.items())
+    if words:
+        raise measure.MeasureError(f"{words} comparator words differ between neighbouring chunks "
+                                   f"where they overlap, so a chunk did not start settled ({apart})")
+    if max(shifts) > EDGE_AGREEMENT or max(differences + taps_apart) > LEVEL_AGREEMENT:
+        raise measure.MeasureError(f"the chunks differ from the cut on ({apart}), against "
+                                   f"{EDGE_AGREEMENT * 1e12:.1f} ps and {LEVEL_AGREEMENT * 1e3:.1f} mV")
+    return figures
+
+
 def run_stats(log):
     """Time points, rejected points and Newton iterations of a run, from its rusage."""
     found = {}
@@ -540,17 +554,7 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
     cuts.append(np.inf)
     figures["chunks"] = len(plan)
     if shifts:
-        figures["chunk_edge_shift_ps"] = max(shifts) * 1e12
-        figures["chunk_input_shift_mv"] = max(differences) * 1e3
-        figures["chunk_tap_shift_mv"] = max(taps_apart) * 1e3
-        apart = ", ".join(f"{name} = {figures[name]:.3f}" for name in
-                          ("chunk_edge_shift_ps", "chunk_input_shift_mv", "chunk_tap_shift_mv"))
-        if words:
-            raise measure.MeasureError(f"{words} comparator words differ between neighbouring chunks "
-                                       f"where they overlap, so a chunk did not start settled ({apart})")
-        if max(shifts) > EDGE_AGREEMENT or max(differences + taps_apart) > LEVEL_AGREEMENT:
-            raise measure.MeasureError(f"the chunks differ from the cut on ({apart}), against "
-                                       f"{EDGE_AGREEMENT * 1e12:.1f} ps and {LEVEL_AGREEMENT * 1e3:.1f} mV")
+        figures.update(handover_figures(shifts, differences, taps_apart, words))
     wave = stitch(parts, cuts)
     t = wave["time"]
     if t[-1] < t_stop - 2e-12:

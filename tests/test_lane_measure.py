@@ -443,3 +443,19 @@ def test_handover_fails_without_an_overlap_past_the_cut():
         bench.handover(chunk_wave(0, 2.1e-9), chunk_wave(1e-9, 5e-9), CUT, 0.7)
     with pytest.raises(m.MeasureError):
         bench.handover(chunk_wave(0, 3e-9), chunk_wave(2.2e-9, 5e-9), CUT, 0.7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_handover_figures_take_the_worst_cut_and_hold_the_limits(order):
+    bench = lane_bench()
+    figures = bench.handover_figures([0.1e-12, 0.45e-12][::order], [0.2e-3, 0.4e-3][::order],
+                                     [0.48e-3, 0.3e-3][::order], 0)
+    assert figures == pytest.approx({"chunk_edge_shift_ps": 0.45, "chunk_input_shift_mv": 0.4,
+                                     "chunk_tap_shift_mv": 0.48})
+    for shifts, differences, taps in (([0.1e-12, 0.6e-12], [0.1e-3] * 2, [0.1e-3] * 2),
+                                      ([0.1e-12] * 2, [0.1e-3, 0.6e-3], [0.1e-3] * 2),
+                                      ([0.1e-12] * 2, [0.1e-3] * 2, [0.6e-3, 0.1e-3])):
+        with pytest.raises(m.MeasureError):
+            bench.handover_figures(shifts[::order], differences[::order], taps[::order], 0)
+    with pytest.raises(m.MeasureError):
+        bench.handover_figures([0.1e-12], [0.1e-3], [0.1e-3], 1)
