@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
 added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11 and
-M12 are covered here. P1 is a change made for the CPU time of CI rather than a review finding.
+M12 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
+for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
 of ``signoff/pending``.
@@ -240,8 +241,8 @@ of ``signoff/pending``.
      - The neighbour is another of our DQs: its own symbols through the same FIR into an
        identical driver's impedance, edges of our driver and each transition crossing when
        our driver would, plus a skew, into a pad and the odt's impedance. ``link`` trains and
-       estimates at the worst skew within the byte's ±15 ps, and the transistor lane runs the
-       aligned case.
+       estimates at the worst skew within the byte's ±15 ps, and the lane trains and runs its
+       transistor transient at the worst skew that a short search on its own corner's model finds.
      - ``link`` prints ``skew_ps`` and ``ber_log10`` there at every corner (``model_ber`` at ss).
        ``make skew CORNER=ss`` writes the estimate against skew over ±0.5 UI to
        ``doc/skew_ss.md``. Model tests of the neighbour's timing, amplitude and edge shape, and of
@@ -262,10 +263,67 @@ of ``signoff/pending``.
        instead of 682 there) only repeated one decoder, while CI did not fit two cores.
      - minor
      - One ``tx_phases`` beside the serialisers decodes ``open``, ``shut`` and ``idle`` for all six,
-       with devices six times the old ones and a 1.7 fF route estimate on each shared net. Its
-       NAND pull-ups have 23 fins rather than 24, so a window still shuts 1 to 3 ps before the
-       next one opens at every corner. A bench with fewer serialisers loads the decoder with the
-       gates of the missing ones.
+       with devices six times the old ones and a route of six RC sections on each shared net.
+       A window shuts before the next one opens at every corner (see N4). A bench with fewer
+       serialisers loads the decoder with the gates of the missing ones.
      - ``ser4to1`` bench, rows ``ser4to1_handoff``, ``ser4to1_idle`` and ``ser4to1_window_gap``
        (``window_gap_min_ps``, with ``window_gap_max_ps`` printed), and ``driver`` bench, rows
        ``tx_crossing_spread``, ``tx_transitions`` and ``tx_level_error``, at every corner.
+   * - N1
+     - The lane's later transient chunk started 2.5 ns before its first own symbol, and at ss its
+       clocks, input and taps were still 5.93 ps, 4.68 mV and 2.11 mV off the earlier chunk's
+       around the cut. Nothing limited these differences.
+     - major
+     - The lane runs as one chunk. With two or more chunks (``--chunks``) each starts 9 ns early,
+       and the bench fails when, from the cut on, the chunks' ADC clocks differ by more than
+       0.5 ps or the ADC input or a tap by more than 0.5 mV. The taps' recovery from the supply
+       ramp, about 5 ns at ss, sets that lead.
+     - One chunk against two at ss, tt and ff on the same corner and codes, in
+       ``doc/failures.md`` ("Lane's later chunk started unsettled at ss"). The handover tests of
+       ``tests/test_lane_measure.py``.
+   * - N2
+     - With mismatch seed 5 the characterisation at ss stopped in the aperture search, because
+       the odd T5 comparator decided 1.2 ps after the end of the search window, which is measured
+       from the clock's source edge, 36.5 ps ahead of the comparators' clock pin at ss.
+     - major
+     - The aperture window moves 16 ps later (8 to 72 ps) with the same grid and three runs. The
+       mismatch seed is a parameter of the characterisation and of the lane (``--seed``).
+     - ``make seeds CORNER=ss`` writes ``doc/seeds_ss.md``, the lane's characterisation and
+       training at seeds 1 to 8. ``tests/test_aperture_search.py``.
+   * - N3
+     - ``ber_log10_ideal`` was centred on the characterisation's driver codes while ``ber_log10``
+       used the trained ones, so the gap between them could not be put on the centring alone.
+     - major
+     - The link bench trains first and centres the reference on the trained ``pu``, ``pd`` and
+       FIR codes at the worst skew. It prints both pairs of driver codes.
+     - ``link`` at ss (``ber_log10_ideal``, ``characterised_pu_code`` and ``reference_pu_code``
+       and their ``pd`` pairs).
+   * - N4
+     - ``ser4to1_window_gap`` compared like gates at half the supply. At the devices' thresholds
+       the NMOS of one window and the PMOS of the next conducted together for up to 12.5 ps at
+       ss.
+     - minor
+     - Each opening input of the decoder's NANDs comes through two inverters, so the next window
+       opens about 17 ps later. The row takes the shortest gap over all four gate pairs at the
+       thresholds, read from a gate sweep of the two devices at the corner.
+     - ``ser4to1`` bench, row ``ser4to1_window_gap`` at every corner. Known-answer tests of the
+       gap and threshold measurements in ``tests/test_tx_measure.py``.
+   * - N5
+     - The decoder's routes carried 1.7 fF and no resistance, though each 10 µm route has about
+       320 Ω.
+     - minor
+     - Each route is six RC sections at the flow's signal-wire figures, a serialiser tapped at the
+       end of each.
+     - ``ser4to1`` and ``driver`` rows at every corner, and the lane.
+   * - N6
+     - The logic bench's committed tt figures were not tied to the wire variant or the kit, so a
+       doubled-load run would train around single-load figures.
+     - minor
+     - The wire variant and digests of the kit's model card, OSDI model and cell netlists join
+       the hashed sources.
+     - ``tests/test_logic_bench.py`` (another wire variant and a changed kit file are refused).
+   * - N7
+     - Failure notes and the skew table named local run folders.
+     - minor
+     - Runs are named by commit and command.
+     - The documents themselves. ``make skew`` writes no folder into its table.
