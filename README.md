@@ -13,9 +13,9 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes and the comparators' mismatch: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.4 to 41.8 mV at the apertures, and the model's eye on the same symbols within 4.9 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 5e-10 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 1e-11 with the reference centring, against the specification's 1e-12. The OpenROAD flow is not built yet.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 35.3 to 39.8 mV at the apertures, and the model's eye on the same symbols within 4.0 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 2e-10 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 3e-11 with the reference centring on the same driver, against the specification's 1e-12. The OpenROAD flow is not built yet.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit d486225 on a clean clone with eight cores, described under "Sign-off run" below.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit 6a7c2bb on a clean clone with eight cores, described under "Sign-off run" below.
 
 ### Rows of the specification
 
@@ -23,8 +23,8 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 |---|---|---|---|---|---|---|
 | `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, CI run | met |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, CI run | met |
-| `energy` | at most 0.9 pJ/bit | 0.304 pJ/bit | 0.270 pJ/bit | 0.340 pJ/bit | schematic, CI run (the row is judged at tt) | met |
-| `eye_agreement` | within 20 % | 3.8 % | 4.9 % | 2.2 % | model against schematic, CI run | met |
+| `energy` | at most 0.9 pJ/bit | 0.305 pJ/bit | 0.271 pJ/bit | 0.342 pJ/bit | schematic, CI run (the row is judged at tt) | met |
+| `eye_agreement` | within 20 % | 3.9 % | 4.0 % | 4.0 % | model against schematic, CI run | met |
 | `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
@@ -34,14 +34,14 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 | `delay_step` | at most 4 ps | 2.64 ps | 3.38 ps | 2.72 ps | schematic, `strobe`, seed 1, CI run | met |
 | `delay_monotonic` | at least 0 ps | 1.16 ps | 0.74 ps | 1.01 ps | schematic, `strobe`, seed 1, CI run | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
-| `model_ber` | log10 at most -12 at ss | | -9.29 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at +15 ps) | not met (pending) |
+| `model_ber` | log10 at most -12 at ss | | -9.63 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at +15 ps) | not met (pending) |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
 | `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the committed tt model, `logic`, CI run | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's rows `link_training_done` and `link_training_done_ss` hold training on the model to done at every corner. In the CI run it took 15,925 word clocks at tt, 12,047 at ss and 17,008 at ff in the `link` bench, where the neighbour sits at its worst skew, and 15,946, 15,814 and 17,175 in the `lane` bench, where it is aligned. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 4.72 mV.
+The project's row `link_training_done` holds the lane's own training on the model to done at every corner, and `link_training_done_ss` the `link` bench's at ss. Both train with the neighbour at the worst skew that the model of the corner finds within ±15 ps, +15 ps at every corner in the CI run. Training took 12,340 word clocks at tt, 14,501 at ss and 17,067 at ff in the `lane` bench, and 14,501 at ss in the `link` bench, which trains around its own characterisation of the same corner. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 4.72 mV.
 
-The estimate at ss is short for two reasons (model, `link` in the CI run). The estimate grows as the neighbour comes later, so +15 ps, the end of the byte's skew budget, is the worst skew at every corner, and the residual ISI after the 3/15 FIR leaves a worst eye of 20.4 mV over 131,072 symbols at ss. Even the reference centring then gives only -10.92. The logic's centring leaves its data thresholds 0.46 to 3.1 mV from their eye centres at ss (up to 2.3 mV at tt and 4.1 mV at ff), which costs another 1.6 decades. At tt the estimate is -10.34 with the logic's codes and -11.47 with the reference centring, and at ff -10.12 and -12.25. The logic's centring is the part that moves most from run to run. The same corner gave -9.12 with a worst centring error of 2.9 mV in the CI run of e49209b, -8.72 with 4.3 mV in that of 706e463, after the comparators' unit devices were merged (which moved their characterised offsets by at most 0.25 mV at ss), and -9.29 with 3.1 mV now that one window decoder serves the six serialisers (which moved the transmitter's crossing delays by 0.34 to 0.66 ps). The split post-cursor FIR and a finer trim near the trained point are the next steps. The attempts so far are in `doc/failures.md`.
+The estimate at ss is short for two reasons (model, `link` in the CI run). The estimate grows as the neighbour comes later, so +15 ps, the end of the byte's skew budget, is the worst skew at every corner, and the residual ISI after the 3/15 FIR leaves a worst eye of 20.9 mV over 131,072 symbols at ss. The reference centring, now on the same driver and FIR codes that the logic trained (pull-up 25 and pull-down 23 against the characterisation's 24 and 22), then gives only -10.54. The logic's centring leaves its data thresholds 0.88 to 2.90 mV from their eye centres at ss, which costs the other 0.91 decade. At tt the estimate is -9.86 with the logic's codes and -11.39 with the reference centring, with thresholds up to 4.11 mV off, and at ff -10.73 and -12.67 with up to 3.54 mV (model, `make estimates` on commit 6a7c2bb, `doc/estimates.md`). The logic's centring is the part that moves most from run to run. The same corner gave -9.12 with a worst centring error of 2.9 mV in the CI run of e49209b, -8.72 with 4.3 mV in that of 706e463 and -9.29 with 3.1 mV in that of d486225, when the reference stood on the characterisation's driver codes. The split post-cursor FIR and a finer trim near the trained point are the next steps. The attempts so far are in `doc/failures.md`.
 
 ### Lane runs
 
@@ -49,11 +49,11 @@ Schematic, CI run. The model eye is the model of the same corner on the lane's o
 
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 38.6 / 40.1 mV | 0.52 / 0.50 UI | 26 | 40.1 mV | 2.51 | 0.304 pJ/bit |
-| ss | 0 | 38.3 / 36.4 mV | 0.51 / 0.51 UI | 50 | 38.2 mV | 2.27 | 0.270 pJ/bit |
-| ff | 0 | 40.9 / 41.8 mV | 0.54 / 0.51 UI | 54 | 41.8 mV | 2.56 | 0.340 pJ/bit |
+| tt | 0 | 37.4 / 37.7 mV | 0.51 / 0.48 UI | 35 | 38.9 mV | 1.42 | 0.305 pJ/bit |
+| ss | 0 | 35.3 / 37.2 mV | 0.48 / 0.50 UI | 9 | 36.8 mV | 1.36 | 0.271 pJ/bit |
+| ff | 0 | 39.5 / 39.8 mV | 0.52 / 0.49 UI | 62 | 41.1 mV | 1.49 | 0.342 pJ/bit |
 
-The CPU time a bit counts both transient chunks (23.9 ns simulated for 144 symbol times) while eight benches shared eight cores.
+The transient is one piece of 22.45 ns for 144 symbol times, and its CPU time a bit was read while eight benches shared eight cores. The neighbour sat at +15 ps at every corner, and the skew measured between the two pads' crossings read 14.4 ps at tt, 13.1 ps at ss and 15.3 ps at ff (see `doc/failures.md`, "Lane's neighbour short of its skew at ss").
 
 ### Block rows
 
@@ -66,11 +66,11 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 | `comparator_trim_step` | at most 4 mV | 2.90 mV | 3.62 mV | 3.21 mV | `strongarm` |
 | `comparator_capture_hold` | at least 0 ps | 7.0 ps | 11.7 ps | 2.5 ps | `strongarm` |
 | `comparator_capture_setup` | at least 0 ps | 153 ps | 115 ps | 179 ps | `strongarm` |
-| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.65 ps | 2.33 ps | 3.82 ps | `driver` |
-| `tx_level_error` | at most 5 mV | 2.93 mV | 2.82 mV | 3.69 mV | `driver` |
+| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.25 ps | 1.45 ps | 3.07 ps | `driver` |
+| `tx_level_error` | at most 5 mV | 2.93 mV | 2.78 mV | 3.66 mV | `driver` |
 | `ser4to1_handoff` (kit flip-flops on ck0) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
-| `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.90 mV | 0.10 mV | `ser4to1` |
-| `ser4to1_window_gap` (a window shuts before the next opens) | at least 0 ps | 1.79 ps | 2.24 ps | 1.62 ps | `ser4to1` |
+| `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.97 mV | 0.10 mV | `ser4to1` |
+| `ser4to1_window_gap` (every gate of a window off before any gate of the next turns on, at the devices' thresholds) | at least 0 ps | 7.08 ps | 2.88 ps | 7.12 ps | `ser4to1` |
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.36 % | 0.28 % | 0.29 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
@@ -86,7 +86,7 @@ Three planted faults come with the parts they test, and `signoff run` plants eac
 | `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done_ss`: the coarse reference centring finds no open eye (log10 -0.62 on 8,192 symbols), and training around the ss model ends in FAIL in state 5, the sweep |
 | `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench`: two of six cases fail |
 
-The ladder fault is judged at ss alone, so the fault stage runs one `link` bench rather than three. A fault in the layout waits for a layout.
+The ladder fault is judged at ss alone, where the `link` bench runs. A fault in the layout waits for a layout.
 
 ### Crossed corners
 
@@ -94,9 +94,9 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 ### Sign-off run
 
-The CI run (commit d486225, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 26.0 minutes. The unit tests (558 passed, one expected failure) ran beside the sign-off run. The spec check took 22.0 minutes and met 35 of its 40 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 3.3 minutes.
+The CI run (commit 6a7c2bb, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 15.7 minutes and 89.6 CPU minutes. The unit tests (604 passed, one expected failure) ran beside the sign-off run. The spec check took 13.2 minutes and met 35 of its 40 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 2.0 minutes. This host ran the same work in about half the CPU time of the hosts of the earlier runs below (the lane's one-chunk transient at ss took 431 CPU s here against 1,000 to 1,300 s for two chunks there), so CPU times compare only within one run.
 
-The same commit held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, the other six cores idle) also ended in SIGNOFF OPEN with the same items and all three faults caught, after 98.5 minutes, within CI's limit of 120. Its spec check took 90.4 minutes and its fault stage 7.3. All 704 figures that the benches printed, CPU times aside, were the same in both runs.
+TWO_CORE_RUN
 
 ### Cost
 
@@ -110,6 +110,8 @@ The same commit held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clon
 | CI run held to two cores, other simulations on four more cores | 706e463 | 2 | 133.4 min (spec check 122 min) | 262 min |
 | CI run | d486225 | 8 | 26.0 min (spec check 22.0, faults 3.3) | 178 min |
 | CI run held to two cores | d486225 | 2 | 98.5 min (spec check 90.4, faults 7.3) | 196 min |
+| CI run, `link` at ss alone, the lane in one chunk at the worst skew | 6a7c2bb | 8 | 15.7 min (spec check 13.2, faults 2.0) | 89.6 min |
+TWO_CORE_ROW
 
 The aim is 30 minutes on eight cores and 100 minutes on two, and both are met, the second with 1.5 minutes to spare. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from run to run on this machine. Every bench that the branch run of 743f9cb and the run of d486225 share took 10 to 20 % less CPU time in the later run (the lanes' transients 870 to 979 against 1,011 to 1,105 s). Most benches then took more CPU time on two cores than on eight, up to 60 % more (`duty` 110 to 117 against 70 to 73 s, `link` characterisation 515 to 578 against 422 to 441 s), while the lanes' transients and `impedance` took about as much (the lanes 806 to 1,046 against 870 to 979 s). A two-core run on a busier host can therefore pass 100 minutes, with the 120-minute limit about 20 minutes away.
 
@@ -133,28 +135,30 @@ A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T
 
 `benches/lane.py` is the sign-off bench `lane`. It starts as the `link` bench does: it characterises every block at its corner, builds the link model and lets `pam_core` train itself around that model in Icarus (cocotb, `tests/logic/corner_training.py`). The trained codes (ZQ pull-up and pull-down, ladder base and span, the 14 comparator trims, strobe delay, `ck_odd` skew and strobe trim) then enter the transistor deck as static control inputs. If training ends in FAIL, the lane is not run and its rows fail for want of figures.
 
-The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner. The deck then holds the whole transistor lane, both channel instances and the neighbouring DQ. The neighbour is another of our DQs, aligned with the victim: its own PAM4 symbols go through the same FIR setting into the open-circuit levels of our driver, behind the driver's mean impedance and a pad, with every transition shaped by our driver's measured edge and crossing when our own driver would cross for that transition. Its far end carries a pad and the termination's impedance. The bench prints the measured skew between the two pads' crossings (`neighbour_skew_ps`). The comparators carry mismatch seed 1, the same per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) that the characterisation gave them, so the trained trims meet the offsets they were trained on. The other blocks stay nominal, as they are in the model. Each SR output carries the capture flip-flop's D pin capacitance, each ADC clock carries seven capture flip-flop clock pins beside its comparators, and the bench reads every SR output at both ends of the capture window. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
+The TX RTL (`rtl/tb/lane_tx_tb.sv`) writes the bits that the gearbox would launch. Each serialiser input is a PWL source with 20 ps edges behind 100 Ω, every edge at the kit flip-flop's clock-to-output delay after its `ck_tx[0]` edge, which the bench measures first at its own corner. The deck then holds the whole transistor lane, both channel instances and the neighbouring DQ. The neighbour is another of our DQs: its own PAM4 symbols go through the same FIR setting into the open-circuit levels of our driver, behind the driver's mean impedance and a pad, with every transition shaped by our driver's measured edge and crossing when our own driver would cross for that transition, plus a skew. Its far end carries a pad and the termination's impedance. Before training, a short search on the model of the corner (the coarse reference centring on 8,192 symbols, judged in 7.5 ps steps over the byte's ±15 ps and then halfway to the steps either side of the worst) finds the worst skew, which the bench prints (`neighbour_skew_target_ps`). Training and the transistor transient both run with the neighbour there, and the bench prints the skew it measures between the two pads' crossings (`neighbour_skew_ps`). The comparators carry mismatch seed 1 (`--seed` sets another), the same per-device draw (`eldwell/mismatch.py`, a hash of the seed and the hierarchical instance name into `delvtrand`) that the characterisation gave them, so the trained trims meet the offsets they were trained on. The other blocks stay nominal, as they are in the model. Each SR output carries the capture flip-flop's D pin capacitance, each ADC clock carries seven capture flip-flop clock pins beside its comparators, and the bench reads every SR output at both ends of the capture window. The ladder taps start at their DC values, and the bench measures the comparator's aperture delay at its corner before it reads any eye.
 
-The transient runs as two time chunks side by side, each with its own share of the checked symbols. A chunk ramps its supplies from zero and starts its ladder taps at their DC values 2.5 ns before its first own symbol (the first chunk 2.5 ns before the end of the preamble), because the ADC clocks need about that long to come within 0.5 ps of their final edges. They follow the strobe's average at the pad, which builds up through the strobe's channel copy from the strobe's first edge, so starting the strobe receiver's mean at its settled value does not let a chunk start later. The input and the taps settle no sooner, and some comparator decisions lie within 0.1 mV of their thresholds. The bench fails if the two chunks decide any comparator word differently where they overlap, and prints how far their clocks, input and taps still differ at the cut.
+The transient runs as one piece from the first idle cycle. It can be split into time chunks run side by side (`--chunks`), but a chunk that starts later must start 9 ns before its first own symbol, because the supply ramp at its start pulls the ladder taps down by up to 12 mV, and they recover with a time constant of about 5 ns at ss. With a chunk that settled, two chunks cost about 1.5 times the CPU time of one, so the lane runs one. With more than one chunk the bench fails when, from the cut on, the chunks' ADC clocks differ by more than 0.5 ps, or the ADC input or a tap by more than 0.5 mV, or a comparator word differs.
 
 After the transient the bench lines the symbol windows up with the ADC input waveform by correlation and decodes every comparator word as `therm_decode` does. It counts errors against the bits sent, after one alignment offset, and counts every sent bit that was not received as an error. It also prints the RX RTL checker's own count, each comparator's decisions that disagree with the ADC input at its aperture against its tap, the eye at the apertures, the supply power of each group of blocks and of the four transmit phases over the checked symbols, and its CPU seconds a simulated bit. Finally the model of the same corner is run on the lane's own symbols, neighbour and codes (`model/eye.py`), and its worst eye at the apertures is compared with the lane's (`eye_agreement_pct`).
 
 ## The error-rate estimate
 
-`benches/link.py` is the sign-off bench `link`. It characterises the corner (`model/characterise.py`, every block as transistors with the lane's loads, about 7 CPU minutes in three ngspice runs at a time), then works on the model alone. The neighbour in the model is the same other DQ as in the lane, with a skew between the two. Within the byte's skew budget of ±15 ps the bench looks for the skew that gives the highest estimate, with the reference centring found at zero skew, and trains `pam_core` in Icarus around the model with the neighbour at that skew. The estimate (`ber_log10`) then uses the logic's own codes, with the driver's levels taken at the trained impedance codes and FIR setting, and each data comparator's own trim step. It adds 2 mV rms of noise and 1.5 ps rms of jitter to every comparison over 131,072 symbols of PRBS31 with an independent PRBS31 on the neighbour.
+`benches/link.py` is the sign-off bench `link`, run at ss, where the specification takes the estimate. It characterises the corner (`model/characterise.py`, every block as transistors with the lane's loads, 4 to 9 CPU minutes depending on the host, in three ngspice runs at a time), then works on the model alone. The neighbour in the model is the same other DQ as in the lane, with a skew between the two. Within the byte's skew budget of ±15 ps the bench looks for the skew that gives the highest estimate, with the reference centring refined at zero skew, and trains `pam_core` in Icarus around the model with the neighbour at that skew. The estimate (`ber_log10`) then uses the logic's own codes, with the driver's levels taken at the trained impedance codes and FIR setting, and each data comparator's own trim step. It adds 2 mV rms of noise and 1.5 ps rms of jitter to every comparison over 131,072 symbols of PRBS31 with an independent PRBS31 on the neighbour.
 
-The bench prints beside it the estimate of the reference centring (`ber_log10_ideal`), which refines delay, skew, receiver trim and the data thresholds by the estimate over the whole pattern, the worst skew (`skew_ps`) and each data threshold's distance from the centre of its own eye (`centre_error_even1_mv` to `centre_error_odd5_mv`). `make skew CORNER=ss` sweeps the skew over half a unit interval either way and writes `doc/skew_ss.md`. When the coarse reference centring already gives an estimate worse than log10 -2 on 8,192 symbols (`reference_open = 0`), as with a ladder tap far off, the bench skips the refinement and the skew search and trains with the neighbour aligned.
+The bench prints beside it the estimate of the reference centring (`ber_log10_ideal`), the worst skew (`skew_ps`) and each data threshold's distance from the centre of its own eye (`centre_error_even1_mv` to `centre_error_odd5_mv`). The reference is centred on the same driver and FIR codes that the logic trained, at the same skew, and refines delay, skew, receiver trim and the data thresholds by the estimate over the whole pattern, so the gap between the two estimates is the logic's centring alone. Both pairs of driver codes are printed, the characterisation's and the trained. When the coarse reference centring already gives an estimate worse than log10 -2 on 8,192 symbols (`reference_open = 0`), as with a ladder tap far off, the bench skips the refinement and the skew search and trains with the neighbour aligned.
+
+Outside CI, `make estimates` runs the bench at tt and ff and writes `doc/estimates.md`, and `make skew CORNER=ss` sweeps the skew over half a unit interval either way and writes `doc/skew_ss.md`. `make seeds CORNER=ss` characterises and trains the lane at comparator mismatch seeds 1 to 8 and writes `doc/seeds_ss.md`.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine. The first characterises the typical corner, trains the logic on its model and runs the transistor lane with the trained codes (about 17 minutes on an otherwise idle machine with three free cores), and the second runs the unit tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first characterises the typical corner, trains the logic on its model and runs the transistor lane with the trained codes (about 10 minutes with three free cores on the host of the latest CI run, and up to twice that on slower hosts), and the second runs the unit tests and the whole sign-off.
 
 ```
 make lane
 make test
 ```
 
-`make test` is what `.ci/run` calls. It needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys and `signoff`, the project's sign-off command. The ASAP7 kit must sit under `$PDK_ROOT/asap7`. Python packages come from PyPI into `.venv`. `make bench B=strongarm CORNER=ss` runs one bench at one corner. The logic bench trains around the block figures of the typical corner committed in `tests/cases/logic/corner_tt.json`, and refuses them once a circuit, characterisation deck or model file that they were made from has changed. `make logic-params` characterises the corner again and writes them (about 7 CPU minutes).
+`make test` is what `.ci/run` calls. It needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys and `signoff`, the project's sign-off command. The ASAP7 kit must sit under `$PDK_ROOT/asap7`. Python packages come from PyPI into `.venv`. `make bench B=strongarm CORNER=ss` runs one bench at one corner. The logic bench trains around the block figures of the typical corner committed in `tests/cases/logic/corner_tt.json`, and refuses them once a circuit, characterisation deck, model file or kit file that they were made from has changed, or when the netlists carry another wire variant. `make logic-params` characterises the corner again and writes them (4 to 9 CPU minutes).
 
 `signoff run signoff/eldwell-pam.toml` runs every bench at every corner on the netlists that `make netlists` prepares, and judges each figure against the specification and the project's block rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row, cell and fault that is not met or not built yet, with its reason.
 

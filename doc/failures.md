@@ -353,3 +353,6 @@ Two chunks with the 9 ns lead held at tt and ff as well. Each corner was charact
 | ff | 0.070 ps, 0.054 mV, 0.086 mV | 256 of 256 | 40.827 / 41.457 | 40.838 / 41.484 | 510 / 759 | 510 / 426 |
 
 The lane now runs as one chunk (`CHUNKS = 1`), and `--chunks 2` runs with a 9 ns lead. Settled chunks cost 50 % more CPU time than one chunk at every corner, and CI's two-core run is bound by CPU time. Scaled to the 1,000 to 1,300 CPU s that each lane's transient takes on the CI host, one chunk saves about 6 % against the old two chunks (about 4 CPU minutes over three lanes), and two settled chunks would add about 23 CPU minutes to the old ones. On eight cores the price is wall time. One chunk took 1.9 times the wall time of the old two chunks at ss, which would make each lane about 8 minutes longer on the CI host (its two chunks took 564 s of wall time at tt). Two settled chunks took 1.6 times as long, and 0.84 times the wall time of one chunk at every corner. If the taps started recovered from the ramp (not tried, the ladder shares `vdd_rx` with both ADCs and the termination), a 4.5 ns lead would do, and two chunks would still simulate about 27 % longer than one.
+
+## Lane's neighbour short of its skew at ss
+With the neighbour placed 15 ps late, the `lane` bench measured the skew between the two pads' crossings at 14.4 ps at tt, 13.1 ps at ss and 15.3 ps at ff (schematic, the eight-core `.ci/run` of 6a7c2bb, 14 pairs of edges a corner where both lines step by two levels or more). Read edge by edge from the same waveforms, our own transistor driver crosses 1.4 ps earlier than the characterised crossing delays at tt, 1.0 ps later at ss and 3.1 ps earlier at ff, and the neighbour, a source placed by those delays through its pad, 1.9, 0.9 and 2.8 ps earlier than its target. At tt and ff the two errors cancel, and at ss they add. The model's crossing delays therefore sit within about 3 ps of the transistor driver's in the lane, and the neighbour of the transistor lane at ss stands about 2 ps short of the worst skew that the model found. On the transmitter of 3e1f577 the same measurement at ss read 15.07 ps, so the later window opening of `tx_phases` moved the driver's crossings against its characterisation more in the lane than in the characterisation deck. This is not mended yet. The eye agreement stays at 4.0 %, and the reference estimate at ss grows by about 0.035 decade a picosecond of skew near +15 ps (`doc/skew_ss.md`), so 2 ps are worth under a tenth of a decade.
