@@ -13,7 +13,7 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 35.3 to 39.8 mV at the apertures, and the model's eye on the same symbols within 4.0 %. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 2e-10 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 3e-11 with the reference centring on the same driver, against the specification's 1e-12. The OpenROAD flow is not built yet.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 35.3 to 39.8 mV at the apertures, and the model's eye on the same symbols within 4.0 %. At ss the lane's characterisation and training end in done at each of eight comparator mismatch seeds (`doc/seeds_ss.md`, `make seeds` on 6a7c2bb). The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 2e-10 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 3e-11 with the reference centring on the same driver, against the specification's 1e-12. The OpenROAD flow is not built yet.
 
 Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit 6a7c2bb on a clean clone with eight cores, described under "Sign-off run" below.
 
@@ -90,13 +90,13 @@ The ladder fault is judged at ss alone, where the `link` bench runs. A fault in 
 
 ### Crossed corners
 
-Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (schematic, `make crossed` on commit 846616e, results and causes in `doc/corners.md`). Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
+Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (schematic, `make crossed` on commit 846616e, results and causes in `doc/corners.md`), before the decoder's later window opening and RC routes, and not run again since. Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
 
 ### Sign-off run
 
-The CI run (commit 6a7c2bb, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 15.7 minutes and 89.6 CPU minutes. The unit tests (604 passed, one expected failure) ran beside the sign-off run. The spec check took 13.2 minutes and met 35 of its 40 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 2.0 minutes. This host ran the same work in about half the CPU time of the hosts of the earlier runs below (the lane's one-chunk transient at ss took 431 CPU s here against 1,000 to 1,300 s for two chunks there), so CPU times compare only within one run.
+The CI run (commit 6a7c2bb, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 15.7 minutes and 89.6 CPU minutes. The unit tests (604 passed, one expected failure) ran beside the sign-off run. The spec check took 13.2 minutes and met 35 of its 40 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 2.0 minutes. This host ran the same work in about half the CPU time of the hosts of the earlier runs below (the lane's one-chunk transient at ss took 490 CPU s in this run against 1,000 to 1,300 s for two chunks there), so CPU times compare only within one run.
 
-TWO_CORE_RUN
+The same work held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 930e04b, which adds only documents and the `model_ber` reason to 6a7c2bb, empty HOME, the other six cores idle) also ended in SIGNOFF OPEN with the same items and all three faults caught, after 44.1 minutes and 87.4 CPU minutes, within CI's limit of 120. Its spec check took 40.5 minutes and its fault stage 3.2. All 95 figures that the spec check judged were the same in both runs.
 
 ### Cost
 
@@ -111,13 +111,13 @@ TWO_CORE_RUN
 | CI run | d486225 | 8 | 26.0 min (spec check 22.0, faults 3.3) | 178 min |
 | CI run held to two cores | d486225 | 2 | 98.5 min (spec check 90.4, faults 7.3) | 196 min |
 | CI run, `link` at ss alone, the lane in one chunk at the worst skew | 6a7c2bb | 8 | 15.7 min (spec check 13.2, faults 2.0) | 89.6 min |
-TWO_CORE_ROW
+| the same, held to two cores | 930e04b | 2 | 44.1 min (spec check 40.5, faults 3.2) | 87.4 min |
 
-The aim is 30 minutes on eight cores and 100 minutes on two, and both are met, the second with 1.5 minutes to spare. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from run to run on this machine. Every bench that the branch run of 743f9cb and the run of d486225 share took 10 to 20 % less CPU time in the later run (the lanes' transients 870 to 979 against 1,011 to 1,105 s). Most benches then took more CPU time on two cores than on eight, up to 60 % more (`duty` 110 to 117 against 70 to 73 s, `link` characterisation 515 to 578 against 422 to 441 s), while the lanes' transients and `impedance` took about as much (the lanes 806 to 1,046 against 870 to 979 s). A two-core run on a busier host can therefore pass 100 minutes, with the 120-minute limit about 20 minutes away.
+The aim is 30 minutes on eight cores and 100 minutes on two, and both are met. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, and the host of the runs of 6a7c2bb and 930e04b took about half the CPU time of the host of d486225 for the same decks. Compare costs within one run.
 
-In the two-core run the three lanes took 806 to 1,046 CPU s each for their transients and 19 to 26 minutes of wall time each. The `link` benches took about 830 to 990 s each (characterisation 515 to 578 s, training 81 to 120 s, the model's skew search, reference centring and estimate 230 to 290 s), `offset` 639 s, `strobe` 199 to 227 s a corner, `driver` 203 to 232 s, `strongarm` 172 to 204 s, `impedance` 113 to 132 s, `duty` 110 to 117 s and `ser4to1` 84 to 91 s. The unit tests took 9.9 minutes of wall time beside the sign-off run. The lane and link benches characterise their corners themselves, because benches share no results, so the model is characterised seven times a run, the seventh in the ladder fault's `link` bench at ss.
+In the two-core run the three lanes took 515 to 556 CPU s each for their one-chunk transients and 14.3 to 15.4 minutes of wall time each, and the `link` bench at ss 248 CPU s for its characterisation and 111 s for its model. The unit tests took 4.9 minutes of wall time beside the sign-off run. Against the run of d486225 the `link` benches at tt and ff are gone (about a sixth of that run's CPU time), the lane's transient is one chunk without a second lead and tail, and the lane's short search for the neighbour's worst skew costs about 7 CPU s a corner. The lane and link benches characterise their corners themselves, because benches share no results, so the model is characterised five times a run, the fifth in the ladder fault's `link` bench at ss.
 
-Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. The comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. One window decoder (`tx_phases`) now serves the six serialisers, which took the transistor lane from 1,633 to 1,433 FinFET instances and the transmitter characterisation deck from 682 to 482. The impedance bench starts every operating point with gmin stepping, which its decks needed anyway, and the stand-in lane of the training unit tests decides each symbol with one search. The cuts that were tried and dropped, a shorter lead before each lane chunk among them, are in `doc/failures.md`.
+Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. The comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. One window decoder (`tx_phases`) now serves the six serialisers, which took the transistor lane from 1,633 to 1,433 FinFET instances and the transmitter characterisation deck from 682 to 482. The impedance bench starts every operating point with gmin stepping, which its decks needed anyway, and the stand-in lane of the training unit tests decides each symbol with one search. The lane's transient runs in one chunk, and sign-off runs `link` at ss alone. The cuts that were tried and dropped, shorter and longer leads before each lane chunk among them, are in `doc/failures.md`.
 
 ## How the lane works
 

@@ -323,7 +323,7 @@ The first `make seeds` ran two seeds at a time with one ngspice slot each, and b
 The lane bench trained `pam_core` and ran its transient with the neighbour aligned, while the link bench trains with the neighbour at its worst skew, so the lane's codes were not the ones whose estimate is judged. The lane now looks for the worst skew on its corner's model after characterising (`centre.short_skew_search`). It takes the coarse reference centring on 8,192 symbols of PRBS31 and judges the estimate at -15, -7.5, 0, +7.5 and +15 ps and then halfway either side of the worst. At ss this picks +15 ps, as the link bench's refined search does, in 6.3 CPU s. The short search's estimates (log10 -12.20 to -11.79) are not the refined ones, so the link bench keeps its own search for `model_ber`. Training then takes 12,047 words, as in the link bench. The transient with the neighbour moved by the target reads a skew of 15.07 ps between the two pads, no error in 256 bits, an eye of 36.04 mV at the apertures and the model's pattern eye 3.75 % from it. These are model and schematic figures of `python benches/lane.py --corner ss --params P --jobs 1` at ebb6441, with P the ss corner characterised from the schematic by the lane bench at 3e1f577.
 
 ## Lane's later chunk started unsettled at ss
-The lane's transient ran as two chunks side by side, the later one starting 2.5 ns before its first own symbol, and the bench only held the two to the same comparator words around the cut. The bench now also measures how far the chunks' ADC clock edges (`ck_even`, `ck_odd`), ADC input (`dq_rx`) and ladder taps differ from the cut to the end of the earlier chunk, and fails beyond 0.5 ps or 0.5 mV. Measured again that way (`--reuse --chunks 2` at 2ba0eb7 with the lead at 2.5 ns), the two-chunk ss run below reads 1.76 ps, 1.64 mV and 1.49 mV, so it fails. The earlier figures of 5.93 ps, 4.68 mV and 2.11 mV came from a window that began three strobe cycles before the cut.
+The lane's transient ran as two chunks side by side, the later one starting 2.5 ns before its first own symbol, and the bench only held the two to the same comparator words around the cut. The bench now also measures how far the chunks' ADC clock edges (`ck_even`, `ck_odd`), ADC input (`dq_rx`) and ladder taps differ from the cut to the end of the earlier chunk, and fails beyond 0.5 ps or 0.5 mV. Measured again that way (`--reuse --chunks 2` at 2ba0eb7 with a lead of 2.5 ns), the two-chunk ss run below reads 1.76 ps, 1.64 mV and 1.49 mV, so it fails. The earlier figures of 5.93 ps, 4.68 mV and 2.11 mV came from a window that began three strobe cycles before the cut.
 
 Set against the one-chunk run below (schematic, ss), the later chunk's clocks stayed within 0.5 ps of it from about 4 ns after the chunk started and its input within 0.5 mV from 4.5 ns, but its taps only from 9.0 ns. The taps start at the ladder's operating point, which is within 0.1 mV of where the running lane settles. The supply ramp then pulls the upper taps down by up to 12 mV, and 2 ns later all seven lie 0.6 to 2.9 mV low together and come back with a time constant of about 5 ns. Setting more nodes by `.ic` does not help, because the taps already start where they should. The one-chunk lane sees the same ramp, and its taps are still about 1 mV low at its first checked symbol at ss.
 
