@@ -716,7 +716,7 @@ def worst_neighbour_skew(params, log=print):
     return skew, seconds
 
 
-def trained_codes(corner, folder, params_path=None, seed=MISMATCH_SEED):
+def trained_codes(corner, folder, params_path=None, seed=MISMATCH_SEED, workers=None):
     """Characterise the corner (or read params_path), train pam_core on its model at the neighbour's worst skew.
 
     Returns the model's parameters, the training result, the skew (s) and
@@ -726,7 +726,7 @@ def trained_codes(corner, folder, params_path=None, seed=MISMATCH_SEED):
     run = dataclasses.replace(run, folder=folder / "model")
     run.folder.mkdir(parents=True, exist_ok=True)
     if params_path is None:
-        params = characterise(run, log=lambda text: print(text, file=sys.stderr), seed=seed)
+        params = characterise(run, log=lambda text: print(text, file=sys.stderr), workers=workers, seed=seed)
     else:
         params = setup.load(params_path)
         if params.get("seed") != seed:
@@ -754,6 +754,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=None, help="chunks run at once (default all)")
     ap.add_argument("--seed", type=int, default=MISMATCH_SEED, help="mismatch seed of the comparators")
     ap.add_argument("--train-only", action="store_true", help="stop after training")
+    ap.add_argument("--workers", type=int, default=None,
+                    help="ngspice runs at a time in the characterisation (default that of model/characterise.py)")
     args = ap.parse_args(argv)
     started = time.time()
 
@@ -777,7 +779,7 @@ def main(argv=None):
             skew = float(json.loads((folder / "pattern.json").read_text())["neighbour_skew_ps"]) * 1e-12
             print("characterisation, training, the neighbour's skew and the lane's run of the last time are reused")
         else:
-            params, result, skew, search_seconds = trained_codes(corner, folder, args.params, args.seed)
+            params, result, skew, search_seconds = trained_codes(corner, folder, args.params, args.seed, args.workers)
             print(f"training_done = {int(result['done'])}")
             print(f"training_words = {result['words']}")
             if not result["done"]:

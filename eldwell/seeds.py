@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import importlib.util
 import json
 import math
 import os
@@ -27,17 +26,6 @@ class SeedsError(RuntimeError):
 
 # runs
 
-def run_one(corner, seed, folder, workers):
-    """The lane bench up to training, in this process, with `workers` ngspice runs at a time."""
-    import model.characterise
-
-    model.characterise.WORKERS = workers
-    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
-    lane = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(lane)
-    return lane.main(["--corner", corner, "--seed", str(seed), "--train-only", "--out", str(folder)])
-
-
 def run_all(corner, seeds, folder, parallel, workers):
     """Each seed in its own process and folder, `parallel` of them at a time."""
     folder = Path(folder)
@@ -46,8 +34,9 @@ def run_all(corner, seeds, folder, parallel, workers):
         out = folder / f"seed_{seed}"
         out.mkdir(parents=True, exist_ok=True)
         with open(out / LOG, "w") as log:
-            done = subprocess.run([sys.executable, "-m", "eldwell.seeds", "one", "--corner", corner,
-                                   "--seed", str(seed), "--workers", str(workers), "--out", str(out)],
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--corner", corner,
+                                   "--seed", str(seed), "--train-only", "--workers", str(workers),
+                                   "--out", str(out)],
                                   cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                   env=dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1"))
         print(f"seed {seed}: bench exited with {done.returncode}", flush=True)
@@ -176,11 +165,6 @@ def main(argv=None):
     run.add_argument("--out", required=True)
     run.add_argument("--parallel", type=int, default=1, help="seeds at a time")
     run.add_argument("--workers", type=int, default=2, help="ngspice runs at a time within a seed, two or more")
-    one = sub.add_parser("one")
-    one.add_argument("--corner", required=True, choices=sorted(spice.CORNERS))
-    one.add_argument("--seed", type=int, required=True)
-    one.add_argument("--workers", type=int, required=True)
-    one.add_argument("--out", required=True)
     doc = sub.add_parser("doc")
     doc.add_argument("--corner", default="ss", choices=sorted(spice.CORNERS))
     doc.add_argument("--folder", required=True)
@@ -188,8 +172,6 @@ def main(argv=None):
     doc.add_argument("--command", default="make seeds CORNER=ss")
     args = ap.parse_args(argv)
 
-    if args.command == "one":
-        return run_one(args.corner, args.seed, Path(args.out).resolve(), args.workers)
     try:
         if args.command == "run":
             folder = Path(args.out).resolve()
