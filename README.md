@@ -96,7 +96,7 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 The CI run (commit 6a7c2bb, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 15.7 minutes and 89.6 CPU minutes. The unit tests (604 passed, one expected failure) ran beside the sign-off run. The spec check took 13.2 minutes and met 35 of its 40 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 2.0 minutes. This host ran the same work in about half the CPU time of the hosts of the earlier runs below (the lane's one-chunk transient at ss took 490 CPU s in this run against 1,000 to 1,300 s for two chunks there), so CPU times compare only within one run.
 
-The same work held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 930e04b, which adds only documents and the `model_ber` reason to 6a7c2bb, empty HOME, the other six cores idle) also ended in SIGNOFF OPEN with the same items and all three faults caught, after 44.1 minutes and 87.4 CPU minutes, within CI's limit of 120. Its spec check took 40.5 minutes and its fault stage 3.2. All 95 figures that the spec check judged were the same in both runs.
+The same work held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 930e04b, which adds only documents and the `model_ber` reason to 6a7c2bb, empty HOME, the other six cores idle) also ended in SIGNOFF OPEN with the same items and all three faults caught, after 44.1 minutes and 87.4 CPU minutes, within CI's limit of 120. Its spec check took 40.5 minutes and its fault stage 3.2. All 95 figures that the spec check judged were the same in both runs. A third whole run on eight cores, of 1be2a1a (the lane bench's `--workers` option for `make seeds`), ended the same way after 14.3 minutes and 80.9 CPU minutes, with the same 95 figures.
 
 ### Cost
 
