@@ -485,7 +485,7 @@ def run_lane(corner, header, folder, codes, cells, full, aperture_ps, capture, r
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.CORNERS[corner]["vdd"]
     codes = dict(codes, vdd=vdd)
-    fir = bool(codes["fir"])
+    fir = int(codes["fir"])
 
     stream = rtl.tx_stream(IDLE_CYCLES, words=WORDS, fir=fir, workdir=folder / "rtl_tx")
     tx_lines, symbols = stream.lines, list(stream.levels)

@@ -46,10 +46,11 @@ def build(params, pattern, settings=None, neighbour_skew=0.0, extra_loss_db=0.0)
     Codes that settings leaves out are the characterised ones, with the FIR on.
     """
     settings = settings or {}
-    fir = bool(settings.get("fir", 1))
+    fir = int(settings.get("fir", tx.FIR_DEFAULT))
+    groups = tx.groups_of(len(params["tx"]["levels"]))
     driver = link.Driver(params, settings.get("pu"), settings.get("pd"))
-    states = tx.states_of(pattern.levels, fir)
-    neighbour = tx.states_of(pattern.neighbour, fir)
+    states = tx.states_of(pattern.levels, fir, groups=groups)
+    neighbour = tx.states_of(pattern.neighbour, fir, groups=groups)
     response = link.Response(params["channel"], extra_loss_db)
     transmission = link.Transmission(params, states, fir, neighbour, driver, neighbour_skew)
     return transmission, response
@@ -188,7 +189,7 @@ def train(params, pattern, noise, jitter, settings=None, neighbour_skew=0.0):
     settings = dict(settings or {})
     settings.setdefault("pu", params["tx"]["pu"])
     settings.setdefault("pd", params["tx"]["pd"])
-    settings.setdefault("fir", 1)
+    settings.setdefault("fir", tx.FIR_DEFAULT)
     settings.setdefault("base", params["sampler"]["base"])
     settings.setdefault("span", params["sampler"]["span"])
     settings.setdefault("delay", 64)
@@ -511,7 +512,7 @@ def write_samples(path, samples, script="benches/link.py"):
             handle.write(f"{n},{side},{level},{volts:.6f}\n")
 
 
-def mean_levels(params, count=4096, phases=32, fir=True):
+def mean_levels(params, count=4096, phases=32, fir=tx.FIR_DEFAULT):
     """Mean ADC input of each level at the widest eye, before the strobe path is known.
 
     The sampling phase is swept across one UI from each symbol's arrival, so

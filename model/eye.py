@@ -70,8 +70,10 @@ def check_codes(codes):
         raise EyeError(f"codes {missing} missing")
     out = {}
     for key, width in (("pu", 5), ("pd", 5), ("base", 4), ("span", 4), ("delay", 7), ("skew", 3),
-                       ("strobe_trim", 4), ("fir", 1)):
+                       ("strobe_trim", 4), ("fir", 2)):
         out[key] = _whole(codes[key], f"code {key}", 0, 2 ** width)
+    if out["fir"] not in tx.FIR_CODES:
+        raise EyeError(f"fir code {out['fir']} is not one of {tx.FIR_CODES}")
     trims = []
     for side in sampler.SIDES:
         fields = codes[f"trim_{side}"]
@@ -101,7 +103,7 @@ def stream(symbols, neighbour, fir):
 
     # the neighbour holds its first level before the symbols and its last one after
     talk = np.concatenate([np.full(IDLE, neighbour[0]), neighbour, np.full(TAIL, neighbour[-1])])
-    return symbols, levels, tx.states_of(levels, bool(fir)), tx.states_of(talk, bool(fir), talk[0])
+    return symbols, levels, tx.states_of(levels, int(fir)), tx.states_of(talk, int(fir), talk[0])
 
 
 def clock_edges(params, settings, start, count, edges=None):
@@ -148,7 +150,7 @@ def pattern_eye(params, symbols, neighbour, codes, first=0, skew_ps=0.0, apertur
         raise EyeError(f"aperture {aperture!r} is not a time within a strobe period")
 
     driver = link.Driver(params, settings["pu"], settings["pd"])
-    transmission = link.Transmission(params, states, bool(settings["fir"]), talk, driver, skew_ps * 1e-12)
+    transmission = link.Transmission(params, states, settings["fir"], talk, driver, skew_ps * 1e-12)
     response = link.Response(params["channel"])
 
     # symbol windows by correlation, as benches/lane.py lines up its waveform

@@ -17,7 +17,7 @@ from . import corner as setup
 SYMBOLS = 16
 CYCLES = SYMBOLS // 2
 QUIET_WORDS = 3
-QUIET_STATE = 3
+QUIET_STATE = tx.state(0, 0, tx.FIR_DEFAULT)
 HISTORY = QUIET_WORDS * SYMBOLS
 REFERENCE_OHMS = 250.0
 REPLICA = 5
@@ -30,15 +30,16 @@ class LaneError(ValueError):
 
 
 def slice_states(slices):
-    """Driver state (slices up) of each of the 16 symbols of a word."""
-    missing = [k for k in ("m1", "m2", "m3", "p1", "p2", "p3") if k not in slices]
+    """Driver state (slices and legs up) of each of the 16 symbols of a word."""
+    missing = [k for k in tx.SLICE_NAMES if k not in slices]
     if missing:
         raise LaneError(f"slices {missing} missing")
     states = []
     for k in range(SYMBOLS):
         main = sum((int(slices[f"m{s}"]) >> k) & 1 for s in (1, 2, 3))
-        post = sum((int(slices[f"p{s}"]) >> k) & 1 for s in (1, 2, 3))
-        states.append(4 * main + post)
+        posts = [sum((int(slices[f"{group}{s}"]) >> k) & 1 for s in (1, 2, 3))
+                 for group in tx.GROUP_NAMES[:tx.GROUPS]]
+        states.append(tx.index(main, posts))
     return states
 
 
@@ -83,7 +84,7 @@ class AnalogLane:
         # offset of the first ADC comparator and the ADC comparators' trim.
         self.zq_offset = offsets["even"][0] if zq_offset_mv is None else zq_offset_mv * 1e-3
         self.states = [QUIET_STATE] * HISTORY
-        self.fir = [True] * HISTORY
+        self.fir = [tx.FIR_DEFAULT] * HISTORY
         self.neighbour = [0] * HISTORY
         self.last = {side: [0] * sampler.COMPARATORS for side in sampler.SIDES}
         self.words = 0
@@ -117,11 +118,14 @@ class AnalogLane:
 
     def neighbour_states(self, start=0):
         """Driver states of the neighbour from symbol start on: another of our DQs, with our FIR setting."""
-        before = max(start - 1, 0)
-        levels = np.asarray(self.neighbour[before:], dtype=int)
-        previous = np.insert(levels[:-1], 0, levels[0])
-        fir = np.asarray(self.fir[before:], dtype=bool)
-        return (4 * levels + np.where(fir, 3 - previous, levels))[start - before:]
+        before = max(start - tx.GROUPS, 0)
+        levels = self.neighbour[before:]
+        history = [levels[0]] * tx.GROUPS
+        states = []
+        for level, fir in zip(levels, self.fir[before:]):
+            states.append(tx.state(level, history[0], fir, history[1:]))
+            history = [level] + history[:-1]
+        return np.asarray(states[start - before:], dtype=int)
 
     def _controls(self, controls):
         missing = [k for k in CONTROLS if k not in controls]
@@ -133,7 +137,7 @@ class AnalogLane:
         controls = self._controls(controls)
         states = slice_states(slices)
         self.states += states
-        self.fir += [bool(controls["fir"])] * SYMBOLS
+        self.fir += [int(controls["fir"])] * SYMBOLS
         self.neighbour += self.rng.integers(0, 4, SYMBOLS).tolist()
         index = self.words
         self.words += 1

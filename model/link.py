@@ -98,8 +98,10 @@ def driver_at_codes(tx_params, pu, pd):
     pu_ohms, pd_ohms = tx_params["pull_up"], tx_params["pull_down"]
     vdd, load = tx_params["vdd"], tx_params["load"]
 
+    count = len(tx_params["levels"])
+    n = tx.slices_up(tx.groups_of(count), tx_params.get("group_ohms"))
+
     def slices(up_code, down_code):
-        n = np.arange(tx.STATES, dtype=float)
         up, down = n / pu_ohms[up_code], (15 - n) / pd_ohms[down_code]
         ohms = 15 / (up + down)
         return vdd * up / (up + down) * load / (load + ohms), ohms
@@ -137,14 +139,29 @@ class Driver:
 
 
 def delay_table(tx_params):
-    """Crossing delay of every transition code (fir * 16 + a) * 16 + b, 0 where a equals b."""
-    table = np.zeros(2 * tx.STATES * tx.STATES)
-    for key in range(table.size):
-        fir, rest = divmod(key, tx.STATES * tx.STATES)
-        a, b = divmod(rest, tx.STATES)
-        if a != b:
-            table[key] = tx.delay(tx_params, bool(fir), a, b)
-    return table
+    """Crossing delay of every transition code (on * S + a) * S + b for S states, 0 where a equals b.
+
+    on is 1 with either FIR on. Transitions time as their basic states do,
+    and one that moves the smaller post groups alone takes the mean delay of
+    its direction.
+    """
+    count = len(tx_params["levels"])
+    levels = np.asarray(tx_params["levels"])
+    groups = tx.groups_of(count)
+    basic = tx.basic(np.arange(count))
+    table = np.zeros((2, count, count))
+    for on in (0, 1):
+        timed = np.array([[tx.delay(tx_params, on, tx.full(a, groups), tx.full(b, groups)) if a != b else 0.0
+                           for b in range(tx.BASIC)] for a in range(tx.BASIC)])
+        table[on] = timed[basic[:, None], basic[None, :]]
+        for direction, mask in (("rise", levels[None, :] > levels[:, None]),
+                                ("fall", levels[None, :] <= levels[:, None])):
+            mean = tx_params["mean_delays"].get(f"{on},{direction}",
+                                                tx_params["mean_delays"].get(f"{1 - on},{direction}"))
+            alone = (basic[:, None] == basic[None, :]) & mask
+            table[on][alone] = mean
+        np.fill_diagonal(table[on], 0.0)
+    return table.ravel()
 
 
 @dataclass
@@ -169,13 +186,14 @@ class Transmission:
     def __init__(self, params, states, fir, neighbour_states, driver, skew=0.0):
         self.tx = params["tx"]
         self.states = np.asarray(states, dtype=int)
-        self.fir = np.broadcast_to(np.asarray(fir, dtype=bool), self.states.shape)
+        self.fir = np.broadcast_to(np.asarray(fir, dtype=int), self.states.shape)
         self.neighbour_states = np.asarray(neighbour_states, dtype=int)
         if self.neighbour_states.shape != self.states.shape:
             raise LinkError("the neighbour needs one driver state a symbol")
+        self.count = len(driver.levels)
         for name, values in (("victim", self.states), ("neighbour", self.neighbour_states)):
-            if np.any((values < 0) | (values >= tx.STATES)):
-                raise LinkError(f"{name} driver states are 0 to 15")
+            if np.any((values < 0) | (values >= self.count)):
+                raise LinkError(f"{name} driver states are 0 to {self.count - 1}")
         if not np.isfinite(skew):
             raise LinkError(f"neighbour skew {skew} is not a time")
         self.driver = driver
@@ -192,11 +210,12 @@ class Transmission:
         count = len(states)
         previous = np.insert(states[:-1], 0, states[0])
         step = levels[states] - levels[previous]
-        code = (self.fir.astype(int) * tx.STATES + previous) * tx.STATES + states
+        size = self.count
+        code = ((self.fir != 0).astype(int) * size + previous) * size + states
         keys, index = np.unique(code, return_inverse=True)
         # a symbol without a transition carries no step, so its delay is never used
         delays = self.driver.delays[keys] + skew
-        rising = levels[keys % tx.STATES] > levels[(keys // tx.STATES) % tx.STATES]
+        rising = levels[keys % size] > levels[(keys // size) % size]
         crossing = tx.BOUNDARY + np.arange(count) * UI + delays[index]
         return Transitions(step, crossing, step > 0, index, delays, rising)
 

@@ -4,6 +4,13 @@ Symbol n of the stream leaves in serialiser window ORDER[n % 4], and its
 nominal boundary is BOUNDARY + n * UI after a ck0 edge of the source. The pad
 crosses the middle of two states' levels tau(a, b) later, which holds the
 data-dependent jitter of the serialisers and predrivers.
+
+A driver state is the number of main slices up (four a segment) and, for
+each group of the post slices, the number of its legs up. State index
+4 * main + g1 + 16 * g2 (+ 64 * g3) keeps the main slices and the first
+group in its low four bits, the basic state, whose transitions the pattern
+times. The smaller groups enter as level terms: their levels come from the
+driver at DC, and a transition crosses when its basic state's would.
 """
 
 import numpy as np
@@ -20,7 +27,15 @@ ORDER = (2, 3, 0, 1)
 LAUNCH = 40e-12
 EDGE = 20e-12
 LOAD = 50.0
-STATES = 16
+BASIC = 16
+# post slice leg groups: 900 ohm on the previous symbol, 4.5 kohm on the one before
+GROUP_OHMS = (900.0, 4500.0)
+SLICE_OHMS = 750.0
+GROUPS = len(GROUP_OHMS)
+STATES = 4 ** (1 + GROUPS)
+# fir register: 0 off, 1 every group on the previous symbol (3/15), 2 split
+FIR_CODES = (0, 1, 2)
+FIR_DEFAULT = 2
 PREAMBLE = 8
 TAIL = 4
 CHUNKS = 2
@@ -39,18 +54,80 @@ def thermometer(level):
     return [int(level > j) for j in range(3)]
 
 
-def state(level, previous, fir):
-    """Driver state: slices up, four per main segment plus the post slices up."""
-    if not (0 <= level <= 3 and 0 <= previous <= 3):
-        raise TxError(f"levels must be 0 to 3, not {level}, {previous}")
-    return 4 * level + (3 - previous if fir else level)
+def groups_of(states_count):
+    """Post groups of a driver with states_count states."""
+    groups = int(round(np.log(states_count) / np.log(4))) - 1
+    if groups < 1 or 4 ** (1 + groups) != states_count:
+        raise TxError(f"{states_count} driver states are no whole number of post groups")
+    return groups
 
 
-def states_of(levels, fir, previous=0):
-    out, last = [], previous
+def index(main, posts):
+    """State index of main slices up and the legs up of each post group."""
+    out = 4 * main + posts[0]
+    for k, count in enumerate(posts[1:], 2):
+        out += count * 4 ** k
+    return out
+
+
+def parts(state, groups=GROUPS):
+    """Main slices up and the legs up of each group, from a state index."""
+    state = int(state)
+    posts = [state % 4]
+    for k in range(2, groups + 1):
+        posts.append((state // 4 ** k) % 4)
+    return (state // 4) % 4, posts
+
+
+def basic(state):
+    """State of the main slices and the first post group, which the pattern times."""
+    return np.asarray(state) % BASIC
+
+
+def weights(groups=GROUPS, group_ohms=None):
+    """Share of a whole slice that each post group carries."""
+    if group_ohms is None and groups == 1:
+        # a driver of whole post slices
+        group_ohms = (SLICE_OHMS,)
+    ohms = GROUP_OHMS if group_ohms is None else group_ohms
+    if len(ohms) != groups:
+        raise TxError(f"{groups} post groups need {groups} leg resistances, not {len(ohms)}")
+    return [SLICE_OHMS / r for r in ohms]
+
+
+def slices_up(groups=GROUPS, group_ohms=None):
+    """Whole slices up, fractional for the smaller groups, of every state."""
+    share = weights(groups, group_ohms)
+    out = []
+    for s in range(4 ** (1 + groups)):
+        main, posts = parts(s, groups)
+        out.append(4 * main + sum(w * p for w, p in zip(share, posts)))
+    return np.array(out)
+
+
+def state(level, previous, fir, before=None, groups=GROUPS):
+    """Driver state of a symbol after previous (and before, the symbols ahead of it, latest first)."""
+    history = [previous] + list(before if before is not None else [previous] * (groups - 1))
+    if not 0 <= level <= 3 or any(not 0 <= x <= 3 for x in history[:groups]):
+        raise TxError(f"levels must be 0 to 3, not {level}, {history[:groups]}")
+    fir = int(fir)
+    if fir == 0:
+        posts = [level] * groups
+    elif fir == 1:
+        posts = [3 - previous] * groups
+    elif fir == 2:
+        posts = [3 - history[k] for k in range(groups)]
+    else:
+        raise TxError(f"fir code {fir} is not one of {FIR_CODES}")
+    return index(level, posts)
+
+
+def states_of(levels, fir, previous=0, groups=GROUPS):
+    """Driver state of every symbol; the line held previous before the first."""
+    out, history = [], [previous] * groups
     for level in levels:
-        out.append(state(level, last, fir))
-        last = level
+        out.append(state(level, history[0], fir, history[1:], groups))
+        history = [level] + history[:-1]
     return out
 
 
@@ -77,13 +154,14 @@ def de_bruijn(alphabet, order):
 def pattern():
     """Symbols and FIR flags that make every transition between driver states once.
 
-    A de Bruijn sequence of words of three symbols with the FIR on, as the
-    lane runs it (a pair of states spans three symbols). Each transition is
-    taken in one serialiser window, which keeps the run short.
+    A de Bruijn sequence of words of three symbols with fir 1, so every post
+    group follows the previous symbol and the basic states are timed (a pair
+    of states spans three symbols). Each transition is taken in one
+    serialiser window, which keeps the run short.
     """
     cycle = de_bruijn(4, 3)
     body = cycle + cycle[:2] + [1] * TAIL
-    return [1] * PREAMBLE + body, [True] * (PREAMBLE + len(body))
+    return [1] * PREAMBLE + body, [1] * (PREAMBLE + len(body))
 
 
 def chunks(count=CHUNKS):
@@ -103,18 +181,27 @@ def chunks(count=CHUNKS):
     for i in range(count):
         start = cuts[i] - (2 if i else PREAMBLE)
         out.append(([1] * (PREAMBLE if i else 0) + levels[start:cuts[i + 1]],
-                    [True] * (PREAMBLE if i else 0) + fir[start:cuts[i + 1]]))
+                    [1] * (PREAMBLE if i else 0) + fir[start:cuts[i + 1]]))
     return out
 
 
+GROUP_NAMES = ("p", "q", "r")
+SLICE_NAMES = ["m1", "m2", "m3"] + [f"{g}{k}" for g in GROUP_NAMES[:GROUPS] for k in (1, 2, 3)]
+
+
 def slices(levels, fir):
-    """Bits of m1..m3 and p1..p3 for every symbol."""
-    out, previous = [], 0
-    for level, on in zip(levels, fir):
-        main = thermometer(level)
-        post = [1 - b for b in thermometer(previous)] if on else main
-        out.append(main + post)
-        previous = level
+    """Bits of m1..m3 and of each post group's three slices for every symbol."""
+    out, history = [], [0] * GROUPS
+    for level, code in zip(levels, fir):
+        bits = thermometer(level)
+        for k in range(GROUPS):
+            if int(code) == 0:
+                bits += thermometer(level)
+            else:
+                source = history[0] if int(code) == 1 else history[k]
+                bits += [1 - b for b in thermometer(source)]
+        out.append(bits)
+        history = [level] + history[:-1]
     return out
 
 
@@ -124,7 +211,7 @@ def boundary(n):
 
 def data_sources(levels, fir):
     bits = slices(levels, fir)
-    names = ["m1", "m2", "m3", "p1", "p2", "p3"]
+    names = SLICE_NAMES
     cycles = (len(levels) + 3) // 4
     lines = []
     for s, name in enumerate(names):
@@ -238,10 +325,10 @@ def measure_runs(runs, state_volts, state_ohms, pu=None, pd=None):
     state_volts = np.asarray(state_volts, dtype=float)
     state_ohms = np.asarray(state_ohms, dtype=float)
     if state_volts.shape != (STATES,) or state_ohms.shape != (STATES,):
-        raise TxError("need a level and an impedance for each of the 16 states")
+        raise TxError(f"need a level and an impedance for each of the {STATES} states")
     if not np.all(np.isfinite(state_ohms)) or np.any(state_ohms <= 0):
         raise TxError(f"driver impedance not positive: {state_ohms}")
-    if np.any(np.diff(state_volts[[0, 5, 10, 15]]) <= 0):
+    if np.any(np.diff(state_volts[[state(level, level, 0) for level in range(4)]]) <= 0):
         raise TxError("driver levels with the FIR off do not rise with the symbol")
 
     delays, windows, rises, falls = {}, {}, [], []
@@ -272,9 +359,9 @@ def _crossings(t, v, levels, fir, state_volts, grid, delays, windows, rises, fal
             raise TxError(f"symbol {n}: pad never crosses {middle * 1e3:.1f} mV "
                           f"from state {a} to {b}")
         cross = found[0]
-        key = f"{int(fir[n])},{a},{b}"
+        key = f"{int(fir[n] != 0)},{basic(a)},{basic(b)}"
         delays.setdefault(key, []).append(cross - boundary(n))
-        windows.setdefault(f"{int(fir[n])},{ORDER[n % 4]},{'rise' if rising else 'fall'}",
+        windows.setdefault(f"{int(fir[n] != 0)},{ORDER[n % 4]},{'rise' if rising else 'fall'}",
                            []).append(cross - boundary(n))
         step = state_volts[b] - state_volts[a]
         if abs(step) >= SHAPE_MIN_STEP * (state_volts[15] - state_volts[0]) \
@@ -288,7 +375,7 @@ def _table(delays, windows, rises, falls, grid, state_volts, state_ohms, pu, pd)
     mean = {}
     for key, value in table.items():
         on, a, b = (int(x) for x in key.split(","))
-        direction = "rise" if state_volts[b] > state_volts[a] else "fall"
+        direction = "rise" if state_volts[full(b)] > state_volts[full(a)] else "fall"
         mean.setdefault(f"{on},{direction}", []).append(value)
     return {
         "pu": pu, "pd": pd,
@@ -317,16 +404,26 @@ def emf(params):
     return levels * (ohms + params["load"]) / params["load"]
 
 
+def full(basic_state, groups=GROUPS):
+    """State index of a basic state with every post group as the first."""
+    return index(basic_state // 4, [basic_state % 4] * groups)
+
+
 def delay(params, fir, a, b):
-    """Crossing delay of one transition, or the mean of its direction."""
-    key = f"{int(fir)},{a},{b}"
+    """Crossing delay of one transition between states a and b, or the mean of its direction.
+
+    A transition times as its basic states do, and one that moves the
+    smaller groups alone takes the mean of its direction.
+    """
+    on = int(int(fir) != 0)
+    key = f"{on},{basic(a)},{basic(b)}"
     if key in params["delays"]:
         return params["delays"][key]
     levels = params["levels"]
     direction = "rise" if levels[b] > levels[a] else "fall"
-    fallback = params["mean_delays"].get(f"{int(fir)},{direction}")
+    fallback = params["mean_delays"].get(f"{on},{direction}")
     if fallback is None:
-        fallback = params["mean_delays"][f"{int(not fir)},{direction}"]
+        fallback = params["mean_delays"][f"{1 - on},{direction}"]
     return fallback
 
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from eldwell import lane as m
+from model import tx
 
 UI = 125e-12
 
@@ -286,8 +287,8 @@ def lane_bench():
 def drive_params():
     grid = np.linspace(-40e-12, 90e-12, 261)
     shape = np.clip((grid + 10e-12) / 20e-12, 0, 1)
-    levels = [0.35 * s / 15 for s in range(16)]
-    return {"tx": {"levels": levels, "ohms": [50.0] * 16, "load": 50.0, "delays": {"1,3,15": 40e-12},
+    levels = [0.35 * s / 15 for s in tx.slices_up()]
+    return {"tx": {"levels": levels, "ohms": [50.0] * tx.STATES, "load": 50.0, "delays": {"1,3,15": 40e-12},
                    "mean_delays": {f"{f},{d}": 50e-12 for f in (0, 1) for d in ("rise", "fall")},
                    "edge_time": grid.tolist(), "edge_rise": shape.tolist(), "edge_fall": shape.tolist()}}
 
@@ -295,13 +296,14 @@ def drive_params():
 def test_neighbour_drive_levels_and_crossings():
     bench = lane_bench()
     params = drive_params()
-    knots, volts, states = bench.neighbour_drive(params, True, [0, 3, 3, 0], 1e-9)
+    knots, volts, states = bench.neighbour_drive(params, 1, [0, 3, 3, 0], 1e-9)
     emf = 2 * np.asarray(params["tx"]["levels"])
-    assert states[:2] == [3, 15]
+    low, high = tx.full(3), tx.full(15)
+    assert states[:2] == [low, high]
     # held before the first symbol, and the measured delay of 3 to 15 sets the mid crossing
-    assert volts([0.0])[0] == pytest.approx(emf[3])
-    assert volts([1e-9 + UI + 40e-12])[0] == pytest.approx((emf[3] + emf[15]) / 2, abs=1e-9)
-    assert volts([1e-9 + UI + 60e-12])[0] == pytest.approx(emf[15], abs=1e-9)
+    assert volts([0.0])[0] == pytest.approx(emf[low])
+    assert volts([1e-9 + UI + 40e-12])[0] == pytest.approx((emf[low] + emf[high]) / 2, abs=1e-9)
+    assert volts([1e-9 + UI + 60e-12])[0] == pytest.approx(emf[high], abs=1e-9)
     # four state changes, each a ramp that needs its corners and the window's ends
     assert len(knots) == 4 * 4
 

@@ -19,13 +19,13 @@ def ideal_corner():
     time = np.arange(-100e-12, 7.9e-9, 1e-12)
     ramp = np.clip((time - FLIGHT) / 20e-12 + 0.5, 0, 1)
     odt = channel.odt_table([(channel.ODT_VOLTS / 50.0 + 1e-9 * channel.ODT_VOLTS).tolist()] * 32)
-    levels = [VDD / 2 * s / 15 for s in range(16)]
+    levels = [VDD / 2 * s / 15 for s in tx.slices_up()]
     taps = [VDD / 2 * 2.5 * k / 15 + 1e-6 for k in range(7)]
     ladder = [[[t + 1e-3 * (b - 8) + 1e-4 * (s - 8) * k for k, t in enumerate(taps)]
                for s in range(16)] for b in range(16)]
     return {
         "corner": {"name": "ideal"},
-        "tx": {"levels": levels, "ohms": [50.0] * 16, "load": 50.0, "vdd": VDD, "pu": 16, "pd": 16,
+        "tx": {"levels": levels, "ohms": [50.0] * tx.STATES, "load": 50.0, "vdd": VDD, "pu": 16, "pd": 16,
                "delays": {}, "mean_delays": {f"{f},{d}": 50e-12 for f in (0, 1) for d in ("rise", "fall")},
                "pull_up": [50.0 * 2 ** ((16 - c) / 16) for c in range(32)],
                "pull_down": [50.0 * 2 ** ((16 - c) / 16) for c in range(32)]},
@@ -51,13 +51,19 @@ def controls(**changes):
     return base
 
 
-def word_slices(levels, previous, fir=False):
-    out = {k: 0 for k in ("m1", "m2", "m3", "p1", "p2", "p3")}
+def word_slices(levels, previous, fir=0, earlier=None):
+    """Slices of a word for fir 0, 1 or 2; previous and earlier are the two symbols before it."""
+    earlier = previous if earlier is None else earlier
+    history = [earlier, previous] + list(levels)
+    out = {k: 0 for k in tx.SLICE_NAMES}
     for k, level in enumerate(levels):
-        before = previous if k == 0 else levels[k - 1]
+        before, again = history[k + 1], history[k]
         for s in range(3):
             out[f"m{s + 1}"] |= int(level > s) << k
-            out[f"p{s + 1}"] |= int((not before > s) if fir else level > s) << k
+            first = (not before > s) if fir else level > s
+            second = (not again > s) if fir == 2 else first
+            out[f"p{s + 1}"] |= int(first) << k
+            out[f"q{s + 1}"] |= int(second) << k
     return out
 
 
@@ -87,9 +93,13 @@ def test_ideal_lane_returns_what_was_sent_in_order():
 
 
 def test_slices_pack_and_trims():
-    slices = word_slices([3, 0, 2] + [1] * 13, 1, fir=True)
+    slices = word_slices([3, 0, 2] + [1] * 13, 1, fir=1)
     states = lane.slice_states(slices)
-    assert states[:3] == [12 + 2, 0 + 0, 8 + 3]
+    assert states[:3] == [12 + 2 + 16 * 2, 0 + 0, 8 + 3 + 16 * 3]
+    # split FIR: p on the symbol before, q on the one before that
+    split = lane.slice_states(word_slices([3, 0, 2] + [1] * 13, 1, fir=2, earlier=2))
+    assert split[:3] == [12 + 2 + 16 * 1, 0 + 0 + 16 * 2, 8 + 3 + 16 * 0]
+    assert split[:3] == [tx.state(3, 1, 2, [2]), tx.state(0, 3, 2, [1]), tx.state(2, 0, 2, [3])]
     assert lane.pack([[1, 0, 0, 0, 0, 0, 1]] + [[0] * 7] * 15) == 0b1000001
     assert lane.pack([[0] * 7, [1] + [0] * 6] + [[0] * 7] * 14) == 1 << 7
     assert lane.signed_trims((37 << 6) | 5) == [-5, 5] + [-0] * 12
@@ -199,7 +209,7 @@ def test_worst_eye_takes_the_smaller_side_in_both_orders():
 
 
 def test_mean_levels_at_the_widest_eye():
-    means = centre.mean_levels(ideal_corner(), count=2048, fir=False)
+    means = centre.mean_levels(ideal_corner(), count=2048, fir=0)
     assert means == pytest.approx([VDD / 2 * level / 3 for level in range(4)], abs=1e-6)
     # with the FIR on and no loss the widest eye lies on the edge, where the
     # de-emphasis meets the ramp, so the outer levels draw in
@@ -230,9 +240,12 @@ def test_estimate_builds_its_driver_at_the_trained_codes(tmp_path):
     assert np.array_equal(transmission.levels, at_trained)
     assert np.abs(at_trained - at_characterised).max() > 5e-3
     # the FIR setting reaches the states: off, every slice follows the main segment
-    assert transmission.states.tolist() == [5 * level for level in pattern.levels]
+    assert transmission.states.tolist() == [21 * level for level in pattern.levels]
     on, _ = centre.build(params, pattern, dict(trained, fir=1))
-    assert on.states.tolist() == tx.states_of(pattern.levels, True)
+    assert on.states.tolist() == tx.states_of(pattern.levels, 1)
+    split, _ = centre.build(params, pattern, dict(trained, fir=2))
+    assert split.states.tolist() == tx.states_of(pattern.levels, 2)
+    assert split.states.tolist() != on.states.tolist()
 
 
 def test_driver_outside_its_table_fails():
@@ -299,7 +312,7 @@ def test_neighbour_crosses_when_our_driver_would_for_the_same_transition():
     with pytest.raises(link.LinkError):
         link.Transmission(params, states, True, states[:-1], link.Driver(params))
     with pytest.raises(link.LinkError):
-        link.Transmission(params, states, True, [16] * len(states), link.Driver(params))
+        link.Transmission(params, states, True, [tx.STATES] * len(states), link.Driver(params))
 
 
 def test_periodic_input_agrees_with_adc_input():
@@ -328,10 +341,14 @@ def test_lane_neighbour_follows_the_fir_setting_and_skew():
     assert model.skew == pytest.approx(-12.5e-12)
     levels = model.neighbour[lane.HISTORY:]
     states = model.neighbour_states(lane.HISTORY)
-    assert len(states) == 64 and states.tolist() == [5 * level for level in levels]
+    assert len(states) == 64 and states.tolist() == [21 * level for level in levels]
     run_words(model, [1] * 16, fir=1)
     assert model.neighbour_states(lane.HISTORY + 64).tolist() == tx.states_of(
-        model.neighbour[-16:], True, levels[-1])
+        model.neighbour[-16:], 1, levels[-1])
+    run_words(model, [1] * 16, fir=2)
+    expected = [tx.state(level, before, 2, [again]) for level, before, again in
+                zip(model.neighbour[-16:], model.neighbour[-17:-1], model.neighbour[-18:-2])]
+    assert model.neighbour_states(lane.HISTORY + 80).tolist() == expected
     with pytest.raises(lane.LaneError):
         lane.AnalogLane(ideal_corner(), skew_ps=math.nan)
 
@@ -472,13 +489,21 @@ def test_delay_table_holds_every_transition_in_its_own_slot():
     params["tx"]["delays"] = {"1,0,15": 61e-12, "1,15,0": 47e-12}
     params["tx"]["mean_delays"] = {"0,rise": 52e-12, "0,fall": 44e-12, "1,rise": 58e-12, "1,fall": 41e-12}
     table = link.delay_table(params["tx"])
-    assert table.shape == (2 * 16 * 16,)
-    assert table[(16 + 0) * 16 + 15] == pytest.approx(61e-12)
-    assert table[(16 + 15) * 16 + 0] == pytest.approx(47e-12)
-    assert table[(0 + 0) * 16 + 15] == pytest.approx(52e-12)
-    assert table[(0 + 15) * 16 + 0] == pytest.approx(44e-12)
-    assert table[(16 + 3) * 16 + 9] == pytest.approx(58e-12)
-    assert table[(16 + 7) * 16 + 7] == 0.0
+    size = tx.STATES
+    assert size == 64 and table.shape == (2 * size * size,)
+    top = tx.full(15)
+    assert table[(size + 0) * size + top] == pytest.approx(61e-12)
+    assert table[(size + top) * size + 0] == pytest.approx(47e-12)
+    assert table[(0 + 0) * size + top] == pytest.approx(52e-12)
+    assert table[(0 + top) * size + 0] == pytest.approx(44e-12)
+    assert table[(size + tx.full(3)) * size + tx.full(9)] == pytest.approx(58e-12)
+    assert table[(size + 7) * size + 7] == 0.0
+    # the smaller groups time as the basic state they share
+    assert table[(size + 16) * size + top] == pytest.approx(61e-12)
+    assert table[(size + top) * size + 16 * 2] == pytest.approx(47e-12)
+    # and a step of the smaller groups alone takes the mean of its direction
+    assert table[(size + 0) * size + 16] == pytest.approx(58e-12)
+    assert table[(size + 16) * size + 0] == pytest.approx(41e-12)
     assert link.Driver(params).delays.tolist() == table.tolist()
 
 

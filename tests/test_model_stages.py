@@ -16,13 +16,14 @@ def logistic(t, tau=4e-12):
 def synthetic_tx(delay_of):
     levels, fir = tx.pattern()
     states = [tx.state(levels[n], levels[n - 1] if n else levels[0], fir[n]) for n in range(len(levels))]
-    volts = STEP * np.arange(tx.STATES)
+    # a level per slice up, so a basic state's level follows its index
+    volts = STEP * tx.slices_up()
     t = np.arange(0, tx.boundary(len(levels)) + 50e-12, 0.25e-12)
     v = np.full_like(t, volts[states[0]])
     for n in range(1, len(levels)):
         a, b = states[n - 1], states[n]
         if a != b and fir[n] == fir[n - 1]:
-            v += (volts[b] - volts[a]) * logistic(t - tx.boundary(n) - delay_of(a, b))
+            v += (volts[b] - volts[a]) * logistic(t - tx.boundary(n) - delay_of(int(tx.basic(a)), int(tx.basic(b))))
         elif a != b:
             v += (volts[b] - volts[a]) * logistic(t - tx.boundary(n) - 50e-12)
     return t, v, levels, fir, volts
@@ -57,7 +58,7 @@ def test_tx_crossing_delays_known_and_signed():
         return 50e-12 + (3e-12 if b > a else -3e-12) + 0.5e-12 * (a % 3)
 
     t, v, levels, fir, volts = synthetic_tx(delay_of)
-    result = tx.measure(t, v, levels, fir, volts, np.full(16, 50.0))
+    result = tx.measure(t, v, levels, fir, volts, np.full(tx.STATES, 50.0))
     assert result["transitions"] == 60
     for key, value in result["delays"].items():
         _, a, b = (int(x) for x in key.split(","))
@@ -72,13 +73,13 @@ def test_tx_crossing_delays_known_and_signed():
 def test_tx_garbled_inputs_fail():
     t, v, levels, fir, volts = synthetic_tx(lambda a, b: 50e-12)
     with pytest.raises(tx.TxError):
-        tx.measure(t, v, levels, fir, volts[::-1], np.full(16, 50.0))
+        tx.measure(t, v, levels, fir, volts[::-1], np.full(tx.STATES, 50.0))
     with pytest.raises(tx.TxError):
-        tx.measure(t, v, levels, fir, volts, np.full(16, -1.0))
+        tx.measure(t, v, levels, fir, volts, np.full(tx.STATES, -1.0))
     with pytest.raises(ValueError):
-        tx.measure(t, np.where(t > 1e-9, np.nan, v), levels, fir, volts, np.full(16, 50.0))
+        tx.measure(t, np.where(t > 1e-9, np.nan, v), levels, fir, volts, np.full(tx.STATES, 50.0))
     with pytest.raises(tx.TxError):
-        tx.measure(t, np.full_like(v, volts[3]), levels, fir, volts, np.full(16, 50.0))
+        tx.measure(t, np.full_like(v, volts[3]), levels, fir, volts, np.full(tx.STATES, 50.0))
 
 
 def test_emf_undoes_the_load_divider():
