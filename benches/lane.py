@@ -185,7 +185,7 @@ def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps, output="
     # flip-flop's own clock-to-output delay after the ck0 edge that launched it
     b.append("* gearbox outputs")
     edges = [T0 + i * CK_PERIOD for i in range(len(tx_lines))]
-    for s in range(6):
+    for s in range(len(tx.SLICE_NAMES)):
         for i in range(4):
             values = [int(line[4 * s + i]) for line in tx_lines]
             points = [(0.0, values[0] * vdd)]
@@ -197,7 +197,7 @@ def deck(header, cells, codes, tx_lines, neighbour, t_stop, flop, taps, output="
             b.append(f"rtx{s}_{i} txw{s}_{i} s{s}d{i} 100")
 
     b.append("* lane")
-    ports = (PHASES + [f"s{s}d{i}" for s in range(6) for i in range(4)]
+    ports = (PHASES + [f"s{s}d{i}" for s in range(len(tx.SLICE_NAMES)) for i in range(4)]
              + ["dq_tx", "dq_rx", "dqs_rx", "iref"] + n["pu"] + n["pd"] + [hi]
              + n["base"] + n["span"] + ["0"] + n["even"] + n["odd"] + n["code"] + n["skew"]
              + n["strim"] + [hi] + [f"qe{k}" for k in range(7)] + [f"qo{k}" for k in range(7)]
