@@ -356,3 +356,14 @@ The lane now runs as one chunk (`CHUNKS = 1`), and `--chunks 2` runs with a 9 ns
 
 ## Lane's neighbour short of its skew at ss
 With the neighbour placed 15 ps late, the `lane` bench measured the skew between the two pads' crossings at 14.4 ps at tt, 13.1 ps at ss and 15.3 ps at ff (schematic, the eight-core `.ci/run` of 6a7c2bb, 14 pairs of edges a corner where both lines step by two levels or more). Read edge by edge from the same waveforms, our own transistor driver crosses 1.4 ps earlier than the characterised crossing delays at tt, 1.0 ps later at ss and 3.1 ps earlier at ff, and the neighbour, a source placed by those delays through its pad, 1.9, 0.9 and 2.8 ps earlier than its target. At tt and ff the two errors cancel, and at ss they add. The model's crossing delays therefore sit within about 3 ps of the transistor driver's in the lane, and the neighbour of the transistor lane at ss stands about 2 ps short of the worst skew that the model found. On the transmitter of 3e1f577 the same measurement at ss read 15.07 ps, so the later window opening of `tx_phases` moved the driver's crossings against its characterisation more in the lane than in the characterisation deck. This is not mended yet. The eye agreement stays at 4.0 %, and the reference estimate at ss grows by about 0.035 decade a picosecond of skew near +15 ps (`doc/skew_ss.md`), so 2 ps are worth under a tenth of a decade.
+
+## The 3/15 FIR leaves the worst skew short of 1e-12
+With the 3/15 FIR the reference centring at ss reached only log10 -10.65 at the neighbour's worst skew within ±15 ps (+15 ps), so even ideal thresholds miss `model_ber` by 1.35 decades. The first post-cursor is nulled, but cursors 2 to 10 stay at 1 to 2 mV each. We compared three splits of the post slices on the same characterised corner (the link bench's ss corner of the CI run of 1be2a1a), each centred by the link bench's reference procedure at its own worst skew (model, 131,072 symbols of PRBS31, 2 mV and 1.5 ps rms). The command was `python -m eldwell.fir_study link_params.json` at 70fdca2. The split states come from the corner's 16 measured states, each moved by the level term that a model of 15 slices gives for its fractional slices up.
+
+| Post-cursor weights (of 15) | Leg groups of a post slice | Worst skew | log10 BER, reference | Eye (mV) |
+|---|---|---:|---:|---:|
+| 3 | 750 Ω | +15.0 ps | -10.65 | 20.2 |
+| 2.5, 0.5 | 900 Ω, 4.5 kΩ | -15.0 ps | -14.33 | 26.5 |
+| 2.25, 0.5, 0.25 | 1 kΩ, 4.5 kΩ, 9 kΩ | -15.0 ps | -15.22 | 27.9 |
+
+Two post-cursors clear -12 by 2.3 decades with ideal centring, which leaves room for the logic's centring, and a third adds only 0.9 decade for three more serialisers and 9 kΩ single-fin legs. We built the two-post-cursor split (fir 2). With the split the worst skew moves from the neighbour late to the neighbour early, because the far-end crosstalk pulse then lands on the rising side of the victim's residual tail.
