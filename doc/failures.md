@@ -366,4 +366,4 @@ With the 3/15 FIR the reference centring at ss reached only log10 -10.65 at the 
 | 2.5, 0.5 | 900 Ω, 4.5 kΩ | -15.0 ps | -14.33 | 26.5 |
 | 2.25, 0.5, 0.25 | 1 kΩ, 4.5 kΩ, 9 kΩ | -15.0 ps | -15.22 | 27.9 |
 
-Two post-cursors clear -12 by 2.3 decades with ideal centring, which leaves room for the logic's centring, and a third adds only 0.9 decade for three more serialisers and 9 kΩ single-fin legs. We built the two-post-cursor split (fir 2). With the split the worst skew moves from the neighbour late to the neighbour early, because the far-end crosstalk pulse then lands on the rising side of the victim's residual tail.
+Two post-cursors clear -12 by 2.3 decades with ideal centring, which leaves room for the logic's centring, and a third adds only 0.9 decade for three more serialisers and 9 kΩ single-fin legs. We built the two-post-cursor split (fir 2). With either split the worst skew within the budget moves from the neighbour 15 ps late to 15 ps early.
