@@ -30,6 +30,8 @@ from eldwell import rtl, spice  # noqa: E402
 from eldwell.netlist import WIRE_LOADS  # noqa: E402
 
 CORNER = "tt"
+# fir register of every training case, the split FIR that reset sets
+FIR = 2
 FIXTURE = ROOT / "tests" / "cases" / "logic" / "corner_tt.json"
 # the characterisation's own modules, imported in a fresh interpreter to list
 # every project file that they load (eldwell.offset is imported inside a function)
@@ -277,7 +279,7 @@ def main(argv=None):
     groups = {name: (tests, {"LOGIC_SUMMARY": str(summaries[name])})
               for name, tests in GROUPS.items()}
     outcome = rtl.cocotb_groups("pam_core", MODULE, folder / "training", groups,
-                                extra_env={"LOGIC_LANE_PARAMS": str(params.resolve())})
+                                extra_env={"LOGIC_LANE_PARAMS": str(params.resolve()), "LOGIC_FIR": str(FIR)})
     print(f"tests = {len(TESTS)}")
     print(f"failures = {failures(outcome)}")
     for name, value in case_figures(merge_summaries(summaries.values())):

@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = RTL / "tb"
 
-LINE_CHARS = 24
+LINE_CHARS = 36
+SLICE_NAMES = ("m1", "m2", "m3", "p1", "p2", "p3", "q1", "q2", "q3")
+FIR_CODES = (0, 1, 2)
 RX_LINE_CHARS = 14
 SYMBOLS_PER_WORD = 16
 TX_CYCLES_PER_WORD = 4
@@ -31,7 +33,7 @@ class Launch(NamedTuple):
 
 
 class TxStream(NamedTuple):
-    lines: list        # one 24-character string per ck_tx0 cycle
+    lines: list        # one 36-character string per ck_tx0 cycle, serialiser s at 4s to 4s+3
     levels: list       # level 0..3 of every data symbol in time order
     preamble: Launch   # where preamble symbol 0 is launched
 
@@ -121,11 +123,30 @@ def read_lines(path, pattern, expected):
     return lines
 
 
-def tx_stream(idle_cycles, words=9, fir=True, workdir=None, skew=0):
+def post_slices(levels, fir):
+    """Bits of p1..p3 and q1..q3 of every symbol as pam_map sets them; level 0 goes before."""
+    def inverted(level):
+        return [int(level <= j) for j in range(3)]
+
+    out, previous, before = [], 0, 0
+    for level in levels:
+        if fir == 0:
+            main = [int(level > j) for j in range(3)]
+            out.append(main + main)
+        else:
+            out.append(inverted(previous) + inverted(previous if fir == 1 else before))
+        previous, before = level, previous
+    return out
+
+
+def tx_stream(idle_cycles, words=9, fir=2, workdir=None, skew=0):
     """Serialiser inputs of every ck_tx0 cycle for idle, preamble and data.
 
-    skew moves clk_word against ck_tx0 in ps, within the gearbox's +-200 ps.
+    fir is the register's code (0, 1 or 2). skew moves clk_word against
+    ck_tx0 in ps, within the gearbox's +-200 ps.
     """
+    if isinstance(fir, bool) or fir not in FIR_CODES:
+        raise ValueError(f"fir must be one of {FIR_CODES}, not {fir!r}")
     if int(idle_cycles) != idle_cycles or idle_cycles < 0:
         raise ValueError(f"idle_cycles must be a whole number >= 0, not {idle_cycles}")
     if int(words) != words or words < 1:
@@ -134,12 +155,12 @@ def tx_stream(idle_cycles, words=9, fir=True, workdir=None, skew=0):
     with _folder(workdir) as folder:
         image = compile_bench("lane_tx_tb", folder, LANE_MODULES)
         output = run_bench(image, {
-            "idle": int(idle_cycles), "words": int(words), "fir": int(bool(fir)),
+            "idle": int(idle_cycles), "words": int(words), "fir": int(fir),
             "skew": int(skew), "bits": "tx_bits.txt", "symbols": "tx_symbols.txt",
         }, folder)
 
         count = idle_cycles + TX_CYCLES_PER_WORD * words + 2
-        lines = read_lines(folder / "tx_bits.txt", r"[01]{24}", count)
+        lines = read_lines(folder / "tx_bits.txt", rf"[01]{{{LINE_CHARS}}}", count)
         levels = [int(x) for x in read_lines(folder / "tx_symbols.txt", r"[0-3]",
                                              SYMBOLS_PER_WORD * words)]
 
@@ -155,14 +176,17 @@ def tx_stream(idle_cycles, words=9, fir=True, workdir=None, skew=0):
     if line != idle_cycles:
         raise RtlError(f"preamble launched on line {line}, {idle_cycles} expected")
 
-    # The main slices must carry the levels that were written
-    for index, level in enumerate(levels):
+    # The main slices must carry the levels that were written, and the post slices their FIR
+    for index, (level, posts) in enumerate(zip(levels, post_slices(levels, int(fir)))):
         cycle, position = divmod(index, TX_CYCLES_PER_WORD)
         text = lines[line + cycle]
-        sent = sum(int(text[4 * s + order[position]]) for s in range(3))
-        if sent != level:
+        bits = [int(text[4 * s + order[position]]) for s in range(len(SLICE_NAMES))]
+        if sum(bits[:3]) != level:
             raise RtlError(f"symbol {index} is level {level} but the main slices "
-                           f"on line {line + cycle} carry {sent}")
+                           f"on line {line + cycle} carry {sum(bits[:3])}")
+        if bits[3:] != posts:
+            raise RtlError(f"symbol {index} has post slices {bits[3:]} on line {line + cycle}, "
+                           f"{posts} expected with fir {fir}")
 
     return TxStream(lines, levels, Launch(line, order[0]))
 

@@ -10,6 +10,7 @@ MODULE = "corner_training"
 TRIMS = 14
 SIDE = 7
 IREF_SINK_UA = 20
+FIR_CODES = (0, 1, 2)
 
 
 class TrainingError(RuntimeError):
@@ -44,10 +45,12 @@ def lane_codes(result):
     if len(trims) != TRIMS:
         raise TrainingError(f"{len(trims)} comparator trims, not {TRIMS}")
     widths = {"pu": 5, "pd": 5, "base": 4, "span": 4, "delay": 7, "skew": 3, "strobe_trim": 4,
-              "fir": 1}
+              "fir": 2}
     for name, width in widths.items():
         if not 0 <= codes[name] < 1 << width:
             raise TrainingError(f"{name} code {codes[name]} does not fit {width} bits")
+    if codes["fir"] not in FIR_CODES:
+        raise TrainingError(f"fir code {codes['fir']} is none of {FIR_CODES}")
     codes["trim_even"] = [trim_field(t) for t in trims[:SIDE]]
     codes["trim_odd"] = [trim_field(t) for t in trims[SIDE:]]
     codes["trims"] = trims

@@ -25,6 +25,9 @@ module pam_core (
     output logic [15:0]  p1,
     output logic [15:0]  p2,
     output logic [15:0]  p3,
+    output logic [15:0]  q1,
+    output logic [15:0]  q2,
+    output logic [15:0]  q3,
     input  logic [111:0] rx_symbols,
     input  logic         rx_valid,
 
@@ -42,7 +45,7 @@ module pam_core (
     output logic         rx_reset,
     output logic [3:0]   base,
     output logic [3:0]   span,
-    output logic         fir,
+    output logic [1:0]   fir,
     output logic [7:0]   status
 );
 
@@ -301,7 +304,10 @@ module pam_core (
         .m3       (m3),
         .p1       (p1),
         .p2       (p2),
-        .p3       (p3)
+        .p3       (p3),
+        .q1       (q1),
+        .q2       (q2),
+        .q3       (q3)
     );
 
 endmodule

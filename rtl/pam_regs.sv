@@ -22,7 +22,7 @@ module pam_regs (
     output logic [1:0]  prbs_mode,
     output logic        force_codes,
     output logic        prbs_tx,
-    output logic        fir,
+    output logic [1:0]  fir,
 
     // Trained codes and state
     input  logic [15:0] trained_zq,
@@ -64,7 +64,7 @@ module pam_regs (
             prbs_mode   <= 2'd0;
             force_codes <= 1'b0;
             prbs_tx     <= 1'b0;
-            fir         <= 1'b1;
+            fir         <= 2'd2;
         end else begin
             start <= write && paddr == CONTROL && pwdata[0];
             if (write && paddr == CONTROL) begin
@@ -73,8 +73,11 @@ module pam_regs (
                 force_codes <= pwdata[4];
                 prbs_tx     <= pwdata[5];
             end
-            if (write && paddr == FIR)
-                fir <= pwdata[0];
+            // fir: 0 off, 1 every post leg on the previous symbol (3/15), 2 split.
+            // Code 3 has no driver setting, so a write of 3 is ignored and fir
+            // keeps its setting.
+            if (write && paddr == FIR && pwdata[1:0] != 2'd3)
+                fir <= pwdata[1:0];
         end
     end
 
@@ -125,7 +128,7 @@ module pam_regs (
         if (psel) begin
             case (paddr)
                 CONTROL: prdata = {26'd0, prbs_tx, force_codes, prbs_mode, idle, 1'b0};
-                FIR:     prdata = {31'd0, fir};
+                FIR:     prdata = {30'd0, fir};
                 STATUS:  prdata = {24'd0, status};
                 ZQ:      prdata = {16'd0, zq};
                 DELAY:   prdata = {18'd0, delay};

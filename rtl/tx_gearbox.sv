@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 
-// Sends the six 16-bit slice lanes of a word over four ck_tx0 cycles, four
-// symbols a cycle, into the d0..d3 inputs of the six serialisers.
+// Sends the nine 16-bit slice lanes of a word over four ck_tx0 cycles, four
+// symbols a cycle, into the d0..d3 inputs of the nine serialisers
+// (m1 m2 m3 p1 p2 p3 q1 q2 q3).
 // clk_word must be ck_tx0 divided by four from the same source, with its
 // rising edge within 200 ps of a ck_tx0 rising edge. A toggle from clk_word,
 // sampled on the falling edge of ck_tx0, then marks the word boundary at a
@@ -17,7 +18,10 @@ module tx_gearbox (
     input  logic [15:0] p1,
     input  logic [15:0] p2,
     input  logic [15:0] p3,
-    output logic [23:0] d            // d[4*s+i] is input d_i of serialiser s
+    input  logic [15:0] q1,
+    input  logic [15:0] q2,
+    input  logic [15:0] q3,
+    output logic [35:0] d            // d[4*s+i] is input d_i of serialiser s
 );
 
     // Serialiser input of the symbols of a group in time order. ser4to1 sends
@@ -31,8 +35,9 @@ module tx_gearbox (
         endcase
     endfunction
 
-    localparam logic [95:0] IDLE_LANES = {{48{1'b1}}, {48{1'b0}}};
-    localparam logic [23:0] IDLE_LAUNCH = {{12{1'b1}}, {12{1'b0}}};
+    localparam int LANES = 9;
+    localparam logic [16 * LANES - 1:0] IDLE_LANES = {{96{1'b1}}, {48{1'b0}}};
+    localparam logic [4 * LANES - 1:0] IDLE_LAUNCH = {{24{1'b1}}, {12{1'b0}}};
 
     // Word boundary marker
     logic word_toggle;
@@ -80,12 +85,12 @@ module tx_gearbox (
     assign load = toggle_now ^ toggle_last;
 
     // Hold the word and launch one group of four symbols a cycle
-    logic [95:0] hold;
-    logic [1:0]  group;
-    logic [23:0] launch;
+    logic [16 * LANES - 1:0] hold;
+    logic [1:0]              group;
+    logic [4 * LANES - 1:0]  launch;
 
     always_comb begin
-        for (int s = 0; s < 6; s++)
+        for (int s = 0; s < LANES; s++)
             for (int j = 0; j < 4; j++)
                 launch[4 * s + launch_input(j)] = hold[16 * s + 4 * group + j];
     end
@@ -98,7 +103,7 @@ module tx_gearbox (
             d     <= IDLE_LAUNCH;
         end else begin
             if (load) begin
-                hold  <= {p3, p2, p1, m3, m2, m1};
+                hold  <= {q3, q2, q1, p3, p2, p1, m3, m2, m1};
                 group <= 2'd0;
             end else begin
                 group <= group + 2'd1;

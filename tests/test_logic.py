@@ -9,7 +9,7 @@ COCOTB_MODULES = {
     "lms_tests": ("pam_lms", 4),
     "align_tests": ("word_align", 2),
     "monitor_tests": ("train_monitor", 6),
-    "training_tests": ("pam_core", 11),
+    "training_tests": ("pam_core", 12),
 }
 
 
@@ -18,7 +18,7 @@ def test_reset_leaves_no_output_unknown(tmp_path):
 
 
 def test_reset_test_counts_every_output_without_reset(tmp_path):
-    assert rtl.reset_unknowns(tmp_path, no_reset=True) == 24
+    assert rtl.reset_unknowns(tmp_path, no_reset=True) == 27
 
 
 @pytest.mark.parametrize("module", sorted(COCOTB_MODULES))

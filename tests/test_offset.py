@@ -267,7 +267,7 @@ def controls(**changes):
     return values
 
 
-SLICES = dict.fromkeys(("m1", "m2", "m3", "p1", "p2", "p3"), 0)
+SLICES = dict.fromkeys(("m1", "m2", "m3", "p1", "p2", "p3", "q1", "q2", "q3"), 0)
 
 
 def decisions(word):

@@ -39,22 +39,31 @@ def rx_lines(levels, codes=None):
             for j in range(len(codes) // 2)]
 
 
+def inverted(level):
+    return [1 - bit for bit in thermometer(level)]
+
+
 def slices(stream, index):
-    """Main and post slice bits of data symbol index, decoded with LAUNCH_ORDER."""
+    """Main, p and q slice bits of data symbol index, decoded with LAUNCH_ORDER."""
     cycle, position = divmod(index, 4)
     line = stream.lines[stream.preamble.line + cycle]
-    bit = [int(line[4 * s + LAUNCH_ORDER[position]]) for s in range(6)]
-    return bit[:3], bit[3:]
+    bit = [int(line[4 * s + LAUNCH_ORDER[position]]) for s in range(9)]
+    return bit[:3], bit[3:6], bit[6:]
 
 
 @pytest.fixture(scope="module")
 def fir_stream(tmp_path_factory):
-    return rtl.tx_stream(IDLE, fir=True, workdir=tmp_path_factory.mktemp("tx_fir"))
+    return rtl.tx_stream(IDLE, fir=2, workdir=tmp_path_factory.mktemp("tx_split"))
+
+
+@pytest.fixture(scope="module")
+def single_stream(tmp_path_factory):
+    return rtl.tx_stream(IDLE, words=3, fir=1, workdir=tmp_path_factory.mktemp("tx_single"))
 
 
 @pytest.fixture(scope="module")
 def plain_stream(tmp_path_factory):
-    return rtl.tx_stream(3, words=3, fir=False, workdir=tmp_path_factory.mktemp("tx_plain"))
+    return rtl.tx_stream(3, words=3, fir=0, workdir=tmp_path_factory.mktemp("tx_plain"))
 
 
 # PRBS generator and checker
@@ -106,7 +115,7 @@ def test_preamble_launch(fir_stream):
 
 def test_main_slices_in_launch_order(fir_stream):
     for index, level in enumerate(fir_stream.levels):
-        main, _ = slices(fir_stream, index)
+        main, _, _ = slices(fir_stream, index)
         assert main == thermometer(level), f"symbol {index}"
 
 
@@ -117,28 +126,46 @@ def test_thermometer_of_every_level(fir_stream):
     assert seen == {0: [0, 0, 0], 1: [1, 0, 0], 2: [1, 1, 0], 3: [1, 1, 1]}
 
 
-def test_fir_posts_are_previous_inverted(fir_stream):
+def test_split_fir_posts_are_the_two_symbols_before_inverted(fir_stream):
+    # Level 0 goes before the preamble, and symbols 0 and 1 of a word take
+    # symbols 14 and 15 of the word before
+    history = [0, 0] + fir_stream.levels
+    for index in range(len(fir_stream.levels)):
+        _, p, q = slices(fir_stream, index)
+        assert p == inverted(history[index + 1]), f"symbol {index}"
+        assert q == inverted(history[index]), f"symbol {index}"
+    assert any(slices(fir_stream, k)[1] != slices(fir_stream, k)[2]
+               for k in range(len(fir_stream.levels)))
+
+
+def test_post_slice_reference():
+    assert rtl.post_slices([3, 0, 2], 2) == [[1, 1, 1, 1, 1, 1], [0, 0, 0, 1, 1, 1], [1, 1, 1, 0, 0, 0]]
+    assert rtl.post_slices([3, 0, 2], 1) == [[1, 1, 1, 1, 1, 1], [0, 0, 0, 0, 0, 0], [1, 1, 1, 1, 1, 1]]
+    assert rtl.post_slices([3, 1], 0) == [[1, 1, 1, 1, 1, 1], [1, 0, 0, 1, 0, 0]]
+
+
+def test_single_fir_posts_are_the_previous_symbol_inverted(single_stream):
     previous = 0
-    for index, level in enumerate(fir_stream.levels):
-        _, post = slices(fir_stream, index)
-        assert post == [1 - bit for bit in thermometer(previous)], f"symbol {index}"
+    for index, level in enumerate(single_stream.levels):
+        _, p, q = slices(single_stream, index)
+        assert p == q == inverted(previous), f"symbol {index}"
         previous = level
 
 
 def test_posts_copy_main_without_fir(plain_stream):
     assert plain_stream.levels == reference_levels(16 * 3)
     for index in range(len(plain_stream.levels)):
-        main, post = slices(plain_stream, index)
-        assert post == main
+        main, p, q = slices(plain_stream, index)
+        assert p == q == main
 
 
 def test_idle_before_and_after(fir_stream, plain_stream):
-    assert set(fir_stream.lines[:IDLE]) == {"0" * 12 + "1" * 12}
-    assert set(plain_stream.lines[:3]) == {"0" * 24}
-    last = [1 - bit for bit in thermometer(fir_stream.levels[-1])]
+    assert set(fir_stream.lines[:IDLE]) == {"0" * 12 + "1" * 24}
+    assert set(plain_stream.lines[:3]) == {"0" * 36}
     tail = fir_stream.lines[-2]
-    assert [int(tail[4 * s + 2]) for s in range(6)] == [0, 0, 0] + last
-    assert fir_stream.lines[-1] == "0" * 12 + "1" * 12
+    assert [int(tail[4 * s + 2]) for s in range(9)] == ([0, 0, 0] + inverted(fir_stream.levels[-1])
+                                                       + inverted(fir_stream.levels[-2]))
+    assert fir_stream.lines[-1] == "0" * 12 + "1" * 24
 
 
 def test_word_clock_skew_does_not_move_launch(fir_stream, tmp_path):
@@ -149,6 +176,9 @@ def test_word_clock_skew_does_not_move_launch(fir_stream, tmp_path):
 def test_bad_tx_settings_raise():
     with pytest.raises(ValueError):
         rtl.tx_stream(-1)
+    for fir in (3, -1, True, None):
+        with pytest.raises(ValueError):
+            rtl.tx_stream(4, fir=fir)
     with pytest.raises(ValueError):
         rtl.tx_stream(4, words=0)
     with pytest.raises(rtl.RtlError):

@@ -22,12 +22,12 @@ module lane_tx_tb;
     initial begin
         if (!$value$plusargs("idle=%d", idle_cycles)) idle_cycles = 16;
         if (!$value$plusargs("words=%d", words)) words = 9;
-        if (!$value$plusargs("fir=%d", fir_setting)) fir_setting = 1;
+        if (!$value$plusargs("fir=%d", fir_setting)) fir_setting = 2;
         if (!$value$plusargs("skew=%d", skew)) skew = 0;
         if (!$value$plusargs("bits=%s", bits_name)) bits_name = "tx_bits.txt";
         if (!$value$plusargs("symbols=%s", symbols_name)) symbols_name = "tx_symbols.txt";
 
-        if (idle_cycles < 0 || words < 1 || fir_setting < 0 || fir_setting > 1)
+        if (idle_cycles < 0 || words < 1 || fir_setting < 0 || fir_setting > 2)
             $fatal(1, "ERROR: bad settings idle=%0d words=%0d fir=%0d",
                    idle_cycles, words, fir_setting);
         if (skew <= -200 || skew >= 200)
@@ -54,13 +54,13 @@ module lane_tx_tb;
     logic        rst_n = 1'b0;
     logic        send = 1'b0;
     logic        sending = 1'b0;
-    logic        fir;
+    logic [1:0]  fir;
     logic [31:0] prbs_word;
     logic [31:0] word_tx;
-    logic [15:0] m1, m2, m3, p1, p2, p3;
-    logic [23:0] d;
+    logic [15:0] m1, m2, m3, p1, p2, p3, q1, q2, q3;
+    logic [35:0] d;
 
-    assign fir = fir_setting[0];
+    assign fir = 2'(fir_setting);
     assign word_tx = sending ? prbs_word : 32'd0;
 
     prbs_gen generator (
@@ -76,7 +76,8 @@ module lane_tx_tb;
         .rst_n    (rst_n),
         .fir      (fir),
         .word     (word_tx),
-        .m1 (m1), .m2 (m2), .m3 (m3), .p1 (p1), .p2 (p2), .p3 (p3)
+        .m1 (m1), .m2 (m2), .m3 (m3), .p1 (p1), .p2 (p2), .p3 (p3),
+        .q1 (q1), .q2 (q2), .q3 (q3)
     );
 
     tx_gearbox gearbox (
@@ -84,6 +85,7 @@ module lane_tx_tb;
         .ck_tx0   (ck_tx0),
         .rst_n    (rst_n),
         .m1 (m1), .m2 (m2), .m3 (m3), .p1 (p1), .p2 (p2), .p3 (p3),
+        .q1 (q1), .q2 (q2), .q3 (q3),
         .d        (d)
     );
 
@@ -133,15 +135,16 @@ module lane_tx_tb;
     // Serialiser inputs as launched by each ck_tx0 edge
     int tx_edge = 0;
     int bits_fd;
-    logic [23:0] idle_launch;
+    logic [35:0] idle_launch;
 
-    assign idle_launch = {{12{fir}}, 12'd0};
+    // Idle words are level 0, whose inverted thermometer is all ones
+    assign idle_launch = {{24{fir != 2'd0}}, 12'd0};
 
     always @(negedge ck_tx0) begin
         if (tx_edge >= first_line && tx_edge <= last_line) begin
             if (tx_edge < preamble_line && d !== idle_launch)
                 $fatal(1, "ERROR: line %0d is %b, not idle", tx_edge - first_line, d);
-            for (int b = 0; b < 24; b++)
+            for (int b = 0; b < 36; b++)
                 $fwrite(bits_fd, "%b", d[b]);
             $fwrite(bits_fd, "\n");
         end

@@ -25,12 +25,13 @@ module pam_core_reset_tb;
 
     logic [31:0] prdata, word_rx;
     logic [47:0] codes;
-    logic [15:0] m1, m2, m3, p1, p2, p3;
+    logic [15:0] m1, m2, m3, p1, p2, p3, q1, q2, q3;
     logic [4:0]  zq_pu, zq_pd;
     logic [5:0]  zq_trim;
     logic [1:0]  zq_sel;
     logic [83:0] trim;
-    logic        cal, ck_en, rx_reset, fir;
+    logic        cal, ck_en, rx_reset;
+    logic [1:0]  fir;
     logic [6:0]  delay;
     logic [2:0]  skew;
     logic [3:0]  strobe_trim, base, span;
@@ -39,9 +40,9 @@ module pam_core_reset_tb;
     pam_core dut (.*);
 
     // Outputs by name, with their values as one vector
-    localparam int OUTPUTS = 24;
+    localparam int OUTPUTS = 27;
     string names [OUTPUTS] = '{"prdata", "word_rx", "codes", "m1", "m2", "m3", "p1", "p2",
-                               "p3", "zq_pu", "zq_pd", "zq_trim", "zq_sel", "trim", "cal",
+                               "p3", "q1", "q2", "q3", "zq_pu", "zq_pd", "zq_trim", "zq_sel", "trim", "cal",
                                "delay", "skew", "strobe_trim", "ck_en", "rx_reset", "base",
                                "span", "fir", "status"};
     logic [OUTPUTS - 1:0] unknown = '0;
@@ -50,7 +51,7 @@ module pam_core_reset_tb;
         logic [83:0] values [OUTPUTS];
 
         values = '{84'(prdata), 84'(word_rx), 84'(codes), 84'(m1), 84'(m2), 84'(m3), 84'(p1),
-                   84'(p2), 84'(p3), 84'(zq_pu), 84'(zq_pd), 84'(zq_trim), 84'(zq_sel), trim,
+                   84'(p2), 84'(p3), 84'(q1), 84'(q2), 84'(q3), 84'(zq_pu), 84'(zq_pd), 84'(zq_trim), 84'(zq_sel), trim,
                    84'(cal), 84'(delay), 84'(skew), 84'(strobe_trim), 84'(ck_en),
                    84'(rx_reset), 84'(base), 84'(span), 84'(fir), 84'(status)};
         for (int i = 0; i < OUTPUTS; i++)

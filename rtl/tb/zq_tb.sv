@@ -26,13 +26,14 @@ module zq_tb;
     logic [31:0]  prdata;
     logic [31:0]  word_rx;
     logic [47:0]  codes;
-    logic [15:0]  m1, m2, m3, p1, p2, p3;
+    logic [15:0]  m1, m2, m3, p1, p2, p3, q1, q2, q3;
     logic         zq_up = 1'b0;
     logic [4:0]   zq_pu, zq_pd;
     logic [5:0]   zq_trim;
     logic [1:0]   zq_sel;
     logic [83:0]  trim;
-    logic         cal, ck_en, rx_reset, fir;
+    logic         cal, ck_en, rx_reset;
+    logic [1:0]   fir;
     logic [6:0]   delay;
     logic [2:0]   skew;
     logic [3:0]   strobe_trim, base, span;
@@ -56,6 +57,9 @@ module zq_tb;
         .p1          (p1),
         .p2          (p2),
         .p3          (p3),
+        .q1          (q1),
+        .q2          (q2),
+        .q3          (q3),
         .rx_symbols  (112'd0),
         .rx_valid    (1'b0),
         .zq_up       (zq_up),

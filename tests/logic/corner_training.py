@@ -14,6 +14,7 @@ import cocotb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model import corner as setup  # noqa: E402
+from model import tx  # noqa: E402
 from model.lane import AnalogLane  # noqa: E402
 
 from harness import DONE, FAIL, FFE, FIR, Harness, status_text  # noqa: E402
@@ -35,7 +36,7 @@ async def train_at_corner(dut):
     lane = AnalogLane(params, seed=SEED, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, skew_ps=skew_ps)
     harness = Harness(dut, lane)
     await harness.start()
-    await harness.write(FIR, 1)
+    await harness.write(FIR, tx.FIR_DEFAULT)
     status = await harness.train()
     taps = await harness.read(FFE)
     controls = dict(harness.controls)

@@ -21,7 +21,7 @@ LIMIT_WORDS = 60_000
 
 CODES = ("zq_pu", "zq_pd", "zq_trim", "zq_sel", "cal", "delay", "skew", "strobe_trim", "ck_en",
          "base", "span", "fir")
-SLICES = ("m1", "m2", "m3", "p1", "p2", "p3")
+SLICES = ("m1", "m2", "m3", "p1", "p2", "p3", "q1", "q2", "q3")
 INPUTS = ("psel", "penable", "pwrite", "paddr", "pwdata", "word_tx", "rx_symbols", "rx_valid",
           "zq_up")
 

@@ -1,8 +1,8 @@
 """cocotb training cases of pam_core around the link model (model.lane.AnalogLane).
 
 The characterised corner comes from the JSON file named by LOGIC_LANE_PARAMS,
-and a summary of every case goes to LOGIC_SUMMARY. LOGIC_FIR=0 trains with
-the post-cursor FIR off (it is on after reset).
+and a summary of every case goes to LOGIC_SUMMARY. LOGIC_FIR sets the fir
+register (0 off, 1 the 3/15 FIR, 2 the split FIR, its reset value).
 """
 
 import copy
@@ -14,7 +14,7 @@ from pathlib import Path
 import cocotb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from model import link  # noqa: E402
+from model import link, tx  # noqa: E402
 from model import corner as setup  # noqa: E402
 from model.lane import AnalogLane  # noqa: E402
 
@@ -34,7 +34,7 @@ DONE_STATUS = 0x40 | 12
 
 PARAMS = setup.load(os.environ["LOGIC_LANE_PARAMS"])
 SUMMARY = Path(os.environ["LOGIC_SUMMARY"])
-FIR_ON = int(os.environ.get("LOGIC_FIR", "1"))
+FIR_CODE = int(os.environ.get("LOGIC_FIR", str(tx.FIR_DEFAULT)))
 results = {}
 
 
@@ -52,7 +52,7 @@ async def train(dut, case, params=PARAMS, **faults):
     lane = AnalogLane(params, seed=SEED, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, **faults)
     harness = Harness(dut, lane)
     await harness.start()
-    await harness.write(FIR, FIR_ON)
+    await harness.write(FIR, FIR_CODE)
     status = await harness.train()
     dut._log.info("%s: %s after %d words, states entered at %s", case, status_text(status),
                   harness.words, harness.state_entry)

@@ -38,7 +38,7 @@ def trims(dut):
 async def registers_force_every_code(dut):
     harness = Harness(dut, StandInLane())
     await harness.start()
-    assert await harness.read(FIR) == 1
+    assert await harness.read(FIR) == 2
     assert await harness.read(STATUS) == 0
     assert await harness.read(DELAY) == (8 << 10) | (4 << 7) | 64
 
@@ -68,6 +68,17 @@ async def registers_force_every_code(dut):
     await FallingEdge(dut.clk_word)
     assert (int(dut.delay.value), int(dut.base.value), int(dut.zq_pu.value)) == (64, 9, 16)
     assert int(dut.trim.value) == 0
+
+
+@cocotb.test()
+async def fir_register_ignores_code_3(dut):
+    harness = Harness(dut, StandInLane())
+    await harness.start()
+    for written, held in ((1, 1), (3, 1), (0, 0), (3, 0), (2, 2), (3, 2), (7, 2), (5, 1)):
+        await harness.write(FIR, written)
+        await FallingEdge(dut.clk_word)
+        assert int(dut.fir.value) == held, f"fir {int(dut.fir.value)} after a write of {written}"
+        assert await harness.read(FIR) == held
 
 
 @cocotb.test()
