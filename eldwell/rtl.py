@@ -243,6 +243,7 @@ LOGIC_TESTS = ROOT / "tests" / "logic"
 CORE_MODULES = ["pam_core", "pam_regs", "pam_train", "pam_ffe", "pam_lms", "word_align",
                 "train_monitor", "prbs_gen", "prbs_check", "pam_map", "therm_decode", "reset_sync"]
 FFE_OUTER_BOUND = 2
+FFE_JOINT_BOUND = 2
 FFE_MAIN_LEAST = 15
 MAX_RUNS = 3
 
@@ -267,6 +268,8 @@ def ffe_decide(codes, taps, earlier=0, later=0):
     pre, main, post = (int(tap) for tap in taps)
     pre = max(-FFE_OUTER_BOUND, min(FFE_OUTER_BOUND, pre))
     post = max(-FFE_OUTER_BOUND, min(FFE_OUTER_BOUND, post))
+    if abs(pre) + abs(post) > FFE_JOINT_BOUND:
+        pre, post = max(-1, min(1, pre)), max(-1, min(1, post))
     main = max(FFE_MAIN_LEAST, min(31, main))
     padded = [int(earlier)] + [int(code) for code in codes] + [int(later)]
     levels, pre_sum, post_sum = [], 0, 0

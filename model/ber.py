@@ -22,6 +22,7 @@ C0 = 16
 TAP_MIN, TAP_MAX = -32, 31
 # bounds that rtl/pam_ffe.sv applies to the taps it is given
 OUTER_BOUND = 2
+JOINT_BOUND = 2
 MAIN_LEAST = 15
 
 # Gray map of pam_map: symbol level to (first, second) bit
@@ -83,8 +84,10 @@ def check_taps(taps):
         if not TAP_MIN <= tap <= TAP_MAX:
             raise EstimateError(f"tap {tap} is not a signed 6-bit value")
     clip = lambda tap, low, high: min(max(tap, low), high)  # noqa: E731
-    return (clip(pre, -OUTER_BOUND, OUTER_BOUND), clip(main, MAIN_LEAST, TAP_MAX),
-            clip(post, -OUTER_BOUND, OUTER_BOUND))
+    pre, post = clip(pre, -OUTER_BOUND, OUTER_BOUND), clip(post, -OUTER_BOUND, OUTER_BOUND)
+    if abs(pre) + abs(post) > JOINT_BOUND:
+        pre, post = clip(pre, -1, 1), clip(post, -1, 1)
+    return pre, clip(main, MAIN_LEAST, TAP_MAX), post
 
 
 def centred(codes):

@@ -19,26 +19,36 @@ module pam_ffe (
 );
 
     // Tap bound
-    // A code flip near a level moves x by 2, half a level step (4 in x). With
-    // c0 = 16 half a step of the output is 2 * 16 = 32, and the largest outer
-    // correction is 7 * (|c-1| + |c1|) = 7 * (2 + 2) = 28 < 32. The output of
-    // a symbol then stays within half a step of its own code, so a decision
-    // can only move to the level on the side that its code leans to, never by
-    // two levels or against its own comparator. The main tap is held at 15 or
-    // more for the same reason (28 < 2 * 15).
+    // A code lies one unit of x inside the data threshold next to it, so a
+    // decision moves only when the outer taps add more than c0 to the output.
+    // With |c-1| + |c1| held to 2 they add at most 7 * 2 = 14 and c0 is held
+    // to 15 or more, so the FFE never moves a decision, and every figure after
+    // it equals the comparators' own decisions. A pair past the joint bound is
+    // clipped to +-1 each.
     localparam int OUTER_BOUND = 2;
+    localparam int JOINT_BOUND = 2;
     localparam int MAIN_LEAST = 15;
 
     logic signed [5:0] pre, main, post;
+    logic signed [5:0] pre_clipped, post_clipped;
+    logic              joint_over;
 
     function automatic logic signed [5:0] bounded(logic signed [5:0] tap, logic signed [5:0] least,
                                                   logic signed [5:0] most);
         return tap < least ? least : tap > most ? most : tap;
     endfunction
 
-    assign pre = bounded($signed(taps[5:0]), -6'sd2, 6'sd2);
+    function automatic logic [2:0] magnitude(logic signed [5:0] tap);
+        return tap < 0 ? 3'(-tap) : 3'(tap);
+    endfunction
+
+    assign pre_clipped = bounded($signed(taps[5:0]), -6'sd2, 6'sd2);
+    assign post_clipped = bounded($signed(taps[17:12]), -6'sd2, 6'sd2);
+    assign joint_over = magnitude(pre_clipped) + magnitude(post_clipped) > 3'(JOINT_BOUND);
+
+    assign pre = joint_over ? bounded(pre_clipped, -6'sd1, 6'sd1) : pre_clipped;
     assign main = bounded($signed(taps[11:6]), 6'sd15, 6'sd31);
-    assign post = bounded($signed(taps[17:12]), -6'sd2, 6'sd2);
+    assign post = joint_over ? bounded(post_clipped, -6'sd1, 6'sd1) : post_clipped;
 
     // Held word, its neighbours and the decision
     logic [47:0] held;

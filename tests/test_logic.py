@@ -42,11 +42,13 @@ def test_ffe_reference_passes_codes_with_zero_taps():
     assert levels == [code >> 1 for code in codes]
 
 
-@pytest.mark.parametrize("taps, level", [((2, 16, 2), 2), ((2, 16, 0), 1), ((-2, 16, -2), 1)])
-def test_ffe_reference_moves_only_at_the_bound(taps, level):
-    # Code 3 between codes 7: the output is 16 * -1 + 7 * (c-1 + c1)
-    levels, _ = rtl.ffe_decide([7, 3, 7] + [0] * 13, taps)
-    assert levels[1] == level
+@pytest.mark.parametrize("taps", [(2, 16, 2), (2, 16, 0), (-2, 16, -2), (2, 15, -2), (31, 0, 31)])
+def test_ffe_reference_never_moves_a_decision(taps):
+    # Code 3 between codes 7 and code 4 between codes 0: the output is 16 * -1 + 7 * (c-1 + c1)
+    # and 16 * 1 - 7 * (c-1 + c1), which crosses only past the joint bound
+    for codes in ([7, 3, 7] + [0] * 13, [0, 4, 0] + [7] * 13):
+        levels, _ = rtl.ffe_decide(codes, taps)
+        assert levels[1] == codes[1] >> 1, f"taps {taps}, codes {codes[:3]}"
 
 
 def test_ffe_reference_lms_signs():

@@ -42,15 +42,17 @@ def test_thermometer_majority_removes_a_bubble():
 
 def test_ffe_decides_as_pam_ffe_and_taps_act_on_the_right_neighbour():
     assert ber.ffe(list(range(8)), (0, 16, 0)).tolist() == [0, 0, 1, 1, 2, 2, 3, 3]
-    # code 4 leans down from level 2; neighbours of code 0 before and 7 after
-    assert ber.ffe([0, 4, 7], (-2, 16, 2)).tolist()[1] == 1
-    assert ber.ffe([0, 4, 7], (2, 16, -2)).tolist()[1] == 2
-    assert ber.ffe([7, 4, 0], (2, 16, -2)).tolist()[1] == 1
-    # code 3 between two 7s moves up only once the outer taps outweigh half a level
-    assert ber.ffe([7, 3, 7], (1, 16, 1)).tolist()[1] == 1
-    assert ber.ffe([7, 3, 7], (2, 16, 2)).tolist()[1] == 2
+    # code 4 between code 0 before and 7 after: c-1 weighs the later symbol
+    assert ber.ffe_sum([0, 4, 7], (2, 16, 0)).tolist()[1] == 16 + 14
+    assert ber.ffe_sum([0, 4, 7], (0, 16, 2)).tolist()[1] == 16 - 14
+    assert ber.ffe_sum([0, 4, 7], (2, 16, 2)).tolist()[1] == 16
+    # the joint bound keeps every decision on its own code
+    assert ber.ffe([7, 3, 7], (2, 16, 2)).tolist()[1] == 1
+    assert ber.ffe([0, 4, 0], (2, 15, 2)).tolist()[1] == 2
     # taps beyond the RTL's bounds are held to them
-    assert ber.check_taps((-9, 3, 31)) == (-2, 15, 2)
+    assert ber.check_taps((-9, 3, 0)) == (-2, 15, 0)
+    assert ber.check_taps((-9, 3, 31)) == (-1, 15, 1)
+    assert ber.check_taps((2, 20, -1)) == (1, 20, -1)
     with pytest.raises(ber.EstimateError):
         ber.ffe([1, 2], (0, 40, 0))
 

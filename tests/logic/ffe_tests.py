@@ -62,23 +62,32 @@ async def ffe_matches_reference(dut):
 
 @cocotb.test()
 async def ffe_known_answers(dut):
-    # Code 3 (level 1, above its level) between two codes 7: the taps pull it up
-    # only when both outer taps are at the bound, and a sign error would pull down.
-    cases = [((2, 16, 2), 2), ((0, 16, 2), 1), ((-2, 16, -2), 1), ((0, 16, 0), 1)]
-    for taps, expected in cases:
+    # Code 3 (level 1, above its level) between two codes 7 would move up with
+    # both outer taps at 2, which the joint bound clips to 1 each
+    for taps in [(2, 16, 2), (0, 16, 2), (-2, 16, -2), (0, 16, 0), (1, 15, 1), (31, 1, 31)]:
         got = await run_words(dut, [[7, 3, 7] + [0] * 13], taps)
-        assert got[0][0][1] == expected, f"taps {taps}"
+        assert got[0][0][1] == 1, f"taps {taps}"
+
+    # Every code 5 errs high. The post sum sees code 0 before the first symbol,
+    # and the pre sum sees code 7 after the last.
+    got = await run_words(dut, [[5] * 16, [7] * 16], (0, 16, 0))
+    assert got[0][1] == (16, 14)
 
 
 @cocotb.test()
-async def ffe_bound_holds_at_any_tap_setting(dut):
-    # With the outer taps written far past the bound a decision still never
-    # leaves its code's level or the level that its code leans to.
+async def ffe_never_moves_a_decision(dut):
+    # Every code between each pair of codes 0 and 7, at taps the LMS reaches
+    # and at taps written far past the bound. Every decision must be its own
+    # code's level.
     generator = random.Random(5)
-    words = [[generator.choice((0, 7, 1, 6, 2, 5, 3, 4)) for _ in range(16)] for _ in range(64)]
-    for taps in [(31, 1, 31), (-32, 1, -32), (31, 1, -32)]:
+    words = [[0, code, 0, 7, code, 7, 0, code, 7, 7, code, 0, code, code, code, code]
+             for code in range(8)]
+    words += [[generator.randrange(8) for _ in range(16)] for _ in range(40)]
+    settings = [(2, 16, 0), (0, 15, 2), (-2, 15, 0), (1, 15, 1), (-1, 15, -1), (1, 15, -1),
+                (2, 16, 2), (-2, 16, -2), (2, 15, -2), (2, 15, 1), (31, 1, 31), (-32, 1, -32),
+                (31, 1, -32), (-32, 0, 31), (5, 16, 9)]
+    for taps in settings:
         got = await run_words(dut, words, taps)
+        assert len(got) == len(words)
         for n, codes in enumerate(words):
-            for code, decided in zip(codes, got[n][0]):
-                lean = (code >> 1) + (1 if code & 1 else -1)
-                assert decided in (code >> 1, lean), f"code {code} decided {decided}"
+            assert got[n][0] == [code >> 1 for code in codes], f"taps {taps}, word {n}"

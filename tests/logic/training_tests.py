@@ -114,7 +114,7 @@ async def training_ends_in_done(dut):
     # FFE taps within their bound, c0 at 16
     ffe = int(dut.registers.ffe.value)
     pre, main, post = [((ffe >> (6 * i)) & 63) - (64 if (ffe >> (6 * i)) & 32 else 0) for i in range(3)]
-    assert main == 16 and abs(pre) <= 2 and abs(post) <= 2
+    assert main == 16 and abs(pre) + abs(post) <= 2
 
     # The check ran on a locked checker for at least 64 words
     assert harness.state_entry[12] - harness.state_entry[CHECK] >= 16 + 64
