@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
-added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11 and
-M12 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
+added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M4, M10,
+M11, M12 and the logic of M15 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
 for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
@@ -226,6 +226,34 @@ of ``signoff/pending``.
        the characterisation's threshold run. The training model and the estimate use it.
      - ``tests/test_model_stages.py::test_unequal_own_steps_give_unequal_thresholds_in_both_orders``
        and ``test_garbled_own_trim_curves_fail``, ``model_ber``.
+   * - M4
+     - On 3-bit codes the FFE cannot equalise. A code's lowest bit only tells on which side of
+       its level's mean a sample lies, so the LMS error's sign is that bit whatever the taps. With
+       |c-1| + |c1| at most 2 an outer correction is at most 14 against the 16 that moves a
+       decision, but the FFE itself took ±2 on each tap, so a written pair such as (2, 2) could
+       still move decisions.
+     - major
+     - The FFE and the sign-sign LMS stay as specified. ``pam_ffe`` holds each outer tap to ±2,
+       clips a pair whose magnitudes add to more than 2 to ±1 each, and holds c0 to 15 or more,
+       so it never moves a decision at any register setting. Every figure after the FFE equals
+       the comparators' own decisions, and the transmit FIR carries the equalisation (M13).
+       ``eldwell.rtl.ffe_decide`` and ``model.ber.check_taps`` apply the same bound.
+     - cocotb ``ffe_tests.ffe_never_moves_a_decision``: every code between every pair of codes 0
+       and 7, and 40 random words, at 15 tap settings from the LMS's reach to far past the bound.
+       With the joint bound removed it fails, as do ``ffe_known_answers`` and
+       ``ffe_matches_reference``.
+   * - M15 (logic)
+     - The split post slices need the symbol before the previous one, which the six slice lanes
+       and the 1-bit ``fir`` register cannot carry.
+     - major
+     - ``pam_map`` drives nine lanes (m1 to m3, p1 to p3 on the previous symbol, q1 to q3 on the
+       symbol before it, across the word boundary from the previous word), and ``tx_gearbox``
+       launches them as 36 bits at 2 GHz. ``fir`` is 2 bits and resets to 2: 0 off, 1 the 3/15
+       FIR (p and q both on the previous symbol), 2 the split FIR. Code 3 has no driver setting,
+       so a write of 3 is ignored and ``fir`` keeps its setting.
+     - ``tests/test_rtl.py`` checks every post slice of the TX RTL's stream at fir 0, 1 and 2
+       against its own reference. cocotb ``training_tests.fir_register_ignores_code_3``. The
+       ``logic`` bench trains with fir 2.
    * - M10
      - The impedance bench measured the driver after a calibration that ended in FAIL, at its
        reset codes, against rows that say "after calibration".

@@ -129,7 +129,7 @@ The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microst
 
 A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, a 6-bit capacitive trim and a calibration switch. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
 
-`pam_core` holds the registers, the PRBS generator and checker, the bounded 3-tap FFE on the codes, sign-sign LMS on its outer taps, word alignment and the training sequencer. Training runs the ZQ comparator's trim, both ZQ searches, every comparator's offset, the strobe-delay sweep with the clock enable closed around every code change, word alignment, the ladder, the centring of each data threshold in its eye and the LMS, and ends in done or in FAIL with the failing state in `status`.
+`pam_core` holds the registers, the PRBS generator and checker, the bounded 3-tap FFE on the codes, sign-sign LMS on its outer taps, word alignment and the training sequencer. The FFE's outer taps are bounded so that it never moves a decision, so every figure "after the FFE" equals the comparators' own decisions, and the transmit FIR does the equalising. Training runs the ZQ comparator's trim, both ZQ searches, every comparator's offset, the strobe-delay sweep with the clock enable closed around every code change, word alignment, the ladder, the centring of each data threshold in its eye and the LMS, and ends in done or in FAIL with the failing state in `status`.
 
 ## The lane bench
 
