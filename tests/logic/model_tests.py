@@ -43,7 +43,7 @@ def record(case, harness, status, **extra):
     results[case] = {"status": status, "text": status_text(status), "words": harness.words,
                      "ck_en_violations": harness.ck_en_violations,
                      "codes": {k: controls.get(k) for k in ("zq_pu", "zq_pd", "zq_trim", "trim",
-                                                            "delay", "skew", "base", "span")},
+                                                            "delay", "skew", "base", "span", "fir")},
                      **extra}
     SUMMARY.write_text(json.dumps(results, indent=1))
 
@@ -70,6 +70,7 @@ async def training_ends_in_done(dut):
     record("done", harness, status)
     assert status == DONE_STATUS, status_text(status)
     assert harness.ck_en_violations == 0
+    assert harness.controls["fir"] == FIR_CODE
 
 
 @cocotb.test()
