@@ -34,7 +34,7 @@ def signed_trim(code):
 
 def value_of(handle):
     # Read the raw bit string rather than handle.value, which builds a
-    # LogicArray first, because the loop reads twenty signals a word. X or Z
+    # LogicArray first, because the loop reads 23 signals a word. X or Z
     # still raises ValueError.
     return int(handle._handle.get_signal_val_binstr(), 2)
 

@@ -356,3 +356,6 @@ The lane now runs as one chunk (`CHUNKS = 1`), and `--chunks 2` runs with a 9 ns
 
 ## Lane's neighbour short of its skew at ss
 With the neighbour placed 15 ps late, the `lane` bench measured the skew between the two pads' crossings at 14.4 ps at tt, 13.1 ps at ss and 15.3 ps at ff (schematic, the eight-core `.ci/run` of 6a7c2bb, 14 pairs of edges a corner where both lines step by two levels or more). Read edge by edge from the same waveforms, our own transistor driver crosses 1.4 ps earlier than the characterised crossing delays at tt, 1.0 ps later at ss and 3.1 ps earlier at ff, and the neighbour, a source placed by those delays through its pad, 1.9, 0.9 and 2.8 ps earlier than its target. At tt and ff the two errors cancel, and at ss they add. The model's crossing delays therefore sit within about 3 ps of the transistor driver's in the lane, and the neighbour of the transistor lane at ss stands about 2 ps short of the worst skew that the model found. On the transmitter of 3e1f577 the same measurement at ss read 15.07 ps, so the later window opening of `tx_phases` moved the driver's crossings against its characterisation more in the lane than in the characterisation deck. This is not mended yet. The eye agreement stays at 4.0 %, and the reference estimate at ss grows by about 0.035 decade a picosecond of skew near +15 ps (`doc/skew_ss.md`), so 2 ps are worth under a tenth of a decade.
+
+## FFE moved decisions at written taps
+The joint bound on the outer taps lived only in `rtl/pam_lms.sv`, while `pam_ffe` took ±2 on each tap. With force set, a write of (2, 16, 2) to `ffe` moved code 3 between two codes 7 up to level 2, and the old cocotb test passed anyway, because it only checked that a decision stays within one level of its code. `pam_ffe` now applies the joint bound itself (a pair whose magnitudes add to more than 2 is clipped to ±1 each), as do `eldwell.rtl.ffe_decide` and `model.ber.check_taps`. With the bound taken out of `pam_ffe` again (a local edit on 3c9c704, `rtl.cocotb_run("pam_ffe", "ffe_tests", ...)`), all three cocotb tests of `ffe_tests` fail, `ffe_never_moves_a_decision` first at taps (2, 16, 2).
