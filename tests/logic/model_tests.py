@@ -1,8 +1,8 @@
 """cocotb training cases of pam_core around the link model (model.lane.AnalogLane).
 
 The characterised corner comes from the JSON file named by LOGIC_LANE_PARAMS,
-and a summary of every case goes to LOGIC_SUMMARY. LOGIC_FIR=0 trains with
-the post-cursor FIR off (it is on after reset).
+and a summary of every case goes to LOGIC_SUMMARY. LOGIC_FIR sets the fir
+register (0 off, 1 the 3/15 FIR, 2 the split FIR, its reset value).
 """
 
 import copy
@@ -14,7 +14,7 @@ from pathlib import Path
 import cocotb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from model import link  # noqa: E402
+from model import link, tx  # noqa: E402
 from model import corner as setup  # noqa: E402
 from model.lane import AnalogLane  # noqa: E402
 
@@ -34,7 +34,7 @@ DONE_STATUS = 0x40 | 12
 
 PARAMS = setup.load(os.environ["LOGIC_LANE_PARAMS"])
 SUMMARY = Path(os.environ["LOGIC_SUMMARY"])
-FIR_ON = int(os.environ.get("LOGIC_FIR", "1"))
+FIR_CODE = int(os.environ.get("LOGIC_FIR", str(tx.FIR_DEFAULT)))
 results = {}
 
 
@@ -43,7 +43,7 @@ def record(case, harness, status, **extra):
     results[case] = {"status": status, "text": status_text(status), "words": harness.words,
                      "ck_en_violations": harness.ck_en_violations,
                      "codes": {k: controls.get(k) for k in ("zq_pu", "zq_pd", "zq_trim", "trim",
-                                                            "delay", "skew", "base", "span")},
+                                                            "delay", "skew", "base", "span", "fir")},
                      **extra}
     SUMMARY.write_text(json.dumps(results, indent=1))
 
@@ -52,7 +52,7 @@ async def train(dut, case, params=PARAMS, **faults):
     lane = AnalogLane(params, seed=SEED, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, **faults)
     harness = Harness(dut, lane)
     await harness.start()
-    await harness.write(FIR, FIR_ON)
+    await harness.write(FIR, FIR_CODE)
     status = await harness.train()
     dut._log.info("%s: %s after %d words, states entered at %s", case, status_text(status),
                   harness.words, harness.state_entry)
@@ -70,6 +70,7 @@ async def training_ends_in_done(dut):
     record("done", harness, status)
     assert status == DONE_STATUS, status_text(status)
     assert harness.ck_en_violations == 0
+    assert harness.controls["fir"] == FIR_CODE
 
 
 @cocotb.test()

@@ -38,7 +38,7 @@ def trims(dut):
 async def registers_force_every_code(dut):
     harness = Harness(dut, StandInLane())
     await harness.start()
-    assert await harness.read(FIR) == 1
+    assert await harness.read(FIR) == 2
     assert await harness.read(STATUS) == 0
     assert await harness.read(DELAY) == (8 << 10) | (4 << 7) | 64
 
@@ -68,6 +68,17 @@ async def registers_force_every_code(dut):
     await FallingEdge(dut.clk_word)
     assert (int(dut.delay.value), int(dut.base.value), int(dut.zq_pu.value)) == (64, 9, 16)
     assert int(dut.trim.value) == 0
+
+
+@cocotb.test()
+async def fir_register_ignores_code_3(dut):
+    harness = Harness(dut, StandInLane())
+    await harness.start()
+    for written, held in ((1, 1), (3, 1), (0, 0), (3, 0), (2, 2), (3, 2), (7, 2), (5, 1)):
+        await harness.write(FIR, written)
+        await FallingEdge(dut.clk_word)
+        assert int(dut.fir.value) == held, f"fir {int(dut.fir.value)} after a write of {written}"
+        assert await harness.read(FIR) == held
 
 
 @cocotb.test()
@@ -103,7 +114,7 @@ async def training_ends_in_done(dut):
     # FFE taps within their bound, c0 at 16
     ffe = int(dut.registers.ffe.value)
     pre, main, post = [((ffe >> (6 * i)) & 63) - (64 if (ffe >> (6 * i)) & 32 else 0) for i in range(3)]
-    assert main == 16 and abs(pre) <= 2 and abs(post) <= 2
+    assert main == 16 and abs(pre) + abs(post) <= 2
 
     # The check ran on a locked checker for at least 64 words
     assert harness.state_entry[12] - harness.state_entry[CHECK] >= 16 + 64
