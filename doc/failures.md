@@ -367,5 +367,6 @@ With the 3/15 FIR the reference centring at ss reached only log10 -10.65 at the 
 | 2.25, 0.5, 0.25 | 1 kΩ, 4.5 kΩ, 9 kΩ | -15.0 ps | -15.22 | 27.9 |
 
 Two post-cursors clear -12 by 2.3 decades with ideal centring, which leaves room for the logic's centring, and a third adds only 0.9 decade for three more serialisers and 9 kΩ single-fin legs. We built the two-post-cursor split (fir 2). With either split the worst skew within the budget moves from the neighbour 15 ps late to 15 ps early.
+
 ## FFE moved decisions at written taps
 The joint bound on the outer taps lived only in `rtl/pam_lms.sv`, while `pam_ffe` took ±2 on each tap. With force set, a write of (2, 16, 2) to `ffe` moved code 3 between two codes 7 up to level 2, and the old cocotb test passed anyway, because it only checked that a decision stays within one level of its code. `pam_ffe` now applies the joint bound itself (a pair whose magnitudes add to more than 2 is clipped to ±1 each), as do `eldwell.rtl.ffe_decide` and `model.ber.check_taps`. With the bound taken out of `pam_ffe` again (a local edit on 3c9c704, `rtl.cocotb_run("pam_ffe", "ffe_tests", ...)`), all three cocotb tests of `ffe_tests` fail, `ffe_never_moves_a_decision` first at taps (2, 16, 2).
