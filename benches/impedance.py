@@ -54,7 +54,8 @@ DRIVER_DELTA = 10e-3              # termination source step around the state's o
 ODT_STEP = 5e-3
 RETURN_POINTS = 391               # 100 MHz to 4 GHz in 10 MHz steps
 RETURN_LOW, RETURN_HIGH = 100e6, 4e9
-SLICES = ("m1", "m2", "m3", "p1", "p2", "p3")
+SLICES = ("m1", "m2", "m3", "p1", "p2", "p3", "q1", "q2", "q3")
+STATES = 64
 
 
 class BenchError(RuntimeError):
@@ -66,23 +67,17 @@ def bits(value, width):
 
 
 def driver_states():
-    """Every (main, post) slice pattern that pam_map drives, with fir on or off.
+    """Pattern of m1..m3, p1..p3 and q1..q3 for every driver state, by state index.
 
-    Level L sets m1..mL. With fir on p_i is 1 while the previous level is
-    below i, and with fir off the post slices copy the main ones.
+    State 4 * main + p + 16 * q has main segments up and p and q legs up in
+    the 900 ohm and 4.5 kohm post groups, each group as a thermometer. The
+    FIR settings reach every one of the 64.
     """
     states = {}
-    for level in range(4):
-        main = [int(level >= i) for i in (1, 2, 3)]
-        for previous in range(4):
-            post = [int(previous < i) for i in (1, 2, 3)]
-            states[f"l{level}_fir_p{''.join(map(str, post))}"] = main + post
-        states.setdefault(f"l{level}_nofir", main + main)
-    unique = {}
-    for name, pattern in states.items():
-        if tuple(pattern) not in unique.values():
-            unique[name] = tuple(pattern)
-    return unique
+    for state in range(STATES):
+        main, post, second = (state // 4) % 4, state % 4, state // 16
+        states[state] = tuple(int(count > j) for count in (main, post, second) for j in range(3))
+    return states
 
 
 def pwl(points):
@@ -312,7 +307,7 @@ class Bench:
         lines = [f"vsupply vdd 0 {vdd:.6g}"]
         lines += static_code("pu", 5, pu, vdd) + static_code("pd", 5, pd, vdd)
         lines += [f"v{s} {s} 0 0" for s in SLICES]
-        lines += ["xdriver m1 m2 m3 p1 p2 p3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd 0 sst_driver",
+        lines += ["xdriver m1 m2 m3 p1 p2 p3 q1 q2 q3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd 0 sst_driver",
                   "xpad_tx pad 0 pad",
                   "vmeter pad terminal 0",
                   f"rtermination terminal far {TERMINATION_OHMS}",
@@ -321,12 +316,12 @@ class Bench:
         for name, pattern in states.items():
             lines += [f"alter v{s} dc = {b * vdd:.6g}" for s, b in zip(SLICES, pattern)]
             lines += [f"dc vfar {-DRIVER_DELTA:.6g} {DRIVER_DELTA:.6g} {DRIVER_DELTA:.6g}",
-                      f"wrdata {name}.txt v(pad) i(vmeter)"]
+                      f"wrdata state{name}.txt v(pad) i(vmeter)"]
         lines += [".endc"]
         _, folder = self.simulate("driver", "\n".join(lines))
         out = {}
         for name in states:
-            data = waves.read_wrdata(folder / f"{name}.txt", ["v(pad)", "i(vmeter)"])
+            data = waves.read_wrdata(folder / f"state{name}.txt", ["v(pad)", "i(vmeter)"])
             # current into the driver's pad is the meter's current reversed
             out[name] = (impedance.central_impedance(data["v(pad)"], -data["i(vmeter)"]),
                          float(data["v(pad)"][len(data["v(pad)"]) // 2]))
@@ -431,11 +426,14 @@ def measure(bench):
 
     # driver in every state
     states = bench.driver(logic["zq_pu"], logic["zq_pd"])
+    if sorted(states) != list(range(STATES)):
+        raise BenchError(f"driver impedance of {len(states)} states, not all {STATES}")
     (low_name, low), (high_name, high) = impedance.extremes({k: v[0] for k, v in states.items()})
     figures["driver_min_ohm"], figures["driver_max_ohm"] = low, high
+    figures["driver_min_state"], figures["driver_max_state"] = low_name, high_name
     for name, (z, v) in states.items():
-        figures[f"driver_{name}_ohm"] = z
-        figures[f"driver_{name}_pad_mv"] = v * 1e3
+        figures[f"driver_state{name}_ohm"] = z
+        figures[f"driver_state{name}_pad_mv"] = v * 1e3
 
     # termination over the pad's range
     slopes, middles = bench.termination(logic["zq_pd"])

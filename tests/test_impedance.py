@@ -191,7 +191,10 @@ def legs(path, subckt):
 
 
 def test_replica_legs_are_three_driver_slices():
-    slice_fins, slice_ohms = legs(ROOT / "circuits" / "sst_driver.sp", "sst_slice1")
+    # a main segment is four slices merged
+    segment_fins, segment_ohms = legs(ROOT / "circuits" / "sst_driver.sp", "sst_slice4")
+    slice_fins = {name: n / 4 for name, n in segment_fins.items()}
+    slice_ohms = {name: 4 * r for name, r in segment_ohms.items()}
     up_fins, up_ohms = legs(ROOT / "circuits" / "zq_replica.sp", "zq_pullup3")
     down_fins, down_ohms = legs(ROOT / "circuits" / "zq_replica.sp", "zq_pulldown3")
     replica_fins, replica_ohms = {**up_fins, **down_fins}, {**up_ohms, **down_ohms}
@@ -303,7 +306,9 @@ class TableBench(bench.Bench):
 
     def driver(self, pu, pd):
         self.measured.append(("driver", pu, pd))
-        return {"l0_fir_p111": (50.5, 0.064), "l3_fir_p000": (49.0, 0.31)}
+        states = {s: (50.0, 0.005 * s) for s in range(bench.STATES)}
+        states.update({7: (50.5, 0.064), 60: (49.0, 0.31)})
+        return states
 
     def termination(self, pd):
         self.measured.append(("termination", pd))
@@ -320,6 +325,8 @@ def test_bench_measures_on_the_codes_of_a_calibration_that_ended_in_done(tmp_pat
     assert (figures["zq_done"], figures["zq_pu"], figures["zq_pd"], figures["zq_trim"]) == (1, 13, 18, 35)
     assert replica.measured == [("driver", 13, 18), ("termination", 18), ("return_loss", 18)]
     assert (figures["driver_min_ohm"], figures["driver_max_ohm"]) == (49.0, 50.5)
+    assert (figures["driver_min_state"], figures["driver_max_state"]) == (60, 7)
+    assert figures["driver_state60_pad_mv"] == pytest.approx(310.0)
     assert figures["return_loss_db"] == 15.4
 
 
@@ -341,3 +348,30 @@ def test_bench_fails_when_calibration_ends_in_fail(tmp_path, monkeypatch, capsys
     printed = capsys.readouterr()
     assert "ohm" not in printed.out and "return_loss" not in printed.out
     assert "FAIL" in printed.err
+
+
+def test_driver_states_cover_every_index_of_the_model():
+    from model import tx
+    states = bench.driver_states()
+    assert sorted(states) == list(range(64)) and len(set(states.values())) == 64
+    for main in range(4):
+        for post in range(4):
+            for second in range(4):
+                pattern = states[tx.index(main, [post, second])]
+                assert sum(pattern[:3]) == main and sum(pattern[3:6]) == post and sum(pattern[6:]) == second
+                assert list(pattern[:3]) == tx.thermometer(main)
+    # state 17 is one leg of each post group and no main segment, state 4 one main segment alone
+    assert states[17] == (0, 0, 0, 1, 0, 0, 1, 0, 0)
+    assert states[4] == (1, 0, 0, 0, 0, 0, 0, 0, 0)
+
+
+class MissingStateBench(TableBench):
+    def driver(self, pu, pd):
+        states = super().driver(pu, pd)
+        del states[33]
+        return states
+
+
+def test_bench_fails_when_a_driver_state_is_missing(tmp_path):
+    with pytest.raises(bench.BenchError, match="63 states"):
+        bench.measure(MissingStateBench(tmp_path, "pull_up_4mv_a_code.txt"))
