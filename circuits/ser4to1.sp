@@ -1,21 +1,23 @@
 * ser4to1: quarter-rate 4:1 serialiser, 8 GBd from four 2 GHz phases
 *
 * Window i is open while ck_i and the phase before it are both high. The
-* windows are decoded once for all six serialisers in tx_phases, and open_i
+* windows are decoded once for all nine serialisers in tx_phases, and open_i
 * with shut_i opens a transmission gate from branch i onto q. Each branch
 * inverts the inverse of its data, so q carries d_i itself.
 *
 * The gearbox launches d0..d3 together on ck0. d0 and d1 are latched again
-* while ck180 and ck270 are both high (375 to 500 ps after ck0 rises), in
-* window 3, which is 125 ps after window 1 shuts and just before window 0
-* opens. The latches shut on the ck0 edge itself, so the gearbox's own
-* clock-to-output delay is their hold margin. Timing from the ck0 edge that
-* launches a word k:
+* while ck180 and ck270 are both high (375 to 500 ps after ck0 rises), after
+* window 1 has shut and before window 0 opens. The latches shut on the ck0
+* edge itself, so the gearbox's own clock-to-output delay is their hold
+* margin. tx_phases delays each window's opening input, so a window opens
+* about 36 ps after its own phase rises and shuts about 13 ps after the phase
+* before it falls. Mid-supply times of open_i at the serialisers at tt, from
+* the ck0 edge that launches a word k:
 *
-*   window 2, 250 to 375 ps    d2 of word k
-*   window 3, 375 to 500 ps    d3 of word k
-*   window 0, 500 to 625 ps    d0 of word k
-*   window 1, 625 to 750 ps    d1 of word k
+*   window 2, 286 to 388 ps    d2 of word k
+*   window 3, 411 to 513 ps    d3 of word k
+*   window 0, 536 to 638 ps    d0 of word k
+*   window 1, 661 to 763 ps    d1 of word k
 *
 * With every phase stopped low every window is shut and idle holds q low,
 * so the driver rests at 0 V and draws no current. Weak keepers hold the
