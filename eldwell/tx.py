@@ -19,9 +19,9 @@ T0 = 400e-12
 EDGE = 20e-12
 RAMP = 200e-12
 
-# Windows decoded once in tx_phases for the six serialisers of a lane
+# Windows decoded once in tx_phases for the nine serialisers of a lane
 CONTROLS = ["open0", "open1", "open2", "open3", "shut0", "shut1", "shut2", "shut3", "idle"]
-SERIALISERS = 6
+SERIALISERS = 9
 
 
 def prbs7(count, state=0x7F):
@@ -43,46 +43,62 @@ def gray_symbols(bits):
     return [[0, 1, 3, 2][2 * a + b] for a, b in zip(bits[0::2], bits[1::2])]
 
 
-def serialiser_lines(symbols, fir=True, idle=2):
-    """Inputs of the six serialisers (m1 m2 m3 p1 p2 p3) for every ck0 cycle.
+def serialiser_lines(symbols, fir=1, idle=2):
+    """Inputs of the nine serialisers (m1 m2 m3 p1 p2 p3 q1 q2 q3) for every ck0 cycle.
 
-    Each line holds 24 bits, bit 4s + i for serialiser s and input i. Idle
-    lines carry level 0 on the main slices and its inverse on the post
-    slices. The symbols start at window 2 of line idle and run on whole
-    words, so their count must be a multiple of 4.
+    Each line holds 36 bits, bit 4s + i for serialiser s and input i. fir is
+    the register setting: at 2 the p slices carry the inverted thermometer of
+    the previous symbol and the q slices that of the symbol before it, at 1
+    both carry the previous symbol, and at 0 both follow the main data. Idle
+    lines carry level 0 on the main slices and its inverse on p and q. The
+    symbols start at window 2 of line idle and run on whole words, so their
+    count must be a multiple of 4.
     """
     symbols = _symbols(symbols)
+    fir = _fir(fir)
     if len(symbols) % 4 or idle < 1:
         raise ValueError("symbols must fill whole ck0 cycles after at least one idle cycle")
-    lines = [[0] * 12 + [1] * 12 for _ in range(idle)]
-    previous = 0
+    lines = [[0] * 12 + [1] * 24 for _ in range(idle)]
+    previous = [0, 0]
     for start in range(0, len(symbols), 4):
-        line = [0] * 24
+        line = [0] * 4 * SERIALISERS
         for position, a in enumerate(symbols[start:start + 4]):
             i = WINDOW_ORDER[position]
-            main = [int(a >= 1), int(a >= 2), int(a >= 3)]
-            post = [1 - int(previous >= 1), 1 - int(previous >= 2), 1 - int(previous >= 3)] if fir else main
+            main = _thermometer(a)
+            if fir == 0:
+                post = main + main
+            else:
+                first = [1 - b for b in _thermometer(previous[0])]
+                second = first if fir == 1 else [1 - b for b in _thermometer(previous[1])]
+                post = first + second
             for s, bit in enumerate(main + post):
                 line[4 * s + i] = bit
-            previous = a
+            previous = [a, previous[0]]
         lines.append(line)
     return ["".join(map(str, line)) for line in lines]
 
 
-def slices_up(symbols, fir=True):
+def slices_up(symbols, fir=1):
     """Driver slices pulling up for each symbol: four per main level, plus the post slices.
 
-    With the FIR on the three post slices carry the inverted thermometer of
-    the previous symbol, so symbol a after p has 4a + 3 - p slices up. The
-    first symbol has no previous one and gets None.
+    At fir 1 the three post slices carry the inverted thermometer of the
+    previous symbol, so symbol a after p has 4a + 3 - p slices up. At fir 2
+    each post slice is a 900 ohm group (5/6 of a slice) on the previous
+    symbol and a 4.5 kohm group (1/6) on the one before it, so a after p
+    after r has 4a + 5(3 - p)/6 + (3 - r)/6. Symbols without enough history
+    get None.
     """
     symbols = _symbols(symbols)
-    if not fir:
+    fir = _fir(fir)
+    if fir == 0:
         return [5 * a for a in symbols]
-    return [None] + [MAIN_SLICES * a + 3 - p for p, a in zip(symbols[:-1], symbols[1:])]
+    if fir == 1:
+        return [None] + [MAIN_SLICES * a + 3 - p for p, a in zip(symbols[:-1], symbols[1:])]
+    return [None, None] + [MAIN_SLICES * a + 5 * (3 - p) / 6 + (3 - r) / 6
+                           for r, p, a in zip(symbols[:-2], symbols[1:-1], symbols[2:])]
 
 
-def ideal_levels(symbols, full_scale, fir=True):
+def ideal_levels(symbols, full_scale, fir=1):
     """Pad level of each symbol if every slice were an exact fifteenth of full_scale."""
     if not np.isfinite(full_scale) or full_scale <= 0:
         raise WaveError("full scale must be positive")
@@ -198,6 +214,16 @@ def symbol_errors(t, v, edges, expected, delay, threshold, offsets=(-30e-12, 0.0
     return int(np.sum(wrong)), margin
 
 
+def _thermometer(level):
+    return [int(level >= 1), int(level >= 2), int(level >= 3)]
+
+
+def _fir(fir):
+    if fir not in (0, 1, 2):
+        raise ValueError("fir must be 0, 1 or 2")
+    return int(fir)
+
+
 def _symbols(symbols):
     symbols = [int(s) for s in symbols]
     if len(symbols) < 2 or any(s not in (0, 1, 2, 3) for s in symbols):
@@ -277,7 +303,7 @@ def window_decode(supply, placed, phases=PHASES, taps=None):
     """tx_phases on the bench phases, with the gates of the serialisers a deck leaves out.
 
     The placed serialisers hang on the route taps that taps lists (0 nearest
-    the decoder, 5 farthest; by default the farthest ones) and get the nets
+    the decoder, 8 farthest; by default the farthest ones) and get the nets
     of controls(0), controls(1) and so on. Each missing serialiser is a 3-fin
     NMOS on open_i, a 4-fin PMOS on shut_i and a 1-fin NMOS on idle at its
     own tap. Half of them sit on a low q and branch and the other half on a

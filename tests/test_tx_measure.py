@@ -47,11 +47,26 @@ def test_slices_and_ideal_levels():
         tx.slices_up([0, 4])
     with pytest.raises(WaveError):
         tx.ideal_levels([0, 1], float("nan"))
+    with pytest.raises(ValueError):
+        tx.slices_up([0, 1], fir=3)
+
+
+def test_slices_with_two_post_cursors():
+    # 900 ohm groups on the previous symbol, 4.5 kohm groups on the one before
+    up = tx.slices_up([0, 3, 0, 1], fir=2)
+    assert up[:2] == [None, None]
+    assert up[2] == pytest.approx(0 + 5 * 0 / 6 + 3 / 6)
+    assert up[3] == pytest.approx(4 + 5 * 3 / 6 + 0 / 6)
+    assert tx.slices_up([3, 3, 3], fir=2)[2] == pytest.approx(12)
+    assert tx.slices_up([0, 0, 0], fir=2)[2] == pytest.approx(3)
+    levels = tx.ideal_levels([0, 3, 0, 1], 0.3, fir=2)
+    assert levels[3] == pytest.approx(0.3 * 6.5 / 15)
 
 
 def test_serialiser_lines_order_and_fir():
     lines = tx.serialiser_lines([1, 2, 3, 0], fir=True, idle=1)
-    assert lines[0] == "0" * 12 + "1" * 12
+    assert lines[0] == "0" * 12 + "1" * 24
+    assert all(len(line) == 4 * tx.SERIALISERS == 36 for line in lines)
     line = lines[1]
 
     def bit(slice_, symbol):
@@ -61,12 +76,35 @@ def test_serialiser_lines_order_and_fir():
     assert [bit(0, k) for k in range(4)] == [1, 1, 1, 0]
     assert [bit(1, k) for k in range(4)] == [0, 1, 1, 0]
     assert [bit(2, k) for k in range(4)] == [0, 0, 1, 0]
-    # post slices: inverted thermometer of the symbol before (0, then 1, 2, 3)
-    assert [bit(3, k) for k in range(4)] == [1, 0, 0, 0]
-    assert [bit(4, k) for k in range(4)] == [1, 1, 0, 0]
-    assert [bit(5, k) for k in range(4)] == [1, 1, 1, 0]
+    # p and q slices at fir 1: inverted thermometer of the symbol before (0, then 1, 2, 3)
+    for first in (3, 6):
+        assert [bit(first, k) for k in range(4)] == [1, 0, 0, 0]
+        assert [bit(first + 1, k) for k in range(4)] == [1, 1, 0, 0]
+        assert [bit(first + 2, k) for k in range(4)] == [1, 1, 1, 0]
     with pytest.raises(ValueError):
         tx.serialiser_lines([1, 2, 3])
+    with pytest.raises(ValueError):
+        tx.serialiser_lines([1, 2, 3, 0], fir=3)
+
+
+def test_serialiser_lines_second_post_cursor():
+    lines = tx.serialiser_lines([1, 2, 3, 0, 2, 1, 0, 3], fir=2, idle=1)
+    symbols = [1, 2, 3, 0, 2, 1, 0, 3]
+
+    def bit(slice_, k):
+        return int(lines[1 + k // 4][4 * slice_ + tx.WINDOW_ORDER[k % 4]])
+
+    for k, a in enumerate(symbols):
+        previous = symbols[k - 1] if k >= 1 else 0
+        before = symbols[k - 2] if k >= 2 else 0
+        assert [bit(s, k) for s in range(3)] == [int(a >= 1), int(a >= 2), int(a >= 3)]
+        assert [bit(3 + s, k) for s in range(3)] == [int(previous < 1), int(previous < 2), int(previous < 3)]
+        assert [bit(6 + s, k) for s in range(3)] == [int(before < 1), int(before < 2), int(before < 3)]
+    # symbol 2 (level 3) after 2 after 1: p and q differ
+    assert [bit(3 + s, 2) for s in range(3)] == [0, 0, 1]
+    assert [bit(6 + s, 2) for s in range(3)] == [0, 1, 1]
+    off = tx.serialiser_lines([1, 2, 3, 0], fir=0, idle=1)[1]
+    assert off[12:24] == off[:12] and off[24:] == off[:12]
 
 
 def transitions_of(levels, first, k_from=1):
@@ -342,15 +380,34 @@ def test_linear_threshold_refuses_bad_sweeps():
 
 
 def test_window_decode_taps_and_nets():
-    lines = tx.window_decode("vdd", 2, taps=(0, 5))
+    lines = tx.window_decode("vdd", 2, taps=(0, 8))
     decoder = lines[0].split()
     assert decoder[1:5] == tx.PHASES and decoder[-1] == "tx_phases"
     nets = decoder[5:-3]
-    assert len(nets) == 9 * tx.SERIALISERS
-    assert nets[:9] == tx.CONTROLS and nets[45:] == tx.controls(1)
-    assert len(lines) == 1 + 9 * 4
-    assert tx.window_decode("vdd", 1)[0].split()[5 + 45:5 + 54] == tx.CONTROLS
+    assert len(nets) == 9 * tx.SERIALISERS == 81
+    assert nets[:9] == tx.CONTROLS and nets[72:] == tx.controls(1)
+    assert len(lines) == 1 + 9 * 7
+    assert tx.window_decode("vdd", 1)[0].split()[5 + 72:5 + 81] == tx.CONTROLS
+    every = tx.window_decode("vdd", 9, taps=range(9))
+    assert len(every) == 1 and every[0].split()[5 + 36:5 + 45] == tx.controls(4)
     with pytest.raises(ValueError):
         tx.window_decode("vdd", 2, taps=(3, 3))
     with pytest.raises(ValueError):
-        tx.window_decode("vdd", 1, taps=(6,))
+        tx.window_decode("vdd", 1, taps=(9,))
+    with pytest.raises(ValueError):
+        tx.controls(9)
+
+
+def test_decoder_ports_match_the_serialiser_count():
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "tx_phases.sp").read_text()
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(".subckt tx_phases"))
+    ports = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    assert len(ports) == 4 + 9 * tx.SERIALISERS + 2
+    assert ports[4:13] == [f"{name}_1" for name in tx.CONTROLS]
+    assert ports[-11:-2] == [f"{name}_{tx.SERIALISERS}" for name in tx.CONTROLS]
+    assert len(tx.window_decode("vdd", 1)[0].split()) == 1 + len(ports) + 1
