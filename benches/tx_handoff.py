@@ -20,12 +20,14 @@ WORDS = 12
 IDLE_CYCLES = 2
 IDLE_STOP = 4e-9
 
-# Two serialisers with every input toggling every cycle: one toggles q on
-# most symbols, the other in pairs. The word before the first edge is zero.
+# Every serialiser of the decoder is placed, in the lane's order along the
+# routes (m1 nearest, q3 farthest), each with its own four flip-flops and into
+# its own driver input. Their inputs toggle every cycle, in turn one pattern
+# that toggles q on most symbols and one that toggles it in pairs. The word
+# before the first edge is zero.
 PATTERNS = {"a": (1, 0, 1, 0), "b": (1, 1, 0, 0)}
-
-# The two serialisers sit at the near and far ends of the decoder's routes
-TAPS = (0, tx.SERIALISERS - 1)
+SERIALISERS = ["m1", "m2", "m3", "p1", "p2", "p3", "q1", "q2", "q3"]
+PATTERN = {name: "ab"[j % 2] for j, name in enumerate(SERIALISERS)}
 
 # Gate sweep at a small drain voltage for the thresholds of the transmission gates
 DRAIN = 0.05
@@ -36,27 +38,28 @@ def handoff_deck(header, cells, vdd, stop):
     lines = ["* gearbox handoff", header, spice.kit_cells([FLOP]), cells]
     lines += [f"{name} {name} 0 pwl(0 0 {tx.RAMP * 1e12:.0f}p {{vdd}})" for name in ("vser", "vdrv", "vbench")]
     lines += tx.phase_sources()
-    lines += tx.window_decode("vser", len(PATTERNS), taps=TAPS)
+    lines += tx.window_decode("vser", len(SERIALISERS), taps=range(len(SERIALISERS)))
 
     # flip-flops have QN only, so each D carries the inverse of its word from half a cycle before the edge
     flops = []
-    for j, (name, pattern) in enumerate(PATTERNS.items()):
-        word_list = tx.toggling_words(pattern, WORDS)
+    for j, name in enumerate(SERIALISERS):
+        word_list = tx.toggling_words(PATTERNS[PATTERN[name]], WORDS)
         for i in range(4):
             changes = [(0.0, 1)] + [(tx.T0 + (w - 1.5) * tx.CK_PERIOD, 1 - word[i])
                                     for w, word in enumerate(word_list[1:], 1)]
-            lines.append(f"vdata_{name}{i} data_{name}{i}_src 0 pwl({tx.pwl(changes, vdd)})")
-            lines.append(f"rdata_{name}{i} data_{name}{i}_src data_{name}{i} 100")
-            lines.append(f"xflop_{name}{i} 0 vbench ck0 data_{name}{i} d_{name}{i} {FLOP}")
-            flops.append(f"d_{name}{i}")
-        lines.append(f"xser_{name} d_{name}0 d_{name}1 d_{name}2 d_{name}3 " + " ".join(tx.PHASES + tx.controls(j))
-                     + f" q_{name} vser 0 ser4to1")
+            lines.append(f"vdata_{name}_{i} data_{name}_{i}_src 0 pwl({tx.pwl(changes, vdd)})")
+            lines.append(f"rdata_{name}_{i} data_{name}_{i}_src data_{name}_{i} 100")
+            lines.append(f"xflop_{name}_{i} 0 vbench ck0 data_{name}_{i} d_{name}_{i} {FLOP}")
+            flops.append(f"d_{name}_{i}")
+        lines.append(f"xser_{name} " + " ".join(f"d_{name}_{i}" for i in range(4)) + " "
+                     + " ".join(tx.PHASES + tx.controls(j)) + f" q_{name} vser 0 ser4to1")
 
-    # both serialisers into main inputs of the driver, the rest low, codes at mid range
-    lines += ["xdriver q_a q_b 0 0 0 0 vbench vbench vbench vbench 0 vbench vbench vbench vbench 0 pad vdrv 0 "
-              "sst_driver", "xpad pad 0 pad", "rload pad 0 50"]
-    saved = ["v(q_a)", "v(q_b)", "v(ck0)", "v(ck180)"] + [f"v({f})" for f in flops]
-    saved += [f"v({c})" for j in range(len(PATTERNS)) for c in tx.controls(j)[:8]]
+    # every serialiser into its own driver input, codes at mid range
+    lines += ["xdriver " + " ".join(f"q_{name}" for name in SERIALISERS)
+              + " vbench vbench vbench vbench 0 vbench vbench vbench vbench 0 pad vdrv 0 sst_driver",
+              "xpad pad 0 pad", "rload pad 0 50"]
+    saved = [f"v(q_{name})" for name in SERIALISERS] + ["v(ck0)", "v(ck180)"] + [f"v({f})" for f in flops]
+    saved += [f"v({c})" for j in range(len(SERIALISERS)) for c in tx.controls(j)[:8]]
     lines += [".ic " + " ".join(f"v({f})=0" for f in flops), f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved), "run",
               "wrdata handoff.dat " + " ".join(saved), ".endc", ".end"]
@@ -102,8 +105,8 @@ def measure(w, vdd, flops, gate_threshold):
     t = w["time"]
     figures = {"handoff_errors": 0, "symbols_checked": 0}
     delays, spreads, margins = [], [], []
-    for name, pattern in PATTERNS.items():
-        bits, opens = tx.expected_symbols(tx.toggling_words(pattern, WORDS))
+    for name in SERIALISERS:
+        bits, opens = tx.expected_symbols(tx.toggling_words(PATTERNS[PATTERN[name]], WORDS))
         # the last word's d0 and d1 need one more cycle than the run holds
         keep = opens + tx.UI < t[-1] - 50e-12
         bits, opens = list(np.array(bits)[keep]), opens[keep]
@@ -121,7 +124,7 @@ def measure(w, vdd, flops, gate_threshold):
 
     # each window shuts before the next opens, like gates at half the supply, every gate pair at the thresholds
     half, gate_gaps = [], {pair: [] for pair in tx.GATE_PAIRS}
-    for j in range(len(PATTERNS)):
+    for j in range(len(SERIALISERS)):
         nets = tx.controls(j)
         opens, shuts = [w[f"v({c})"] for c in nets[:4]], [w[f"v({c})"] for c in nets[4:8]]
         half.append(tx.window_gaps(t, opens, shuts, vdd, start=tx.T0))
