@@ -2,7 +2,7 @@
 .subckt lane
 + ck0 ck90 ck180 ck270
 + s0d0 s0d1 s0d2 s0d3 s1d0 s1d1 s1d2 s1d3 s2d0 s2d1 s2d2 s2d3 s3d0 s3d1 s3d2 s3d3 s4d0 s4d1
-+ s4d2 s4d3 s5d0 s5d1 s5d2 s5d3
++ s4d2 s4d3 s5d0 s5d1 s5d2 s5d3 s6d0 s6d1 s6d2 s6d3 s7d0 s7d1 s7d2 s7d3 s8d0 s8d1 s8d2 s8d3
 + dq_tx dq_rx dqs_rx iref
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 odt_en
 + base0 base1 base2 base3 span0 span1 span2 span3 cal
@@ -25,9 +25,12 @@ xphases ck0 ck90 ck180 ck270
 + open0_4 open1_4 open2_4 open3_4 shut0_4 shut1_4 shut2_4 shut3_4 idle_4
 + open0_5 open1_5 open2_5 open3_5 shut0_5 shut1_5 shut2_5 shut3_5 idle_5
 + open0_6 open1_6 open2_6 open3_6 shut0_6 shut1_6 shut2_6 shut3_6 idle_6
++ open0_7 open1_7 open2_7 open3_7 shut0_7 shut1_7 shut2_7 shut3_7 idle_7
++ open0_8 open1_8 open2_8 open3_8 shut0_8 shut1_8 shut2_8 shut3_8 idle_8
++ open0_9 open1_9 open2_9 open3_9 shut0_9 shut1_9 shut2_9 shut3_9 idle_9
 + vdd_ser vss tx_phases
 
-* serialisers m1 m2 m3 p1 p2 p3
+* serialisers m1 m2 m3 p1 p2 p3 q1 q2 q3
 xser_m1 s0d0 s0d1 s0d2 s0d3 ck0 ck90 ck180 ck270 open0_1 open1_1 open2_1 open3_1 shut0_1 shut1_1 shut2_1 shut3_1 idle_1
 + m1 vdd_ser vss ser4to1
 xser_m2 s1d0 s1d1 s1d2 s1d3 ck0 ck90 ck180 ck270 open0_2 open1_2 open2_2 open3_2 shut0_2 shut1_2 shut2_2 shut3_2 idle_2
@@ -40,9 +43,15 @@ xser_p2 s4d0 s4d1 s4d2 s4d3 ck0 ck90 ck180 ck270 open0_5 open1_5 open2_5 open3_5
 + p2 vdd_ser vss ser4to1
 xser_p3 s5d0 s5d1 s5d2 s5d3 ck0 ck90 ck180 ck270 open0_6 open1_6 open2_6 open3_6 shut0_6 shut1_6 shut2_6 shut3_6 idle_6
 + p3 vdd_ser vss ser4to1
+xser_q1 s6d0 s6d1 s6d2 s6d3 ck0 ck90 ck180 ck270 open0_7 open1_7 open2_7 open3_7 shut0_7 shut1_7 shut2_7 shut3_7 idle_7
++ q1 vdd_ser vss ser4to1
+xser_q2 s7d0 s7d1 s7d2 s7d3 ck0 ck90 ck180 ck270 open0_8 open1_8 open2_8 open3_8 shut0_8 shut1_8 shut2_8 shut3_8 idle_8
++ q2 vdd_ser vss ser4to1
+xser_q3 s8d0 s8d1 s8d2 s8d3 ck0 ck90 ck180 ck270 open0_9 open1_9 open2_9 open3_9 shut0_9 shut1_9 shut2_9 shut3_9 idle_9
++ q3 vdd_ser vss ser4to1
 
 * driver and transmit pad
-xdriver m1 m2 m3 p1 p2 p3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dq_tx vdd_drv vss sst_driver
+xdriver m1 m2 m3 p1 p2 p3 q1 q2 q3 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dq_tx vdd_drv vss sst_driver
 xpad_tx dq_tx vss pad
 
 * receive pad, termination and ladder
