@@ -76,6 +76,15 @@ estimates: setup netlists
 	done
 	$(PY) -m eldwell.estimates --out doc/estimates.md $(foreach c,$(ESTIMATE_CORNERS),build/model/estimates_$(c))
 
+# Transmitter model against the transistor driver at one corner, recorded in doc/tx_model_CORNER.md:
+# make tx-model CORNER=ss (TX_MODEL_OUT to run elsewhere)
+TX_MODEL_OUT ?= build/transmit/model_$(CORNER)
+
+.PHONY: tx-model
+tx-model: setup netlists
+	$(PY) benches/driver_prbs.py --corner $(CORNER) --out $(TX_MODEL_OUT) \
+		--against-model --record doc/tx_model_$(CORNER).md
+
 clean:
 	rm -rf build
 

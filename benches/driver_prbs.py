@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Transmit bench: PRBS7 PAM4 with the FIR on through six serialisers and the driver into the pad."""
+"""Transmit bench: PRBS7 PAM4 with the split FIR through nine serialisers and the driver into the pad."""
 
 import argparse
+import concurrent.futures
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,11 +15,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from eldwell import mismatch, spice, tx, waves  # noqa: E402
 from eldwell.lane import average_power, source_power  # noqa: E402
+from model import corner as setup  # noqa: E402
+from model import tx as model_tx  # noqa: E402
 
 ROOT = spice.ROOT
 CELLS = ["tx_phases", "ser4to1", "sst_driver", "pad"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
-SLICES = ["m1", "m2", "m3", "p1", "p2", "p3"]
+SLICES = ["m1", "m2", "m3", "p1", "p2", "p3", "q1", "q2", "q3"]
+STATES = model_tx.STATES
+FULL = STATES - 1
+# product default: p on the previous symbol, q on the one before it
+FIR = 2
+POST_WEIGHTS = (2.5 / 15, 0.5 / 15)
 PHASES = tx.PHASES
 UI, CK_PERIOD, T0, EDGE = tx.UI, tx.CK_PERIOD, tx.T0, tx.EDGE
 
@@ -60,7 +69,7 @@ def stepped(values, step, vdd):
 
 
 def driver_dc(header, cells, folder, vdd):
-    """Pull-up and pull-down code nearest 50 ohm, then the static pad level and supply current of every state.
+    """Pull-up and pull-down code nearest 50 ohm, then the static pad level and supply current of all 64 states.
 
     The codes and states are stepped in a transient rather than solved as
     operating points one by one, because every cold operating point of the
@@ -94,11 +103,41 @@ def driver_dc(header, cells, folder, vdd):
     pu = int(np.argmin(np.abs(up_ohm - TERMINATION)))
     pd = int(np.argmin(np.abs(down_ohm - TERMINATION)))
 
-    # state n has n slices up: n // 4 main segments and n % 4 post slices
-    inputs = {s: [int(n // 4 >= k) for n in range(16)] for s, k in zip(SLICES[:3], (1, 2, 3))}
-    inputs.update({s: [int(n % 4 >= k) for n in range(16)] for s, k in zip(SLICES[3:], (1, 2, 3))})
-    levels, currents = stepped_run("states", inputs, {"pu": [pu] * 16, "pd": [pd] * 16}, [0] * 16, 16)
+    # state 4 * main + p + 16 * q, each group a thermometer
+    counts = [(main, *posts) for main, posts in (model_tx.parts(n) for n in range(STATES))]
+    inputs = {s: [int(c[g] >= k) for c in counts] for g, group in enumerate((SLICES[:3], SLICES[3:6], SLICES[6:]))
+              for s, k in zip(group, (1, 2, 3))}
+    levels, currents = stepped_run("states", inputs, {"pu": [pu] * STATES, "pd": [pd] * STATES}, [0] * STATES,
+                                   STATES)
     return pu, pd, up_ohm[pu], down_ohm[pd], levels, -currents * vdd
+
+
+def gate_skews(header, cells, folder, vdd, pu, pd):
+    """Mid-swing crossing of each post group's slice gate against the main one's, rising and falling, in s.
+
+    Every input switches on one edge behind 300 ohm, m1, p1 and q1 one way
+    and the other six the other.
+    """
+    groups = {"main": "gate1", "post": "gatepost1", "second": "gatesecond1"}
+    lines = ["* slice gates", header, cells, "vdrv vdrv 0 {vdd}", "xpad pad 0 pad", f"rload pad 0 {TERMINATION:g}"]
+    lines += code_lines(pu, pd, vdd)
+    for s in SLICES:
+        low, high = ("0", "{vdd}") if s.endswith("1") else ("{vdd}", "0")
+        lines += [f"v{s} {s}_src 0 pulse({low} {high} 200p 20p 20p 480p 1000p)", f"r{s} {s}_src {s} 300"]
+    lines.append("xdriver " + " ".join(SLICES) + " pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdrv 0 sst_driver")
+    saved = [f"v(xdriver.{g})" for g in groups.values()]
+    lines += [".tran 0.2p 1100p 0 0.5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata gates.dat " + " ".join(saved), ".endc", ".end"]
+    run("\n".join(lines) + "\n", folder, "gates")
+    w = waves.read_wrdata(folder / "gates.dat", saved)
+    times = {}
+    for name, net in groups.items():
+        v = w[f"v(xdriver.{net})"]
+        found = [waves.crossings(w["time"], v, vdd / 2, rising=r) for r in (True, False)]
+        if any(f.size != 1 for f in found):
+            raise waves.WaveError(f"{net} does not cross mid-swing once each way")
+        times[name] = np.array([f[0] for f in found])
+    return {name: times[name] - times["main"] for name in ("post", "second")}
 
 
 def clock_to_output(header, cells, folder, vdd):
@@ -144,7 +183,7 @@ def transient(header, cells, folder, vdd, lines_in, symbols, pu, pd, rise, fall)
     lines += tx.phase_sources()
     lines += tx.window_decode("vser", len(SLICES))
     lines += code_lines(pu, pd, vdd)
-    for s in range(6):
+    for s in range(len(SLICES)):
         for i in range(4):
             bits = [int(line[4 * s + i]) for line in lines_in]
             changes = [(0.0, bits[0])]
@@ -170,12 +209,39 @@ def transient(header, cells, folder, vdd, lines_in, symbols, pu, pd, rise, fall)
     return w, first
 
 
+def weight_errors(levels):
+    """Each post group's weight at DC against 2.5/15 and 0.5/15, in percent.
+
+    A group's weight is the pad step from none to all three of its legs up,
+    over the full swing, taken at every count of the main segments and of
+    the other group. Returns (mean, worst) for each group.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (STATES,) or not np.all(np.isfinite(levels)):
+        raise waves.WaveError(f"need a finite level for each of the {STATES} states")
+    swing = levels[FULL] - levels[0]
+    if swing <= 0:
+        raise waves.WaveError("full swing is not positive")
+    out = []
+    for group, design in enumerate(POST_WEIGHTS):
+        errors = []
+        for main in range(4):
+            for other in range(4):
+                low, high = [other, other], [other, other]
+                low[group], high[group] = 0, 3
+                step = levels[model_tx.index(main, high)] - levels[model_tx.index(main, low)]
+                errors.append(100 * (step / swing / design - 1))
+        errors = np.array(errors)
+        out.append((float(errors.mean()), float(errors[np.argmax(np.abs(errors))])))
+    return out
+
+
 def measure(w, first, lines_in, symbols, levels, static_power, vdd):
     t, pad = w["time"], w["v(pad)"]
     edges = first + UI * np.arange(len(symbols))
-    states = tx.slices_up(symbols)
-    full_scale = levels[15]
-    ideal = tx.ideal_levels(symbols, full_scale)
+    states = model_tx.states_of(symbols, FIR)
+    full_scale = levels[FULL]
+    ideal = tx.ideal_levels(symbols, full_scale, fir=FIR)
 
     # PAM4 transitions, from the third symbol on so that both states are known
     moves = [k for k in range(2, len(symbols)) if symbols[k] != symbols[k - 1]]
@@ -232,15 +298,87 @@ def measure(w, first, lines_in, symbols, levels, static_power, vdd):
     return figures
 
 
+def model_pad(t, edges, states, params):
+    """Pad voltage that the model's transmitter gives for one driver state a UI, symbol n from edges[n].
+
+    Each transition steps between the two states' DC levels along the
+    characterised edge of its direction, centred on its crossing delay.
+    """
+    states = np.asarray(states, dtype=int)
+    levels = np.asarray(params["levels"], dtype=float)
+    if levels.shape != (STATES,) or len(edges) != len(states):
+        raise waves.WaveError(f"the model needs {STATES} levels and one edge a state")
+    grid = np.asarray(params["edge_time"], dtype=float)
+    shapes = {True: np.asarray(params["edge_rise"], dtype=float), False: np.asarray(params["edge_fall"], dtype=float)}
+    v = np.full(np.shape(t), levels[states[0]])
+    for n in range(1, len(states)):
+        a, b = states[n - 1], states[n]
+        if a == b:
+            continue
+        cross = edges[n] + model_tx.delay(params, FIR, a, b)
+        v += (levels[b] - levels[a]) * np.interp(t - cross, grid, shapes[bool(levels[b] > levels[a])],
+                                                 left=0.0, right=1.0)
+    return v
+
+
+def model_difference(w, first, symbols, params, delay):
+    """Transistor pad minus the model's at every UI centre from the third symbol on, in V."""
+    t, pad = waves.checked(w["time"], w["v(pad)"])
+    edges = first + UI * np.arange(len(symbols))
+    states = model_tx.states_of(symbols, FIR)
+    centres = edges[2:] + delay + 0.5 * UI
+    return waves.sample(t, pad, centres) - waves.sample(t, model_pad(t, edges, states, params), centres)
+
+
+def against_model(corner, folder, pu, pd, w, first, symbols, delay, levels):
+    """The transmitter characterised at the bench's codes, and the pad that its model predicts."""
+    run = setup.from_environment(corner, folder)
+    dc = model_tx.driver(run, pu, pd)
+    if (dc["pu"], dc["pd"]) != (pu, pd):
+        raise waves.WaveError(f"characterisation ran at codes {dc['pu']} and {dc['pd']}, not {pu} and {pd}")
+    # the second chunk of the pattern runs beside the first
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        params = model_tx.transitions(run, dc, pool=pool)
+    difference = model_difference(w, first, symbols, params, delay)
+    return {
+        "model_level_difference_mv": float(np.max(np.abs(difference))) * 1e3,
+        "model_level_difference_rms_mv": float(np.sqrt(np.mean(difference ** 2))) * 1e3,
+        "model_dc_difference_mv": float(np.max(np.abs(np.asarray(params["levels"]) - levels))) * 1e3,
+        "model_transitions": params["transitions"],
+    }
+
+
+def record(path, corner, figures):
+    commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    rows = ["model_level_difference_mv", "model_level_difference_rms_mv", "model_dc_difference_mv",
+            "level_error_mv", "crossing_spread_ps", "pu_code", "pd_code", "model_transitions", "symbols"]
+    lines = [f"# Transmitter model against transistors at {corner}", "",
+             f"Written by `make tx-model CORNER={corner}` on {commit} "
+             "from the schematic's prepared netlists. The transistor run is the driver bench's PRBS7 pattern "
+             "with fir 2 into 50 ohm and the pad, and the model's pad is built from the same corner "
+             "characterised at the bench's codes (64 DC levels, crossing delays and edges of the basic "
+             "transitions). Both are compared at the UI centres, clock to pad plus half a UI after each "
+             "symbol's window opens, from the third symbol on.", "",
+             "| Figure | Value |", "|---|---|"]
+    lines += [f"| `{name}` | {figures[name]:.4g} |" for name in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
     ap.add_argument("--out", default=None, help="run folder (default build/transmit/driver/CORNER)")
     ap.add_argument("--symbols", type=int, default=SYMBOLS, help="PRBS7 symbols, a multiple of 4")
     ap.add_argument("--seed", type=int, default=None, help="mismatch seed (default: nominal devices)")
+    ap.add_argument("--against-model", action="store_true",
+                    help="characterise the transmitter too and compare its model's pad with the transistors'")
+    ap.add_argument("--record", default=None, help="with --against-model, write the comparison to this file")
     args = ap.parse_args(argv)
     global SEED
     SEED = args.seed
+    if args.against_model and args.seed is not None:
+        ap.error("the characterisation has nominal devices, so --against-model takes no seed")
 
     corner, header, cells, folder, vdd = spice.bench_inputs(
         CELLS, args.corner, args.out or ROOT / "build" / "transmit" / "driver" / args.corner)
@@ -248,12 +386,22 @@ def main(argv=None):
 
     try:
         symbols = tx.gray_symbols(tx.prbs7(2 * args.symbols))
-        lines_in = tx.serialiser_lines(symbols, fir=True, idle=IDLE_CYCLES)
+        lines_in = tx.serialiser_lines(symbols, fir=FIR, idle=IDLE_CYCLES)
         pu, pd, up_ohm, down_ohm, levels, static_power = driver_dc(header, cells, folder / "dc", vdd)
+        skews = gate_skews(header, cells, folder / "gates", vdd, pu, pd)
         rise, fall = clock_to_output(header, cells, folder / "flop", vdd)
         w, first = transient(header, cells, folder / "prbs", vdd, lines_in, symbols, pu, pd, rise, fall)
         figures = measure(w, first, lines_in, symbols, levels, static_power, vdd)
-    except (spice.SimulationError, mismatch.NetlistError, waves.WaveError, ValueError, KeyError, OSError) as err:
+        for name, skew in skews.items():
+            figures[f"gate_{name}_rise_ps"], figures[f"gate_{name}_fall_ps"] = skew * 1e12
+        for k, (mean, worst) in enumerate(weight_errors(levels), 1):
+            figures[f"post{k}_weight_error_pct"] = mean
+            figures[f"post{k}_weight_error_worst_pct"] = worst
+        if args.against_model:
+            figures.update(against_model(corner, folder / "model", pu, pd, w, first, symbols,
+                                         figures["clock_to_pad_ps"] * 1e-12, levels))
+    except (spice.SimulationError, setup.CharacterisationError, mismatch.NetlistError, waves.WaveError,
+            ValueError, KeyError, OSError) as err:
         print(f"driver bench failed: {err}", file=sys.stderr)
         return 1
 
@@ -265,6 +413,8 @@ def main(argv=None):
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.against_model and args.record:
+        record(args.record, corner, figures)
     return 0
 
 
