@@ -38,6 +38,10 @@ SYMBOLS = 120
 TAIL = 100e-12
 TERMINATION = 50.0
 DC_STEP = 150e-12
+# A state that drops every main segment at once (15 to 16, 31 to 32, 47 to
+# 48) is still 0.47 mV off its operating point 140 ps after the step at ss,
+# so each state is held twice as long as a code.
+STATE_STEP = 300e-12
 STEP = 2e-12
 
 # mismatch seed of every run, None for nominal devices
@@ -78,20 +82,20 @@ def driver_dc(header, cells, folder, vdd):
     fixed = ["xdriver " + " ".join(SLICES) + " pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdrv 0 sst_driver",
              "xpad pad 0 pad", f"rload pad sense {TERMINATION:g}", "vdrv vdrv 0 {vdd}"]
 
-    def stepped_run(name, inputs, codes, sense, count):
+    def stepped_run(name, inputs, codes, sense, count, hold=DC_STEP):
         lines = [f"* driver {name}", header, cells] + fixed
-        lines += [f"v{s} {s} 0 pwl({stepped(inputs[s], DC_STEP, vdd)})" for s in SLICES]
+        lines += [f"v{s} {s} 0 pwl({stepped(inputs[s], hold, vdd)})" for s in SLICES]
         for pin in ("pu", "pd"):
             for bit in range(5):
                 values = [(c >> bit) & 1 for c in codes[pin]]
-                lines.append(f"v{pin}{bit} {pin}{bit} 0 pwl({stepped(values, DC_STEP, vdd)})")
-        lines.append(f"vsense sense 0 pwl({stepped(sense, DC_STEP, vdd)})")
-        stop = count * DC_STEP
+                lines.append(f"v{pin}{bit} {pin}{bit} 0 pwl({stepped(values, hold, vdd)})")
+        lines.append(f"vsense sense 0 pwl({stepped(sense, hold, vdd)})")
+        stop = count * hold
         lines += [f".tran 1p {stop * 1e12:.0f}p 0 5p", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", f"wrdata {name}.dat v(pad) i(vdrv)", ".endc", ".end"]
         run("\n".join(lines) + "\n", folder, name)
         w = waves.read_wrdata(folder / f"{name}.dat", ["v(pad)", "i(vdrv)"])
-        ends = (np.arange(count) + 1) * DC_STEP - 10e-12
+        ends = (np.arange(count) + 1) * hold - 10e-12
         return waves.sample(w["time"], w["v(pad)"], ends), waves.sample(w["time"], w["i(vdrv)"], ends)
 
     # every slice up into 50 ohm to ground, then every slice down into 50 ohm to VDD
@@ -108,7 +112,7 @@ def driver_dc(header, cells, folder, vdd):
     inputs = {s: [int(c[g] >= k) for c in counts] for g, group in enumerate((SLICES[:3], SLICES[3:6], SLICES[6:]))
               for s, k in zip(group, (1, 2, 3))}
     levels, currents = stepped_run("states", inputs, {"pu": [pu] * STATES, "pd": [pd] * STATES}, [0] * STATES,
-                                   STATES)
+                                   STATES, STATE_STEP)
     return pu, pd, up_ohm[pu], down_ohm[pd], levels, -currents * vdd
 
 

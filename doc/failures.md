@@ -356,3 +356,12 @@ The lane now runs as one chunk (`CHUNKS = 1`), and `--chunks 2` runs with a 9 ns
 
 ## Lane's neighbour short of its skew at ss
 With the neighbour placed 15 ps late, the `lane` bench measured the skew between the two pads' crossings at 14.4 ps at tt, 13.1 ps at ss and 15.3 ps at ff (schematic, the eight-core `.ci/run` of 6a7c2bb, 14 pairs of edges a corner where both lines step by two levels or more). Read edge by edge from the same waveforms, our own transistor driver crosses 1.4 ps earlier than the characterised crossing delays at tt, 1.0 ps later at ss and 3.1 ps earlier at ff, and the neighbour, a source placed by those delays through its pad, 1.9, 0.9 and 2.8 ps earlier than its target. At tt and ff the two errors cancel, and at ss they add. The model's crossing delays therefore sit within about 3 ps of the transistor driver's in the lane, and the neighbour of the transistor lane at ss stands about 2 ps short of the worst skew that the model found. On the transmitter of 3e1f577 the same measurement at ss read 15.07 ps, so the later window opening of `tx_phases` moved the driver's crossings against its characterisation more in the lane than in the characterisation deck. This is not mended yet. The eye agreement stays at 4.0 %, and the reference estimate at ss grows by about 0.035 decade a picosecond of skew near +15 ps (`doc/skew_ss.md`), so 2 ps are worth under a tenth of a decade.
+
+## Predrivers of the split post slices
+Sized to their own loads, the predrivers of the 900 Ω and 4.5 kΩ post groups did not switch with the main gate. With a 3-fin second stage and a 14-fin last stage (the main's fanout) the 900 Ω gate crossed 1.8 to 1.9 ps after the main gate at ss and 0.7 to 1.0 ps after it at ff. A 4-fin second stage, an 11-fin dummy and a 16-fin last stage bring it within 0.5 ps. The 4.5 kΩ predriver, with stages of 1 to 3 fins, moved by 2 to 6 ps for a single fin and differed between ss and ff by up to 2.3 ps (1 and 3 fins: +2.2 and +2.0 ps at ss, -0.1 and -0.3 ps at ff). It is now half the 900 Ω predriver with a 14-fin dummy inverter on its gate, within 0.8 ps at ss and ff. A gate load of FinFETs with drain, source and bulk on one rail gave ngspice a singular matrix, so the dummy is an inverter. These skews were read on uncommitted variants of 72bb58d's circuit with the deck that the driver bench now runs as `gate_skews` (schematic, every input switched on one edge behind 300 Ω, codes 16 and 16). The bench prints the committed circuit's skews at its own codes (`gate_post_*_ps`, `gate_second_*_ps`).
+
+## Driver states as operating points
+With 64 states, `char_driver` as operating points (two cold solves a state) took 152 CPU s at tt, and it runs in every characterisation. The states are now stepped in one transient (74 CPU s for the whole deck). Read 145 ps after each step, the impedance of a state that switches a main segment was 0.51 Ω off its operating point. Read 295 ps after each step, levels agree within 0.01 mV and impedance within 0.11 Ω. These are schematic figures of `python -c` runs of `model.tx.driver` on the tt corner from `model.corner.from_environment`, on 72bb58d (operating points), on uncommitted variants of the transient deck, and on 23337ed (the committed transient deck), all at codes 15 and 15.
+
+## Driver bench's static levels read too early
+The driver bench steps its states in a transient, 150 ps apiece, as it did for 16 states. In the order of the 64-state index a step from state 15 to 16 (and 31 to 32, 47 to 48) drops every main segment at once, and 140 ps later the pad was still 0.47 mV off the characterisation's operating point at ss, against at most 0.05 mV for every other state (`make tx-model CORNER=ss` on 64255a4, schematic). Those levels feed the level error's full swing and the post weights. Each state is now held 300 ps, and the levels agree within 0.013 mV.
