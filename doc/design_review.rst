@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
-added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11 and
-M12 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
+added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11,
+M12 and the driver's part of M15 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
 for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
@@ -256,6 +256,23 @@ of ``signoff/pending``.
      - ``link`` prints ``ber_log10_ideal`` beside ``ber_log10`` and each data threshold's
        distance from its eye centre (``centre_error_*_mv``) at every corner.
        ``tests/test_model_lane.py::test_refinement_trims_a_data_threshold_back_to_its_eye_centre``.
+   * - M15
+     - Characterising every pair of 64 driver states is a pattern of 362 symbols and about 27 CPU
+       minutes a corner, run seven times a sign-off. The 4.5 kΩ leg groups cannot scale the main
+       slice's fins by 1/6.
+     - major
+     - Each post slice is a 900 Ω group on the previous symbol and a 4.5 kΩ group on the one
+       before it (fir 2), on the same codes. The 4.5 kΩ legs are whole fins, the three smallest
+       single fins, and each resistor takes the rest of its leg at tt. Both post predrivers keep
+       the main first stage. The DC deck steps all 64 states in one transient.
+     - ``driver`` bench at every corner: rows ``tx_level_error`` (against
+       (4a + (5/6)(3 - p) + (1/6)(3 - pp))/15), ``tx_crossing_spread`` and ``tx_transitions`` with
+       fir 2, and printed ``post1_weight_error_pct``, ``post2_weight_error_pct`` (with the worst
+       over the other inputs) and the post gates against the main gate (``gate_post_*_ps``,
+       ``gate_second_*_ps``). ``impedance`` rows ``driver_impedance_low`` and
+       ``driver_impedance_high`` over all 64 states. ``make tx-model CORNER=ss`` compares the
+       model's transmitter with the transistor run (``doc/tx_model_ss.md``).
+       ``tests/test_driver_bench.py``, ``tests/test_impedance.py``.
    * - P1
      - Each of the six serialisers decoded the same four windows and the same idle NOR from the
        same four phases, 40 of its 81 FinFET instances. A transient's cost in ngspice goes with
