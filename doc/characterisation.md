@@ -10,7 +10,7 @@ We run the blocks in the order below, with at most three ngspice runs at a time 
 |-------|------|------------------|
 | Reference ladder | `char_ladder.sp` | Taps at every base and span code, by DC operating points |
 | ODT | `char_odt.sp` | Termination at every code |
-| Driver | `char_driver.sp` | Impedance of every pull-up and pull-down code, level and impedance of every driver state |
+| Driver | `char_driver.sp` | Impedance of every pull-up and pull-down code by operating points, then level and impedance of all 64 driver states in one transient |
 | Transmitter | `char_tx.sp` | Crossing delay of every driver state transition with the FIR on, and the edge shapes |
 | Channel | `char_channel.sp` | Step, pulse and strobe responses |
 | Strobe path | `char_strobe.sp`, two runs | Delay of every code, then skew and receiver trim, duty cycle |
