@@ -370,3 +370,15 @@ Two post-cursors clear -12 by 2.3 decades with ideal centring, which leaves room
 
 ## FFE moved decisions at written taps
 The joint bound on the outer taps lived only in `rtl/pam_lms.sv`, while `pam_ffe` took ±2 on each tap. With force set, a write of (2, 16, 2) to `ffe` moved code 3 between two codes 7 up to level 2, and the old cocotb test passed anyway, because it only checked that a decision stays within one level of its code. `pam_ffe` now applies the joint bound itself (a pair whose magnitudes add to more than 2 is clipped to ±1 each), as do `eldwell.rtl.ffe_decide` and `model.ber.check_taps`. With the bound taken out of `pam_ffe` again (a local edit on 3c9c704, `rtl.cocotb_run("pam_ffe", "ffe_tests", ...)`), all three cocotb tests of `ffe_tests` fail, `ffe_never_moves_a_decision` first at taps (2, 16, 2).
+
+## Predrivers of the split post slices
+Sized to their own loads, the predrivers of the 900 Ω and 4.5 kΩ post groups did not switch with the main gate. With a 3-fin second stage and a 14-fin last stage (the main's fanout) the 900 Ω gate crossed 1.8 to 1.9 ps after the main gate at ss and 0.7 to 1.0 ps after it at ff. A 4-fin second stage, an 11-fin dummy and a 16-fin last stage bring it within 0.5 ps. The 4.5 kΩ predriver, with stages of 1 to 3 fins, moved by 2 to 6 ps for a single fin and differed between ss and ff by up to 2.3 ps (1 and 3 fins: +2.2 and +2.0 ps at ss, -0.1 and -0.3 ps at ff). It is now half the 900 Ω predriver with a 14-fin dummy inverter on its gate, within 0.8 ps at ss and ff. A gate load of FinFETs with drain, source and bulk on one rail gave ngspice a singular matrix, so the dummy is an inverter. These skews were read on uncommitted variants of 72bb58d's circuit with the deck that the driver bench now runs as `gate_skews` (schematic, every input switched on one edge behind 300 Ω, codes 16 and 16). The bench prints the committed circuit's skews at its own codes (`gate_post_*_ps`, `gate_second_*_ps`).
+
+## Driver states as operating points
+With 64 states, `char_driver` as operating points (two cold solves a state) took 152 CPU s at tt, and it runs in every characterisation. The states are now stepped in one transient (74 CPU s for the whole deck). Read 145 ps after each step, the impedance of a state that switches a main segment was 0.51 Ω off its operating point. Read 295 ps after each step, levels agree within 0.01 mV and impedance within 0.11 Ω. These are schematic figures of `python -c` runs of `model.tx.driver` on the tt corner from `model.corner.from_environment`, on 72bb58d (operating points), on uncommitted variants of the transient deck, and on 23337ed (the committed transient deck), all at codes 15 and 15.
+
+## Driver bench's static levels read too early
+The driver bench steps its states in a transient, 150 ps apiece, as it did for 16 states. In the order of the 64-state index a step from state 15 to 16 (and 31 to 32, 47 to 48) drops every main segment at once, and 140 ps later the pad was still 0.47 mV off the characterisation's operating point at ss, against at most 0.05 mV for every other state (`make tx-model CORNER=ss` on 64255a4, schematic). Those levels feed the level error's full swing and the post weights. Each state is now held 300 ps, and the levels agree within 0.013 mV.
+
+## First delay inverter of the nine-serialiser decoder at 2 fins
+Scaling `tx_phases` from six serialisers to nine by 1.5 would give the first inverter of each opening delay 1.5 fins. With 2/2 fins before the 12/9 inverter the opening delay was too short for the longer routes, and at ss a gate of one window still conducted when the next window's gate started, for 1.76 ps (`window_gap_min_ps` -1.76, tt and ff not run). With 1/1 fins the gap is 6.07 ps at ss. The inverter therefore stays at 1 fin, so its fan-out is 10.5 instead of 7, and ck0 reaches the NAND's opening input 3.5 ps later at tt than in the six-serialiser decoder (18.2 against 21.7 ps, 22.4 against 26.4 ps at ss, 15.6 against 18.8 ps at ff). Both variants were run with `python benches/tx_handoff.py` of 5489816 and the devices of aa9064a, against the driver of 7ab1872 wrapped to the split driver's ports with a post predriver on each q input (schematic). The delays come from a deck of the decoder alone with the bench phases and the serialisers' gate loads, which is not part of the project. The committed decoder gives 9.81, 6.07 and 9.78 ps at tt, ss and ff against 7.08, 2.88 and 7.12 ps for six serialisers (`signoff sim signoff/eldwell-pam.toml ser4to1 --corner X` on e660e37, schematic). With the split driver the `driver` bench reads a clock-to-pad delay of 84.9, 109.1 and 70.3 ps at tt, ss and ff (`signoff sim signoff/eldwell-pam.toml driver --corner X` on 212c5d2, schematic), against 81.1, 104.7 and 66.9 ps with six serialisers and the unsplit driver at 220408c. The rise covers both the later window opening and the driver's own change, which were not run separately.
