@@ -46,8 +46,10 @@ Xeven ineven t0 t1 t2 t3 t4 t5 t6 clkeven 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + qe0 qe1 qe2 qe3 qe4 qe5 qe6 vadc 0 adc
 Xodd in t0 t1 t2 t3 t4 t5 t6 clkodd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0

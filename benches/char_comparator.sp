@@ -5,10 +5,10 @@ char_comparator: aperture of the ADC comparators with their own mismatch, on the
 * the comparators of one ADC that a run measures, each on its own input so that each
 * can be searched
 .subckt char_adc in0 in1 in2 in3 in4 in5 in6 t0 t1 t2 t3 t4 t5 t6 clk cal
-+ tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5
-+ tr2_0 tr2_1 tr2_2 tr2_3 tr2_4 tr2_5 tr3_0 tr3_1 tr3_2 tr3_3 tr3_4 tr3_5
-+ tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5 tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5
-+ tr6_0 tr6_1 tr6_2 tr6_3 tr6_4 tr6_5
++ tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 tr0_6 tr0_7 tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5 tr1_6 tr1_7
++ tr2_0 tr2_1 tr2_2 tr2_3 tr2_4 tr2_5 tr2_6 tr2_7 tr3_0 tr3_1 tr3_2 tr3_3 tr3_4 tr3_5 tr3_6 tr3_7
++ tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5 tr4_6 tr4_7 tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5 tr5_6 tr5_7
++ tr6_0 tr6_1 tr6_2 tr6_3 tr6_4 tr6_5 tr6_6 tr6_7
 + q0 q1 q2 q3 q4 q5 q6 vdd vss
 @comparators@
 .ends char_adc

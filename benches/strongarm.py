@@ -70,7 +70,9 @@ CYCLES = 6
 
 # Codes on the mid tap: both zeros, both ends, and every carry on the plus side. Both
 # signs switch the same bank, so the minus side repeats the plus side's steps.
-TRIM_CODES = ["+0", "-0", "+1", "+2", "+3", "+4", "+7", "+8", "+15", "+16", "+31", "-31"]
+TRIM_CODES = ["+0", "-0", "+1", "+2", "+3", "+4", "+7", "+8", "+15", "+16", "+31", "+32", "+63", "+64",
+              "+127", "-127"]
+FULL = 127
 
 
 class BenchError(RuntimeError):
@@ -83,7 +85,7 @@ def bits(value, width):
 
 def trim_bits(code):
     magnitude = int(code[1:])
-    return bits(magnitude, 5) + [1 if code[0] == "+" else 0]
+    return bits(magnitude, 7) + [1 if code[0] == "+" else 0]
 
 
 def pwl(points):
@@ -194,13 +196,13 @@ def deck(header, cells, kit, comparators, taps, cycles, saved):
                       f"Bin_{n} source_{n} 0 v={taps[dut.tap] + centre:.6f}-v(step_{n})"]
         lines += [f"Rin_{n} source_{n} in_{n} 25",
                   f"Cpad_{n} in_{n} 0 200f"]
-        for j in range(6):
+        for j in range(8):
             level = [trim_bits(code)[j] for code in dut.codes]
             points = stepped(changes, level)
             lines.append(f"Vtrim_{n}_{j} trim_{n}_{j} 0 pwl("
                          + " ".join(f"{t * 1e12:.3f}p {{{v}*vdd}}" for t, v in points) + ")")
         lines += [f"Vclk_{n} clk_{dut.phase} clk_{n} 0",
-                  f"X{n} in_{n} {dut.ref} clk_{n} cal " + " ".join(f"trim_{n}_{j}" for j in range(6))
+                  f"X{n} in_{n} {dut.ref} clk_{n} cal " + " ".join(f"trim_{n}_{j}" for j in range(8))
                   + f" q_{n} qb_{n} vcomp 0 {dut.cell}",
                   f"Xflop_{n} 0 vdd clk_{dut.phase} q_{n} qn_{n} {FLOP}",
                   f"Cwire_q_{n} q_{n} 0 {{cwire*cfactor}}",
@@ -464,15 +466,15 @@ def case_name(tap, code):
 
 
 def prior(code):
-    """Search window for a code's threshold, from about 2.2 mV a code.
+    """Search window for a code's threshold, from about 0.55 mV a code.
 
-    The ss run of the wider prior read 2.0 to 3.6 mV a code and the end taps
-    up to 17 mV from the mid tap at -31, inside this window. A threshold
+    The ss run of the wider prior read 0.5 to 0.9 mV a code and the end taps
+    up to 17 mV from the mid tap at -127, inside this window. A threshold
     outside it widens the search by one pass.
     """
     signed = int(code[1:]) * (1 if code[0] == "+" else -1)
-    spread = 8e-3 + abs(signed) * 0.7e-3
-    return signed * 2.2e-3 - spread, signed * 2.2e-3 + spread
+    spread = 8e-3 + abs(signed) * 0.175e-3
+    return signed * 0.55e-3 - spread, signed * 0.55e-3 + spread
 
 
 def aperture_delay(header, cells, folder):
@@ -491,7 +493,8 @@ def measure(bench, capture):
     # thresholds at both end taps with the trim at both ends, and on the mid tap
     ends = []
     for tap in (LOW_TAP, HIGH_TAP):
-        ends += [(case_name(tap, "+31"), tap, "even", "+31"), (case_name(tap, "-31"), tap, "odd", "-31")]
+        ends += [(case_name(tap, f"+{FULL}"), tap, "even", f"+{FULL}"),
+                 (case_name(tap, f"-{FULL}"), tap, "odd", f"-{FULL}")]
     middle = [(case_name(MID_TAP, code), MID_TAP, ("even", "odd")[k % 2], code)
               for k, code in enumerate(TRIM_CODES)]
     cases = ends + middle
@@ -512,10 +515,13 @@ def measure(bench, capture):
     trim_range, trim_step = comparator.trim_figures(by_code)
     figures["trim_range_mv"] = trim_range * 1e3
     figures["trim_step_max_mv"] = trim_step * 1e3
-    figures["trim_plus31_mv"] = (by_code["+31"] - by_code["+0"]) * 1e3
-    figures["trim_minus31_mv"] = (by_code["-31"] - by_code["+0"]) * 1e3
+    figures["trim_plus_full_mv"] = (by_code[f"+{FULL}"] - by_code["+0"]) * 1e3
+    figures["trim_minus_full_mv"] = (by_code[f"-{FULL}"] - by_code["+0"]) * 1e3
+    for code in TRIM_CODES:
+        if code[0] == "+" and code != "+0":
+            figures[f"trim_{code[1:]}_mv"] = (by_code[code] - by_code["+0"]) * 1e3
     for tap in (LOW_TAP, HIGH_TAP):
-        for code in ("+31", "-31"):
+        for code in (f"+{FULL}", f"-{FULL}"):
             figures[f"threshold_{case_name(tap, code)}_mv"] = found[case_name(tap, code)][0] * 1e3
     figures["threshold_resolution_mv"] = max(width for _, width, _ in found.values()) * 1e3
 

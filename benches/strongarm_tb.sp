@@ -42,9 +42,10 @@ Vtrim4 trim4 0 dc 0
 Vtrim5 trim5 0 dc 0
 
 * comparator under test on T3, its flip-flop, and the odd-phase comparator that shares the tap
-Xdut in t3 clkdut cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdut 0 strongarm
+* The two fine trim bits are tied off, so trim0 to trim5 here are the upper six bits.
+Xdut in t3 clkdut cal 0 0 trim0 trim1 trim2 trim3 trim4 trim5 q qb vdut 0 strongarm
 Xcapture 0 vdd clk q qn DFFHQNx1_ASAP7_75t_R
-Xodd in t3 clkodd 0 0 0 0 0 0 0 qodd qbodd vdd 0 strongarm
+Xodd in t3 clkodd 0 0 0 0 0 0 0 0 0 qodd qbodd vdd 0 strongarm
 
 * wire load on the nets between blocks
 Cnetclk clk 0 {cwire*cfactor}

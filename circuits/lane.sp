@@ -6,12 +6,12 @@
 + dq_tx dq_rx dqs_rx iref
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 odt_en
 + base0 base1 base2 base3 span0 span1 span2 span3 cal
-+ e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e1_0 e1_1 e1_2 e1_3 e1_4 e1_5 e2_0 e2_1 e2_2 e2_3 e2_4 e2_5
-+ e3_0 e3_1 e3_2 e3_3 e3_4 e3_5 e4_0 e4_1 e4_2 e4_3 e4_4 e4_5 e5_0 e5_1 e5_2 e5_3 e5_4 e5_5
-+ e6_0 e6_1 e6_2 e6_3 e6_4 e6_5
-+ o0_0 o0_1 o0_2 o0_3 o0_4 o0_5 o1_0 o1_1 o1_2 o1_3 o1_4 o1_5 o2_0 o2_1 o2_2 o2_3 o2_4 o2_5
-+ o3_0 o3_1 o3_2 o3_3 o3_4 o3_5 o4_0 o4_1 o4_2 o4_3 o4_4 o4_5 o5_0 o5_1 o5_2 o5_3 o5_4 o5_5
-+ o6_0 o6_1 o6_2 o6_3 o6_4 o6_5
++ e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e0_6 e0_7 e1_0 e1_1 e1_2 e1_3 e1_4 e1_5 e1_6 e1_7 e2_0 e2_1 e2_2 e2_3 e2_4 e2_5 e2_6 e2_7
++ e3_0 e3_1 e3_2 e3_3 e3_4 e3_5 e3_6 e3_7 e4_0 e4_1 e4_2 e4_3 e4_4 e4_5 e4_6 e4_7 e5_0 e5_1 e5_2 e5_3 e5_4 e5_5 e5_6 e5_7
++ e6_0 e6_1 e6_2 e6_3 e6_4 e6_5 e6_6 e6_7
++ o0_0 o0_1 o0_2 o0_3 o0_4 o0_5 o0_6 o0_7 o1_0 o1_1 o1_2 o1_3 o1_4 o1_5 o1_6 o1_7 o2_0 o2_1 o2_2 o2_3 o2_4 o2_5 o2_6 o2_7
++ o3_0 o3_1 o3_2 o3_3 o3_4 o3_5 o3_6 o3_7 o4_0 o4_1 o4_2 o4_3 o4_4 o4_5 o4_6 o4_7 o5_0 o5_1 o5_2 o5_3 o5_4 o5_5 o5_6 o5_7
++ o6_0 o6_1 o6_2 o6_3 o6_4 o6_5 o6_6 o6_7
 + code0 code1 code2 code3 code4 code5 code6 skew0 skew1 skew2 strim0 strim1 strim2 strim3
 + ck_en
 + qe0 qe1 qe2 qe3 qe4 qe5 qe6 qo0 qo1 qo2 qo3 qo4 qo5 qo6 ck_even ck_odd
@@ -52,13 +52,13 @@ xladder t0 t1 t2 t3 t4 t5 t6 base0 base1 base2 base3 span0 span1 span2 span3 vdd
 
 * half-rate flash ADCs
 xadc_even dq_rx t0 t1 t2 t3 t4 t5 t6 ck_even cal
-+ e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e1_0 e1_1 e1_2 e1_3 e1_4 e1_5 e2_0 e2_1 e2_2 e2_3 e2_4 e2_5
-+ e3_0 e3_1 e3_2 e3_3 e3_4 e3_5 e4_0 e4_1 e4_2 e4_3 e4_4 e4_5 e5_0 e5_1 e5_2 e5_3 e5_4 e5_5
-+ e6_0 e6_1 e6_2 e6_3 e6_4 e6_5 qe0 qe1 qe2 qe3 qe4 qe5 qe6 vdd_rx vss adc
++ e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e0_6 e0_7 e1_0 e1_1 e1_2 e1_3 e1_4 e1_5 e1_6 e1_7 e2_0 e2_1 e2_2 e2_3 e2_4 e2_5 e2_6 e2_7
++ e3_0 e3_1 e3_2 e3_3 e3_4 e3_5 e3_6 e3_7 e4_0 e4_1 e4_2 e4_3 e4_4 e4_5 e4_6 e4_7 e5_0 e5_1 e5_2 e5_3 e5_4 e5_5 e5_6 e5_7
++ e6_0 e6_1 e6_2 e6_3 e6_4 e6_5 e6_6 e6_7 qe0 qe1 qe2 qe3 qe4 qe5 qe6 vdd_rx vss adc
 xadc_odd dq_rx t0 t1 t2 t3 t4 t5 t6 ck_odd cal
-+ o0_0 o0_1 o0_2 o0_3 o0_4 o0_5 o1_0 o1_1 o1_2 o1_3 o1_4 o1_5 o2_0 o2_1 o2_2 o2_3 o2_4 o2_5
-+ o3_0 o3_1 o3_2 o3_3 o3_4 o3_5 o4_0 o4_1 o4_2 o4_3 o4_4 o4_5 o5_0 o5_1 o5_2 o5_3 o5_4 o5_5
-+ o6_0 o6_1 o6_2 o6_3 o6_4 o6_5 qo0 qo1 qo2 qo3 qo4 qo5 qo6 vdd_rx vss adc
++ o0_0 o0_1 o0_2 o0_3 o0_4 o0_5 o0_6 o0_7 o1_0 o1_1 o1_2 o1_3 o1_4 o1_5 o1_6 o1_7 o2_0 o2_1 o2_2 o2_3 o2_4 o2_5 o2_6 o2_7
++ o3_0 o3_1 o3_2 o3_3 o3_4 o3_5 o3_6 o3_7 o4_0 o4_1 o4_2 o4_3 o4_4 o4_5 o4_6 o4_7 o5_0 o5_1 o5_2 o5_3 o5_4 o5_5 o5_6 o5_7
++ o6_0 o6_1 o6_2 o6_3 o6_4 o6_5 o6_6 o6_7 qo0 qo1 qo2 qo3 qo4 qo5 qo6 vdd_rx vss adc
 
 * strobe path
 xpad_dqs dqs_rx vss pad

@@ -1,5 +1,5 @@
-* PMOS-input StrongARM comparator with SR latch and 6-bit capacitive trim
-.subckt strongarm in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
+* PMOS-input StrongARM comparator with SR latch and 8-bit capacitive trim
+.subckt strongarm in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 q qb vdd vss
 
 * clock inverter, 5 and 5 fins: clkb falls about 10 ps after clk at ss into the
 * tail and reset gates (37 fins)
@@ -9,8 +9,8 @@ Nclkn clkb clk vss vss nmos_lvt l=20n nfin=5
 * cal and sign inverters, one fin: static controls
 Ncalp calb cal vdd vdd pmos_rvt l=20n nfin=1
 Ncaln calb cal vss vss nmos_rvt l=20n nfin=1
-Nsignp signb trim5 vdd vdd pmos_rvt l=20n nfin=1
-Nsignn signb trim5 vss vss nmos_rvt l=20n nfin=1
+Nsignp signb trim7 vdd vdd pmos_rvt l=20n nfin=1
+Nsignn signb trim7 vss vss nmos_rvt l=20n nfin=1
 
 * input select, 2 fins: a few kohm against about 1 fF of gate, a pole near 2 ps
 * Both gates see one series switch and one off switch, so kickback is the same on both sides.
@@ -50,12 +50,12 @@ Nresetoi clear clkb vss vss nmos_lvt l=20n nfin=2
 Nresetor set clkb vss vss nmos_lvt l=20n nfin=2
 
 * trim sign, 6 fins: the bank must follow the integration node up to about 0.4 V at ss
-* trim5 high hangs the bank on int_ref, which raises the threshold. The other side gets
+* trim7 high hangs the bank on int_ref, which raises the threshold. The other side gets
 * a dummy bank, so codes +0 and -0 match at every corner.
-Nsignr int_ref trim5 bank vss nmos_slvt l=20n nfin=6
+Nsignr int_ref trim7 bank vss nmos_slvt l=20n nfin=6
 Nsigni int_in signb bank vss nmos_slvt l=20n nfin=6
 Nspareref int_ref signb spare vss nmos_slvt l=20n nfin=6
-Nsparein int_in trim5 spare vss nmos_slvt l=20n nfin=6
+Nsparein int_in trim7 spare vss nmos_slvt l=20n nfin=6
 
 * bank reset, 2 fins: the sign switch alone left 40 mV on the bank at ss, which
 * the next decision remembered
@@ -65,6 +65,10 @@ Nresetspare spare clkb vss vss nmos_lvt l=20n nfin=2
 * dummy bank, a copy of the trim bank with every bit off
 * A plain junction load matched the bank at one corner only, because the bank's
 * capacitors follow cfactor and junctions do not.
+Cfinespare0 spare finespare0 {0.11f*cfactor}
+Nfinespare0 finespare0 vss vss vss nmos_slvt l=20n nfin=1
+Cfinespare1 spare finespare1 {0.18f*cfactor}
+Nfinespare1 finespare1 vss vss vss nmos_slvt l=20n nfin=1
 Cspare0 spare spare0 {0.32f*cfactor}
 Nspare0 spare0 vss vss vss nmos_slvt l=20n nfin=1
 Cspare1 spare spare1 {0.61f*cfactor}
@@ -76,20 +80,27 @@ Cspare3 spare3 vss {1.19f*cfactor}
 Nspare4 spare vss spare4 vss nmos_slvt l=20n nfin=5
 Cspare4 spare4 vss {3.05f*cfactor}
 
-* trim magnitude, about 1.9 mV a code at tt, switch fins growing with the bit so every
-* branch charges in a few ps
-* Bits 0 and 1 are series capacitors, which come out a little stronger at ss than at
-* ff. Bits 2 to 4 sit behind their switches and track across corners. The values
+* trim magnitude, about 0.48 mV a code at tt and 0.8 mV at ss, switch fins growing with
+* the bit so every branch charges in a few ps
+* Bits 0 to 3 are series capacitors, which come out a little stronger at ss than at
+* ff. Bits 4 to 6 sit behind their switches and track across corners. The values
 * were set in simulation for binary steps at tt, ss and ff.
+* Bits 0 and 1 are the fine bits that bring the step near the trained point to
+* about 1 mV at ss. The ZQ comparator ties them off (circuits/zq_replica.sp).
+* Cbit0 to Cbit4 keep their names, and so their mismatch draws, on pins trim2 to trim6.
+Cfine0 bank fine0 {0.11f*cfactor}
+Nfine0 fine0 trim0 vss vss nmos_slvt l=20n nfin=1
+Cfine1 bank fine1 {0.18f*cfactor}
+Nfine1 fine1 trim1 vss vss nmos_slvt l=20n nfin=1
 Cbit0 bank bit0 {0.32f*cfactor}
-Nbit0 bit0 trim0 vss vss nmos_slvt l=20n nfin=1
+Nbit0 bit0 trim2 vss vss nmos_slvt l=20n nfin=1
 Cbit1 bank bit1 {0.61f*cfactor}
-Nbit1 bit1 trim1 vss vss nmos_slvt l=20n nfin=1
-Nbit2 bank trim2 bit2 vss nmos_slvt l=20n nfin=1
+Nbit1 bit1 trim3 vss vss nmos_slvt l=20n nfin=1
+Nbit2 bank trim4 bit2 vss nmos_slvt l=20n nfin=1
 Cbit2 bit2 vss {0.8f*cfactor}
-Nbit3 bank trim3 bit3 vss nmos_slvt l=20n nfin=3
+Nbit3 bank trim5 bit3 vss nmos_slvt l=20n nfin=3
 Cbit3 bit3 vss {1.19f*cfactor}
-Nbit4 bank trim4 bit4 vss nmos_slvt l=20n nfin=5
+Nbit4 bank trim6 bit4 vss nmos_slvt l=20n nfin=5
 Cbit4 bit4 vss {3.05f*cfactor}
 
 * SR latch, set and clear drive q and qb directly through one stage

@@ -131,6 +131,9 @@ Ninnerpass sample selb inner vdd pmos_slvt l=20n nfin=2
 Nrefpass reference vss half vdd pmos_slvt l=20n nfin=2
 Nrefoff reference vdd half vdd pmos_slvt l=20n nfin=2
 
-* comparator, the ADC's own
-Xcomparator sample reference clk cal trim0 trim1 trim2 trim3 trim4 trim5 up upb vdd vss strongarm
+* comparator, the ADC's own, on its upper six trim bits
+* The fine bits are tied off. A coarse code moves the trip by about 0.5 % of the
+* half supply, fine enough for impedance, and the 6-bit field keeps the ZQ search
+* and register as they were.
+Xcomparator sample reference clk cal vss vss trim0 trim1 trim2 trim3 trim4 trim5 up upb vdd vss strongarm
 .ends zq_replica

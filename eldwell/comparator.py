@@ -13,6 +13,8 @@ MeasureError = WaveError
 
 # q counts as settled within this fraction of vdd of its final level
 BAND = 0.1
+# largest trim magnitude: sign and seven magnitude bits
+TRIM_FULL = 127
 
 
 def _finite(name, value):
@@ -139,29 +141,29 @@ def aperture(offsets, bits, rising):
     return before, after
 
 
-def trim_figures(thresholds):
+def trim_figures(thresholds, full=TRIM_FULL):
     """Trim range and largest step from thresholds by code.
 
-    thresholds maps a code ("+0", "-0", "+1", "-31", ...) to its threshold.
-    Codes +0, -0, +31 and -31 must be there. The range is the smaller shift
-    at +31 and -31 from +0. The step is the largest difference between
-    codes that are neighbours in the order -31 ... -0, +0 ... +31, over the
-    pairs present.
+    thresholds maps a code ("+0", "-0", "+1", "-127", ...) to its threshold.
+    Codes +0, -0 and both full codes must be there. The range is the smaller
+    shift at the full codes from +0. The step is the largest difference
+    between codes that are neighbours in the order -full ... -0, +0 ... +full,
+    over the pairs present.
     """
     def rank(code):
         if not isinstance(code, str) or len(code) < 2 or code[0] not in "+-" or not code[1:].isdigit():
             raise MeasureError(f"trim code {code!r} is not a signed magnitude like +7 or -0")
         magnitude = int(code[1:])
-        if magnitude > 31:
+        if magnitude > full:
             raise MeasureError(f"trim code {code} out of range")
         return magnitude if code[0] == "+" else -1 - magnitude
 
     ranked = {rank(code): _finite(f"threshold {code}", value) for code, value in thresholds.items()}
-    for code in ("+0", "-0", "+31", "-31"):
+    for code in ("+0", "-0", f"+{full}", f"-{full}"):
         if rank(code) not in ranked:
             raise MeasureError(f"no threshold at code {code}")
     zero = ranked[rank("+0")]
-    up, down = ranked[rank("+31")] - zero, zero - ranked[rank("-31")]
+    up, down = ranked[rank(f"+{full}")] - zero, zero - ranked[rank(f"-{full}")]
     if up <= 0 or down <= 0:
         raise MeasureError(f"trim moves the threshold the wrong way: {up:.4g} and {down:.4g}")
     steps = [abs(ranked[k + 1] - ranked[k]) for k in sorted(ranked) if k + 1 in ranked]

@@ -136,24 +136,24 @@ def test_aperture_rejects_garbled_input():
 
 def ideal_trim(step_up, step_down):
     table = {"+0": 0.0, "-0": 0.0}
-    for magnitude in range(1, 32):
+    for magnitude in range(1, 128):
         table[f"+{magnitude}"] = magnitude * step_up
         table[f"-{magnitude}"] = -magnitude * step_down
     return table
 
 
 def test_trim_figures_of_an_ideal_trim():
-    trim_range, step = comparator.trim_figures(ideal_trim(2e-3, 1.5e-3))
-    assert trim_range == pytest.approx(31 * 1.5e-3)
-    assert step == pytest.approx(2e-3)
-    trim_range, step = comparator.trim_figures(ideal_trim(1.5e-3, 2e-3))
-    assert trim_range == pytest.approx(31 * 1.5e-3)
-    assert step == pytest.approx(2e-3)
+    trim_range, step = comparator.trim_figures(ideal_trim(0.5e-3, 0.375e-3))
+    assert trim_range == pytest.approx(127 * 0.375e-3)
+    assert step == pytest.approx(0.5e-3)
+    trim_range, step = comparator.trim_figures(ideal_trim(0.375e-3, 0.5e-3))
+    assert trim_range == pytest.approx(127 * 0.375e-3)
+    assert step == pytest.approx(0.5e-3)
 
 
 def test_trim_step_finds_a_carry_and_a_gap_between_zeros():
     table = ideal_trim(1e-3, 1e-3)
-    table["+16"] = 19.5e-3
+    table["+64"] = 67.5e-3
     assert comparator.trim_figures(table)[1] == pytest.approx(4.5e-3)
     table = ideal_trim(1e-3, 1e-3)
     table["-0"] = -3e-3
@@ -161,16 +161,17 @@ def test_trim_step_finds_a_carry_and_a_gap_between_zeros():
 
 
 def test_trim_step_over_a_subset_of_codes():
-    table = {"+0": 0.0, "-0": -0.5e-3, "+1": 2e-3, "+31": 40e-3, "-31": -45e-3, "+30": 39e-3}
+    table = {"+0": 0.0, "-0": -0.5e-3, "+1": 2e-3, "+127": 40e-3, "-127": -45e-3, "+126": 39e-3}
     assert comparator.trim_figures(table) == pytest.approx((40e-3, 2e-3))
 
 
 @pytest.mark.parametrize("table", [
-    {"+0": 0.0, "-0": 0.0, "+31": 0.04},
-    {"+0": 0.0, "-0": 0.0, "+31": -0.04, "-31": 0.04},
-    {"+0": 0.0, "-0": 0.0, "+31": 0.04, "-31": -0.04, "+32": 0.05},
-    {"+0": 0.0, "-0": 0.0, "+31": 0.04, "-31": -0.04, "7": 0.01},
-    {"+0": 0.0, "-0": 0.0, "+31": float("nan"), "-31": -0.04},
+    {"+0": 0.0, "-0": 0.0, "+127": 0.04},
+    {"+0": 0.0, "-0": 0.0, "+127": -0.04, "-127": 0.04},
+    {"+0": 0.0, "-0": 0.0, "+127": 0.04, "-127": -0.04, "+128": 0.05},
+    {"+0": 0.0, "-0": 0.0, "+127": 0.04, "-127": -0.04, "7": 0.01},
+    {"+0": 0.0, "-0": 0.0, "+127": float("nan"), "-127": -0.04},
+    {"+0": 0.0, "-0": 0.0, "+31": 0.04, "-31": -0.04},
 ])
 def test_trim_figures_reject_missing_and_garbled_codes(table):
     with pytest.raises(MeasureError):
