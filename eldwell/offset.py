@@ -111,9 +111,9 @@ def _phase_of(phases, cycle):
 
 
 def trim_levels(code, vdd):
-    """Source voltages of a signed trim's six bits, bit 0 first."""
+    """Source voltages of a signed trim's eight bits, bit 0 first."""
     field = sampler.trim_field(code)
-    return [vdd if (field >> b) & 1 else 0.0 for b in range(6)]
+    return [vdd if (field >> b) & 1 else 0.0 for b in range(8)]
 
 
 def control(phases, vdd):
@@ -208,8 +208,8 @@ def adc_deck(header, cells, seed, tap_volts, ladder, phases, vdd, step=MAX_STEP)
     sources, bits = source_lines(inputs, trims, vdd)
 
     def trim_nodes(side):
-        nodes = [f"t{name(side, k)}_{b}" for k in range(COMPARATORS) for b in range(6)]
-        return "\n".join("+ " + " ".join(nodes[i:i + 12]) for i in range(0, len(nodes), 12))
+        nodes = [f"t{name(side, k)}_{b}" for k in range(COMPARATORS) for b in range(8)]
+        return "\n".join("+ " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16))
 
     loads = [f"Cq{name(side, k)} q{name(side, k)} 0 {sampler.FLOP_D + spice.CWIRE:.4g}"
              for side in SIDES for k in range(COMPARATORS)]
@@ -361,8 +361,8 @@ def offset_phase(tap_volts, span, decisions):
 
 
 def trim_window(code):
-    """Where the threshold shift of a trim code is looked for: 0.3 to 4 mV a code, 10 mV either side."""
-    low, high = 0.3e-3 * abs(code) - 0.010, 4.0e-3 * abs(code) + 0.010
+    """Where the threshold shift of a trim code is looked for: 0.075 to 1 mV a code, 10 mV either side."""
+    low, high = 0.075e-3 * abs(code) - 0.010, 1.0e-3 * abs(code) + 0.010
     return (low, high) if code > 0 else (-high, -low)
 
 
@@ -437,7 +437,7 @@ class OffsetLane(AnalogLane):
     def zq_up(self, controls):
         selection = int(controls["zq_sel"])
         if selection == 0:
-            code = sampler.trim_from_field(controls["zq_trim"])
+            code = sampler.zq_trim_code(controls["zq_trim"])
             return int(-sampler.trim_shift(self.params["sampler"], code) > 0)
         if selection == 1:
             return int(int(controls["zq_pu"]) >= ZQ_MATCH)

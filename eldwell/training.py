@@ -17,11 +17,11 @@ class TrainingError(RuntimeError):
 
 
 def trim_field(code):
-    """6-bit sign-magnitude field of a signed trim, as the comparator's pins take it."""
+    """8-bit sign-magnitude field of a signed trim, as the comparator's pins take it."""
     code = int(code)
-    if abs(code) > 31:
-        raise TrainingError(f"trim {code} is beyond 31")
-    return (abs(code) & 31) | (32 if code > 0 else 0)
+    if abs(code) > 127:
+        raise TrainingError(f"trim {code} is beyond 127")
+    return (abs(code) & 127) | (128 if code > 0 else 0)
 
 
 def lane_codes(result):

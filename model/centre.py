@@ -26,7 +26,8 @@ SHORT_SKEW_STEP = 7.5e-12
 # make in a round, and data trims tried either side of the eye centre's
 TIMING_ROUNDS = 2
 TIMING_STEPS = 8
-TRIM_REACH = 2
+# trim codes; eight codes of the fine trim reach as far as two coarse codes did
+TRIM_REACH = 8
 TIMING = (("delay", strobe.CODES), ("skew", strobe.SKEWS), ("strobe_trim", strobe.TRIMS))
 # cycles kept clear at either end, so a walked delay stays inside the pattern
 SPARE_CYCLES = 4

@@ -77,7 +77,7 @@ def check_codes(codes):
         fields = codes[f"trim_{side}"]
         if not isinstance(fields, (list, tuple, np.ndarray)) or len(fields) != sampler.COMPARATORS:
             raise EyeError(f"trim_{side} needs {sampler.COMPARATORS} fields")
-        trims += [sampler.trim_from_field(_whole(field, f"a trim_{side} field", 0, 64)) for field in fields]
+        trims += [sampler.trim_from_field(_whole(field, f"a trim_{side} field", 0, 256)) for field in fields]
     out["trims"] = trims
     return out
 

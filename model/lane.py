@@ -43,12 +43,12 @@ def slice_states(slices):
 
 
 def signed_trims(value):
-    """14 signed trims from a list, or from the 84-bit field of pam_core's trim port."""
+    """14 signed trims from a list, or from the 112-bit field of pam_core's trim port."""
     if isinstance(value, (list, tuple)):
         if len(value) != 14:
             raise LaneError("trim needs 14 values")
         return [int(v) for v in value]
-    return [sampler.trim_from_field((int(value) >> (6 * c)) & 63) for c in range(14)]
+    return [sampler.trim_from_field((int(value) >> (8 * c)) & 255) for c in range(14)]
 
 
 def pack(symbols):
@@ -189,7 +189,7 @@ class AnalogLane:
         for key in ("zq_pu", "zq_pd", "zq_trim", "zq_sel"):
             if key not in controls:
                 raise LaneError(f"control {key} missing")
-        shift = sampler.trim_shift(self.params["sampler"], sampler.trim_from_field(controls["zq_trim"]))
+        shift = sampler.trim_shift(self.params["sampler"], sampler.zq_trim_code(controls["zq_trim"]))
         half = self.vdd / 2
         up = REPLICA * self.params["tx"]["pull_up"][int(controls["zq_pu"])]
         down = REPLICA * self.params["tx"]["pull_down"][int(controls["zq_pd"])]

@@ -26,7 +26,10 @@ FLOP_D = 0.6e-15
 BUFFER = "BUFx4_ASAP7_75t_R"
 # a strongarm's clock pin as the strobe run measures it at tt (0.38 fF at ss, 0.54 fF at ff)
 CLOCK_PIN = 0.45e-15
-TRIM_MAX = 31
+TRIM_MAX = 127
+# The ZQ comparator keeps a 6-bit field on the upper trim bits, so its code
+# counts four of the ADC's codes.
+ZQ_TRIM_STEP = 4
 OFFSET_RANGE = 0.064
 
 # The step search finds the aperture of the comparators on T1 and T5 of each
@@ -43,21 +46,21 @@ APERTURE_ROUNDS = 3
 # The input steps straddle the tap by this much, so that they cross the
 # threshold whatever the offset found beside them.
 APERTURE_AMPLITUDE = 0.026
-# Codes of magnitude 1 are left out: their shift is about the 1 mV by which
-# the taps' kickback moves a threshold from one pass to the next. The offset
-# bench reads these codes too.
-TRIM_CODES = {"even": {0: 2, 2: -4, 3: 16, 4: -31, 6: 8}, "odd": {0: -2, 2: 4, 3: -16, 4: 31, 6: -8}}
+# Codes of magnitude under 8 are left out: their shift is about the 1 mV by
+# which the taps' kickback moves a threshold from one pass to the next. The
+# offset bench reads these codes too.
+TRIM_CODES = {"even": {0: 8, 2: -16, 3: 64, 4: -127, 6: 32}, "odd": {0: -8, 2: 16, 3: -64, 4: 127, 6: -32}}
 TRIM_SPAN_MIN = 0.010
 
 # The data comparators get their own trim curve, measured two codes either
 # side of the offset-cancelling codes (within a few codes of zero) and out to
-# the +-12 that centring moves them by. The others share the pooled curve.
+# the +-48 that centring moves them by. The others share the pooled curve.
 OWN_COMPARATORS = (1, 3, 5)
-OWN_CODES = (-6, -12, 6, 12)
-POOLED_CODES = ({"even": {0: 2, 2: -4, 4: -31, 6: 8}, "odd": {0: -2, 2: 4, 4: 31, 6: -8}},
-                {"even": {0: 16}, "odd": {0: -16}})
+OWN_CODES = (-24, -48, 24, 48)
+POOLED_CODES = ({"even": {0: 8, 2: -16, 4: -127, 6: 32}, "odd": {0: -8, 2: 16, 4: 127, 6: -32}},
+                {"even": {0: 64}, "odd": {0: -64}})
 # Decisions a phase: offsets to 0.25 mV over +-64 mV, then each trim phase to
-# about 0.5 mV over the window of its code step (0.3 to 4 mV a code, 10 mV
+# about 0.5 mV over the window of its code step (0.075 to 1 mV a code, 10 mV
 # either side).
 OFFSET_DECISIONS = 9
 TRIM_DECISIONS = (8, 7, 8, 7)
@@ -137,7 +140,7 @@ def own_curve(params, side, k):
 
 
 def trim_shift(params, code, side=None, k=None):
-    """Threshold shift of a signed trim code; positive codes set bit 5 and raise it.
+    """Threshold shift of a signed trim code; positive codes set bit 7 and raise it.
 
     A comparator with its own curve (side and k given) interpolates it, and
     beyond its last measured code follows the pooled curve from there.
@@ -157,16 +160,24 @@ def trim_shift(params, code, side=None, k=None):
 
 
 def trim_field(code):
-    """The 6-bit sign-magnitude field of a signed trim."""
+    """The 8-bit sign-magnitude field of a signed trim."""
     code = int(code)
-    return (abs(code) & 31) | (32 if code > 0 else 0)
+    return (abs(code) & 127) | (128 if code > 0 else 0)
 
 
 def trim_from_field(field):
     field = int(field)
+    if not 0 <= field < 256:
+        raise SamplerError(f"trim field {field} is not 8 bits")
+    return (field & 127) * (1 if field & 128 else -1)
+
+
+def zq_trim_code(field):
+    """The ADC trim code that the ZQ comparator's 6-bit field sets."""
+    field = int(field)
     if not 0 <= field < 64:
-        raise SamplerError(f"trim field {field} is not 6 bits")
-    return (field & 31) * (1 if field & 32 else -1)
+        raise SamplerError(f"ZQ trim field {field} is not 6 bits")
+    return ZQ_TRIM_STEP * (field & 31) * (1 if field & 32 else -1)
 
 
 def trim_curve(points):
@@ -236,8 +247,8 @@ def comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop, pr
         nodes = []
         for k in range(COMPARATORS):
             field = trim_field(trims[side][k]) if k in present else 0
-            nodes += ["vddrx" if (field >> b) & 1 else "0" for b in range(6)]
-        return "\n".join("+ " + " ".join(nodes[i:i + 12]) for i in range(0, len(nodes), 12))
+            nodes += ["vddrx" if (field >> b) & 1 else "0" for b in range(8)]
+        return "\n".join("+ " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16))
 
     sources, loads, saved = [], [], []
     for side in SIDES:
@@ -253,7 +264,7 @@ def comparator_deck(run, cells, seed, tap_volts, ladder, trims, inputs, stop, pr
     for name, code in (("base", ladder[0]), ("span", ladder[1])):
         for b, bit in enumerate(setup.bits(code, 4)):
             ladder_lines.append(f"V{name}{b} {name}{b} 0 {{{bit}*vdd}}")
-    comparators = "\n".join(f"x{k} in{k} t{k} clk cal {' '.join(f'tr{k}_{b}' for b in range(6))} "
+    comparators = "\n".join(f"x{k} in{k} t{k} clk cal {' '.join(f'tr{k}_{b}' for b in range(8))} "
                             f"q{k} qb{k} vdd vss strongarm" for k in present)
     text = setup.fill(
         setup.template("char_comparator"), header=run.header, cells=cells, comparators=comparators,

@@ -79,7 +79,7 @@ def test_worst_eye_is_the_smaller_adc_in_both_orders():
 
 
 @pytest.mark.parametrize("change", [
-    {"delay": 128}, {"pu": -1}, {"fir": True}, {"trim_even": [0] * 6}, {"trim_odd": [0] * 6 + [64]},
+    {"delay": 128}, {"pu": -1}, {"fir": True}, {"trim_even": [0] * 6}, {"trim_odd": [0] * 6 + [256]},
     {"skew": 2.5}])
 def test_garbled_codes_fail(change):
     symbols, neighbour = stream(64)

@@ -92,7 +92,8 @@ def test_slices_pack_and_trims():
     assert states[:3] == [12 + 2, 0 + 0, 8 + 3]
     assert lane.pack([[1, 0, 0, 0, 0, 0, 1]] + [[0] * 7] * 15) == 0b1000001
     assert lane.pack([[0] * 7, [1] + [0] * 6] + [[0] * 7] * 14) == 1 << 7
-    assert lane.signed_trims((37 << 6) | 5) == [-5, 5] + [-0] * 12
+    assert lane.signed_trims((133 << 8) | 5) == [-5, 5] + [-0] * 12
+    assert lane.signed_trims(255 << 104) == [0] * 13 + [127]
     with pytest.raises(lane.LaneError):
         lane.slice_states({"m1": 0})
     with pytest.raises(lane.LaneError):

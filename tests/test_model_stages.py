@@ -191,8 +191,15 @@ def test_trim_curve_and_codes():
     assert sampler.trim_shift(params, -31) == pytest.approx(-62e-3)
     assert sampler.best_trim(params, -9e-3) == 4
     assert sampler.best_trim(params, 9e-3) == -4
-    assert sampler.trim_field(-5) == 5 and sampler.trim_field(5) == 37
-    assert sampler.trim_from_field(37) == 5 and sampler.trim_from_field(5) == -5
+    assert sampler.trim_field(-5) == 5 and sampler.trim_field(5) == 133
+    assert sampler.trim_from_field(133) == 5 and sampler.trim_from_field(5) == -5
+    assert sampler.trim_field(127) == 255 and sampler.trim_from_field(127) == -127
+    # the ZQ comparator's 6-bit field counts four ADC codes a step
+    assert sampler.zq_trim_code(37) == 20 and sampler.zq_trim_code(5) == -20
+    with pytest.raises(sampler.SamplerError):
+        sampler.zq_trim_code(64)
+    with pytest.raises(sampler.SamplerError):
+        sampler.trim_from_field(256)
     # a small code read against its neighbour is held to it
     curve = sampler.trim_curve([(2, -1e-3), (4, 8e-3), (31, 60e-3), (-2, -3e-3), (-4, -2e-3), (-31, -62e-3)])
     assert curve["plus"][1] == 0.0 and curve["minus"][2] == pytest.approx(-3e-3)
@@ -201,7 +208,7 @@ def test_trim_curve_and_codes():
     with pytest.raises(sampler.SamplerError):
         sampler.trim_curve([(2, 3e-3), (31, 40e-3), (-2, 3e-3), (-31, 40e-3)])
     with pytest.raises(sampler.SamplerError):
-        sampler.trim_shift(params, 32)
+        sampler.trim_shift(params, 128)
 
 
 def pooled_and_own(even_step, odd_step):
@@ -248,7 +255,7 @@ def test_garbled_own_trim_curves_fail():
                {"codes": good["codes"], "shifts": good["shifts"][::-1]},
                {"codes": [-12, -6, 6, 12], "shifts": [-24e-3, -12e-3, 12e-3, 24e-3]},
                {"codes": good["codes"], "shifts": [float("nan")] * len(good["codes"])},
-               {"codes": [-40, 0, 40], "shifts": [-0.08, 0.0, 0.08]},
+               {"codes": [-160, 0, 160], "shifts": [-0.08, 0.0, 0.08]},
                {"shifts": good["shifts"]}]
     for curve in garbled:
         params["trim_curves"]["even"]["3"] = curve
@@ -282,8 +289,8 @@ def test_threshold_run_results_known_answer():
     taps = np.linspace(0.05, 0.35, 7)
     offsets = {"even": [4e-3, -3e-3, 2e-3, 5e-3, -1e-3, 6e-3, 0.0],
                "odd": [-2e-3, 7e-3, 1e-3, -4e-3, 3e-3, -6e-3, 2e-3]}
-    steps = {"even": [2.5e-3, 1.5e-3, 2.5e-3, 3.0e-3, 2.5e-3, 2.0e-3, 2.5e-3],
-             "odd": [2.5e-3, 3.5e-3, 2.5e-3, 2.0e-3, 2.5e-3, 1.8e-3, 2.5e-3]}
+    steps = {"even": [0.625e-3, 0.375e-3, 0.625e-3, 0.75e-3, 0.625e-3, 0.5e-3, 0.625e-3],
+             "odd": [0.625e-3, 0.875e-3, 0.625e-3, 0.5e-3, 0.625e-3, 0.45e-3, 0.625e-3]}
     phases = sampler.threshold_phases(taps)
     found = synthetic_intervals(phases, taps, offsets, steps)
     # each trim search's window, about the comparator's latest threshold, holds its answer
@@ -302,10 +309,10 @@ def test_threshold_run_results_known_answer():
         assert measured[side] == pytest.approx(offsets[side], abs=1e-9)
         for k in sampler.OWN_COMPARATORS:
             own = curves[side][str(k)]
-            assert own["codes"] == [-12, -6, 0, 6, 12]
+            assert own["codes"] == [-48, -24, 0, 24, 48]
             assert own["shifts"] == pytest.approx([steps[side][k] * c for c in own["codes"]], abs=1e-9)
-    assert {code for code, _ in pooled} == {2, -2, 4, -4, 8, -8, 16, -16, 31, -31}
-    assert sampler.trim_shift({"trim_curve": curve}, 16) == pytest.approx(40e-3)
+    assert {code for code, _ in pooled} == {8, -8, 16, -16, 32, -32, 64, -64, 127, -127}
+    assert sampler.trim_shift({"trim_curve": curve}, 64) == pytest.approx(40e-3)
     # an offset that no measured code on one side of it cancels is refused
     offsets["odd"][5] = 30e-3
     found = synthetic_intervals(phases, taps, offsets, steps)
@@ -499,7 +506,7 @@ def test_comparator_deck_draws_the_lane_adc_devices(tmp_path):
 
     # the same ADC as the lane holds it, one level down
     ports = " ".join(["in"] + [f"t{k}" for k in range(7)] + ["clk", "cal"]
-                     + [f"tr{c}_{b}" for c in range(7) for b in range(6)]
+                     + [f"tr{c}_{b}" for c in range(7) for b in range(8)]
                      + [f"q{k}" for k in range(7)] + ["vdd", "vss"])
     lane = ("* lane\n" + cells + (corner.PREPARED / "adc.sp").read_text() + f".subckt wrapper {ports}\n"
             + f"xadc_even {ports} adc\nxadc_odd {ports} adc\n.ends\n" + f"xlane {ports} wrapper\n")

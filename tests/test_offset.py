@@ -23,7 +23,7 @@ TAPS = [0.080 + 0.028 * k for k in range(7)]
 # thresholds less taps of the behavioural comparators, and their trim step
 OFFSETS = {"even": [3.1e-3, -7.4e-3, 12.9e-3, -0.6e-3, 21.3e-3, -18.2e-3, 5.5e-3],
            "odd": [-2.2e-3, 8.8e-3, -11.7e-3, 0.4e-3, -25.9e-3, 16.6e-3, -4.1e-3]}
-STEP = 1.5e-3
+STEP = 0.375e-3
 
 
 def behavioural_deck(phases, offsets=OFFSETS, step=STEP):
@@ -35,8 +35,8 @@ def behavioural_deck(phases, offsets=OFFSETS, step=STEP):
     for s, side in enumerate(offset.SIDES):
         for k in range(7):
             c = offset.name(side, k)
-            magnitude = " + ".join(f"{2 ** b}*v(t{c}_{b})" for b in range(5))
-            trim = f"(v(t{c}_5) > {VDD / 2} ? 1 : -1) * ({magnitude}) / {VDD}"
+            magnitude = " + ".join(f"{2 ** b}*v(t{c}_{b})" for b in range(7))
+            trim = f"(v(t{c}_7) > {VDD / 2} ? 1 : -1) * ({magnitude}) / {VDD}"
             threshold = f"{TAPS[k] + offsets[side][k]} + {step} * {trim}"
             lines += [f"Bq{c} q{c} 0 V = v(in{c}) > {threshold} ? {VDD} : 0",
                       f"Rq{c} q{c} 0 1k"]
@@ -51,7 +51,7 @@ def search(phases, folder, **kwargs):
 
 
 def test_search_finds_known_offsets_and_trim_shifts(tmp_path):
-    codes = {"even": {0: 4, 2: -8, 6: 31}, "odd": {1: -31, 3: 16}}
+    codes = {"even": {0: 16, 2: -32, 6: 124}, "odd": {1: -124, 3: 64}}
     phases = [offset.offset_phase(TAPS, 0.064, 9), offset.trim_phase(codes, 8)]
     found = search(phases, tmp_path)
 
@@ -65,7 +65,7 @@ def test_search_finds_known_offsets_and_trim_shifts(tmp_path):
 
 
 def test_search_with_trims_finds_the_residual(tmp_path):
-    trims = [-2, 5, -9, 0, -14, 12, -4, 1, -6, 8, 0, 17, -11, 3]
+    trims = [-8, 20, -36, 0, -56, 48, -16, 4, -24, 32, 0, 68, -44, 12]
     found = search([offset.residual_phase(TAPS, trims, 0.032, 8)], tmp_path)
     residual = offset.offsets(offset.thresholds(found[0]), TAPS)
     for s, side in enumerate(offset.SIDES):
@@ -90,7 +90,7 @@ def test_first_phase_needs_every_comparator_and_absolute_ranges():
     with pytest.raises(OffsetError):
         offset.check_phases([Phase(3, {**jobs, "even": [Search(0, 0.2, 0.1)] * 7})])
     with pytest.raises(OffsetError):
-        offset.check_phases([Phase(3, {**jobs, "even": [Search(32, 0.1, 0.2)] * 7})])
+        offset.check_phases([Phase(3, {**jobs, "even": [Search(128, 0.1, 0.2)] * 7})])
     with pytest.raises(OffsetError):
         offset.check_phases([Phase(0, jobs)])
 
@@ -239,7 +239,7 @@ def test_read_trims(tmp_path):
 @pytest.mark.parametrize("content", [
     "{not json", "[1, 2]",
     {"status": 0x25, "trims": [0] * 13, "finished": 14},
-    {"status": 0x25, "trims": [0] * 13 + [32], "finished": 14},
+    {"status": 0x25, "trims": [0] * 13 + [128], "finished": 14},
     {"status": 0x25, "trims": [0] * 14, "finished": 15},
     {"status": 0x25, "trims": [0] * 14},
     {"status": 0x25, "trims": ["x"] * 14, "finished": 14},
@@ -256,7 +256,7 @@ def test_read_trims_refuses_a_missing_result(tmp_path):
 
 def linear_comparators(offsets, step=STEP):
     ladder = np.tile(np.asarray(TAPS), (16, 16, 1)).tolist()
-    curve = sampler.trim_curve([(c, step * c) for c in (-31, -16, -8, 8, 16, 31)])
+    curve = sampler.trim_curve([(c, step * c) for c in (-127, -64, -32, 32, 64, 127)])
     return {"ladder": ladder, "base": 9, "span": 9, "offsets": offsets, "trim_curve": curve}
 
 
@@ -280,12 +280,12 @@ def test_lane_answers_calibration_from_offset_and_trim():
     untrimmed = decisions(lane.word(SLICES, controls()))
     assert untrimmed == [int(v < 0) for side in offset.SIDES for v in OFFSETS[side]]
 
-    # even 2 (+12.9 mV) needs -9 codes of 1.5 mV to cross, odd 4 (-25.9 mV) +18
+    # even 2 (+12.9 mV) needs -35 codes of 0.375 mV to cross, odd 4 (-25.9 mV) +70
     trims = [0] * 14
-    trims[2], trims[11] = -8, 17
+    trims[2], trims[11] = -34, 69
     assert decisions(lane.word(SLICES, controls(trim=trims)))[2] == 0
     assert decisions(lane.word(SLICES, controls(trim=trims)))[11] == 1
-    trims[2], trims[11] = -9, 18
+    trims[2], trims[11] = -35, 70
     assert decisions(lane.word(SLICES, controls(trim=trims)))[2] == 1
     assert decisions(lane.word(SLICES, controls(trim=trims)))[11] == 0
     assert lane.calibration_words == 5
@@ -308,7 +308,7 @@ def test_lane_zq_replicas_meet_at_mid_range():
 
 def test_offset_state_trims_known_offsets(tmp_path):
     # The state keeps the largest magnitude that leaves the decision as it was
-    # at trim 0, so each trim stops short of crossing: 3.1 mV takes -2 (0.1 mV left).
+    # at trim 0, so each trim stops short of crossing: 3.1 mV takes -8 (0.1 mV left).
     comparators = linear_comparators(OFFSETS)
     result, outcome = offset.logic_trims(comparators, VDD, 1, tmp_path, noise_mv=0.0)
     assert outcome == {"offset_state_trims_every_comparator": True}
@@ -331,7 +331,7 @@ def seed_result(seed, residuals, finished=14, trims=None, status=0x25):
 def test_figures_of_two_seeds():
     first = {"even": [1e-3, -2e-3, 0, 0, 0, 0, 0], "odd": [0.5e-3] * 7}
     second = {"even": [0] * 7, "odd": [0, 0, 0, 3e-3, 0, 0, -1e-3]}
-    figures = bench.summary([seed_result(1, first), seed_result(2, second, trims=[31] + [0] * 13)])
+    figures = bench.summary([seed_result(1, first), seed_result(2, second, trims=[127] + [0] * 13)])
     assert figures["comparators"] == 28
     assert figures["worst_mv"] == pytest.approx(3.0)
     assert figures["worst_signed_mv"] == pytest.approx(3.0)
@@ -344,9 +344,9 @@ def test_figures_of_two_seeds():
 
 
 def test_figures_count_only_comparators_the_logic_finished():
-    # offset state failed on even 3 at trim 31: the rest were never trimmed
+    # offset state failed on even 3 at trim 127: the rest were never trimmed
     residuals = {"even": [1e-3, 0, 0, -9e-3, 0, 0, 0], "odd": [20e-3] * 7}
-    figures = bench.summary([seed_result(4, residuals, finished=4, trims=[0, 0, 0, -31] + [0] * 10,
+    figures = bench.summary([seed_result(4, residuals, finished=4, trims=[0, 0, 0, -127] + [0] * 10,
                                          status=0x84)])
     assert figures["comparators"] == 4
     assert figures["worst_signed_mv"] == pytest.approx(-9.0)
