@@ -33,7 +33,7 @@ module pam_core (
     output logic [4:0]   zq_pd,
     output logic [5:0]   zq_trim,
     output logic [1:0]   zq_sel,
-    output logic [83:0]  trim,
+    output logic [111:0] trim,
     output logic         cal,
     output logic [6:0]   delay,
     output logic [2:0]   skew,
@@ -58,7 +58,7 @@ module pam_core (
     logic        start, idle, force_codes, prbs_tx;
     logic [1:0]  prbs_mode;
     logic [15:0] trained_zq, zq_codes;
-    logic [83:0] trained_trim;
+    logic [111:0] trained_trim;
     logic [13:0] trained_delay, delay_codes;
     logic [7:0]  trained_ladder, ladder_codes;
     logic [17:0] trained_ffe, ffe_taps;

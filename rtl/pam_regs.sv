@@ -26,7 +26,7 @@ module pam_regs (
 
     // Trained codes and state
     input  logic [15:0] trained_zq,
-    input  logic [83:0] trained_trim,
+    input  logic [111:0] trained_trim,
     input  logic [13:0] trained_delay,
     input  logic [7:0]  trained_ladder,
     input  logic [17:0] trained_ffe,
@@ -35,7 +35,7 @@ module pam_regs (
 
     // Codes that drive the lane
     output logic [15:0] zq,
-    output logic [83:0] trim,
+    output logic [111:0] trim,
     output logic [13:0] delay,
     output logic [7:0]  ladder,
     output logic [17:0] ffe
@@ -80,7 +80,7 @@ module pam_regs (
 
     // Code registers
     logic [15:0] forced_zq;
-    logic [83:0] forced_trim;
+    logic [111:0] forced_trim;
     logic [13:0] forced_delay;
     logic [7:0]  forced_ladder;
     logic [17:0] forced_ffe;
@@ -103,7 +103,7 @@ module pam_regs (
                 forced_zq <= pwdata[15:0];
             for (int c = 0; c < 14; c++)
                 if (paddr == TRIM0 + 8'(4 * c))
-                    forced_trim[6 * c +: 6] <= pwdata[5:0];
+                    forced_trim[8 * c +: 8] <= pwdata[7:0];
             if (paddr == DELAY)
                 forced_delay <= pwdata[13:0];
             if (paddr == LADDER)
@@ -135,7 +135,7 @@ module pam_regs (
                 default: begin
                     for (int c = 0; c < 14; c++)
                         if (paddr == TRIM0 + 8'(4 * c))
-                            prdata = {26'd0, trim[6 * c +: 6]};
+                            prdata = {24'd0, trim[8 * c +: 8]};
                 end
             endcase
         end

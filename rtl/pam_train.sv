@@ -11,7 +11,7 @@
 //   1      zq_trim  8'h21    8'h81        time-out, trim magnitude 31
 //   2      zq_pu    8'h22    8'h82        time-out, last weak pull-up code 0 or 31
 //   3      zq_pd    8'h23    8'h83        time-out, last weak pull-down code 0 or 31
-//   4      offset   8'h24    8'h84        time-out, any comparator trim magnitude 31
+//   4      offset   8'h24    8'h84        time-out, any comparator trim magnitude 127
 //   5      sweep    8'h25    8'h85        time-out, even window or the odd window
 //                                         that overlaps it under 4 codes
 //   6      skew     8'h26    8'h86        time-out, odd window under 4 codes at the
@@ -21,7 +21,7 @@
 //   7      align    8'h27    8'h87        time-out (no marker at one offset twice)
 //   8      ladder   8'h28    8'h88        time-out, base or span code 0 or 15
 //   9      centre   8'h29    8'h89        time-out, an error at the offset trim, a
-//                                         window under 4 codes or reaching -31 or 31
+//                                         window under 12 codes or reaching -127 or 127
 //   10     lms      8'h2A    8'h8A        time-out
 //   11     check    8'h2B    8'h8B        time-out (no lock and 64 checked words),
 //                                         any error in the checked words
@@ -55,7 +55,7 @@ module pam_train (
     output logic [4:0]  zq_pu,
     output logic [4:0]  zq_pd,
     output logic [5:0]  zq_trim,
-    output logic [83:0] trim,
+    output logic [111:0] trim,
     output logic [6:0]  delay,
     output logic [2:0]  skew,
     output logic [3:0]  strobe_trim,
@@ -137,14 +137,15 @@ module pam_train (
         endcase
     endfunction
 
-    // Trims are sign and magnitude, and bit 5 set raises the comparator's
-    // threshold, so as a signed value a trim with bit 5 set is positive
-    function automatic logic [5:0] to_trim(logic signed [6:0] value);
-        return value > 0 ? {1'b1, value[4:0]} : {1'b0, 5'(-value)};
+    // Comparator trims are sign and magnitude, and bit 7 set raises the
+    // comparator's threshold, so as a signed value a trim with bit 7 set is
+    // positive. The ZQ trim keeps the same form on six bits.
+    function automatic logic [7:0] to_trim(logic signed [8:0] value);
+        return value > 0 ? {1'b1, value[6:0]} : {1'b0, 7'(-value)};
     endfunction
 
-    function automatic logic signed [6:0] from_trim(logic [5:0] code);
-        return code[5] ? 7'($signed({2'b00, code[4:0]})) : -7'($signed({2'b00, code[4:0]}));
+    function automatic logic signed [8:0] from_trim(logic [7:0] code);
+        return code[7] ? 9'($signed({2'b00, code[6:0]})) : -9'($signed({2'b00, code[6:0]}));
     endfunction
 
     logic [4:0]  state, failed_state;
@@ -165,7 +166,7 @@ module pam_train (
     logic [2:0]  bit_index;
     logic        sign_found;
     logic        reference;
-    logic [4:0]  magnitude;
+    logic [6:0]  magnitude;
     logic        odd_side;
     logic [6:0]  band_last;
     logic [6:0]  code;
@@ -176,6 +177,8 @@ module pam_train (
     logic signed [9:0] first_shift;
     logic [2:0]  second_skew;
     logic [5:0]  ladder_steps;
+    logic [3:0]  base_best, span_best;
+    logic [9:0]  low_best, high_best;
     logic [10:0] lms_words;
 
     // Sweep windows
@@ -251,11 +254,13 @@ module pam_train (
         endcase
     end
 
-    logic [4:0] candidate, zq_result, zq_code, trim_result;
+    // The ZQ searches use the low five bits of magnitude and candidate
+    logic [6:0] candidate, trim_result;
+    logic [4:0] zq_result, zq_code;
     logic       zq_at_end;
 
-    assign candidate = magnitude | (5'd1 << bit_index);
-    assign zq_result = ((state == ZQ_PU) ? pu_keep : pd_keep) ? candidate : magnitude;
+    assign candidate = magnitude | (7'd1 << bit_index);
+    assign zq_result = ((state == ZQ_PU) ? pu_keep : pd_keep) ? candidate[4:0] : magnitude[4:0];
     assign trim_result = trim_keep ? candidate : magnitude;
 
     // The search finds the last code judged weak, and we keep the next one, the
@@ -327,47 +332,82 @@ module pam_train (
     end
 
     // Trim scans of the three data comparators of one ADC, side by side. Each
-    // steps up from its offset trim to its first error, then down from the
-    // offset trim to its first error, and settles midway between the edges.
-    localparam logic [1:0] UP = 2'd0, DOWN = 2'd1, SETTLED = 2'd2;
+    // steps up from its offset trim four codes at a time to its first error,
+    // finds that edge to one code in two halvings, does the same downwards, and
+    // settles midway between the edges. Four codes a step keep the scan as long
+    // as with the coarse trim, and the halvings give the fine bits their use.
+    localparam logic [2:0] UP = 3'd0, UP_FINE = 3'd1, DOWN = 3'd2, DOWN_FINE = 3'd3, SETTLED = 3'd4;
+    localparam logic signed [8:0] TRIM_TOP    = 9'sd127;
+    localparam logic signed [8:0] COARSE_STEP = 9'sd4;
+    localparam logic signed [8:0] NARROWEST   = 9'sd12;
 
-    logic [1:0]        scan_phase [3];
-    logic signed [6:0] scan_now [3], scan_start [3], scan_upper [3], scan_lower [3];
-    logic [1:0]        phase_next [3];
-    logic signed [6:0] now_next [3], upper_next [3], lower_next [3], trim_next [3];
+    logic [2:0]        scan_phase [3];
+    logic signed [8:0] scan_now [3], scan_start [3], scan_upper [3], scan_lower [3];
+    logic              scan_half [3];
+    logic [2:0]        phase_next [3];
+    logic signed [8:0] now_next [3], upper_next [3], lower_next [3], trim_next [3];
+    logic              half_next [3];
     logic              scan_failed, scan_settled;
 
     always_comb begin
+        logic clean;
+
         scan_failed = 1'b0;
         scan_settled = 1'b1;
         for (int d = 0; d < 3; d++) begin
+            clean = wrong_total[d] == '0;
             phase_next[d] = scan_phase[d];
             now_next[d] = scan_now[d];
             upper_next[d] = scan_upper[d];
             lower_next[d] = scan_lower[d];
+            half_next[d] = scan_half[d];
             case (scan_phase[d])
                 UP: begin
-                    if (wrong_total[d] == '0) begin
+                    if (clean) begin
                         upper_next[d] = scan_now[d];
-                        if (scan_now[d] == 7'sd31)
+                        if (scan_now[d] > TRIM_TOP - COARSE_STEP)
                             scan_failed = 1'b1;
-                        now_next[d] = scan_now[d] + 7'sd1;
-                    end else if (scan_now[d] == scan_start[d] || scan_start[d] == -7'sd31) begin
+                        now_next[d] = scan_now[d] + COARSE_STEP;
+                    end else if (scan_now[d] == scan_start[d] || scan_start[d] < COARSE_STEP - TRIM_TOP) begin
                         scan_failed = 1'b1;
                     end else begin
+                        phase_next[d] = UP_FINE;
+                        half_next[d] = 1'b1;
+                        now_next[d] = scan_upper[d] + 9'sd2;
+                    end
+                end
+                UP_FINE: begin
+                    if (clean)
+                        upper_next[d] = scan_now[d];
+                    if (scan_half[d]) begin
+                        half_next[d] = 1'b0;
+                        now_next[d] = upper_next[d] + 9'sd1;
+                    end else begin
                         phase_next[d] = DOWN;
-                        now_next[d] = scan_start[d] - 7'sd1;
+                        now_next[d] = scan_start[d] - COARSE_STEP;
                     end
                 end
                 DOWN: begin
-                    if (wrong_total[d] == '0) begin
+                    if (clean) begin
                         lower_next[d] = scan_now[d];
-                        if (scan_now[d] == -7'sd31)
+                        if (scan_now[d] < COARSE_STEP - TRIM_TOP)
                             scan_failed = 1'b1;
-                        now_next[d] = scan_now[d] - 7'sd1;
+                        now_next[d] = scan_now[d] - COARSE_STEP;
+                    end else begin
+                        phase_next[d] = DOWN_FINE;
+                        half_next[d] = 1'b1;
+                        now_next[d] = scan_lower[d] - 9'sd2;
+                    end
+                end
+                DOWN_FINE: begin
+                    if (clean)
+                        lower_next[d] = scan_now[d];
+                    if (scan_half[d]) begin
+                        half_next[d] = 1'b0;
+                        now_next[d] = lower_next[d] - 9'sd1;
                     end else begin
                         phase_next[d] = SETTLED;
-                        if (scan_upper[d] - scan_lower[d] < 7'sd3)
+                        if (scan_upper[d] - lower_next[d] < NARROWEST)
                             scan_failed = 1'b1;
                     end
                 end
@@ -405,6 +445,7 @@ module pam_train (
                 wrong_total[d] <= '0;
                 scan_phase[d]  <= UP;
                 scan_now[d]    <= '0;
+                scan_half[d]   <= 1'b0;
                 scan_start[d]  <= '0;
                 scan_upper[d]  <= '0;
                 scan_lower[d]  <= '0;
@@ -417,6 +458,10 @@ module pam_train (
             first_shift      <= '0;
             second_skew      <= SKEW_START;
             ladder_steps     <= '0;
+            base_best        <= BASE_START;
+            span_best        <= SPAN_START;
+            low_best         <= '0;
+            high_best        <= '0;
             lms_words        <= '0;
             even_run_start   <= '0;
             even_run_length  <= '0;
@@ -570,15 +615,14 @@ module pam_train (
                             if (trim_keep)
                                 magnitude <= candidate;
                             if (bit_index == 3'd0) begin
-                                zq_trim <= {reference, trim_keep ? candidate : magnitude};
-                                if ((trim_keep ? candidate : magnitude) == 5'd31)
+                                zq_trim <= {reference, trim_result[4:0]};
+                                if (trim_result[4:0] == 5'd31)
                                     fail_in(ZQ_TRIM);
                                 else
                                     enter(ZQ_PU);
                             end else begin
                                 bit_index <= bit_index - 3'd1;
-                                zq_trim <= {reference, (trim_keep ? candidate : magnitude)
-                                            | (5'd1 << (bit_index - 3'd1))};
+                                zq_trim <= {reference, trim_result[4:0] | (5'd1 << (bit_index - 3'd1))};
                             end
                         end
                     end
@@ -597,7 +641,7 @@ module pam_train (
                         wait_left <= 8'd24;
                         step      <= ZQ_WAIT;
                     end else if (step == DECIDE) begin
-                        magnitude <= zq_result;
+                        magnitude <= 7'(zq_result);
                         zq_ones   <= '0;
                         wait_left <= 8'd24;
                         step      <= ZQ_WAIT;
@@ -628,7 +672,7 @@ module pam_train (
                         trim          <= '0;
                         sign_found    <= 1'b0;
                         magnitude     <= '0;
-                        bit_index     <= 3'd4;
+                        bit_index     <= 3'd6;
                         measure_words <= OFFSET_WORDS;
                         skip_left     <= SKIP_WORDS;
                         step          <= SKIP;
@@ -638,12 +682,12 @@ module pam_train (
                         if (!sign_found) begin
                             sign_found <= 1'b1;
                             reference  <= comparator_decision;
-                            trim[6 * comparator +: 6] <= {comparator_decision, 5'b10000};
+                            trim[8 * comparator +: 8] <= {comparator_decision, 7'b1000000};
                         end else begin
                             magnitude <= trim_result;
                             if (bit_index == 3'd0) begin
-                                trim[6 * comparator +: 6] <= {reference, trim_result};
-                                if (trim_result == 5'd31) begin
+                                trim[8 * comparator +: 8] <= {reference, trim_result};
+                                if (trim_result == 7'd127) begin
                                     fail_in(OFFSET);
                                 end else if (comparator == 4'd13) begin
                                     cal <= 1'b0;
@@ -652,12 +696,12 @@ module pam_train (
                                     comparator <= comparator + 4'd1;
                                     sign_found <= 1'b0;
                                     magnitude  <= '0;
-                                    bit_index  <= 3'd4;
+                                    bit_index  <= 3'd6;
                                 end
                             end else begin
                                 bit_index <= bit_index - 3'd1;
-                                trim[6 * comparator +: 6] <= {reference,
-                                    trim_result | (5'd1 << (bit_index - 3'd1))};
+                                trim[8 * comparator +: 8] <= {reference,
+                                    trim_result | (7'd1 << (bit_index - 3'd1))};
                             end
                         end
                     end
@@ -785,6 +829,18 @@ module pam_train (
                             span <= span - 4'd1;
                         if (high_total < -DEAD_ZONE && span != 4'd15)
                             span <= span + 4'd1;
+                        // The loop ends in a cycle between neighbouring codes, so over its
+                        // second half we keep the codes whose balance came nearest zero
+                        if (ladder_steps[4] && (ladder_steps[3:0] == 4'd0
+                                                || magnitude_of(low_total) < low_best)) begin
+                            low_best  <= magnitude_of(low_total);
+                            base_best <= base;
+                        end
+                        if (ladder_steps[4] && (ladder_steps[3:0] == 4'd0
+                                                || magnitude_of(high_total) < high_best)) begin
+                            high_best <= magnitude_of(high_total);
+                            span_best <= span;
+                        end
                         ladder_steps <= ladder_steps + 6'd1;
                         skip_left <= SKIP_WORDS;
                         step <= SKIP;
@@ -792,7 +848,9 @@ module pam_train (
                             step <= HOLD;
                     end else if (step == HOLD) begin
                         odd_side <= 1'b0;
-                        if (base == 4'd0 || base == 4'd15 || span == 4'd0 || span == 4'd15)
+                        base     <= base_best;
+                        span     <= span_best;
+                        if (base_best == 4'd0 || base_best == 4'd15 || span_best == 4'd0 || span_best == 4'd15)
                             fail_in(LADDER);
                         else
                             enter(CENTRE);
@@ -806,10 +864,11 @@ module pam_train (
                         measure_words <= CENTRE_WORDS;
                         for (int d = 0; d < 3; d++) begin
                             scan_phase[d] <= UP;
-                            scan_now[d]   <= from_trim(trim[6 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 6]);
-                            scan_start[d] <= from_trim(trim[6 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 6]);
-                            scan_upper[d] <= from_trim(trim[6 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 6]);
-                            scan_lower[d] <= from_trim(trim[6 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 6]);
+                            scan_half[d]  <= 1'b0;
+                            scan_now[d]   <= from_trim(trim[8 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 8]);
+                            scan_start[d] <= from_trim(trim[8 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 8]);
+                            scan_upper[d] <= from_trim(trim[8 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 8]);
+                            scan_lower[d] <= from_trim(trim[8 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 8]);
                         end
                         skip_left <= SKIP_WORDS;
                         step      <= SKIP;
@@ -819,7 +878,8 @@ module pam_train (
                             scan_now[d]   <= now_next[d];
                             scan_upper[d] <= upper_next[d];
                             scan_lower[d] <= lower_next[d];
-                            trim[6 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 6] <= to_trim(trim_next[d]);
+                            scan_half[d]  <= half_next[d];
+                            trim[8 * (2 * d + 1 + (odd_side ? 7 : 0)) +: 8] <= to_trim(trim_next[d]);
                         end
                         skip_left <= SKIP_WORDS;
                         step      <= SKIP;

@@ -29,7 +29,7 @@ module pam_core_reset_tb;
     logic [4:0]  zq_pu, zq_pd;
     logic [5:0]  zq_trim;
     logic [1:0]  zq_sel;
-    logic [83:0] trim;
+    logic [111:0] trim;
     logic        cal, ck_en, rx_reset, fir;
     logic [6:0]  delay;
     logic [2:0]  skew;
@@ -47,12 +47,12 @@ module pam_core_reset_tb;
     logic [OUTPUTS - 1:0] unknown = '0;
 
     task automatic check_outputs();
-        logic [83:0] values [OUTPUTS];
+        logic [111:0] values [OUTPUTS];
 
-        values = '{84'(prdata), 84'(word_rx), 84'(codes), 84'(m1), 84'(m2), 84'(m3), 84'(p1),
-                   84'(p2), 84'(p3), 84'(zq_pu), 84'(zq_pd), 84'(zq_trim), 84'(zq_sel), trim,
-                   84'(cal), 84'(delay), 84'(skew), 84'(strobe_trim), 84'(ck_en),
-                   84'(rx_reset), 84'(base), 84'(span), 84'(fir), 84'(status)};
+        values = '{112'(prdata), 112'(word_rx), 112'(codes), 112'(m1), 112'(m2), 112'(m3), 112'(p1),
+                   112'(p2), 112'(p3), 112'(zq_pu), 112'(zq_pd), 112'(zq_trim), 112'(zq_sel), trim,
+                   112'(cal), 112'(delay), 112'(skew), 112'(strobe_trim), 112'(ck_en),
+                   112'(rx_reset), 112'(base), 112'(span), 112'(fir), 112'(status)};
         for (int i = 0; i < OUTPUTS; i++)
             if ($isunknown(values[i]) && !unknown[i]) begin
                 unknown[i] = 1'b1;

@@ -27,9 +27,9 @@ INPUTS = ("psel", "penable", "pwrite", "paddr", "pwdata", "word_tx", "rx_symbols
 
 
 def signed_trim(code):
-    """Signed value of a 6-bit trim; bit 5 set raises the threshold and counts positive."""
-    magnitude = code & 31
-    return magnitude if code & 32 else -magnitude
+    """Signed value of an 8-bit trim; bit 7 set raises the threshold and counts positive."""
+    magnitude = code & 127
+    return magnitude if code & 128 else -magnitude
 
 
 def value_of(handle):
@@ -82,7 +82,7 @@ class Harness:
     def read_controls(self):
         controls = {name: value_of(handle) for name, handle in self.codes}
         trim = value_of(self.trim)
-        controls["trim"] = [signed_trim((trim >> (6 * c)) & 63) for c in range(14)]
+        controls["trim"] = [signed_trim((trim >> (8 * c)) & 255) for c in range(14)]
         return controls
 
     async def loop(self):

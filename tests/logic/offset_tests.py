@@ -38,10 +38,10 @@ async def offset_state_trims_every_comparator(dut):
             break
 
     field = int(dut.trim.value)
-    trims = [signed_trim((field >> (6 * c)) & 63) for c in range(14)]
+    trims = [signed_trim((field >> (8 * c)) & 255) for c in range(14)]
     if status & FAIL:
         # the state stops on the first comparator that ends on a range end
-        ends = [c for c, t in enumerate(trims) if abs(t) == 31]
+        ends = [c for c, t in enumerate(trims) if abs(t) == 127]
         finished = ends[0] + 1 if (status & 0x1F) == OFFSET and ends else 0
     else:
         finished = 14 if status & 0x1F >= SWEEP else 0

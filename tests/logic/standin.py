@@ -9,13 +9,13 @@ import bisect
 import random
 
 LEVELS_MV = (60.0, 140.0, 220.0, 300.0)
-TRIM_STEP_MV = 2.0
+TRIM_STEP_MV = 0.5
 SYMBOLS = 16
 REPEAT = sum(1 << (7 * k) for k in range(SYMBOLS))
 
 
-def signed_trim(code):
-    """Signed value of a 6-bit trim; bit 5 set raises the threshold and counts positive."""
+def signed_zq_trim(code):
+    """Signed value of the 6-bit ZQ trim; bit 5 set raises the threshold and counts positive."""
     magnitude = code & 31
     return magnitude if code & 32 else -magnitude
 
@@ -23,7 +23,8 @@ def signed_trim(code):
 class StandInLane:
     """Answers word() and zq_up() as model.lane.AnalogLane does.
 
-    offsets are the comparator offsets in trim steps. A positive offset or
+    offsets are the comparator offsets in trim steps, zq_offset the ZQ
+    comparator's in its own steps. A positive offset or
     trim raises the threshold, so the right trim is minus the offset. The even ADC samples cleanly
     for delay codes within even_window, the odd ADC for delay codes plus
     (skew - 4) * skew_codes within odd_window. A window is a (low, high) pair, or
@@ -39,7 +40,7 @@ class StandInLane:
                  noise_mv=8.0, flips=()):
         self.random = random.Random(seed)
         self.offsets = list(offsets) if offsets is not None else [
-            self.random.uniform(-8.0, 8.0) for _ in range(14)]
+            4 * self.random.uniform(-8.0, 8.0) for _ in range(14)]
         if len(self.offsets) != 14:
             raise ValueError("offsets needs 14 values")
         self.zq_offset = zq_offset
@@ -128,7 +129,7 @@ class StandInLane:
         return result
 
     def zq_up(self, controls):
-        comparator = self.zq_offset + signed_trim(controls["zq_trim"])
+        comparator = self.zq_offset + signed_zq_trim(controls["zq_trim"])
         if controls["zq_sel"] == 0:
             return int(comparator < 0)
         if self.zq == "open":

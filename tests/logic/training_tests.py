@@ -31,7 +31,7 @@ async def trained(dut, until=None, **lane_settings):
 
 def trims(dut):
     value = int(dut.trim.value)
-    return [signed_trim((value >> (6 * c)) & 63) for c in range(14)]
+    return [signed_trim((value >> (8 * c)) & 255) for c in range(14)]
 
 
 @cocotb.test()
@@ -48,7 +48,7 @@ async def registers_force_every_code(dut):
     await harness.write(CONTROL, 1 << 4)
     await harness.write(ZQ, (37 << 10) | (7 << 5) | 25)
     for c in range(14):
-        await harness.write(TRIM0 + 4 * c, (c * 5 + 3) & 63)
+        await harness.write(TRIM0 + 4 * c, (c * 19 + 3) & 255)
     await harness.write(DELAY, (11 << 10) | (6 << 7) | 100)
     await harness.write(LADDER, (3 << 4) | 12)
     await harness.write(FFE, (62 << 12) | (20 << 6) | 1)
@@ -56,12 +56,12 @@ async def registers_force_every_code(dut):
     await FallingEdge(dut.clk_word)
     assert (int(dut.zq_trim.value), int(dut.zq_pd.value), int(dut.zq_pu.value)) == (37, 7, 25)
     trim = int(dut.trim.value)
-    assert [(trim >> (6 * c)) & 63 for c in range(14)] == [(c * 5 + 3) & 63 for c in range(14)]
+    assert [(trim >> (8 * c)) & 255 for c in range(14)] == [(c * 19 + 3) & 255 for c in range(14)]
     assert (int(dut.strobe_trim.value), int(dut.skew.value), int(dut.delay.value)) == (11, 6, 100)
     assert (int(dut.span.value), int(dut.base.value)) == (3, 12)
     assert int(dut.fir.value) == 0
     assert await harness.read(FFE) == (62 << 12) | (20 << 6) | 1
-    assert await harness.read(TRIM0 + 4 * 13) == (13 * 5 + 3) & 63
+    assert await harness.read(TRIM0 + 4 * 13) == (13 * 19 + 3) & 255
 
     # Clearing force returns the trained codes
     await harness.write(CONTROL, 0)
@@ -170,7 +170,7 @@ async def zq_pull_down_off_range_fails_in_zq_pd(dut):
 @cocotb.test()
 async def offset_beyond_trim_fails_in_offset(dut):
     offsets = [0.4] * 14
-    offsets[9] = 40.0
+    offsets[9] = 160.0
     _, _, status = await trained(dut, offsets=offsets)
     assert status == failed_in(4), status_text(status)
 
