@@ -41,7 +41,7 @@ FLOPS = 7
 COMPARATORS = 7
 # a comparator as the ADC leaves it with a quiet input: input above its tap, cal and trim low
 COMPARATOR_LOAD = ["vclockpin_in clockpin_in 0 {0.26*vdd}", "vclockpin_ref clockpin_ref 0 {0.24*vdd}",
-                   "xclockpin clockpin_in clockpin_ref clockpin 0 0 0 0 0 0 0 clockpin_q clockpin_qb "
+                   "xclockpin clockpin_in clockpin_ref clockpin 0 0 0 0 0 0 0 0 0 clockpin_q clockpin_qb "
                    "vdd 0 strongarm"]
 # the clock-pin deck clocks as ck0 does in the lane, and reads its third rising edge
 PIN_CLOCK = "pulse(0 {vdd} 400p 20p 20p 230p 500p)"

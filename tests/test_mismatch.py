@@ -269,7 +269,7 @@ def test_merged_draw_has_the_sigma_of_a_mean():
 def test_strongarm_units_survive_preparation(tmp_path):
     netlist.build(tmp_path, "single")
     cell = (tmp_path / "strongarm.sp").read_text()
-    ports = "in ref clk cal t0 t1 t2 t3 t4 t5 q qb vdd vss"
+    ports = "in ref clk cal t0 t1 t2 t3 t4 t5 t6 t7 q qb vdd vss"
     text = cell + f".subckt adc {ports}\nx3 {ports} strongarm\n.ends\nxadc_even {ports} adc\n"
     flat, table = mismatch.apply(text, seed=1)
     drawn = dict(table)
@@ -279,7 +279,7 @@ def test_strongarm_units_survive_preparation(tmp_path):
         units = [mismatch.draw(1, f"xadc_even.x3.{name}{k}") for k in range(1, count + 1)]
         assert drawn[path] == pytest.approx(np.mean(units), rel=1e-12)
         assert f" nfin={count} " in lines[f"n.{path}"] and "asej=" in lines[f"n.{path}"]
-    assert len(drawn) == 49
+    assert len(drawn) == 53
     assert sum(1 for path in drawn if re.search(r"\dto\d", path)) == 4
 
 

@@ -127,7 +127,7 @@ The transmitter maps two bits to a Gray-coded PAM4 level and each level to a thr
 
 The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.27 dB of loss at 4 GHz (channel model, CI run of 33a1018), about two thirds in the conductors. Its dielectric is six RC branches spread over the sections, which keeps the loss tangent flat within 3.4 % from 0.1 to 16 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
 
-A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, a 6-bit capacitive trim and a calibration switch. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
+A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, an 8-bit sign-magnitude capacitive trim and a calibration switch. The two lowest trim bits are fine bits of about 0.5 mV at tt and 0.8 mV at ss, so the logic can place a data threshold within about half a millivolt of its eye centre. The ZQ comparator ties them off and keeps a 6-bit field on the upper bits. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
 
 `pam_core` holds the registers, the PRBS generator and checker, the bounded 3-tap FFE on the codes, sign-sign LMS on its outer taps, word alignment and the training sequencer. Training runs the ZQ comparator's trim, both ZQ searches, every comparator's offset, the strobe-delay sweep with the clock enable closed around every code change, word alignment, the ladder, the centring of each data threshold in its eye and the LMS, and ends in done or in FAIL with the failing state in `status`.
 
