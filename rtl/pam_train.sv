@@ -158,7 +158,7 @@ module pam_train (
 
     // Measurement totals
     logic [8:0]        even_total, odd_total, ones_total;
-    logic [8:0]        wrong_total [3];
+    logic [11:0]       wrong_total [3];
     logic signed [9:0] low_total, high_total;
     logic [3:0]        zq_ones;
 
@@ -574,7 +574,7 @@ module pam_train (
                         odd_total   <= odd_total + 9'(odd_errors);
                         ones_total  <= ones_total + 9'(ones);
                         for (int d = 0; d < 3; d++)
-                            wrong_total[d] <= wrong_total[d] + 9'(data_errors[4 * d +: 4]);
+                            wrong_total[d] <= wrong_total[d] + 12'(data_errors[4 * d +: 4]);
                         low_total   <= low_total + 10'(low_balance);
                         high_total  <= high_total + 10'(high_balance);
                         words_left  <= words_left - 8'd1;
