@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
-added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11 and
-M12 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
+added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M10, M11,
+M12 and M13 are covered here, M13 only in part. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
 for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
@@ -256,6 +256,24 @@ of ``signoff/pending``.
      - ``link`` prints ``ber_log10_ideal`` beside ``ber_log10`` and each data threshold's
        distance from its eye centre (``centre_error_*_mv``) at every corner.
        ``tests/test_model_lane.py::test_refinement_trims_a_data_threshold_back_to_its_eye_centre``.
+   * - M13
+     - The error-rate budget of the three-tap FIR was stated with ideal centring. A threshold
+       1 mV from its eye centre costs 1.4 decades at a 12.85 mV half-eye, and the comparator's
+       trim step near the trained point was up to 3.56 mV at ss, so a centring limited by the
+       step alone could leave 1.8 mV.
+     - blocking
+     - Two fine bits below the old least trim bit give every ADC comparator an 8-bit
+       sign-magnitude trim of about 0.5 mV a code at tt and 0.8 mV at ss (the ZQ comparator
+       ties them off). The centring scans four codes a step and halves each edge to one code.
+       The step is no longer the limit, but the logic's centring by first-error edges still
+       leaves data thresholds 2 to 3.3 mV from their eye centres at ss and tt, so the goal of
+       0.5 decade to the reference centring is not met (``doc/failures.md``, "Logic's
+       centring still up to 2 mV off with the fine step"). Open.
+     - ``strongarm`` rows ``comparator_trim_step`` and ``comparator_trim_range`` at every
+       corner, with every carry printed. ``link`` prints ``ber_log10``, ``ber_log10_ideal`` and
+       ``centre_error_*_mv`` at every corner.
+       ``tests/logic/training_tests.py::training_ends_in_done`` checks every data threshold
+       within 1 mV of its centre on the stand-in lane.
    * - P1
      - Each of the six serialisers decoded the same four windows and the same idle NOR from the
        same four phases, 40 of its 81 FinFET instances. A transient's cost in ngspice goes with
