@@ -266,9 +266,9 @@ of ``signoff/pending``.
        sign-magnitude trim of about 0.5 mV a code at tt and 0.8 mV at ss (the ZQ comparator
        ties them off). The centring scans four codes a step and halves each edge to one code.
        The step is no longer the limit, but the logic's centring by first-error edges still
-       leaves data thresholds 2 to 3.3 mV from their eye centres at ss and tt, so the goal of
-       0.5 decade to the reference centring is not met (``doc/failures.md``, "Logic's
-       centring still up to 2 mV off with the fine step"). Open.
+       leaves data thresholds 2.0 to 3.7 mV from their eye centres at ss, tt and ff, and the
+       estimate 0.67 to 2.8 decades short of the reference centring (``doc/failures.md``,
+       "Logic's centring still 2 to 3.7 mV off with the fine step"). Open.
      - ``strongarm`` rows ``comparator_trim_step`` and ``comparator_trim_range`` at every
        corner, with every carry printed. ``link`` prints ``ber_log10``, ``ber_log10_ideal`` and
        ``centre_error_*_mv`` at every corner.

@@ -358,10 +358,18 @@ The lane now runs as one chunk (`CHUNKS = 1`), and `--chunks 2` runs with a 9 ns
 With the neighbour placed 15 ps late, the `lane` bench measured the skew between the two pads' crossings at 14.4 ps at tt, 13.1 ps at ss and 15.3 ps at ff (schematic, the eight-core `.ci/run` of 6a7c2bb, 14 pairs of edges a corner where both lines step by two levels or more). Read edge by edge from the same waveforms, our own transistor driver crosses 1.4 ps earlier than the characterised crossing delays at tt, 1.0 ps later at ss and 3.1 ps earlier at ff, and the neighbour, a source placed by those delays through its pad, 1.9, 0.9 and 2.8 ps earlier than its target. At tt and ff the two errors cancel, and at ss they add. The model's crossing delays therefore sit within about 3 ps of the transistor driver's in the lane, and the neighbour of the transistor lane at ss stands about 2 ps short of the worst skew that the model found. On the transmitter of 3e1f577 the same measurement at ss read 15.07 ps, so the later window opening of `tx_phases` moved the driver's crossings against its characterisation more in the lane than in the characterisation deck. This is not mended yet. The eye agreement stays at 4.0 %, and the reference estimate at ss grows by about 0.035 decade a picosecond of skew near +15 ps (`doc/skew_ss.md`), so 2 ps are worth under a tenth of a decade.
 
 ## Fine trim bits first sized too strong
-The first fine bits, series capacitors of 0.13 and 0.2 fF beside the old least bit of 0.32 fF, moved the threshold 1.11 mV at code 1 against 0.83 mV a code on average over codes 0 to 4 at ss, and left the step from code 3 to code 4 at 0.41 mV (0.72 and 0.39 mV at ff). A series capacitor this small loses more of its weight to the junction and wire load of its own node than the old bits do. At 0.11 and 0.18 fF, code 1 moves 0.67, 0.87 and 0.48 mV at tt, ss and ff, and no step near the codes that training uses exceeds 1.04 mV (schematic, `python benches/strongarm.py --corner X` at fd0a33a). The largest steps are now at the carries of the old upper bits, away from the trained codes: 1.43 mV at tt (code 63 to 64), 1.15 mV at ss and 1.94 mV at ff (code 31 to 32). The model's own trim curves interpolate between codes 0, ±24 and ±48, so the model does not see these carries.
+The first fine bits, series capacitors of 0.13 and 0.2 fF beside the old least bit of 0.32 fF, moved the threshold 1.11 mV at code 1 against 0.83 mV a code on average over codes 0 to 4 at ss, and left the step from code 3 to code 4 at 0.41 mV (0.72 and 0.39 mV at ff, the same bench on that sizing, not committed). A series capacitor this small loses more of its weight to the junction and wire load of its own node than the old bits do. At 0.11 and 0.18 fF, code 1 moves 0.67, 0.87 and 0.48 mV at tt, ss and ff, and no step near the codes that training uses exceeds 1.04 mV (schematic, `python benches/strongarm.py --corner X` at fd0a33a). The largest steps are now at the carries of the old upper bits, away from the trained codes: 1.43 mV at tt (code 63 to 64), 1.15 mV at ss and 1.94 mV at ff (code 31 to 32). The model's own trim curves interpolate between codes 0, ±24 and ±48, so the model does not see these carries.
 
 ## Stand-in training ended with T6 15 mV off its level
-With the finer trims the offset state took 1,457 instead of 1,093 words, the stand-in lane's noise fell on other words, and `training_ends_in_done` of `tests/logic/training_tests.py` failed with T6 at 285 mV against the 300 mV level. The ladder state moves base and span by one code each step, and on the stand-in it ends in a cycle between neighbouring codes, where T6 is 285 or 303 mV depending on the step at which the state stops. Letting base and span take turns left the cycle in place (T6 at 311 mV). The state now keeps, over the second half of its 32 steps, the base and the span whose balances came nearest zero, and the test passes with every data threshold within two codes of its centre (cocotb, 20,523 words).
+With the finer trims the offset state took 1,457 instead of 1,093 words, the stand-in lane's noise fell on other words, and `training_ends_in_done` of `tests/logic/training_tests.py` failed with T6 at 285 mV against the 300 mV level. The ladder state moves base and span by one code each step, and on the stand-in it ends in a cycle between neighbouring codes, where T6 is 285 or 303 mV depending on the step at which the state stops. Letting base and span take turns left the cycle in place (T6 at 311 mV). The state now keeps, over the second half of its 32 steps, the base and the span whose balances came nearest zero, and the test passes with every data threshold within two codes of its centre in 20,523 words (`python -m pytest tests/test_logic.py` at 6c732d6).
 
-## Logic's centring still up to 2 mV off with the fine step
-With the fine trim the logic's data thresholds at ss still lie up to 2.03 mV from their eye centres (even T3), and the estimate is log10 -10.49 against -11.16 for the reference centring, 0.67 decade apart against 0.91 before (`python benches/link.py --corner ss` at eff774a, model characterised from the schematic in the same run, 13,142 training words). The step is no longer the limit. Each edge of the vertical sweep is the last code without an error in 64 words, which sits where errors come at about one in a thousand decisions, and the midpoint of those edges differs from the midpoint of the eye's extremes by the shapes of the two tails. Judging each step over 128 words did not help: the same corner gave -9.72 with even T1 now 2.07 mV off, in 15,446 words (`python benches/link.py --corner ss --params P` on 166fa43 with `CENTRE_WORDS` changed to 128 and not committed, P the corner of the run above). The count stays at 64. Meeting the worst patterns would need a longer training pattern than PRBS7 in the centring state, or edges extrapolated from error counts at two codes each side, and neither is built.
+## Logic's centring still 2 to 3.7 mV off with the fine step
+With the fine trim the logic's data thresholds still lie up to 2.03 mV from their eye centres at ss, so the goal of 0.5 decade to the reference centring is missed at every corner. The table holds model figures of `python benches/link.py --corner X`, each with its corner characterised from the schematic in the same run, before at 1be2a1a (ss from the CI run of that commit, tt and ff with `--params` on the corners that the lane bench characterised in that run) and after at 166fa43 (ss at eff774a, and again at c10d92d with `--params` on that corner, with the same figures).
+
+| corner | `ber_log10` before, after | `ber_log10_ideal` before, after | worst centring error (mV) before, after | training words before, after |
+|---|---|---|---|---|
+| ss | -9.63, -10.49 | -10.54, -11.16 | 2.90, 2.03 (even T3) | 14,501, 13,142 |
+| tt | -9.86, -9.20 | -11.39, -11.98 | 4.11, 3.34 (odd T3) | 12,340, 16,751 |
+| ff | -10.73, -10.60 | -12.67, -12.91 | 3.54, 3.67 (even T3) | 17,067, 18,321 |
+
+The reference centring gains 0.2 to 0.6 decade from the finer codes, and the logic's centring gains at ss only. Most of the growth in words at tt is a second strobe sweep (3,296 words in state 6), while the offset and centring states together take about 1,100 words more at every corner. The step is no longer the limit. Each edge of the vertical sweep is the last code without an error in 64 words, which sits where errors come at about one in a thousand decisions. We read the offset as the midpoint of those edges differing from the midpoint of the eye's extremes by the shapes of the two tails. Judging each step over 128 words did not help: the same corner gave -9.72 with even T1 now 2.07 mV off, in 15,446 words (`python benches/link.py --corner ss --params P` on 166fa43 with `CENTRE_WORDS` changed to 128 and not committed, P the corner of the run above). The count stays at 64. Meeting the worst patterns would need a longer training pattern than PRBS7 in the centring state, or edges extrapolated from error counts at two codes each side, and neither is built.
