@@ -271,7 +271,7 @@ of ``signoff/pending``.
        "Logic's centring still 2 to 3.7 mV off with the fine step"). Open.
      - ``strongarm`` rows ``comparator_trim_step`` and ``comparator_trim_range`` at every
        corner, with every carry printed. ``link`` prints ``ber_log10``, ``ber_log10_ideal`` and
-       ``centre_error_*_mv`` at every corner.
+       ``centre_error_*_mv`` (at ss in CI, at tt and ff with ``--corner``).
        ``tests/logic/training_tests.py::training_ends_in_done`` checks every data threshold
        within 1 mV of its centre on the stand-in lane.
    * - P1
