@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
 added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M4, M10,
-M11, M12 and M15 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
+M11, M12, M13 (in part) and M15 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
 for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
@@ -308,6 +308,24 @@ of ``signoff/pending``.
        ``driver_impedance_high`` over all 64 states. ``make tx-model CORNER=ss`` compares the
        model's transmitter with the transistor run (``doc/tx_model_ss.md``).
        ``tests/test_driver_bench.py``, ``tests/test_impedance.py``.
+   * - M13
+     - The error-rate budget of the three-tap FIR was stated with ideal centring. A threshold
+       1 mV from its eye centre costs 1.4 decades at a 12.85 mV half-eye, and the comparator's
+       trim step near the trained point was up to 3.56 mV at ss, so a centring limited by the
+       step alone could leave 1.8 mV.
+     - blocking
+     - Two fine bits below the old least trim bit give every ADC comparator an 8-bit
+       sign-magnitude trim of about 0.5 mV a code at tt and 0.8 mV at ss (the ZQ comparator
+       ties them off). The centring scans four codes a step and halves each edge to one code.
+       The step is no longer the limit, but the logic's centring by first-error edges still
+       leaves data thresholds 2.0 to 3.7 mV from their eye centres at ss, tt and ff, and the
+       estimate 0.67 to 2.8 decades short of the reference centring (``doc/failures.md``,
+       "Logic's centring still 2 to 3.7 mV off with the fine step"). Open.
+     - ``strongarm`` rows ``comparator_trim_step`` and ``comparator_trim_range`` at every
+       corner, with every carry printed. ``link`` prints ``ber_log10``, ``ber_log10_ideal`` and
+       ``centre_error_*_mv`` (at ss in CI, at tt and ff with ``--corner``).
+       ``tests/logic/training_tests.py::training_ends_in_done`` checks every data threshold
+       within 1 mV of its centre on the stand-in lane.
    * - P1
      - Each of the six serialisers decoded the same four windows and the same idle NOR from the
        same four phases, 40 of its 81 FinFET instances. A transient's cost in ngspice goes with
