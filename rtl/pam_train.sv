@@ -3,7 +3,8 @@
 // Training sequencer. It calibrates the ZQ comparator and both ZQ codes,
 // trims every comparator's offset, sweeps the strobe delay, aligns words and
 // then adapts the ladder, the data thresholds and the FFE before a PRBS check.
-// Every state has its own time-out, and a search that ends on a range end or
+// The sweep, alignment, ladder and centring run twice, the second time on the
+// thresholds that the first pass centred. Every state has its own time-out, and a search that ends on a range end or
 // a sweep window under four codes ends in FAIL with the state in status.
 //
 //   state  name     status   FAIL status  ends in FAIL on
@@ -173,6 +174,7 @@ module pam_train (
     logic        second_sweep;
     logic        final_point;
     logic [1:0]  trim_attempt;
+    logic        second_pass;   // the sweep and centring run again on centred thresholds
     logic        trim_rises;
     logic signed [9:0] first_shift;
     logic [2:0]  second_skew;
@@ -454,6 +456,7 @@ module pam_train (
             second_sweep     <= 1'b0;
             final_point      <= 1'b0;
             trim_attempt     <= '0;
+            second_pass      <= 1'b0;
             trim_rises       <= 1'b0;
             first_shift      <= '0;
             second_skew      <= SKEW_START;
@@ -886,8 +889,16 @@ module pam_train (
                         if (scan_failed) begin
                             fail_in(CENTRE);
                         end else if (scan_settled) begin
-                            if (odd_side) begin
+                            if (odd_side && second_pass) begin
                                 enter(LMS);
+                            end else if (odd_side) begin
+                                // The first sweep judged its windows on thresholds that were
+                                // not yet centred, which moved the even window's centre by a
+                                // few picoseconds (two delay codes at ss). The sweep, skew,
+                                // alignment, ladder and centring therefore run once more.
+                                second_pass  <= 1'b1;
+                                trim_attempt <= '0;
+                                enter(SWEEP);
                             end else begin
                                 odd_side <= 1'b1;
                                 step     <= HOLD;
@@ -949,6 +960,7 @@ module pam_train (
                 skew         <= SKEW_START;
                 strobe_trim  <= STROBE_START;
                 trim_attempt <= '0;
+                second_pass  <= 1'b0;
                 base         <= BASE_START;
                 span         <= SPAN_START;
                 cal          <= 1'b0;
