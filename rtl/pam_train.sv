@@ -343,6 +343,46 @@ module pam_train (
     localparam logic signed [8:0] COARSE_STEP = 9'sd4;
     localparam logic signed [8:0] NARROWEST   = 9'sd12;
 
+    // Threshold shift of a trim code in sixteenths of the least step at small
+    // positive codes. The capacitive trim is stronger below zero and compresses
+    // past 24 codes (own trim curves at ss and tt, codes -48 to 48), so the
+    // midpoint of two edge codes is not the midpoint of their thresholds. A
+    // pair of edges at -4 and 52 would leave the threshold 1.5 mV high at ss.
+    function automatic logic signed [13:0] shift_of(logic signed [8:0] value);
+        logic [13:0] size, low, mid, high, total;
+
+        size  = value < 0 ? 14'(-value) : 14'(value);
+        low   = size > 14'd24 ? 14'd24 : size;
+        mid   = size > 14'd48 ? 14'd24 : size > 14'd24 ? size - 14'd24 : 14'd0;
+        high  = size > 14'd48 ? size - 14'd48 : 14'd0;
+        total = value < 0 ? 14'd19 * low + 14'd16 * mid + 14'd14 * high
+                         : 14'd16 * low + 14'd14 * mid + 14'd14 * high;
+        return value < 0 ? -$signed(total) : $signed(total);
+    endfunction
+
+    // Code whose shift lies nearest the middle of the two edges' shifts, searched
+    // within eight codes of their middle code
+    function automatic logic signed [8:0] middle(logic signed [8:0] upper, logic signed [8:0] lower);
+        logic signed [14:0] target, miss, closest;
+        logic signed [8:0]  halfway, trial, best;
+
+        target    = 15'(shift_of(upper)) + 15'(shift_of(lower));
+        halfway   = (upper + lower) >>> 1;
+        best      = halfway;
+        closest = 15'sd16383;
+        for (int k = -8; k <= 8; k++) begin
+            trial = halfway + 9'(k);
+            miss = 15'(shift_of(trial)) * 15'sd2 - target;
+            if (miss < 0)
+                miss = -miss;
+            if (trial >= lower && trial <= upper && miss < closest) begin
+                closest = miss;
+                best = trial;
+            end
+        end
+        return best;
+    endfunction
+
     logic [2:0]        scan_phase [3];
     logic signed [8:0] scan_now [3], scan_start [3], scan_upper [3], scan_lower [3];
     logic              scan_half [3];
@@ -417,7 +457,7 @@ module pam_train (
             endcase
             if (phase_next[d] != SETTLED)
                 scan_settled = 1'b0;
-            trim_next[d] = phase_next[d] == SETTLED ? (upper_next[d] + lower_next[d]) >>> 1 : now_next[d];
+            trim_next[d] = phase_next[d] == SETTLED ? middle(upper_next[d], lower_next[d]) : now_next[d];
         end
     end
 

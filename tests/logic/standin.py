@@ -14,6 +14,20 @@ SYMBOLS = 16
 REPEAT = sum(1 << (7 * k) for k in range(SYMBOLS))
 
 
+def trim_steps(code):
+    """Threshold shift of a signed ADC trim in steps of TRIM_STEP_MV.
+
+    Like the capacitive trim, it is 19/16 of a step a code below zero, and
+    14/16 past 24 codes either way, so that the sequencer must centre on the
+    thresholds rather than on the codes.
+    """
+    size = abs(code)
+    low, mid, high = min(size, 24), min(max(size - 24, 0), 24), max(size - 48, 0)
+    if code < 0:
+        return -(19 * low + 16 * mid + 14 * high) / 16
+    return (16 * low + 14 * mid + 14 * high) / 16
+
+
 def signed_zq_trim(code):
     """Signed value of the 6-bit ZQ trim; bit 5 set raises the threshold and counts positive."""
     magnitude = code & 31
@@ -88,7 +102,7 @@ class StandInLane:
 
         taps = self.taps(controls["base"], controls["span"])
         trims = controls["trim"]
-        thresholds = [[taps[j] + (self.offsets[7 * odd + j] + trims[7 * odd + j]) * TRIM_STEP_MV
+        thresholds = [[taps[j] + (self.offsets[7 * odd + j] + trim_steps(trims[7 * odd + j])) * TRIM_STEP_MV
                        for j in range(7)] for odd in (0, 1)]
         clean = [self.sampled(odd, controls) for odd in (0, 1)]
 

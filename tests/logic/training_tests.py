@@ -7,7 +7,7 @@ from cocotb.triggers import FallingEdge
 
 from harness import (CONTROL, DELAY, FFE, FIR, LADDER, STATUS, TRIM0, ZQ, Harness, signed_trim,
                      status_text)
-from standin import LEVELS_MV, TRIM_STEP_MV, StandInLane
+from standin import LEVELS_MV, TRIM_STEP_MV, StandInLane, trim_steps
 
 DONE_STATUS = 0x40 | 12
 ALIGN = 7
@@ -96,7 +96,7 @@ async def training_ends_in_done(dut):
     # Level comparators cancel their offsets to within a step
     trim = trims(dut)
     for c in (0, 2, 4, 6, 7, 9, 11, 13):
-        assert abs(lane.offsets[c] + trim[c]) < 1.0, f"comparator {c}"
+        assert abs(lane.offsets[c] + trim_steps(trim[c])) < 1.0, f"comparator {c}"
 
     # Delay at the even centre (40..71), skew 6 moves the odd centre 61.5 onto it
     assert int(dut.delay.value) == 56
@@ -109,7 +109,8 @@ async def training_ends_in_done(dut):
         j = c % 7
         middle = (LEVELS_MV[j // 2] + LEVELS_MV[j // 2 + 1]) / 2
         best = (middle - taps[j]) / TRIM_STEP_MV - lane.offsets[c]
-        assert abs(trim[c] - best) <= 2.0, f"comparator {c}: trim {trim[c]}, centre {best:.1f}"
+        shift = trim_steps(trim[c])
+        assert abs(shift - best) <= 2.0, f"comparator {c}: trim {trim[c]} ({shift:.1f} steps), centre {best:.1f}"
 
     # FFE taps within their bound, c0 at 16
     ffe = int(dut.registers.ffe.value)
