@@ -399,3 +399,10 @@ With the fine trim the logic's data thresholds still lie up to 2.03 mV from thei
 | ff | -10.73, -10.60 | -12.67, -12.91 | 3.54, 3.67 (even T3) | 17,067, 18,321 |
 
 The reference centring gains 0.2 to 0.6 decade from the finer codes, and the logic's centring gains at ss only. Most of the growth in words at tt is a second strobe sweep (3,296 words in state 6), while the offset and centring states together take about 1,100 words more at every corner. The step is no longer the limit. Each edge of the vertical sweep is the last code without an error in 64 words, which sits where errors come at about one in a thousand decisions. We read the offset as the midpoint of those edges differing from the midpoint of the eye's extremes by the shapes of the two tails. Judging each step over 128 words did not help: the same corner gave -9.72 with even T1 now 2.07 mV off, in 15,446 words (`python benches/link.py --corner ss --params P` on 166fa43 with `CENTRE_WORDS` changed to 128 and not committed, P the corner of the run above). The count stays at 64. Meeting the worst patterns would need a longer training pattern than PRBS7 in the centring state, or edges extrapolated from error counts at two codes each side, and neither is built.
+
+## Logic's timing and centring with the split FIR at ss
+With the split FIR the reference centring at ss reaches log10 -14.93 at the worst skew (-15 ps), but the logic's codes first gave only -10.43, with its data thresholds up to 3.49 mV from their eye centres (model, `python benches/link.py --corner ss` at the tree of 4c9cd0c). Before the fine trim bits the same bench gave -11.95 with thresholds up to 4.42 mV off (a017362). A model analysis of that corner at the logic's codes (scripts outside the project) split the gap in two. The sampling instant was two delay codes early: with the data trims chosen by the estimate, delay 60 gave -11.80 and delay 62 -14.40. And the centring took the midpoint of its two edge codes, while the capacitive trim is about 1.17 times stronger below zero than above and about 0.87 times weaker past 24 codes (the data comparators' own trim curves at ss and tt). Even T3's edges at -4 and 52 put the threshold 1.55 mV above the midpoint of the training eye.
+
+The first sweep judges each delay code on thresholds that are not yet centred. On the model, the zero-error window of the same sweep on the logic's final thresholds was 54 to 70, centred on 62. So the sweep, alignment, ladder and centring now run a second time on the centred thresholds (4e9ec55). That gave -11.56 in 27,200 training words, with the delay at 12 in the window one unit interval earlier. The BER optimum there was delay 14 (-15.01 with trims chosen by the estimate, -13.23 at delay 12), so the window's centre still sits one to two codes early. On the model a window judged with the thresholds 8 mV above and below their centres moved the centre about one code later, and this is not built. The centring now settles where the trim's shift, from the nominal curve of the capacitive trim, lies midway between its two edges (314dbf6). That gave -12.63 at delay 13 in 27,346 words, with the thresholds 0.33 to 2.01 mV from their eye centres. Both later runs took the corner of the first with `--params`.
+
+The estimate at ss now meets `model_ber` by 0.6 decade, but it stays 2.3 decades short of the reference centring, against the aim of 0.5 decade. About 1.5 decades are the sampling instant and the rest the thresholds. The centring's edges are those of the PRBS7 training pattern, whose extremes lie 0.4 to 1.7 mV from those of PRBS31 at the same instant. What would close it is a sweep judged on an eye contour rather than on its zero-error edges, and centring on a longer pattern with counts that meet its worst cases.
