@@ -405,4 +405,4 @@ With the split FIR the reference centring at ss reaches log10 -14.93 at the wors
 
 The first sweep judges each delay code on thresholds that are not yet centred. On the model, the zero-error window of the same sweep on the logic's final thresholds was 54 to 70, centred on 62. So the sweep, alignment, ladder and centring now run a second time on the centred thresholds (4e9ec55). That gave -11.56 in 27,200 training words, with the delay at 12 in the window one unit interval earlier. The BER optimum there was delay 14 (-15.01 with trims chosen by the estimate, -13.23 at delay 12), so the window's centre still sits one to two codes early. On the model a window judged with the thresholds 8 mV above and below their centres moved the centre about one code later, and this is not built. The centring now settles where the trim's shift, from the nominal curve of the capacitive trim, lies midway between its two edges (314dbf6). That gave -12.63 at delay 13 in 27,346 words, with the thresholds 0.33 to 2.01 mV from their eye centres. Both later runs took the corner of the first with `--params`.
 
-The estimate at ss now meets `model_ber` by 0.6 decade, but it stays 2.3 decades short of the reference centring, against the aim of 0.5 decade. About 1.5 decades are the sampling instant and the rest the thresholds. The centring's edges are those of the PRBS7 training pattern, whose extremes lie 0.4 to 1.7 mV from those of PRBS31 at the same instant. What would close it is a sweep judged on an eye contour rather than on its zero-error edges, and centring on a longer pattern with counts that meet its worst cases.
+The estimate at ss now meets `model_ber` by 0.6 decade, but it stays 2.3 decades short of the reference centring, against the aim of 0.5 decade. At the logic's final timing, data trims chosen by the estimate give -14.40, so the thresholds cost 1.8 decades and the sampling instant 0.5. The centring's edges are those of the PRBS7 training pattern, whose extremes lie 0.4 to 1.7 mV from those of PRBS31 at the same instant. What would close it is a sweep judged on an eye contour rather than on its zero-error edges, and centring on a longer pattern with counts that meet its worst cases.
