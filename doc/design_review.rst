@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
 added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M4, M10,
-M11, M12, M13 (in part) and M15 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
+M11, M12, M13 (in part), M14 and M15 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
 for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
@@ -316,16 +316,32 @@ of ``signoff/pending``.
      - blocking
      - Two fine bits below the old least trim bit give every ADC comparator an 8-bit
        sign-magnitude trim of about 0.5 mV a code at tt and 0.8 mV at ss (the ZQ comparator
-       ties them off). The centring scans four codes a step and halves each edge to one code.
-       The step is no longer the limit, but the logic's centring by first-error edges still
-       leaves data thresholds 2.0 to 3.7 mV from their eye centres at ss, tt and ff, and the
-       estimate 0.67 to 2.8 decades short of the reference centring (``doc/failures.md``,
-       "Logic's centring still 2 to 3.7 mV off with the fine step"). Open.
+       ties them off). The centring scans four codes a step and halves each edge to one code,
+       and settles where the trim's shift on its nominal curve lies midway between the edges.
+       The sweep, alignment, ladder and centring run a second time on the centred thresholds.
+       With the split FIR the logic's codes reach -12.63 at ss, so ``model_ber`` is met, but
+       they stay 2.0 to 2.3 decades short of the reference centring at tt and ss, against the
+       aim of 0.5 (``doc/failures.md``, "Logic's timing and centring with the split FIR at
+       ss", and ``doc/estimates.md``). Open in part.
      - ``strongarm`` rows ``comparator_trim_step`` and ``comparator_trim_range`` at every
        corner, with every carry printed. ``link`` prints ``ber_log10``, ``ber_log10_ideal`` and
-       ``centre_error_*_mv`` (at ss in CI, at tt and ff with ``--corner``).
+       ``centre_error_*_mv`` (``model_ber`` at ss in CI, ``make estimates`` at tt and ff).
        ``tests/logic/training_tests.py::training_ends_in_done`` checks every data threshold
-       within 1 mV of its centre on the stand-in lane.
+       within 1 mV of its eye centre on a stand-in lane whose trim is stronger below zero and
+       weaker past 24 codes, which the midpoint of the edge codes misses.
+   * - M14
+     - The aligned neighbour is not the worst case. A linear model at ss gave log10 -16.4
+       aligned for the split FIR, and -11.7 at 18.75 ps and -10.2 at 30 ps ahead.
+     - blocking
+     - The design case is the worst skew within the byte's ±15 ps, as in M11: ``link`` trains
+       and estimates there and the lane trains and runs its transient there. With the split
+       FIR the worst skew is -15 ps at ss and tt (the neighbour early), and the reference
+       centring there gives -14.93 at ss against -10.65 for the 3/15 FIR on the same corner
+       (``doc/failures.md``, "The 3/15 FIR leaves the worst skew short of 1e-12"). A third
+       post-cursor added 0.9 decade in that study and is not built.
+     - ``link`` at ss in CI (``skew_ps``, ``ber_log10``), ``make estimates`` at tt and ff,
+       ``eldwell/fir_study.py`` for the comparison of splits. The lane prints
+       ``neighbour_skew_target_ps`` and the measured ``neighbour_skew_ps``.
    * - P1
      - Each of the six serialisers decoded the same four windows and the same idle NOR from the
        same four phases, 40 of its 81 FinFET instances. A transient's cost in ngspice goes with

@@ -4,8 +4,8 @@ Sign-off runs the `link` bench at ss alone, where `model_ber` is judged. The est
 
 | Corner | Commit | log10 BER, logic's codes | log10 BER, reference | Worst skew (ps) | Eye (mV) | Worst centring error (mV) | Trained pu | Trained pd | Characterised pu | Characterised pd |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 6a7c2bb | -9.86 | -11.39 | +15.00 | 22.4 | 4.11 | 16 | 16 | 15 | 15 |
-| ff | 6a7c2bb | -10.73 | -12.67 | +15.00 | 23.6 | 3.54 | 8 | 8 | 7 | 8 |
+| tt | c0d5c22 | -14.64 | -16.66 | -15.00 | 29.4 | 2.56 | 16 | 16 | 15 | 15 |
+| ff | c0d5c22-dirty | -15.30 | -18.39 | -15.00 | 31.2 | 3.16 | 8 | 8 | 7 | 8 |
 
 Each corner's bench command was:
 
