@@ -21,6 +21,8 @@ from eldwell import comparator, impedance, mismatch, rtl, spice, waves  # noqa: 
 
 CELLS = ["zq_replica", "sst_driver", "odt", "pad", "strongarm"]
 PARENTS = ["adc"]
+# sign and magnitude bits of each ADC comparator's trim port
+ADC_TRIM_BITS = 8
 # The comparator's next stage is a kit flip-flop's D pin, 0.56 fF as the lane
 # bench measures it at tt. The flip-flop itself stalled the time step at its
 # clock edge (timestep too small), so its pin capacitance stands in.
@@ -350,7 +352,7 @@ class Bench:
         lines = [f"vsupply vdd 0 {vdd:.6g}"] + static_code("pd", 5, pd, vdd)
         lines += [f"vtap{k} tap{k} 0 {(k + 0.5) / 7 * vdd / 2:.6g}" for k in range(7)]
         taps = " ".join(f"tap{k}" for k in range(7))
-        trims = " ".join(["0"] * 42)
+        trims = " ".join(["0"] * 7 * ADC_TRIM_BITS)
         # Both ADCs are held in reset. With a clock held high the latches give no
         # operating point (gmin and source stepping both fail).
         lines += ["vclock_even clock_even 0 0", "vclock_odd clock_odd 0 0",
