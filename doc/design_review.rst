@@ -229,7 +229,7 @@ of ``signoff/pending``.
    * - M4
      - On 3-bit codes the FFE cannot equalise. A code's lowest bit only tells on which side of
        its level's mean a sample lies, so the LMS error's sign is that bit whatever the taps. With
-       |c-1| + |c1| at most 2 an outer correction is at most 14 against the 16 that moves a
+       ``|c-1| + |c1|`` at most 2 an outer correction is at most 14 against the 16 that moves a
        decision, but the FFE itself took ±2 on each tap, so a written pair such as (2, 2) could
        still move decisions.
      - major

@@ -13,9 +13,9 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 35.3 to 39.8 mV at the apertures, and the model's eye on the same symbols within 4.0 %. At ss the lane's characterisation and training end in done at each of eight comparator mismatch seeds (`doc/seeds_ss.md`, `make seeds` on 6a7c2bb). The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The one row of the specification still missed is the link model's error-rate estimate at ss, about 2e-10 with the logic's codes and the neighbouring DQ at its worst skew within the byte's budget, and 3e-11 with the reference centring on the same driver, against the specification's 1e-12. The OpenROAD flow is not built yet.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 37.5 to 43.3 mV at the apertures, and the model's eye on the same symbols within 9.3 %. The split post-cursor FIR (12, 2.5 and 0.5 of 15) brings the link model's error-rate estimate at ss to log10 -12.63 with the logic's own codes and the neighbour 15 ps early, so every binding row of the data path is met. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The OpenROAD flow is not built yet, and the idle state with its wake row comes with it.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit 6a7c2bb on a clean clone with eight cores, described under "Sign-off run" below.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit aaff5cb on a clean clone held to two cores, described under "Sign-off run" below. Its judged figures equal those of the eight-core run of 917ae16 (the same work without the impedance bench's fix) on every row that both measured.
 
 ### Rows of the specification
 
@@ -23,25 +23,25 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 |---|---|---|---|---|---|---|
 | `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, CI run | met |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, CI run | met |
-| `energy` | at most 0.9 pJ/bit | 0.305 pJ/bit | 0.271 pJ/bit | 0.342 pJ/bit | schematic, CI run (the row is judged at tt) | met |
-| `eye_agreement` | within 20 % | 3.9 % | 4.0 % | 4.0 % | model against schematic, CI run | met |
-| `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, seed 1, CI run | met |
+| `energy` | at most 0.9 pJ/bit | 0.312 pJ/bit | 0.278 pJ/bit | 0.349 pJ/bit | schematic, CI run (the row is judged at tt) | met |
+| `eye_agreement` | within 20 % | 7.2 % | 9.3 % | 6.4 % | model against schematic, CI run | met |
+| `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, all 64 driver states, seed 1, CI run | met |
 | `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met (stretch) |
-| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 5.1 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, CI run | met |
+| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 3.4 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, CI run | met |
 | `delay_range` | at least 140 ps | 238.0 ps | 319.4 ps | 193.0 ps | schematic, `strobe`, seed 1, CI run | met |
 | `delay_step` | at most 4 ps | 2.64 ps | 3.38 ps | 2.72 ps | schematic, `strobe`, seed 1, CI run | met |
 | `delay_monotonic` | at least 0 ps | 1.16 ps | 0.74 ps | 1.01 ps | schematic, `strobe`, seed 1, CI run | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
-| `model_ber` | log10 at most -12 at ss | | -9.63 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at +15 ps) | not met (pending) |
+| `model_ber` | log10 at most -12 at ss | | -12.63 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at -15 ps) | met |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
 | `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the committed tt model, `logic`, CI run | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's row `link_training_done` holds the lane's own training on the model to done at every corner, and `link_training_done_ss` the `link` bench's at ss. Both train with the neighbour at the worst skew that the model of the corner finds within ±15 ps, +15 ps at every corner in the CI run. Training took 12,340 word clocks at tt, 14,501 at ss and 17,067 at ff in the `lane` bench, and 14,501 at ss in the `link` bench, which trains around its own characterisation of the same corner. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 4.72 mV.
+The project's row `link_training_done` holds the lane's own training on the model to done at every corner, and `link_training_done_ss` the `link` bench's at ss. Both train with the neighbour at the worst skew that the model of the corner finds within ±15 ps, -15 ps at every corner in the CI run. Training took 28,672 word clocks at tt, 27,346 at ss and 34,356 at ff in the `lane` bench, and 27,346 at ss in the `link` bench, which trains around its own characterisation of the same corner. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 3.52 mV.
 
-The estimate at ss is short for two reasons (model, `link` in the CI run). The estimate grows as the neighbour comes later, so +15 ps, the end of the byte's skew budget, is the worst skew at every corner, and the residual ISI after the 3/15 FIR leaves a worst eye of 20.9 mV over 131,072 symbols at ss. The reference centring, now on the same driver and FIR codes that the logic trained (pull-up 25 and pull-down 23 against the characterisation's 24 and 22), then gives only -10.54. The logic's centring leaves its data thresholds 0.88 to 2.90 mV from their eye centres at ss, which costs the other 0.91 decade. At tt the estimate is -9.86 with the logic's codes and -11.39 with the reference centring, with thresholds up to 4.11 mV off, and at ff -10.73 and -12.67 with up to 3.54 mV (model, `make estimates` on commit 6a7c2bb, `doc/estimates.md`). The logic's centring is the part that moves most from run to run. The same corner gave -9.12 with a worst centring error of 2.9 mV in the CI run of e49209b, -8.72 with 4.3 mV in that of 706e463 and -9.29 with 3.1 mV in that of d486225, when the reference stood on the characterisation's driver codes. The split post-cursor FIR and a finer trim near the trained point are the next steps. The attempts so far are in `doc/failures.md`.
+The estimate at ss is met with 0.63 decade to spare (model, `link` in the CI run). The reference centring on the same trained driver codes reaches -14.93, and the logic's codes stay 2.3 decades short of it. Its data thresholds lie 0.33 to 2.01 mV from their eye centres, and its sampling instant is one delay code early. At tt the estimate is -14.64 with the logic's codes and -16.66 with the reference centring, and at ff -15.30 and -18.39 (model, `make estimates` on commit c0d5c22, `doc/estimates.md`; the ff run's tree also held uncommitted edits to two documents and the pending list). How the split FIR was chosen, and the three attempts at the logic's centring, are in `doc/failures.md` ("The 3/15 FIR leaves the worst skew short of 1e-12", "Logic's centring still 2 to 3.7 mV off with the fine step" and "Logic's timing and centring with the split FIR at ss"). The aim of 0.5 decade between the logic's centring and the reference is not met at any corner.
 
 ### Lane runs
 
@@ -49,11 +49,11 @@ Schematic, CI run. The model eye is the model of the same corner on the lane's o
 
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 37.4 / 37.7 mV | 0.51 / 0.48 UI | 35 | 38.9 mV | 1.42 | 0.305 pJ/bit |
-| ss | 0 | 35.3 / 37.2 mV | 0.48 / 0.50 UI | 9 | 36.8 mV | 1.36 | 0.271 pJ/bit |
-| ff | 0 | 39.5 / 39.8 mV | 0.52 / 0.49 UI | 62 | 41.1 mV | 1.49 | 0.342 pJ/bit |
+| tt | 0 | 43.2 / 40.3 mV | 0.55 / 0.52 UI | 40 | 43.1 mV | 1.85 | 0.312 pJ/bit |
+| ss | 0 | 38.3 / 37.5 mV | 0.52 / 0.51 UI | 13 | 41.0 mV | 1.74 | 0.278 pJ/bit |
+| ff | 0 | 43.1 / 43.3 mV | 0.52 / 0.53 UI | 66 | 45.9 mV | 1.81 | 0.349 pJ/bit |
 
-The transient is one piece of 22.45 ns for 144 symbol times, and its CPU time a bit was read while eight benches shared eight cores. The neighbour sat at +15 ps at every corner, and the skew measured between the two pads' crossings read 14.4 ps at tt, 13.1 ps at ss and 15.3 ps at ff (see `doc/failures.md`, "Lane's neighbour short of its skew at ss").
+The transient is one piece for 144 symbol times, and its CPU time a bit was read while another bench shared the two cores. The neighbour sat at -15 ps at every corner, and the skew measured between the two pads' crossings read -15.5 ps at tt, -16.8 ps at ss and -14.7 ps at ff.
 
 ### Block rows
 
@@ -61,20 +61,20 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±31, 2 mV) | at least 0 ps | 33.5 ps | 6.6 ps | 55.4 ps | `strongarm` |
-| `comparator_trim_range` | at least 52.6 mV | 59.6 mV | 63.7 mV | 54.5 mV | `strongarm` |
-| `comparator_trim_step` | at most 4 mV | 2.90 mV | 3.62 mV | 3.21 mV | `strongarm` |
-| `comparator_capture_hold` | at least 0 ps | 7.0 ps | 11.7 ps | 2.5 ps | `strongarm` |
-| `comparator_capture_setup` | at least 0 ps | 153 ps | 115 ps | 179 ps | `strongarm` |
-| `tx_crossing_spread` (pad crossings, PRBS7, FIR on) | at most 10 ps | 1.25 ps | 1.45 ps | 3.07 ps | `driver` |
-| `tx_level_error` | at most 5 mV | 2.93 mV | 2.78 mV | 3.66 mV | `driver` |
-| `ser4to1_handoff` (kit flip-flops on ck0) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
-| `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.97 mV | 0.10 mV | `ser4to1` |
-| `ser4to1_window_gap` (every gate of a window off before any gate of the next turns on, at the devices' thresholds) | at least 0 ps | 7.08 ps | 2.88 ps | 7.12 ps | `ser4to1` |
+| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±127, 2 mV) | at least 0 ps | 33.4 ps | 5.0 ps | 54.9 ps | `strongarm` |
+| `comparator_trim_range` | at least 52.6 mV | 58.4 mV | 61.7 mV | 53.5 mV | `strongarm` |
+| `comparator_trim_step` | at most 4 mV | 1.43 mV | 1.15 mV | 1.94 mV | `strongarm` |
+| `comparator_capture_hold` | at least 0 ps | 7.2 ps | 12.0 ps | 2.6 ps | `strongarm` |
+| `comparator_capture_setup` | at least 0 ps | 153 ps | 113 ps | 179 ps | `strongarm` |
+| `tx_crossing_spread` (pad crossings, PRBS7, fir 2) | at most 10 ps | 1.58 ps | 0.92 ps | 3.20 ps | `driver` |
+| `tx_level_error` | at most 5 mV | 2.98 mV | 2.86 mV | 3.59 mV | `driver` |
+| `ser4to1_handoff` (kit flip-flops on ck0, all nine serialisers) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
+| `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.96 mV | 0.10 mV | `ser4to1` |
+| `ser4to1_window_gap` (every gate of a window off before any gate of the next turns on, at the devices' thresholds) | at least 0 ps | 9.81 ps | 6.07 ps | 9.78 ps | `ser4to1` |
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.36 % | 0.28 % | 0.29 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
-The lane measures the comparator's aperture delay at its own corner before it reads any eye (12.8 ps at tt in the CI run).
+The `driver` bench prints each post-cursor's mean weight error at DC against 2.5/15 and 0.5/15: -0.05 and -0.14 % at tt, -0.09 and -0.05 % at ss, -0.02 and -0.08 % at ff. Its clock-to-pad delay is 84.9, 109.0 and 70.3 ps. `make tx-model CORNER=ss` compares the model's transmitter with a transistor run of the driver pattern at fir 2, and the worst level difference at the UI centres was 1.78 mV (`doc/tx_model_ss.md`). The lane measures the comparator's aperture delay at its own corner before it reads any eye (13.3 ps at tt in the CI run).
 
 ### Planted faults
 
@@ -82,9 +82,9 @@ Three planted faults come with the parts they test, and `signoff run` plants eac
 
 | fault | slip | caught by |
 |---|---|---|
-| `channel_branch_resistor` | a package dielectric branch with its resistor typed ten times too large | `channel_tan_delta_package` (158 % at every corner), while the channel's loss still reads 7.06 dB |
-| `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done_ss`: the coarse reference centring finds no open eye (log10 -0.62 on 8,192 symbols), and training around the ss model ends in FAIL in state 5, the sweep |
-| `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench`: two of six cases fail |
+| `channel_branch_resistor` | a package dielectric branch with its resistor typed ten times too large | `channel_tan_delta_package`, while the channel's loss still reads 7.06 dB |
+| `ladder_tap_resistor` | one tap segment of the reference ladder typed ten times too large | `link_training_done_ss`: training around the ss model ends in FAIL |
+| `logic_centre_trim_index` | the centring state writes its trims one comparator low | `logic_bench` |
 
 The ladder fault is judged at ss alone, where the `link` bench runs. A fault in the layout waits for a layout.
 
@@ -94,9 +94,7 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 ### Sign-off run
 
-The CI run (commit 6a7c2bb, a clean clone, `time bash .ci/run` with an empty HOME on eight cores) ended in SIGNOFF OPEN after 15.7 minutes and 89.6 CPU minutes. The unit tests (604 passed, one expected failure) ran beside the sign-off run. The spec check took 13.2 minutes and met 35 of its 40 items, and the five left are the pending `model_ber` and the four `flow_*` rows. All three planted faults were caught, in a fault stage of 2.0 minutes. This host ran the same work in about half the CPU time of the hosts of the earlier runs below (the lane's one-chunk transient at ss took 490 CPU s in this run against 1,000 to 1,300 s for two chunks there), so CPU times compare only within one run.
-
-The same work held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 930e04b, which adds only documents and the `model_ber` reason to 6a7c2bb, empty HOME, the other six cores idle) also ended in SIGNOFF OPEN with the same items and all three faults caught, after 44.1 minutes and 87.4 CPU minutes, within CI's limit of 120. Its spec check took 40.5 minutes and its fault stage 3.2. All 95 figures that the spec check judged were the same in both runs. A third whole run on eight cores, of 1be2a1a (the lane bench's `--workers` option for `make seeds`), ended the same way after 14.3 minutes and 80.9 CPU minutes, with the same 95 figures.
+The CI run (commit aaff5cb, a clean clone, `taskset -c 0,1 bash .ci/run` with an empty HOME, the other six cores idle) ended in SIGNOFF OPEN after 65.9 minutes and 130.1 CPU minutes, within CI's limit of 120 minutes. The unit tests (629 passed, one expected failure) ran beside the sign-off run. The spec check took 59.8 minutes and met 36 of its 40 items, and the four left are the pending `flow_*` rows. All three planted faults were caught, in a fault stage of 5.6 minutes. The whole run of 917ae16 on eight cores, the same work except that the impedance bench's return-loss deck still gave its ADCs 6-bit trims, took 21.5 minutes and 130.4 CPU minutes. It failed on the five impedance rows, which had no figures, and gave every other figure exactly as the two-core run did.
 
 ### Cost
 
@@ -112,12 +110,14 @@ The same work held to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone 
 | CI run held to two cores | d486225 | 2 | 98.5 min (spec check 90.4, faults 7.3) | 196 min |
 | CI run, `link` at ss alone, the lane in one chunk at the worst skew | 6a7c2bb | 8 | 15.7 min (spec check 13.2, faults 2.0) | 89.6 min |
 | the same, held to two cores | 930e04b | 2 | 44.1 min (spec check 40.5, faults 3.2) | 87.4 min |
+| CI run, split FIR, nine serialisers, 8-bit trims, two training passes (the impedance bench stopped at its first deck) | 917ae16 | 8 | 21.5 min (spec check 17.7, faults 3.4) | 130.4 min |
+| CI run, the same with the impedance bench mended | aaff5cb | 2 | 65.9 min (spec check 59.8, faults 5.6) | 130.1 min |
 
-The aim is 30 minutes on eight cores and 100 minutes on two, and both are met. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, and the host of the runs of 6a7c2bb and 930e04b took about half the CPU time of the host of d486225 for the same decks. Compare costs within one run.
+The aim is 30 minutes on eight cores and 100 minutes on two, and both are met. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
 
-In the two-core run the three lanes took 515 to 556 CPU s each for their one-chunk transients and 14.3 to 15.4 minutes of wall time each, and the `link` bench at ss 248 CPU s for its characterisation and 111 s for its model. The unit tests took 4.9 minutes of wall time beside the sign-off run. Against the run of d486225 the `link` benches at tt and ff are gone (about a sixth of that run's CPU time), the lane's transient is one chunk without a second lead and tail, and the lane's short search for the neighbour's worst skew costs about 7 CPU s a corner. The lane and link benches characterise their corners themselves, because benches share no results, so the model is characterised five times a run, the fifth in the ladder fault's `link` bench at ss.
+Against the run of 6a7c2bb the CPU time grew by about 40 minutes. The transistor lane holds three more serialisers, a larger window decoder and the split post slices, and its transient costs 1.74 to 1.85 CPU s a simulated bit against 1.36 to 1.49. Training runs its sweep, alignment, ladder and centring twice and takes 27,000 to 34,000 words against 12,000 to 17,000, and the characterisation of each corner takes about 340 CPU s against 230 in the `link` bench. The `ser4to1` bench now places all nine serialisers with their 36 kit flip-flops and takes about 150 CPU s a corner against 36. In the two-core run the lanes took 18 to 23 minutes of wall time each and the `link` bench at ss 469 s. The unit tests took 8.1 minutes of wall time beside the sign-off run.
 
-Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. The comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. One window decoder (`tx_phases`) now serves the six serialisers, which took the transistor lane from 1,633 to 1,433 FinFET instances and the transmitter characterisation deck from 682 to 482. The impedance bench starts every operating point with gmin stepping, which its decks needed anyway, and the stand-in lane of the training unit tests decides each symbol with one search. The lane's transient runs in one chunk, and sign-off runs `link` at ss alone. The cuts that were tried and dropped, shorter and longer leads before each lane chunk among them, are in `doc/failures.md`.
+Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. The comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. One window decoder (`tx_phases`) serves all nine serialisers. The impedance bench starts every operating point with gmin stepping, which its decks needed anyway, and the stand-in lane of the training unit tests decides each symbol with one search. The lane's transient runs in one chunk, and sign-off runs `link` at ss alone. The cuts that were tried and dropped are in `doc/failures.md`.
 
 ## How the lane works
 
@@ -151,7 +151,7 @@ Outside CI, `make estimates` runs the bench at tt and ff and writes `doc/estimat
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine. The first characterises the typical corner, trains the logic on its model and runs the transistor lane with the trained codes (about 10 minutes with three free cores on the host of the latest CI run, and up to twice that on slower hosts), and the second runs the unit tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first characterises the typical corner, trains the logic on its model and runs the transistor lane with the trained codes (about 16 minutes with three free cores on the host of the latest CI run), and the second runs the unit tests and the whole sign-off.
 
 ```
 make lane
