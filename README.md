@@ -94,7 +94,7 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 ### Sign-off run
 
-The CI run (commit aaff5cb, a clean clone, `taskset -c 0,1 bash .ci/run` with an empty HOME, the other six cores idle) ended in SIGNOFF OPEN after 65.9 minutes and 130.1 CPU minutes, within CI's limit of 120 minutes. The unit tests (629 passed, one expected failure) ran beside the sign-off run. The spec check took 59.8 minutes and met 36 of its 40 items, and the four left are the pending `flow_*` rows. All three planted faults were caught, in a fault stage of 5.6 minutes. The whole run of 917ae16 on eight cores, the same work except that the impedance bench's return-loss deck still gave its ADCs 6-bit trims, took 21.5 minutes and 130.4 CPU minutes. It failed on the five impedance rows, which had no figures, and gave every other figure exactly as the two-core run did.
+The CI run (commit aaff5cb, a clean clone, `taskset -c 0,1 bash .ci/run` with an empty HOME, the other six cores idle) ended in SIGNOFF OPEN after 65.9 minutes and 130.1 CPU minutes, within CI's limit of 120 minutes. The unit tests (629 passed, one expected failure) ran beside the sign-off run. The spec check took 59.8 minutes and met 36 of its 40 items, and the four left are the pending `flow_*` rows. All three planted faults were caught, in a fault stage of 5.6 minutes. The whole run of 917ae16 on eight cores, the same work except that the impedance bench's return-loss deck still gave its ADCs 6-bit trims, took 21.5 minutes and 130.4 CPU minutes. It failed on the five impedance rows, which had no figures, and gave every other figure exactly as the two-core run did. A whole run of 5b5bb59 (aaff5cb with this README and the design review's M4 row) on eight cores ended in SIGNOFF OPEN with the same 36 of 40 items and all three faults caught, after 22.9 minutes and 140.1 CPU minutes, with every judged figure equal to the two-core run's.
 
 ### Cost
 
@@ -112,6 +112,7 @@ The CI run (commit aaff5cb, a clean clone, `taskset -c 0,1 bash .ci/run` with an
 | the same, held to two cores | 930e04b | 2 | 44.1 min (spec check 40.5, faults 3.2) | 87.4 min |
 | CI run, split FIR, nine serialisers, 8-bit trims, two training passes (the impedance bench stopped at its first deck) | 917ae16 | 8 | 21.5 min (spec check 17.7, faults 3.4) | 130.4 min |
 | CI run, the same with the impedance bench mended | aaff5cb | 2 | 65.9 min (spec check 59.8, faults 5.6) | 130.1 min |
+| CI run, the same with documents only | 5b5bb59 | 8 | 22.9 min (spec check 19.0, faults 3.4) | 140.1 min |
 
 The aim is 30 minutes on eight cores and 100 minutes on two, and both are met. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
 
@@ -148,6 +149,8 @@ After the transient the bench lines the symbol windows up with the ADC input wav
 The bench prints beside it the estimate of the reference centring (`ber_log10_ideal`), the worst skew (`skew_ps`) and each data threshold's distance from the centre of its own eye (`centre_error_even1_mv` to `centre_error_odd5_mv`). The reference is centred on the same driver and FIR codes that the logic trained, at the same skew, and refines delay, skew, receiver trim and the data thresholds by the estimate over the whole pattern, so the gap between the two estimates is the logic's centring alone. Both pairs of driver codes are printed, the characterisation's and the trained. When the coarse reference centring already gives an estimate worse than log10 -2 on 8,192 symbols (`reference_open = 0`), as with a ladder tap far off, the bench skips the refinement and the skew search and trains with the neighbour aligned.
 
 Outside CI, `make estimates` runs the bench at tt and ff and writes `doc/estimates.md`, and `make skew CORNER=ss` sweeps the skew over half a unit interval either way and writes `doc/skew_ss.md`. `make seeds CORNER=ss` characterises and trains the lane at comparator mismatch seeds 1 to 8 and writes `doc/seeds_ss.md`.
+
+With the split FIR, `doc/skew_ss.md` was written by `make skew CORNER=ss` on 5b5bb59 with the README edits of the next commit uncommitted, from the ss corner that the `link` bench characterised in the two-core CI run of aaff5cb (model). With the reference timing of the aligned case and the thresholds centred again at every skew, the estimate is worst at -15 ps within the byte's budget (-13.40), and over half a unit interval either way at -32.5 ps (-11.82). A byte whose DQ-to-DQ skew reached about 25 ps would therefore miss 1e-12 on this corner. `doc/seeds_ss.md` still holds the mismatch seeds of 6a7c2bb, with the 3/15 FIR and the one-pass sequencer, and was not run again.
 
 ## Getting started
 
