@@ -150,7 +150,7 @@ The bench prints beside it the estimate of the reference centring (`ber_log10_id
 
 Outside CI, `make estimates` runs the bench at tt and ff and writes `doc/estimates.md`, and `make skew CORNER=ss` sweeps the skew over half a unit interval either way and writes `doc/skew_ss.md`. `make seeds CORNER=ss` characterises and trains the lane at comparator mismatch seeds 1 to 8 and writes `doc/seeds_ss.md`.
 
-With the split FIR, `doc/skew_ss.md` was written by `make skew CORNER=ss` on 5b5bb59 with the README edits of the next commit uncommitted, from the ss corner that the `link` bench characterised in the two-core CI run of aaff5cb (model). With the reference timing of the aligned case and the thresholds centred again at every skew, the estimate is worst at -15 ps within the byte's budget (-13.40), and over half a unit interval either way at -32.5 ps (-11.82). Even with the reference centring, a neighbour more than about 26 ps early would miss 1e-12 on this corner. `doc/seeds_ss.md` still holds the mismatch seeds of 6a7c2bb, with the 3/15 FIR and the one-pass sequencer, and was not run again.
+With the split FIR, `doc/skew_ss.md` was written by `make skew CORNER=ss` on 5b5bb59 with the README edits of the next commit uncommitted, from the ss corner that the `link` bench characterised in the two-core CI run of aaff5cb (model). With the reference timing of the aligned case and the thresholds centred again at every skew, the estimate is worst at -15 ps within the byte's budget (-13.40), and over half a unit interval either way at -32.5 ps (-11.82). Even with the reference centring, a neighbour more than about 26 ps early would miss 1e-12 on this corner. At ss the lane's characterisation and training end in done at each of eight comparator mismatch seeds, in 23,596 to 31,383 words (`doc/seeds_ss.md`, the seeds run of 3d33180 with four seeds at a time, schematic characterisation and model).
 
 ## Getting started
 
