@@ -32,6 +32,10 @@ EDGE = 20e-12
 # and takes half to two thirds of the time.
 MAX_STEP = 2e-12
 SAMPLED = [0, 42, 85, 127]
+# Each code is read on both clocks. ck_odd follows ck_even by half a period,
+# and with the settling time after a change (the tail from the mux to the
+# clocks plus 25 ps) that is more than one period, so a fine step is held for two.
+HOLD = 2
 TRIM = 8
 SKEW = 4
 SEED = 1
@@ -123,9 +127,10 @@ def pad_level(waves, start, end):
 def loaded_run(header, cells, folder, seed):
     """Kit flip-flops on the clocks, code 0 and a few sampled codes.
 
-    This run gives the insertion delay and duty cycle with the real loads, the
-    flip-flops' clock charge for the sweep, the settling time after a code
-    change and the delays that schedule the sweep.
+    This run gives the insertion delay of both clocks and the duty cycle with
+    the real loads, the flip-flops' clock charge for the sweep, the settling
+    time after a code change, how far ck_odd's edge follows ck_even's, and the
+    delays that schedule the sweep.
     """
     changes = [0.0] + [SETTLE + 2 * PERIOD * (k + 1) for k in range(len(SAMPLED) - 1)]
     stop = SETTLE + 2 * PERIOD * len(SAMPLED)
@@ -138,32 +143,50 @@ def loaded_run(header, cells, folder, seed):
 
     half = float(np.median(waves["v(vdd)"])) / 2
     window = (SETTLE, changes[1])
-    pad = edges(waves, "dqs_rx", pad_level(waves, *window))
-    rises = edges(waves, "ck_even", half)
-    edge = strobe.last_edge(rises, *window)
-    insertion = strobe.insertion_delay([pad, edges(waves, "strobe", half), rises], edge)
+    level = pad_level(waves, *window)
+    starts = [SETTLE] + changes[1:]
+    clocks = {}
+    # ck_even rises on the strobe's rising edge and ck_odd on its falling edge
+    for phase, rising in (("even", True), ("odd", False)):
+        pad = edges(waves, "dqs_rx", level, rising)
+        rises = edges(waves, f"ck_{phase}", half)
+        edge = strobe.last_edge(rises, *window)
+        insertion = strobe.insertion_delay([pad, edges(waves, "strobe", half, rising), rises], edge)
+        clocks[phase] = {
+            "rises": rises,
+            "edge": edge,
+            "insertion": insertion,
+            "tail": strobe.phase(edges(waves, "xdelay.tree", half, rising), edge),
+            "samples": dict(zip(SAMPLED, strobe.code_delays(pad, rises, starts, stop, PERIOD,
+                                                              insertion))),
+        }
+
+    # time from each sampled code's even edge to the odd edge after it
+    bounds = starts + [stop]
+    lag = max((strobe.last_edge(clocks["odd"]["rises"], a, b)
+               - strobe.last_edge(clocks["even"]["rises"], a, b)) % PERIOD
+              for a, b in zip(bounds[:-1], bounds[1:]))
 
     # clock charge of the flip-flops over one rising edge
     t = waves["time"]
     flops = {}
     for phase in ("even", "odd"):
-        at = strobe.last_edge(edges(waves, f"ck_{phase}", half), *window)
+        at = clocks[phase]["edge"]
         inside = (t >= at - PERIOD / 4) & (t <= at + PERIOD / 4)
         charge = np.trapezoid(waves[f"i(vflops_{phase})"][inside], t[inside])
         if not charge > 0:
             raise strobe.SweepError(f"no clock charge into the {phase} flip-flops")
         flops[phase] = charge / (2 * half)
 
-    starts = [SETTLE] + changes[1:]
-    sampled = strobe.code_delays(pad, rises, starts, stop, PERIOD, insertion)
     return {
-        "insertion": insertion,
-        "duty": strobe.duty(rises, edges(waves, "ck_even", half, rising=False),
+        "insertion": {phase: clocks[phase]["insertion"] for phase in clocks},
+        "duty": strobe.duty(clocks["even"]["rises"], edges(waves, "ck_even", half, rising=False),
                             SETTLE, changes[1]),
-        "tail": strobe.phase(edges(waves, "xdelay.tree", half), edge),
+        "tail": max(clocks[phase]["tail"] for phase in clocks),
+        "lag": lag,
         "flops": flops,
-        "samples": dict(zip(SAMPLED, sampled)),
-        "first_edge": edge,
+        "samples": {phase: clocks[phase]["samples"] for phase in clocks},
+        "first_edge": clocks["even"]["edge"],
     }
 
 
@@ -196,32 +219,43 @@ def main(argv=None):
         first = loaded["first_edge"]
         while first - PERIOD / 2 < SETTLE:
             first += PERIOD
-        changes = strobe.schedule(first, loaded["samples"], PERIOD, settle)
-        end = changes[-1] + strobe.periods(strobe.CODES - 1) * PERIOD
-        saved = ["v(dqs_rx)", "v(ck_even)", "v(vdd)"]
+        changes = strobe.schedule(first, loaded["samples"]["even"], PERIOD, settle,
+                                  lag=loaded["lag"], hold=HOLD)
+        end = changes[-1] + strobe.periods(strobe.CODES - 1, HOLD) * PERIOD
+        saved = ["v(dqs_rx)", "v(ck_even)", "v(ck_odd)", "v(vdd)"]
         sweep_dir = folder / "sweep"
         spice.run(deck(header, cells, code_sources(list(range(strobe.CODES)), changes),
                        loaded["flops"], end + EDGE, saved, seed), sweep_dir, "sweep")
         waves = read_waves(sweep_dir / "waves.txt")
         half = float(np.median(waves["v(vdd)"])) / 2
-        pad = edges(waves, "dqs_rx", pad_level(waves, SETTLE, SETTLE + 2 * PERIOD))
-        rises = edges(waves, "ck_even", half)
-        strobe.clean_edges(rises, changes, end, PERIOD, settle)
-        delays = strobe.code_delays(pad, rises, changes, end, PERIOD, loaded["insertion"])
-        result = strobe.figures(delays)
+        level = pad_level(waves, SETTLE, SETTLE + 2 * PERIOD)
+        delays, figures = {}, {}
+        for phase, rising in (("even", True), ("odd", False)):
+            rises = edges(waves, f"ck_{phase}", half)
+            strobe.clean_edges(rises, changes, end, PERIOD, settle, HOLD)
+            delays[phase] = strobe.code_delays(edges(waves, "dqs_rx", level, rising), rises,
+                                               changes, end, PERIOD, loaded["insertion"][phase])
+            figures[phase] = strobe.figures(delays[phase])
+        result = strobe.worst(figures["even"], figures["odd"])
     except (spice.SimulationError, ValueError, OSError) as err:
         print(f"strobe: {err}", file=sys.stderr)
         return 1
 
     with open(folder / "delays.csv", "w") as f:
-        f.write("code,delay_ps\n")
-        for code, delay in enumerate(delays):
-            f.write(f"{code},{delay * 1e12:.3f}\n")
+        f.write("code,even_ps,odd_ps\n")
+        for code in range(strobe.CODES):
+            f.write(f"{code},{delays['even'][code] * 1e12:.3f},{delays['odd'][code] * 1e12:.3f}\n")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    model_error = max(abs(delays[k] - d) for k, d in loaded["samples"].items())
+    model_error = max(abs(delays[phase][k] - d)
+                      for phase in delays for k, d in loaded["samples"][phase].items())
+    for phase in ("even", "odd"):
+        for name in ("range_ps", "max_step_ps", "min_step_ps"):
+            result[f"{name[:-3]}_{phase}_ps"] = figures[phase][name]
     result.update({
-        "insertion_delay_ps": loaded["insertion"] * 1e12,
+        "insertion_delay_ps": loaded["insertion"]["even"] * 1e12,
+        "insertion_delay_odd_ps": loaded["insertion"]["odd"] * 1e12,
+        "odd_lag_ps": loaded["lag"] * 1e12,
         "duty_even_pct": loaded["duty"] * 100,
         "duty_error_pct": abs(loaded["duty"] - 0.5) * 100,
         "flop_load_error_ps": model_error * 1e12,

@@ -80,16 +80,16 @@ def code_delays(reference, clock, changes, end, period, first):
     return np.array(delays)
 
 
-def periods(code):
-    """Strobe periods that a code is held in the sweep.
+def periods(code, hold=1):
+    """Strobe periods that a code is held in the sweep, hold for a fine step.
 
     A new coarse field has to travel through the select inverters and the
     whole tap tree, so it gets one more period than a fine step.
     """
-    return 2 if code % FINE == 0 else 1
+    return hold + 1 if code % FINE == 0 else hold
 
 
-def clean_edges(clock, changes, end, period, settle):
+def clean_edges(clock, changes, end, period, settle, hold=1):
     """Check that no code was read from an edge that may have seen the previous code.
 
     settle is the longest time from a fine code change to the clock, and a
@@ -99,32 +99,36 @@ def clean_edges(clock, changes, end, period, settle):
     changes = _edges(list(changes) + [end])
     for k in range(1, len(changes) - 1):
         edge = last_edge(clock, changes[k], changes[k + 1])
-        needed = settle + (periods(k) - 1) * period
+        needed = settle + (periods(k, hold) - hold) * period
         if edge - changes[k] < needed:
             raise SweepError(f"code {k}: clock edge {(edge - changes[k]) * 1e12:.0f} ps after "
                              f"its change, {needed * 1e12:.0f} ps needed")
 
 
-def schedule(first_edge, samples, period, settle, codes=CODES):
+def schedule(first_edge, samples, period, settle, codes=CODES, lag=0.0, hold=1):
     """Window starts of a sweep through every code.
 
     first_edge is a clock edge of the first code after the chain has settled,
     and samples maps a few codes to their delay, interpolated for the rest.
-    Each later code is applied in the middle of the gap between the clock edge
-    of the code before and the last moment that lets the next edge settle,
-    which leaves (period - settle) / 2 for errors of the estimate.
+    A second clock that follows each edge by up to lag is read in the same
+    window, and a fine step is held for hold periods. Each later code is
+    applied in the middle of the gap between the second clock's edge of the
+    code before and the last moment that lets the next edge settle, which
+    leaves (hold * period - settle - lag) / 2 for errors of the estimate.
     """
     known = sorted(samples.items())
     if len(known) < 2 or known[0][0] != 0 or known[-1][0] != codes - 1:
         raise SweepError("delay samples must include the first and the last code")
     if not 0 < settle < period:
         raise SweepError("the settling time must be shorter than the strobe period")
+    if hold < 1 or not 0 <= lag < hold * period - settle:
+        raise SweepError("the second clock must follow within the hold less the settling time")
     estimate = np.interp(np.arange(codes), [k for k, _ in known], [d for _, d in known])
-    gap = (period - settle) / 2
+    gap = (hold * period - settle + lag) / 2
     times, edge = [first_edge - period / 2], first_edge
     for k in range(1, codes):
         times.append(edge + gap)
-        edge += periods(k) * period + estimate[k] - estimate[k - 1]
+        edge += periods(k, hold) * period + estimate[k] - estimate[k - 1]
     return np.array(times)
 
 
@@ -159,6 +163,14 @@ def figures(delays):
         "boundary_max_step_ps": steps[boundary].max(),
         "boundary_min_step_ps": steps[boundary].min(),
     }
+
+
+def worst(even, odd):
+    """Figures of two sweeps taken together: the shorter range and the extreme steps."""
+    if set(even) != set(odd):
+        raise SweepError("both sweeps must give the same figures")
+    lower = [name for name in even if name == "range_ps" or "min" in name.split("_")]
+    return {name: (min if name in lower else max)(even[name], odd[name]) for name in even}
 
 
 def spacing(first, second, start, end):

@@ -168,6 +168,43 @@ def test_clean_edges_accept_a_scheduled_sweep_and_catch_a_late_change():
 
 def test_periods_give_coarse_changes_one_more():
     assert [strobe.periods(k) for k in (1, 7, 8, 9, 16, 127)] == [1, 1, 2, 1, 2, 1]
+    assert [strobe.periods(k, 2) for k in (1, 8, 127)] == [2, 3, 2]
+
+
+def test_schedule_with_a_second_clock_waits_for_its_edge():
+    settle, lag = 150 * PS, 125 * PS
+    samples = {0: 100 * PS, 127: 100 * PS + 127 * 2 * PS}
+    times = strobe.schedule(2e-9, samples, PERIOD, settle, lag=lag, hold=2)
+    gap = (2 * PERIOD - settle + lag) / 2
+    assert times[1] == pytest.approx(2e-9 + gap)
+    assert times[1] - 2e-9 > lag
+    assert times[2] - times[1] == pytest.approx(2 * PERIOD + 2 * PS)
+    assert times[9] - times[8] == pytest.approx(3 * PERIOD + 2 * PS)
+
+
+@pytest.mark.parametrize("lag, hold", [(125 * PS, 1), (-1 * PS, 2), (360 * PS, 2), (0.0, 0)])
+def test_schedule_rejects_a_second_clock_that_does_not_fit(lag, hold):
+    samples = {0: 0.0, 127: 3e-10}
+    with pytest.raises(SweepError):
+        strobe.schedule(1e-9, samples, PERIOD, 150 * PS, lag=lag, hold=hold)
+
+
+def test_clean_edges_hold_both_clocks_of_a_two_clock_sweep():
+    settle, lag = 150 * PS, 125 * PS
+    truth = (100 + 2.5 * np.arange(128)) * PS
+    first = 8 * PERIOD + truth[0]
+    changes = strobe.schedule(first, {0: truth[0], 127: truth[-1]}, PERIOD, settle, lag=lag, hold=2)
+    end = changes[-1] + 2 * PERIOD
+    for shift in (0.0, lag):
+        strobe.clean_edges(periodic_clock(changes, end, truth + shift), changes, end, PERIOD,
+                           settle, hold=2)
+
+    # the one-clock schedule reads the second clock too soon after each change
+    single = strobe.schedule(first, {0: truth[0], 127: truth[-1]}, PERIOD, settle)
+    end = single[-1] + PERIOD
+    strobe.clean_edges(periodic_clock(single, end, truth), single, end, PERIOD, settle)
+    with pytest.raises(SweepError):
+        strobe.clean_edges(periodic_clock(single, end, truth + lag), single, end, PERIOD, settle)
 
 
 # duty cycle
@@ -235,6 +272,31 @@ def test_figures_give_a_negative_step_when_not_monotonic():
 def test_figures_reject_a_short_long_or_broken_sweep(delays):
     with pytest.raises(SweepError):
         strobe.figures(delays)
+
+
+def test_worst_of_two_sweeps_takes_the_shorter_range_and_the_extreme_steps():
+    even = strobe.figures(ramp(np.full(127, 1.5)))
+    steps = np.full(127, 1.5)
+    steps[63], steps[70] = 4.4, 0.2
+    odd = strobe.figures(ramp(steps))
+    for first, second in ((even, odd), (odd, even)):
+        result = strobe.worst(first, second)
+        assert result["range_ps"] == pytest.approx(127 * 1.5)
+        assert result["max_step_ps"] == pytest.approx(4.4)
+        assert result["min_step_ps"] == pytest.approx(0.2)
+        assert result["boundary_max_step_ps"] == pytest.approx(4.4)
+        assert result["fine_min_step_ps"] == pytest.approx(0.2)
+        assert result["fine_max_step_ps"] == pytest.approx(1.5)
+    longer = strobe.figures(ramp(np.full(127, 1.6)))
+    assert strobe.worst(longer, even)["range_ps"] == pytest.approx(127 * 1.5)
+
+
+def test_worst_rejects_sweeps_with_different_figures():
+    even = strobe.figures(ramp(np.full(127, 1.5)))
+    odd = dict(even)
+    odd.pop("min_step_ps")
+    with pytest.raises(SweepError):
+        strobe.worst(even, odd)
 
 
 # odd edge spacing
