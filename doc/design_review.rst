@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
 added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M4, M10,
-M11, M12, M13 (in part), M14 and M15 are covered here. The review of the cheaper sign-off run added N1 to N7. P1 is a change made
+M11, M12, M13 (in part), M14 and M15 are covered here. The review of the cheaper sign-off run added N1 to N7, and reading ``ck_odd`` by code added D1. P1 is a change made
 for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
@@ -413,3 +413,9 @@ of ``signoff/pending``.
      - minor
      - Runs are named by commit and command.
      - The documents themselves. ``make skew`` writes no folder into its table.
+   * - D1
+     - ``ck_odd`` stepped 4.49 ps at ss (code 63 to 64), because the fine loads favoured the
+       rising edge.
+     - minor
+     - Fine loads on both nodes, 16 buffered taps, one-hot mux, slvt chain.
+     - ``strobe`` bench reads both clocks at every corner.

@@ -30,9 +30,9 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met (stretch) |
 | `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 3.4 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, CI run | met |
-| `delay_range` | at least 140 ps | 238.0 ps | 319.4 ps | 193.0 ps | schematic, `strobe`, seed 1, CI run | met |
-| `delay_step` | at most 4 ps | 2.64 ps | 3.38 ps | 2.72 ps | schematic, `strobe`, seed 1, CI run | met |
-| `delay_monotonic` | at least 0 ps | 1.16 ps | 0.74 ps | 1.01 ps | schematic, `strobe`, seed 1, CI run | met |
+| `delay_range` (shorter clock, `ck_even` / `ck_odd`) | at least 140 ps | 262.1 ps (268.4 / 262.1) | 343.6 ps (354.2 / 343.6) | 215.4 ps (219.4 / 215.4) | schematic, `strobe`, seed 1, CI run | met |
+| `delay_step` (worse clock, `ck_even` / `ck_odd`) | at most 4 ps | 2.43 ps (2.43 / 2.38) | 3.24 ps (3.24 / 3.09) | 2.10 ps (2.04 / 2.10) | schematic, `strobe`, seed 1, CI run | met |
+| `delay_monotonic` (worse clock, `ck_even` / `ck_odd`) | at least 0 ps | 0.83 ps (0.83 / 0.87) | 0.88 ps (0.88 / 0.96) | 0.69 ps (0.69 / 0.78) | schematic, `strobe`, seed 1, CI run | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
 | `model_ber` | log10 at most -12 at ss | | -12.63 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at -15 ps) | met |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
@@ -90,7 +90,7 @@ The ladder fault is judged at ss alone, where the `link` bench runs. A fault in 
 
 ### Crossed corners
 
-Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (schematic, `make crossed` on commit 846616e, results and causes in `doc/corners.md`), before the decoder's later window opening and RC routes, and not run again since. Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
+Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (schematic, `make crossed` on commit 846616e, results and causes in `doc/corners.md`), before the decoder's later window opening and RC routes and before the delay line's 16 buffered taps, and not run again since. Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
 
 ### Sign-off run
 
@@ -128,7 +128,7 @@ The transmitter maps two bits to a Gray-coded PAM4 level and each level to a thr
 
 The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.27 dB of loss at 4 GHz (channel model, CI run of 33a1018), about two thirds in the conductors. Its dielectric is six RC branches spread over the sections, which keeps the loss tangent flat within 3.4 % from 0.1 to 16 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
 
-A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, an 8-bit sign-magnitude capacitive trim and a calibration switch. The two lowest trim bits are fine bits of about 0.5 mV at tt and 0.8 mV at ss, so the logic can place a data threshold within about half a millivolt of its eye centre. The ZQ comparator ties them off and keeps a 6-bit field on the upper bits. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line of 16 coarse stages and 8 gate-load fine steps before `clock_buffers` make `ck_even` and `ck_odd`.
+A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, an 8-bit sign-magnitude capacitive trim and a calibration switch. The two lowest trim bits are fine bits of about 0.5 mV at tt and 0.8 mV at ss, so the logic can place a data threshold within about half a millivolt of its eye centre. The ZQ comparator ties them off and keeps a 6-bit field on the upper bits. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line before `clock_buffers` make `ck_even` and `ck_odd`. The line has 16 taps on a chain of slvt inverter groups, a buffer on each tap, a two-level one-hot pass-gate mux and 8 gate-load fine steps, with every fine code loading both nodes of the fine stage so that it delays both strobe edges nearly alike. `ck_even` follows the strobe's rising edge and `ck_odd` its falling edge, and the `strobe` bench reads both at every code.
 
 `pam_core` holds the registers, the PRBS generator and checker, the bounded 3-tap FFE on the codes, sign-sign LMS on its outer taps, word alignment and the training sequencer. The FFE's outer taps are bounded so that it never moves a decision, so every figure "after the FFE" equals the comparators' own decisions, and the transmit FIR does the equalising. Training runs the ZQ comparator's trim, both ZQ searches, every comparator's offset, the strobe-delay sweep with the clock enable closed around every code change, word alignment, the ladder, the centring of each data threshold in its eye and the LMS, and ends in done or in FAIL with the failing state in `status`. The sweep, alignment, ladder and centring run twice, because a sweep judged on thresholds that are not yet centred put the sampling instant two delay codes (about 6 ps) early at ss. The centring finds the first error above and below each data threshold and settles where the trim's shift lies midway between the two edges. It takes the shift from the capacitive trim's nominal curve, which is about a sixth stronger below zero and an eighth weaker past 24 codes, because the midpoint of the two codes left a threshold up to 1.7 mV high.
 

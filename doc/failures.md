@@ -406,3 +406,21 @@ With the split FIR the reference centring at ss reaches log10 -14.93 at the wors
 The first sweep judges each delay code on thresholds that are not yet centred. On the model, the zero-error window of the same sweep on the logic's final thresholds was 54 to 70, centred on 62. So the sweep, alignment, ladder and centring now run a second time on the centred thresholds (4e9ec55). That gave -11.56 in 27,200 training words, with the delay at 12 in the window one unit interval earlier. The BER optimum there was delay 14 (-15.01 with trims chosen by the estimate, -13.23 at delay 12), so the window's centre still sits one to two codes early. On the model a window judged with the thresholds 8 mV above and below their centres moved the centre about one code later, and this is not built. The centring now settles where the trim's shift, from the nominal curve of the capacitive trim, lies midway between its two edges (314dbf6). That gave -12.63 at delay 13 in 27,346 words, with the thresholds 0.33 to 2.01 mV from their eye centres. Both later runs took the corner of the first with `--params`.
 
 The estimate at ss now meets `model_ber` by 0.6 decade, but it stays 2.3 decades short of the reference centring, against the aim of 0.5 decade. At the logic's final timing, data trims chosen by the estimate give -14.40, so the thresholds cost 1.8 decades and the sampling instant 0.5. The centring's edges are those of the PRBS7 training pattern, whose extremes lie 0.4 to 1.7 mV from those of PRBS31 at the same instant. What would close it is a sweep judged on an eye contour rather than on its zero-error edges, and centring on a longer pattern with counts that meet its worst cases.
+
+## Odd clock's delay step at the carries
+The strobe bench read only `ck_even` by code. `ck_odd` follows the strobe's falling edge, and read by code at ss (seed 1) it stepped 4.49 ps from code 63 to 64, against 4 ps, and 0.003 ps from code 111 to 112 (`signoff sim signoff/eldwell-pam.toml strobe --corner ss` at c489b63, schematic, the delay line of 57dcf37). Code0 loaded the first fine node alone and code1 mostly, and a load there counts more on the rising edge, so the seven fine steps added 18.0 ps to the rising edge and 16.5 ps to the falling one at ss (nominal circuit). The carries took up the difference: the group carries read 2.5 to 4.5 ps on `ck_odd` against 1.5 to 2.9 ps on `ck_even`.
+
+Balancing the fine loads alone could not meet the row. At seed 1 the group carries of `ck_odd` spread over 4.5 ps, more than the 4 ps between the two limits, because the falling edge of the sixth group came 2.5 ps early (a 2.4 sigma draw on its 2-fin stage) and the tap tree added ±0.8 ps by tap. Seeds 2 and 3 of the same line gave `ck_even` steps of -0.37 and 0.21 ps. Each carry spans a whole group with two fanout-6 stages, so the chain's threshold mismatch alone gave the carries about 1 ps sigma at ss.
+
+The variants below ran on a deck of the delay line alone (a square strobe through two inverters, the clock buffers' input inverter as load, each code held three periods, rise and fall delay read at the output), which is not part of the project. All figures are schematic, at ss unless named.
+
+| variant | carries, nominal | carries with mismatch | outcome |
+|---|---|---|---|
+| 16 taps of four 8-fin lvt inverters, binary pass-gate tree on the taps | 6.6 to 11.5 ps | not run | each selected branch loaded its own tap, so the chain moved with the code |
+| the same with a 4-fin buffer on each tap | 6.3 to 9.1 ps | not run | the taps' edges moved the 2-fin select lines through the off pass gates |
+| and 8-fin select lines, fine loads 2 + 3, 5 + 6.5, 10 + 13.5 fins | 0.9 to 2.2 ps | -3.3 to 4.7 ps (seeds 1 and 2) | each tap buffer drove the four-level tree alone (seed 2 on the tap buffers alone: -0.3 to 5.2 ps) |
+| slvt, 12-fin tap buffers, four-level tree | 1.8 to 2.9 ps | -0.7 to 4.2 ps (seeds 1 to 3) | the tree's pass gates still differ by up to four between neighbouring taps |
+| slvt, 12-fin tap buffers, two one-hot levels | 1.9 to 2.8 ps | 0.6 to 3.4 ps (seeds 1 to 3) | built |
+| the same with fine loads mostly on the second node | 1.3 to 2.4 ps | 0.3 to 3.2 ps (seeds 1 and 3), -0.9 to 0.8 ps on the falling edge at seed 2 | the fine range rested on one driver, and seed 2 raised every falling fine step by 9 % |
+
+The line now has 16 taps, one group of four equal slvt inverters apart, each tap behind its own buffer, a mux of two one-hot pass-gate levels and fine loads on both nodes of the fine stage (about 1.35 times more on the second). The seven fine steps add 20.1 ps to the rising edge and 19.0 ps to the falling one at ss, and the carries sit near 2.0 ps on the rising edge and 2.7 ps on the falling one. The strobe bench (seed 1, both clocks, schematic, at ac265f8 with `signoff sim signoff/eldwell-pam.toml strobe --corner X`) gives a largest step of 2.43, 3.24 and 2.10 ps and a smallest of 0.83, 0.88 and 0.69 ps at tt, ss and ff, and a range of 262, 344 and 215 ps. The line grew from 151 to 300 FinFETs, and the bench, which now holds every fine code two periods, takes about 400 CPU s a corner against 150 to 200.
