@@ -6,9 +6,10 @@
 * runt into out, so the logic gates the strobe clocks while it changes the code.
 *
 * Every device is slvt. Against lvt it has a smaller delay ratio between ss and
-* ff, so 16 groups of four fanout-1 stages give both the range at ff and the
-* step at ss, and its larger overdrive makes a group less sensitive to threshold
-* mismatch, which sets the spread of the coarse-to-fine carries.
+* ff (1.66 against 1.74 for an 8-fin chain), so 15 groups of four inverters give
+* both the range at ff and the step at ss, and its larger overdrive makes a group
+* less sensitive to threshold mismatch, which sets the spread of the carries
+* from fine code 7 into the next tap.
 
 .subckt delay_line in out code0 code1 code2 code3 code4 code5 code6 vdd vss
 * input, 8 fins at tap0 like every other tap
@@ -19,7 +20,7 @@ Npinput2 tap0 input_b vdd vdd pmos_slvt l=20n nfin=8
 
 * chain of 15 groups of four equal 8-fin inverters, about 22 ps a group at ss.
 * A rising and a falling edge each pass two NMOS and two PMOS pulls in a group,
-* so the chain delays both edges alike at every corner.
+* so the chain delays both edges nearly alike at every corner.
 Nngroup0a group0x tap0 vss vss nmos_slvt l=20n nfin=8
 Npgroup0a group0x tap0 vdd vdd pmos_slvt l=20n nfin=8
 Nngroup0b group0y group0x vss vss nmos_slvt l=20n nfin=8
@@ -182,8 +183,8 @@ Nptapbuf14 tapb14 tap14 vdd vdd pmos_slvt l=20n nfin=12
 Nntapbuf15 tapb15 tap15 vss vss nmos_slvt l=20n nfin=12
 Nptapbuf15 tapb15 tap15 vdd vdd pmos_slvt l=20n nfin=12
 
-* select complements. 8 fins, because the taps' edges couple through the off
-* pass gates into these lines and a weak line moved the carries by 1 ps.
+* select complements. 8 fins, because the tap buffers' edges couple through the
+* off pass gates into these lines, and with 2 fins they moved the carries by 1 ps.
 Nnselect0 code_b0 code0 vss vss nmos_slvt l=20n nfin=8
 Npselect0 code_b0 code0 vdd vdd pmos_slvt l=20n nfin=8
 Nnselect1 code_b1 code1 vss vss nmos_slvt l=20n nfin=8
@@ -294,7 +295,7 @@ Npsecond2 branch2 hi_b2 tree_b vdd pmos_slvt l=20n nfin=3
 Nnsecond3 branch3 hi3 tree_b vss nmos_slvt l=20n nfin=3
 Npsecond3 branch3 hi_b3 tree_b vdd pmos_slvt l=20n nfin=3
 
-* restore the mux's slow edge; tree follows in
+* restore the mux's slow edge, tree has the polarity of in
 Nnrestore1 tree tree_b vss vss nmos_slvt l=20n nfin=6
 Nprestore1 tree tree_b vdd vdd pmos_slvt l=20n nfin=6
 Nnrestore2 buffered tree vss vss nmos_slvt l=20n nfin=6
@@ -302,11 +303,12 @@ Nprestore2 buffered tree vdd vdd pmos_slvt l=20n nfin=6
 
 * fine stage: two 9-fin inverters with switched gate loads on both outputs.
 * fine_a and fine_b switch on opposite edges, so every code loads both nodes to
-* add nearly the same delay to both strobe edges (within 5 % at ss, 2 % at tt).
+* add nearly the same delay to both strobe edges (the rising edge 5 % more at
+* ss and tt).
 * fine_b's loads are about 1.35 times fine_a's, because a load on fine_a counts
 * more on the rising edge and one on fine_b on the falling edge. The weights
 * (2 + 3, 5 + 6.5 and 10 + 13.5 fins) give about 2.7 ps a step at ss, so the
-* carry into the next tap stays near 2 ps on both edges. They are not binary
+* carry into the next tap stays at 2 to 2.7 ps on both edges. They are not binary
 * because every switched net also carries its own wire load and pull-down.
 Nnfine1 fine_a buffered vss vss nmos_slvt l=20n nfin=9
 Npfine1 fine_a buffered vdd vdd pmos_slvt l=20n nfin=9
