@@ -13,9 +13,9 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 37.5 to 43.3 mV at the apertures, and the model's eye on the same symbols within 9.3 %. The split post-cursor FIR (12, 2.5 and 0.5 of 15) brings the link model's error-rate estimate at ss to log10 -12.63 with the logic's own codes and the neighbour 15 ps early, so every binding row of the data path is met. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The OpenROAD flow is not built yet, and the idle state with its wake row comes with it.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.9 to 44.5 mV at the apertures, and the model's eye on the same symbols within 13.5 %. The split post-cursor FIR (12, 2.5 and 0.5 of 15) brings the link model's error-rate estimate at ss to log10 -13.04 with the logic's own codes and the neighbour 15 ps early, so every binding row of the data path is met. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The OpenROAD flow is not built yet, and the idle state with its wake row comes with it.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit aaff5cb on a clean clone held to two cores, described under "Sign-off run" below. Its judged figures equal those of the eight-core run of 917ae16 (the same work without the impedance bench's fix) on every row that both measured.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit 926a071 on a clean clone held to two cores, described under "Sign-off run" below.
 
 ### Rows of the specification
 
@@ -23,8 +23,8 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 |---|---|---|---|---|---|---|
 | `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, CI run | met |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, CI run | met |
-| `energy` | at most 0.9 pJ/bit | 0.312 pJ/bit | 0.278 pJ/bit | 0.349 pJ/bit | schematic, CI run (the row is judged at tt) | met |
-| `eye_agreement` | within 20 % | 7.2 % | 9.3 % | 6.4 % | model against schematic, CI run | met |
+| `energy` | at most 0.9 pJ/bit | 0.308 pJ/bit | 0.273 pJ/bit | 0.347 pJ/bit | schematic, CI run (the row is judged at tt) | met |
+| `eye_agreement` | within 20 % | 7.5 % | 13.5 % | 6.0 % | model against schematic, CI run | met |
 | `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, all 64 driver states, seed 1, CI run | met |
 | `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
@@ -34,14 +34,14 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 | `delay_step` (worse clock, `ck_even` / `ck_odd`) | at most 4 ps | 2.43 ps (2.43 / 2.38) | 3.24 ps (3.24 / 3.09) | 2.10 ps (2.04 / 2.10) | schematic, `strobe`, seed 1, CI run | met |
 | `delay_monotonic` (worse clock, `ck_even` / `ck_odd`) | at least 0 ps | 0.83 ps (0.83 / 0.87) | 0.88 ps (0.88 / 0.96) | 0.69 ps (0.69 / 0.78) | schematic, `strobe`, seed 1, CI run | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
-| `model_ber` | log10 at most -12 at ss | | -12.63 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at -15 ps) | met |
+| `model_ber` | log10 at most -12 at ss | | -13.04 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at -15 ps) | met |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
 | `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the committed tt model, `logic`, CI run | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's row `link_training_done` holds the lane's own training on the model to done at every corner, and `link_training_done_ss` the `link` bench's at ss. Both train with the neighbour at the worst skew that the model of the corner finds within ±15 ps, -15 ps at every corner in the CI run. Training took 28,672 word clocks at tt, 27,346 at ss and 34,356 at ff in the `lane` bench, and 27,346 at ss in the `link` bench, which trains around its own characterisation of the same corner. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 3.52 mV.
+The project's row `link_training_done` holds the lane's own training on the model to done at every corner, and `link_training_done_ss` the `link` bench's at ss. Both train with the neighbour at the worst skew that the model of the corner finds within ±15 ps, -15 ps at every corner in the CI run. Training took 28,004 word clocks at tt, 23,671 at ss and 33,667 at ff in the `lane` bench, and 23,671 at ss in the `link` bench, which trains around its own characterisation of the same corner. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 3.0 mV.
 
-The estimate at ss is met with 0.63 decade to spare (model, `link` in the CI run). The reference centring on the same trained driver codes reaches -14.93, and the logic's codes stay 2.3 decades short of it. Its data thresholds lie 0.33 to 2.01 mV from their eye centres, and its sampling instant is one delay code early. At tt the estimate is -14.64 with the logic's codes and -16.66 with the reference centring, and at ff -15.30 and -18.39 (model, `make estimates` on commit c0d5c22, `doc/estimates.md`; the ff run's tree also held uncommitted edits to two documents and the pending list). How the split FIR was chosen, and the three attempts at the logic's centring, are in `doc/failures.md` ("The 3/15 FIR leaves the worst skew short of 1e-12", "Logic's centring still 2 to 3.7 mV off with the fine step" and "Logic's timing and centring with the split FIR at ss"). The aim of 0.5 decade between the logic's centring and the reference is not met at any corner.
+The estimate at ss is met with 1.04 decades to spare (model, `link` in the CI run, delay code 72). The reference centring on the same trained driver codes reaches -14.92, and the logic's codes stay 1.9 decades short of it. Its data thresholds lie 0.36 to 1.36 mV from their eye centres. Before the delay line's 16 buffered taps (the CI run of aaff5cb) the estimate was -12.63, the reference -14.93 and the thresholds 0.33 to 2.01 mV off. At tt the estimate is -14.64 with the logic's codes and -16.66 with the reference centring, and at ff -15.30 and -18.39 (model, `make estimates` on commit c0d5c22, before the new delay line, `doc/estimates.md`; the ff run's tree also held uncommitted edits to two documents and the pending list). How the split FIR was chosen, and the three attempts at the logic's centring, are in `doc/failures.md` ("The 3/15 FIR leaves the worst skew short of 1e-12", "Logic's centring still 2 to 3.7 mV off with the fine step" and "Logic's timing and centring with the split FIR at ss"). The aim of 0.5 decade between the logic's centring and the reference is not met at any corner.
 
 ### Lane runs
 
@@ -49,11 +49,11 @@ Schematic, CI run. The model eye is the model of the same corner on the lane's o
 
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 43.2 / 40.3 mV | 0.55 / 0.52 UI | 40 | 43.1 mV | 1.85 | 0.312 pJ/bit |
-| ss | 0 | 38.3 / 37.5 mV | 0.52 / 0.51 UI | 13 | 41.0 mV | 1.74 | 0.278 pJ/bit |
-| ff | 0 | 43.1 / 43.3 mV | 0.52 / 0.53 UI | 66 | 45.9 mV | 1.81 | 0.349 pJ/bit |
+| tt | 0 | 41.9 / 39.5 mV | 0.54 / 0.50 UI | 49 | 42.5 mV | 2.17 | 0.308 pJ/bit |
+| ss | 0 | 38.7 / 36.9 mV | 0.53 / 0.51 UI | 72 | 41.9 mV | 2.14 | 0.273 pJ/bit |
+| ff | 0 | 44.5 / 43.2 mV | 0.54 / 0.52 UI | 71 | 45.7 mV | 2.53 | 0.347 pJ/bit |
 
-The transient is one piece for 144 symbol times, and its CPU time a bit was read while another bench shared the two cores. The neighbour sat at -15 ps at every corner, and the skew measured between the two pads' crossings read -15.5 ps at tt, -16.8 ps at ss and -14.7 ps at ff.
+The transient is one piece for 144 symbol times, and its CPU time a bit was read while another bench shared the two cores. The neighbour sat at -15 ps at every corner, and the skew measured between the two pads' crossings read -15.5 ps at tt, -16.8 ps at ss and -14.7 ps at ff. The model eye agrees less well at ss than before the new delay line (9.3 %), and the cause has not been run down. One candidate is that the model places `ck_odd` a fixed offset after `ck_even`, measured at code 0, while on transistors the two clocks' delays part by up to 10.6 ps over the codes at ss (`range_even_ps` against `range_odd_ps` of the `strobe` bench), and training at ss now settles at code 72 rather than 13.
 
 ### Block rows
 
@@ -94,7 +94,7 @@ Each block bench also ran once, outside CI, at four corners that cross process, 
 
 ### Sign-off run
 
-The CI run (commit aaff5cb, a clean clone, `taskset -c 0,1 bash .ci/run` with an empty HOME, the other six cores idle) ended in SIGNOFF OPEN after 65.9 minutes and 130.1 CPU minutes, within CI's limit of 120 minutes. The unit tests (629 passed, one expected failure) ran beside the sign-off run. The spec check took 59.8 minutes and met 36 of its 40 items, and the four left are the pending `flow_*` rows. All three planted faults were caught, in a fault stage of 5.6 minutes. The whole run of 917ae16 on eight cores, the same work except that the impedance bench's return-loss deck still gave its ADCs 6-bit trims, took 21.5 minutes and 130.4 CPU minutes. It failed on the five impedance rows, which had no figures, and gave every other figure exactly as the two-core run did. A whole run of 5b5bb59 (aaff5cb with this README and the design review's M4 row) on eight cores ended in SIGNOFF OPEN with the same 36 of 40 items and all three faults caught, after 22.9 minutes and 140.1 CPU minutes, with every judged figure equal to the two-core run's.
+The CI run (commit 926a071, a clean clone, `taskset -c 0,1 bash .ci/run` with an empty HOME, the other six cores idle) ended in SIGNOFF OPEN after 94.4 minutes, within CI's limit of 120 minutes. Its CPU time was not read. The unit tests (637 passed, one expected failure) ran beside the sign-off run. The spec check took 86.2 minutes and met 36 of its 40 items, and the four left are the pending `flow_*` rows. All three planted faults were caught, in a fault stage of 7.5 minutes.
 
 ### Cost
 
@@ -113,10 +113,11 @@ The CI run (commit aaff5cb, a clean clone, `taskset -c 0,1 bash .ci/run` with an
 | CI run, split FIR, nine serialisers, 8-bit trims, two training passes (the impedance bench stopped at its first deck) | 917ae16 | 8 | 21.5 min (spec check 17.7, faults 3.4) | 130.4 min |
 | CI run, the same with the impedance bench mended | aaff5cb | 2 | 65.9 min (spec check 59.8, faults 5.6) | 130.1 min |
 | CI run, the same with documents only | 5b5bb59 | 8 | 22.9 min (spec check 19.0, faults 3.4) | 140.1 min |
+| CI run, strobe bench reading both clocks, delay line of 16 buffered taps | 926a071 | 2 | 94.4 min (spec check 86.2, faults 7.5) | not read |
 
-The aim is 30 minutes on eight cores and 100 minutes on two, and both are met. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
+The aim is 30 minutes on eight cores and 100 minutes on two. The two-core run of 926a071 meets the second with 5.6 minutes to spare, and no eight-core run of it was made. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
 
-Against the run of 6a7c2bb the CPU time grew by about 40 minutes. The transistor lane holds three more serialisers, a larger window decoder and the split post slices, and its transient costs 1.74 to 1.85 CPU s a simulated bit against 1.36 to 1.49. Training runs its sweep, alignment, ladder and centring twice and takes 27,000 to 34,000 words against 12,000 to 17,000, and the characterisation of each corner takes about 340 CPU s against 230 in the `link` bench. The `ser4to1` bench now places all nine serialisers with their 36 kit flip-flops and takes about 150 CPU s a corner against 36. In the two-core run the lanes took 18 to 23 minutes of wall time each and the `link` bench at ss 469 s. The unit tests took 8.1 minutes of wall time beside the sign-off run.
+Against the run of aaff5cb the two-core run grew by 28.5 minutes. The `strobe` bench now reads both clocks and holds every fine code two periods, and its delay line has 300 FinFETs against 151, so it takes 423 to 449 CPU s a corner against about 150 to 200. The lane's transient costs 2.14 to 2.53 CPU s a simulated bit against 1.74 to 1.85, read in the same way, and the delay line's chain toggles on every strobe edge whatever the code. Against the run of 6a7c2bb the CPU time grew by about 40 minutes. The transistor lane holds three more serialisers, a larger window decoder and the split post slices, and its transient costs 1.74 to 1.85 CPU s a simulated bit against 1.36 to 1.49. Training runs its sweep, alignment, ladder and centring twice and takes 27,000 to 34,000 words against 12,000 to 17,000, and the characterisation of each corner takes about 340 CPU s against 230 in the `link` bench. The `ser4to1` bench now places all nine serialisers with their 36 kit flip-flops and takes about 150 CPU s a corner against 36. In the two-core run the lanes took 18 to 23 minutes of wall time each and the `link` bench at ss 469 s. The unit tests took 8.1 minutes of wall time beside the sign-off run.
 
 Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. The comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. One window decoder (`tx_phases`) serves all nine serialisers. The impedance bench starts every operating point with gmin stepping, which its decks needed anyway, and the stand-in lane of the training unit tests decides each symbol with one search. The lane's transient runs in one chunk, and sign-off runs `link` at ss alone. The cuts that were tried and dropped are in `doc/failures.md`.
 
