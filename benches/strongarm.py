@@ -43,6 +43,15 @@ OVERDRIVE = 2e-3
 OVERDRIVE_ABOVE = 0.3e-3
 OVERDRIVE_BELOW = 0.6e-3
 SETTLE_RUNS = 3
+# q side of the SR latch inside the cell, ahead of the two inverters that drive q
+LATCH = "latch"
+# The kit's slow FinFETs carry less current cold than hot at this supply, so
+# corner ss also settles at the cold end of the range.
+COLD = 0.0
+COLD_CORNER = "ss"
+# At ss the end-tap thresholds at 0 C lay within 6 mV of those at 100 C (T6 at
+# +127 moved most), and the halving pass resolves a window this wide at once.
+COLD_WINDOW = 8e-3
 # the taps settle under kickback for a few cycles after the start
 SETTLE_WARM = 2
 # large inputs span the ADC's whole range, 0 to 350 mV at 0.7 V
@@ -86,6 +95,50 @@ def bits(value, width):
 def trim_bits(code):
     magnitude = int(code[1:])
     return bits(magnitude, 7) + [1 if code[0] == "+" else 0]
+
+
+def overdrive_corrections(overdrives, signs):
+    """Input corrections that bring each cycle's overdrive to 2 mV, or None when all lie in the band.
+
+    overdrives are input less threshold at each decision and signs the side
+    each cycle was meant for (+1 or -1). The taps take a few cycles to settle
+    under kickback, so the miss drifts from cycle to cycle and each cycle is
+    corrected by its own.
+    """
+    overdrives = np.asarray(overdrives, dtype=float)
+    signs = np.asarray(signs)
+    if overdrives.ndim != 1 or overdrives.shape != signs.shape or overdrives.size == 0:
+        raise BenchError("overdrives and signs must be equal, non-empty 1-D lists")
+    if not np.all(np.isfinite(overdrives)) or not np.all(np.isin(signs, (-1, 1))):
+        raise BenchError("overdrives must be finite and signs +1 or -1")
+    excess = overdrives * signs - OVERDRIVE
+    if excess.max() <= OVERDRIVE_ABOVE and excess.min() >= -OVERDRIVE_BELOW:
+        return None
+    return list(-excess * signs)
+
+
+def beyond(window, under, growth):
+    """Next search window when every decision fell on one side of window.
+
+    The flip lies under the window when under is set (every decision came out
+    high, or every step late) and above it otherwise. The new window joins the
+    old one and is growth times as wide.
+    """
+    low, high = window
+    width = high - low
+    if not width > 0:
+        raise BenchError(f"search window {window} is empty")
+    return (low - growth * width, low) if under else (high, high + growth * width)
+
+
+def cold_header(header, temperature=COLD):
+    """The corner's header with the die at another temperature."""
+    lines = header.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == [".temp"]]
+    if len(found) != 1:
+        raise BenchError(f"header has {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temperature:g}"
+    return "\n".join(lines) + "\n"
 
 
 def pwl(points):
@@ -322,12 +375,8 @@ class Bench:
                 seen[dut.name][1].extend(r["bit"] for r in read)
                 shift[dut.name] = float(np.mean([r["shift"] for r in read]))
                 below, above = comparator.threshold(*seen[dut.name], tolerance=TOLERANCE)
-                low, high = windows[dut.name]
-                width = high - low
-                if below is None:
-                    windows[dut.name] = (high, high + 2 * width)
-                elif above is None:
-                    windows[dut.name] = (low - 2 * width, low)
+                if below is None or above is None:
+                    windows[dut.name] = beyond(windows[dut.name], below is None, 2)
                 elif above - below <= RESOLUTION:
                     found[dut.name] = ((below + above) / 2, above - below, shift[dut.name])
                 else:
@@ -341,36 +390,37 @@ class Bench:
         return found
 
     def settling(self, cases, found):
-        """Worst margin from q settled to clock fall, with 2 mV either side of each threshold.
+        """Worst margin from the latch settled to clock fall, with 2 mV either side of each threshold.
 
         The tap's kickback shift in this run differs a little from the search,
         so a run whose overdrive lies above 2 mV or too far below it is repeated
-        with the inputs corrected by the mean miss. Less overdrive only slows
-        the decision, so the band is lopsided.
+        with each cycle's input corrected by its miss. Less overdrive only slows
+        the decision, so the band is lopsided. Also returns the latest settled q,
+        which the capture flip-flop sees.
         """
-        correction = {name: [0.0, 0.0] for name, *_ in cases}
+        count = SETTLE_WARM + CYCLES
+        correction = {name: [0.0] * count for name, *_ in cases}
         for attempt in range(SETTLE_RUNS):
             comparators = []
             for name, tap, phase, code in cases:
                 centre, _, shift = found[name]
-                inputs = [centre + shift + (OVERDRIVE if k % 2 else -OVERDRIVE) + correction[name][k % 2]
-                          for k in range(SETTLE_WARM + CYCLES)]
+                inputs = [centre + shift + (OVERDRIVE if k % 2 else -OVERDRIVE) + correction[name][k]
+                          for k in range(count)]
                 comparators.append(Comparator(name, tap, phase, [code] * len(inputs), inputs))
-            result, vdd, clocks = self.simulate(f"settle{attempt}", comparators, SETTLE_WARM + CYCLES)
+            result, vdd, clocks = self.simulate(f"settle{attempt}", comparators, count,
+                                                saved=[f"v(x{dut.name}.{LATCH})" for dut in comparators])
             missed = False
             readings = {}
             for dut in comparators:
                 centre = found[dut.name][0]
                 read = self.readings(result, vdd, clocks, dut)[SETTLE_WARM:]
                 readings[dut.name] = read
-                for sign in (0, 1):
-                    overdrive = [r["difference"] - centre for k, r in enumerate(read)
-                                 if (k + SETTLE_WARM) % 2 == sign]
-                    target = OVERDRIVE if sign else -OVERDRIVE
-                    excess = [abs(o) - OVERDRIVE for o in overdrive]
-                    if max(excess) > OVERDRIVE_ABOVE or min(excess) < -OVERDRIVE_BELOW:
-                        correction[dut.name][sign] -= float(np.mean(overdrive)) - target
-                        missed = True
+                signs = [1 if (k + SETTLE_WARM) % 2 else -1 for k in range(len(read))]
+                change = overdrive_corrections([r["difference"] - centre for r in read], signs)
+                if change is not None:
+                    for k, value in enumerate(change):
+                        correction[dut.name][k + SETTLE_WARM] += value
+                    missed = True
             if not missed:
                 break
         else:
@@ -385,9 +435,11 @@ class Bench:
             for r in readings[dut.name]:
                 self.overdrives.append(abs(r["difference"] - centre))
                 expected = 1 if r["difference"] > centre else 0
+                held = comparator.settle_time(t, result[f"v(x{dut.name}.{LATCH})"], r["rise"], r["end"],
+                                              expected, vdd)
                 settled = comparator.settle_time(t, result[f"v(q_{dut.name})"], r["rise"], r["end"],
                                                  expected, vdd)
-                margins[dut.name] = min(margins.get(dut.name, np.inf), r["fall"] - settled)
+                margins[dut.name] = min(margins.get(dut.name, np.inf), r["fall"] - held)
                 latest = max(latest, settled - r["rise"])
         return margins, latest, result, vdd, clocks
 
@@ -444,11 +496,8 @@ class Bench:
                     lags.append(inside[0] - r["rise"] - nominal)
                 lag[key] = float(np.mean(lags))
                 before, after = comparator.aperture(*seen[key], rising=(key == "rise"))
-                low, high = windows[key]
-                if before is None:
-                    windows[key] = (high, high + (high - low))
-                elif after is None:
-                    windows[key] = (low - (high - low), low)
+                if before is None or after is None:
+                    windows[key] = beyond(windows[key], before is None, 1)
                 elif after - before <= APERTURE_RESOLUTION:
                     found[key] = (before + after) / 2
                 else:
@@ -487,14 +536,32 @@ def aperture_delay(header, cells, folder):
     return (apertures["rise"] + apertures["fall"]) / 2
 
 
-def measure(bench, capture):
-    figures = {}
-
-    # thresholds at both end taps with the trim at both ends, and on the mid tap
+def end_cases():
+    """Threshold cases at both end taps with the trim at both ends."""
     ends = []
     for tap in (LOW_TAP, HIGH_TAP):
         ends += [(case_name(tap, f"+{FULL}"), tap, "even", f"+{FULL}"),
                  (case_name(tap, f"-{FULL}"), tap, "odd", f"-{FULL}")]
+    return ends
+
+
+def cold_settling(cold, ends, found):
+    """Settle margins at the end taps with the die cold.
+
+    The thresholds move a few mV with temperature, so each search starts from
+    a narrow window around the hot threshold.
+    """
+    windows = {name: (found[name][0] - COLD_WINDOW, found[name][0] + COLD_WINDOW) for name, *_ in ends}
+    cold_found = cold.thresholds(ends, windows)
+    margins, *_ = cold.settling(ends, cold_found)
+    return margins
+
+
+def measure(bench, capture, cold=None):
+    figures = {}
+
+    # thresholds at both end taps with the trim at both ends, and on the mid tap
+    ends = end_cases()
     middle = [(case_name(MID_TAP, code), MID_TAP, ("even", "odd")[k % 2], code)
               for k, code in enumerate(TRIM_CODES)]
     cases = ends + middle
@@ -509,6 +576,13 @@ def measure(bench, capture):
     figures["settle_overdrive_min_mv"] = min(bench.overdrives) * 1e3
     figures["settle_overdrive_max_mv"] = max(bench.overdrives) * 1e3
     figures["clock_high_ps"] = min(fall - rise for phase in clocks for rise, fall in clocks[phase]) * 1e12
+
+    # settling at the end taps, cold
+    if cold is not None:
+        cold_margins = cold_settling(cold, ends, found)
+        for name, margin in cold_margins.items():
+            figures[f"settle_margin_cold_{name}_ps"] = margin * 1e12
+        figures["settle_margin_cold_ps"] = min(cold_margins.values()) * 1e12
 
     # trim on the mid tap
     by_code = {code: found[case_name(MID_TAP, code)][0] for code in TRIM_CODES}
@@ -528,7 +602,7 @@ def measure(bench, capture):
     # fastest decision, power and clock load
     result, vdd, clocks, comparators = bench.fastest()
     t = result["time"]
-    fastest = None
+    fastest = earliest = None
     for dut in comparators:
         read = bench.readings(result, vdd, clocks, dut)
         for k in range(WARM_CYCLES, len(read)):
@@ -538,10 +612,14 @@ def measure(bench, capture):
                 raise BenchError(f"{dut.name}: wrong decision with {r['difference'] * 1e3:.0f} mV")
             change = comparator.first_change(t, [result[f"v(q_{dut.name})"], result[f"v(qb_{dut.name})"]],
                                              r["rise"], r["end"], vdd)
-            if change is None:
+            # the capture flip-flop's pin is on q alone
+            captured = comparator.first_change(t, [result[f"v(q_{dut.name})"]], r["rise"], r["end"], vdd)
+            if change is None or captured is None:
                 raise BenchError(f"{dut.name}: no output change after {r['rise']:.4g} s")
             fastest = change - r["rise"] if fastest is None else min(fastest, change - r["rise"])
+            earliest = captured - r["rise"] if earliest is None else min(earliest, captured - r["rise"])
     figures["fastest_decision_ps"] = fastest * 1e12
+    figures["fastest_capture_ps"] = earliest * 1e12
     start = clocks["even"][WARM_CYCLES][0]
     stop = clocks["even"][-1][0]
     inside = (t >= start) & (t <= stop)
@@ -560,7 +638,7 @@ def measure(bench, capture):
     figures["aperture_ps"] = (apertures["rise"] + apertures["fall"]) / 2 * 1e12
 
     # capture in rx_gearbox on the next edge
-    figures["capture_hold_margin_ps"] = (figures["fastest_decision_ps"] - capture["tree_max_ps"]
+    figures["capture_hold_margin_ps"] = (figures["fastest_capture_ps"] - capture["tree_max_ps"]
                                          - capture["flop_hold_ps"])
     figures["capture_setup_margin_ps"] = (PERIOD * 1e12 + capture["tree_min_ps"] - capture["flop_setup_ps"]
                                           - figures["settle_latest_ps"])
@@ -589,7 +667,10 @@ def main(argv=None):
     try:
         capture = comparator.capture_budget(args.capture, args.corner)
         bench = Bench(header, cells, folder)
-        figures = measure(bench, capture)
+        cold = None
+        if args.corner == COLD_CORNER:
+            cold = Bench(cold_header(header), cells, folder / "cold")
+        figures = measure(bench, capture, cold)
     except (spice.SimulationError, comparator.MeasureError, BenchError) as err:
         print(f"strongarm bench failed: {err}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
 * PMOS-input StrongARM comparator with SR latch and 8-bit capacitive trim
 .subckt strongarm in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 q qb vdd vss
 
-* clock inverter, 5 and 5 fins: clkb falls about 10 ps after clk at ss into the
-* tail and reset gates (37 fins)
+* clock inverter, 5 and 5 fins: clkb falls about 10 ps after clk at ss and 0 C into
+* the tail and reset gates (44 fins)
 Nclkp clkb clk vdd vdd pmos_lvt l=20n nfin=5
 Nclkn clkb clk vss vss nmos_lvt l=20n nfin=5
 
@@ -19,8 +19,12 @@ Nshort gatein cal ref vss nmos_slvt l=20n nfin=2
 Nrefpass gateref vdd ref vss nmos_slvt l=20n nfin=2
 Nrefoff gateref vss ref vss nmos_slvt l=20n nfin=2
 
-* tail, 21 fins: holds the tail near vdd for twelve pair units a side
-Ntail tail clkb vdd vdd pmos_slvt l=20n nfin=21
+* tail, 28 fins: holds the tail within 35 mV of vdd for twelve pair units a side
+* At the top tap at ss and 0 C the pair has under 0.3 V of gate drive, and 21 fins
+* dropped 40 mV there and took 6 ps longer to decide. 36 fins gained 4 ps more but
+* raised the offset sigma by 4 % against 2 %, because the pair's gain ahead of the
+* latch falls as its current rises.
+Ntail tail clkb vdd vdd pmos_slvt l=20n nfin=28
 
 * input pair, 12 fins a side, each device drawn as twelve 1-fin units
 * The names mark the units, whose threshold draws the device takes the mean of
@@ -103,21 +107,33 @@ Cbit3 bit3 vss {1.19f*cfactor}
 Nbit4 bank trim6 bit4 vss nmos_slvt l=20n nfin=5
 Cbit4 bit4 vss {3.05f*cfactor}
 
-* SR latch, set and clear drive q and qb directly through one stage
+* SR latch, set and clear drive latch and qb directly through one stage
 * A NOR latch needs qb to fall before q can rise through two stacked PMOS, which
 * took 80 ps at ss. Here set turns on the pull-down of qb and, through its
-* inverter, the pull-up of q at once. The 1-fin keeper holds the bit through reset
-* and yields to the 3-fin pull-ups and 2-fin pull-downs.
-Nsetinvp setb set vdd vdd pmos_lvt l=20n nfin=1
-Nsetinvn setb set vss vss nmos_lvt l=20n nfin=1
-Nclearinvp clearb clear vdd vdd pmos_lvt l=20n nfin=1
-Nclearinvn clearb clear vss vss nmos_lvt l=20n nfin=1
-Nqup q setb vdd vdd pmos_lvt l=20n nfin=3
-Nqdown q clear vss vss nmos_rvt l=20n nfin=2
+* inverter, the pull-up of latch at once. The 1-fin keeper holds the bit through
+* reset and yields to the 3-fin pull-ups and 2-fin pull-downs.
+* The set and clear inverters pair a 2-fin slvt NMOS with a 1-fin rvt PMOS, so they
+* trip well below half the supply on the slow rise of set or clear at the top tap.
+* The pull-downs are lvt for the same reason.
+Nsetinvp setb set vdd vdd pmos_rvt l=20n nfin=1
+Nsetinvn setb set vss vss nmos_slvt l=20n nfin=2
+Nclearinvp clearb clear vdd vdd pmos_rvt l=20n nfin=1
+Nclearinvn clearb clear vss vss nmos_slvt l=20n nfin=2
+Nqup latch setb vdd vdd pmos_lvt l=20n nfin=3
+Nqdown latch clear vss vss nmos_lvt l=20n nfin=2
 Nqbup qb clearb vdd vdd pmos_lvt l=20n nfin=3
-Nqbdown qb set vss vss nmos_rvt l=20n nfin=2
-Nkeepqp q qb vdd vdd pmos_rvt l=20n nfin=1
-Nkeepqn q qb vss vss nmos_rvt l=20n nfin=1
-Nkeepqbp qb q vdd vdd pmos_rvt l=20n nfin=1
-Nkeepqbn qb q vss vss nmos_rvt l=20n nfin=1
+Nqbdown qb set vss vss nmos_lvt l=20n nfin=2
+Nkeepqp latch qb vdd vdd pmos_rvt l=20n nfin=1
+Nkeepqn latch qb vss vss nmos_rvt l=20n nfin=1
+Nkeepqbp qb latch vdd vdd pmos_rvt l=20n nfin=1
+Nkeepqbn qb latch vss vss nmos_rvt l=20n nfin=1
+
+* q through two 1-fin rvt inverters
+* The capture flip-flop hangs on the same clock and takes q one period later, so
+* these two stages buy its hold and keep its pin and wire off the latch. Nothing
+* samples qb, which stays on the latch.
+Nqdelayp qdelay latch vdd vdd pmos_rvt l=20n nfin=1
+Nqdelayn qdelay latch vss vss nmos_rvt l=20n nfin=1
+Nqoutp q qdelay vdd vdd pmos_rvt l=20n nfin=1
+Nqoutn q qdelay vss vss nmos_rvt l=20n nfin=1
 .ends strongarm

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and every finding below changed the plan.
 A second reading of the plan added cases C1 to C5, the review of the first transistor lane
-added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M4, M10,
-M11, M12, M13 (in part), M14 and M15 are covered here. The review of the cheaper sign-off run added N1 to N7, and reading ``ck_odd`` by code added D1. P1 is a change made
+added L1 to L6, and the review of the trained lane added M1 to M15, of which M1, M2, M4, M8,
+M10, M11, M12, M13 (in part), M14 and M15 are covered here. The review of the cheaper sign-off run added N1 to N7, and reading ``ck_odd`` by code added D1. P1 is a change made
 for the CPU time of CI rather than a review finding.
 The last column names the test or run that
 covers each case, and says so plainly where that test is not built yet. Open cases are also rows
@@ -254,6 +254,17 @@ of ``signoff/pending``.
      - ``tests/test_rtl.py`` checks every post slice of the TX RTL's stream at fir 0, 1 and 2
        against its own reference. cocotb ``training_tests.fir_register_ignores_code_3``. The
        ``logic`` bench trains with fir 2.
+   * - M8
+     - At ss, 0.665 V and 0 °C the comparator at T6 with the trim at full scale settled within
+       about 1 ps of its clock's fall (-0.07 ps with the 8-bit trim), because the kit's slow
+       FinFETs carry less current cold than hot at this supply.
+     - major
+     - 28-fin tail, set and clear inverters that trip low, lvt latch pull-downs, and q driven
+       from the latch through two inverters, which also give the capture flip-flop its hold at
+       the fast crossings.
+     - ``strongarm`` bench at ss repeats the settle case at 0 °C, row
+       ``comparator_settle_cold`` (at least 10 ps). ``make crossed`` runs every block bench at
+       four crossed corners (``doc/corners.md``).
    * - M10
      - The impedance bench measured the driver after a calibration that ended in FAIL, at its
        reset codes, against rows that say "after calibration".

@@ -58,11 +58,17 @@ def load_config(path, seen=None):
     return tables + [table]
 
 
-def bench_rows(tables, bench):
-    """Rows whose figure the bench prints, as (name, stretch) in configuration order."""
+def bench_rows(tables, bench, corner=None):
+    """Rows whose figure the bench prints, as (name, stretch) in configuration order.
+
+    With a corner, a row whose corners list leaves that corner out is skipped
+    (comparator_settle_cold is judged at ss alone).
+    """
     rows = []
     for table in tables:
         for row in table.get("spec", []):
+            if corner is not None and "corners" in row and corner not in row["corners"]:
+                continue
             if row.get("figure", "").split(".")[0] == bench:
                 rows.append((row["name"], bool(row.get("stretch", False))))
     if not rows:
@@ -319,8 +325,8 @@ def run(benches, cores, folder, config=CONFIG):
 
     entries, timing = [], {}
     for bench in benches:
-        expected = bench_rows(tables, bench)
         for corner in corners:
+            expected = bench_rows(tables, bench, corner)
             name = f"{bench}.{corner}"
             log_path = runs / f"{name}.log"
             log = log_path.read_text() if log_path.is_file() else None

@@ -277,3 +277,87 @@ def test_halving_search_keeps_the_figures_of_the_staircase_at_ss():
     assert len(lines) == 15
     for figure, staircase, halving, bound in lines:
         assert abs(float(halving) - float(staircase)) <= float(bound), figure
+
+
+# settle inputs of the strongarm bench
+
+def test_overdrives_in_the_band_need_no_correction():
+    overdrives = [-1.5e-3, 2.29e-3, -2.0e-3, 1.41e-3]
+    assert bench.overdrive_corrections(overdrives, [-1, 1, -1, 1]) is None
+
+
+def test_drifting_overdrives_are_corrected_cycle_by_cycle():
+    # a tap that settles under kickback: the miss drifts by 0.57 mV on one side
+    overdrives = [-2.33e-3, 2.1e-3, -1.90e-3, 2.0e-3, -1.76e-3, 1.9e-3]
+    signs = [-1, 1, -1, 1, -1, 1]
+    change = bench.overdrive_corrections(overdrives, signs)
+    assert change == pytest.approx([0.33e-3, -0.1e-3, -0.1e-3, 0.0, -0.24e-3, 0.1e-3], abs=1e-9)
+    corrected = np.array(overdrives) + np.array(change)
+    assert corrected == pytest.approx([-2e-3, 2e-3] * 3)
+
+
+def test_overdrive_on_the_wrong_side_is_a_miss():
+    change = bench.overdrive_corrections([2.0e-3, 2.0e-3], [-1, 1])
+    assert change == pytest.approx([-4e-3, 0.0])
+
+
+@pytest.mark.parametrize("overdrives, signs", [([], []), ([1e-3], [1, -1]), ([np.nan], [1]), ([1e-3], [0])])
+def test_overdrive_corrections_reject_garbled_input(overdrives, signs):
+    with pytest.raises(bench.BenchError):
+        bench.overdrive_corrections(overdrives, signs)
+
+
+def test_cold_header_moves_the_temperature_alone():
+    header = "* ss\n.include 7nm_SS.pm\n.temp 100\n.param vdd=0.665\n.param cfactor=1.2\n"
+    cold = bench.cold_header(header)
+    assert cold == header.replace(".temp 100", ".temp 0")
+    assert bench.cold_header(header, 25.0).splitlines()[2] == ".temp 25"
+
+
+@pytest.mark.parametrize("header", ["* ss\n.param vdd=0.665\n", ".temp 100\n.temp 0\n", ".temperature 100\n"])
+def test_cold_header_needs_exactly_one_temperature(header):
+    with pytest.raises(bench.BenchError):
+        bench.cold_header(header)
+
+
+# search windows of the strongarm bench
+
+def test_window_moves_under_or_over_and_grows():
+    assert bench.beyond((1e-3, 3e-3), True, 2) == pytest.approx((-3e-3, 1e-3))
+    assert bench.beyond((1e-3, 3e-3), False, 2) == pytest.approx((3e-3, 7e-3))
+    assert bench.beyond((-10e-12, 20e-12), True, 1) == pytest.approx((-40e-12, -10e-12))
+    with pytest.raises(bench.BenchError):
+        bench.beyond((2e-3, 2e-3), True, 2)
+
+
+class Sketch(bench.Bench):
+    """A bench whose comparators decide ideally at a given threshold, with no simulator."""
+
+    def __init__(self, thresholds):
+        self.limits, self.runs = thresholds, 0
+
+    def simulate(self, name, comparators, cycles, saved=()):
+        self.runs += 1
+        return comparators, VDD, None
+
+    def readings(self, result, vdd, clocks, dut):
+        out, level = [], None
+        for k, value in enumerate(dut.inputs):
+            if dut.halving is not None:
+                centre, width = dut.halving
+                level = centre if level is None else level
+                value = level
+            decision = int(value > self.limits[dut.name])
+            if dut.halving is not None and k >= bench.WARM_CYCLES:
+                level -= width * 2.0 ** -(k - bench.WARM_CYCLES + 2) * (1 if decision else -1)
+            out.append(dict(difference=value, bit=decision, shift=0.0))
+        return out
+
+
+@pytest.mark.parametrize("threshold", [-0.0215, 0.0187])
+def test_threshold_search_follows_a_threshold_outside_its_window(threshold):
+    sketch = Sketch({"case": threshold})
+    found = sketch.thresholds([("case", 6, "even", "+127")], {"case": (-4e-3, 4e-3)})
+    centre, width, _ = found["case"]
+    assert abs(centre - threshold) <= width / 2 + 1e-9
+    assert width <= bench.RESOLUTION

@@ -242,6 +242,16 @@ def test_bench_rows_follow_the_includes():
         crossed.bench_rows(tables, "nothing")
 
 
+def test_bench_rows_at_a_corner_skip_rows_of_other_corners():
+    tables = [{"spec": [{"name": "settle", "figure": "strongarm.settle_margin_ps"},
+                        {"name": "settle_cold", "figure": "strongarm.settle_margin_cold_ps", "corners": ["ss"]}]}]
+    assert crossed.bench_rows(tables, "strongarm") == [("settle", False), ("settle_cold", False)]
+    assert crossed.bench_rows(tables, "strongarm", "ss") == [("settle", False), ("settle_cold", False)]
+    assert crossed.bench_rows(tables, "strongarm", "slow_cold") == [("settle", False)]
+    real = crossed.load_config(crossed.CONFIG)
+    assert "comparator_settle_cold" not in [r for r, _ in crossed.bench_rows(real, "strongarm", "slow_cold")]
+
+
 # capture budget at a crossed corner
 
 @pytest.fixture

@@ -199,7 +199,13 @@ def test_replica_legs_are_three_driver_slices():
     down_fins, down_ohms = legs(ROOT / "circuits" / "zq_replica.sp", "zq_pulldown3")
     replica_fins, replica_ohms = {**up_fins, **down_fins}, {**up_ohms, **down_ohms}
     assert len(slice_fins) == 24 and len(slice_ohms) == 12
-    assert replica_fins == {name: 3 * n for name, n in slice_fins.items()}
+
+    # the replica puts its enable at the rail, where the driver has its code FET
+    def by_place(name):
+        kind = "switch" if "code" in name else "code"
+        return re.sub(r"code|switch", kind, name, count=1)
+
+    assert replica_fins == {by_place(name): 3 * n for name, n in slice_fins.items()}
     assert replica_ohms == pytest.approx({name: r / 3 for name, r in slice_ohms.items()})
 
 

@@ -279,7 +279,7 @@ def test_strongarm_units_survive_preparation(tmp_path):
         units = [mismatch.draw(1, f"xadc_even.x3.{name}{k}") for k in range(1, count + 1)]
         assert drawn[path] == pytest.approx(np.mean(units), rel=1e-12)
         assert f" nfin={count} " in lines[f"n.{path}"] and "asej=" in lines[f"n.{path}"]
-    assert len(drawn) == 53
+    assert len(drawn) == 57
     assert sum(1 for path in drawn if re.search(r"\dto\d", path)) == 4
 
 

@@ -424,3 +424,34 @@ The variants below ran on a deck of the delay line alone (a square strobe throug
 | the same with fine loads mostly on the second node | 1.3 to 2.4 ps | 0.3 to 3.2 ps (seeds 1 and 3), -0.9 to 0.8 ps on the falling edge at seed 2 | the fine range rested on one driver, and seed 2 raised every falling fine step by 9 % |
 
 The line now has 16 taps, one group of four equal slvt inverters apart, each tap behind its own buffer, a mux of two one-hot pass-gate levels and fine loads on both nodes of the fine stage (about 1.35 times more on the second). The seven fine steps add 20.1 ps to the rising edge and 19.0 ps to the falling one at ss, and the carries sit near 2.0 ps on the rising edge and 2.7 ps on the falling one. The strobe bench (seed 1, both clocks, schematic, at ac265f8 with `signoff sim signoff/eldwell-pam.toml strobe --corner X`) gives a largest step of 2.43, 3.24 and 2.10 ps and a smallest of 0.83, 0.88 and 0.69 ps at tt, ss and ff, and a range of 262, 344 and 215 ps. The line grew from 151 to 300 FinFETs, and the bench, which now holds every fine code two periods, takes about 400 CPU s a corner against 150 to 200.
+
+## Comparator settling and capture hold at the crossed corners
+At `slow_cold` (ss, 0.665 V, 0 °C, passives 1.2 times) the comparator at the top tap (T6) with trim +127 settled 118.97 ps after its clock rose, against a 118.9 ps high phase (`comparator_settle` -0.07 ps, `make crossed` at e3201fa, schematic). The kit's slow FinFETs carry less current cold than hot at this supply, and the pair has under 0.3 V of gate drive at T6, where the 21-fin tail sagged about 40 mV. At `fast_hot_low` the capture hold read -0.34 ps against the largest Liberty hold (21.2 ps), and at `fast_slow_rc` the bench stopped before any row because the tap drifted under kickback from cycle to cycle (2.33, 1.90 and 1.77 mV of overdrive on one side) while the settle run corrected only the mean of each side. A one-run probe with the old hold measure gave -4.4 ps there, so that corner hid a hold miss too.
+
+The variants below are uncommitted copies of e3201fa's comparator, run with the strongarm bench (schematic).
+
+| variant | outcome |
+|---|---|
+| one 1-fin rvt inverter on each of q and qb, tail 21 fins | settle 10.2 ps at `slow_cold`, hold 0.9 ps at `fast_slow_rc`, where the unloaded qb set the fastest change |
+| sram-threshold output inverters | 0.7 ps more hold than rvt |
+| stacked 2 + 2 output inverter | 2 ps more hold for four more FinFETs and twice the gate load on the latch |
+| latch pull-downs of 3 fins | about 2 ps faster, not worth their load |
+| integration reset of 3 fins | trim range 53.10 against 53.09 mV at `fast_hot_low` |
+| latch PMOS of 5 units | offset sigma 5.53 mV at tt, trim range 51.9 mV at `fast_hot_low`, below 52.6 mV |
+| tail 36 fins | settle 20.3 ps at `slow_cold`, offset sigma 3.8 % higher |
+
+The built comparator has a 28-fin tail, set and clear inverters that trip low (2-fin slvt NMOS, 1-fin rvt PMOS), lvt latch pull-downs, and q driven from the latch through two 1-fin rvt inverters, which add 14 to 16 ps to the capture path at the fast corners and keep the flip-flop's pin and wire off the latch. The settle row reads the latch, and the capture rows read q. The settle run corrects each cycle by its own miss. The comparator grew from 53 to 57 FinFETs, its power by about 8 %, and its offset sigma from single-device sensitivities from 5.62 to 5.75 mV at tt. The ss run of the strongarm bench repeats the settle case at 0 °C for the row `comparator_settle_cold` (at least 10 ps).
+
+## Driver levels sagged with slow FinFETs and low resistors
+At `slow_fast_rc` (ss FinFETs, 0.665 V, 100 °C, resistors 0.8 times) the driver bench read a level error of 5.89 mV against 5 mV (`make crossed` at e3201fa, schematic). Split into the state's settled level against the straight line and the pad against that settled level, the worst symbol (a = 1 after p = 0 after pp = 1) was 5.02 mV of static sag and 0.87 mV of settling. A FinFET's resistance rises with its drain voltage, and with low resistors the FinFETs carry a larger share of every leg, so the middle levels sag. The variants below were run on uncommitted copies of e3201fa's driver, replica and termination with the driver and impedance benches (schematic), and the static sag is at `slow_fast_rc`.
+
+| variant | static sag | level error | outcome |
+|---|---|---|---|
+| code FinFETs three times wider in every leg | 1.97 mV | 5.96 mV | a leg the code turns off has a floating inner node, and its larger capacitance slowed the fall to level 0 (5.67 mV of settling) |
+| switch at the rail, three-fold code FinFET beside the resistor | 1.90 mV | 29.2 mV, crossing spread 16.6 ps | the inner node of a slice that turns off discharged into the pad |
+| code FinFETs twice as wide | | 4.15 mV | settling grew to 3.66 mV |
+| code 1.5 times, base code FinFET 5 times | | 3.49 mV, 4.12 mV at `fast_slow_rc` | |
+| base code FinFET 3 times alone | | 4.40 mV | |
+| base code FinFET 8 times its switch | 3.00 mV | 3.78 mV | built |
+
+Only the always-on base leg changed. It carries over half the current at every code and its inner node is held at the rail, so a wider FinFET there adds no floating node. Its resistor takes the rest of the leg, so the leg keeps its impedance at tt, and the replica and the termination follow the driver's slice.
