@@ -288,8 +288,23 @@ def schedule(jobs, cores, start, poll=1.0):
     return done
 
 
+def commit_of(root=ROOT):
+    """Short hash of the checked-out commit, and whether the tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise CrossedError(f"no commit to name the run by: {err}") from None
+    if not re.fullmatch(r"[0-9a-f]{7}", head):
+        raise CrossedError(f"git named the commit {head!r}")
+    return head, not status.strip()
+
+
 def run(benches, cores, folder, config=CONFIG):
     folder = Path(folder)
+    commit, clean = commit_of()
     runs = folder / "runs"
     runs.mkdir(parents=True, exist_ok=True)
     tables = load_config(config)
@@ -345,7 +360,8 @@ def run(benches, cores, folder, config=CONFIG):
     (folder / "crossed.md").write_text(markdown(entries, corners))
     (folder / "run.json").write_text(json.dumps(
         dict(wall_s=round(wall, 1), cores=cores, corners=corners, benches=list(benches),
-             jobs=timing, sources=hashes, changed=changed, late=late), indent=1) + "\n")
+             commit=commit, clean=clean, jobs=timing, sources=hashes, changed=changed, late=late),
+        indent=1) + "\n")
     return entries, wall
 
 
@@ -413,6 +429,10 @@ def document(entries, run_record, notes, remarks=(), config=CONFIG):
     corners = run_record["corners"]
     if corners != corner_names(config):
         raise CrossedError(f"the run had corners {corners}, {config} has {corner_names(config)}")
+    commit, clean = run_record.get("commit"), run_record.get("clean")
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{7,40}", commit) or not isinstance(clean, bool):
+        raise CrossedError("the run record names no commit")
+    tree = f"commit {commit}" if clean else f"commit {commit} with uncommitted changes"
     open_entries = [e for e in entries if e["status"] != "met"]
     for e in open_entries:
         if (e["row"], e["corner"]) not in notes:
@@ -452,7 +472,8 @@ def document(entries, run_record, notes, remarks=(), config=CONFIG):
         "## How the figures were made",
         "",
         "`make crossed` runs `signoff sim corners/crossed.toml BENCH --corner C` for every bench and "
-        f"corner, {run_record['cores']} cores at a time, in `build/crossed/`. `corners/crossed.toml` includes the project's "
+        f"corner, {run_record['cores']} cores at a time, in `build/crossed/`. The figures below come from "
+        f"its run on {tree}. `corners/crossed.toml` includes the project's "
         "configuration and adds the four corners, so every row is judged by `signoff` against the "
         "limit it has in sign-off. The benches learn the new corner names through `ELDWELL_CORNERS`, "
         "which `eldwell/spice.py` reads and which may never redefine tt, ss or ff. "

@@ -153,7 +153,7 @@ mend = "Find out why."
 
 RECORD = {"wall_s": 3600, "cores": 2, "corners": ["slow_cold", "fast_hot_low", "slow_fast_rc", "fast_slow_rc"],
           "sources": {"circuits/strongarm.sp": "ab" * 32, "benches/strongarm.py": "cd" * 32},
-          "changed": [], "late": {}}
+          "changed": [], "late": {}, "commit": "0123abc", "clean": True}
 
 
 def all_corners():
@@ -387,3 +387,26 @@ def test_late_runs_name_whole_benches_and_single_corners():
     jobs = ["duty.slow_cold", "duty.fast_hot_low", "strongarm.fast_hot_low"]
     assert crossed.late_runs(jobs, corners) == "`duty` at every corner and `strongarm` at `fast_hot_low`"
     assert crossed.late_runs(["duty.fast_hot_low"], corners) == "`duty` at `fast_hot_low`"
+
+
+def test_document_names_the_commit_of_the_run(tmp_path):
+    (tmp_path / "notes.toml").write_text(NOTES)
+    notes = crossed.load_notes(tmp_path / "notes.toml")
+    assert "its run on commit 0123abc." in crossed.document(all_corners(), RECORD, *notes)
+    dirty = dict(RECORD, clean=False)
+    assert "commit 0123abc with uncommitted changes" in crossed.document(all_corners(), dirty, *notes)
+
+
+@pytest.mark.parametrize("change", [{"commit": None}, {"commit": "main"}, {"clean": "yes"}])
+def test_document_refuses_a_run_that_names_no_commit(tmp_path, change):
+    (tmp_path / "notes.toml").write_text(NOTES)
+    record = {k: v for k, v in dict(RECORD, **change).items() if v is not None}
+    with pytest.raises(CrossedError):
+        crossed.document(all_corners(), record, *crossed.load_notes(tmp_path / "notes.toml"))
+
+
+def test_commit_of_this_checkout_and_outside_one(tmp_path):
+    head, clean = crossed.commit_of()
+    assert len(head) == 7 and isinstance(clean, bool)
+    with pytest.raises(CrossedError):
+        crossed.commit_of(tmp_path)
