@@ -37,10 +37,12 @@ IDLE_CYCLES = 1
 SYMBOLS = 120
 TAIL = 100e-12
 TERMINATION = 50.0
-DC_STEP = 150e-12
-# A state that drops every main segment at once (15 to 16, 31 to 32, 47 to
-# 48) is still 0.47 mV off its operating point 140 ps after the step at ss,
-# so each state is held twice as long as a code.
+# Each code and state is held 300 ps. A code step that turns off every low bit
+# (15 to 16) left the pad 10 mV high 140 ps later at tt, so code 16 read
+# stronger than 17. A state that drops every main segment at once (15 to 16,
+# 31 to 32, 47 to 48) was still 0.47 mV off its operating point 140 ps after
+# the step at ss.
+DC_STEP = 300e-12
 STATE_STEP = 300e-12
 STEP = 2e-12
 

@@ -123,13 +123,13 @@ Since the run of 092e9d8 the characterisation, the lane's transient and the bloc
 
 ## How the lane works
 
-The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to nine quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for each of the two post-cursor groups. `tx_phases` decodes the four windows from pairs of phases once for all nine, and each serialiser opens one transmission gate a window onto its output. It relaunches d0 and d1 in window 3 (`ck_tx[2]` and `ck_tx[3]` high), so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments. Each of the three post slices is split into a 900 Ω leg group on the previous symbol (serialisers p1 to p3) and a 4.5 kΩ group on the symbol before it (q1 to q3), both on the same codes, so a slice stays 750 Ω and the output impedance does not change. With `fir` at 2 (the reset value) both groups carry their symbol's inverted thermometer, which gives cursor weights of 12, 2.5 and 0.5 of 15. At 1 both groups follow the previous symbol (3/15), and at 0 they follow the main data. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together. The 4.5 kΩ legs cannot take a sixth of a fin, so they are whole fins and their resistors take the rest of each leg. The `driver` bench prints each post-cursor's weight error at every corner (at most 4 % at ss).
+The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to nine quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for each of the two post-cursor groups. `tx_phases` decodes the four windows from pairs of phases once for all nine, and each serialiser opens one transmission gate a window onto its output. It relaunches d0 and d1 in window 3 (`ck_tx[2]` and `ck_tx[3]` high), so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments. Each of the three post slices is split into a 900 Ω leg group on the previous symbol (serialisers p1 to p3) and a 4.5 kΩ group on the symbol before it (q1 to q3), both on the same codes, so a slice stays 750 Ω and the output impedance does not change. With `fir` at 2 (the reset value) both groups carry their symbol's inverted thermometer, which gives cursor weights of 12, 2.5 and 0.5 of 15. At 1 both groups follow the previous symbol (3/15), and at 0 they follow the main data. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together. The always-on base leg carries over half of a slice's current, and its FinFET at the rail has eight times its switch's fins, so the resistors carry most of that leg. A FinFET's resistance rises with its drain voltage, and with slow FinFETs and low resistors the middle levels otherwise sagged by 5 mV below the line between the end levels. The 4.5 kΩ legs cannot take a sixth of a fin, so they are whole fins and their resistors take the rest of each leg. The `driver` bench prints each post-cursor's weight error at every corner (at most 4 % at ss).
 
 `zq_replica` holds three driver slices of pull-up against the 250 Ω reference resistor, three of pull-down against a calibrated pull-up copy, and one trimmed comparator against half the supply. The logic trims that comparator first and then searches both codes, so a code that gives 250 Ω in the replica gives 50 Ω in the driver.
 
 The channel is our own coupled RLGC ladder (package trace, 5 cm of 50 Ω microstrip beside a neighbouring DQ, a via with its stub, a second package trace) with 7.27 dB of loss at 4 GHz (channel model, CI run of 33a1018), about two thirds in the conductors. Its dielectric is six RC branches spread over the sections, which keeps the loss tangent flat within 3.4 % from 0.1 to 16 GHz. Each end carries a 200 fF pad. The receiver terminates the pad to ground with 15 pull-down slices, so the ADC input stays between 0 and 350 mV and the comparators have PMOS inputs.
 
-A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, an 8-bit sign-magnitude capacitive trim and a calibration switch. The two lowest trim bits are fine bits of about 0.5 mV at tt and 0.8 mV at ss, so the logic can place a data threshold within about half a millivolt of its eye centre. The ZQ comparator ties them off and keeps a 6-bit field on the upper bits. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line before `clock_buffers` make `ck_even` and `ck_odd`. The line has 16 taps on a chain of slvt inverter groups, a buffer on each tap, a two-level one-hot pass-gate mux and 8 gate-load fine steps, with every fine code loading both nodes of the fine stage so that it delays both strobe edges nearly alike. `ck_even` follows the strobe's rising edge and `ck_odd` its falling edge, and the `strobe` bench reads both at every code.
+A resistor ladder makes seven taps. T1, T3 and T5 are the data thresholds, and T0, T2, T4 and T6 sit on the expected levels, so the 3-bit code carries the symbol in its upper two bits and the sign of its error in the lowest. Two flash ADCs of seven StrongARM comparators sample on the rising and falling edges of the forwarded 4 GHz strobe. Each comparator has an SR latch driven in one stage with a keeper, an 8-bit sign-magnitude capacitive trim and a calibration switch. The latch drives q through two small inverters, which keep the capture flip-flop's pin off the latch and give the flip-flop its hold time. The two lowest trim bits are fine bits of about 0.5 mV at tt and 0.8 mV at ss, so the logic can place a data threshold within about half a millivolt of its eye centre. The ZQ comparator ties them off and keeps a 6-bit field on the upper bits. Its output is captured one period later on its own clock edge by a flip-flop on the same clock net (`rtl/rx_capture.json` holds the window). The strobe crosses its own copy of the channel, is restored by `strobe_rx` against its own filtered mean, and is delayed by a 7-bit line before `clock_buffers` make `ck_even` and `ck_odd`. The line has 16 taps on a chain of slvt inverter groups, a buffer on each tap, a two-level one-hot pass-gate mux and 8 gate-load fine steps, with every fine code loading both nodes of the fine stage so that it delays both strobe edges nearly alike. `ck_even` follows the strobe's rising edge and `ck_odd` its falling edge, and the `strobe` bench reads both at every code.
 
 `pam_core` holds the registers, the PRBS generator and checker, the bounded 3-tap FFE on the codes, sign-sign LMS on its outer taps, word alignment and the training sequencer. The FFE's outer taps are bounded so that it never moves a decision, so every figure "after the FFE" equals the comparators' own decisions, and the transmit FIR does the equalising. Training runs the ZQ comparator's trim, both ZQ searches, every comparator's offset, the strobe-delay sweep with the clock enable closed around every code change, word alignment, the ladder, the centring of each data threshold in its eye and the LMS, and ends in done or in FAIL with the failing state in `status`. The sweep, alignment, ladder and centring run twice, because a sweep judged on thresholds that are not yet centred put the sampling instant two delay codes (about 6 ps) early at ss. The centring finds the first error above and below each data threshold and settles where the trim's shift lies midway between the two edges. It takes the shift from the capacitive trim's nominal curve, which is about a sixth stronger below zero and an eighth weaker past 24 codes, because the midpoint of the two codes left a threshold up to 1.7 mV high.
 

@@ -455,3 +455,6 @@ At `slow_fast_rc` (ss FinFETs, 0.665 V, 100 °C, resistors 0.8 times) the driver
 | base code FinFET 8 times its switch | 3.00 mV | 3.78 mV | built |
 
 Only the always-on base leg changed. It carries over half the current at every code and its inner node is held at the rail, so a wider FinFET there adds no floating node. Its resistor takes the rest of the leg, so the leg keeps its impedance at tt, and the replica and the termination follow the driver's slice.
+
+## Driver bench's code table read before the pad settled
+The driver bench stepped its pull-up and pull-down codes every 150 ps and read the pad 10 ps before each step. The step from code 15 to 16 turns off every low bit, and 140 ps after it the pad still sat 10.5 mV above its settled level at tt, so code 16 read stronger than code 17 at every corner (364.4 against 359.9 mV at tt, and 380.8 against 372.7 mV at `fast_hot_low`). The bench picks the code nearest 50 Ω from this table, and at tt those codes are 15 and 16. Held 300 ps, as the states already were, the pull-up table rises by at least 2.86 mV at every code at those corners, and the chosen codes at tt, `fast_hot_low` and `fast_slow_rc` stayed 15 and 15, 9 and 9, and 19 and 20 (schematic, the driver bench of 6a412ad with the hold changed, `signoff sim` at each corner).
