@@ -8,8 +8,6 @@
 * the code turns off then hangs only an off drain on its resistor, where the
 * driver's order would hang a whole on switch, and the return loss at 4 GHz
 * is about 2 dB better. At DC the two orders differ by a fraction of a code.
-* Each FinFET has the fins of the driver's FinFET in the same place, so the
-* base leg's enable at the rail is the driver's eight-fold base code FET.
 
 .subckt odt pad en pd0 pd1 pd2 pd3 pd4 vdd vss
 * code FETs, 15 x the driver's single slice
@@ -20,17 +18,16 @@ Nncode2 down2 pd2 middle2 vss nmos_slvt l=20n nfin=120
 Nncode3 down3 pd3 middle3 vss nmos_slvt l=20n nfin=240
 Nncode4 down4 pd4 middle4 vss nmos_slvt l=20n nfin=480
 
-* enable switches at the rail, driven straight from en (a static 290 fF)
-Nnswitchbase middlebase en vss vss nmos_slvt l=20n nfin=4800
+* enable switches at the rail, driven straight from en (a static 77 fF)
+Nnswitchbase middlebase en vss vss nmos_slvt l=20n nfin=600
 Nnswitch0 middle0 en vss vss nmos_slvt l=20n nfin=30
 Nnswitch1 middle1 en vss vss nmos_slvt l=20n nfin=60
 Nnswitch2 middle2 en vss vss nmos_slvt l=20n nfin=120
 Nnswitch3 middle3 en vss vss nmos_slvt l=20n nfin=240
 Nnswitch4 middle4 en vss vss nmos_slvt l=20n nfin=480
 
-* the driver's 20.8 kohm unit over 15 and the leg weight, the base leg's
-* 1168 ohm (four times the main slice's 292) over 15
-Rdownbase downbase pad {1168/15*rfactor}
+* the driver's 20.8 kohm unit over 15 and the leg weight
+Rdownbase downbase pad {20800/300*rfactor}
 Rdown0 down0 pad {20800/15*rfactor}
 Rdown1 down1 pad {20800/30*rfactor}
 Rdown2 down2 pad {20800/60*rfactor}

@@ -12,17 +12,6 @@
 * the pad through the legs, which left up to 15 mV of tail at the eye centre
 * at tt.
 *
-* The base leg's code FinFET has eight times the switch's fins. A FinFET's
-* resistance rises with its drain voltage, so the middle levels sag below the
-* line from 0 to full scale, most with slow FinFETs and low resistors (ss,
-* 100 C, resistors x0.8), where the sag was 5.1 mV. The base leg carries over
-* half the current at every code and its inner node is always held at the
-* rail, so widening its code FinFET cuts the sag to 3.0 mV and adds no
-* floating node. The coded legs keep equal fins. Three-fold code FinFETs in
-* every leg cut the sag to 2.0 mV, but a leg that the code turns off has a
-* floating inner node, and the larger node left the pad 5.7 mV high at the
-* eye centre after a fall to level 0.
-*
 * The four slices of a main segment are one slice with four times the fins
 * and a quarter of the resistance. An m=4 subcircuit instance does not scale
 * the OSDI FinFETs in ngspice 45, so it is not used. A merged internal net
@@ -90,10 +79,9 @@ Nnload load gate vss vss nmos_slvt l=20n nfin=14
 * four slices merged (main segment)
 .subckt sst_slice4 gate pad pub0 pub1 pub2 pub3 pub4 pd0 pd1 pd2 pd3 pd4 vdd vss
 * pull-up code FETs at the rail, base leg always on
-* two fins a unit for code and switch: together 28 % of a coded leg, which
+* two fins a unit for code and switch: together 28 % of the leg, which
 * keeps the leg linear and puts the tt code at 15 of 0 to 31
-* base code FET eight times its switch, FinFETs 16 % of the base leg
-Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=1280
+Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=160
 Npcode0 upcode0 pub0 vdd vdd pmos_slvt l=20n nfin=8
 Npcode1 upcode1 pub1 vdd vdd pmos_slvt l=20n nfin=16
 Npcode2 upcode2 pub2 vdd vdd pmos_slvt l=20n nfin=32
@@ -107,8 +95,8 @@ Npswitch1 up1 gate upcode1 vdd pmos_slvt l=20n nfin=16
 Npswitch2 up2 gate upcode2 vdd pmos_slvt l=20n nfin=32
 Npswitch3 up3 gate upcode3 vdd pmos_slvt l=20n nfin=64
 Npswitch4 up4 gate upcode4 vdd pmos_slvt l=20n nfin=128
-* resistors, 84 % of the base leg and 72 % of the others
-Rupbase upbase pad {281*rfactor}
+* resistors, 72 % of each leg
+Rupbase upbase pad {240*rfactor}
 Rup0 up0 pad {4800*rfactor}
 Rup1 up1 pad {2400*rfactor}
 Rup2 up2 pad {1200*rfactor}
@@ -116,8 +104,8 @@ Rup3 up3 pad {600*rfactor}
 Rup4 up4 pad {300*rfactor}
 
 * pull-down, same fins as the pull-up on a larger resistor because the NMOS
-* is stronger (FinFETs 12 % of the base leg and 22 % of the others)
-Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=1280
+* is stronger
+Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=160
 Nncode0 downcode0 pd0 vss vss nmos_slvt l=20n nfin=8
 Nncode1 downcode1 pd1 vss vss nmos_slvt l=20n nfin=16
 Nncode2 downcode2 pd2 vss vss nmos_slvt l=20n nfin=32
@@ -129,7 +117,7 @@ Nnswitch1 down1 gate downcode1 vss nmos_slvt l=20n nfin=16
 Nnswitch2 down2 gate downcode2 vss nmos_slvt l=20n nfin=32
 Nnswitch3 down3 gate downcode3 vss nmos_slvt l=20n nfin=64
 Nnswitch4 down4 gate downcode4 vss nmos_slvt l=20n nfin=128
-Rdownbase downbase pad {292*rfactor}
+Rdownbase downbase pad {260*rfactor}
 Rdown0 down0 pad {5200*rfactor}
 Rdown1 down1 pad {2600*rfactor}
 Rdown2 down2 pad {1300*rfactor}
@@ -140,11 +128,10 @@ Rdown4 down4 pad {325*rfactor}
 * Fins are 5/6 of a whole post slice's (40 2 4 8 16 32) rounded to whole
 * fins. Each resistor takes the rest of its leg, so that every leg is 6/5 of
 * the post slice's at tt with the FinFETs at 28 % of a pull-up leg and 22 %
-* of a pull-down leg, as in the main slice. The base code FET is 5/6 of the
-* main slice's eight-fold one (267 fins).
+* of a pull-down leg, as in the main slice.
 .subckt sst_slice_post gate pad pub0 pub1 pub2 pub3 pub4 pd0 pd1 pd2 pd3 pd4 vdd vss
 * pull-up
-Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=267
+Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=33
 Npcode0 upcode0 pub0 vdd vdd pmos_slvt l=20n nfin=2
 Npcode1 upcode1 pub1 vdd vdd pmos_slvt l=20n nfin=3
 Npcode2 upcode2 pub2 vdd vdd pmos_slvt l=20n nfin=7
@@ -156,8 +143,8 @@ Npswitch1 up1 gate upcode1 vdd pmos_slvt l=20n nfin=3
 Npswitch2 up2 gate upcode2 vdd pmos_slvt l=20n nfin=7
 Npswitch3 up3 gate upcode3 vdd pmos_slvt l=20n nfin=13
 Npswitch4 up4 gate upcode4 vdd pmos_slvt l=20n nfin=27
-* 33 switch fins for 33.3
-Rupbase upbase pad {1346*rfactor}
+* 33 fins for 33.3
+Rupbase upbase pad {1147*rfactor}
 * 2 fins for 1.67
 Rup0 up0 pad {24530*rfactor}
 * 3 fins for 3.33
@@ -170,7 +157,7 @@ Rup3 up3 pad {2851*rfactor}
 Rup4 up4 pad {1447*rfactor}
 
 * pull-down
-Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=267
+Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=33
 Nncode0 downcode0 pd0 vss vss nmos_slvt l=20n nfin=2
 Nncode1 downcode1 pd1 vss vss nmos_slvt l=20n nfin=3
 Nncode2 downcode2 pd2 vss vss nmos_slvt l=20n nfin=7
@@ -182,7 +169,7 @@ Nnswitch1 down1 gate downcode1 vss nmos_slvt l=20n nfin=3
 Nnswitch2 down2 gate downcode2 vss nmos_slvt l=20n nfin=7
 Nnswitch3 down3 gate downcode3 vss nmos_slvt l=20n nfin=13
 Nnswitch4 down4 gate downcode4 vss nmos_slvt l=20n nfin=27
-Rdownbase downbase pad {1400*rfactor}
+Rdownbase downbase pad {1244*rfactor}
 Rdown0 down0 pad {26130*rfactor}
 Rdown1 down1 pad {12090*rfactor}
 Rdown2 down2 pad {6324*rfactor}
@@ -197,11 +184,10 @@ Rdown4 down4 pad {1566*rfactor}
 * times the post slice's). The FinFET share then runs from 9 to 37 % of a
 * leg instead of 28 %, so this group's weight moves against the main
 * slice's over corners after ZQ calibration. At 1/30 of the driver that is
-* under 0.5 % of its impedance. The base code FET is a sixth of the main
-* slice's eight-fold one (53 fins).
+* under 0.5 % of its impedance.
 .subckt sst_slice_second gate pad pub0 pub1 pub2 pub3 pub4 pd0 pd1 pd2 pd3 pd4 vdd vss
 * pull-up
-Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=53
+Npcodebase upcodebase vss vdd vdd pmos_slvt l=20n nfin=7
 Npcode0 upcode0 pub0 vdd vdd pmos_slvt l=20n nfin=1
 Npcode1 upcode1 pub1 vdd vdd pmos_slvt l=20n nfin=1
 Npcode2 upcode2 pub2 vdd vdd pmos_slvt l=20n nfin=1
@@ -213,7 +199,7 @@ Npswitch1 up1 gate upcode1 vdd pmos_slvt l=20n nfin=1
 Npswitch2 up2 gate upcode2 vdd pmos_slvt l=20n nfin=1
 Npswitch3 up3 gate upcode3 vdd pmos_slvt l=20n nfin=3
 Npswitch4 up4 gate upcode4 vdd pmos_slvt l=20n nfin=5
-Rupbase upbase pad {6792*rfactor}
+Rupbase upbase pad {5867*rfactor}
 Rup0 up0 pad {145100*rfactor}
 Rup1 up1 pad {65070*rfactor}
 Rup2 up2 pad {25070*rfactor}
@@ -221,7 +207,7 @@ Rup3 up3 pad {15020*rfactor}
 Rup4 up4 pad {7013*rfactor}
 
 * pull-down
-Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=53
+Nncodebase downcodebase vdd vss vss nmos_slvt l=20n nfin=7
 Nncode0 downcode0 pd0 vss vss nmos_slvt l=20n nfin=1
 Nncode1 downcode1 pd1 vss vss nmos_slvt l=20n nfin=1
 Nncode2 downcode2 pd2 vss vss nmos_slvt l=20n nfin=1
@@ -233,7 +219,7 @@ Nnswitch1 down1 gate downcode1 vss nmos_slvt l=20n nfin=1
 Nnswitch2 down2 gate downcode2 vss nmos_slvt l=20n nfin=1
 Nnswitch3 down3 gate downcode3 vss nmos_slvt l=20n nfin=3
 Nnswitch4 down4 gate downcode4 vss nmos_slvt l=20n nfin=5
-Rdownbase downbase pad {7051*rfactor}
+Rdownbase downbase pad {6324*rfactor}
 Rdown0 down0 pad {148300*rfactor}
 Rdown1 down1 pad {68270*rfactor}
 Rdown2 down2 pad {28270*rfactor}

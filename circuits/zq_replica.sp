@@ -9,13 +9,11 @@
 * included with this cell.
 *
 * The enable switch sits at the rail and the code FET next to the resistor,
-* the reverse of the driver. Each FinFET has the fins of the driver's FinFET
-* in the same place, and both are on with the gate at the rail, so the leg
-* conducts the same. The base leg's enable is then the driver's eight-fold
-* base code FET (960 fins) and its code FET the switch (120 fins). In the
-* driver's order a leg that the code turns off leaves a node between an on
-* switch and an off FET, and a trip run at ff stalled at a comparator edge
-* (timestep too small) until every leg was turned on.
+* the reverse of the driver. Both are the same size and on with the gate at
+* the rail, so the leg conducts the same either way. In the driver's order a
+* leg that the code turns off leaves a node between an on switch and an off
+* FET, and a trip run at ff stalled at a comparator edge (timestep too small)
+* until every leg was turned on.
 *
 * The sequencer's zq_sel drives sel = zq_sel[1] and cal = (zq_sel == 0), and
 * the comparator's clock is the word clock.
@@ -27,7 +25,7 @@
 
 * pull-up legs of three slices: enable at the rail, code FET, resistor at the pad
 .subckt zq_pullup3 enb pad pub0 pub1 pub2 pub3 pub4 vdd vss
-Npswitchbase upcodebase enb vdd vdd pmos_slvt l=20n nfin=960
+Npswitchbase upcodebase enb vdd vdd pmos_slvt l=20n nfin=120
 Npswitch0 upcode0 enb vdd vdd pmos_slvt l=20n nfin=6
 Npswitch1 upcode1 enb vdd vdd pmos_slvt l=20n nfin=12
 Npswitch2 upcode2 enb vdd vdd pmos_slvt l=20n nfin=24
@@ -39,7 +37,7 @@ Npcode1 up1 pub1 upcode1 vdd pmos_slvt l=20n nfin=12
 Npcode2 up2 pub2 upcode2 vdd pmos_slvt l=20n nfin=24
 Npcode3 up3 pub3 upcode3 vdd pmos_slvt l=20n nfin=48
 Npcode4 up4 pub4 upcode4 vdd pmos_slvt l=20n nfin=96
-Rupbase upbase pad {1124/3*rfactor}
+Rupbase upbase pad {960/3*rfactor}
 Rup0 up0 pad {19200/3*rfactor}
 Rup1 up1 pad {9600/3*rfactor}
 Rup2 up2 pad {4800/3*rfactor}
@@ -49,7 +47,7 @@ Rup4 up4 pad {1200/3*rfactor}
 
 * pull-down legs of three slices
 .subckt zq_pulldown3 en pad pd0 pd1 pd2 pd3 pd4 vdd vss
-Nnswitchbase downcodebase en vss vss nmos_slvt l=20n nfin=960
+Nnswitchbase downcodebase en vss vss nmos_slvt l=20n nfin=120
 Nnswitch0 downcode0 en vss vss nmos_slvt l=20n nfin=6
 Nnswitch1 downcode1 en vss vss nmos_slvt l=20n nfin=12
 Nnswitch2 downcode2 en vss vss nmos_slvt l=20n nfin=24
@@ -61,7 +59,7 @@ Nncode1 down1 pd1 downcode1 vss nmos_slvt l=20n nfin=12
 Nncode2 down2 pd2 downcode2 vss nmos_slvt l=20n nfin=24
 Nncode3 down3 pd3 downcode3 vss nmos_slvt l=20n nfin=48
 Nncode4 down4 pd4 downcode4 vss nmos_slvt l=20n nfin=96
-Rdownbase downbase pad {1168/3*rfactor}
+Rdownbase downbase pad {1040/3*rfactor}
 Rdown0 down0 pad {20800/3*rfactor}
 Rdown1 down1 pad {10400/3*rfactor}
 Rdown2 down2 pad {5200/3*rfactor}
@@ -85,23 +83,22 @@ Npcode4 pub4 pu4 vdd vdd pmos_rvt l=20n nfin=2
 Nncode4 pub4 pu4 vss vss nmos_rvt l=20n nfin=2
 
 * branch controls, static
-* selb, then up_off = cal | sel and copy_off = cal | selb, each a NOR of 2 fins
-* and an inverter of 8 fins: the inverter charges about 56 fF of enable gates
-* (the wide base enable) within a word clock
+* selb, then up_off = cal | sel and copy_off = cal | selb, each a NOR and an
+* inverter of 2 fins: they charge about 15 fF of switch gates within a word clock
 Nselp selb sel vdd vdd pmos_rvt l=20n nfin=2
 Nseln selb sel vss vss nmos_rvt l=20n nfin=2
 Nupnorp1 upnorstack cal vdd vdd pmos_rvt l=20n nfin=2
 Nupnorp2 upnor sel upnorstack vdd pmos_rvt l=20n nfin=2
 Nupnorn1 upnor cal vss vss nmos_rvt l=20n nfin=2
 Nupnorn2 upnor sel vss vss nmos_rvt l=20n nfin=2
-Nupoffp up_off upnor vdd vdd pmos_rvt l=20n nfin=8
-Nupoffn up_off upnor vss vss nmos_rvt l=20n nfin=8
+Nupoffp up_off upnor vdd vdd pmos_rvt l=20n nfin=2
+Nupoffn up_off upnor vss vss nmos_rvt l=20n nfin=2
 Ncopynorp1 copynorstack cal vdd vdd pmos_rvt l=20n nfin=2
 Ncopynorp2 copynor selb copynorstack vdd pmos_rvt l=20n nfin=2
 Ncopynorn1 copynor cal vss vss nmos_rvt l=20n nfin=2
 Ncopynorn2 copynor selb vss vss nmos_rvt l=20n nfin=2
-Ncopyoffp copy_off copynor vdd vdd pmos_rvt l=20n nfin=8
-Ncopyoffn copy_off copynor vss vss nmos_rvt l=20n nfin=8
+Ncopyoffp copy_off copynor vdd vdd pmos_rvt l=20n nfin=2
+Ncopyoffn copy_off copynor vss vss nmos_rvt l=20n nfin=2
 
 * pull-up replica on the zq pin
 Xup up_off zq pub0 pub1 pub2 pub3 pub4 vdd vss zq_pullup3
