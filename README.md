@@ -13,9 +13,9 @@ eldwell-pam is a PAM4 DQ slice at 8 GBd (16 Gb/s per pin) for the DRAM interface
 
 ## Results
 
-The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.9 to 44.5 mV at the apertures, and the model's eye on the same symbols within 13.5 %. The split post-cursor FIR (12, 2.5 and 0.5 of 15) brings the link model's error-rate estimate at ss to log10 -13.04 with the logic's own codes and the neighbour 15 ps early, so every binding row of the data path is met. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The OpenROAD flow is not built yet, and the idle state with its wake row comes with it.
+The lane trains itself and carries data at tt, ss and ff. At each corner the `lane` bench characterises the blocks, lets `pam_core` train around the model of that corner, and runs the whole transistor lane with the trained codes, the comparators' mismatch and the neighbouring DQ at its worst skew within the byte's budget: no error in 256 bits of PRBS7 PAM4 through pads and channel, an eye of 36.7 to 44.5 mV at the apertures, and the model's eye on the same symbols within 14.0 %. The split post-cursor FIR (12, 2.5 and 0.5 of 15) brings the link model's error-rate estimate at ss to log10 -13.55 with the logic's own codes and the neighbour 15 ps early, so every binding row of the data path is met. The logic bench passes all six cases, among them open and shorted `zq`, no strobe, a lossy channel and data comparators at four sigma of offset. The OpenROAD flow is not built yet, and the idle state with its wake row comes with it.
 
-Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit 926a071 on a clean clone held to two cores, described under "Sign-off run" below.
+Figures are from the schematic (prepared netlists with junction areas and 0.15 fF on every local net, no layout exists) unless they say model. Each names its run. "CI run" is the whole `.ci/run` of commit 68e7c34 on a clean clone held to two cores, described under "Sign-off run" below.
 
 ### Rows of the specification
 
@@ -23,25 +23,25 @@ Figures are from the schematic (prepared netlists with junction areas and 0.15 f
 |---|---|---|---|---|---|---|
 | `prbs_typical`, `prbs` | 0 errors, logic's codes | 0 of 256 | 0 of 256 | 0 of 256 | schematic, CI run | met |
 | `prbs_bits` | at least 254 | 256 | 256 | 256 | schematic, CI run | met |
-| `energy` | at most 0.9 pJ/bit | 0.308 pJ/bit | 0.273 pJ/bit | 0.347 pJ/bit | schematic, CI run (the row is judged at tt) | met |
-| `eye_agreement` | within 20 % | 7.5 % | 13.5 % | 6.0 % | model against schematic, CI run | met |
+| `energy` | at most 0.9 pJ/bit | 0.310 pJ/bit | 0.275 pJ/bit | 0.349 pJ/bit | schematic, CI run (the row is judged at tt) | met |
+| `eye_agreement` | within 20 % | 8.1 % | 14.0 % | 6.1 % | model against schematic, CI run | met |
 | `driver_impedance_low` / `_high` | 45 to 55 Ω | 47.6 to 50.6 Ω | 48.7 to 52.2 Ω | 47.4 to 49.7 Ω | schematic, `impedance`, all 64 driver states, seed 1, CI run | met |
 | `termination_low` / `_high` | 45 to 55 Ω | 47.6 to 48.3 Ω | 48.8 to 49.9 Ω | 47.5 to 48.0 Ω | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss` | at least 12 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met |
 | `return_loss_stretch` | at least 15 dB | 16.4 dB | 15.4 dB | 17.3 dB | schematic, `impedance`, seed 1, CI run | met (stretch) |
-| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 3.4 mV worst of 112 (untrimmed sigma 5.9 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, CI run | met |
+| `offset_after_trim`, `offset_samples` | at most 8 mV, 112 comparators | | 2.9 mV worst of 112 (untrimmed sigma 6.0 mV) | | schematic, `offset`, seeds 1 to 8, trims found by `pam_core` in Icarus, CI run | met |
 | `delay_range` (shorter clock, `ck_even` / `ck_odd`) | at least 140 ps | 262.1 ps (268.4 / 262.1) | 343.6 ps (354.2 / 343.6) | 215.4 ps (219.4 / 215.4) | schematic, `strobe`, seed 1, CI run | met |
 | `delay_step` (worse clock, `ck_even` / `ck_odd`) | at most 4 ps | 2.43 ps (2.43 / 2.38) | 3.24 ps (3.24 / 3.09) | 2.10 ps (2.04 / 2.10) | schematic, `strobe`, seed 1, CI run | met |
 | `delay_monotonic` (worse clock, `ck_even` / `ck_odd`) | at least 0 ps | 0.83 ps (0.83 / 0.87) | 0.88 ps (0.88 / 0.96) | 0.69 ps (0.69 / 0.78) | schematic, `strobe`, seed 1, CI run | met |
 | `channel_loss` | 7.0 to 7.5 dB | 7.27 dB | 7.27 dB | 7.27 dB | channel model, `channel`, CI run | met |
-| `model_ber` | log10 at most -12 at ss | | -13.04 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at -15 ps) | met |
+| `model_ber` | log10 at most -12 at ss | | -13.55 | | model, `link`, CI run (131,072 symbols of PRBS31, 2 mV and 1.5 ps rms, logic's codes, neighbour at -15 ps) | met |
 | `logic_unknown` | 0 outputs | 0 | | | Icarus reset test, `logic`, CI run | met |
 | `logic_bench` | 0 failed tests | 0 of 6 | | | cocotb and Icarus around the committed tt model, `logic`, CI run | met |
 | `flow_*`, `wake_stretch` | | not built | | | | pending |
 
-The project's row `link_training_done` holds the lane's own training on the model to done at every corner, and `link_training_done_ss` the `link` bench's at ss. Both train with the neighbour at the worst skew that the model of the corner finds within ±15 ps, -15 ps at every corner in the CI run. Training took 28,004 word clocks at tt, 23,671 at ss and 33,667 at ff in the `lane` bench, and 23,671 at ss in the `link` bench, which trains around its own characterisation of the same corner. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 3.0 mV.
+The project's row `link_training_done` holds the lane's own training on the model to done at every corner, and `link_training_done_ss` the `link` bench's at ss. Both train with the neighbour at the worst skew that the model of the corner finds within ±15 ps, -15 ps at every corner in the CI run. Training took 28,004 word clocks at tt, 23,744 at ss and 33,504 at ff in the `lane` bench, and 23,744 at ss in the `link` bench, which trains around its own characterisation of the same corner. The logic bench's FAIL cases end in FAIL in the right state: open and shorted `zq` in state 2, no strobe in state 4 and a channel too lossy to train in state 5. With every data comparator moved by four sigma of its own offset on top of its drawn offset, training still ends in done, and the centred thresholds move 3.0 mV.
 
-The estimate at ss is met with 1.04 decades to spare (model, `link` in the CI run, delay code 72). The reference centring on the same trained driver codes reaches -14.92, and the logic's codes stay 1.9 decades short of it. Its data thresholds lie 0.36 to 1.36 mV from their eye centres. Before the delay line's 16 buffered taps (the CI run of aaff5cb) the estimate was -12.63, the reference -14.93 and the thresholds 0.33 to 2.01 mV off. At tt the estimate is -14.64 with the logic's codes and -16.66 with the reference centring, and at ff -15.30 and -18.39 (model, `make estimates` on commit c0d5c22, before the new delay line, `doc/estimates.md`; the ff run's tree also held uncommitted edits to two documents and the pending list). How the split FIR was chosen, and the three attempts at the logic's centring, are in `doc/failures.md` ("The 3/15 FIR leaves the worst skew short of 1e-12", "Logic's centring still 2 to 3.7 mV off with the fine step" and "Logic's timing and centring with the split FIR at ss"). The aim of 0.5 decade between the logic's centring and the reference is not met at any corner.
+The estimate at ss is met with 1.55 decades to spare (model, `link` in the CI run, delay code 72). The reference centring on the same trained driver codes reaches -14.97, and the logic's codes stay 1.4 decades short of it. Its data thresholds lie 0.57 to 1.92 mV from their eye centres. The margin moves with small changes of the blocks, because it rests on the logic's centring. In the CI runs of 926a071 (the comparator before its present stage) the estimate was -13.04 with the thresholds 0.36 to 1.36 mV off, and of c139e03 (the present comparator with a driver since withdrawn) -11.24 with them up to 2.84 mV off, while the reference stayed at -14.89 to -14.97 (`doc/failures.md`, "Driver levels sagged with slow FinFETs and low resistors"). Before the delay line's 16 buffered taps (the CI run of aaff5cb) the estimate was -12.63, the reference -14.93 and the thresholds 0.33 to 2.01 mV off. At tt the estimate is -14.64 with the logic's codes and -16.66 with the reference centring, and at ff -15.30 and -18.39 (model, `make estimates` on commit c0d5c22, before the new delay line, `doc/estimates.md`; the ff run's tree also held uncommitted edits to two documents and the pending list). How the split FIR was chosen, and the three attempts at the logic's centring, are in `doc/failures.md` ("The 3/15 FIR leaves the worst skew short of 1e-12", "Logic's centring still 2 to 3.7 mV off with the fine step" and "Logic's timing and centring with the split FIR at ss"). The aim of 0.5 decade between the logic's centring and the reference is not met at any corner.
 
 ### Lane runs
 
@@ -49,11 +49,11 @@ Schematic, CI run. The model eye is the model of the same corner on the lane's o
 
 | corner | bit errors of 256 | eye at the apertures, even / odd | aperture phase, even / odd | delay code | model eye (worst) | CPU s a simulated bit | energy |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 41.9 / 39.5 mV | 0.54 / 0.50 UI | 49 | 42.5 mV | 2.17 | 0.308 pJ/bit |
-| ss | 0 | 38.7 / 36.9 mV | 0.53 / 0.51 UI | 72 | 41.9 mV | 2.14 | 0.273 pJ/bit |
-| ff | 0 | 44.5 / 43.2 mV | 0.54 / 0.52 UI | 71 | 45.7 mV | 2.53 | 0.347 pJ/bit |
+| tt | 0 | 41.5 / 39.3 mV | 0.53 / 0.50 UI | 49 | 42.4 mV | 1.91 | 0.310 pJ/bit |
+| ss | 0 | 38.6 / 36.7 mV | 0.53 / 0.50 UI | 72 | 41.8 mV | 1.98 | 0.275 pJ/bit |
+| ff | 0 | 44.5 / 43.1 mV | 0.54 / 0.52 UI | 71 | 45.7 mV | 1.79 | 0.349 pJ/bit |
 
-The transient is one piece for 144 symbol times, and its CPU time a bit was read while another bench shared the two cores. The neighbour sat at -15 ps at every corner, and the skew measured between the two pads' crossings read -15.5 ps at tt, -16.8 ps at ss and -14.7 ps at ff. The model eye agrees less well at ss than before the new delay line (9.3 %), and the cause has not been run down. One candidate is that the model places `ck_odd` a fixed offset after `ck_even`, measured at code 0, while on transistors the two clocks' delays part by up to 10.6 ps over the codes at ss (`range_even_ps` against `range_odd_ps` of the `strobe` bench), and training at ss now settles at code 72 rather than 13.
+The transient is one piece for 144 symbol times, and its CPU time a bit was read while another bench shared the two cores. The neighbour sat at -15 ps at every corner, and the skew measured between the two pads' crossings read -15.6 ps at tt, -16.8 ps at ss and -14.7 ps at ff. The model eye agrees less well at ss (14.0 %) than before the new delay line (9.3 %), and the cause has not been run down. One candidate is that the model places `ck_odd` a fixed offset after `ck_even`, measured at code 0, while on transistors the two clocks' delays part by up to 10.6 ps over the codes at ss (`range_even_ps` against `range_odd_ps` of the `strobe` bench), and training at ss now settles at code 72 rather than 13.
 
 ### Block rows
 
@@ -61,20 +61,21 @@ These rows belong to the project's configuration (`signoff/blocks/`) and guard f
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| `comparator_settle` (q settled before the clock falls, T0 and T6, trim ±127, 2 mV) | at least 0 ps | 33.4 ps | 5.0 ps | 54.9 ps | `strongarm` |
-| `comparator_trim_range` | at least 52.6 mV | 58.4 mV | 61.7 mV | 53.5 mV | `strongarm` |
-| `comparator_trim_step` | at most 4 mV | 1.43 mV | 1.15 mV | 1.94 mV | `strongarm` |
-| `comparator_capture_hold` | at least 0 ps | 7.2 ps | 12.0 ps | 2.6 ps | `strongarm` |
-| `comparator_capture_setup` | at least 0 ps | 153 ps | 113 ps | 179 ps | `strongarm` |
-| `tx_crossing_spread` (pad crossings, PRBS7, fir 2) | at most 10 ps | 1.58 ps | 0.92 ps | 3.20 ps | `driver` |
-| `tx_level_error` | at most 5 mV | 2.98 mV | 2.86 mV | 3.59 mV | `driver` |
+| `comparator_settle` (latch settled before the clock falls, T0 and T6, trim ±127, 2 mV) | at least 0 ps | 45.1 ps | 23.4 ps | 63.2 ps | `strongarm` |
+| `comparator_settle_cold` (the same at 0 °C, design review M8) | at least 10 ps | | 17.0 ps | | `strongarm` |
+| `comparator_trim_range` | at least 52.6 mV | 58.4 mV | 61.5 mV | 54.0 mV | `strongarm` |
+| `comparator_trim_step` | at most 4 mV | 1.43 mV | 0.94 mV | 2.06 mV | `strongarm` |
+| `comparator_capture_hold` | at least 0 ps | 23.0 ps | 34.6 ps | 14.3 ps | `strongarm` |
+| `comparator_capture_setup` | at least 0 ps | 137 ps | 91 ps | 167 ps | `strongarm` |
+| `tx_crossing_spread` (pad crossings, PRBS7, fir 2) | at most 10 ps | 1.58 ps | 0.92 ps | 3.36 ps | `driver` |
+| `tx_level_error` | at most 5 mV | 2.98 mV | 2.86 mV | 3.90 mV | `driver` |
 | `ser4to1_handoff` (kit flip-flops on ck0, all nine serialisers) | 0 symbols | 0 | 0 | 0 | `ser4to1` |
 | `ser4to1_idle` | at most 35 mV | 0.25 mV | 2.96 mV | 0.10 mV | `ser4to1` |
 | `ser4to1_window_gap` (every gate of a window off before any gate of the next turns on, at the devices' thresholds) | at least 0 ps | 9.81 ps | 6.07 ps | 9.78 ps | `ser4to1` |
 | `strobe_duty` (seeds 1 to 8, after trim and skew) | at most 2 % | 0.36 % | 0.28 % | 0.29 % | `duty` |
 | `channel_tan_delta_package` / `_board` | at most 10 % | 3.41 / 3.37 % | same | same | `channel` |
 
-The `driver` bench prints each post-cursor's mean weight error at DC against 2.5/15 and 0.5/15: -0.05 and -0.14 % at tt, -0.09 and -0.05 % at ss, -0.02 and -0.08 % at ff. Its clock-to-pad delay is 84.9, 109.0 and 70.3 ps. `make tx-model CORNER=ss` compares the model's transmitter with a transistor run of the driver pattern at fir 2, and the worst level difference at the UI centres was 1.78 mV (`doc/tx_model_ss.md`). The lane measures the comparator's aperture delay at its own corner before it reads any eye (13.3 ps at tt in the CI run).
+The `driver` bench prints each post-cursor's mean weight error at DC against 2.5/15 and 0.5/15: -0.05 and -0.14 % at tt, -0.09 and -0.05 % at ss, -0.01 and -0.22 % at ff. Its clock-to-pad delay is 84.9, 109.0 and 70.4 ps. Its code table is now read 300 ps after each code step, and at ff it chooses codes 7 and 8, where the crossing spread and level error read 3.36 ps and 3.90 mV against 3.20 ps and 3.59 mV in the CI run of 926a071. That run's codes were not looked up. `make tx-model CORNER=ss` compares the model's transmitter with a transistor run of the driver pattern at fir 2, and the worst level difference at the UI centres was 1.78 mV (`doc/tx_model_ss.md`). The lane measures the comparator's aperture delay at its own corner before it reads any eye (12.8 ps at tt in the CI run).
 
 ### Planted faults
 
@@ -90,11 +91,20 @@ The ladder fault is judged at ss alone, where the `link` bench runs. A fault in 
 
 ### Crossed corners
 
-Each block bench also ran once, outside CI, at four corners that cross process, supply, temperature and passives (schematic, `make crossed` on commit 846616e, results and causes in `doc/corners.md`), before the decoder's later window opening and RC routes and before the delay line's 16 buffered taps, and not run again since. Of 84 figures 81 are met. The capture hold at the two fast crossings is judged against the slowest Liberty hold and misses by up to 4.5 ps, and the driver's level error is 5.8 mV at ss with fast passives.
+Each block bench also runs once, outside CI, at four corners that cross process, supply, temperature and passives: slow and cold, fast and hot at the low supply, and resistors and capacitors against the FinFETs both ways (`make crossed`, results and notes in `doc/corners.md`). On commit 68e7c34 all 88 figures are met (schematic). The run on commit e3201fa missed three and stopped in one bench:
+
+| corner | finding | mend |
+|---|---|---|
+| `slow_cold` (ss, 0.665 V, 0 °C) | comparator settled 0.07 ps after its clock fell, T6 at trim +127 | 28-fin tail, low-trip SR drive, settle now 16.8 ps |
+| `fast_hot_low` (ff, 0.665 V, 100 °C) | capture hold -0.34 ps against the largest Liberty hold | two inverters between latch and q, hold now 13.5 ps |
+| `fast_slow_rc` (ff, passives 1.2) | strongarm bench stopped, its settle run corrected only the mean overdrive | each cycle corrected by its own miss, hold 8.6 ps |
+| `slow_fast_rc` (ss, passives 0.8) | driver level error 5.89 mV, the middle levels sagged 5.0 mV, at a pull-up code chosen from an unsettled table | table read after 300 ps, the bench now chooses code 16 and reads 4.66 mV. A base leg with eight times the FinFET read 3.78 mV, but with the new comparator the logic's centring at ss then missed `model_ber` (-11.24), so it was withdrawn |
+
+The slow-and-cold settle is now also a row of sign-off (`comparator_settle_cold`, the ss run of the `strongarm` bench repeated at 0 °C). The narrowest crossed figures are the driver's level error at `slow_fast_rc` (4.66 mV against 5 mV), its worst state there (54.8 Ω against 55 Ω) and the trim range at `fast_hot_low` (53.1 mV against 52.6 mV).
 
 ### Sign-off run
 
-The CI run (commit 926a071, a clean clone, `taskset -c 0,1 bash .ci/run` with an empty HOME, the other six cores idle) ended in SIGNOFF OPEN after 94.4 minutes, within CI's limit of 120 minutes. Its CPU time was not read. The unit tests (637 passed, one expected failure) ran beside the sign-off run. The spec check took 86.2 minutes and met 36 of its 40 items, and the four left are the pending `flow_*` rows. All three planted faults were caught, in a fault stage of 7.5 minutes.
+The CI run (commit 68e7c34, a clean clone, `taskset -c 0,1 bash .ci/run` with an empty HOME) ended in SIGNOFF OPEN after 66.9 minutes, within CI's limit of 120 minutes, and took 132.6 CPU minutes. For its first 14 minutes `make crossed` ran on the other six cores. The unit tests (657 passed, one expected failure) ran beside the sign-off run. The spec check took 62.3 minutes and met 37 of its 41 items, and the four left are the pending `flow_*` rows. All three planted faults were caught, in a fault stage of 4.0 minutes.
 
 ### Cost
 
@@ -114,16 +124,17 @@ The CI run (commit 926a071, a clean clone, `taskset -c 0,1 bash .ci/run` with an
 | CI run, the same with the impedance bench mended | aaff5cb | 2 | 65.9 min (spec check 59.8, faults 5.6) | 130.1 min |
 | CI run, the same with documents only | 5b5bb59 | 8 | 22.9 min (spec check 19.0, faults 3.4) | 140.1 min |
 | CI run, strobe bench reading both clocks, delay line of 16 buffered taps | 926a071 | 2 | 94.4 min (spec check 86.2, faults 7.5) | not read |
+| CI run, comparator with a q stage and a cold settle run at ss, driver bench's code table held 300 ps | 68e7c34 | 2 | 66.9 min (spec check 62.3, faults 4.0) | 132.6 min |
 
-The aim is 30 minutes on eight cores and 100 minutes on two. The two-core run of 926a071 meets the second with 5.6 minutes to spare, and no eight-core run of it was made. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
+The aim is 30 minutes on eight cores and 100 minutes on two. The two-core run of 68e7c34 meets the second with 33 minutes to spare, and no eight-core run of it was made. It did more work than the run of 926a071 (60 more FinFETs in the lane's comparators, a second settle search at ss, a longer code table in the driver bench) in 27.5 fewer minutes, and its lanes cost 1.79 to 1.98 CPU s a simulated bit against 2.14 to 2.53, so most of the difference is the host's. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
 
-Against the run of aaff5cb the two-core run grew by 28.5 minutes. The `strobe` bench now reads both clocks and holds every fine code two periods, and its delay line has 300 FinFETs against 151, so it takes 423 to 449 CPU s a corner against about 150 to 200. The lane's transient costs 2.14 to 2.53 CPU s a simulated bit against 1.74 to 1.85, read in the same way, and the delay line's chain toggles on every strobe edge whatever the code. Against the run of 6a7c2bb the CPU time grew by about 40 minutes. The transistor lane holds three more serialisers, a larger window decoder and the split post slices, and its transient costs 1.74 to 1.85 CPU s a simulated bit against 1.36 to 1.49. Training runs its sweep, alignment, ladder and centring twice and takes 27,000 to 34,000 words against 12,000 to 17,000, and the characterisation of each corner takes about 340 CPU s against 230 in the `link` bench. The `ser4to1` bench now places all nine serialisers with their 36 kit flip-flops and takes about 150 CPU s a corner against 36. In the two-core run the lanes took 18 to 23 minutes of wall time each and the `link` bench at ss 469 s. The unit tests took 8.1 minutes of wall time beside the sign-off run.
+Against the run of aaff5cb the two-core run of 926a071 grew by 28.5 minutes. The `strobe` bench now reads both clocks and holds every fine code two periods, and its delay line has 300 FinFETs against 151, so it takes 423 to 449 CPU s a corner against about 150 to 200. The lane's transient costs 2.14 to 2.53 CPU s a simulated bit against 1.74 to 1.85, read in the same way, and the delay line's chain toggles on every strobe edge whatever the code. Against the run of 6a7c2bb the CPU time grew by about 40 minutes. The transistor lane holds three more serialisers, a larger window decoder and the split post slices, and its transient costs 1.74 to 1.85 CPU s a simulated bit against 1.36 to 1.49. Training runs its sweep, alignment, ladder and centring twice and takes 27,000 to 34,000 words against 12,000 to 17,000, and the characterisation of each corner takes about 340 CPU s against 230 in the `link` bench. The `ser4to1` bench now places all nine serialisers with their 36 kit flip-flops and takes about 150 CPU s a corner against 36. In the two-core run the lanes took 18 to 23 minutes of wall time each and the `link` bench at ss 469 s. The unit tests took 8.1 minutes of wall time beside the sign-off run.
 
 Since the run of 092e9d8 the characterisation, the lane's transient and the block benches have been made cheaper (`doc/characterisation.md`, `doc/failures.md`). The logic bench trains around committed block figures of the typical corner and simulates only the channel's responses, the ladder fault is judged at ss alone, and the `link` bench no longer refines a centring that has no eye. The comparator's and the strobe receiver's one-fin unit devices are merged into multi-fin devices whose mismatch draw is the mean of their units' draws, the training loop keeps the thresholds and transition delays it used to build again for every word, and the symbol alignment scores a tenth of its lags first. One window decoder (`tx_phases`) serves all nine serialisers. The impedance bench starts every operating point with gmin stepping, which its decks needed anyway, and the stand-in lane of the training unit tests decides each symbol with one search. The lane's transient runs in one chunk, and sign-off runs `link` at ss alone. The cuts that were tried and dropped are in `doc/failures.md`.
 
 ## How the lane works
 
-The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to nine quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for each of the two post-cursor groups. `tx_phases` decodes the four windows from pairs of phases once for all nine, and each serialiser opens one transmission gate a window onto its output. It relaunches d0 and d1 in window 3 (`ck_tx[2]` and `ck_tx[3]` high), so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments. Each of the three post slices is split into a 900 Ω leg group on the previous symbol (serialisers p1 to p3) and a 4.5 kΩ group on the symbol before it (q1 to q3), both on the same codes, so a slice stays 750 Ω and the output impedance does not change. With `fir` at 2 (the reset value) both groups carry their symbol's inverted thermometer, which gives cursor weights of 12, 2.5 and 0.5 of 15. At 1 both groups follow the previous symbol (3/15), and at 0 they follow the main data. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together. The always-on base leg carries over half of a slice's current, and its FinFET at the rail has eight times its switch's fins, so the resistors carry most of that leg. A FinFET's resistance rises with its drain voltage, and with slow FinFETs and low resistors the middle levels otherwise sagged by 5 mV below the line between the end levels. The 4.5 kΩ legs cannot take a sixth of a fin, so they are whole fins and their resistors take the rest of each leg. The `driver` bench prints each post-cursor's weight error at every corner (at most 4 % at ss).
+The transmitter maps two bits to a Gray-coded PAM4 level and each level to a three-bit thermometer. `tx_gearbox` hands four symbols a cycle to nine quarter-rate serialisers on the 2 GHz phases `ck_tx[3:0]`, three for the current symbol and three for each of the two post-cursor groups. `tx_phases` decodes the four windows from pairs of phases once for all nine, and each serialiser opens one transmission gate a window onto its output. It relaunches d0 and d1 in window 3 (`ck_tx[2]` and `ck_tx[3]` high), so every input changes while its own window is shut, and the gearbox orders each group of four symbols as d2, d3, d0, d1 to match. The source-series-terminated driver holds 15 slices of 750 Ω. Twelve form three main segments. Each of the three post slices is split into a 900 Ω leg group on the previous symbol (serialisers p1 to p3) and a 4.5 kΩ group on the symbol before it (q1 to q3), both on the same codes, so a slice stays 750 Ω and the output impedance does not change. With `fir` at 2 (the reset value) both groups carry their symbol's inverted thermometer, which gives cursor weights of 12, 2.5 and 0.5 of 15. At 1 both groups follow the previous symbol (3/15), and at 0 they follow the main data. Each slice is built from binary-weighted legs, each a resistor in series with its own code FinFET, so the 5-bit pull-up and pull-down codes scale resistor and FinFET together. The 4.5 kΩ legs cannot take a sixth of a fin, so they are whole fins and their resistors take the rest of each leg. The `driver` bench prints each post-cursor's weight error at every corner (at most 4 % at ss).
 
 `zq_replica` holds three driver slices of pull-up against the 250 Ω reference resistor, three of pull-down against a calibrated pull-up copy, and one trimmed comparator against half the supply. The logic trims that comparator first and then searches both codes, so a code that gives 250 Ω in the replica gives 50 Ω in the driver.
 

@@ -13,66 +13,55 @@ Each block's own bench runs once at each of these corners, outside CI. The corne
 
 ## How the figures were made
 
-`make crossed` runs `signoff sim corners/crossed.toml BENCH --corner C` for every bench and corner, 4 cores at a time, in `build/crossed/`. `corners/crossed.toml` includes the project's configuration and adds the four corners, so every row is judged by `signoff` against the limit it has in sign-off. The benches learn the new corner names through `ELDWELL_CORNERS`, which `eldwell/spice.py` reads and which may never redefine tt, ss or ff. Every figure comes from the schematic (the prepared netlists of `make netlists`, 0.15 fF on every local net, no layout), with each bench's own seeds: `strobe` and `impedance` draw mismatch with seed 1, `duty` with seeds 1 to 8, and the other benches use nominal devices.
+`make crossed` runs `signoff sim corners/crossed.toml BENCH --corner C` for every bench and corner, 6 cores at a time, in `build/crossed/`. The figures below come from its run on commit 68e7c34. `corners/crossed.toml` includes the project's configuration and adds the four corners, so every row is judged by `signoff` against the limit it has in sign-off. The benches learn the new corner names through `ELDWELL_CORNERS`, which `eldwell/spice.py` reads and which may never redefine tt, ss or ff. Every figure comes from the schematic (the prepared netlists of `make netlists`, 0.15 fF on every local net, no layout), with each bench's own seeds: `strobe` and `impedance` draw mismatch with seed 1, `duty` with seeds 1 to 8, and the other benches use nominal devices.
 
 The flow's Liberty has no crossed corner, so the `strongarm` bench takes the flip-flop setup and hold of its capture budget (`rtl/rx_capture.json`) at the largest of the Liberty corners (21.2 ps setup and 21.2 ps hold). Both capture margins shrink with it.
 
-This file is written by `python -m eldwell.crossed doc` from `build/crossed/crossed.csv`, which the same `make crossed` leaves. The causes below come from `corners/crossed_notes.toml`, and a miss without a note stops the script. `make crossed` exits with an error while any binding row is missed or not measured. The run took 29 minutes of wall time on 4 cores. Its sources are named in the run's `run.json` by their sha256 at the start, for example `circuits/strongarm.sp` 59393f36bfe4 and `benches/strongarm.py` 5f2900d6a849.
+This file is written by `python -m eldwell.crossed doc` from `build/crossed/crossed.csv`, which the same `make crossed` leaves. The causes below come from `corners/crossed_notes.toml`, and a miss without a note stops the script. `make crossed` exits with an error while any binding row is missed or not measured. The run took 10 minutes of wall time on 6 cores. Its sources are named in the run's `run.json` by their sha256 at the start, for example `circuits/strongarm.sp` 817e768544cb and `benches/strongarm.py` c3cfcba10839.
 
 ## Results
 
-Of 84 figures, 81 met their row, 3 missed it and 0 were not measured. A missed figure is in bold. A stretch row gates nothing.
+Of 88 figures, 88 met their row, 0 missed it and 0 were not measured. A missed figure is in bold. A stretch row gates nothing.
 
 | row | bench | limit | `slow_cold` | `fast_hot_low` | `slow_fast_rc` | `fast_slow_rc` |
 |---|---|---|---|---|---|---|
-| `comparator_settle` | `strongarm` | at least 0 ps | 1.201 ps | 46.93 ps | 18.77 ps | 48.3 ps |
-| `comparator_capture_setup` | `strongarm` | at least 0 ps | 111.1 ps | 158.1 ps | 127 ps | 160.8 ps |
-| `comparator_trim_range` | `strongarm` | at least 52.6 mV | 60.1 mV | 53.6 mV | 57.11 mV | 61.41 mV |
-| `comparator_trim_step` | `strongarm` | at most 4 mV | 3.226 mV | 2.831 mV | 2.794 mV | 3.492 mV |
-| `comparator_capture_hold` | `strongarm` | at least 0 ps | 8.795 ps | **-0.5034 ps**, missed | 10.75 ps | **-4.528 ps**, missed |
-| `tx_crossing_spread` | `driver` | at most 10 ps | 3.258 ps | 4.758 ps | 6.012 ps | 5.239 ps |
-| `tx_transitions` | `driver` | at least 90 transitions | 96 transitions | 96 transitions | 96 transitions | 96 transitions |
-| `tx_level_error` | `driver` | at most 5 mV | 2.192 mV | 3.856 mV | **5.781 mV**, missed | 4.165 mV |
+| `comparator_settle` | `strongarm` | at least 0 ps | 16.76 ps | 56.33 ps | 33.04 ps | 57.21 ps |
+| `comparator_capture_setup` | `strongarm` | at least 0 ps | 89.33 ps | 143.1 ps | 103.5 ps | 148.2 ps |
+| `comparator_trim_range` | `strongarm` | at least 52.6 mV | 58.62 mV | 53.09 mV | 56.44 mV | 60.33 mV |
+| `comparator_trim_step` | `strongarm` | at most 4 mV | 1.034 mV | 2.024 mV | 1.418 mV | 1.747 mV |
+| `comparator_capture_hold` | `strongarm` | at least 0 ps | 30.31 ps | 13.54 ps | 31 ps | 8.567 ps |
+| `tx_crossing_spread` | `driver` | at most 10 ps | 2.856 ps | 3.723 ps | 4.318 ps | 3.96 ps |
+| `tx_transitions` | `driver` | at least 90 transitions | 93 transitions | 93 transitions | 93 transitions | 93 transitions |
+| `tx_level_error` | `driver` | at most 5 mV | 2.37 mV | 3.599 mV | 4.661 mV | 3.448 mV |
 | `ser4to1_handoff` | `ser4to1` | at most 0 symbols | 0 symbols | 0 symbols | 0 symbols | 0 symbols |
-| `ser4to1_symbols` | `ser4to1` | at least 90 symbols | 94 symbols | 94 symbols | 94 symbols | 94 symbols |
-| `ser4to1_idle` | `ser4to1` | at most 35 mV | 0.08836 mV | 3.458 mV | 2.691 mV | 0.1019 mV |
-| `strobe_duty` | `duty` | at most 2 % | 0.396 % | 0.3539 % | 0.2446 % | 0.2639 % |
-| `delay_range` | `strobe` | at least 140 ps | 291.5 ps | 228.3 ps | 312 ps | 195.3 ps |
-| `delay_step` | `strobe` | at most 4 ps | 2.938 ps | 2.888 ps | 3.412 ps | 2.427 ps |
-| `delay_monotonic` | `strobe` | at least 0 ps | 0.635 ps | 1.067 ps | 0.8996 ps | 1.023 ps |
-| `driver_impedance_low` | `impedance` | at least 45 ohm | 47.63 ohm | 48.47 ohm | 48.11 ohm | 48.27 ohm |
-| `driver_impedance_high` | `impedance` | at most 55 ohm | 51.1 ohm | 51.61 ohm | 54.76 ohm | 51.13 ohm |
-| `termination_low` | `impedance` | at least 45 ohm | 47.66 ohm | 48.61 ohm | 48.2 ohm | 48.29 ohm |
-| `termination_high` | `impedance` | at most 55 ohm | 48.42 ohm | 49.9 ohm | 50.46 ohm | 48.54 ohm |
-| `return_loss` | `impedance` | at least 12 dB | 15.54 dB | 17.27 dB | 17.4 dB | 15.36 dB |
-| `return_loss_stretch` (stretch) | `impedance` | at least 15 dB | 15.54 dB | 17.27 dB | 17.4 dB | 15.36 dB |
+| `ser4to1_symbols` | `ser4to1` | at least 90 symbols | 423 symbols | 423 symbols | 423 symbols | 423 symbols |
+| `ser4to1_idle` | `ser4to1` | at most 35 mV | 0.1371 mV | 3.458 mV | 2.775 mV | 0.1022 mV |
+| `ser4to1_window_gap` | `ser4to1` | at least 0 ps | 12.75 ps | 7.24 ps | 7.673 ps | 9.172 ps |
+| `strobe_duty` | `duty` | at most 2 % | 0.4763 % | 0.3538 % | 0.5012 % | 0.2382 % |
+| `delay_range` | `strobe` | at least 140 ps | 314.3 ps | 248.9 ps | 334.5 ps | 220 ps |
+| `delay_step` | `strobe` | at most 4 ps | 2.869 ps | 2.383 ps | 3.17 ps | 2.252 ps |
+| `delay_monotonic` | `strobe` | at least 0 ps | 0.9933 ps | 0.6492 ps | 0.9202 ps | 0.8122 ps |
+| `driver_impedance_low` | `impedance` | at least 45 ohm | 47.63 ohm | 46.9 ohm | 48.12 ohm | 48.27 ohm |
+| `driver_impedance_high` | `impedance` | at most 55 ohm | 51.12 ohm | 53.19 ohm | 54.81 ohm | 49.77 ohm |
+| `termination_low` | `impedance` | at least 45 ohm | 47.66 ohm | 47.04 ohm | 48.2 ohm | 48.29 ohm |
+| `termination_high` | `impedance` | at most 55 ohm | 48.42 ohm | 48.23 ohm | 50.46 ohm | 48.54 ohm |
+| `return_loss` | `impedance` | at least 12 dB | 15.54 dB | 17.29 dB | 17.39 dB | 15.36 dB |
+| `return_loss_stretch` (stretch) | `impedance` | at least 15 dB | 15.54 dB | 17.29 dB | 17.39 dB | 15.36 dB |
 
-## Misses
-
-### `comparator_capture_hold` at `fast_hot_low`, `fast_slow_rc`
-
-The hold margin is the comparator's fastest output change after its clock edge, less the 5 ps of clock wire and the capture flip-flop's hold time. The fastest change is 25.7 ps at `fast_hot_low` and 21.7 ps at `fast_slow_rc`. No Liberty exists at these corners, so the bench uses the largest hold of the three Liberty corners, 21.2 ps, which belongs to SS at 0.63 V and 100 °C. With the FF Liberty's 13.6 ps the margins would be +7.1 and +3.1 ps.
-
-We estimated DFFHQNx1's hold in a development run on the kit netlist (capacitance only, D falling, 10 % push-out of clock to QN, worst of 5, 20 and 40 ps D edges, 1 ps steps, not part of `make crossed`). It gives 14 ps at `fast_hot_low` and 12 ps at `fast_slow_rc`. The same method reads 11, 16 and 22 ps where the Liberty gives 13.6, 15.5 and 21.2 ps at FF, TT and SS, so it may read up to 2.6 ps low. On these estimates the margins are +4.1 to +6.7 ps at `fast_hot_low` and +2.1 to +4.7 ps at `fast_slow_rc`, so the misses come from the stand-in hold and not from the comparator, but the margin at `fast_slow_rc` is thin.
-
-Characterise the capture flip-flop's setup and hold at each crossed corner and enter them in `rtl/rx_capture.json` under the corner names, so the bench uses them in place of the largest Liberty figure. If a margin then stays below a few picoseconds, a hold delay between each SR output and its flip-flop's D pin (one kit buffer) is the mend. It costs setup margin, of which at least 111 ps is left at every crossing.
-
-### `tx_level_error` at `slow_fast_rc`
-
-The error is static. The driver's settled levels bow below the straight line from level 0 to level 15 by up to 5.05 mV in the middle states (2.13 mV at ss in an earlier `signoff sim` run of the driver bench), and at the sampling instant the pad is within 2.1 mV of those settled levels. Each leg of a driver slice is a resistor in series with a code FinFET and a data switch. At `slow_fast_rc` the resistors are 20 % low and the FinFETs are slow, so the FinFETs carry a larger share of each leg than at any locked corner, and their resistance grows with their drain voltage. The pull-up legs see the largest drain voltage in the middle states, so those levels sag.
-
-Give the resistors a larger share of every leg. We tried this on a copy of `sst_driver` with every leg resistor 1.25 times larger and every leg FinFET 1.5 times wider (the driver bench's DC step alone, a development run that is not part of `make crossed`). The bow at `slow_fast_rc` fell from 5.05 to 1.08 mV, and at ss from 2.13 to 0.96 mV. The codes nearest 50 Ω moved from 15 and 12 to 15 and 14 at `slow_fast_rc`, and from 24 and 22 to 27 and 28 of 31 at ss, which leaves less headroom for the slowest corner. The wider FinFETs add pad capacitance and predriver load, so the return loss (15.36 dB at `fast_slow_rc` against the stretch row's 15 dB) and the energy have to be checked again.
+Every row was met at every crossed corner.
 
 ## Other findings
 
-### Driver code table at the pull-up's top bit
+### Comparator settling and capture at the crossings
 
-The driver bench steps its codes every 150 ps and reads each one at the end of its step. After the pull-up code goes from 15 to 16, where every bit changes, the pad has not settled by then. Code 16 reads lower than code 17 at every corner (49.6 against 51.0 Ω at `fast_slow_rc`, and 45.9 against 47.4 Ω at tt in an earlier `signoff sim` run of the driver bench), which a static leg cannot do, and 30 ps earlier in the same step code 16 reads up to 3 Ω differently while its neighbours do not move. At `fast_slow_rc` the bench chose code 16 from that reading, so its pull-up there may be weaker than the 49.6 Ω it prints. A longer step after the top-bit change would settle it.
+`comparator_settle` reads the SR latch, which drives q through two inverters, and the capture rows read q, the flip-flop's pin. At `slow_cold` the worst case is the top tap (T6) at trim +127, where the pair has under 0.3 V of gate drive. The latch settles there 16.8 ps before the clock falls, and the ss run of the strongarm bench repeats the settle case at 0 °C for the row `comparator_settle_cold` (at least 10 ps). The inverters reach q 14 to 16 ps after the latch at the fast corners, so `comparator_capture_hold` is met at `fast_hot_low` and `fast_slow_rc` with the largest Liberty hold standing in for the flip-flop's. The trim range is smallest at `fast_hot_low`, 0.5 mV above its row.
 
-### Comparator settling at `slow_cold`
+### Driver level error at `slow_fast_rc`
 
-`comparator_settle` is met at `slow_cold` by only 1.2 ps. The worst case is the top tap (T6) at trim +31, where q settles 117.7 ps after the clock rises against a 118.9 ps high phase. An earlier `make crossed` run with the same bench and the previous circuit (`circuits/strongarm.sp` cb2ad5e6579e, trim range 39.5 mV at this corner) had 8.8 ps in the same case. The present circuit's trim range is 60.1 mV here, and the larger trim costs that margin.
+The row is met by 0.34 mV. The driver's settled levels sag below the straight line between the end levels in the middle states, because at `slow_fast_rc` the resistors are 20 % low and the FinFETs slow, so the FinFETs carry a larger share of each leg than at any locked corner and their resistance rises with their drain voltage. The run on commit e3201fa read 5.89 mV here (5.02 mV of static sag) with the pull-up at code 15, which the driver bench chose from a code table read before the pad had settled. With the table settled the bench chooses code 16 and reads 4.66 mV. A base leg with eight times its switch's fins brought the error to 3.78 mV and met every driver and impedance row at every corner, but together with the present comparator the logic's centring at ss then left the error-rate estimate at log10 -11.24 against -12, while each change alone met it. That driver was withdrawn (`doc/failures.md`).
 
 ### Mended since the previous run
 
-In the previous `make crossed` run `driver_impedance_high` read 57.19 Ω at `slow_fast_rc`, because the ZQ searches kept the last code judged weak (pull-up 13, pull-down 10) and the legs' slope impedance reads 2 to 9 % above the replica's ratio at half the supply. The searches now keep the first code judged strong (14 and 12 here), and the worst state reads 54.76 Ω, within the row by only 0.24 Ω. The serialiser's idle deck found no operating point at `slow_cold`, so `ser4to1` printed nothing there. It now ramps its supply from zero under `uic` and meets all three rows. With the new ZQ codes the impedance bench stopped at `slow_cold` on a "singular matrix" warning that ngspice printed during the gmin stepping of its driver deck, although the stepping completed. Such a warning now counts only outside a stepping that completed (`eldwell/spice.py`).
+The previous `make crossed` run (commit e3201fa) missed three figures and measured none of the strongarm rows at `fast_slow_rc`. The comparator settled 0.07 ps after its clock fell at `slow_cold`, its capture hold read -0.34 ps at `fast_hot_low` against the largest Liberty hold, and the strongarm bench stopped at `fast_slow_rc` before any row, because the tap drifted under kickback from cycle to cycle while the settle run corrected only the mean miss of each side. The driver's level error read 5.89 mV at `slow_fast_rc`, of which 5.02 mV was the middle levels' static sag below the line between the end levels. The comparator now has a 28-fin tail, set and clear inverters that trip low and a two-inverter q stage, and its settle run corrects each cycle by its own miss. `doc/failures.md` keeps the variants that were tried. The driver's level error is met with the driver bench's code table settled, as noted above.
+
+The driver bench read its code table 140 ps after each code step, and after the step from 15 to 16, which turns off every low bit, the pad was still up to 10 mV high (schematic, the driver bench at tt, `fast_hot_low` and `fast_slow_rc` on commit 6a412ad with the hold changed, on a driver since withdrawn). Code 16 read stronger than code 17 at every corner, so the bench could pick code 16 where the codes nearest 50 Ω lie, as they do at tt. Codes are now held 300 ps, and the pull-up table rises at every code. The codes chosen at those three corners did not change on that driver.

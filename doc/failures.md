@@ -456,7 +456,7 @@ At `slow_fast_rc` (ss FinFETs, 0.665 V, 100 °C, resistors 0.8 times) the driver
 
 In the last variant only the always-on base leg changed. It carries over half the current at every code and its inner node is held at the rail, so a wider FinFET there adds no floating node. Its resistor takes the rest of the leg, so the leg keeps its impedance at tt, and the replica and the termination followed the driver's slice.
 
-Together with the comparator of the note above, the `link` bench at ss then estimated log10 -11.24 with the logic's codes against the row's -12, while the reference centring reached -14.89. Training settled at delay code 25 with the data thresholds up to 2.84 mV from their eye centres (the two-core CI runs of 6a412ad and c139e03). Each change alone met the row: the new comparator with the old driver gave -13.55 (delay 72, worst centring error 1.92 mV), and the old comparator with the new driver -13.08 (delay 26, 2.02 mV), both `python benches/link.py --corner ss` on c139e03 with the other block's files of e3201fa (model, the corner characterised from the schematic in the same run). Neither block moved the estimate of the reference centring, so the loss lies in the logic's centring, whose edges come from the PRBS7 training pattern ("Logic's centring still 2 to 3.7 mV off with the fine step"). The driver was put back to e3201fa's, and the level error at `slow_fast_rc` stays a listed miss of the crossed corners until the centring holds its margin on either driver.
+Together with the comparator of the note above, the `link` bench at ss then estimated log10 -11.24 with the logic's codes against the row's -12, while the reference centring reached -14.89. Training settled at delay code 25 with the data thresholds up to 2.84 mV from their eye centres (the two-core CI runs of 6a412ad and c139e03). Each change alone met the row: the new comparator with the old driver gave -13.55 (delay 72, worst centring error 1.92 mV), and the old comparator with the new driver -13.08 (delay 26, 2.02 mV), both `python benches/link.py --corner ss` on c139e03 with the other block's files of e3201fa (model, the corner characterised from the schematic in the same run). Neither block moved the estimate of the reference centring, so the loss lies in the logic's centring, whose edges come from the PRBS7 training pattern ("Logic's centring still 2 to 3.7 mV off with the fine step"). The driver was put back to e3201fa's. With the driver bench's code table now read after the pad settles (next note), the bench chooses pull-up code 16 rather than 15 at `slow_fast_rc`, and the level error there reads 4.66 mV, within the row by 0.34 mV (`make crossed` on 68e7c34, schematic). The base leg stays the mend to take once the centring holds its margin on either driver.
 
 ## Driver bench's code table read before the pad settled
 The driver bench stepped its pull-up and pull-down codes every 150 ps and read the pad 10 ps before each step. The step from code 15 to 16 turns off every low bit, and 140 ps after it the pad still sat 10.5 mV above its settled level at tt, so code 16 read stronger than code 17 at every corner (364.4 against 359.9 mV at tt, and 380.8 against 372.7 mV at `fast_hot_low`). The bench picks the code nearest 50 Ω from this table, and at tt those codes are 15 and 16. Held 300 ps, as the states already were, the pull-up table rises by at least 2.86 mV at every code at those corners, and the chosen codes at tt, `fast_hot_low` and `fast_slow_rc` stayed 15 and 15, 9 and 9, and 19 and 20 (schematic, the driver bench of 6a412ad with the hold changed, `signoff sim` at each corner).
