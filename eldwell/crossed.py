@@ -297,7 +297,7 @@ def commit_of(root=ROOT):
                                 capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as err:
         raise CrossedError(f"no commit to name the run by: {err}") from None
-    if not re.fullmatch(r"[0-9a-f]{7}", head):
+    if not re.fullmatch(r"[0-9a-f]{7,40}", head):
         raise CrossedError(f"git named the commit {head!r}")
     return head, not status.strip()
 
