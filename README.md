@@ -98,7 +98,7 @@ Each block bench also runs once, outside CI, at four corners that cross process,
 | `slow_cold` (ss, 0.665 V, 0 °C) | comparator settled 0.07 ps after its clock fell, T6 at trim +127 | 28-fin tail, low-trip SR drive, settle now 16.8 ps |
 | `fast_hot_low` (ff, 0.665 V, 100 °C) | capture hold -0.34 ps against the largest Liberty hold | two inverters between latch and q, hold now 13.5 ps |
 | `fast_slow_rc` (ff, passives 1.2) | strongarm bench stopped, its settle run corrected only the mean overdrive | each cycle corrected by its own miss, hold 8.6 ps |
-| `slow_fast_rc` (ss, passives 0.8) | driver level error 5.89 mV, the middle levels sagged 5.0 mV, at a pull-up code chosen from an unsettled table | table read after 300 ps, the bench now chooses code 16 and reads 4.66 mV. A base leg with eight times the FinFET read 3.78 mV, but with the new comparator the logic's centring at ss then missed `model_ber` (-11.24), so it was withdrawn |
+| `slow_fast_rc` (ss, passives 0.8) | driver level error 5.89 mV, the middle levels sagged 5.0 mV, at a pull-up code chosen from an unsettled table | table read after 300 ps, the bench now chooses code 16 and reads 4.66 mV. A base leg with eight times the FinFET read 3.78 mV (`make crossed` on c139e03), but with the new comparator the logic's centring at ss then missed `model_ber` (model, -11.24 in the CI run of c139e03), so it was withdrawn |
 
 The slow-and-cold settle is now also a row of sign-off (`comparator_settle_cold`, the ss run of the `strongarm` bench repeated at 0 °C). The narrowest crossed figures are the driver's level error at `slow_fast_rc` (4.66 mV against 5 mV), its worst state there (54.8 Ω against 55 Ω) and the trim range at `fast_hot_low` (53.1 mV against 52.6 mV).
 

@@ -440,7 +440,7 @@ The variants below are uncommitted copies of e3201fa's comparator, run with the 
 | latch PMOS of 5 units | offset sigma 5.53 mV at tt, trim range 51.9 mV at `fast_hot_low`, below 52.6 mV |
 | tail 36 fins | settle 20.3 ps at `slow_cold`, offset sigma 3.8 % higher |
 
-The built comparator has a 28-fin tail, set and clear inverters that trip low (2-fin slvt NMOS, 1-fin rvt PMOS), lvt latch pull-downs, and q driven from the latch through two 1-fin rvt inverters, which add 14 to 16 ps to the capture path at the fast corners and keep the flip-flop's pin and wire off the latch. The settle row reads the latch, and the capture rows read q. The settle run corrects each cycle by its own miss. The comparator grew from 53 to 57 FinFETs, its power by about 8 %, and its offset sigma from single-device sensitivities from 5.62 to 5.75 mV at tt. The ss run of the strongarm bench repeats the settle case at 0 °C for the row `comparator_settle_cold` (at least 10 ps).
+The built comparator has a 28-fin tail, set and clear inverters that trip low (2-fin slvt NMOS, 1-fin rvt PMOS), lvt latch pull-downs, and q driven from the latch through two 1-fin rvt inverters, which add 14 to 16 ps to the capture path at the fast corners and keep the flip-flop's pin and wire off the latch. The settle row reads the latch, and the capture rows read q. The settle run corrects each cycle by its own miss. The comparator grew from 53 to 57 FinFETs, its power by about 8 % (33.3 to 35.8 µW at tt in the strongarm bench), and its offset sigma from single-device sensitivities from 5.62 to 5.75 mV at tt (10 mV per device on an ideal reference, a deck outside the project in the manner of `benches/strongarm_tb.sp`, schematic). The ss run of the strongarm bench repeats the settle case at 0 °C for the row `comparator_settle_cold` (at least 10 ps).
 
 ## Driver levels sagged with slow FinFETs and low resistors
 At `slow_fast_rc` (ss FinFETs, 0.665 V, 100 °C, resistors 0.8 times) the driver bench read a level error of 5.89 mV against 5 mV (`make crossed` at e3201fa, schematic). Split into the state's settled level against the straight line and the pad against that settled level, the worst symbol (a = 1 after p = 0 after pp = 1) was 5.02 mV of static sag and 0.87 mV of settling. A FinFET's resistance rises with its drain voltage, and with low resistors the FinFETs carry a larger share of every leg, so the middle levels sag. The variants below were run on uncommitted copies of e3201fa's driver, replica and termination with the driver and impedance benches (schematic), and the static sag is at `slow_fast_rc`.
