@@ -125,8 +125,9 @@ The CI run (commit 68e7c34, a clean clone, `taskset -c 0,1 bash .ci/run` with an
 | CI run, the same with documents only | 5b5bb59 | 8 | 22.9 min (spec check 19.0, faults 3.4) | 140.1 min |
 | CI run, strobe bench reading both clocks, delay line of 16 buffered taps | 926a071 | 2 | 94.4 min (spec check 86.2, faults 7.5) | not read |
 | CI run, comparator with a q stage and a cold settle run at ss, driver bench's code table held 300 ps | 68e7c34 | 2 | 66.9 min (spec check 62.3, faults 4.0) | 132.6 min |
+| the same with three more pending rows | f83f146 | 8 | 20.9 min (spec check 17.0, faults 3.5) | 131.1 min |
 
-The aim is 30 minutes on eight cores and 100 minutes on two. The two-core run of 68e7c34 meets the second with 33 minutes to spare, and no eight-core run of it was made. It did more work than the run of 926a071 (60 more FinFETs in the lane's comparators, a second settle search at ss, a longer code table in the driver bench) in 27.5 fewer minutes, and its lanes cost 1.79 to 1.98 CPU s a simulated bit against 2.14 to 2.53, so most of the difference is the host's. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
+The aim is 30 minutes on eight cores and 100 minutes on two. The eight-core run of f83f146, which differs from 68e7c34 only in the pending list and the test of a commit hash, meets the first in 20.9 minutes, and the two-core run of 68e7c34 meets the second with 33 minutes to spare. It did more work than the run of 926a071 (60 more FinFETs in the lane's comparators, a second settle search at ss, a longer code table in the driver bench) in 27.5 fewer minutes, and its lanes cost 1.79 to 1.98 CPU s a simulated bit against 2.14 to 2.53, so most of the difference is the host's. The whole run is bound by its CPU time, and on two cores it takes about half its CPU minutes, because sign-off keeps both cores busy to the end. The CPU time of the same work moves from host to host, so compare costs within one run.
 
 Against the run of aaff5cb the two-core run of 926a071 grew by 28.5 minutes. The `strobe` bench now reads both clocks and holds every fine code two periods, and its delay line has 300 FinFETs against 151, so it takes 423 to 449 CPU s a corner against about 150 to 200. The lane's transient costs 2.14 to 2.53 CPU s a simulated bit against 1.74 to 1.85, read in the same way, and the delay line's chain toggles on every strobe edge whatever the code. Against the run of 6a7c2bb the CPU time grew by about 40 minutes. The transistor lane holds three more serialisers, a larger window decoder and the split post slices, and its transient costs 1.74 to 1.85 CPU s a simulated bit against 1.36 to 1.49. Training runs its sweep, alignment, ladder and centring twice and takes 27,000 to 34,000 words against 12,000 to 17,000, and the characterisation of each corner takes about 340 CPU s against 230 in the `link` bench. The `ser4to1` bench now places all nine serialisers with their 36 kit flip-flops and takes about 150 CPU s a corner against 36. In the two-core run the lanes took 18 to 23 minutes of wall time each and the `link` bench at ss 469 s. The unit tests took 8.1 minutes of wall time beside the sign-off run.
 
